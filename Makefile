@@ -1,0 +1,78 @@
+CXX ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
+JOBS ?= 8
+CORNER ?= typ
+BENCH ?= ring
+
+BIN := build/bin
+MEASURE := tools/measure/measure.cpp tools/measure/measure.hpp
+
+.PHONY: all setup tools tables cosim unit rtl-test signoff test lock sim plots clean
+
+all: tools cosim
+
+setup:
+	tools/setup.sh
+
+# programs
+tools: $(BIN)/sweep $(BIN)/lock_bench $(BIN)/test_measure $(BIN)/test_sweep
+
+$(BIN)/sweep: tools/sweep/sweep.cpp tools/sweep/sweep.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ tools/sweep/sweep.cpp
+
+$(BIN)/test_sweep: tests/test_sweep.cpp tools/sweep/sweep.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/sweep -o $@ tests/test_sweep.cpp
+
+$(BIN)/lock_bench: tools/lock_bench/lock_bench.cpp $(MEASURE) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/measure -o $@ tools/lock_bench/lock_bench.cpp tools/measure/measure.cpp
+
+$(BIN)/test_measure: tests/test_measure.cpp $(MEASURE) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/measure -o $@ tests/test_measure.cpp tools/measure/measure.cpp
+
+$(BIN):
+	mkdir -p $@
+
+# sizing tables, committed with their generator
+tables: $(BIN)/sweep
+	$(BIN)/sweep build/sweep tables
+
+# modulator for the transistor runs
+cosim: build/cosim/mash_cosim.vvp
+
+build/cosim/mash_cosim.vvp: benches/cosim/mash_cosim.sv rtl/mash.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ benches/cosim/mash_cosim.sv rtl/mash.sv
+
+# unit tests of the project's own measurement and sweep code
+unit: $(BIN)/test_measure $(BIN)/test_sweep
+	$(BIN)/test_measure
+	$(BIN)/test_sweep
+
+rtl-test:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/mash_tb.vvp tests/mash_tb.sv rtl/mash.sv
+	vvp -n build/rtl/mash_tb.vvp
+
+# the whole sign-off, every configuration
+signoff: tools cosim
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config -j $(JOBS) | tee build/$$(basename $$config .toml).signoff.log || status=1; \
+	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d; s/^/  /'; \
+	exit $$status
+
+test: setup
+	$(MAKE) unit rtl-test signoff
+
+# transistor lock run at one corner
+lock: setup
+	$(MAKE) tools cosim
+	signoff sim signoff/poptile.toml lock --corner $(CORNER)
+
+sim: tools cosim
+	signoff sim signoff/poptile.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,8 @@
+* behavioural second-order filter for the development loop
+
+.subckt filter vdd vss vctrl force_mid
+rzero vctrl c1 9.4k
+cone c1 vss 80p
+ctwo vctrl vss 5.3p
+rsense force_mid vss 100meg
+.ends filter

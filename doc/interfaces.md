@@ -1,0 +1,147 @@
+# Block interfaces
+
+Every analog leaf is one subcircuit in circuits/, named as its file. The top subcircuit poptile (circuits/poptile.sp) only connects them. Port order is the order given here. Logic levels are full vdd swing unless a row says otherwise, and every control input is static during a run unless it is marked as a clock.
+
+## Top
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V +-5% |
+| ref_clk | input, clock | 40 MHz reference |
+| pll_en | input | high enables the bias, low holds the divider in reset |
+| cp_en | input | low holds the PFD in reset and steers both pump branches to the dummy |
+| force_mid | input | high forces the C1 node and vctrl to vmid |
+| band0 band1 band2 | input | ring capacitor bank code, band0 the LSB, 0 is the fastest band |
+| icp0 ... icp6 | input | pump DAC code, 0.75 uA a step, icp0 the LSB |
+| clk_en | input | tile clock enable, latched on the ring clock |
+| p0 p1 p2 p3 | input | program count P (3 to 8), p0 the LSB |
+| s0 s1 | input | swallow count S (0 to 3), s0 the LSB |
+| clk_out | output | tile clock into 100 fF |
+| clk_div | output, clock | retimed divider output, N = 4P - S ring cycles a period |
+
+## Leaves
+
+| Subcircuit | Ports |
+|---|---|
+| bias | vdd vss ref_clk pll_en vrail ivtoi icpref |
+| vtoi | vdd vss vctrl ibias ictl |
+| ring | vdd vss ictl b0 b1 b2 out vrail |
+| buffer | vdd vss in clk_en clk_out clk_pre clk_ret |
+| prescaler | vdd vss clk mc rstb pout |
+| counters | vdd vss pclk p0 p1 p2 p3 s0 s1 rstb mc dout |
+| retime | vdd vss clk d q |
+| pfd | vdd vss ref div cp_en up upb dn dnb |
+| cp | vdd vss up upb dn dnb cp_en icpref i0 i1 i2 i3 i4 i5 i6 out |
+| filter | vdd vss vctrl force_mid |
+
+## Signals between leaves
+
+| Net | From | To | Description |
+|---|---|---|---|
+| ivtoi | bias | vtoi ibias | 10 uA sourced by the bias into the vtoi's NMOS diode |
+| icpref | bias | cp | switched-capacitor unit current, Csc x V(vrail) x fref, sourced into the pump's NMOS diode; 8 DAC steps (6 uA) at typical |
+| vrail | ring | bias | common rail of the ring's inverters, sensed on a gate only |
+| ictl | vtoi | ring | current sunk from the ring's diode-connected PMOS master, Ioff + vctrl / R, clamped at the window top |
+| ring_out | ring out | buffer in | ring tap, swinging from vss to vrail |
+| clk_pre | buffer | prescaler clk | full-swing ring clock, never gated |
+| clk_ret | buffer | retime clk | full-swing ring clock, never gated |
+| mc | counters | prescaler | high selects divide by 3, low divide by 4 |
+| pout | prescaler | counters pclk | prescaler output |
+| dout | counters | retime d | end of count, once every N ring cycles |
+| up, upb, dn, dnb | pfd | cp | pump commands and their complements, active high |
+| vctrl | cp out, filter | vtoi | control voltage, window 0.35 V to vdd - 0.35 V |
+
+## Modulator co-simulation
+
+The MASH 1-1 (rtl/mash.sv, module mash) runs inside the ngspice transient through the d_cosim code model with Icarus Verilog (simulation="ivlng"). The same RTL that goes to synthesis is compiled unchanged under a bench wrapper, benches/cosim/mash_cosim.sv (module mash_cosim), which splits the codes into single-bit ports and takes INT, FRAC and the fraction step from the deck.
+
+### mash ports
+
+| Port | Direction | Description |
+|---|---|---|
+| clk_div | input, clock | retimed divider output, every register updates on its rising edge |
+| rst_n | input | asynchronous reset, active low |
+| int_code[4:0] | input | INT, 13 to 25 |
+| frac[15:0] | input | FRAC, N = INT + FRAC / 65536 on average |
+| dither | input | high adds an LFSR bit to the first accumulator's input |
+| ratio[4:0] | output | N, registered, INT - 1 to INT + 2 |
+| ratio_p[3:0] | output | P = ceil(N / 4), registered |
+| ratio_s[1:0] | output | S = 4P - N, registered |
+
+The outputs change right after a clk_div rising edge, so the divider has a whole reference period to take them up. In reset every output holds the RESET_RATIO parameter (24, so P = 6 and S = 0) and both accumulators are cleared.
+
+### Build
+
+The wrapper file must come first, because mash inherits its `timescale 1ps/1ps`.
+
+```
+mkdir -p build/cosim
+iverilog -g2012 -s mash_cosim -o build/cosim/mash_cosim.vvp benches/cosim/mash_cosim.sv rtl/mash.sv
+```
+
+### Deck lines
+
+A deck instantiates the modulator with the lines below. Node names other than the poptile ports (clk_div, p0 to p3, s0, s1, vdd, vss) are free. Under signoff the kit buffers come from the kit cells that signoff adds, so the deck includes no cell library.
+
+```
+.model clock_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
+.model code_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
+.model modulator d_cosim simulation="ivlng" delay=20p
++ sim_args=["build/cosim/mash_cosim.vvp" "+int=24" "+frac=40960" "+frac_step=42598" "+step_ns=3000"]
+
+aclock [clk_div rst_n] [clk_d rst_d] clock_in
+amash [clk_d rst_d] [p0_d p1_d p2_d p3_d s0_d s1_d n0_d n1_d n2_d n3_d n4_d] modulator
+acodes [p0_d p1_d p2_d p3_d s0_d s1_d n0_d n1_d n2_d n3_d n4_d]
++ [p0_b p1_b p2_b p3_b s0_b s1_b n0 n1 n2 n3 n4] code_out
+
+xdrive_p0 p0 p0_b vdd vss sg13g2_buf_1
+xdrive_p1 p1 p1_b vdd vss sg13g2_buf_1
+xdrive_p2 p2 p2_b vdd vss sg13g2_buf_1
+xdrive_p3 p3 p3_b vdd vss sg13g2_buf_1
+xdrive_s0 s0 s0_b vdd vss sg13g2_buf_1
+xdrive_s1 s1 s1_b vdd vss sg13g2_buf_1
+```
+
+rst_n is an analog node driven by the deck (for example `vreset rst_n vss pwl(0 0 10n 0 10.08n {vdd})`), or tied to vdd. The kit buffers give the divider's p and s inputs a real driver in place of the bridge's ideal source. The nodes n0 to n4 carry N for logging only (N = v(n0) + 2 v(n1) + 4 v(n2) + 8 v(n3) + 16 v(n4), in units of vdd).
+
+d_cosim connects ports by position, inputs first and outputs second, in the wrapper's declaration order.
+
+| Position | Wrapper port | Deck node | Meaning |
+|---|---|---|---|
+| input 1 | clk | clk_d | clk_div through the adc_bridge |
+| input 2 | rst_n | rst_d | reset, active low |
+| output 1 to 4 | p0 p1 p2 p3 | p0_d to p3_d | P, p0 the LSB |
+| output 5, 6 | s0 s1 | s0_d s1_d | S, s0 the LSB |
+| output 7 to 11 | n0 n1 n2 n3 n4 | n0_d to n4_d | N, n0 the LSB |
+
+### Codes and the fraction step
+
+The codes are plusargs in sim_args, after the compiled file's path. Each value is a decimal integer.
+
+| Plusarg | Required | Effect |
+|---|---|---|
+| +int= | yes | INT |
+| +frac= | yes | FRAC from the start |
+| +dither= | no | 1 turns dither on, default 0 |
+| +frac_step= | no | FRAC after the step |
+| +step_ns= | with +frac_step | time of the step in ns of simulation time |
+
+The step takes effect at the first clk_div rising edge after the step time. A missing +int or +frac stops the Icarus simulation with a fatal message while ngspice runs on with the codes frozen at their reset values, so a deck must check its ratio log rather than trust the run's exit code. The first element of sim_args is a path relative to the working directory of ngspice, so a generated deck should write it as an absolute path.
+
+### Timing
+
+The codes change about 55 ps after clk_div crosses vdd/2 (20 ps in the adc_bridge, 20 ps in d_cosim and half of the 20 ps edge). d_cosim sets its inputs before the Verilog processes start waiting, so a rst_n held low from t = 0 makes no edge. The wrapper therefore pulses the modulator's reset for 1 ps at the start, whatever rst_n does. The codes read 0 for the first 30 to 80 ps, depending on the time step, and then hold the reset values until the first clk_div rising edge after rst_n is high. With rst_n tied to vdd the first 32 ratios after that edge still sum to 788 (24.625 on average) at FRAC 40960.
+
+### Demonstration deck
+
+benches/dev/mash_cosim.sp drives the wrapper from a 40 MHz pulse source through 100 ohm and a kit inverter, with the deck lines above and a step from FRAC 40960 to 42598 at 3 us. It prints N, P and S for the 20 cycles on either side of the step and the mean of N over the 32 cycles on either side. It is run by hand from the repository root after the build, at the typical corner, with PDK_ROOT set and an ngspice init file that loads the kit's PSP103 model and puts the kit's standard-cell SPICE folder on sourcepath.
+
+```
+SPICE_USERINIT_DIR=<folder of that init file> ngspice -b benches/dev/mash_cosim.sp
+```
+
+| Figure | Result | Accepted |
+|---|---|---|
+| mean_before | 24.625 | within 2/32 of 24.625 |
+| mean_after | 24.6562 | within 2/32 of 24 + 42598/65536 |
+| failures | 0 | 0 (range, decode and mean checks) |
