@@ -41,7 +41,7 @@ cosim: build/cosim/mash_cosim.vvp
 
 build/cosim/mash_cosim.vvp: benches/cosim/mash_cosim.sv rtl/mash.sv
 	mkdir -p build/cosim
-	iverilog -g2012 -o $@ benches/cosim/mash_cosim.sv rtl/mash.sv
+	iverilog -g2012 -s mash_cosim -o $@ benches/cosim/mash_cosim.sv rtl/mash.sv
 
 # unit tests of the project's own measurement and sweep code
 unit: $(BIN)/test_measure $(BIN)/test_sweep

@@ -76,14 +76,24 @@ xdiv clk_div div_b vdd 0 sg13g2_buf_2
 .ic v(xfilter.c1)=$vctrl v(vctrl)=$vctrl
 .options method=trap
 .control
-tran 20p 6u uic
-wrdata $folder/waves.txt v(ref_clk) v(clk_div) v(vctrl) v(n0) v(n1) v(n2) v(n3) v(n4) v(vdd) i(vsupply) v(clk_out)
+save v(ref_clk) v(clk_div) v(vctrl) v(n0) v(n1) v(n2) v(n3) v(n4) v(vdd) i(vsupply)
+tran 20p 6u 0 20p
+let ratio = (v(n0) + 2 * v(n1) + 4 * v(n2) + 8 * v(n3) + 16 * v(n4)) / v(vdd)
+wrdata $folder/lock.txt v(ref_clk) v(clk_div) ratio v(vdd) i(vsupply)
+wrdata $folder/vctrl.txt v(vctrl)
 .endc
 .end
 DECK
 } > "$folder/deck.sp"
 
 cd "$folder"
+start=$(date +%s)
 ngspice -b deck.sp > run.log 2>&1
-grep -q "Error\|error:" run.log && { grep -m3 "Error\|error:" run.log >&2; exit 1; }
-echo "loop.sh: waveforms in $folder/waves.txt"
+echo "$(( $(date +%s) - start ))" > cpu.txt
+echo "$vdd" > vdd.txt
+if grep -v "frequency 0 is not positive" run.log | grep -q "Error\|error:"; then
+    grep -m3 "Error\|error:" run.log >&2
+    exit 1
+fi
+printf 'band %s\nvctrl %s\nfrequency 985e6\nkv 0\nicp_code %s\n' "$band" "$vctrl" "$code" > search.txt
+"$root/build/bin/lock_bench" --measure-only "$folder"

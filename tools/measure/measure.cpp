@@ -1,0 +1,478 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <limits>
+#include <sstream>
+
+namespace measure {
+
+namespace {
+
+double parse_field(const std::string& field, const std::string& path, int line)
+{
+    errno = 0;
+    char* end = nullptr;
+    double number = std::strtod(field.c_str(), &end);
+    if (end == field.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(number))
+        throw Error(path + ":" + std::to_string(line) + ": '" + field + "' is not a number");
+    return number;
+}
+
+void require_window(const Trace& trace, double from, double to, const char* what)
+{
+    if (trace.time.size() < 2)
+        throw Error(std::string(what) + ": trace has fewer than two samples");
+    if (!(to > from))
+        throw Error(std::string(what) + ": empty window");
+    if (from < trace.time.front() || to > trace.time.back())
+        throw Error(std::string(what) + ": window outside the trace");
+}
+
+// the left limit at a step, where value_at gives the right one
+double value_before(const Trace& trace, double time)
+{
+    auto lower = std::lower_bound(trace.time.begin(), trace.time.end(), time);
+    std::size_t i = std::size_t(lower - trace.time.begin());
+    if (i == 0 || trace.time[i] == time)
+        return trace.value[i];
+    double t0 = trace.time[i - 1], t1 = trace.time[i];
+    return trace.value[i - 1] + (trace.value[i] - trace.value[i - 1]) * (time - t0) / (t1 - t0);
+}
+
+double mean_of(const std::vector<double>& values, std::size_t first, std::size_t last)
+{
+    double sum = 0;
+    for (std::size_t i = first; i < last; ++i)
+        sum += values[i];
+    return sum / double(last - first);
+}
+
+void remove_mean(std::vector<double>& values)
+{
+    double offset = mean_of(values, 0, values.size());
+    for (double& value : values)
+        value -= offset;
+}
+
+double worst_block_step(const std::vector<double>& values, std::size_t block)
+{
+    std::vector<double> means = block_means(values, 0, block);
+    if (means.size() < 2)
+        throw Error("judge_window: fewer than two blocks in the window");
+    double worst = 0;
+    for (std::size_t b = 1; b < means.size(); ++b)
+        worst = std::max(worst, std::fabs(means[b] - means[b - 1]));
+    return worst;
+}
+
+// the earliest reference cycle from which every later divider period has a known ratio
+std::size_t first_known(const PhaseError& phase, const std::vector<double>& ratios, std::size_t before)
+{
+    std::size_t first = 0;
+    while (first < before && !std::all_of(ratios.begin() + std::min<long>(phase.divider_index[first], long(ratios.size())),
+                                          ratios.end(), [](double ratio) { return std::isfinite(ratio); }))
+        ++first;
+    return first;
+}
+
+}
+
+std::vector<Trace> read_wrdata(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw Error(path + ": cannot open");
+
+    std::vector<std::vector<double>> rows;
+    std::string text;
+    int line = 0;
+    while (std::getline(file, text)) {
+        ++line;
+        std::istringstream words(text);
+        std::vector<double> row;
+        std::string field;
+        while (words >> field)
+            row.push_back(parse_field(field, path, line));
+        if (row.empty())
+            continue;
+        if (row.size() % 2 != 0)
+            throw Error(path + ":" + std::to_string(line) + ": odd number of columns");
+        if (!rows.empty() && row.size() != rows.front().size())
+            throw Error(path + ":" + std::to_string(line) + ": ragged row of " + std::to_string(row.size()) + " columns, expected "
+                        + std::to_string(rows.front().size()));
+        rows.push_back(std::move(row));
+    }
+    if (rows.empty())
+        throw Error(path + ": no data");
+
+    std::vector<Trace> traces(rows.front().size() / 2);
+    for (auto& trace : traces) {
+        trace.time.reserve(rows.size());
+        trace.value.reserve(rows.size());
+    }
+    for (std::size_t r = 0; r < rows.size(); ++r)
+        for (std::size_t c = 0; c < traces.size(); ++c) {
+            if (r > 0 && rows[r][2 * c] < rows[r - 1][2 * c])
+                throw Error(path + ": time runs backwards in row " + std::to_string(r + 1));
+            traces[c].time.push_back(rows[r][2 * c]);
+            traces[c].value.push_back(rows[r][2 * c + 1]);
+        }
+    return traces;
+}
+
+std::vector<double> crossings(const Trace& trace, double threshold, Edge edge)
+{
+    std::vector<double> times;
+    for (std::size_t i = 1; i < trace.value.size(); ++i) {
+        double v0 = trace.value[i - 1], v1 = trace.value[i];
+        bool crossed = edge == Edge::rising ? (v0 < threshold && v1 >= threshold) : (v0 > threshold && v1 <= threshold);
+        if (!crossed)
+            continue;
+        double t0 = trace.time[i - 1], t1 = trace.time[i];
+        times.push_back(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0));
+    }
+    return times;
+}
+
+std::vector<double> crossings(const Trace& trace, double threshold, Edge edge, double from, double to)
+{
+    std::vector<double> all = crossings(trace, threshold, edge), kept;
+    std::copy_if(all.begin(), all.end(), std::back_inserter(kept), [&](double t) { return t >= from && t <= to; });
+    return kept;
+}
+
+double value_at(const Trace& trace, double time)
+{
+    if (trace.time.empty() || time < trace.time.front() || time > trace.time.back())
+        throw Error("value_at: time outside the trace");
+    auto upper = std::upper_bound(trace.time.begin(), trace.time.end(), time);
+    if (upper == trace.time.end())
+        return trace.value.back();
+    std::size_t i = std::size_t(upper - trace.time.begin());
+    double t0 = trace.time[i - 1], t1 = trace.time[i];
+    if (t1 == t0)
+        return trace.value[i];
+    return trace.value[i - 1] + (trace.value[i] - trace.value[i - 1]) * (time - t0) / (t1 - t0);
+}
+
+double mean(const Trace& trace, double from, double to)
+{
+    require_window(trace, from, to, "mean");
+
+    // trapezoids over the samples inside, with interpolated ends
+    std::vector<double> times{from}, values{value_at(trace, from)};
+    for (std::size_t i = 0; i < trace.time.size(); ++i)
+        if (trace.time[i] > from && trace.time[i] < to) {
+            times.push_back(trace.time[i]);
+            values.push_back(trace.value[i]);
+        }
+    times.push_back(to);
+    values.push_back(value_before(trace, to));
+
+    double area = 0;
+    for (std::size_t i = 1; i < times.size(); ++i)
+        area += 0.5 * (values[i] + values[i - 1]) * (times[i] - times[i - 1]);
+    return area / (to - from);
+}
+
+std::vector<double> periods(const std::vector<double>& edges)
+{
+    if (edges.size() < 2)
+        throw Error("periods: fewer than two edges");
+    std::vector<double> result;
+    for (std::size_t i = 1; i < edges.size(); ++i)
+        result.push_back(edges[i] - edges[i - 1]);
+    return result;
+}
+
+Clock clock(const Trace& trace, double threshold, double from, double to)
+{
+    require_window(trace, from, to, "clock");
+    std::vector<double> rising = crossings(trace, threshold, Edge::rising, from, to);
+    std::vector<double> falling = crossings(trace, threshold, Edge::falling, from, to);
+    if (rising.size() < 3)
+        throw Error("clock: fewer than two whole cycles in the window");
+
+    std::vector<double> cycle = periods(rising);
+    Clock result{};
+    result.cycles = int(cycle.size());
+    result.period = (rising.back() - rising.front()) / double(cycle.size());
+    result.period_min = *std::min_element(cycle.begin(), cycle.end());
+    result.period_max = *std::max_element(cycle.begin(), cycle.end());
+
+    double duty = 0;
+    for (std::size_t i = 0; i + 1 < rising.size(); ++i) {
+        auto fall = std::upper_bound(falling.begin(), falling.end(), rising[i]);
+        if (fall == falling.end() || *fall >= rising[i + 1])
+            throw Error("clock: a cycle without a falling edge");
+        duty += (*fall - rising[i]) / cycle[i];
+    }
+    result.duty = duty / double(cycle.size());
+    return result;
+}
+
+PhaseError phase_error(const std::vector<double>& reference, const std::vector<double>& divider, double end)
+{
+    if (reference.size() < 2)
+        throw Error("phase_error: fewer than two reference edges");
+    if (divider.empty())
+        throw Error("phase_error: no divider edge");
+
+    PhaseError result;
+    for (std::size_t i = 0; i < reference.size(); ++i) {
+        double before = i > 0 ? reference[i] - reference[i - 1] : reference[1] - reference[0];
+        double after = i + 1 < reference.size() ? reference[i + 1] - reference[i] : before;
+        double open = reference[i] - before / 2, close = reference[i] + after / 2;
+        if (close > end)
+            break;
+
+        auto low = std::lower_bound(divider.begin(), divider.end(), open);
+        auto high = std::lower_bound(divider.begin(), divider.end(), close);
+
+        auto next = std::lower_bound(divider.begin(), divider.end(), reference[i]);
+        auto nearest = next;
+        if (next == divider.end() || (next != divider.begin() && reference[i] - *(next - 1) < *next - reference[i]))
+            nearest = next - 1;
+
+        result.reference.push_back(reference[i]);
+        result.error.push_back(*nearest - reference[i]);
+        result.divider_index.push_back(int(nearest - divider.begin()));
+        result.divider_edges.push_back(int(high - low));
+    }
+    if (result.reference.empty())
+        throw Error("phase_error: no whole reference cycle before the end");
+    return result;
+}
+
+std::vector<double> divider_ratios(const Trace& ratio, const std::vector<double>& divider, int latency)
+{
+    std::vector<double> result;
+    for (std::size_t k = 0; k + 1 < divider.size(); ++k) {
+        long source = long(k) - latency;
+        if (source < 0) {
+            result.push_back(std::numeric_limits<double>::quiet_NaN());
+            continue;
+        }
+        double middle = 0.5 * (divider[std::size_t(source)] + divider[std::size_t(source) + 1]);
+        double value = value_at(ratio, middle);
+        double whole = std::round(value);
+        if (std::fabs(value - whole) > 0.25)
+            throw Error("divider_ratios: ratio " + std::to_string(value) + " is not a whole number at " + std::to_string(middle * 1e9)
+                        + " ns");
+        result.push_back(whole);
+    }
+    return result;
+}
+
+int ratio_latency(const Trace& ratio, const std::vector<double>& divider, std::size_t first, std::size_t last, int most)
+{
+    if (last > divider.size() - 1 || last <= first + 1 || long(first) < most)
+        throw Error("ratio_latency: divider periods out of range");
+
+    // the right alignment makes every divider period the same number of vco periods
+    int best = -1;
+    double best_spread = 0;
+    for (int latency = 0; latency <= most; ++latency) {
+        std::vector<double> ratios = divider_ratios(ratio, divider, latency), vco;
+        for (std::size_t k = first; k < last; ++k)
+            vco.push_back((divider[k + 1] - divider[k]) / ratios[k]);
+        double average = mean_of(vco, 0, vco.size()), spread = 0;
+        for (double period : vco)
+            spread += (period - average) * (period - average);
+        if (best < 0 || spread < best_spread) {
+            best = latency;
+            best_spread = spread;
+        }
+    }
+    return best;
+}
+
+std::vector<double> quantization_phase(const std::vector<double>& ratios, double nmean, double tvco)
+{
+    std::vector<double> phase{0.0};
+    for (double ratio : ratios)
+        phase.push_back(phase.back() + (ratio - nmean) * tvco);
+    return phase;
+}
+
+std::vector<double> closed_loop_phase(const std::vector<double>& ratios, double nmean, double tref, const LoopModel& loop)
+{
+    if (!(loop.r > 0 && loop.c1 > 0 && loop.c2 > 0 && nmean > 0 && tref > 0))
+        throw Error("closed_loop_phase: the filter, the mean ratio and the reference period must be positive");
+
+    const double f0 = nmean / tref;
+    const double c = loop.c1 + loop.c2;
+    const double tau = loop.r * loop.c1 * loop.c2 / c;
+
+    double v1 = 0, v2 = 0, divider_time = 0;
+    std::vector<double> error;
+    for (std::size_t k = 0;; ++k) {
+        // past half a reference period the detector pairs other edges, and the linear model ends
+        double e = divider_time - double(k) * tref;
+        if (!(std::fabs(e) < tref / 2))
+            throw Error("closed_loop_phase: the modelled loop loses lock at divider edge " + std::to_string(k));
+        error.push_back(e);
+        if (k == ratios.size())
+            return error;
+
+        // pump charge onto C2
+        v2 += loop.icp * e / loop.c2;
+
+        // C1 and C2 share their charge through R
+        double v_final = (loop.c1 * v1 + loop.c2 * v2) / c;
+        double swing = v2 - v_final;
+        auto frequency = [&](double t) { return f0 + loop.kv * (v_final + swing * std::exp(-t / tau)); };
+        auto cycles = [&](double t) { return (f0 + loop.kv * v_final) * t + loop.kv * swing * tau * (1 - std::exp(-t / tau)); };
+
+        // vco period count reaches the ratio
+        double t = ratios[k] / frequency(0);
+        for (int i = 0;; ++i) {
+            double f = frequency(t);
+            if (!(f > 0) || i == 50)
+                throw Error("closed_loop_phase: the modelled vco stops in divider period " + std::to_string(k));
+            double correction = (cycles(t) - ratios[k]) / f;
+            t -= correction;
+            if (std::fabs(correction) < 1e-9 * tref)
+                break;
+        }
+
+        divider_time += t;
+        v2 = v_final + swing * std::exp(-t / tau);
+        v1 = v_final - (v2 - v_final) * loop.c2 / loop.c1;
+    }
+}
+
+Residual residual_phase(const PhaseError& phase, const std::vector<double>& ratios, double nmean, const LoopModel& loop,
+                        std::size_t start, std::size_t first, std::size_t last)
+{
+    if (last > phase.size() || last < first + 2)
+        throw Error("residual_phase: fewer than two reference edges");
+    if (start > first)
+        throw Error("residual_phase: the model starts after the segment");
+    std::size_t model_start = std::size_t(phase.divider_index[start]), segment_start = std::size_t(phase.divider_index[first]),
+                stop = std::size_t(phase.divider_index[last - 1]);
+    if (stop <= segment_start || segment_start < model_start || stop > ratios.size())
+        throw Error("residual_phase: divider edges out of order or beyond the ratio sequence");
+    for (std::size_t k = model_start; k < stop; ++k)
+        if (!std::isfinite(ratios[k]))
+            throw Error("residual_phase: a divider period with no known ratio");
+
+    Residual result;
+    result.nmean = nmean;
+    double tref = (phase.reference[last - 1] - phase.reference[first]) / double(last - 1 - first);
+    result.tvco = tref / result.nmean;
+    std::vector<double> open_loop = quantization_phase({ratios.begin() + long(segment_start), ratios.begin() + long(stop)}, nmean, result.tvco);
+    std::vector<double> closed_loop = closed_loop_phase({ratios.begin() + long(model_start), ratios.begin() + long(stop)}, nmean, tref, loop);
+
+    for (std::size_t i = first; i < last; ++i) {
+        long offset = long(phase.divider_index[i]) - long(segment_start);
+        if (offset < 0 || offset >= long(open_loop.size()))
+            throw Error("residual_phase: divider edge outside the segment");
+        std::size_t edge = std::size_t(offset), model_edge = edge + segment_start - model_start;
+        result.time.push_back(phase.reference[i]);
+        result.error.push_back(phase.error[i]);
+        result.residual.push_back(phase.error[i] - closed_loop[model_edge]);
+        result.open_loop.push_back(phase.error[i] - open_loop[edge]);
+        result.slip.push_back(phase.slip(i));
+    }
+    remove_mean(result.residual);
+    remove_mean(result.open_loop);
+    return result;
+}
+
+std::vector<double> block_means(const std::vector<double>& values, std::size_t start, std::size_t block)
+{
+    std::vector<double> means;
+    for (std::size_t i = start; i + block <= values.size(); i += block)
+        means.push_back(mean_of(values, i, i + block));
+    return means;
+}
+
+Window judge_window(const PhaseError& phase, const std::vector<double>& ratios, double nmean, const LoopModel& loop,
+                    std::size_t start, std::size_t first, std::size_t last, const LockRule& rule)
+{
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    Window window{first, last, 0, 0, nan, nan, nan, false};
+    for (std::size_t i = first; i < last; ++i) {
+        window.slips += phase.slip(i);
+        window.worst_error = std::max(window.worst_error, std::fabs(phase.error[i]));
+    }
+    if (window.slips > 0)
+        return window;
+
+    Residual residual = residual_phase(phase, ratios, nmean, loop, start, first, last);
+    window.tvco = residual.tvco;
+    window.worst_step = worst_block_step(residual.residual, rule.block);
+    window.open_loop_step = worst_block_step(residual.open_loop, rule.block);
+    window.pass = window.worst_error <= rule.error_periods * window.tvco && window.worst_step < rule.block_step;
+    return window;
+}
+
+Lock lock_decision(const PhaseError& phase, const std::vector<double>& ratios, double step, double nmean_before,
+                   double nmean_after, const LoopModel& loop, const LockRule& rule)
+{
+    std::size_t before = std::size_t(std::lower_bound(phase.reference.begin(), phase.reference.end(), step) - phase.reference.begin());
+    if (before < rule.cycles)
+        throw Error("lock_decision: fewer reference cycles before the step than the window");
+    if (phase.size() < before + rule.cycles)
+        throw Error("lock_decision: fewer reference cycles after the step than the window");
+
+    // The model starts as early as the ratios are known, and again at the step. Started only a
+    // microsecond ahead of the window, it moved by up to 30 ps more within it, because the loop's
+    // slow mode holds its response to earlier codes that long.
+    std::size_t first = before - rule.cycles, end_first = phase.size() - rule.cycles;
+
+    Lock lock;
+    lock.before_step = judge_window(phase, ratios, nmean_before, loop, first_known(phase, ratios, first), first, before, rule);
+    lock.at_end = judge_window(phase, ratios, nmean_after, loop, before, end_first, phase.size(), rule);
+    lock.locked = lock.before_step.pass && lock.at_end.pass;
+    return lock;
+}
+
+std::optional<double> settle_time(const PhaseError& phase, const std::vector<double>& ratios, double step, double nmean,
+                                  const LoopModel& loop, const LockRule& rule)
+{
+    std::size_t before = std::size_t(std::lower_bound(phase.reference.begin(), phase.reference.end(), step) - phase.reference.begin());
+
+    // start where every later divider period has a known ratio
+    std::size_t first = first_known(phase, ratios, before);
+    if (before < first + 2 * rule.block)
+        throw Error("settle_time: fewer than two blocks of reference cycles before the step");
+
+    Residual residual = residual_phase(phase, ratios, nmean, loop, first, first, before);
+    double limit = rule.error_periods * residual.tvco;
+
+    std::size_t latest = before - first - 2 * rule.block;
+    for (std::size_t i = first + latest + 1; i < before; ++i)
+        if (phase.slip(i) || std::fabs(phase.error[i]) > limit)
+            return std::nullopt;
+
+    // the earliest start from which every later cycle is clean and every block mean agrees
+    std::optional<double> settled;
+    for (std::size_t s = latest + 1; s-- > 0;) {
+        std::size_t i = first + s;
+        if (phase.slip(i) || std::fabs(phase.error[i]) > limit)
+            break;
+        std::vector<double> means = block_means(residual.residual, s, rule.block);
+        auto [low, high] = std::minmax_element(means.begin(), means.end());
+        if (*high - *low < rule.block_step)
+            settled = phase.reference[i];
+    }
+    return settled;
+}
+
+double supply_power(const Trace& voltage, const Trace& current, double from, double to)
+{
+    if (voltage.time != current.time)
+        throw Error("supply_power: voltage and current have different time points");
+    Trace product{voltage.time, {}};
+    for (std::size_t i = 0; i < voltage.value.size(); ++i)
+        product.value.push_back(voltage.value[i] * current.value[i]);
+    return -mean(product, from, to);
+}
+
+}

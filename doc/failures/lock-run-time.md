@@ -1,0 +1,7 @@
+# Lock bench run time
+
+The first ring-chain runs of the lock bench (bias, vtoi, ring and buffer with the prescaler and retime as loads, 300 ns of transient) took 36 s each at the typical corner, about four times the estimate. The estimate of 5 us for each PSP device at each time point holds for one Newton iteration only. The log of one run showed 15498 time points and 57849 iterations, so a time point costs about 3.8 iterations at 20 ps maximum step.
+
+The chain runs were cut to 100 ns, with the frequency read from 40 ns on. The frequency had settled to within 0.02% after 25 ns in the 300 ns run, so the shorter run loses no accuracy that the band search needs.
+
+The closed-loop deck has the same problem. A 500 ns run of it, with every block on transistors except a stand-in current source for the bias, took 463 s of transient time (32508 accepted and 7450 rejected time points, 4.5 iterations each). The 6 us run would therefore take about 90 minutes a corner, against the 30 minutes that the specification allows before the two shorter runs take its place. This is not fixed in the lock bench.
