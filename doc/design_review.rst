@@ -79,3 +79,23 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - A pole-to-zero ratio of 12 gives 58 deg in continuous time, but the PFD's sampling delay and about 2 ns of divider and retime delay cost about 4.4 deg.
      - Pole-to-zero ratio of 16 in the filter, phase margin read from the sampled loop.
      - The filter's values. The lock run's step response on transistors, and its comparison with the model once the model lands (pending).
+   * - R14
+     - serious
+     - Locked at 985 MHz, the tile hops down to 945 MHz in the same band and will lower its voltage once the hop is reported done. The divider runs 1.7 MHz fast, and at 0.85 MHz bandwidth the phase error peaks near 0.26 reference cycle, so the edge-count difference never moves by two and locked never falls. If lock ends busy, busy falls with the output still near 985 MHz.
+     - Each accepted hop clears locked and restarts the lock detector. busy stays high for at least 240 reference cycles (6 us) and until lock is reported again.
+     - Not built yet: a logic-bench case of an in-band hop down, checking that busy stays high until the output has settled (pending with the hop control).
+   * - R15
+     - serious
+     - A band searched at 25 C with vctrl near vmid drifts as the die warms to 125 C, because a beta multiplier's current rises with absolute temperature and the window allows only 0.25 V of correction either side.
+     - The vtoi's offset current comes from a bias current made near zero temperature coefficient (a PTAT and a CTAT share), and the ring's own drift at fixed current partly cancels it.
+     - Held on a scratch ring run at the typical process with an ideal 10 uA bias current: the vctrl holding 985 MHz in band 2 is 0.745 V at -40 C, 0.713 V at 25 C and 0.690 V at 125 C, inside the window. A bench row with the band searched at either extreme is not written yet (pending as temperature_hold).
+   * - R16
+     - serious
+     - At 1.14 V the window top is 0.79 V, which leaves 0.35 V for a PMOS input pair's source-gate voltage and its tail. The pair loses its tail current over the top 0.1 V or more, worst at slow and -40 C, which removes range and band overlap.
+     - Complementary NMOS and PMOS input pairs share the vtoi's OTA output.
+     - Row vtoi_kv_flatness at every corner. Scratch runs at slow with -40 C and at fast with 125 C and 1.14 V gave a Kv spread of 6.4% and 3.0% against 15%.
+   * - R17
+     - serious
+     - The bias charges a capacitor to a replica of the ring rail every ref_clk cycle. A 40 MHz ripple of 0.2% in the ring's current moves 985 MHz by 2 MHz peak, a -32 dBc spur, the whole limit, and a spur bench with only the PFD, pump and filter cannot see it.
+     - The switched capacitor sits in the pump's branch of the bias, behind its own OTA and filter capacitor, and the vtoi's current is taken from the beta multiplier alone. The spur bench must include the bias clocked by ref_clk and add the 40 MHz modulation of the ring's current to the spur.
+     - Not built yet: the spur bench (pending as spur_bench). The bias bench prints the 40 MHz ripple of the vtoi's current (bias.ref_ripple_ppm).
