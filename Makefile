@@ -7,7 +7,7 @@ BENCH ?= ring
 BIN := build/bin
 MEASURE := tools/measure/measure.cpp tools/measure/measure.hpp
 
-.PHONY: all setup tools tables cosim unit rtl-test signoff test lock sim plots clean
+.PHONY: all setup tools tables cosim unit rtl-test signoff test lock sim plots plots-setup clean
 
 all: tools cosim
 
@@ -73,6 +73,18 @@ lock: setup
 
 sim: tools cosim
 	signoff sim signoff/poptile.toml $(BENCH) --corner $(CORNER)
+
+# committed plots: tuning curves from the ring bench, lock transient from the last lock run at typ
+plots-setup:
+	command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox fonts-dejavu-core; }
+
+LOCK_RUN ?= build/signoff/poptile.sim.lock/spec/lock/typ
+
+plots: plots-setup
+	-signoff sim signoff/poptile.toml ring --corner typ,slow,fast -j 3 --out build/plots/ring
+	mkdir -p doc/plots
+	tools/plots/tuning.sh doc/plots/tuning.png build/plots/ring/spec/ring/typ build/plots/ring/spec/ring/slow build/plots/ring/spec/ring/fast
+	tools/plots/lock.sh doc/plots/lock.png $(LOCK_RUN)
 
 clean:
 	rm -rf build

@@ -7,24 +7,24 @@ xmnen enb pll_en vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1
 * beta multiplier core
 * xrcp sits over an n-well tied to vdd, so its parasitic capacitance goes to vdd, which gp follows,
 * and does not pull gp toward vss.
-xmpa pa gp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ two 1 uA units, long for matching
-xmpca gp vpc pa vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ cascode
+xmpa pa gp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ two 1 uA units, long for matching, gm/ID 14 at L = 1 um, 0.60 uA/um (tables/gmid_pmos_typ.tsv)
+xmpca gp vpc pa vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ cascode, gm/ID 17 at L = 0.5 um, 0.64 uA/um (tables/gmid_pmos_typ.tsv)
 xrcp gp vpc vdd rppd w=0.5u l=290u b=0  $ 151 kohm, puts vpc about 0.33 V under gp
-xmnca vpc vnc na vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ cascode
-xmna na gn ra vss sg13_lv_nmos w=64u l=1u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u  $ k = 8 against xmnb, weak inversion
-xr1 ra vss vss rppd w=1u l=109u b=0  $ 28 kohm, 2.3 uA ptat core current at typ (runs/bias tc sweep)
+xmnca vpc vnc na vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ cascode, gm/ID 23 at L = 0.5 um, 0.71 uA/um (tables/gmid_nmos_typ.tsv)
+xmna na gn ra vss sg13_lv_nmos w=64u l=1u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u  $ k = 8 against xmnb, weak inversion, gm/ID 31 at L = 1 um, 0.031 uA/um (tables/gmid_nmos_typ.tsv)
+xr1 ra vss vss rppd w=1u l=109u b=0  $ 28 kohm, 2.3 uA ptat core current at typ
 xmpb pb gp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ matches xmpa
 xmpcb vnc vpc pb vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ matches xmpca
 xrcn vnc gn vss rppd w=0.5u l=200u b=0  $ 104 kohm, puts vnc about 0.23 V over gn
-xmncb gn vnc nb vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ cascode
-xmnb nb gn vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ unit of the k ratio
+xmncb gn vnc nb vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ cascode, gm/ID 23 at L = 0.5 um, 0.71 uA/um (tables/gmid_nmos_typ.tsv)
+xmnb nb gn vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ unit of the k ratio, gm/ID 25 at L = 1 um, 0.26 uA/um (tables/gmid_nmos_typ.tsv)
 
 * vgs over r
-xmpc1 cd gp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1 uA of ptat current into the vgs device
-xmnc1 cd cg vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ wide, weak inversion, low and falling vgs
-xmnc2 gc cd cg vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ follower that forces vgs across xr2
-xr2 cg vss vss rppd w=0.5u l=139u b=0  $ 72 kohm, 2.7 uA ctat current at typ (runs/bias tc sweep)
-xmpcd gc gc vdd vdd sg13_lv_pmos w=6u l=1u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u  $ three units for the ctat current
+xmpc1 cd gp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1 uA of ptat current into the vgs device, gm/ID 14 at L = 1 um, 0.63 uA/um (tables/gmid_pmos_typ.tsv)
+xmnc1 cd cg vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ wide, weak inversion, low and falling vgs, 0.225 V at L = 1 um, 0.19 uA/um (tables/gmid_nmos_typ.tsv)
+xmnc2 gc cd cg vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ follower that forces vgs across xr2, gm/ID 24 at L = 0.5 um, 0.60 uA/um (tables/gmid_nmos_typ.tsv)
+xr2 cg vss vss rppd w=0.5u l=139u b=0  $ 72 kohm, 2.9 uA ctat current at typ
+xmpcd gc gc vdd vdd sg13_lv_pmos w=6u l=1u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u  $ three units for the ctat current, gm/ID 16 at L = 1 um, 0.43 uA/um (tables/gmid_pmos_typ.tsv)
 xccd cd vss cap_cmim w=18.26u l=18.26u  $ 0.5 pF, compensates the follower loop
 
 * start-up
@@ -44,31 +44,31 @@ xmdint vint enb vrep vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1
 * ivtoi output
 * The output cascodes are kept small because their drain capacitance to the n-well carries supply
 * ripple straight into the load. 1.5 fF moves 10 uA by about 0.02% at 20 MHz.
-xmpo po gp vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u  $ four ptat units
-xmpoc po gc vdd vdd sg13_lv_pmos w=12u l=1u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u  $ six ctat units, the ratio to xmpo sets a flat ivtoi
-xmnvo vpco gn vss vss sg13_lv_nmos w=6u l=1u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u  $ three units from gn
+xmpo po gp vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u  $ four ptat units, gm/ID 14 at L = 1 um, 0.60 uA/um (tables/gmid_pmos_typ.tsv)
+xmpoc po gc vdd vdd sg13_lv_pmos w=12u l=1u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u  $ six ctat units, the ratio to xmpo sets a flat ivtoi, gm/ID 16 at L = 1 um, 0.41 uA/um (tables/gmid_pmos_typ.tsv)
+xmnvo vpco gn vss vss sg13_lv_nmos w=6u l=1u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u  $ three units from gn, gm/ID 25 at L = 1 um, 0.26 uA/um (tables/gmid_nmos_typ.tsv)
 xmpvo vpco vpco vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ weak diode, vpco about 0.35 V
 xmpco ivtoi vpco po vdd sg13_lv_pmos w=1.5u l=0.15u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ kept small, see the note above
 
 * switched-capacitor bias lines
-xmpgs gns gp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ one ptat unit
-xmpgs2 gns gc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ one ctat unit, so gns carries a flat 2.2 uA
+xmpgs gns gp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ one ptat unit, gm/ID 14 at L = 1 um, 0.63 uA/um (tables/gmid_pmos_typ.tsv)
+xmpgs2 gns gc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ one ctat unit, so gns carries a flat 2.2 uA, gm/ID 16 at L = 1 um, 0.43 uA/um (tables/gmid_pmos_typ.tsv)
 xmngs gns gns vss vss sg13_lv_nmos w=4u l=4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ long, strong inversion to halve the pump sinks' supply sensitivity
 xmnps gps gns vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1.1 uA
-xmpps gps gps vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ diode for the ota tail and replicas
+xmpps gps gps vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ diode for the ota tail and replicas, gm/ID 14 at L = 1 um, 0.63 uA/um (tables/gmid_pmos_typ.tsv)
 xmnpc vpcs gns vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1.1 uA
 xmppc vpcs vpcs vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ weak diode, vpcs about 0.43 V
 
 * level shift
-xmnfa vdd vrail fa vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ matches xmnfb
+xmnfa vdd vrail fa vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ matches xmnfb, gm/ID 27 at L = 0.5 um, 0.32 uA/um (tables/gmid_nmos_typ.tsv)
 xmnfas fa gns vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1.1 uA
 xmnfb vdd x fb vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ matches xmnfa
 xmnfbs fb gns vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1.1 uA
 
 * replica ota
 * vrail is sensed on a gate only. The switched capacitor must never see the ring rail.
-xmpot ot gps vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ about 0.8 uA tail, sets the loop bandwidth with xcint
-xmppa la fa ot vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ weak inversion pair
+xmpot ot gps vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ about 0.9 uA tail, sets the loop bandwidth with xcint, gm/ID 14 at L = 1 um, 0.60 uA/um (tables/gmid_pmos_typ.tsv)
+xmppa la fa ot vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ weak inversion pair, gm/ID 25 at L = 1 um, 0.096 uA/um (tables/gmid_pmos_typ.tsv)
 xmppb vint fb ot vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ weak inversion pair
 xmnla la la vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ long mirror load
 xmnlb vint la vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ long mirror load
@@ -76,16 +76,16 @@ xmnlb vint la vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 * trim replica
 * xcint is referenced to a copy of the trim device, so vint starts at its working level when the
 * bias comes up and the integrator does not slew from zero.
-xmprep vrep gps vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1.1 uA
+xmprep vrep gps vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1.1 uA, gm/ID 14 at L = 1 um, 0.63 uA/um (tables/gmid_pmos_typ.tsv)
 xmnrep vrep vrep vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ copy of xmntr
-xmpvs vncs gps vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1.1 uA
+xmpvs vncs gps vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1.1 uA, gm/ID 14 at L = 1 um, 0.63 uA/um (tables/gmid_pmos_typ.tsv)
 xmnvs vncs vncs vss vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ weak diode, vncs about 0.55 V
 
 * pump unit current
 xmnnom cn gns vss vss sg13_lv_nmos w=8u l=4u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u  $ 4.4 uA, about three quarters of icpref
 xmntr cn vint vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ long and narrow for a low trim gm
-xmncs pgsc vncs cn vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ cascode, keeps the sinks' drains off the supply ripple
-xmpd pgsc pgsc vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u  $ four 1.5 uA units
+xmncs pgsc vncs cn vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ cascode, keeps the sinks' drains off the supply ripple, gm/ID 18 at L = 0.5 um, 1.7 uA/um (tables/gmid_nmos_typ.tsv)
+xmpd pgsc pgsc vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u  $ four 1.5 uA units, gm/ID 12 at L = 1 um, 0.88 uA/um (tables/gmid_pmos_typ.tsv)
 xmpsc sx pgsc vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u  $ matches xmpd
 xmpcs x vpcs sx vdd sg13_lv_pmos w=1.5u l=0.15u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ matches xmpco2
 xmpoi so pgsc vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u  $ matches xmpd

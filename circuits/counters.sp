@@ -3,23 +3,19 @@
 .subckt counters vdd vss pclk p0 p1 p2 p3 s0 s1 rstb mc dout
 
 * pclk buffer
-xnq1 ckb pclk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* small first stage keeps the prescaler output load near one inverter
+xnq1 ckb pclk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ small first stage keeps the prescaler output load near one inverter, 84 ps into 10 fF (tables/inverter_slow.tsv, L 0.13 wn 0.5 wp 1)
 xpq1 ckb pclk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnq2 ck ckb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* eight flops, about 100 fF of clock gates and wire
+xnq2 ck ckb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ eight flops, about 100 fF of clock gates and wire
 xpq2 ck ckb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * reset inverter
-xnr rst rstb vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* static input, twice minimum length
+xnr rst rstb vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static input, twice minimum length
 xpr rst rstb vdd vdd sg13_lv_pmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * program counter
 * It counts down modulo 8 and reloads P after the cycle in which it reads 1. P = 8 loads as 0 and
 * wraps to 7, so p3 is not needed. Each flop input stage holds its load multiplexer, x = not (tc ? p : next).
-xpa0 ua0 tc vdd vdd sg13_lv_pmos w=1.2u l=0.26u ng=1 ad=0.41p as=0.41p pd=3.08u ps=3.08u
-* three pmos in series, so twice the width of the pulldown pairs
+xpa0 ua0 tc vdd vdd sg13_lv_pmos w=1.2u l=0.26u ng=1 ad=0.41p as=0.41p pd=3.08u ps=3.08u  $ three pmos in series, so twice the width of the pulldown pairs, nearest row 120 ps into 5 fF (tables/inverter_slow.tsv, L 0.26 wn 0.5 wp 0.75)
 xpb0 ua0 p0 vdd vdd sg13_lv_pmos w=1.2u l=0.26u ng=1 ad=0.41p as=0.41p pd=3.08u ps=3.08u
 xpc0 va0 tcb ua0 vdd sg13_lv_pmos w=1.2u l=0.26u ng=1 ad=0.41p as=0.41p pd=3.08u ps=3.08u
 xpd0 va0 c0b ua0 vdd sg13_lv_pmos w=1.2u l=0.26u ng=1 ad=0.41p as=0.41p pd=3.08u ps=3.08u
@@ -59,21 +55,19 @@ xff2 vdd vss ck x2 c2b counters_flop
 * end of count
 * tc is high in the last cycle of a count. Reset holds it high, so the first edge after reset loads P and S.
 xend tcn c1b c2b c0b vdd vss sg13g2_nand3b_1
-xpe1 ve tcn vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
+xpe1 ve tcn vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u  $ nearest row 120 ps into 5 fF (tables/inverter_slow.tsv, L 0.26 wn 0.5 wp 0.75)
 xpe2 xe ck ve vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
 xne1 xe tcn vss vss sg13_lv_nmos w=0.4u l=0.26u ng=1 ad=0.14p as=0.14p pd=1.48u ps=1.48u
 xfftc vdd vss ck xe rst tc counters_flop_reset
-xntc tcb tc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* tcb drives five input stages
+xntc tcb tc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ tcb drives five input stages
 xptc tcb tc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * output, high in the first cycle of a count
-xpo1 vo tc vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
+xpo1 vo tc vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u  $ nearest row 120 ps into 5 fF (tables/inverter_slow.tsv, L 0.26 wn 0.5 wp 0.75)
 xpo2 xo ck vo vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
 xno1 xo tc vss vss sg13_lv_nmos w=0.4u l=0.26u ng=1 ad=0.14p as=0.14p pd=1.48u ps=1.48u
 xffo vdd vss ck xo rst doutb counters_flop_reset
-xnout dout doutb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.20p as=0.20p pd=1.88u ps=1.88u
-* static driver, so dout stays clean when doutb dips at a clock edge
+xnout dout doutb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.20p as=0.20p pd=1.88u ps=1.88u  $ static driver, so dout stays clean when doutb dips at a clock edge, 84 ps into 10 fF (tables/inverter_slow.tsv, L 0.13 wn 0.5 wp 1)
 xpout dout doutb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.41p as=0.41p pd=3.08u ps=3.08u
 
 * swallow counter
@@ -90,8 +84,7 @@ xncm wam s0 vss vss sg13_lv_nmos w=0.6u l=0.26u ng=1 ad=0.20p as=0.20p pd=1.88u 
 xndm xm tcb wbm vss sg13_lv_nmos w=0.6u l=0.26u ng=1 ad=0.20p as=0.20p pd=1.88u ps=1.88u
 xnem wbm t1 vss vss sg13_lv_nmos w=0.6u l=0.26u ng=1 ad=0.20p as=0.20p pd=1.88u ps=1.88u
 xffm vdd vss ck xm mcb counters_flop
-xnmc mc mcb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.20p as=0.20p pd=1.88u ps=1.88u
-* static driver for the wire to the prescaler
+xnmc mc mcb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.20p as=0.20p pd=1.88u ps=1.88u  $ static driver for the wire to the prescaler, 58 ps into 5 fF (tables/inverter_slow.tsv, L 0.13 wn 0.5 wp 1)
 xpmc mc mcb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.41p as=0.41p pd=3.08u ps=3.08u
 
 xpa3 ua3 tc vdd vdd sg13_lv_pmos w=1.2u l=0.26u ng=1 ad=0.41p as=0.41p pd=3.08u ps=3.08u
@@ -104,19 +97,18 @@ xnb3 wa3 s1 vss vss sg13_lv_nmos w=0.6u l=0.26u ng=1 ad=0.20p as=0.20p pd=1.88u 
 xnc3 x3 tcb wb3 vss sg13_lv_nmos w=0.6u l=0.26u ng=1 ad=0.20p as=0.20p pd=1.88u ps=1.88u
 xnd3 wb3 t2 vss vss sg13_lv_nmos w=0.6u l=0.26u ng=1 ad=0.20p as=0.20p pd=1.88u ps=1.88u
 xff3 vdd vss ck x3 t1b counters_flop
-xnt1 t1 t1b vss vss sg13_lv_nmos w=0.4u l=0.26u ng=1 ad=0.14p as=0.14p pd=1.48u ps=1.48u
+xnt1 t1 t1b vss vss sg13_lv_nmos w=0.4u l=0.26u ng=1 ad=0.14p as=0.14p pd=1.48u ps=1.48u  $ nearest row 152 ps into 10 fF (tables/inverter_slow.tsv, L 0.26 wn 0.5 wp 1)
 xpt1 t1 t1b vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
 
 xpa4 v4 tc vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
 xpb4 v4 s1 vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
 xpc4 v4 s0 vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
 xpk4 x4 ck v4 vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
-xna4 x4 tc wa4 vss sg13_lv_nmos w=0.9u l=0.26u ng=1 ad=0.31p as=0.31p pd=2.48u ps=2.48u
-* three nmos in series
+xna4 x4 tc wa4 vss sg13_lv_nmos w=0.9u l=0.26u ng=1 ad=0.31p as=0.31p pd=2.48u ps=2.48u  $ three nmos in series
 xnb4 wa4 s1 wb4 vss sg13_lv_nmos w=0.9u l=0.26u ng=1 ad=0.31p as=0.31p pd=2.48u ps=2.48u
 xnc4 wb4 s0 vss vss sg13_lv_nmos w=0.9u l=0.26u ng=1 ad=0.31p as=0.31p pd=2.48u ps=2.48u
 xff4 vdd vss ck x4 t2b counters_flop
-xnt2 t2 t2b vss vss sg13_lv_nmos w=0.4u l=0.26u ng=1 ad=0.14p as=0.14p pd=1.48u ps=1.48u
+xnt2 t2 t2b vss vss sg13_lv_nmos w=0.4u l=0.26u ng=1 ad=0.14p as=0.14p pd=1.48u ps=1.48u  $ nearest row 152 ps into 10 fF (tables/inverter_slow.tsv, L 0.26 wn 0.5 wp 1)
 xpt2 t2 t2b vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
 
 * wire loads
@@ -178,12 +170,10 @@ cw_wb4 wb4 vss 2f
 
 * tspc precharge and output stages, qb takes x at the rising edge and holds it while clk is low
 .subckt counters_flop vdd vss clk x qb
-xp1 y clk vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
-* twice minimum length, since pclk is at most a third of the ring rate
-xn1 y x y1 vss sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
-* evaluation pair wider than the output pulldown, so y falls before qb can dip far
+xp1 y clk vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u  $ twice minimum length, since pclk is at most a third of the ring rate, nearest row 120 ps into 5 fF (tables/inverter_slow.tsv, L 0.26 wn 0.5 wp 0.75)
+xn1 y x y1 vss sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u  $ evaluation pair wider than the output pulldown, so y falls before qb can dip far
 xn2 y1 clk vss vss sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
-xp2 qb y vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
+xp2 qb y vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u  $ nearest row 179 ps into 10 fF (tables/inverter_slow.tsv, L 0.26 wn 0.5 wp 0.75)
 xn3 qb clk q1 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xn4 q1 y vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cw_y y vss 2f

@@ -3,20 +3,17 @@
 .subckt cp vdd vss up upb dn dnb cp_en icpref i0 i1 i2 i3 i4 i5 i6 out
 
 * unit current input
-xnref icpref icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8
-* eight 0.75 uA units take the 6 uA of icpref, long so the diode sits at 0.4 to 0.48 V
+xnref icpref icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8  $ eight 0.75 uA units take the 6 uA of icpref, long so the diode sits at 0.4 to 0.48 V
 
 * binary dac
-xnb0 db0 icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
-* the dac bits are whole units of the input diode, 1 to 64
+xnb0 db0 icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1  $ the dac bits are whole units of the input diode, 1 to 64
 xnb1 db1 icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=2
 xnb2 db2 icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
 xnb3 db3 icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8
 xnb4 db4 icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=16
 xnb5 db5 icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=32
 xnb6 db6 icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=64
-xns0 pgate i0 db0 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
-* bit switches scale with their bit, so each drops the same few mV
+xns0 pgate i0 db0 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1  $ bit switches scale with their bit, so each drops the same few mV
 xns1 pgate i1 db1 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=2
 xns2 pgate i2 db2 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
 xns3 pgate i3 db3 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8
@@ -25,76 +22,54 @@ xns5 pgate i5 db5 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68
 xns6 pgate i6 db6 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=64
 
 * pmos reference
-xpd pdeg pgate vdd vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u
-* wide enough to stay near weak inversion at 95 uA, which leaves the cascode its headroom
-xpdc pgate pcas pdeg vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u
-* same size as the source it cascodes
+xpd pdeg pgate vdd vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ wide enough to stay near weak inversion at 95 uA, which leaves the cascode its headroom, gm/ID 11 at L = 1 um, 1.1 uA/um at 95 uA (tables/gmid_pmos_typ.tsv)
+xpdc pgate pcas pdeg vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ same size as the source it cascodes
 
 * cascode bias
 * Each cascode gate is a diode fed by a quarter copy of the dac current, so the mirror drop tracks
 * the code from 0.75 to 95 uA instead of starving the cascode at one end of the range.
-xpbd pcas pcas vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-* sets the pmos mirror drop to about 0.17 V at code 127 and 0.08 V at code 10
-xnbq pcas ngate vss vss sg13_lv_nmos w=12u l=2u ng=2 ad=2.04p as=2.04p pd=13.4u ps=13.4u
-* quarter of the nmos mirror
-xnbd ncas ncas vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* sets the nmos mirror drop to 0.2 to 0.3 V at slow, from code 10 to 127
-xpbq ncas pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=2 ad=4.08p as=4.08p pd=25.4u ps=25.4u
-* quarter of the pmos mirror
+xpbd pcas pcas vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u  $ sets the pmos mirror drop to about 0.17 V at code 127 and 0.08 V at code 10, gm/ID 11 at L = 1 um, 1.2 uA/um at code 40 (tables/gmid_pmos_typ.tsv)
+xnbq pcas ngate vss vss sg13_lv_nmos w=12u l=2u ng=2 ad=2.04p as=2.04p pd=13.4u ps=13.4u  $ quarter of the nmos mirror
+xnbd ncas ncas vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ sets the nmos mirror drop to 0.2 to 0.3 V at slow, from code 10 to 127
+xpbq ncas pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=2 ad=4.08p as=4.08p pd=25.4u ps=25.4u  $ quarter of the pmos mirror
 
 * up source
-xps uss pgate vdd vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u
-* copy of xpd
-xpsc ucom pcas uss vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u
-* copy of xpdc
+xps uss pgate vdd vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ copy of xpd
+xpsc ucom pcas uss vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ copy of xpdc
 
 * copy into the nmos reference
-xpm mss pgate vdd vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u
-* copy of xpd
-xpmc nref pcas mss vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u
-* copy of xpdc
+xpm mss pgate vdd vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ copy of xpd
+xpmc nref pcas mss vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ copy of xpdc
 
 * nmos reference
 * The mirror gate is taken through a follower because at low codes the mirror runs in weak
 * inversion with a gate below 0.25 V, too low to keep the reference cascode saturated.
-xndc nref ncas ndeg vss sg13_lv_nmos w=192u l=2u ng=8 ad=32.6p as=32.6p pd=198u ps=198u
-* wide so its drop at 95 uA fits under the 0.35 V window floor
-xnf vdd nref ngate vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
-* weak inversion shift of about 0.12 V
-xnfb ngate icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
-* one unit, 0.75 uA, enough for the gate load of the nmos mirrors
-xnd ndeg ngate vss vss sg13_lv_nmos w=48u l=2u ng=4 ad=8.16p as=8.16p pd=51u ps=51u
-* long for matching, wide to stay near weak inversion at 95 uA
+xndc nref ncas ndeg vss sg13_lv_nmos w=192u l=2u ng=8 ad=32.6p as=32.6p pd=198u ps=198u  $ wide so its drop at 95 uA fits under the 0.35 V window floor
+xnf vdd nref ngate vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u  $ weak inversion shift of about 0.12 V, gm/ID 30 at L = 0.5 um, 0.076 uA/um (tables/gmid_nmos_typ.tsv)
+xnfb ngate icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1  $ one unit, 0.75 uA, enough for the gate load of the nmos mirrors
+xnd ndeg ngate vss vss sg13_lv_nmos w=48u l=2u ng=4 ad=8.16p as=8.16p pd=51u ps=51u  $ long for matching, wide to stay near weak inversion at 95 uA
 
 * dn sink
-xnsc dcom ncas dss vss sg13_lv_nmos w=192u l=2u ng=8 ad=32.6p as=32.6p pd=198u ps=198u
-* copy of xndc
-xnsk dss ngate vss vss sg13_lv_nmos w=48u l=2u ng=4 ad=8.16p as=8.16p pd=51u ps=51u
-* copy of xnd
+xnsc dcom ncas dss vss sg13_lv_nmos w=192u l=2u ng=8 ad=32.6p as=32.6p pd=198u ps=198u  $ copy of xndc
+xnsk dss ngate vss vss sg13_lv_nmos w=48u l=2u ng=4 ad=8.16p as=8.16p pd=51u ps=51u  $ copy of xnd
 
 * steering switches
 * Minimum length here because their drop at 95 uA comes out of the 0.35 V headroom.
-xpsw_out out pout ucom vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=2.72p pd=18.7u ps=18.7u
-* about 70 mV at 95 uA with out at the window top, kept narrow for its charge injection
-xpsw_dum dummy pdum ucom vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=2.72p pd=18.7u ps=18.7u
-* matches xpsw_out so the source node does not move when the current is steered
-xnsw_out out nout dcom vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
-* about 25 mV at 95 uA with out at the window floor
-xnsw_dum dummy ndum dcom vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
-* matches xnsw_out
+xpsw_out out pout ucom vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=2.72p pd=18.7u ps=18.7u  $ about 70 mV at 95 uA with out at the window top, kept narrow for its charge injection
+xpsw_dum dummy pdum ucom vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=2.72p pd=18.7u ps=18.7u  $ matches xpsw_out so the source node does not move when the current is steered
+xnsw_out out nout dcom vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u  $ about 25 mV at 95 uA with out at the window floor
+xnsw_dum dummy ndum dcom vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u  $ matches xnsw_out
 
 * enable
-xpen cp_enb cp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* drives four gate inputs
+xpen cp_enb cp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives four gate inputs, 55 ps into 20 fF (tables/inverter_typ.tsv, L 0.13 wn 1 wp 2)
 xnen cp_enb cp_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * up gating
-xpua1 upoff up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* each drives one latch input, about 15 fF
+xpua1 upoff up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ each drives one latch input, about 15 fF, 55 ps into 20 fF (tables/inverter_typ.tsv, L 0.13 wn 1 wp 2)
 xpua2 upoff cp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xnua1 upoff up nua vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xnua2 nua cp_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpub1 pub upb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpub1 pub upb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 55 ps into 20 fF (tables/inverter_typ.tsv, L 0.13 wn 1 wp 2)
 xpub2 upon cp_enb pub vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xnub1 upon upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnub2 upon cp_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -102,8 +77,7 @@ xnub2 upon cp_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.
 * up make-before-break
 * A cross-coupled nor pair drives the pmos switches, so pout and pdum are never high together and
 * the up source always has a path.
-xpuo1 puo upon vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=2.04p pd=13.4u ps=13.4u
-* series pull-up into about 30 fF of switch gate
+xpuo1 puo upon vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=2.04p pd=13.4u ps=13.4u  $ series pull-up into about 30 fF of switch gate, nearest row 40 ps into 20 fF (tables/inverter_typ.tsv, L 0.13 wn 2 wp 3)
 xpuo2 pout pdum puo vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=2.04p pd=13.4u ps=13.4u
 xnuo1 pout upon vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xnuo2 pout pdum vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -113,20 +87,18 @@ xnud1 pdum upoff vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.6
 xnud2 pdum pout vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * dn gating
-xpda1 dnoff dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* each drives one latch input, about 15 fF
+xpda1 dnoff dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ each drives one latch input, about 15 fF, 55 ps into 20 fF (tables/inverter_typ.tsv, L 0.13 wn 1 wp 2)
 xpda2 dnoff cp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xnda1 dnoff dn nda vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xnda2 nda cp_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpdb1 pdb dnb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpdb1 pdb dnb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 55 ps into 20 fF (tables/inverter_typ.tsv, L 0.13 wn 1 wp 2)
 xpdb2 dnon cp_enb pdb vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xndb1 dnon dnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xndb2 dnon cp_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * dn make-before-break
 * A cross-coupled nand pair drives the nmos switches, so nout and ndum are never low together.
-xpdo1 nout dnoff vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* about 15 fF of switch gate
+xpdo1 nout dnoff vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ about 15 fF of switch gate, 40 ps into 20 fF (tables/inverter_typ.tsv, L 0.13 wn 2 wp 3)
 xpdo2 nout ndum vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xndo1 nout dnoff ndo vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xndo2 ndo ndum vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -136,31 +108,24 @@ xndd1 ndum dnon ndd vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68
 xndd2 ndd nout vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * follower bias
-xntn ntail icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8
-* 6 uA tails, enough to sink the up/dn mismatch at code 127
+xntn ntail icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8  $ 6 uA tails, enough to sink the up/dn mismatch at code 127
 xnbp pbias icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8
-xpbb pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
-* drop of about 0.1 V for the pmos tail
+xpbb pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u  $ drop of about 0.1 V for the pmos tail, gm/ID 12 at L = 1 um, 0.88 uA/um (tables/gmid_pmos_typ.tsv)
 xptp ptail pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
 
 * dummy follower
 * Two unity-gain stages in parallel cover the window, the pmos pair at the bottom and the nmos
 * pair at the top.
-xpi1 pl out ptail vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
-* weak inversion for input range
+xpi1 pl out ptail vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u  $ weak inversion for input range, gm/ID 20 at L = 0.5 um, 0.44 uA/um (tables/gmid_pmos_typ.tsv)
 xpi2 dummy dummy ptail vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
-xnl1 pl pl vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* long load keeps the follower offset to a few mV
+xnl1 pl pl vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ long load keeps the follower offset to a few mV
 xnl2 dummy pl vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xni1 nl out ntail vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* weak inversion for input range
+xni1 nl out ntail vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ weak inversion for input range, gm/ID 23 at L = 0.5 um, 0.71 uA/um (tables/gmid_nmos_typ.tsv)
 xni2 dummy dummy ntail vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xpl1 nl nl vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* long load keeps the follower offset to a few mV
+xpl1 nl nl vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ long load keeps the follower offset to a few mV
 xpl2 dummy nl vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-xcdum dummy vss cap_cmim w=30u l=30u
-* 1.35 pF, so 95 uA from one branch alone for 1.4 ns moves the dummy by 0.1 V
+xcdum dummy vss cap_cmim w=30u l=30u  $ 1.35 pF, so 95 uA from one branch alone for 1.4 ns moves the dummy by 0.1 V
 
 * wire loads
 cw_pgate pgate vss 30f

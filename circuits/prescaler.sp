@@ -3,8 +3,7 @@
 .subckt prescaler vdd vss clk mc rstb pout
 
 * reset and mode inverters
-xnr rst rstb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* static inputs, smallest useful device
+xnr rst rstb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static inputs, smallest useful device
 xpr rst rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnm mcb mc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpm mcb mc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -17,19 +16,17 @@ xff2 vdd vss clk d2 rst q2b prescaler_flop
 * NOR1 goes high only in state 11 with mc high, and NOR2 then stops q2 from rising, so 11 returns to 00
 * and one input cycle is swallowed. Both gates sit in the one-cycle loop from q2b to d2, so they are
 * sized for speed at 1.25 GHz, slow corner.
-xpa1 a1 mcb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* series pmos pair at twice the nmos width of a plain inverter
+xpa1 a1 mcb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ series pmos pair at twice the nmos width of a plain inverter, 58 ps into 5 fF (tables/inverter_slow.tsv, L 0.13 wn 0.5 wp 1)
 xpa2 nor1 q2b a1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xna1 nor1 mcb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xna2 nor1 q2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpb1 b1 q1b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpb1 b1 q1b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 58 ps into 5 fF (tables/inverter_slow.tsv, L 0.13 wn 0.5 wp 1)
 xpb2 d2 nor1 b1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xnb1 d2 q1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xnb2 d2 nor1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * output driver
-xno pout q1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* drives the counters' clock buffer and 4 fF of wire
+xno pout q1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ drives the counters' clock buffer and 4 fF of wire, 43 ps into 5 fF (tables/inverter_slow.tsv, L 0.13 wn 1 wp 2)
 xpo pout q1b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * wire loads
@@ -49,22 +46,19 @@ cw_b1 b1 vss 2f
 .subckt prescaler_flop vdd vss clk d rst qb
 
 * input stage, x follows d while clk is low
-xp1 x1 d vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* minimum length, and a series pair wide enough to pull x up within half a 1.25 GHz cycle at slow
+xp1 x1 d vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ minimum length, and a series pair wide enough to pull x up within half a 1.25 GHz cycle at slow, 58 ps into 5 fF (tables/inverter_slow.tsv, L 0.13 wn 0.5 wp 0.75)
 xp2 x clk x1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xn1 x d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * precharge stage, y falls at the rising edge when x is high
 xp3 y1 clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* as wide as the precharge device, with which it is in series
-xp4 y rst y1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xn2 y x y2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* evaluation pair wider than the output pulldown, so y falls before qb can dip
+xp4 y rst y1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ as wide as the precharge device, with which it is in series
+xn2 y x y2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ evaluation pair wider than the output pulldown, so y falls before qb can dip, 58 ps into 5 fF (tables/inverter_slow.tsv, L 0.13 wn 0.5 wp 0.75)
 xn3 y2 clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xn4 y rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * output stage, qb holds while clk is low
-xp5 qb y vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xp5 qb y vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ 86 ps into 10 fF (tables/inverter_slow.tsv, L 0.13 wn 0.5 wp 1.25)
 xn5 qb clk q1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
 xn6 q1 y vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
 

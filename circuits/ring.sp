@@ -5,9 +5,9 @@
 * current master
 * The vtoi sinks ictl through xrb, so the drop across xrb biases the cascode gate and no second
 * bias branch is needed. About 0.11 V is left across xmm, which keeps vrail headroom at 1.14 V.
-xmm am dm vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u  $ wide for a low source-gate voltage, so ictl stays above 0.45 V at the slow window top (runs/ring/d3)
+xmm am dm vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u  $ wide for a low source-gate voltage, so ictl stays above 0.45 V at the slow window top, vgs 0.525 V at L = 0.5 um, 2.4 uA/um (tables/gmid_pmos_typ.tsv)
 xmmc dm ictl am am sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u  $ matches xmm, own well against body effect
-xrb dm ictl vss rppd w=1u l=4u b=0  $ 1.1 kohm, 0.09 V at 80 uA (runs/ring/op_rb)
+xrb dm ictl vss rppd w=1u l=4u b=0  $ 1.1 kohm, 0.09 V at 80 uA
 xcdm dm vdd cap_cmim w=25u l=25u  $ 0.94 pF, ties the gate to vdd at the 20 MHz ripple
 xcict ictl vdd cap_cmim w=25u l=25u
 
@@ -22,7 +22,7 @@ xcrail vrail vss cap_cmim w=25u l=25u  $ 0.94 pF, supplies the stages' edge curr
 
 * stages
 * The pmos is at minimum length because its threshold of about 0.47 V sets the rail. At 0.26 um
-* the rail sat 0.05 V higher and the source ran out of headroom sooner (runs/ring/t2_a against t2_c).
+* the rail sat 0.05 V higher and the source ran out of headroom sooner.
 xp1 n2 out vrail vrail sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u  $ about 5x the nmos for equal edges at a 0.8 V rail
 xn1 n2 out vss vss sg13_lv_nmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ twice minimum length for flicker noise
 xp2 n3 n2 vrail vrail sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u

@@ -3,24 +3,24 @@
 .subckt vtoi vdd vss vctrl ibias ictl
 
 * bias from ibias
-xmb0 ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 10 uA reference diode
+xmb0 ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 10 uA reference diode, gm/ID 10 at L = 1 um, 5.3 uA/um (tables/gmid_nmos_typ.tsv)
 xmb1 pb ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmbp pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmbp pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ pmos reference diode, gm/ID 8 at L = 1 um, 2.4 uA/um (tables/gmid_pmos_typ.tsv)
 xmb3 vcn pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmb2 vcn vcn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ weak diode, holds the output cascode source near 0.4 V
 
 * nmos input pair, active in the upper part of the window
-xmnt tn ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 10 uA tail
-xmna gp vctrl tn vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmnt tn ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 10 uA tail, gm/ID 10 at L = 1 um, 5.3 uA/um (tables/gmid_nmos_typ.tsv)
+xmna gp vctrl tn vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ gm/ID 20 at L = 0.5 um, 1.2 uA/um (tables/gmid_nmos_typ.tsv)
 xmnb dn x tn vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmld dn dn vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ long, so its diode sits close to gp and the offset stays small
+xmld dn dn vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ long, so its diode sits close to gp and the offset stays small, gm/ID 8 at L = 1 um, 2.4 uA/um (tables/gmid_pmos_typ.tsv)
 xmlo gp dn vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * pmos input pair, active in the lower part of the window
 * The pair is narrow and its tail is 20 uA so that its common source stays above gp at the
-* window bottom at fast. An 8 um pair left x 20 mV above vctrl there (runs/ring/d2_fast).
-xmpt tp pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-xmpa gp vctrl tp tp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* window bottom at fast. An 8 um pair left x 20 mV above vctrl there.
+xmpt tp pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ gm/ID 8 at L = 1 um, 2.2 uA/um at the window bottom (tables/gmid_pmos_typ.tsv)
+xmpa gp vctrl tp tp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ gm/ID 4 at L = 0.5 um, 9.3 uA/um at the window bottom (tables/gmid_pmos_typ.tsv)
 xmpb dp x tp tp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmkd dp dp vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ narrow and long to lift its diode toward gp
 xmko gp dp vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -28,11 +28,11 @@ xmko gp dp vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1
 * resistor driver and its copy
 * The resistor is driven from a pmos so that x can reach vdd - 0.35 V. An nmos follower would
 * need its gate a threshold above the window top.
-xm1 x gp vdd vdd sg13_lv_pmos w=30u l=1u ng=2 ad=5.7p as=10.2p pd=30.8u ps=61.4u  $ 40 um and 20 um both left Kv 17 to 35% off its mean at the slow window top (runs/ring/sv_try_slow)
+xm1 x gp vdd vdd sg13_lv_pmos w=30u l=1u ng=2 ad=5.7p as=10.2p pd=30.8u ps=61.4u  $ 40 um and 20 um both left Kv 17 to 35% off its mean at the slow window top, gm/ID 9 at L = 1 um, 1.9 uA/um mid-window (tables/gmid_pmos_typ.tsv)
 xr x vss vss rppd w=1u l=60u b=0  $ 16 kohm, sets Kv
 xmbl x ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 20 uA bleed keeps xm1 conducting at the window bottom, so gp stays in the pmos pair's range
 xm2 dd gp vdd vdd sg13_lv_pmos w=30u l=1u ng=2 ad=5.7p as=10.2p pd=30.8u ps=61.4u
-xmd dd dd vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
+xmd dd dd vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u  $ gm/ID 8 at L = 1 um, 8.4 uA/um (tables/gmid_nmos_typ.tsv)
 xcgp gp vdd cap_cmim w=20u l=20u  $ 0.6 pF, dominant pole of the loop, tied to vdd for supply rejection
 
 * current clamp
@@ -45,7 +45,7 @@ xmk gp d3 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 * output
 xmo s dd vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
 xmoff s ibias vss vss sg13_lv_nmos w=2.4u l=1u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u  $ 12 uA, with the bleed a 32 uA offset
-xmcas ictl vcn s vss sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+xmcas ictl vcn s vss sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ gm/ID 10 at L = 0.5 um, 9.8 uA/um (tables/gmid_nmos_typ.tsv)
 
 * wire loads
 cw_gp gp vss 5f
