@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # development loop: the analog blocks named in BLOCKS run on transistors, the others behavioural,
 # with the divider and the modulator behavioural in one Icarus instance
-# usage: benches/dev/loop.sh CORNER "BLOCKS" FOLDER [BAND VCTRL ICP_CODE]
+# usage: benches/dev/loop.sh CORNER "BLOCKS" FOLDER [BAND VCTRL ICP_CODE KV]
 set -euo pipefail
 corner=$1 blocks=$2 folder=$3
-band=${4:-3} vctrl=${5:-0.6} code=${6:-34}
+band=${4:-3} vctrl=${5:-0.6} code=${6:-34} kv=${7:-547e6}
 root=$(cd "$(dirname "$0")/../.." && pwd)
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 
@@ -95,5 +95,5 @@ if grep -v "frequency 0 is not positive" run.log | grep -q "Error\|error:"; then
     grep -m3 "Error\|error:" run.log >&2
     exit 1
 fi
-printf 'band %s\nvctrl %s\nfrequency 985e6\nkv 0\nicp_code %s\n' "$band" "$vctrl" "$code" > search.txt
+printf 'band %s\nvctrl %s\nfrequency 985e6\nkv %s\nicp_code %s\n' "$band" "$vctrl" "$kv" "$code" > search.txt
 "$root/build/bin/lock_bench" --measure-only "$folder"
