@@ -17,7 +17,7 @@ esac
 
 mkdir -p "$folder"
 folder=$(cd "$folder" && pwd)
-iverilog -g2012 -o "$folder/divider_mash.vvp" "$root/benches/dev/behavioural/divider_mash.sv" "$root/rtl/mash.sv"
+iverilog -g2012 -s divider_mash -o "$folder/divider_mash.vvp" "$root/benches/dev/behavioural/divider_mash.sv" "$root/benches/cosim/mash_cosim.sv" "$root/rtl/mash.sv"
 
 {
     echo "* development loop, on transistors: ${blocks:-none}"
