@@ -33,7 +33,41 @@ Each leaf is one subcircuit in circuits/, and the top subcircuit poptile (circui
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is laid out yet), simulated by `signoff run signoff/poptile.toml` in a clean clone of commit 6e29d9f with ngspice 45 and the kit's corner models: typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). No figure comes from a model yet, and none from an extracted layout. Random jitter and phase noise are not estimated yet. Rows marked open stand in signoff/pending.
+
+| Row | Limit | typ | slow | fast | Bench | Status |
+|---|---|---|---|---|---|---|
+| range_low | at most 0.55 GHz | 0.424 | 0.345 | 0.513 | ring | met |
+| range_high | at least 1.0 GHz | 1.502 | 1.223 | 1.774 | ring | met |
+| band_overlap | at least 15% | 53.8 | 31.8 | 66.1 | ring | met |
+| division | 0 wrong counts | 0 | 0 | 0 | divider | met |
+| division_cases | at least 60 cases | 60 | 60 | 60 | divider | met |
+| supply_jitter | at most 5 ps pk-pk, slow | 4.40 | 10.36 | 3.42 | supply | open at slow |
+| power | at most 50 mW, typ | LOCK_POWER | | | lock | met |
+| lock_typ | locked, typ | LOCK_TYP | | | lock | met |
+| lock_corners | locked at every corner | LOCK_TYP | LOCK_SLOW | LOCK_FAST | lock | open |
+| vtoi_kv_flatness | Kv within 15% of its mean | 6.4% | 8.3% | 10.6% | vtoi | met |
+| ring_duty_low, ring_duty_high | 45 to 55% | 49.6 to 50.4 | 49.8 to 50.7 | 49.3 to 50.0 | ring | met |
+| ring_clamp | at most 1.25 GHz | 1.63 | 1.30 | 1.94 | ring | open |
+| bias_supply_rejection | at most 0.05% | 0.043 | 0.036 | 0.067 | bias | open at fast |
+| pump_mismatch | at most 3% | 1.28 | 1.73 | 1.40 | pump | met |
+| pump_leakage | at most 10 nA | 0.017 | 1.83 | 0.031 | pump | met |
+| pfd_reset_low, pfd_reset_high | 150 to 300 ps | 207 | 265 | 172 | pump | met |
+| retime_margin | at least 100 ps | 183 | 260 | 132 | divider | met |
+
+The rows of the loop model (search_coverage, bandwidth, phase_margin, hop_in_band, jitter, model_agreement), of the spur bench (ref_spur), of the logic bench and of the OpenROAD flow have no bench yet and are open. The goal on total power waits for the flow's logic power.
+
+The ring's gain (ring bench, schematic) runs from 894 MHz/V in band 0 to 367 MHz/V in band 7 at typical, 678 to 260 MHz/V at slow and 1059 to 469 MHz/V at fast. The tuning curves are in doc/plots/tuning.png.
+
+## Lock run
+
+The lock bench (tools/lock_bench) finds the band and vctrl that hold 985 MHz from short runs of the ring chain at the corner, sets the pump code for a 0.85 MHz loop bandwidth from the measured Kv, and runs the whole transistor deck of poptile with the MASH in d_cosim for 6 us: INT 24, FRAC 40960, the C1 and C2 voltages preset, and a 2 ns phase error on the reference. FRAC steps to 0.650 (42598) at 3 us. The loop counts as locked when, over the 40 reference cycles before the step and over the last 40, no cycle slips, every phase error lies within 2.5 VCO periods, and the residual phase error moves by less than 20 ps between consecutive 8-cycle means. The residual is the measured error less the phase error that the designed loop shows when driven by the run's own ratio sequence (doc/failures/lock-rule-quantization.md), and the bench also prints the worst step of the open-loop residual (open_loop_step_ps).
+
+| Corner | Band | Pump code | vctrl | Locked | Settled | Worst 8-cycle step, before / end | open_loop_step_ps | Power | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|
+LOCK_ROWS
+
+The transient runs at one fiftieth of the ring period, trap, one thread, and takes far longer than the 25 minutes a corner of the plan, so the lock bench sets the whole CI run's length. The two-run form that the specification allows for such runs is not built yet and is listed in signoff/pending. The phase error of the typical run is plotted in doc/plots/lock.png: the divider edge starts 2.2 ns late, and the error settles in about 2 us to a static offset near 250 ps. The offset follows from the pump's UP pulse reaching its switch later and shorter than DN, which the pump bench's waveforms show. After the FRAC step the 8-cycle mean rises by about 200 ps and returns within about 1.5 us.
 
 ## Sign-off and tests
 
@@ -49,7 +83,6 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 Other tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (the MASH runs inside ngspice through d_cosim), g++ 12 and the IHP SG13G2 PDK under PDK_ROOT. tools/setup.sh installs what is missing from Debian's packages.
 
-LOCK_TIME
 
 ## Documents
 
