@@ -43,9 +43,9 @@ Every figure below is from the schematic (no block is laid out yet), simulated b
 | division | 0 wrong counts | 0 | 0 | 0 | divider | met |
 | division_cases | at least 60 cases | 60 | 60 | 60 | divider | met |
 | supply_jitter | at most 5 ps pk-pk, slow | 4.40 | 10.36 | 3.42 | supply | open at slow |
-| power | at most 50 mW, typ | LOCK_POWER | | | lock | met |
-| lock_typ | locked, typ | LOCK_TYP | | | lock | met |
-| lock_corners | locked at every corner | LOCK_TYP | LOCK_SLOW | LOCK_FAST | lock | open |
+| power | at most 50 mW, typ | 1.51 mW | | | lock | met |
+| lock_typ | locked, typ | 1 | | | lock | met |
+| lock_corners | locked at every corner | 1 | 0 | no operating point | lock | open |
 | vtoi_kv_flatness | Kv within 15% of its mean | 6.4% | 8.3% | 10.6% | vtoi | met |
 | ring_duty_low, ring_duty_high | 45 to 55% | 49.6 to 50.4 | 49.8 to 50.7 | 49.3 to 50.0 | ring | met |
 | ring_clamp | at most 1.25 GHz | 1.63 | 1.30 | 1.94 | ring | open |
@@ -65,9 +65,13 @@ The lock bench (tools/lock_bench) finds the band and vctrl that hold 985 MHz fro
 
 | Corner | Band | Pump code | vctrl | Locked | Settled | Worst 8-cycle step, before / end | open_loop_step_ps | Power | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|
-LOCK_ROWS
+| typ | 2 | 31 | 0.721 V | 1 | 2.00 us | 15.9 / 9.2 ps | 36.2 ps | 1.51 mW | 77.1 |
+| slow | 1 | 38 | 0.749 V | 0 | 2.03 us | 8.5 / 33.9 ps | 62.1 ps | 1.36 mW | 70.5 |
+| fast | 3 | 27 | 0.656 V | no value | | | | | |
 
-The transient runs at one fiftieth of the ring period, trap, one thread, and takes far longer than the 25 minutes a corner of the plan, so the lock bench sets the whole CI run's length. The two-run form that the specification allows for such runs is not built yet and is listed in signoff/pending. The phase error of the typical run is plotted in doc/plots/lock.png: the divider edge starts 2.2 ns late, and the error settles in about 2 us to a static offset near 250 ps. The offset follows from the pump's UP pulse reaching its switch later and shorter than DN, which the pump bench's waveforms show. After the FRAC step the 8-cycle mean rises by about 200 ps and returns within about 1.5 us.
+At fast the whole deck finds no operating point, so the lock run there ends with an error (doc/failures/lock-fast-operating-point.md).
+
+The transient runs at one fiftieth of the ring period, trap, one thread. It takes 70 to 77 CPU minutes a corner, far over the 25 minutes a corner of the plan, so the lock bench sets the length of a whole CI run (about 90 minutes on 8 cores, against the 30 minutes aimed at). The CPU minutes in the table were taken while other simulations shared the machine. The two-run form that the specification allows for such runs is not built yet and is listed in signoff/pending. The phase error of the typical run is plotted in doc/plots/lock.png: the divider edge starts 2.2 ns late, and the error settles in about 2 us to a static offset near 250 ps. The offset follows from the pump's UP pulse reaching its switch later and shorter than DN, which the pump bench's waveforms show. After the FRAC step the 8-cycle mean rises by about 200 ps and returns within about 1.5 us.
 
 ## Sign-off and tests
 

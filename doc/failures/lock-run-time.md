@@ -5,3 +5,5 @@ The first ring-chain runs of the lock bench (bias, vtoi, ring and buffer with th
 The chain runs were cut to 100 ns, with the frequency read from 40 ns on. The frequency had settled to within 0.02% after 25 ns in the 300 ns run, so the shorter run loses no accuracy that the band search needs.
 
 The closed-loop deck has the same problem. A 500 ns run of it, with every block on transistors except a stand-in current source for the bias, took 463 s of transient time (32508 accepted and 7450 rejected time points, 4.5 iterations each). The 6 us run would therefore take about 90 minutes a corner, against the 30 minutes that the specification allows before the two shorter runs take its place. This is not fixed in the lock bench.
+
+Measured in the first whole run of the closed loop, the transient took 77 CPU minutes at typical and 70 at slow, with the XSPICE truncation tolerance held at 7 (`.options xtrtol=7`; ngspice otherwise cuts it to 1 for A devices and takes about a fifth more time points). The two-run form is listed in signoff/pending.
