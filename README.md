@@ -2,7 +2,7 @@
 
 poptile is a fractional-N ring PLL clock IP for the per-tile DVFS clocks of a many-core accelerator on IHP SG13G2. It multiplies a 40 MHz reference to any frequency from 0.55 to 1.0 GHz, drives the tile's 100 fF clock load, and is retuned while the tile runs. Its feedback divider is a true single-phase clock (TSPC) pulse-swallow divider: a TSPC 3/4 prescaler with reset and NOR mode control ahead of TSPC program and swallow counters, dividing by every integer from 12 to 31. A second-order MASH 1-1 in SystemVerilog moves the ratio every reference cycle.
 
-This release holds the first closed loop: every analog block as a transistor subcircuit, the MASH in RTL, and a transistor lock run at 985 MHz. The start-up sequencer, band search, pump table, lock detector, hop control, register block, the loop model, the prescaler layout and the OpenROAD flow are not built yet, and stand in signoff/pending.
+This version holds the first closed loop: every analog block as a transistor subcircuit, the MASH in RTL, and a transistor lock run at 985 MHz. The start-up sequencer, band search, pump table, lock detector, hop control, register block, the loop model, the prescaler layout and the OpenROAD flow are not built yet, and stand in signoff/pending.
 
 ## Block diagram
 
