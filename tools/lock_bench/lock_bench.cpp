@@ -49,7 +49,8 @@ constexpr double chain_tolerance = 1e-3;
 constexpr double kv_step = 0.02;
 constexpr int bisections = 10;
 
-constexpr double power_from = 1e-6;
+// the ratio codes are read from here on, once the modulator is out of reset
+constexpr double codes_from = 1e-6;
 constexpr double power_window = 1e-6;
 constexpr double pi = 3.14159265358979323846;
 
@@ -441,7 +442,7 @@ Result measure_lock(const std::string& dir, double vdd, const Search& search)
     measure::PhaseError phase = measure::phase_error(reference_edges, divider_edges, end);
 
     // which divider period each code is taken up in
-    std::size_t first = std::size_t(std::lower_bound(divider_edges.begin(), divider_edges.end(), power_from) - divider_edges.begin());
+    std::size_t first = std::size_t(std::lower_bound(divider_edges.begin(), divider_edges.end(), codes_from) - divider_edges.begin());
     int latency = measure::ratio_latency(ratio, divider_edges, first, divider_edges.size() - 1, 3);
     std::vector<double> ratios = measure::divider_ratios(ratio, divider_edges, latency);
     note("ratio code latency of " + std::to_string(latency) + (latency == 1 ? " divider period" : " divider periods"));
