@@ -6,6 +6,7 @@ BENCH ?= ring
 
 BIN := build/bin
 MEASURE := tools/measure/measure.cpp tools/measure/measure.hpp
+SPICE := tools/bench/spice.cpp tools/bench/spice.hpp
 
 .PHONY: all setup tools tables cosim unit rtl-test signoff test lock sim plots plots-setup clean
 
@@ -23,8 +24,8 @@ $(BIN)/sweep: tools/sweep/sweep.cpp tools/sweep/sweep.hpp | $(BIN)
 $(BIN)/test_sweep: tests/test_sweep.cpp tools/sweep/sweep.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/sweep -o $@ tests/test_sweep.cpp
 
-$(BIN)/lock_bench: tools/lock_bench/lock_bench.cpp $(MEASURE) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/measure -o $@ tools/lock_bench/lock_bench.cpp tools/measure/measure.cpp
+$(BIN)/lock_bench: benches/lock/lock_bench.cpp $(MEASURE) $(SPICE) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/measure -Itools/bench -o $@ benches/lock/lock_bench.cpp tools/measure/measure.cpp tools/bench/spice.cpp
 
 $(BIN)/test_measure: tests/test_measure.cpp $(MEASURE) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/measure -o $@ tests/test_measure.cpp tools/measure/measure.cpp

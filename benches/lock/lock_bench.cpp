@@ -1,9 +1,7 @@
 #include "measure.hpp"
+#include "spice.hpp"
 
-#include <fcntl.h>
-#include <sys/resource.h>
 #include <sys/stat.h>
-#include <sys/wait.h>
 #include <unistd.h>
 
 #include <algorithm>
@@ -22,6 +20,15 @@
 namespace {
 
 using measure::Error;
+using bench::Chain;
+using bench::Setting;
+using bench::code;
+using bench::fixed;
+using bench::held;
+using bench::includes;
+using bench::read_text;
+using bench::run_ngspice;
+using bench::write_text;
 
 // frequency plan of the lock run
 constexpr double target = 985e6;
@@ -43,8 +50,6 @@ constexpr int icp_top = 127;
 
 // ring chain runs
 constexpr double window_edge = 0.35;
-constexpr double chain_time = 100e-9;
-constexpr double chain_settle = 40e-9;
 constexpr double chain_tolerance = 1e-3;
 constexpr double kv_step = 0.02;
 constexpr int bisections = 10;
@@ -53,16 +58,6 @@ constexpr int bisections = 10;
 constexpr double codes_from = 1e-6;
 constexpr double power_window = 1e-6;
 constexpr double pi = 3.14159265358979323846;
-
-struct Setting {
-    std::string corner;
-    double vdd = 0;
-    std::string dir;
-    std::string header;
-    std::string netlist;
-    std::string root;
-    std::string kit_cells;
-};
 
 struct Search {
     int band = -1;
@@ -74,204 +69,8 @@ struct Search {
 
 void note(const std::string& text)
 {
-    std::cerr << "lock_bench: " << text << "\n";
+    bench::note("lock_bench", text);
 }
-
-std::string fixed(double value, int digits)
-{
-    std::ostringstream text;
-    text << std::fixed << std::setprecision(digits) << value;
-    return text.str();
-}
-
-std::string environment(const char* name)
-{
-    const char* value = std::getenv(name);
-    if (!value || !*value)
-        throw Error(std::string("environment variable ") + name + " is not set");
-    return value;
-}
-
-Setting read_setting()
-{
-    Setting setting;
-    char here[4096];
-    if (!getcwd(here, sizeof here))
-        throw Error("cannot read the working directory");
-    setting.root = here;
-
-    // ngspice runs in the run folder, so every path is made absolute
-    auto absolute = [&](const std::string& path) { return path.front() == '/' ? path : setting.root + "/" + path; };
-    setting.corner = environment("SIGNOFF_CORNER");
-    setting.vdd = std::stod(environment("SIGNOFF_VDD"));
-    setting.dir = absolute(environment("SIGNOFF_DIR"));
-    setting.header = absolute(environment("SIGNOFF_HEADER"));
-    setting.netlist = absolute(environment("SIGNOFF_NETLIST"));
-    setting.kit_cells = environment("PDK_ROOT") + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
-    return setting;
-}
-
-std::string read_text(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file)
-        throw Error(path + ": cannot open");
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-void write_text(const std::string& path, const std::string& text)
-{
-    std::ofstream file(path);
-    file << text;
-    if (!file)
-        throw Error(path + ": cannot write");
-}
-
-// ngspice run
-double run_ngspice(const Setting& setting, const std::string& name)
-{
-    std::string deck = name + ".sp", log = setting.dir + "/" + name + ".log";
-    pid_t child = fork();
-    if (child < 0)
-        throw Error("fork failed");
-    if (child == 0) {
-        int out = open(log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        if (out < 0 || chdir(setting.dir.c_str()) != 0)
-            _exit(127);
-        dup2(out, 1);
-        dup2(out, 2);
-        execlp("ngspice", "ngspice", "-b", deck.c_str(), static_cast<char*>(nullptr));
-        _exit(127);
-    }
-
-    int status = 0;
-    rusage usage{};
-    if (wait4(child, &status, 0, &usage) < 0)
-        throw Error("wait for ngspice failed");
-    double cpu = double(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) + 1e-6 * double(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
-        throw Error("ngspice failed on " + deck + ", see " + log);
-
-    // ngspice keeps going after many faults, so its log is read as well
-    static const std::regex fault(R"(^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|)"
-                                  R"(Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|)"
-                                  R"(Unable to open input file|^Too (few|many) parameters for subcircuit|mash_cosim: )");
-    std::istringstream lines(read_text(log));
-    std::string line;
-    while (std::getline(lines, line))
-        if (std::regex_search(line, fault))
-            throw Error(log + ": " + line);
-    return cpu;
-}
-
-std::string includes(const Setting& setting, bool top)
-{
-    std::string text = ".include \"" + setting.header + "\"\n.include \"" + setting.netlist + "\"\n";
-    if (top)
-        text += ".include \"" + setting.root + "/circuits/poptile.sp\"\n";
-    // signoff adds no kit cells to a command's netlist. A cell defined twice keeps its first definition.
-    text += ".include \"" + setting.kit_cells + "\"\n";
-    return text;
-}
-
-std::string reference_source(double delay)
-{
-    std::ostringstream text;
-    text << "vref ref_source 0 pulse(0 {vdd} " << delay << " 100p 100p " << 0.5 / fref - 100e-12 << " " << 1 / fref << ")\n"
-         << "rref ref_source ref_gate 100\n"
-         << "xref ref_clk ref_gate vbench 0 sg13g2_buf_1\n";
-    return text.str();
-}
-
-std::string held(const std::string& node, bool high)
-{
-    return "v" + node + " " + node + "_level 0 dc " + (high ? "{vdd}" : "0") + "\nr" + node + " " + node + "_level " + node + " 1k\n";
-}
-
-std::string code(const std::string& prefix, int value, int bits)
-{
-    std::string text;
-    for (int bit = 0; bit < bits; ++bit)
-        text += held(prefix + std::to_string(bit), (value >> bit) & 1);
-    return text;
-}
-
-// the top's estimated wire loads on the nets that the ring chain shares with the loop
-std::string chain_wire_loads(const Setting& setting)
-{
-    static const std::regex load(R"(^(cw_\w+)\s+(ivtoi|ictl|vrail|ring_out|clk_pre|clk_ret|pout|mc|icpref|vctrl)\s+vss\s+(\S+))",
-                                 std::regex::icase);
-    std::istringstream lines(read_text(setting.root + "/circuits/poptile.sp"));
-    std::string line, text;
-    std::smatch match;
-    while (std::getline(lines, line))
-        if (std::regex_search(line, match, load))
-            text += match[1].str() + " " + match[2].str() + " 0 " + match[3].str() + "\n";
-    return text;
-}
-
-std::string chain_name(int band, double vctrl)
-{
-    return "chain_b" + std::to_string(band) + "_" + std::to_string(std::lround(vctrl * 1e5));
-}
-
-void write_chain_deck(const Setting& setting, int band, double vctrl)
-{
-    std::string name = chain_name(band, vctrl);
-    std::ostringstream deck;
-    deck << "poptile ring chain at the " << setting.corner << " corner, band " << band << " at vctrl " << fixed(vctrl, 4) << " V\n"
-         << includes(setting, false) << "\n"
-         << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
-         << reference_source(5e-9) << "\n"
-         << held("pll_en", true) << held("clk_en", true) << code("band", band, 3) << "\n"
-         << "vvctrl vctrl_level 0 dc " << fixed(vctrl, 5) << "\nrvctrl vctrl_level vctrl 10k\n\n"
-         << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias\n"
-         << "xvtoi vdd 0 vctrl ivtoi ictl vtoi\n"
-         << "xring vdd 0 ictl band0 band1 band2 ring_out vrail ring\n"
-         << "xbuffer vdd 0 ring_out clk_en clk_out clk_pre clk_ret buffer\n\n"
-         << "* next stages\n"
-         << "xprescaler vdd 0 clk_pre mc pll_en pout prescaler\n"
-         << "xretime vdd 0 clk_ret dout clk_div retime\n"
-         << held("mc", false) << held("dout", false)
-         << "xpump_input icpref icpref 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n"
-         << "cload clk_out 0 100f\n"
-         << chain_wire_loads(setting) << "\n"
-         << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
-         << ".ic v(ring_out)=0\n\n"
-         << ".control\nsave v(clk_out)\n"
-         << "tran 10p " << chain_time << " 0 20p\n"
-         << "wrdata " << name << ".txt v(clk_out)\n.endc\n.end\n";
-    write_text(setting.dir + "/" + name + ".sp", deck.str());
-}
-
-// ring chain search
-class Chain {
-public:
-    explicit Chain(const Setting& setting) : setting_(setting) {}
-
-    double frequency(int band, double vctrl)
-    {
-        auto key = std::make_pair(band, int(std::lround(vctrl * 1e5)));
-        if (auto found = cache_.find(key); found != cache_.end())
-            return found->second;
-
-        write_chain_deck(setting_, band, vctrl);
-        std::string name = chain_name(band, vctrl);
-        run_ngspice(setting_, name);
-        std::vector<measure::Trace> traces = measure::read_wrdata(setting_.dir + "/" + name + ".txt");
-        measure::Clock clk = measure::clock(traces.at(0), setting_.vdd / 2, chain_settle, traces.at(0).time.back());
-        double f = 1 / clk.period;
-        note("band " + std::to_string(band) + " at " + fixed(vctrl, 4) + " V runs at " + fixed(f / 1e6, 2) + " MHz");
-        cache_[key] = f;
-        return f;
-    }
-
-private:
-    const Setting& setting_;
-    std::map<std::pair<int, int>, double> cache_;
-};
 
 int pump_code(double kv)
 {
@@ -401,7 +200,7 @@ void write_lock_deck(const Setting& setting, const Search& search)
          << "cload clk_out 0 100f\n"
          << "xclk_div_load clk_div_load clk_div vbench 0 sg13g2_buf_1\n\n"
          << "* the first reference edge comes 2 ns after one divider period at 985 MHz\n"
-         << reference_source(first_edge - 50e-12) << "\n"
+         << bench::reference_source(first_edge - 50e-12, fref) << "\n"
          << held("pll_en", true) << held("cp_en", true) << held("force_mid", false) << held("clk_en", true)
          << code("band", search.band, 3) << code("icp", search.icp_code, 7) << "\n"
          << modulator() << "\n"
@@ -533,14 +332,14 @@ int main(int argc, char** argv)
             return 0;
         }
 
-        Setting setting = read_setting();
+        Setting setting = bench::read_setting();
         write_text(setting.dir + "/vdd.txt", fixed(setting.vdd, 4) + "\n");
 
         if (deck_only) {
             // the search is not run, so the lock deck takes a band and pump code that only stand in
-            write_chain_deck(setting, 0, setting.vdd / 2);
+            Chain(setting).write_deck(0, setting.vdd / 2);
             write_lock_deck(setting, Search{4, setting.vdd / 2, target, 500e6, pump_code(500e6)});
-            note("wrote " + chain_name(0, setting.vdd / 2) + ".sp and lock.sp in " + setting.dir);
+            note("wrote " + Chain::name(0, setting.vdd / 2) + ".sp and lock.sp in " + setting.dir);
             return 0;
         }
         Search search = search_band(setting);

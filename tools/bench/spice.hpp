@@ -1,0 +1,68 @@
+#pragma once
+
+#include "measure.hpp"
+
+#include <map>
+#include <string>
+#include <utility>
+
+namespace bench {
+
+using measure::Error;
+
+// what signoff hands a command bench, with every path made absolute
+struct Setting {
+    std::string corner;
+    double vdd = 0;
+    double temp = 0;
+    std::string dir;
+    std::string header;
+    std::string netlist;
+    std::string root;
+    std::string kit_cells;
+};
+
+Setting read_setting();
+
+void note(const std::string& program, const std::string& text);
+std::string fixed(double value, int digits);
+std::string read_text(const std::string& path);
+void write_text(const std::string& path, const std::string& text);
+
+// runs ngspice -b NAME.sp in the run folder, fails on a bad exit or a fault in its log,
+// and returns the CPU seconds it took
+double run_ngspice(const Setting& setting, const std::string& name);
+
+// header, netlist, the top subcircuit where asked, and the kit cells
+std::string includes(const Setting& setting, bool top);
+
+// 40 MHz reference through 100 ohm and a kit buffer, first rising edge at delay
+std::string reference_source(double delay, double fref);
+
+// a static control level driven through 1 kohm
+std::string held(const std::string& node, bool high);
+std::string code(const std::string& prefix, int value, int bits);
+
+// the top's estimated wire loads on the nets that the ring chain shares with the loop
+std::string chain_wire_loads(const Setting& setting);
+
+// bias, vtoi, ring and buffer on transistors with vctrl held, loaded by their next stages
+class Chain {
+public:
+    explicit Chain(const Setting& setting) : setting_(setting) {}
+
+    // ring frequency in Hz, from one short transient; cached by band and vctrl
+    double frequency(int band, double vctrl);
+
+    static std::string name(int band, double vctrl);
+    void write_deck(int band, double vctrl) const;
+
+    double cpu_seconds() const { return cpu_seconds_; }
+
+private:
+    const Setting& setting_;
+    std::map<std::pair<int, int>, double> cache_;
+    double cpu_seconds_ = 0;
+};
+
+}

@@ -145,3 +145,53 @@ SPICE_USERINIT_DIR=<folder of that init file> ngspice -b benches/dev/mash_cosim.
 | mean_before | 24.625 | within 2/32 of 24.625 |
 | mean_after | 24.6562 | within 2/32 of 24 + 42598/65536 |
 | failures | 0 | 0 (range, decode and mean checks) |
+
+## Logic
+
+The logic is one synthesisable SystemVerilog top, module poptile_logic in rtl/poptile_logic.sv, with its submodules in rtl/. It runs on two clocks: ref_clk, and clk_div from the retime flop. The loop model Verilates the same files.
+
+| Port | Direction | Description |
+|---|---|---|
+| ref_clk | input, clock | 40 MHz reference; registers, sequencer, band search, pump table, lock detector and hop control |
+| clk_div | input, clock | retimed divider output; MASH, ratio register, hop ramp and reference watchdog |
+| rst_n | input | asynchronous reset, active low |
+| reg_addr[2:0] | input | register address |
+| reg_wdata[15:0] | input | write data, taken on the ref_clk rising edge while reg_we is high |
+| reg_we | input | write enable |
+| reg_rdata[15:0] | output | read data of reg_addr, combinational |
+| locked, busy, cal_fail, lol | output | status, on ref_clk |
+| pll_en, cp_en, force_mid, clk_en | output | to the analog blocks, on ref_clk |
+| band[2:0] | output | ring band, 0 the fastest |
+| icp[6:0] | output | pump DAC code |
+| ratio_p[3:0], ratio_s[1:0] | output | P and S, on clk_div, N = 4P - S |
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | INT | [4:0] target integer, 13 to 25 |
+| 1 | FRAC | [15:0] target fraction |
+| 2 | BAND | [2:0] searched band, or the written band while band_override is set |
+| 3 | ICP | [6:0] pump code from the table, or the written code while icp_override is set |
+| 4 | CTRL | [0] enable, [1] hop (self-clearing), [2] band_override, [3] icp_override, [4] dither, [5] auto_relock |
+| 5 | STATUS | [0] locked, [1] busy, [2] cal_fail, [3] lol, [4] bad_code (read only) |
+
+A ratio presented on ratio_p and ratio_s after a clk_div rising edge is loaded by the counters at the end of the next divider period, so it sets the length of the period after that (a latency of one divider period).
+
+## Model parameter file
+
+The model bench measures the blocks at its corner and writes one text file, which the loop model reads. Every line is a key and its values, separated by spaces; `#` starts a comment. Units are SI (V, A, Hz, ohm, F, s). A key that the model needs and the file lacks is an error, and so is a line that does not parse.
+
+| Key | Values | Meaning |
+|---|---|---|
+| corner | name | corner of the benches |
+| vdd, temp | number | supply (V) and temperature (C) |
+| fref | Hz | reference frequency |
+| window | low high | vctrl window (V) |
+| vmid | V | level that the force network holds, measured |
+| tune | band, then vctrl f pairs | tuning curve of one band, ascending vctrl, at least five points spanning the window; one line a band, eight lines |
+| pump | code i_up i_dn | pump output current magnitudes at one code with the bias in the deck, at vmid; several lines |
+| pump_leak | A | current into vctrl with cp_en low, positive charging |
+| filter_r, filter_c1, filter_c2 | ohm, F, F | the filter's passives at the corner and temperature |
+| force_tau | s | time constant of C1 towards vmid while force_mid is high |
+| pfd_reset | s | width of the UP and DN overlap with reference and divider in phase |
+| divider_delay | s | from the ring edge that ends a count to the clk_div rising edge |
+| noise keys | | written by the noise measurement and described with it |
