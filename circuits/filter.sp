@@ -12,25 +12,27 @@ xc1d c1 vss cap_cmim w=115.5u l=115.5u
 * shunt pole
 xc2 vctrl vss cap_cmim w=59.4u l=59.4u  $ 5.3 pF, a sixteenth of C1
 
-* mid-supply divider, off unless forced
-xpdiv rtop force_midb vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ its drop is small against the 20 kohm legs, 46 uA/um at vgs 1.2 V and vds 0.2 V (tables/gmid_pmos_typ.tsv, L = 0.26 um)
-xrtop rtop vmid vss rppd w=0.5u l=38u b=0  $ 20 kohm legs draw 30 uA while forced and settle C1 in about a microsecond
-xrbot vmid rbot vss rppd w=0.5u l=38u b=0
-xndiv rbot force_mid vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ its drop is small against the 20 kohm legs, 167 uA/um at vgs 1.2 V and vds 0.2 V (tables/gmid_nmos_typ.tsv, L = 0.26 um)
+* force to vmid
+* The legs are switched at the rails, where the switches see the full supply on their gates. A
+* transmission gate at mid-supply has barely a threshold of drive and was most of the source
+* resistance. vctrl follows C1 through xr in about 50 ns. Each switch is a stack of two short
+* devices because a single one leaks into C1 while off: at slow, longer lv devices leak more, not less.
+xpdiv1 ptop force_midb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=19.52u ps=28.24u  $ two in series, about 100 ohm on, small against the legs
+xpdiv2 rtop force_midb ptop vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=18.72u  $ half width, since its drain leakage into C1 sets the network's share
+xrtop rtop c1 vss rppd w=2u l=21u b=0  $ 3 kohm legs with their switches, a 1.5 kohm source that settles 85 pF in about 0.15 us (0.18 us at slow), drawing 150 to 220 uA while forced; 2 um shorter than xrbot for the pmos stack
+xrbot c1 rbot vss rppd w=2u l=23u b=0
+xndiv1 rbot force_mid nbot vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=18.72u  $ two in series, about 100 ohm on, small against the legs
+xndiv2 nbot force_mid vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=18.72u
 
-xpinv force_midb force_mid vdd vdd sg13_lv_pmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static control, minimum drive
-xninv force_midb force_mid vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* force switches
-* Long transmission gates keep the leakage from vctrl and c1 far below the pump's 10 nA.
-xnfc c1 force_mid vmid vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ a few kohm on, small against the divider
-xpfc c1 force_midb vmid vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xnfv vctrl force_mid vmid vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpfv vctrl force_midb vmid vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpinv force_midb force_mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ static control
+xninv force_midb force_mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * wire loads
 cw_c1 c1 vss 20f
-cw_vmid vmid vss 5f
-cw_force_midb force_midb vss 3f
+cw_rtop rtop vss 2f
+cw_rbot rbot vss 2f
+cw_ptop ptop vss 1f
+cw_nbot nbot vss 1f
+cw_force_midb force_midb vss 5f
 
 .ends filter

@@ -1,0 +1,86 @@
+filter bench: force to vmid from either rail
+
+* supply, the filters on their own source so that their current is read alone
+vdd vdd 0 {vdd}
+vfilter filter_vdd 0 {vdd}
+vss vss 0 0
+
+* force_mid through a kit buffer, high at 50 ns
+vforce force_src 0 pulse(0 {vdd} 50n 100p 100p 10u 20u)
+rforce force_src force_in 100
+xforce_a force_b force_in vdd vss sg13g2_inv_1
+xforce_b force_mid force_b vdd vss sg13g2_inv_1
+cw_force_b force_b vss 2f
+cw_force_mid force_mid vss 10f
+
+* filter starting at vdd, with a disabled pump and the vtoi on vctrl
+* The pump's unit current and the vtoi's bias come from current sources standing in for the bias.
+xhigh filter_vdd vss high force_mid filter
+xhigh_cp vdd vss vss vdd vss vdd vss high_icpref vss vss vss vdd vss vdd vss high cp
+ihigh_cp vdd high_icpref 6u
+xhigh_vtoi vdd vss high high_ibias high_ictl vtoi
+ihigh_vtoi vdd high_ibias 10u
+xhigh_ring high_ictl high_ictl vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u
+cw_high high vss 40f
+cw_high_icpref high_icpref vss 40f
+cw_high_ibias high_ibias vss 10f
+cw_high_ictl high_ictl vss 5f
+
+* filter starting at 0 V, loaded the same way
+xlow filter_vdd vss low force_mid filter
+xlow_cp vdd vss vss vdd vss vdd vss low_icpref vss vss vss vdd vss vdd vss low cp
+ilow_cp vdd low_icpref 6u
+xlow_vtoi vdd vss low low_ibias low_ictl vtoi
+ilow_vtoi vdd low_ibias 10u
+xlow_ring low_ictl low_ictl vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u
+cw_low low vss 40f
+cw_low_icpref low_icpref vss 40f
+cw_low_ibias low_ibias vss 10f
+cw_low_ictl low_ictl vss 5f
+
+.ic v(high)={vdd} v(xhigh.c1)={vdd} v(low)=0 v(xlow.c1)=0
+
+.control
+tran 1n 2.05u 0 2n
+
+meas tran t_force when v(force_mid)=0.6 rise=1
+let last = length(time) - 1
+let vmid_high = v(xhigh.c1)[last]
+let vmid_low = v(xlow.c1)[last]
+let within = 5m
+
+* last passage into the 5 mV band, of C1 and of vctrl, from each rail
+let level = vmid_high + within
+meas tran t_high_c1 when v(xhigh.c1)=$&level fall=last
+meas tran t_high_vctrl when v(high)=$&level fall=last
+let level = vmid_low - within
+meas tran t_low_c1 when v(xlow.c1)=$&level rise=last
+meas tran t_low_vctrl when v(low)=$&level rise=last
+let high = (t_high_c1 + t_high_vctrl + abs(t_high_c1 - t_high_vctrl))/2
+let low = (t_low_c1 + t_low_vctrl + abs(t_low_c1 - t_low_vctrl))/2
+let force_settle_us = 1e6*((high + low + abs(high - low))/2 - t_force)
+
+* time constant from the C1 error falling from 100 mV to 10 mV
+let level = vmid_high + 0.1
+meas tran t_high_a when v(xhigh.c1)=$&level fall=last
+let level = vmid_high + 0.01
+meas tran t_high_b when v(xhigh.c1)=$&level fall=last
+let level = vmid_low - 0.1
+meas tran t_low_a when v(xlow.c1)=$&level rise=last
+let level = vmid_low - 0.01
+meas tran t_low_b when v(xlow.c1)=$&level rise=last
+let tau_high = (t_high_b - t_high_a)/ln(10)
+let tau_low = (t_low_b - t_low_a)/ln(10)
+let force_tau_us = 1e6*(tau_high + tau_low + abs(tau_high - tau_low))/2
+
+* supply current of one network while forced
+meas tran i_forced avg i(vfilter) from=1.95u to=2.05u
+let force_current_ua = -1e6*i_forced/2
+
+echo force_settle_us = $&force_settle_us
+echo force_tau_us = $&force_tau_us
+echo force_current_ua = $&force_current_ua
+echo vmid_v = $&vmid_high
+.endc
+
+.end
