@@ -16,7 +16,7 @@ setup:
 	tools/setup.sh
 
 # programs
-tools: $(BIN)/sweep $(BIN)/lock_bench $(BIN)/test_measure $(BIN)/test_sweep
+tools: $(BIN)/sweep $(BIN)/lock_bench $(BIN)/temperature_bench $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_temperature
 
 $(BIN)/sweep: tools/sweep/sweep.cpp tools/sweep/sweep.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tools/sweep/sweep.cpp
@@ -26,6 +26,14 @@ $(BIN)/test_sweep: tests/test_sweep.cpp tools/sweep/sweep.hpp | $(BIN)
 
 $(BIN)/lock_bench: benches/lock/lock_bench.cpp $(MEASURE) $(SPICE) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/measure -Itools/bench -o $@ benches/lock/lock_bench.cpp tools/measure/measure.cpp tools/bench/spice.cpp
+
+HOLD := benches/temperature/hold.cpp benches/temperature/hold.hpp
+
+$(BIN)/temperature_bench: benches/temperature/temperature_bench.cpp $(HOLD) $(MEASURE) $(SPICE) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/measure -Itools/bench -o $@ benches/temperature/temperature_bench.cpp benches/temperature/hold.cpp tools/measure/measure.cpp tools/bench/spice.cpp
+
+$(BIN)/test_temperature: tests/test_temperature.cpp $(HOLD) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Ibenches/temperature -o $@ tests/test_temperature.cpp benches/temperature/hold.cpp
 
 $(BIN)/test_measure: tests/test_measure.cpp $(MEASURE) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/measure -o $@ tests/test_measure.cpp tools/measure/measure.cpp
@@ -45,9 +53,10 @@ build/cosim/mash_cosim.vvp: benches/cosim/mash_cosim.sv rtl/mash.sv
 	iverilog -g2012 -s mash_cosim -o $@ benches/cosim/mash_cosim.sv rtl/mash.sv
 
 # unit tests of the project's own measurement and sweep code
-unit: $(BIN)/test_measure $(BIN)/test_sweep
+unit: $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_temperature
 	$(BIN)/test_measure
 	$(BIN)/test_sweep
+	$(BIN)/test_temperature
 
 rtl-test:
 	mkdir -p build/rtl

@@ -171,8 +171,9 @@ std::string Chain::name(int band, double vctrl)
 void Chain::write_deck(int band, double vctrl) const
 {
     std::ostringstream deck;
-    deck << "poptile ring chain at the " << setting_.corner << " corner, band " << band << " at vctrl " << fixed(vctrl, 4) << " V\n"
-         << includes(setting_, false) << "\n"
+    deck << "poptile ring chain at the " << setting_.corner << " corner and " << fixed(setting_.temp, 0) << " C, band " << band << " at vctrl "
+         << fixed(vctrl, 4) << " V\n"
+         << includes(setting_, false) << ".temp " << fixed(setting_.temp, 1) << "\n\n"
          << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
          << reference_source(5e-9, chain_fref) << "\n"
          << held("pll_en", true) << held("clk_en", true) << code("band", band, 3) << "\n"

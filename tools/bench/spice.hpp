@@ -46,7 +46,8 @@ std::string code(const std::string& prefix, int value, int bits);
 // the top's estimated wire loads on the nets that the ring chain shares with the loop
 std::string chain_wire_loads(const Setting& setting);
 
-// bias, vtoi, ring and buffer on transistors with vctrl held, loaded by their next stages
+// bias, vtoi, ring and buffer on transistors with vctrl held, loaded by their next stages, at the
+// setting's temperature
 class Chain {
 public:
     explicit Chain(const Setting& setting) : setting_(setting) {}

@@ -1,0 +1,174 @@
+#include "hold.hpp"
+
+#include <cmath>
+#include <functional>
+#include <iostream>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace {
+
+int passed = 0, failed = 0;
+
+void check(const std::string& name, bool condition, const std::string& detail = "")
+{
+    if (condition) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
+}
+
+void near(const std::string& name, double value, double expected, double tolerance)
+{
+    std::ostringstream detail;
+    detail << "got " << value << ", expected " << expected;
+    check(name, std::fabs(value - expected) <= tolerance, detail.str());
+}
+
+void equal(const std::string& name, int value, int expected)
+{
+    check(name, value == expected, "got " + std::to_string(value) + ", expected " + std::to_string(expected));
+}
+
+void throws(const std::string& name, const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const std::exception&) {
+        ++passed;
+        return;
+    }
+    check(name, false, "did not throw");
+}
+
+void guarded(const std::string& name, const std::function<void()>& test)
+{
+    try {
+        test();
+    } catch (const std::exception& error) {
+        check(name, false, std::string("threw: ") + error.what());
+    }
+}
+
+// vmid frequencies 1.2 GHz in band 0 down to 0.5 GHz in band 7, 100 MHz apart
+double ladder(int band)
+{
+    if (band < 0 || band > 7)
+        throw std::out_of_range("band");
+    return 1.2e9 - 0.1e9 * band;
+}
+
+void test_search()
+{
+    guarded("search", [] {
+        equal("search 985 MHz keeps the faster band", hold::search_band(ladder, 985e6), 2);
+        equal("search 940 MHz takes the slower neighbour", hold::search_band(ladder, 940e6), 3);
+        equal("search just above a midpoint", hold::search_band(ladder, 951e6), 2);
+        equal("search just below a midpoint", hold::search_band(ladder, 949e6), 3);
+        equal("search at a band's own frequency", hold::search_band(ladder, 900e6), 3);
+        equal("search above band 0", hold::search_band(ladder, 1.3e9), 0);
+        equal("search below band 7", hold::search_band(ladder, 0.45e9), 7);
+        equal("search just over band 7's neighbour midpoint", hold::search_band(ladder, 0.56e9), 6);
+
+        // uneven spacing: the binary steps alone would keep band 1
+        hold::BandFrequency uneven = [](int band) { return band == 0 ? 1.3e9 : band == 1 ? 1.0e9 : 0.99e9 - 0.05e9 * (band - 2); };
+        equal("search on uneven bands", hold::search_band(uneven, 0.994e9), 2);
+    });
+
+    throws("search with no frequency", [] { hold::search_band([](int) { return std::numeric_limits<double>::quiet_NaN(); }, 985e6); });
+    throws("search with a zero frequency", [] { hold::search_band([](int) { return 0.0; }, 985e6); });
+    throws("search for a zero target", [] { hold::search_band(ladder, 0); });
+}
+
+void test_reach()
+{
+    guarded("reach", [] {
+        hold::Reach middle = hold::reach(ladder, 2, 0.02);
+        check("reach has both ends", middle.has_low && middle.has_high);
+        near("reach high end", middle.high, 1.048e9, 1);
+        near("reach low end", middle.low, 0.952e9, 1);
+        equal("reach high end keeps the band", hold::search_band(ladder, middle.high), 2);
+        equal("reach low end keeps the band", hold::search_band(ladder, middle.low), 2);
+
+        hold::Reach fastest = hold::reach(ladder, 0, 0.02);
+        check("band 0 has no high end", !fastest.has_high && fastest.has_low);
+        hold::Reach slowest = hold::reach(ladder, 7, 0.02);
+        check("band 7 has no low end", slowest.has_high && !slowest.has_low);
+    });
+
+    throws("reach of band 8", [] { hold::reach(ladder, 8, 0.02); });
+    throws("reach with an inward share of a half", [] { hold::reach(ladder, 2, 0.5); });
+    throws("reach over bands out of order", [] { hold::reach([](int band) { return 0.5e9 + 0.1e9 * band; }, 2, 0.02); });
+}
+
+void test_solve()
+{
+    guarded("solve", [] {
+        hold::Tuning line = [](double v) { return 1e9 * (0.5 + v); };
+        hold::Solution straight = hold::solve_vctrl(line, 1.1e9, 0.2, 1.0, 1e-4, 8);
+        check("solve on a line finds it", straight.found);
+        near("solve on a line", straight.vctrl, 0.6, 1e-4);
+        near("solve on a line, frequency", straight.frequency, 1.1e9, 1e5);
+
+        hold::Tuning curve = [](double v) { return 0.3e9 + 1e9 * v * v; };
+        hold::Solution bent = hold::solve_vctrl(curve, 0.7e9, 0.2, 1.0, 1e-4, 12);
+        check("solve on a curve finds it", bent.found);
+        near("solve on a curve", bent.vctrl, std::sqrt(0.4), 1e-4);
+
+        hold::Solution above = hold::solve_vctrl(line, 1.8e9, 0.2, 1.0, 1e-4, 8);
+        check("solve above the bracket", !above.found);
+        near("solve above the bracket gives its top", above.vctrl, 1.0, 1e-12);
+        hold::Solution below = hold::solve_vctrl(line, 0.6e9, 0.2, 1.0, 1e-4, 8);
+        check("solve below the bracket", !below.found);
+        near("solve below the bracket gives its bottom", below.vctrl, 0.2, 1e-12);
+    });
+
+    throws("solve on a falling line", [] { hold::solve_vctrl([](double v) { return 1e9 * (1.5 - v); }, 1.0e9, 0.2, 1.0, 1e-4, 8); });
+    throws("solve with no frequency", [] { hold::solve_vctrl([](double) { return std::numeric_limits<double>::quiet_NaN(); }, 1.0e9, 0.2, 1.0, 1e-4, 8); });
+    throws("solve within too few iterations", [] { hold::solve_vctrl([](double v) { return 0.3e9 + 1e9 * v * v * v * v; }, 0.7e9, 0.2, 1.0, 1e-6, 1); });
+    throws("solve over an empty bracket", [] { hold::solve_vctrl([](double v) { return 1e9 * v; }, 0.5e9, 1.0, 0.2, 1e-4, 8); });
+}
+
+void test_margin()
+{
+    guarded("margin", [] {
+        near("margin near the bottom", hold::margin(0.40, 0.35, 0.85), 0.05, 1e-12);
+        near("margin near the top", hold::margin(0.80, 0.35, 0.85), 0.05, 1e-12);
+        near("margin takes the nearer edge, low side", hold::margin(0.45, 0.35, 0.85), 0.10, 1e-12);
+        near("margin takes the nearer edge, high side", hold::margin(0.70, 0.35, 0.85), 0.15, 1e-12);
+        near("margin under the window", hold::margin(0.30, 0.35, 0.85), -0.05, 1e-12);
+        near("margin over the window", hold::margin(0.90, 0.35, 0.85), -0.05, 1e-12);
+    });
+    throws("margin of a reversed window", [] { hold::margin(0.5, 0.85, 0.35); });
+}
+
+void test_level()
+{
+    guarded("level", [] {
+        near("level from a log", hold::read_level("Circuit: x\nvmid_level 0.5677\nNote: done\n", "vmid_level"), 0.5677, 1e-12);
+        near("level, the last line counts", hold::read_level("vmid_level 0.1\nvmid_level 6.0e-01\n", "vmid_level"), 0.6, 1e-12);
+        near("level ignores a longer key", hold::read_level("vmid_levels 0.9\nvmid_level 0.6\n", "vmid_level"), 0.6, 1e-12);
+    });
+    throws("level missing", [] { hold::read_level("Circuit: x\nNote: done\n", "vmid_level"); });
+    throws("level garbled", [] { hold::read_level("vmid_level 0.5x7\n", "vmid_level"); });
+    throws("level not a number", [] { hold::read_level("vmid_level nan\n", "vmid_level"); });
+    throws("level with two values", [] { hold::read_level("vmid_level 0.5 0.6\n", "vmid_level"); });
+}
+
+}
+
+int main()
+{
+    test_search();
+    test_reach();
+    test_solve();
+    test_margin();
+    test_level();
+    std::cout << "test_temperature: " << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}
