@@ -73,13 +73,16 @@ let tau_high = (t_high_b - t_high_a)/ln(10)
 let tau_low = (t_low_b - t_low_a)/ln(10)
 let force_tau_us = 1e6*(tau_high + tau_low + abs(tau_high - tau_low))/2
 
-* supply current of one network while forced
+* supply current of one network while forced, and before
 meas tran i_forced avg i(vfilter) from=1.95u to=2.05u
+meas tran i_idle avg i(vfilter) from=20n to=45n
 let force_current_ua = -1e6*i_forced/2
+let idle_current_na = -1e9*i_idle/2
 
 echo force_settle_us = $&force_settle_us
 echo force_tau_us = $&force_tau_us
 echo force_current_ua = $&force_current_ua
+echo idle_current_na = $&idle_current_na
 echo vmid_v = $&vmid_high
 .endc
 
