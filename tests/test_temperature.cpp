@@ -144,6 +144,13 @@ void test_margin()
         near("margin under the window", hold::margin(0.30, 0.35, 0.85), -0.05, 1e-12);
         near("margin over the window", hold::margin(0.90, 0.35, 0.85), -0.05, 1e-12);
     });
+    guarded("worst", [] {
+        equal("worst of a rising list", int(hold::worst({0.09, 0.05})), 1);
+        equal("worst of a falling list", int(hold::worst({0.05, 0.09})), 0);
+        equal("worst of a negative margin", int(hold::worst({0.04, -0.02, 0.01})), 1);
+    });
+    throws("worst of none", [] { hold::worst({}); });
+    throws("worst with a margin that is not a number", [] { hold::worst({0.05, std::numeric_limits<double>::quiet_NaN()}); });
     throws("margin of a reversed window", [] { hold::margin(0.5, 0.85, 0.35); });
 }
 

@@ -125,6 +125,20 @@ Solution solve_vctrl(const Tuning& tuning, double target, double low, double hig
     throw std::runtime_error("vctrl not found to " + std::to_string(tolerance_v) + " V within the iteration count");
 }
 
+std::size_t worst(const std::vector<double>& margins)
+{
+    if (margins.empty())
+        throw std::runtime_error("no margin to judge");
+    std::size_t least = 0;
+    for (std::size_t i = 0; i < margins.size(); ++i) {
+        if (!std::isfinite(margins[i]))
+            throw std::runtime_error("margin " + std::to_string(i) + " is not a number");
+        if (margins[i] < margins[least])
+            least = i;
+    }
+    return least;
+}
+
 double read_level(const std::string& log, const std::string& key)
 {
     std::istringstream lines(log);

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cstddef>
 #include <functional>
 #include <string>
 #include <vector>
@@ -40,6 +41,9 @@ struct Solution {
     int runs = 0;
 };
 Solution solve_vctrl(const Tuning& tuning, double target, double low, double high, double tolerance_v, int iterations);
+
+// index of the least margin; an empty list or a margin that is not a number fails
+std::size_t worst(const std::vector<double>& margins);
 
 // the number after the last line "KEY value" of an ngspice log; a missing key or a value that is
 // not a whole number fails

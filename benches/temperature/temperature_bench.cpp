@@ -140,7 +140,10 @@ int main()
             }
         }
 
-        auto worst = std::min_element(cases.begin(), cases.end(), [](const Case& a, const Case& b) { return a.margin < b.margin; });
+        std::vector<double> margins;
+        for (const Case& one : cases)
+            margins.push_back(one.margin);
+        auto worst = cases.begin() + std::ptrdiff_t(hold::worst(margins));
         std::cout << "margin_mv = " << fixed(worst->margin * 1e3, 1) << "\n"
                   << "worst_target_mhz = " << fixed(worst->target / 1e6, 1) << "\n"
                   << "worst_search_temp = " << fixed(worst->search_temp, 0) << "\n"
