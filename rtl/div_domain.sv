@@ -1,0 +1,119 @@
+module div_domain #(
+  parameter logic [20:0] RESET_CODE = 21'(24 * 65536),
+  parameter int RAMP_EDGES = 40
+) (
+  input  logic        clk_div,
+  input  logic        rst_n,
+  input  logic        load_req,
+  input  logic [20:0] load_code,
+  input  logic        load_ramp,
+  output logic        load_ack,
+  input  logic        dither,
+  input  logic        ref_toggle,
+  input  logic        watch_arm,
+  output logic        watchdog,
+  output logic [7:0]  edge_gray,
+  output logic [3:0]  ratio_p,
+  output logic [1:0]  ratio_s
+);
+
+  logic        req_seen, take;
+  logic        dither_seen, ref_seen, ref_last, arm_seen;
+  logic [20:0] code, target;
+  logic [20:0] step, ramp_step;
+  logic [31:0] step_product;
+  logic [5:0]  ramp_left;
+  logic [7:0]  edges, edges_next;
+  logic [2:0]  edges_alone;
+  logic [4:0]  ratio_unused;
+
+  sync_bit req_sync    (.clk(clk_div), .rst_n(rst_n), .d(load_req),   .q(req_seen));
+  sync_bit dither_sync (.clk(clk_div), .rst_n(rst_n), .d(dither),     .q(dither_seen));
+  sync_bit ref_sync    (.clk(clk_div), .rst_n(rst_n), .d(ref_toggle), .q(ref_seen));
+  sync_bit arm_sync    (.clk(clk_div), .rst_n(rst_n), .d(watch_arm),  .q(arm_seen));
+
+  // request and acknowledge, the code is held by the sender until the acknowledge returns
+  assign take = req_seen ^ load_ack;
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n)
+      load_ack <= 1'b0;
+    else
+      load_ack <= req_seen;
+  end
+
+  // ratio ramp, upward hops only, about 1 us at the reference rate
+  assign step_product = 32'(load_code - code) * 32'd1638;
+  assign ramp_step = 21'(step_product >> 16);
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      code <= RESET_CODE;
+      target <= RESET_CODE;
+      step <= '0;
+      ramp_left <= '0;
+    end else if (take) begin
+      target <= load_code;
+      if (load_ramp && load_code > code) begin
+        step <= ramp_step;
+        ramp_left <= 6'(RAMP_EDGES);
+      end else begin
+        code <= load_code;
+        ramp_left <= '0;
+      end
+    end else if (ramp_left > 6'd1) begin
+      code <= code + step;
+      ramp_left <= ramp_left - 6'd1;
+    end else if (ramp_left == 6'd1) begin
+      code <= target;
+      ramp_left <= '0;
+    end
+  end
+
+  mash modulator (
+    .clk_div (clk_div),
+    .rst_n   (rst_n),
+    .int_code(code[20:16]),
+    .frac    (code[15:0]),
+    .dither  (dither_seen),
+    .ratio   (ratio_unused),
+    .ratio_p (ratio_p),
+    .ratio_s (ratio_s)
+  );
+
+  // edge count for the lock detector, crossing as gray code
+  assign edges_next = edges + 8'd1;
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      edges <= '0;
+      edge_gray <= '0;
+    end else begin
+      edges <= edges_next;
+      edge_gray <= edges_next ^ (edges_next >> 1);
+    end
+  end
+
+  // reference watchdog, trips on the fifth divider edge with no reference edge
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_last <= 1'b0;
+      edges_alone <= '0;
+      watchdog <= 1'b0;
+    end else begin
+      ref_last <= ref_seen;
+      if (!arm_seen) begin
+        edges_alone <= '0;
+        watchdog <= 1'b0;
+      end else if (ref_seen != ref_last) begin
+        edges_alone <= '0;
+      end else begin
+        if (edges_alone != 3'd7)
+          edges_alone <= edges_alone + 3'd1;
+        if (edges_alone >= 3'd4)
+          watchdog <= 1'b1;
+      end
+    end
+  end
+
+endmodule
