@@ -176,6 +176,15 @@ The logic is one synthesisable SystemVerilog top, module poptile_logic in rtl/po
 
 A ratio presented on ratio_p and ratio_s after a clk_div rising edge is loaded by the counters at the end of the next divider period, so it sets the length of the period after that (a latency of one divider period).
 
+The pump table is module pump_table in rtl/pump_table.sv, whose whole body is the generated file rtl/pump_table.svh, pulled in with `include. The included text must drive the output code from the three inputs for every input value combinationally (for example an always_comb case with a default).
+
+| Port | Direction | Description |
+|---|---|---|
+| band[2:0] | input | band in use, 0 the fastest |
+| int_code[4:0] | input | INT of the running target |
+| frac_top[1:0] | input | FRAC[15:14] of the running target |
+| code[6:0] | output | pump DAC code |
+
 ## Model parameter file
 
 The model bench measures the blocks at its corner and writes one text file, which the loop model reads. Every line is a key and its values, separated by spaces; `#` starts a comment. Units are SI (V, A, Hz, ohm, F, s). A key that the model needs and the file lacks is an error, and so is a line that does not parse.
