@@ -28,13 +28,13 @@ module poptile_logic (
   localparam int HOP_MIN_BUSY = 240;
   localparam int TRACK_TIMEOUT = 480;
 
-  // the force network takes C1 from a rail to 5 mV of vmid within 1 us (time constant about
-  // 0.2 us), so 64 cycles (1.6 us, eight time constants) leave room for a slower corner
-  localparam int FORCE_WAIT = 64;
+  // the force network takes C1 from a rail to 5 mV of vmid in 4.8 time constants, 0.87 us at
+  // the slow corner's 0.18 us, so 48 cycles (1.2 us) leave a third in hand
+  localparam int FORCE_WAIT = 48;
 
-  // after a band change the ring settles within a few periods, the divider reloads within one
-  // reference period and the falling-edge gray sample lags by one and a half
-  localparam int BAND_WAIT = 8;
+  // after a band change the divider period in flight ends within one reference cycle and the
+  // falling-edge gray sample lags by one and a half
+  localparam int BAND_WAIT = 4;
 
   // reach of a band around its vmid frequency in 1/256 of that frequency. The ring bench gives
   // at least 14% either side at slow over the 0.22 V half window. A hop is taken in-band within
@@ -509,6 +509,7 @@ module poptile_logic (
                 watch_arm <= 1'b0;
                 detect_restart <= 1'b1;
               end else if (slip && in_band && busy) begin
+                locked_reg <= 1'b0;
                 boost <= 1'b1;
               end else if (slip_lost) begin
                 locked_reg <= 1'b0;
