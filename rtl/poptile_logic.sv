@@ -272,6 +272,15 @@ module poptile_logic (
     end
   end
 
+  // in lock the divider edges land on the rising reference edge, so the watchdog's toggle
+  // moves on the falling one
+  always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n)
+      ref_toggle <= 1'b0;
+    else
+      ref_toggle <= ~ref_toggle;
+  end
+
   // sequencer, band search and hop control
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
@@ -303,11 +312,9 @@ module poptile_logic (
       load_req <= 1'b0;
       load_code <= CODE_RESET;
       load_ramp <= 1'b0;
-      ref_toggle <= 1'b0;
       watch_arm <= 1'b0;
       detect_restart <= 1'b0;
     end else begin
-      ref_toggle <= ~ref_toggle;
       detect_restart <= 1'b0;
       if (timer != '1)
         timer <= timer + 9'd1;
