@@ -1,0 +1,403 @@
+#pragma once
+
+#include <array>
+#include <complex>
+#include <cstdint>
+#include <functional>
+#include <istream>
+#include <map>
+#include <memory>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace model {
+
+class Error : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// parameter file
+
+struct TunePoint {
+    double vctrl;
+    double frequency;
+};
+
+struct PumpPoint {
+    int code;
+    double up;
+    double down;
+};
+
+struct Parameters {
+    std::string source;
+    std::string corner;
+    double vdd = 0;
+    double temp = 0;
+    double fref = 0;
+    double window_low = 0;
+    double window_high = 0;
+    double vmid = 0;
+    std::array<std::vector<TunePoint>, 8> tune;
+    std::vector<PumpPoint> pump;
+    double pump_leak = 0;
+    double filter_r = 0;
+    double filter_c1 = 0;
+    double filter_c2 = 0;
+    double force_tau = 0;
+    double pfd_reset = 0;
+    double divider_delay = 0;
+
+    // noise_ keys in file order, each line's values as written
+    std::multimap<std::string, std::vector<std::string>> noise;
+};
+
+Parameters read_parameters(const std::string& path);
+Parameters parse_parameters(std::istream& text, const std::string& name);
+
+// fitted blocks
+
+// linear between the measured points, held at the window ends as the vtoi clamps
+double ring_frequency(const Parameters& parameters, int band, double vctrl);
+double ring_gain(const Parameters& parameters, int band, double vctrl);
+
+// lowest and highest frequency of a band inside the window
+std::pair<double, double> band_reach(const Parameters& parameters, int band);
+
+// vctrl at which a band runs at the frequency, clamped to the window
+double vctrl_for(const Parameters& parameters, int band, double frequency);
+
+struct PumpCurrent {
+    double up;
+    double down;
+};
+
+// linear between measured codes, extended from the nearest two outside them
+PumpCurrent pump_current(const Parameters& parameters, int code);
+
+// filter: R from vctrl to the C1 node, C1 and C2 to ground, constant current into vctrl.
+// With force_mid both nodes relax towards vmid with force_tau.
+struct FilterState {
+    double c1;
+    double vctrl;
+};
+
+class FilterSegment {
+public:
+    FilterSegment(const Parameters& parameters, FilterState start, double current, bool forced);
+
+    FilterState at(double t) const;
+    double vctrl(double t) const;
+    double vctrl_slope(double t) const;
+    double vctrl_integral(double t) const;
+
+    // time inside (0, horizon) where vctrl turns, or a negative number
+    double turning_point(double horizon) const;
+
+private:
+    double offset, slope;
+    double charge_amplitude, charge_tau;
+    double difference_amplitude, difference_tau;
+    double vmid, c1, c2, charge_final, difference_final;
+};
+
+// ring cycles over (0, t) in one band along a filter segment
+double ring_phase(const Parameters& parameters, int band, const FilterSegment& segment, double t);
+
+// first time in (0, horizon] at which ring_phase reaches cycles, or a negative number
+double ring_phase_crossing(const Parameters& parameters, int band, const FilterSegment& segment, double cycles, double horizon);
+
+// event-driven loop
+
+struct Controls {
+    bool pll_en = false;
+    bool cp_en = false;
+    bool force_mid = false;
+    bool clk_en = false;
+    int band = 0;
+    int icp = 0;
+    int ratio = 24;
+};
+
+// the digital side: sees ref_clk and clk_div levels, drives the analog blocks
+class Digital {
+public:
+    virtual ~Digital() = default;
+    virtual void reference(bool level) = 0;
+    virtual void divider(bool level) = 0;
+    virtual Controls controls() const = 0;
+};
+
+struct Probe {
+    double time;
+    double vctrl;
+    double c1;
+    double frequency;
+    double frequency_c1;
+    Controls controls;
+};
+
+class Loop {
+public:
+    Loop(const Parameters& parameters, Digital& digital);
+
+    const Parameters& parameters() const { return parameters_; }
+    double time() const { return now; }
+    double reference_period() const { return period; }
+
+    void preset(double c1, double vctrl);
+    void shift_reference(double seconds);
+
+    // ring cycles left before the divider's next end of count
+    void preset_divider(double cycles_left);
+
+    void stop_reference(double duration);
+    void drop_divider_edges(int count);
+    void limit_divider(double frequency);
+
+    void run_for(double duration);
+    void run_cycles(long cycles);
+    bool run_until(const std::function<bool(const Loop&)>& condition, long most_cycles);
+
+    // called at every reference rising edge, after the logic has taken it
+    void on_reference_edge(std::function<void(const Loop&)> observer);
+
+    Probe probe() const;
+    FilterState filter() const { return state; }
+    double ring_frequency_now() const;
+    double frequency_c1() const;
+
+    const std::vector<double>& reference_edges() const { return reference_times; }
+    const std::vector<double>& divider_edges() const { return divider_times; }
+    void keep_edges(bool keep);
+    void clear_edges();
+
+    long reference_cycles() const { return reference_count; }
+
+private:
+    const Parameters& parameters_;
+    Digital& digital;
+    Controls controls_;
+
+    double now = 0;
+    double period;
+    double reference_origin;
+    long next_reference = 1;
+    bool reference_level = false;
+    double reference_stop_until = -1;
+
+    FilterState state;
+    bool up = false, down = false;
+    double reset_time = -1;
+
+    double phase = 0;
+    double count_target;
+    int count_ratio;
+    double divider_rise = -1, divider_fall = -1;
+    bool divider_level = false;
+    int drop_count = 0;
+    double divider_limit = 0;
+    bool divider_running = false;
+
+    bool keep = true;
+    std::vector<double> reference_times, divider_times;
+    long reference_count = 0;
+    std::vector<std::function<void(const Loop&)>> observers;
+
+    double current() const;
+    void advance(double until);
+    void step();
+    void take_controls();
+};
+
+// phase error at each reference rising edge: the nearest divider edge less the reference
+// edge, with the number of divider edges in the reference cycle centred on it
+struct PhaseErrors {
+    std::vector<double> reference;
+    std::vector<double> error;
+    std::vector<int> divider_edges;
+
+    bool slip(std::size_t i) const { return divider_edges[i] != 1; }
+};
+
+PhaseErrors phase_errors(const std::vector<double>& reference, const std::vector<double>& divider, double end);
+
+// the logic, Verilated
+
+struct Status {
+    bool locked;
+    bool busy;
+    bool cal_fail;
+    bool lol;
+};
+
+class Logic : public Digital {
+public:
+    Logic();
+    ~Logic() override;
+
+    void reference(bool level) override;
+    void divider(bool level) override;
+    Controls controls() const override;
+
+    void reset(bool asserted);
+    void set_write(int address, std::uint16_t value);
+    void clear_write();
+    std::uint16_t read(int address);
+    Status status() const;
+
+private:
+    struct Model;
+    std::unique_ptr<Model> verilated;
+};
+
+namespace reg {
+constexpr int int_code = 0;
+constexpr int frac = 1;
+constexpr int band = 2;
+constexpr int icp = 3;
+constexpr int ctrl = 4;
+constexpr int status = 5;
+
+constexpr std::uint16_t enable = 1 << 0;
+constexpr std::uint16_t hop = 1 << 1;
+constexpr std::uint16_t band_override = 1 << 2;
+constexpr std::uint16_t icp_override = 1 << 3;
+constexpr std::uint16_t dither = 1 << 4;
+constexpr std::uint16_t auto_relock = 1 << 5;
+}
+
+// the loop around the logic, with its register port on ref_clk
+class Simulator {
+public:
+    explicit Simulator(const Parameters& parameters);
+    ~Simulator();
+
+    Loop& loop() { return loop_; }
+    const Loop& loop() const { return loop_; }
+    Logic& logic() { return logic_; }
+
+    // taken on the next ref_clk rising edge
+    void write(int address, std::uint16_t value);
+    std::uint16_t read(int address);
+    Status status() const { return logic_.status(); }
+
+    // INT, FRAC and CTRL.enable from a cold start
+    void start(int int_code, std::uint16_t frac, std::uint16_t ctrl_bits = 0);
+    void hop(int int_code, std::uint16_t frac);
+
+private:
+    Logic logic_;
+    Loop loop_;
+    std::uint16_t ctrl = 0;
+};
+
+// preset codes around the modulator alone, as in the transistor lock run
+
+class Modulator : public Digital {
+public:
+    Modulator(int band, int icp, int int_code, std::uint16_t frac, bool dither);
+    ~Modulator() override;
+
+    void reference(bool) override {}
+    void divider(bool level) override;
+    Controls controls() const override;
+
+    void set_code(int int_code, std::uint16_t frac);
+
+private:
+    struct Model;
+    std::unique_ptr<Model> verilated;
+    int band, icp;
+};
+
+struct FracStep {
+    int band = 0;
+    int icp = 0;
+    double c1 = 0;
+    double vctrl = 0;
+    double phase_error = 0;
+    int int_before = 24;
+    std::uint16_t frac_before = 40960;
+    int int_after = 24;
+    std::uint16_t frac_after = 40960;
+    double step_time = 0;
+    double end_time = 0;
+};
+
+// dither off; the first divider edge comes phase_error after the first reference edge
+PhaseErrors frac_step(const Parameters& parameters, const FracStep& step);
+
+// sampled loop, linearised at an operating point
+
+struct OperatingPoint {
+    int band;
+    double ratio;
+    double vctrl;
+    double kv;
+    double icp;
+};
+
+OperatingPoint operating_point(const Parameters& parameters, int band, int code, double ratio);
+
+// open-loop gain of the sampled loop at a frequency: charge impulses at the reference
+// edges through the filter and ring, read by the divider after its delay
+std::complex<double> open_loop(const Parameters& parameters, const OperatingPoint& point, double frequency);
+
+struct Margins {
+    double unity;
+    double phase_margin;
+};
+
+Margins margins(const Parameters& parameters, const OperatingPoint& point);
+
+// product of pump current, filter resistance and ring gain
+double loop_gain_product(const Parameters& parameters, const OperatingPoint& point);
+
+// pump table
+
+constexpr double design_bandwidth = 0.85e6;
+
+struct PumpTable {
+    std::array<std::array<std::array<int, 4>, 13>, 8> code;
+    double design_product;
+    int design_band;
+};
+
+PumpTable design_pump_table(const Parameters& parameters);
+void write_pump_table(const PumpTable& table, const std::string& parameters_path, const std::string& path);
+double read_design_product(const std::string& table_path);
+
+// analyses
+
+struct Figure {
+    std::string name;
+    double value;
+};
+
+struct Evaluation {
+    int search_misses = 0;
+    int search_targets = 0;
+    double bw_min_mhz = 0;
+    double bw_max_mhz = 0;
+    double pm_min_deg = 0;
+    double hop_settle_us = 0;
+    double hop_peak_pct = 0;
+    double crossband_hop_us = 0;
+    double loop_gain_error_pct = 0;
+    double cycles_per_second = 0;
+
+    std::vector<std::string> log;
+    std::vector<Figure> figures() const;
+};
+
+struct EvaluationOptions {
+    std::string pump_table = "rtl/pump_table.svh";
+};
+
+Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& options = {});
+
+}
