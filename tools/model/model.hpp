@@ -5,6 +5,7 @@
 #include <cstdint>
 #include <functional>
 #include <istream>
+#include <limits>
 #include <map>
 #include <memory>
 #include <stdexcept>
@@ -98,10 +99,10 @@ public:
     double turning_point(double horizon) const;
 
 private:
-    double offset, slope;
-    double charge_amplitude, charge_tau;
-    double difference_amplitude, difference_tau;
-    double vmid, c1, c2, charge_final, difference_final;
+    // total charge relative to vmid and the voltage across R, each a constant, a ramp and one exponential
+    double vmid, c1, c2;
+    double charge_final, slope, charge_amplitude, charge_tau;
+    double difference_final, difference_amplitude, difference_tau;
 };
 
 // ring cycles over (0, t) in one band along a filter segment
@@ -178,39 +179,46 @@ public:
     long reference_cycles() const { return reference_count; }
 
 private:
+    enum class Event { reference, reset, count_end, divider_rise, divider_fall, limit };
+
     const Parameters& parameters_;
     Digital& digital;
     Controls controls_;
-
     double now = 0;
+
+    // reference: rising edges at origin + k period
     double period;
-    double reference_origin;
-    long next_reference = 1;
-    bool reference_level = false;
-    double reference_stop_until = -1;
+    double reference_origin = period;
+    long next_half = 0;
+    double stop_from = -1, stop_until = -1;
+    bool skip_fall = false;
 
     FilterState state;
-    bool up = false, down = false;
-    double reset_time = -1;
 
+    // pfd
+    bool up = false, down = false;
+    double reset_time = never;
+
+    // divider: ring cycles counted since the last end of count
     double phase = 0;
-    double count_target;
-    int count_ratio;
-    double divider_rise = -1, divider_fall = -1;
-    bool divider_level = false;
+    int count_ratio = 24;
+    bool divider_running = false;
+    double divider_rise = never, divider_fall = never;
     int drop_count = 0;
     double divider_limit = 0;
-    bool divider_running = false;
 
     bool keep = true;
     std::vector<double> reference_times, divider_times;
     long reference_count = 0;
     std::vector<std::function<void(const Loop&)>> observers;
 
+    static constexpr double never = std::numeric_limits<double>::infinity();
+
     double current() const;
-    void advance(double until);
-    void step();
+    double reference_edge_time() const;
     void take_controls();
+    void pfd_edge(bool reference_side);
+    Event step(double limit);
 };
 
 // phase error at each reference rising edge: the nearest divider edge less the reference
@@ -367,8 +375,10 @@ struct PumpTable {
     int design_band;
 };
 
+// code whose unity-gain frequency lies nearest design_bandwidth
+int design_code(const Parameters& parameters, int band, double ratio);
 PumpTable design_pump_table(const Parameters& parameters);
-void write_pump_table(const PumpTable& table, const std::string& parameters_path, const std::string& path);
+void write_pump_table(const PumpTable& table, const std::string& parameters_path, const std::string& commit, const std::string& path);
 double read_design_product(const std::string& table_path);
 
 // analyses

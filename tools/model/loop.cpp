@@ -1,0 +1,292 @@
+#include "model.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+
+namespace model {
+
+namespace {
+
+// clk_div stays high for about one prescaler output cycle
+constexpr double divider_pulse_cycles = 4;
+
+}
+
+Loop::Loop(const Parameters& parameters, Digital& digital)
+    : parameters_(parameters), digital(digital), period(1 / parameters.fref), state{parameters.vmid, parameters.vmid}
+{
+    controls_ = digital.controls();
+    count_ratio = controls_.ratio;
+    divider_running = controls_.pll_en;
+}
+
+void Loop::preset(double c1, double vctrl)
+{
+    state = {c1, vctrl};
+}
+
+void Loop::shift_reference(double seconds)
+{
+    reference_origin += seconds;
+}
+
+void Loop::preset_divider(double cycles_left)
+{
+    phase = count_ratio - cycles_left;
+}
+
+void Loop::stop_reference(double duration)
+{
+    stop_from = now;
+    stop_until = now + duration;
+}
+
+void Loop::drop_divider_edges(int count)
+{
+    drop_count = count;
+}
+
+void Loop::limit_divider(double frequency)
+{
+    divider_limit = frequency;
+}
+
+void Loop::keep_edges(bool keep_them)
+{
+    keep = keep_them;
+}
+
+void Loop::clear_edges()
+{
+    reference_times.clear();
+    divider_times.clear();
+}
+
+void Loop::on_reference_edge(std::function<void(const Loop&)> observer)
+{
+    observers.push_back(std::move(observer));
+}
+
+double Loop::ring_frequency_now() const
+{
+    return controls_.pll_en ? ring_frequency(parameters_, controls_.band, state.vctrl) : 0;
+}
+
+double Loop::frequency_c1() const
+{
+    return ring_frequency(parameters_, controls_.band, state.c1);
+}
+
+Probe Loop::probe() const
+{
+    return {now, state.vctrl, state.c1, ring_frequency_now(), frequency_c1(), controls_};
+}
+
+double Loop::current() const
+{
+    double current = parameters_.pump_leak;
+    if (controls_.cp_en && (up || down)) {
+        PumpCurrent pump = pump_current(parameters_, controls_.icp);
+        current += (up ? pump.up : 0) - (down ? pump.down : 0);
+    }
+
+    // the pump has no headroom beyond the rails
+    if ((state.vctrl >= parameters_.vdd && current > 0) || (state.vctrl <= 0 && current < 0))
+        current = 0;
+    return current;
+}
+
+double Loop::reference_edge_time() const
+{
+    return reference_origin + next_half * period / 2;
+}
+
+void Loop::take_controls()
+{
+    Controls next = digital.controls();
+    if (next.pll_en && (next.ratio < 12 || next.ratio > 31))
+        throw Error("divider ratio " + std::to_string(next.ratio) + " outside 12 to 31 at " + std::to_string(now * 1e6) + " us");
+    if (!next.cp_en) {
+        up = down = false;
+        reset_time = never;
+    }
+    if (next.pll_en && !controls_.pll_en) {
+        divider_running = true;
+        phase = 0;
+        count_ratio = next.ratio;
+    }
+    if (!next.pll_en && controls_.pll_en) {
+        divider_running = false;
+        divider_rise = never;
+    }
+    controls_ = next;
+}
+
+void Loop::pfd_edge(bool reference_side)
+{
+    if (!controls_.cp_en)
+        return;
+    if (reference_side)
+        up = true;
+    else
+        down = true;
+    if (up && down && reset_time == never)
+        reset_time = now + parameters_.pfd_reset;
+}
+
+Loop::Event Loop::step(double limit)
+{
+    double edge = reference_edge_time();
+    double next = std::min({edge, reset_time, divider_rise, divider_fall, limit, now + period});
+    double span = next - now;
+
+    FilterSegment segment(parameters_, state, current(), controls_.force_mid);
+    Event event = Event::limit;
+    if (next == edge)
+        event = Event::reference;
+    else if (next == reset_time)
+        event = Event::reset;
+    else if (next == divider_rise)
+        event = Event::divider_rise;
+    else if (next == divider_fall)
+        event = Event::divider_fall;
+
+    double cycles = 0;
+    if (controls_.pll_en) {
+        double left = count_ratio - phase;
+        if (divider_running) {
+            double crossing = ring_phase_crossing(parameters_, controls_.band, segment, left, span);
+            if (crossing >= 0) {
+                span = crossing;
+                event = Event::count_end;
+            }
+        }
+        cycles = event == Event::count_end ? left : ring_phase(parameters_, controls_.band, segment, span);
+    }
+
+    state = segment.at(span);
+    state.vctrl = std::clamp(state.vctrl, 0.0, parameters_.vdd);
+    state.c1 = std::clamp(state.c1, 0.0, parameters_.vdd);
+    now += span;
+    phase += cycles;
+
+    switch (event) {
+    case Event::reference: {
+        bool rising = next_half % 2 == 0;
+        ++next_half;
+        bool stopped = now >= stop_from && now < stop_until;
+        if (rising) {
+            skip_fall = stopped;
+            if (stopped)
+                break;
+            pfd_edge(true);
+            digital.reference(true);
+            take_controls();
+            ++reference_count;
+            if (keep)
+                reference_times.push_back(now);
+            for (const auto& observer : observers)
+                observer(*this);
+        } else {
+            if (skip_fall)
+                break;
+            digital.reference(false);
+            take_controls();
+        }
+        break;
+    }
+    case Event::reset:
+        up = down = false;
+        reset_time = never;
+        break;
+    case Event::count_end: {
+        phase = 0;
+        bool dropped = false;
+        if (drop_count > 0) {
+            --drop_count;
+            dropped = true;
+        }
+        if (divider_limit > 0 && ring_frequency_now() > divider_limit)
+            dropped = true;
+        if (!dropped)
+            divider_rise = now + parameters_.divider_delay;
+        count_ratio = controls_.ratio;
+        break;
+    }
+    case Event::divider_rise:
+        divider_rise = never;
+        divider_fall = now + divider_pulse_cycles / std::max(ring_frequency_now(), 1e6);
+        pfd_edge(false);
+        if (keep)
+            divider_times.push_back(now);
+        digital.divider(true);
+        take_controls();
+        break;
+    case Event::divider_fall:
+        divider_fall = never;
+        digital.divider(false);
+        take_controls();
+        break;
+    case Event::limit:
+        break;
+    }
+    return event;
+}
+
+void Loop::run_for(double duration)
+{
+    double limit = now + duration;
+    while (now < limit)
+        step(limit);
+}
+
+void Loop::run_cycles(long cycles)
+{
+    run_for(cycles * period);
+}
+
+bool Loop::run_until(const std::function<bool(const Loop&)>& condition, long most_cycles)
+{
+    double limit = now + most_cycles * period;
+    while (now < limit) {
+        long before = reference_count;
+        step(limit);
+        if (reference_count != before && condition(*this))
+            return true;
+    }
+    return false;
+}
+
+PhaseErrors phase_errors(const std::vector<double>& reference, const std::vector<double>& divider, double end)
+{
+    if (reference.size() < 2)
+        throw Error("phase_errors: fewer than two reference edges");
+    if (divider.empty())
+        throw Error("phase_errors: no divider edge");
+
+    PhaseErrors result;
+    for (std::size_t i = 0; i < reference.size(); ++i) {
+        double before = i > 0 ? reference[i] - reference[i - 1] : reference[1] - reference[0];
+        double after = i + 1 < reference.size() ? reference[i + 1] - reference[i] : before;
+        double open = reference[i] - before / 2, close = reference[i] + after / 2;
+        if (close > end)
+            break;
+
+        auto low = std::lower_bound(divider.begin(), divider.end(), open);
+        auto high = std::lower_bound(divider.begin(), divider.end(), close);
+        auto next = std::lower_bound(divider.begin(), divider.end(), reference[i]);
+        auto nearest = next;
+        if (next == divider.end() || (next != divider.begin() && reference[i] - *(next - 1) < *next - reference[i]))
+            nearest = next - 1;
+
+        result.reference.push_back(reference[i]);
+        result.error.push_back(*nearest - reference[i]);
+        result.divider_edges.push_back(int(high - low));
+    }
+    if (result.reference.empty())
+        throw Error("phase_errors: no whole reference cycle before the end");
+    return result;
+}
+
+}

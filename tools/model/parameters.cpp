@@ -1,0 +1,204 @@
+#include "model.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace model {
+
+namespace {
+
+struct Line {
+    std::string name;
+    int number;
+    std::string key;
+    std::vector<std::string> values;
+
+    [[noreturn]] void fail(const std::string& message) const
+    {
+        throw Error(name + ":" + std::to_string(number) + ": " + key + ": " + message);
+    }
+
+    double number_at(std::size_t i) const
+    {
+        const std::string& text = values.at(i);
+        errno = 0;
+        char* end = nullptr;
+        double value = std::strtod(text.c_str(), &end);
+        if (end == text.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+            fail("'" + text + "' is not a number");
+        return value;
+    }
+
+    void expect(std::size_t count) const
+    {
+        if (values.size() != count)
+            fail("expected " + std::to_string(count) + " value" + (count == 1 ? "" : "s") + ", found " + std::to_string(values.size()));
+    }
+
+    double single() const
+    {
+        expect(1);
+        return number_at(0);
+    }
+
+    double positive() const
+    {
+        double value = single();
+        if (value <= 0)
+            fail("must be positive");
+        return value;
+    }
+
+    int integer_at(std::size_t i) const
+    {
+        double value = number_at(i);
+        if (value != std::floor(value) || std::fabs(value) > 1e6)
+            fail("'" + values.at(i) + "' is not an integer");
+        return int(value);
+    }
+};
+
+const std::set<std::string> single_keys = {
+    "corner", "vdd", "temp", "fref", "window", "vmid", "pump_leak", "filter_r", "filter_c1", "filter_c2",
+    "force_tau", "pfd_reset", "divider_delay",
+};
+
+}
+
+Parameters parse_parameters(std::istream& text, const std::string& name)
+{
+    Parameters parameters;
+    parameters.source = name;
+    std::set<std::string> seen;
+    std::array<bool, 8> tuned{};
+    std::set<int> pump_codes;
+
+    std::string raw;
+    int number = 0;
+    while (std::getline(text, raw)) {
+        ++number;
+        auto hash = raw.find('#');
+        if (hash != std::string::npos)
+            raw.erase(hash);
+        std::istringstream words(raw);
+        Line line{name, number, "", {}};
+        if (!(words >> line.key))
+            continue;
+        for (std::string word; words >> word;)
+            line.values.push_back(word);
+
+        if (line.key.rfind("noise_", 0) == 0) {
+            parameters.noise.emplace(line.key, line.values);
+            continue;
+        }
+
+        if (single_keys.count(line.key)) {
+            if (!seen.insert(line.key).second)
+                line.fail("given twice");
+        }
+
+        if (line.key == "corner") {
+            line.expect(1);
+            parameters.corner = line.values[0];
+        } else if (line.key == "vdd") {
+            parameters.vdd = line.positive();
+        } else if (line.key == "temp") {
+            parameters.temp = line.single();
+        } else if (line.key == "fref") {
+            parameters.fref = line.positive();
+        } else if (line.key == "window") {
+            line.expect(2);
+            parameters.window_low = line.number_at(0);
+            parameters.window_high = line.number_at(1);
+            if (!(parameters.window_low < parameters.window_high))
+                line.fail("low end not below high end");
+        } else if (line.key == "vmid") {
+            parameters.vmid = line.positive();
+        } else if (line.key == "tune") {
+            if (line.values.size() < 11 || line.values.size() % 2 != 1)
+                line.fail("expected a band and at least five vctrl and frequency pairs");
+            int band = line.integer_at(0);
+            if (band < 0 || band > 7)
+                line.fail("band outside 0 to 7");
+            if (tuned[band])
+                line.fail("band " + std::to_string(band) + " given twice");
+            tuned[band] = true;
+            auto& curve = parameters.tune[band];
+            for (std::size_t i = 1; i < line.values.size(); i += 2) {
+                TunePoint point{line.number_at(i), line.number_at(i + 1)};
+                if (point.frequency <= 0)
+                    line.fail("frequency must be positive");
+                if (!curve.empty() && point.vctrl <= curve.back().vctrl)
+                    line.fail("vctrl not ascending");
+                if (!curve.empty() && point.frequency < curve.back().frequency)
+                    line.fail("frequency falls as vctrl rises");
+                curve.push_back(point);
+            }
+        } else if (line.key == "pump") {
+            line.expect(3);
+            PumpPoint point{line.integer_at(0), line.number_at(1), line.number_at(2)};
+            if (point.code < 0 || point.code > 127)
+                line.fail("code outside 0 to 127");
+            if (!pump_codes.insert(point.code).second)
+                line.fail("code " + std::to_string(point.code) + " given twice");
+            if (point.up <= 0 || point.down <= 0)
+                line.fail("currents must be positive magnitudes");
+            parameters.pump.push_back(point);
+        } else if (line.key == "pump_leak") {
+            parameters.pump_leak = line.single();
+        } else if (line.key == "filter_r") {
+            parameters.filter_r = line.positive();
+        } else if (line.key == "filter_c1") {
+            parameters.filter_c1 = line.positive();
+        } else if (line.key == "filter_c2") {
+            parameters.filter_c2 = line.positive();
+        } else if (line.key == "force_tau") {
+            parameters.force_tau = line.positive();
+        } else if (line.key == "pfd_reset") {
+            parameters.pfd_reset = line.positive();
+        } else if (line.key == "divider_delay") {
+            parameters.divider_delay = line.positive();
+        } else {
+            line.fail("unknown key");
+        }
+    }
+    if (text.bad())
+        throw Error(name + ": read error");
+
+    for (const auto& key : single_keys)
+        if (!seen.count(key))
+            throw Error(name + ": missing key " + key);
+    for (int band = 0; band < 8; ++band) {
+        if (!tuned[band])
+            throw Error(name + ": missing tune line for band " + std::to_string(band));
+        const auto& curve = parameters.tune[band];
+        double slack = 1e-6;
+        if (curve.front().vctrl > parameters.window_low + slack || curve.back().vctrl < parameters.window_high - slack)
+            throw Error(name + ": tune band " + std::to_string(band) + " does not span the window");
+        if (!(ring_frequency(parameters, band, parameters.window_high) > ring_frequency(parameters, band, parameters.window_low)))
+            throw Error(name + ": tune band " + std::to_string(band) + " does not rise over the window");
+    }
+    if (parameters.pump.size() < 2)
+        throw Error(name + ": fewer than two pump lines");
+    std::sort(parameters.pump.begin(), parameters.pump.end(), [](const PumpPoint& a, const PumpPoint& b) { return a.code < b.code; });
+    if (parameters.vmid <= parameters.window_low || parameters.vmid >= parameters.window_high)
+        throw Error(name + ": vmid outside the window");
+    if (parameters.divider_delay >= 1 / parameters.fref / 2)
+        throw Error(name + ": divider_delay not below half a reference period");
+    return parameters;
+}
+
+Parameters read_parameters(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw Error(path + ": cannot open");
+    return parse_parameters(file, path);
+}
+
+}
