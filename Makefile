@@ -8,7 +8,7 @@ BIN := build/bin
 MEASURE := tools/measure/measure.cpp tools/measure/measure.hpp
 SPICE := tools/bench/spice.cpp tools/bench/spice.hpp
 
-.PHONY: all setup tools tables cosim unit rtl-test signoff test lock sim plots plots-setup clean
+.PHONY: all setup tools tables cosim model pump-table unit rtl-test signoff test lock sim plots plots-setup clean
 
 all: tools cosim
 
@@ -16,7 +16,7 @@ setup:
 	tools/setup.sh
 
 # programs
-tools: $(BIN)/sweep $(BIN)/lock_bench $(BIN)/test_measure $(BIN)/test_sweep
+tools: $(BIN)/sweep $(BIN)/lock_bench $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_model
 
 $(BIN)/sweep: tools/sweep/sweep.cpp tools/sweep/sweep.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tools/sweep/sweep.cpp
@@ -33,6 +33,40 @@ $(BIN)/test_measure: tests/test_measure.cpp $(MEASURE) | $(BIN)
 $(BIN):
 	mkdir -p $@
 
+# loop model around the Verilated logic
+MODEL_HEADER := tools/model/model.hpp
+MODEL_CORE := tools/model/parameters.cpp tools/model/blocks.cpp tools/model/loop.cpp tools/model/sampled.cpp tools/model/pump_table.cpp
+MODEL_MASH := tools/model/modulator.cpp tools/model/step.cpp
+MODEL_LOGIC := tools/model/logic.cpp tools/model/simulator.cpp tools/model/analysis.cpp
+LOGIC_RTL := rtl/poptile_logic.sv rtl/div_domain.sv rtl/lock_detect.sv rtl/pump_table.sv rtl/reset_sync.sv rtl/sync_bit.sv rtl/mash.sv
+VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
+VERILATED := build/verilator
+VERILATOR_FLAGS := --cc --build -j 1 -O3 -Wno-fatal -MAKEFLAGS CXX=$(CXX) -CFLAGS "-std=c++17 -O2"
+MODEL_INCLUDES = -Itools/model -isystem $(VERILATED)/logic -isystem $(VERILATED)/mash -isystem $(VERILATOR_ROOT_DIR)/include
+MODEL_LIBS := $(VERILATED)/logic/libVpoptile_logic.a $(VERILATED)/mash/libVmash.a $(VERILATED)/mash/libverilated.a
+
+model: $(BIN)/test_model $(BIN)/pump_table
+
+$(VERILATED)/logic/libVpoptile_logic.a: $(LOGIC_RTL) rtl/pump_table.svh
+	rm -rf $(VERILATED)/logic && mkdir -p $(VERILATED)/logic
+	verilator $(VERILATOR_FLAGS) --Mdir $(VERILATED)/logic --prefix Vpoptile_logic --top-module poptile_logic -Irtl $(LOGIC_RTL)
+
+$(VERILATED)/mash/libVmash.a $(VERILATED)/mash/libverilated.a &: rtl/mash.sv
+	rm -rf $(VERILATED)/mash && mkdir -p $(VERILATED)/mash
+	verilator $(VERILATOR_FLAGS) --Mdir $(VERILATED)/mash --prefix Vmash --top-module mash rtl/mash.sv
+
+$(BIN)/pump_table: tools/model/pump_table_main.cpp $(MODEL_CORE) $(MODEL_HEADER) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/model -o $@ tools/model/pump_table_main.cpp $(MODEL_CORE)
+
+$(BIN)/test_model: tests/test_model.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -o $@ tests/test_model.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
+
+# pump table of the logic, designed once from the typical parameter file
+PUMP_PARAMETERS ?= tests/cases/model_typ.params
+
+pump-table: $(BIN)/pump_table
+	$(BIN)/pump_table $(PUMP_PARAMETERS) $$(git rev-parse --short HEAD) rtl/pump_table.svh
+
 # sizing tables, committed with their generator
 tables: $(BIN)/sweep
 	$(BIN)/sweep build/sweep tables
@@ -45,9 +79,10 @@ build/cosim/mash_cosim.vvp: benches/cosim/mash_cosim.sv rtl/mash.sv
 	iverilog -g2012 -s mash_cosim -o $@ benches/cosim/mash_cosim.sv rtl/mash.sv
 
 # unit tests of the project's own measurement and sweep code
-unit: $(BIN)/test_measure $(BIN)/test_sweep
+unit: $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_model
 	$(BIN)/test_measure
 	$(BIN)/test_sweep
+	$(BIN)/test_model
 
 rtl-test:
 	mkdir -p build/rtl

@@ -3,7 +3,7 @@
 set -euo pipefail
 
 missing=()
-for tool in g++ make iverilog vvp ngspice; do
+for tool in g++ make iverilog vvp ngspice verilator; do
     command -v "$tool" >/dev/null || missing+=("$tool")
 done
 command -v signoff >/dev/null || { echo "setup: signoff, the project's sign-off command, is not installed" >&2; exit 1; }
@@ -16,6 +16,7 @@ for tool in "${missing[@]}"; do
         make) packages+=(make) ;;
         iverilog|vvp) packages+=(iverilog) ;;
         ngspice) packages+=(ngspice) ;;
+        verilator) packages+=(verilator) ;;
     esac
 done
 if [ ${#packages[@]} -gt 0 ]; then

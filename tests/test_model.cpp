@@ -1,0 +1,486 @@
+#include "model.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <complex>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace model;
+
+namespace {
+
+int passed = 0, failed = 0;
+const double pi = std::acos(-1.0);
+
+void check(const std::string& name, bool condition, const std::string& detail = "")
+{
+    if (condition) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
+}
+
+void near(const std::string& name, double value, double expected, double tolerance)
+{
+    std::ostringstream detail;
+    detail << "got " << value << ", expected " << expected;
+    check(name, std::fabs(value - expected) <= tolerance, detail.str());
+}
+
+void throws(const std::string& name, const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const Error&) {
+        ++passed;
+        return;
+    } catch (const std::exception& other) {
+        check(name, false, std::string("threw another exception: ") + other.what());
+        return;
+    }
+    check(name, false, "did not throw");
+}
+
+void guarded(const std::string& name, const std::function<void()>& test)
+{
+    try {
+        test();
+    } catch (const std::exception& error) {
+        check(name, false, std::string("threw: ") + error.what());
+    }
+}
+
+Parameters parse(const std::string& text)
+{
+    std::istringstream stream(text);
+    return parse_parameters(stream, "text");
+}
+
+// every band the same straight line through (0.6 V, f0) with slope kv
+Parameters linear_loop(double f0, double kv)
+{
+    Parameters p = read_parameters("tests/cases/model_unit.params");
+    for (auto& curve : p.tune) {
+        curve.clear();
+        for (double v : {0.35, 0.475, 0.6, 0.725, 0.85})
+            curve.push_back({v, f0 + kv * (v - 0.6)});
+    }
+    return p;
+}
+
+// fixed controls, records what the loop shows it
+class Fixed : public Digital {
+public:
+    Controls set;
+    std::vector<int> ratio_after_edge;
+    std::function<int(int)> next_ratio;
+
+    void reference(bool) override {}
+    void divider(bool level) override
+    {
+        if (level && next_ratio) {
+            set.ratio = next_ratio(int(ratio_after_edge.size()));
+            ratio_after_edge.push_back(set.ratio);
+        }
+    }
+    Controls controls() const override { return set; }
+};
+
+void parameter_file()
+{
+    guarded("unit file parses", [] {
+        Parameters p = read_parameters("tests/cases/model_unit.params");
+        near("unit fref", p.fref, 40e6, 0);
+        near("unit c2", p.filter_c2, 5.3e-12, 1e-24);
+        check("unit eight bands", p.tune[7].size() == 5);
+        check("unit pump codes sorted", p.pump.front().code == 8 && p.pump.back().code == 127);
+    });
+    throws("missing file", [] { read_parameters("tests/cases/no_such.params"); });
+    throws("missing key", [] { read_parameters("tests/cases/model_missing.params"); });
+    throws("garbled line", [] { read_parameters("tests/cases/model_garbled.params"); });
+
+    std::ifstream file("tests/cases/model_unit.params");
+    std::stringstream whole;
+    whole << file.rdbuf();
+    std::string text = whole.str();
+    throws("unknown key", [&] { parse(text + "ring_gain 5\n"); });
+    throws("key twice", [&] { parse(text + "vdd 1.2\n"); });
+    throws("number with a tail", [&] { parse(text + "noise_x 1\nfilter_r 9k4\n"); });
+    throws("tune with four points", [&] { parse(text + "tune 3 0.35 1e9 0.5 1.1e9 0.7 1.2e9 0.85 1.3e9\n"); });
+    guarded("noise keys kept", [&] {
+        Parameters p = parse(text + "noise_ring_isf 0.1 0.2 0.3\nnoise_ring_isf 0.4\n");
+        check("noise lines kept", p.noise.count("noise_ring_isf") == 2);
+        check("noise values kept", p.noise.find("noise_ring_isf")->second.size() == 3);
+    });
+}
+
+void filter()
+{
+    Parameters p = read_parameters("tests/cases/model_unit.params");
+    double r = p.filter_r, c1 = p.filter_c1, c2 = p.filter_c2, total = c1 + c2;
+    double tau = r * c1 * c2 / total;
+    double current = 30e-6;
+
+    // constant current from rest at vmid
+    FilterSegment step(p, {p.vmid, p.vmid}, current, false);
+    for (double t : {10e-12, 20e-9, 100e-9, 1e-6}) {
+        double rise = current * r * (c1 / total) * (c1 / total) * (1 - std::exp(-t / tau));
+        double vctrl = p.vmid + current * t / total + rise;
+        double c1_node = p.vmid + current * t / total - current * r * c1 * c2 / (total * total) * (1 - std::exp(-t / tau));
+        near("step vctrl at " + std::to_string(t), step.vctrl(t), vctrl, 1e-12);
+        near("step C1 at " + std::to_string(t), step.at(t).c1, c1_node, 1e-12);
+        double integral = p.vmid * t + current * t * t / (2 * total)
+                          + current * r * (c1 / total) * (c1 / total) * (t - tau * (1 - std::exp(-t / tau)));
+        near("step integral at " + std::to_string(t), step.vctrl_integral(t), integral, 1e-15 + 1e-9 * integral);
+    }
+
+    // a charge step of 60 fC on C2 shares out to Q / (C1 + C2) on both nodes
+    double charge = 60e-15;
+    FilterSegment shared(p, {p.vmid, p.vmid + charge / c2}, 0, false);
+    near("charge step vctrl", shared.vctrl(50 * tau) - p.vmid, charge / total, 1e-9);
+    near("charge step C1", shared.at(50 * tau).c1 - p.vmid, charge / total, 1e-9);
+    near("charge step first", shared.vctrl(0) - p.vmid, charge / c2, 1e-12);
+
+    // force towards vmid against a plain numerical integration
+    FilterState start{1.1, 0.1};
+    FilterSegment forced(p, start, 2e-6, true);
+    double v1 = start.c1, v2 = start.vctrl, dt = 1e-12;
+    auto derivative = [&](double a, double b, double& da, double& db) {
+        double through = (b - a) / r;
+        da = (through - c1 / p.force_tau * (a - p.vmid)) / c1;
+        db = (2e-6 - through - c2 / p.force_tau * (b - p.vmid)) / c2;
+    };
+    for (int i = 0; i < 300000; ++i) {
+        double a1, b1, a2, b2, a3, b3, a4, b4;
+        derivative(v1, v2, a1, b1);
+        derivative(v1 + dt / 2 * a1, v2 + dt / 2 * b1, a2, b2);
+        derivative(v1 + dt / 2 * a2, v2 + dt / 2 * b2, a3, b3);
+        derivative(v1 + dt * a3, v2 + dt * b3, a4, b4);
+        v1 += dt / 6 * (a1 + 2 * a2 + 2 * a3 + a4);
+        v2 += dt / 6 * (b1 + 2 * b2 + 2 * b3 + b4);
+    }
+    near("forced C1", forced.at(300e-9).c1, v1, 1e-7);
+    near("forced vctrl", forced.at(300e-9).vctrl, v2, 1e-7);
+
+    // turning point: a charge on C2 leaves vctrl falling, a ramp then turns it
+    FilterSegment turning(p, {p.vmid, p.vmid + 0.05}, 5e-6, false);
+    double turn = turning.turning_point(1e-6);
+    check("turning point found", turn > 0);
+    near("turning point slope", turning.vctrl_slope(turn), 0, 1e-3);
+    check("no turning point in a ramp", step.turning_point(1e-6) < 0);
+}
+
+void phase()
+{
+    // constant frequency: any curve that is flat
+    Parameters flat = linear_loop(1e9, 0);
+    for (auto& curve : flat.tune)
+        for (auto& point : curve)
+            point.frequency = 1e9;
+    FilterSegment ramp(flat, {0.5, 0.5}, 30e-6, false);
+    near("flat curve phase", ring_phase(flat, 3, ramp, 20e-9), 20, 1e-9);
+
+    // linear curve: f0 + kv (v - 0.6) integrates to f0 t + kv (integral of v - 0.6 t)
+    double f0 = 900e6, kv = 500e6;
+    Parameters linear = linear_loop(f0, kv);
+    double c1 = linear.filter_c1, c2 = linear.filter_c2, r = linear.filter_r, total = c1 + c2;
+    double tau = r * c1 * c2 / total, current = 10e-6;
+    FilterSegment rising(linear, {0.6, 0.6}, current, false);
+    for (double t : {5e-9, 25e-9, 400e-9}) {
+        double integral = current * t * t / (2 * total) + current * r * (c1 / total) * (c1 / total) * (t - tau * (1 - std::exp(-t / tau)));
+        double expected = f0 * t + kv * integral;
+        near("linear curve phase at " + std::to_string(t), ring_phase(linear, 2, rising, t), expected, 1e-9 * expected);
+    }
+
+    // the same line drawn with a kink: numerical quadrature across the breakpoints
+    Parameters kinked = linear;
+    kinked.tune[4] = {{0.35, 700e6}, {0.5, 800e6}, {0.6, 820e6}, {0.75, 900e6}, {0.85, 1000e6}};
+    FilterSegment sweep(kinked, {0.4, 0.4}, 60e-6, false);
+    double t_end = 500e-9, sum = 0;
+    int steps = 200000;
+    for (int i = 0; i < steps; ++i) {
+        double t = (i + 0.5) * t_end / steps;
+        sum += ring_frequency(kinked, 4, sweep.vctrl(t)) * t_end / steps;
+    }
+    check("kinked sweep crosses the window top", sweep.vctrl(t_end) > 0.85);
+    near("kinked curve phase", ring_phase(kinked, 4, sweep, t_end), sum, 1e-6 * sum);
+
+    // clamped beyond the window: held at the top frequency
+    near("clamp above window", ring_frequency(kinked, 4, 1.0), 1000e6, 0);
+    near("clamp below window", ring_frequency(kinked, 4, 0.1), 700e6, 0);
+    near("gain inside", ring_gain(kinked, 4, 0.55), 200e6, 1);
+
+    // crossing time inverts the phase
+    double when = ring_phase_crossing(linear, 2, rising, 24.625, 100e-9);
+    near("crossing time", ring_phase(linear, 2, rising, when), 24.625, 1e-9);
+    check("no crossing within horizon", ring_phase_crossing(linear, 2, rising, 24.625, 10e-9) < 0);
+
+    // vctrl for a frequency
+    near("vctrl for", vctrl_for(linear, 0, 950e6), 0.7, 1e-12);
+    near("vctrl for clamps low", vctrl_for(linear, 0, 10e6), 0.35, 0);
+}
+
+void divider()
+{
+    // no pump: a constant ring of 960 MHz, N = 24 then a ratio that changes on every edge
+    Parameters p = linear_loop(960e6, 0);
+    p.pump_leak = 0;
+    Fixed digital;
+    digital.set.pll_en = true;
+    digital.set.ratio = 24;
+    digital.next_ratio = [](int edge) { return 20 + edge; };
+    Loop loop(p, digital);
+    loop.run_cycles(8);
+    const auto& edges = loop.divider_edges();
+    check("divider edges counted", edges.size() >= 6);
+    if (edges.size() < 6)
+        return;
+    double ring_period = 1 / 960e6;
+    near("first edge", edges[0], 24 * ring_period + p.divider_delay, 1e-15);
+    near("second edge", edges[1], 48 * ring_period + p.divider_delay, 1e-15);
+
+    // the ratio presented after edge k sets the period from edge k + 1 to edge k + 2
+    for (int k = 0; k + 2 < int(edges.size()) && k < 4; ++k)
+        near("latency, period after edge " + std::to_string(k + 1), (edges[k + 2] - edges[k + 1]) / ring_period,
+             digital.ratio_after_edge[k], 1e-6);
+
+    // preset count and a reference shift: first edge where asked
+    Fixed plain;
+    plain.set.pll_en = true;
+    plain.set.ratio = 24;
+    Loop preset(p, plain);
+    preset.preset_divider(10);
+    preset.run_cycles(2);
+    near("preset divider", preset.divider_edges().at(0), 10 * ring_period + p.divider_delay, 1e-15);
+
+    // dropped edges
+    Fixed dropping;
+    dropping.set.pll_en = true;
+    dropping.set.ratio = 24;
+    Loop drops(p, dropping);
+    drops.drop_divider_edges(2);
+    drops.run_cycles(4);
+    near("dropped edges", drops.divider_edges().at(0), 72 * ring_period + p.divider_delay, 1e-15);
+}
+
+void pfd_and_pump()
+{
+    // divider late by 1 ns: UP for 1 ns and the reset overlap, DN for the overlap
+    Parameters p = linear_loop(960e6, 0);
+    p.pump = {{0, 0, 0.0}, {40, 30e-6, 27e-6}};
+    p.pump[0].up = 1e-12;
+    p.pump[0].down = 1e-12;
+    p.pump_leak = 0;
+    Fixed digital;
+    digital.set.pll_en = true;
+    digital.set.cp_en = true;
+    digital.set.icp = 40;
+    digital.set.ratio = 24;
+    Loop loop(p, digital);
+    double late = 1e-9;
+    loop.preset_divider((loop.reference_period() + late - p.divider_delay) * 960e6);
+    loop.run_for(loop.reference_period() * 1.5);
+    double charge = 30e-6 * (late + p.pfd_reset) - 27e-6 * p.pfd_reset;
+    double total = p.filter_c1 + p.filter_c2;
+    double shared = (loop.filter().c1 * p.filter_c1 + loop.filter().vctrl * p.filter_c2) - p.vmid * total;
+    near("pump charge from a late divider", shared, charge, 1e-18);
+
+    // cp_en low: the pump idles, only leakage flows
+    Fixed idle = digital;
+    idle.set.cp_en = false;
+    p.pump_leak = 2e-9;
+    Loop quiet(p, idle);
+    quiet.preset_divider(5);
+    quiet.run_for(1e-6);
+    double moved = (quiet.filter().c1 * p.filter_c1 + quiet.filter().vctrl * p.filter_c2) - p.vmid * total;
+    near("leakage alone with cp_en low", moved, 2e-9 * 1e-6, 1e-19);
+
+    near("pump interpolated", pump_current(p, 20).up, 15e-6, 1e-12);
+}
+
+// figures known in closed form: a continuous third-order loop, approached with a fast reference
+void sampled()
+{
+    Parameters p = read_parameters("tests/cases/model_unit.params");
+    p.filter_c1 = 80e-12;
+    p.filter_c2 = 80e-12 / 15;
+    double b = 16;
+    double fc = 1e6, wc = 2 * pi * fc;
+    double series = p.filter_c1 * p.filter_c2 / (p.filter_c1 + p.filter_c2);
+    p.filter_r = 1 / (std::sqrt(b) * series * wc);
+    double ratio = 24.625, kv = 500e6;
+    double icp = ratio * (p.filter_c1 + p.filter_c2) * wc * wc / (kv * std::sqrt(b));
+    OperatingPoint point{0, ratio, 0.6, kv, icp};
+    double pm = (std::atan(std::sqrt(b)) - std::atan(1 / std::sqrt(b))) * 180 / pi;
+
+    p.fref = 40e9;
+    p.divider_delay = 1e-15;
+    Margins fast = margins(p, point);
+    near("continuous unity-gain frequency", fast.unity, fc, 2e-3 * fc);
+    near("continuous phase margin", fast.phase_margin, pm, 0.1);
+
+    // the 40 MHz reference and 1 ns of divider delay cost phase
+    p.fref = 40e6;
+    p.divider_delay = 1e-9;
+    Margins slow = margins(p, point);
+    check("sampled margin below continuous", slow.phase_margin < fast.phase_margin - 0.3);
+
+    // closed form against the model's own filter and ring, summed outside the unit circle
+    Parameters ring = linear_loop(ratio * p.fref, kv);
+    ring.filter_r = p.filter_r;
+    ring.filter_c1 = p.filter_c1;
+    ring.filter_c2 = p.filter_c2;
+    double charge = 1e-15;
+    FilterSegment kicked(ring, {ring.vmid, ring.vmid + charge / ring.filter_c2}, 0, false);
+    FilterSegment still(ring, {ring.vmid, ring.vmid}, 0, false);
+    double period = 1 / p.fref, radius = 1.002, frequency = 0.8e6;
+    std::complex<double> sum = 0;
+    for (int k = 1; k < 20000; ++k) {
+        double t = k * period - p.divider_delay;
+        double cycles = ring_phase(ring, 0, kicked, t) - ring_phase(ring, 0, still, t);
+        double shift = cycles / (ratio * p.fref) / (charge / icp);
+        sum += shift * std::pow(std::polar(radius, 2 * pi * frequency * period), -k);
+    }
+    // the closed form at z = radius e^{jwT}, rebuilt from the same terms
+    double total = ring.filter_c1 + ring.filter_c2, tau_z = ring.filter_r * ring.filter_c1;
+    double tau_p = ring.filter_r * series, a = tau_z - tau_p;
+    double gain = icp * kv / (ratio * p.fref * total);
+    std::complex<double> zi = 1.0 / std::polar(radius, 2 * pi * frequency * period);
+    std::complex<double> closed = gain
+        * (period * zi / ((1.0 - zi) * (1.0 - zi)) - p.divider_delay * zi / (1.0 - zi) + a * zi / (1.0 - zi)
+           - a * std::exp(p.divider_delay / tau_p) * std::exp(-period / tau_p) * zi / (1.0 - std::exp(-period / tau_p) * zi));
+    near("impulse response magnitude", std::abs(sum), std::abs(closed), 2e-3 * std::abs(closed));
+    near("impulse response phase", std::arg(sum), std::arg(closed), 2e-3);
+    std::complex<double> model = open_loop(p, point, frequency);
+    check("open loop on the unit circle near the sum", std::abs(std::abs(model) / std::abs(closed) - 1) < 0.05);
+}
+
+// the event-driven loop against its own linearisation: a 5 ps reference step at N = 24
+void linearisation()
+{
+    double ratio = 24, kv = 500e6;
+    Parameters p = linear_loop(ratio * 40e6, kv);
+    p.pump = {{0, 1e-12, 1e-12}, {127, 95.25e-6, 95.25e-6}};
+    p.pump_leak = 0;
+    int code = 40;
+    double icp = pump_current(p, code).up;
+    Fixed digital;
+    digital.set.pll_en = true;
+    digital.set.cp_en = true;
+    digital.set.icp = code;
+    digital.set.ratio = int(ratio);
+    Loop loop(p, digital);
+    double period = loop.reference_period(), delta = 5e-12;
+    loop.preset_divider((period - p.divider_delay) * ratio * p.fref);
+    loop.shift_reference(delta);
+    loop.run_cycles(200);
+    PhaseErrors errors = phase_errors(loop.reference_edges(), loop.divider_edges(), loop.time());
+
+    double total = p.filter_c1 + p.filter_c2, tau_z = p.filter_r * p.filter_c1;
+    double tau_p = p.filter_r * p.filter_c1 * p.filter_c2 / total, a = tau_z - tau_p;
+    double gain = icp * kv / (ratio * p.fref * total);
+    auto g = [&](double t) { return t <= 0 ? 0 : gain * (t + a - a * std::exp(-t / tau_p)); };
+    std::vector<double> predicted;
+    double worst = 0;
+    for (std::size_t k = 0; k < errors.error.size(); ++k) {
+        double e = -delta;
+        for (std::size_t j = 0; j < k; ++j)
+            e -= g((k - j) * period - p.divider_delay) * predicted[j];
+        predicted.push_back(e);
+        worst = std::max(worst, std::fabs(e - errors.error[k]));
+    }
+    check("step response recorded", errors.error.size() > 150);
+    near("first error", errors.error.at(0), -delta, 1e-15);
+    near("event loop against its linearisation", worst, 0, 0.002 * delta);
+    check("step response rings below zero and back", *std::max_element(errors.error.begin(), errors.error.end()) > 0.05 * delta);
+    near("step response settles", errors.error.back(), 0, 0.01 * delta);
+}
+
+void pump_table()
+{
+    Parameters p = read_parameters("tests/cases/model_unit.params");
+    int code = design_code(p, 2, 24.625);
+    double below = margins(p, operating_point(p, 2, code - 1, 24.625)).unity;
+    double above = margins(p, operating_point(p, 2, code + 1, 24.625)).unity;
+    check("design code brackets 0.85 MHz", below < design_bandwidth && above > design_bandwidth);
+
+    PumpTable table = design_pump_table(p);
+    write_pump_table(table, "tests/cases/model_unit.params", "test", "build/test_pump_table.svh");
+    near("design product round trip", read_design_product("build/test_pump_table.svh"), table.design_product, 1e3);
+    {
+        std::ofstream garbled("build/test_pump_table_garbled.svh");
+        garbled << "// generated, design loop-gain product many MHz\n";
+    }
+    throws("garbled table", [] { read_design_product("build/test_pump_table_garbled.svh"); });
+    throws("missing table", [] { read_design_product("build/no_such_table.svh"); });
+}
+
+void step_response()
+{
+    Parameters p = read_parameters("tests/cases/model_unit.params");
+    double ratio = 24.625;
+    int band = 2, code = design_code(p, band, ratio);
+    double v = vctrl_for(p, band, ratio * p.fref);
+    FracStep step;
+    step.band = band;
+    step.icp = code;
+    step.c1 = v;
+    step.vctrl = v;
+    step.phase_error = 2e-9;
+    step.frac_before = 40960;
+    step.frac_after = 49152;
+    step.step_time = 5e-6;
+    step.end_time = 10e-6;
+    PhaseErrors errors = frac_step(p, step);
+    near("first phase error", errors.error.at(0), 2e-9, 1e-13);
+    bool slips = false;
+    for (std::size_t i = 0; i < errors.error.size(); ++i)
+        slips = slips || errors.slip(i);
+    check("no slip in a FRAC step", !slips);
+    double late = 0;
+    for (std::size_t i = errors.error.size() - 32; i < errors.error.size(); ++i)
+        late += errors.error[i] / 32;
+    check("phase error settles near zero", std::fabs(late) < 100e-12);
+}
+
+void cold_start()
+{
+    Parameters p = read_parameters("tests/cases/model_unit.params");
+    Simulator simulator(p);
+    simulator.loop().preset(0, 0);
+    simulator.start(24, 40960);
+    bool locked = simulator.loop().run_until([&](const Loop&) { return simulator.status().locked; }, 2000);
+    check("cold start locks at 985 MHz", locked);
+    Probe probe = simulator.loop().probe();
+    check("searched band reaches 985 MHz", band_reach(p, probe.controls.band).first < 985e6 && band_reach(p, probe.controls.band).second > 985e6);
+    check("clk_en with lock", probe.controls.clk_en && probe.controls.cp_en && !probe.controls.force_mid);
+    simulator.loop().run_cycles(400);
+    near("C1 sets 985 MHz in lock", simulator.loop().frequency_c1(), 985e6, 985e6 * 150e-6);
+    check("register reads back INT", simulator.read(reg::int_code) == 24);
+    check("locked in STATUS", simulator.read(reg::status) & 1);
+}
+
+}
+
+int main()
+{
+    guarded("parameter file", parameter_file);
+    guarded("filter", filter);
+    guarded("phase", phase);
+    guarded("divider", divider);
+    guarded("pfd and pump", pfd_and_pump);
+    guarded("sampled loop", sampled);
+    guarded("linearisation", linearisation);
+    guarded("pump table", pump_table);
+    guarded("frac step", step_response);
+    guarded("cold start", cold_start);
+    std::cout << "test_model: " << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}

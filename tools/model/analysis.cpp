@@ -1,0 +1,268 @@
+#include "model.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <ctime>
+#include <iomanip>
+#include <sstream>
+
+namespace model {
+
+namespace {
+
+constexpr double first_ratio = 13.75;
+constexpr double last_ratio = 25;
+constexpr long search_cycles = 2000;
+constexpr long lock_cycles = 2000;
+constexpr long hop_cycles = 1000;
+constexpr long speed_cycles = 200000;
+constexpr double settle_ppm = 100;
+
+struct Code {
+    int integer;
+    std::uint16_t frac;
+
+    double ratio() const { return integer + frac / 65536.0; }
+};
+
+Code code_for(double ratio)
+{
+    ratio = std::clamp(ratio, first_ratio, last_ratio);
+    int integer = int(std::floor(ratio));
+    long frac = std::lround((ratio - integer) * 65536);
+    if (frac == 65536) {
+        ++integer;
+        frac = 0;
+    }
+    return {integer, std::uint16_t(frac)};
+}
+
+std::string format(double value, int digits = 3)
+{
+    std::ostringstream text;
+    text << std::fixed << std::setprecision(digits) << value;
+    return text.str();
+}
+
+struct Search {
+    bool done;
+    bool cal_fail;
+    int band;
+    int icp;
+};
+
+// cold start from discharged capacitors, up to the end of the band search
+Search cold_search(Simulator& simulator, const Code& code)
+{
+    simulator.loop().preset(0, 0);
+    simulator.start(code.integer, code.frac);
+    bool done = simulator.loop().run_until(
+        [&](const Loop& loop) { return loop.probe().controls.cp_en || simulator.status().cal_fail; }, search_cycles);
+    Controls controls = simulator.loop().probe().controls;
+    return {done, simulator.status().cal_fail, controls.band, controls.icp};
+}
+
+bool reaches(const Parameters& parameters, int band, double frequency)
+{
+    auto reach = band_reach(parameters, band);
+    double slack = 1e-9 * frequency;
+    return frequency >= reach.first - slack && frequency <= reach.second + slack;
+}
+
+struct Settling {
+    double time;
+    double peak_pct;
+    bool settled;
+    int band;
+    bool output_gated;
+};
+
+// from the hop command until the frequency that C1 sets stays within 100 ppm of the target
+Settling hop_settling(Simulator& simulator, const Code& to, long cycles)
+{
+    const Parameters& parameters = simulator.loop().parameters();
+    double target = to.ratio() * parameters.fref;
+    double start = simulator.loop().time();
+    int band_before = simulator.loop().probe().controls.band;
+    double last_outside = start;
+    double peak = -1e9;
+    bool gated = false;
+
+    simulator.hop(to.integer, to.frac);
+    for (long cycle = 0; cycle < cycles; ++cycle) {
+        simulator.loop().run_cycles(1);
+        Probe probe = simulator.loop().probe();
+        double error = probe.frequency_c1 / target - 1;
+        if (std::fabs(error) > settle_ppm * 1e-6)
+            last_outside = probe.time;
+        peak = std::max(peak, error);
+        gated = gated || !probe.controls.clk_en;
+    }
+    double end = simulator.loop().time();
+    bool settled = end - last_outside > 2e-6;
+    (void)band_before;
+    return {last_outside - start, peak * 100, settled, simulator.loop().probe().controls.band, gated};
+}
+
+}
+
+std::vector<Figure> Evaluation::figures() const
+{
+    return {
+        {"search_misses", double(search_misses)},
+        {"search_targets", double(search_targets)},
+        {"bw_min_mhz", bw_min_mhz},
+        {"bw_max_mhz", bw_max_mhz},
+        {"pm_min_deg", pm_min_deg},
+        {"hop_settle_us", hop_settle_us},
+        {"hop_peak_pct", hop_peak_pct},
+        {"crossband_hop_us", crossband_hop_us},
+        {"loop_gain_error_pct", loop_gain_error_pct},
+        {"cycles_per_second", cycles_per_second},
+    };
+}
+
+Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& options)
+{
+    Evaluation result;
+    auto& log = result.log;
+
+    // search coverage
+    std::vector<double> targets;
+    for (int step = 0; step <= 90; ++step)
+        targets.push_back(550e6 + 5e6 * step);
+    std::size_t grid = targets.size();
+    for (int band = 0; band < 8; ++band) {
+        auto reach = band_reach(parameters, band);
+        for (double extra : {ring_frequency(parameters, band, parameters.vmid) - 5e6, reach.first, reach.second})
+            if (extra >= first_ratio * parameters.fref && extra <= last_ratio * parameters.fref)
+                targets.push_back(extra);
+    }
+
+    std::vector<int> grid_band(grid, -1);
+    for (std::size_t i = 0; i < targets.size(); ++i) {
+        Simulator simulator(parameters);
+        Code code = code_for(targets[i] / parameters.fref);
+        Search search = cold_search(simulator, code);
+        double frequency = code.ratio() * parameters.fref;
+        bool miss = !search.done || search.cal_fail || !reaches(parameters, search.band, frequency);
+        if (i < grid && !miss)
+            grid_band[i] = search.band;
+        ++result.search_targets;
+        if (miss) {
+            ++result.search_misses;
+            log.push_back("search miss: " + format(frequency / 1e6) + " MHz ended in band " + std::to_string(search.band)
+                          + (search.cal_fail ? " with cal_fail" : "") + (search.done ? "" : " without finishing"));
+        }
+    }
+
+    // bandwidth and phase margin over every ratio, band and code from the logic
+    result.bw_min_mhz = 1e9;
+    result.bw_max_mhz = 0;
+    result.pm_min_deg = 1e9;
+    for (double ratio = first_ratio; ratio <= last_ratio + 1e-9; ratio += 0.125) {
+        Simulator simulator(parameters);
+        Code code = code_for(ratio);
+        Search search = cold_search(simulator, code);
+        if (!search.done)
+            throw Error("evaluate: the search at N = " + format(ratio) + " did not finish");
+        Margins loop = margins(parameters, operating_point(parameters, search.band, search.icp, code.ratio()));
+        result.bw_min_mhz = std::min(result.bw_min_mhz, loop.unity / 1e6);
+        result.bw_max_mhz = std::max(result.bw_max_mhz, loop.unity / 1e6);
+        result.pm_min_deg = std::min(result.pm_min_deg, loop.phase_margin);
+        log.push_back("loop: N " + format(ratio) + " band " + std::to_string(search.band) + " code " + std::to_string(search.icp)
+                      + " unity " + format(loop.unity / 1e6) + " MHz, margin " + format(loop.phase_margin, 1) + " deg");
+    }
+
+    // in-band hops between the lowest, middle and highest codes that each band keeps
+    for (int band = 0; band < 8; ++band) {
+        std::vector<double> own;
+        for (std::size_t i = 0; i < grid; ++i)
+            if (grid_band[i] == band)
+                own.push_back(targets[i]);
+        if (own.size() < 2)
+            continue;
+        std::vector<Code> codes{code_for(own.front() / parameters.fref), code_for(own[own.size() / 2] / parameters.fref),
+                                code_for(own.back() / parameters.fref)};
+        for (const auto& from : codes)
+            for (const auto& to : codes) {
+                if (from.ratio() == to.ratio())
+                    continue;
+                Simulator simulator(parameters);
+                simulator.loop().preset(0, 0);
+                simulator.start(from.integer, from.frac);
+                if (!simulator.loop().run_until([&](const Loop&) { return simulator.status().locked && !simulator.status().busy; }, lock_cycles))
+                    throw Error("evaluate: no lock at " + format(from.ratio() * parameters.fref / 1e6) + " MHz before a hop");
+                Settling settling = hop_settling(simulator, to, hop_cycles);
+                double time = settling.settled ? settling.time * 1e6 : hop_cycles / parameters.fref * 1e6;
+                result.hop_settle_us = std::max(result.hop_settle_us, time);
+                if (to.ratio() > from.ratio())
+                    result.hop_peak_pct = std::max(result.hop_peak_pct, settling.peak_pct);
+                log.push_back("hop in band " + std::to_string(band) + ": " + format(from.ratio() * parameters.fref / 1e6) + " to "
+                              + format(to.ratio() * parameters.fref / 1e6) + " MHz, " + (settling.settled ? "" : "not ")
+                              + "settled " + format(settling.time * 1e6) + " us, peak " + format(settling.peak_pct) + "%, band "
+                              + std::to_string(settling.band) + (settling.output_gated ? ", output gated" : ""));
+            }
+    }
+
+    // hops between the middle codes of bands
+    std::vector<Code> middles;
+    std::vector<int> middle_bands;
+    for (int band = 0; band < 8; ++band) {
+        std::vector<double> own;
+        for (std::size_t i = 0; i < grid; ++i)
+            if (grid_band[i] == band)
+                own.push_back(targets[i]);
+        if (!own.empty()) {
+            middles.push_back(code_for(own[own.size() / 2] / parameters.fref));
+            middle_bands.push_back(band);
+        }
+    }
+    for (std::size_t i = 0; i < middles.size(); ++i)
+        for (std::size_t j = 0; j < middles.size(); ++j) {
+            if (i == j)
+                continue;
+            Simulator simulator(parameters);
+            simulator.loop().preset(0, 0);
+            simulator.start(middles[i].integer, middles[i].frac);
+            if (!simulator.loop().run_until([&](const Loop&) { return simulator.status().locked && !simulator.status().busy; }, lock_cycles))
+                throw Error("evaluate: no lock at " + format(middles[i].ratio() * parameters.fref / 1e6) + " MHz before a hop");
+            Settling settling = hop_settling(simulator, middles[j], hop_cycles);
+            double time = settling.settled ? settling.time * 1e6 : hop_cycles / parameters.fref * 1e6;
+            result.crossband_hop_us = std::max(result.crossband_hop_us, time);
+            log.push_back("hop from band " + std::to_string(middle_bands[i]) + " to band " + std::to_string(middle_bands[j]) + ": "
+                          + (settling.settled ? "" : "not ") + "settled " + format(settling.time * 1e6) + " us, ended in band "
+                          + std::to_string(settling.band));
+        }
+
+    // loop-gain product at 985 MHz against the pump table's design
+    {
+        Simulator simulator(parameters);
+        Code code = code_for(985e6 / parameters.fref);
+        Search search = cold_search(simulator, code);
+        if (!search.done || search.cal_fail)
+            throw Error("evaluate: the search at 985 MHz did not finish");
+        double product = loop_gain_product(parameters, operating_point(parameters, search.band, search.icp, code.ratio()));
+        double design = read_design_product(options.pump_table);
+        result.loop_gain_error_pct = std::fabs(product / design - 1) * 100;
+        log.push_back("loop-gain product at 985 MHz: band " + std::to_string(search.band) + " code " + std::to_string(search.icp) + ", "
+                      + format(product / 1e6) + " MHz against " + format(design / 1e6) + " MHz designed");
+    }
+
+    // speed, a locked run with dither
+    {
+        Simulator simulator(parameters);
+        Code code = code_for(985e6 / parameters.fref);
+        simulator.start(code.integer, code.frac, reg::dither);
+        simulator.loop().keep_edges(false);
+        std::clock_t begin = std::clock();
+        simulator.loop().run_cycles(speed_cycles);
+        double seconds = double(std::clock() - begin) / CLOCKS_PER_SEC;
+        result.cycles_per_second = seconds > 0 ? speed_cycles / seconds : 0;
+        if (!simulator.status().locked)
+            log.push_back("speed run at 985 MHz did not end locked");
+    }
+    return result;
+}
+
+}
