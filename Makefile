@@ -45,7 +45,7 @@ VERILATOR_FLAGS := --cc --build -j 1 -O3 -Wno-fatal -MAKEFLAGS CXX=$(CXX) -CFLAG
 MODEL_INCLUDES = -Itools/model -isystem $(VERILATED)/logic -isystem $(VERILATED)/mash -isystem $(VERILATOR_ROOT_DIR)/include
 MODEL_LIBS := $(VERILATED)/logic/libVpoptile_logic.a $(VERILATED)/mash/libVmash.a $(VERILATED)/mash/libverilated.a
 
-model: $(BIN)/test_model $(BIN)/pump_table
+model: $(BIN)/test_model $(BIN)/pump_table $(BIN)/model_evaluate
 
 $(VERILATED)/logic/libVpoptile_logic.a: $(LOGIC_RTL) rtl/pump_table.svh
 	rm -rf $(VERILATED)/logic && mkdir -p $(VERILATED)/logic
@@ -60,6 +60,9 @@ $(BIN)/pump_table: tools/model/pump_table_main.cpp $(MODEL_CORE) $(MODEL_HEADER)
 
 $(BIN)/test_model: tests/test_model.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -o $@ tests/test_model.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
+
+$(BIN)/model_evaluate: tools/model/evaluate_main.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -o $@ tools/model/evaluate_main.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
 
 # pump table of the logic, designed once from the typical parameter file
 PUMP_PARAMETERS ?= tests/cases/model_typ.params

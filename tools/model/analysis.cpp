@@ -17,6 +17,8 @@ constexpr long lock_cycles = 2000;
 constexpr long hop_cycles = 1000;
 constexpr long speed_cycles = 200000;
 constexpr double settle_ppm = 100;
+constexpr std::size_t settle_window = 32;
+constexpr double settle_hold = 2e-6;
 
 struct Code {
     int integer;
@@ -75,33 +77,58 @@ struct Settling {
     bool settled;
     int band;
     bool output_gated;
+    bool refused;
 };
 
-// from the hop command until the frequency that C1 sets stays within 100 ppm of the target
+// from the hop command until the frequency that C1 sets, averaged over 32 reference cycles to
+// take out the modulator's pattern, stays within 100 ppm of the target. The peak is read on C1
+// alone, so it includes that pattern.
 Settling hop_settling(Simulator& simulator, const Code& to, long cycles)
 {
     const Parameters& parameters = simulator.loop().parameters();
     double target = to.ratio() * parameters.fref;
     double start = simulator.loop().time();
-    int band_before = simulator.loop().probe().controls.band;
     double last_outside = start;
-    double peak = -1e9;
+    double peak = -1;
     bool gated = false;
 
     simulator.hop(to.integer, to.frac);
+    bool refused = simulator.read(reg::status) & (1 << 4);
+    std::vector<double> window;
     for (long cycle = 0; cycle < cycles; ++cycle) {
         simulator.loop().run_cycles(1);
         Probe probe = simulator.loop().probe();
-        double error = probe.frequency_c1 / target - 1;
-        if (std::fabs(error) > settle_ppm * 1e-6)
+        window.push_back(probe.frequency_c1);
+        if (window.size() > settle_window)
+            window.erase(window.begin());
+        double mean = 0;
+        for (double frequency : window)
+            mean += frequency / window.size();
+        double error = mean / target - 1;
+        if (window.size() < settle_window || std::fabs(error) > settle_ppm * 1e-6)
             last_outside = probe.time;
-        peak = std::max(peak, error);
+        peak = std::max(peak, probe.frequency_c1 / target - 1);
         gated = gated || !probe.controls.clk_en;
     }
     double end = simulator.loop().time();
-    bool settled = end - last_outside > 2e-6;
-    (void)band_before;
-    return {last_outside - start, peak * 100, settled, simulator.loop().probe().controls.band, gated};
+    bool settled = !refused && end - last_outside > settle_hold;
+    return {last_outside - start, peak * 100, settled, simulator.loop().probe().controls.band, gated, refused};
+}
+
+// cold start and wait for lock with busy low, so that a hop is taken
+bool lock_before_hop(Simulator& simulator, const Code& code)
+{
+    simulator.loop().preset(0, 0);
+    simulator.start(code.integer, code.frac);
+    return simulator.loop().run_until([&](const Loop&) { return simulator.status().locked && !simulator.status().busy; }, lock_cycles);
+}
+
+std::string describe(const Settling& settling)
+{
+    if (settling.refused)
+        return "refused by the logic";
+    return std::string(settling.settled ? "" : "not ") + "settled " + format(settling.time * 1e6) + " us, peak " + format(settling.peak_pct)
+           + "%, ended in band " + std::to_string(settling.band) + (settling.output_gated ? ", output gated" : "");
 }
 
 }
@@ -189,19 +216,19 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
                 if (from.ratio() == to.ratio())
                     continue;
                 Simulator simulator(parameters);
-                simulator.loop().preset(0, 0);
-                simulator.start(from.integer, from.frac);
-                if (!simulator.loop().run_until([&](const Loop&) { return simulator.status().locked && !simulator.status().busy; }, lock_cycles))
-                    throw Error("evaluate: no lock at " + format(from.ratio() * parameters.fref / 1e6) + " MHz before a hop");
+                std::string name = "hop in band " + std::to_string(band) + ": " + format(from.ratio() * parameters.fref / 1e6) + " to "
+                                   + format(to.ratio() * parameters.fref / 1e6) + " MHz, ";
+                if (!lock_before_hop(simulator, from)) {
+                    result.hop_settle_us = std::max(result.hop_settle_us, hop_cycles / parameters.fref * 1e6);
+                    log.push_back(name + "no lock before the hop");
+                    continue;
+                }
                 Settling settling = hop_settling(simulator, to, hop_cycles);
                 double time = settling.settled ? settling.time * 1e6 : hop_cycles / parameters.fref * 1e6;
                 result.hop_settle_us = std::max(result.hop_settle_us, time);
                 if (to.ratio() > from.ratio())
                     result.hop_peak_pct = std::max(result.hop_peak_pct, settling.peak_pct);
-                log.push_back("hop in band " + std::to_string(band) + ": " + format(from.ratio() * parameters.fref / 1e6) + " to "
-                              + format(to.ratio() * parameters.fref / 1e6) + " MHz, " + (settling.settled ? "" : "not ")
-                              + "settled " + format(settling.time * 1e6) + " us, peak " + format(settling.peak_pct) + "%, band "
-                              + std::to_string(settling.band) + (settling.output_gated ? ", output gated" : ""));
+                log.push_back(name + describe(settling));
             }
     }
 
@@ -223,16 +250,16 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
             if (i == j)
                 continue;
             Simulator simulator(parameters);
-            simulator.loop().preset(0, 0);
-            simulator.start(middles[i].integer, middles[i].frac);
-            if (!simulator.loop().run_until([&](const Loop&) { return simulator.status().locked && !simulator.status().busy; }, lock_cycles))
-                throw Error("evaluate: no lock at " + format(middles[i].ratio() * parameters.fref / 1e6) + " MHz before a hop");
+            std::string name = "hop from band " + std::to_string(middle_bands[i]) + " to band " + std::to_string(middle_bands[j]) + ": ";
+            if (!lock_before_hop(simulator, middles[i])) {
+                result.crossband_hop_us = std::max(result.crossband_hop_us, hop_cycles / parameters.fref * 1e6);
+                log.push_back(name + "no lock before the hop");
+                continue;
+            }
             Settling settling = hop_settling(simulator, middles[j], hop_cycles);
             double time = settling.settled ? settling.time * 1e6 : hop_cycles / parameters.fref * 1e6;
             result.crossband_hop_us = std::max(result.crossband_hop_us, time);
-            log.push_back("hop from band " + std::to_string(middle_bands[i]) + " to band " + std::to_string(middle_bands[j]) + ": "
-                          + (settling.settled ? "" : "not ") + "settled " + format(settling.time * 1e6) + " us, ended in band "
-                          + std::to_string(settling.band));
+            log.push_back(name + describe(settling));
         }
 
     // loop-gain product at 985 MHz against the pump table's design
