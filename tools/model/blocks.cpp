@@ -214,20 +214,28 @@ double ring_phase(const Parameters& parameters, int band, const FilterSegment& s
 {
     if (t <= 0)
         return 0;
-    auto points = breakpoints(parameters, band);
 
-    std::vector<double> cuts{0};
-    double turn = segment.turning_point(t);
-    if (turn > 0)
-        cuts.push_back(turn);
-    cuts.push_back(t);
+    // buffers kept between calls, since this runs several times an event
+    thread_local std::vector<double> points, times, crossings;
+    points.clear();
+    points.push_back(parameters.window_low);
+    for (const auto& point : curve_of(parameters, band))
+        if (point.vctrl > parameters.window_low && point.vctrl < parameters.window_high)
+            points.push_back(point.vctrl);
+    points.push_back(parameters.window_high);
 
-    std::vector<double> times{0};
-    for (std::size_t i = 1; i < cuts.size(); ++i) {
+    double cuts[3] = {0, segment.turning_point(t), t};
+    int cut_count = cuts[1] > 0 ? 3 : 2;
+    if (cut_count == 2)
+        cuts[1] = t;
+
+    times.clear();
+    times.push_back(0);
+    for (int i = 1; i < cut_count; ++i) {
         double a = cuts[i - 1], b = cuts[i];
         double va = segment.vctrl(a), vb = segment.vctrl(b);
         double low = std::min(va, vb), high = std::max(va, vb);
-        std::vector<double> crossings;
+        crossings.clear();
         for (double level : points)
             if (level > low && level < high)
                 crossings.push_back(crossing_time(segment, a, b, level));
