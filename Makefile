@@ -8,7 +8,7 @@ BIN := build/bin
 MEASURE := tools/measure/measure.cpp tools/measure/measure.hpp
 SPICE := tools/bench/spice.cpp tools/bench/spice.hpp
 
-.PHONY: all setup tools tables cosim model pump-table unit rtl-test signoff test lock sim plots plots-setup clean
+.PHONY: all setup tools tables cosim model pump-table logic-bench unit rtl-test signoff test lock sim plots plots-setup clean
 
 all: tools cosim
 
@@ -16,7 +16,7 @@ setup:
 	tools/setup.sh
 
 # programs
-tools: $(BIN)/sweep $(BIN)/lock_bench $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_model
+tools: $(BIN)/sweep $(BIN)/lock_bench $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_model $(BIN)/logic_bench
 
 $(BIN)/sweep: tools/sweep/sweep.cpp tools/sweep/sweep.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tools/sweep/sweep.cpp
@@ -63,6 +63,12 @@ $(BIN)/test_model: tests/test_model.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGI
 
 $(BIN)/model_evaluate: tools/model/evaluate_main.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -o $@ tools/model/evaluate_main.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
+
+# logic bench around the loop model
+logic-bench: $(BIN)/logic_bench
+
+$(BIN)/logic_bench: benches/logic/logic_bench.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -o $@ benches/logic/logic_bench.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
 
 # pump table of the logic, designed once from the typical parameter file
 PUMP_PARAMETERS ?= tests/cases/model_typ.params
