@@ -16,7 +16,7 @@ setup:
 	tools/setup.sh
 
 # programs
-tools: $(BIN)/sweep $(BIN)/lock_bench $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_model $(BIN)/logic_bench
+tools: $(BIN)/sweep $(BIN)/lock_bench $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_model $(BIN)/logic_bench $(BIN)/test_logic_bench
 
 $(BIN)/sweep: tools/sweep/sweep.cpp tools/sweep/sweep.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tools/sweep/sweep.cpp
@@ -67,8 +67,13 @@ $(BIN)/model_evaluate: tools/model/evaluate_main.cpp $(MODEL_CORE) $(MODEL_MASH)
 # logic bench around the loop model
 logic-bench: $(BIN)/logic_bench
 
-$(BIN)/logic_bench: benches/logic/logic_bench.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
-	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -o $@ benches/logic/logic_bench.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
+LOGIC_CHECKS := benches/logic/checks.cpp benches/logic/checks.hpp
+
+$(BIN)/logic_bench: benches/logic/logic_bench.cpp $(LOGIC_CHECKS) $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Ibenches/logic -o $@ benches/logic/logic_bench.cpp benches/logic/checks.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
+
+$(BIN)/test_logic_bench: tests/test_logic_bench.cpp $(LOGIC_CHECKS) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Ibenches/logic -o $@ tests/test_logic_bench.cpp benches/logic/checks.cpp
 
 # pump table of the logic, designed once from the typical parameter file
 PUMP_PARAMETERS ?= tests/cases/model_typ.params
@@ -88,10 +93,11 @@ build/cosim/mash_cosim.vvp: benches/cosim/mash_cosim.sv rtl/mash.sv
 	iverilog -g2012 -s mash_cosim -o $@ benches/cosim/mash_cosim.sv rtl/mash.sv
 
 # unit tests of the project's own measurement and sweep code
-unit: $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_model
+unit: $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_model $(BIN)/test_logic_bench
 	$(BIN)/test_measure
 	$(BIN)/test_sweep
 	$(BIN)/test_model
+	$(BIN)/test_logic_bench
 
 rtl-test:
 	mkdir -p build/rtl

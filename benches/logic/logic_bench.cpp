@@ -1,3 +1,4 @@
+#include "checks.hpp"
 #include "model.hpp"
 
 #include <sys/stat.h>
@@ -12,7 +13,6 @@
 #include <iomanip>
 #include <iostream>
 #include <memory>
-#include <regex>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -29,6 +29,7 @@ namespace reg = model::reg;
 // sequencer times of the logic, in reference cycles
 constexpr long hop_min_busy = 240;
 constexpr long force_wait = 48;
+constexpr int reset_checks = 2800;
 
 // the model's own limits of the checks
 constexpr double settled_ppm = 100;
@@ -258,21 +259,12 @@ void in_band_hop(Tally& tally, const Parameters& parameters, const std::string& 
 // largest distance of C1 or vctrl from vmid from the end of each force wait until release
 double forced_distance(const Parameters& parameters, const Run& run, std::size_t from)
 {
-    double largest = 0;
-    long forced_since = -1;
+    std::vector<logic_checks::ForceSample> samples;
     for (std::size_t i = from; i < run.samples.size(); ++i) {
         const Sample& s = run.samples[i];
-        if (!s.controls.force_mid) {
-            forced_since = -1;
-            continue;
-        }
-        if (forced_since < 0)
-            forced_since = long(i);
-        if (long(i) - forced_since < force_wait)
-            continue;
-        largest = std::max({largest, std::fabs(s.probe.vctrl - parameters.vmid), std::fabs(s.probe.c1 - parameters.vmid)});
+        samples.push_back({s.controls.force_mid, s.probe.vctrl, s.probe.c1});
     }
-    return largest;
+    return logic_checks::forced_distance(samples, parameters.vmid, force_wait);
 }
 
 // the reference edge that takes a hop, the first with busy after the writes began
@@ -500,38 +492,12 @@ void divider_drops(Tally& tally, const Parameters& parameters)
     tally.check(std::fabs(error) <= settled_ppm, "back at 985 MHz, " + fixed(error, 1) + " ppm");
 }
 
-struct TableEntry {
-    int band = -1;
-    int int_code = 0;
-    int frac_top = 0;
-    int code = 0;
-};
-
-// the highest code of the pump table at a legal ratio
-TableEntry highest_table_code(const std::string& path)
+logic_checks::TableEntry highest_table_code(const std::string& path)
 {
     std::ifstream file(path);
     if (!file)
         throw std::runtime_error("cannot read " + path);
-    std::regex entry(R"(\{3'd(\d+), 5'd(\d+), 2'd(\d+)\}: code = 7'd(\d+);)");
-    TableEntry best;
-    std::string line;
-    int entries = 0;
-    while (std::getline(file, line)) {
-        std::smatch match;
-        if (!std::regex_search(line, match, entry))
-            continue;
-        ++entries;
-        TableEntry candidate{std::stoi(match[1]), std::stoi(match[2]), std::stoi(match[3]), std::stoi(match[4])};
-        double ratio = candidate.int_code + candidate.frac_top / 4.0 + 0.125;
-        if (ratio < 13.75 || ratio > 25)
-            continue;
-        if (candidate.code > best.code)
-            best = candidate;
-    }
-    if (entries != 8 * 13 * 4 || best.band < 0)
-        throw std::runtime_error(path + " holds " + std::to_string(entries) + " table entries, not 416");
-    return best;
+    return logic_checks::highest_table_code(file, path);
 }
 
 // bands 15% apart with band centred on the frequency, each reaching only 4% either side of vmid
@@ -551,7 +517,7 @@ Parameters narrow_bands(const Parameters& parameters, int band, double frequency
 void boost_saturates(Tally& tally, const Parameters& typical)
 {
     tally.begin("boost_saturates");
-    TableEntry high = highest_table_code("rtl/pump_table.svh");
+    logic_checks::TableEntry high = highest_table_code("rtl/pump_table.svh");
     double ratio = high.int_code + high.frac_top / 4.0 + 0.125;
     long start_code = std::lround(ratio * 65536);
     long hop_code = std::lround(0.93 * ratio * 65536);
@@ -684,12 +650,9 @@ int reset_test(const std::string& dir)
     if (pclose(pipe) != 0)
         throw std::runtime_error("the reset test ended with an error:\n" + output);
 
-    std::smatch unknown, checks;
-    if (!std::regex_search(output, unknown, std::regex(R"(^reset_unknown_outputs (\d+)$)", std::regex::multiline)) ||
-        !std::regex_search(output, checks, std::regex(R"(^reset_checks (\d+)$)", std::regex::multiline)))
-        throw std::runtime_error("the reset test printed no count:\n" + output);
-    std::cout << "reset test: " << checks[1] << " checks, " << unknown[1] << " output bits ever unknown\n";
-    return std::stoi(unknown[1]);
+    int unknown = logic_checks::reset_unknown_outputs(output, reset_checks);
+    std::cout << "reset test: " << unknown << " output bits ever unknown\n";
+    return unknown;
 }
 
 int main_bench(int argc, char** argv)

@@ -1,0 +1,37 @@
+#pragma once
+
+#include <istream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace logic_checks {
+
+class Error : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// count of output bits ever unknown, from the reset test's printout
+int reset_unknown_outputs(const std::string& output, int least_checks);
+
+struct TableEntry {
+    int band = -1;
+    int int_code = 0;
+    int frac_top = 0;
+    int code = 0;
+};
+
+// the highest code of the pump table at a ratio from 13.75 to 25, read from the generated body
+TableEntry highest_table_code(std::istream& table, const std::string& name);
+
+struct ForceSample {
+    bool forced;
+    double vctrl;
+    double c1;
+};
+
+// largest distance of C1 or vctrl from vmid once force_mid has been high for wait samples
+double forced_distance(const std::vector<ForceSample>& samples, double vmid, long wait);
+
+}
