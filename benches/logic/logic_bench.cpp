@@ -476,13 +476,18 @@ void divider_drops(Tally& tally, const Parameters& parameters)
     double target = ratio_of(24, 40960) * parameters.fref;
     std::size_t from = run.samples.size();
 
-    // a divider that fails above 950 MHz reads slow and would drive vctrl to the rail
-    run.loop().limit_divider(0.95 * target);
+    // a divider that fails 8% above the target reads slow once a disturbance takes the ring
+    // past that, and drives vctrl to the rail
+    run.loop().limit_divider(1.08 * target);
+    run.loop().drop_divider_edges(60);
     bool lost = run.run_until([&] { return run.status().lol; }, 20e-6);
     tally.check(lost, "lol set");
+    double peak = 0;
+    for (std::size_t i = from; i < run.samples.size(); ++i)
+        peak = std::max(peak, run.samples[i].probe.frequency);
+    tally.note("ring reached " + fixed(peak / 1e6, 1) + " MHz before lol");
     bool searched = run.run_until([&] { return run.samples.back().controls.force_mid; }, 20e-6);
     tally.check(searched, "band searched again");
-    run.loop().limit_divider(0);
     long search = run.find(from, [](const Sample& s) { return s.controls.force_mid; });
     tally.check(search >= 0 && !run.samples[std::size_t(search)].controls.clk_en, "output gated for the search");
     bool relocked = run.run_until_locked(relock_time);
