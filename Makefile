@@ -8,7 +8,7 @@ BIN := build/bin
 MEASURE := tools/measure/measure.cpp tools/measure/measure.hpp
 SPICE := tools/bench/spice.cpp tools/bench/spice.hpp
 
-.PHONY: all setup tools tables cosim model pump-table logic-bench unit rtl-test signoff test lock sim plots plots-setup clean
+.PHONY: all setup tools tables cosim model pump-table logic-bench logic-lint unit rtl-test signoff test lock sim plots plots-setup clean
 
 all: tools cosim
 
@@ -103,6 +103,14 @@ rtl-test:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/mash_tb.vvp tests/mash_tb.sv rtl/mash.sv
 	vvp -n build/rtl/mash_tb.vvp
+	iverilog -g2012 -Irtl -o build/rtl/logic_reset_tb.vvp tests/logic_reset_tb.sv $(LOGIC_RTL)
+	vvp -n build/rtl/logic_reset_tb.vvp | tee build/rtl/logic_reset.log
+	grep -q '^reset_unknown_outputs 0$$' build/rtl/logic_reset.log
+
+# lint, and synthesis with no latch
+logic-lint:
+	verilator --lint-only -Wall -Irtl --top-module poptile_logic $(LOGIC_RTL)
+	yosys -q -p "read_slang -Irtl $(LOGIC_RTL) --top poptile_logic; synth -top poptile_logic; select -assert-none t:\$$dlatch t:\$$_DLATCH* t:\$$sr t:\$$_SR*"
 
 # the whole sign-off, every configuration
 signoff: tools cosim
