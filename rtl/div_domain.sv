@@ -6,7 +6,7 @@ module div_domain #(
   input  logic        rst_n,
   input  logic        load_req,
   input  logic [20:0] load_code,
-  input  logic        load_ramp,
+  input  logic [15:0] load_step,
   output logic        load_ack,
   input  logic        dither,
   input  logic        ref_toggle,
@@ -20,8 +20,7 @@ module div_domain #(
   logic        req_seen, take;
   logic        dither_seen, ref_seen, ref_last, arm_seen;
   logic [20:0] code, target;
-  logic [20:0] step, ramp_step;
-  logic [31:0] step_product;
+  logic [20:0] step;
   logic [5:0]  ramp_left;
   logic [7:0]  edges, edges_next;
   logic [2:0]  edges_alone;
@@ -43,9 +42,6 @@ module div_domain #(
   end
 
   // ratio ramp, upward hops only, about 1 us at the reference rate
-  assign step_product = 32'(load_code - code) * 32'd1638;
-  assign ramp_step = 21'(step_product >> 16);
-
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
       code <= RESET_CODE;
@@ -54,8 +50,8 @@ module div_domain #(
       ramp_left <= '0;
     end else if (take) begin
       target <= load_code;
-      if (load_ramp && load_code > code) begin
-        step <= ramp_step;
+      if (load_step != '0 && load_code > code) begin
+        step <= 21'(load_step);
         ramp_left <= 6'(RAMP_EDGES);
       end else begin
         code <= load_code;

@@ -100,8 +100,10 @@ module poptile_logic (
   logic        watch_trip, track_timeout, slip_lost, relock, lock_gained;
 
   // clock-domain crossing
-  logic        load_req, load_ack, ack_seen, load_ramp;
+  logic        load_req, load_ack, ack_seen;
   logic [20:0] load_code;
+  logic [15:0] load_step, ramp_step;
+  logic [31:0] ramp_product;
   logic        ref_toggle, watch_arm, watchdog, watchdog_seen, watch_live;
   logic [7:0]  edge_gray, div_edges, quiet;
   logic        detect_restart, slip;
@@ -121,7 +123,7 @@ module poptile_logic (
     .rst_n     (rst_div_n),
     .load_req  (load_req),
     .load_code (load_code),
-    .load_ramp (load_ramp),
+    .load_step (load_step),
     .load_ack  (load_ack),
     .dither    (dither),
     .ref_toggle(ref_toggle),
@@ -187,6 +189,10 @@ module poptile_logic (
   assign hop_high = vmid_code + vmid_margin;
   assign hop_in_band = cal_valid && !band_override &&
                        23'(written_code) >= hop_low && 23'(written_code) <= hop_high;
+
+  // an upward hop ramps in 40 equal steps, each (new - old) x 1638 / 65536
+  assign ramp_product = 32'(written_code - target) * 32'd1638;
+  assign ramp_step = 16'(ramp_product >> 16);
 
   // search arithmetic
   assign count = div_edges - count_start;
@@ -311,7 +317,7 @@ module poptile_logic (
       boost <= 1'b0;
       load_req <= 1'b0;
       load_code <= CODE_RESET;
-      load_ramp <= 1'b0;
+      load_step <= '0;
       watch_arm <= 1'b0;
       detect_restart <= 1'b0;
     end else begin
@@ -359,7 +365,7 @@ module poptile_logic (
           in_band <= 1'b1;
           load_req <= ~load_req;
           load_code <= written_code;
-          load_ramp <= written_code > target;
+          load_step <= written_code > target ? ramp_step : '0;
         end else begin
           state <= LOAD;
           in_band <= 1'b0;
@@ -393,7 +399,7 @@ module poptile_logic (
             if (load_req == ack_seen) begin
               load_req <= ~load_req;
               load_code <= target;
-              load_ramp <= 1'b0;
+              load_step <= '0;
               state <= FORCE;
               timer <= '0;
             end else if (timer >= 9'(ACK_WAIT)) begin
