@@ -472,7 +472,10 @@ module poptile_logic (
           DECIDE: begin
             timer <= '0;
             if (restore || band_override || kept_reaches) begin
+              // the 240-cycle minimum of busy counts from the release, since the loop starts
+              // settling only here
               state <= TRACK;
+              busy_timer <= '0;
               searching <= 1'b0;
               force_mid <= 1'b0;
               cp_en <= 1'b1;

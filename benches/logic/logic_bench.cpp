@@ -212,20 +212,27 @@ int cold_start(Tally& tally, const Parameters& parameters, const std::string& na
     return band;
 }
 
-// from lock at 985 MHz, a hop that stays in the band
-void in_band_hop(Tally& tally, const Parameters& parameters, const std::string& name, int int_code, int frac)
+long code_of(double ratio) { return std::lround(ratio * 65536); }
+
+// from lock at band 2's frequency at vmid, a hop of a few percent that stays in the band
+void in_band_hop(Tally& tally, const Parameters& parameters, const std::string& name, double step)
 {
     tally.begin(name);
+    int band = 2;
+    double before = model::ring_frequency(parameters, band, parameters.vmid);
+    long start_code = code_of(before / parameters.fref);
+    long hop_code = code_of(before * (1 + step) / parameters.fref);
+    int int_code = int(hop_code >> 16), frac = int(hop_code & 0xffff);
+    before = start_code / 65536.0 * parameters.fref;
+    double target = hop_code / 65536.0 * parameters.fref;
+
     Run run(parameters);
-    run.start(24, 40960, 0);
-    if (!tally.check(run.run_until_locked(60e-6), "locked at 985 MHz before the hop"))
+    run.start(int(start_code >> 16), int(start_code & 0xffff), 0);
+    if (!tally.check(run.run_until_locked(60e-6), "locked at band 2's vmid frequency before the hop"))
         return;
+    tally.check(run.samples.back().controls.band == band, "search picked band 2");
     run.run_for(10e-6);
-    double before = ratio_of(24, 40960) * parameters.fref;
-    double target = ratio_of(int_code, frac) * parameters.fref;
-    int band = run.samples.back().controls.band;
-    tally.note("band " + std::to_string(band) + ", hop from " + fixed(before / 1e6, 2) + " to " +
-               fixed(target / 1e6, 2) + " MHz");
+    tally.note("hop from " + fixed(before / 1e6, 2) + " to " + fixed(target / 1e6, 2) + " MHz");
 
     std::size_t from = run.samples.size();
     run.simulator.hop(int_code, std::uint16_t(frac));
@@ -689,9 +696,9 @@ int main_bench(int argc, char** argv)
     if (wanted("cold_start_640") || wanted("cross_band"))
         band_640 = cold_start(tally, typical, "cold_start_640", 16, 0, 0);
     if (wanted("in_band_hop_up"))
-        in_band_hop(tally, typical, "in_band_hop_up", 25, 0);
+        in_band_hop(tally, typical, "in_band_hop_up", 0.04);
     if (wanted("in_band_hop_down"))
-        in_band_hop(tally, typical, "in_band_hop_down", 23, 40960);
+        in_band_hop(tally, typical, "in_band_hop_down", -0.04);
     if (wanted("cross_band_hop"))
         cross_band_hop(tally, typical, band_640);
     if (wanted("hop_refused_while_busy"))

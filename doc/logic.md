@@ -54,7 +54,7 @@ With CTRL.auto_relock set, each event that sets lol starts a new search from vmi
 
 ## Hops
 
-A hop is a write of INT and FRAC followed by CTRL with hop set. It is refused while busy, or when the new ratio lies outside 13.75 to 25. An accepted hop keeps the running INT, FRAC and band as the fallback, clears locked, restarts the lock detector and raises busy. busy falls once lock is reported and at least 240 reference cycles (6 us) have passed since the hop, so that the tile never lowers its voltage under a clock that has not yet moved.
+A hop is a write of INT and FRAC followed by CTRL with hop set. It is refused while busy, or when the new ratio lies outside 13.75 to 25. An accepted hop keeps the running INT, FRAC and band as the fallback, clears locked, restarts the lock detector and raises busy. busy falls once lock is reported and at least 240 reference cycles (6 us) have passed since the hop, or since the release after a search, so that the tile never lowers its voltage under a clock that has not yet moved.
 
 A hop is taken in-band when the new ratio lies within 9% of the searched band's ratio at vmid. The ratio then moves at clk_div edges with the output running. An upward hop ramps the ratio over 40 divider edges (1 us), to avoid overshooting the target. While slips are seen during an in-band hop the pump code is tripled, held at 127, and it returns to the table code after 64 cycles without a slip or when busy falls. Any other hop gates the output and searches again.
 
@@ -63,7 +63,7 @@ A hop is taken in-band when the new ratio lies within 9% of the searched band's 
 | Bit | Set | Cleared |
 |---|---|---|
 | locked | lock detector, 128 cycles without a slip | accepted hop, slip, watchdog trip, search |
-| busy | accepted start or hop, search after lol | lock reported, and 240 cycles after a hop |
+| busy | accepted start or hop, search after lol | lock reported, and 240 cycles after a hop or a release |
 | cal_fail | failed search | accepted start or hop |
 | lol | slip in lock, watchdog trip, 12 us without lock | accepted start or hop |
 | bad_code | refused write | accepted start or hop |
