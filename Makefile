@@ -8,7 +8,7 @@ BIN := build/bin
 MEASURE := tools/measure/measure.cpp tools/measure/measure.hpp
 SPICE := tools/bench/spice.cpp tools/bench/spice.hpp
 
-.PHONY: all setup tools tables cosim unit rtl-test signoff test lock sim plots plots-setup clean
+.PHONY: all setup tools tables cosim unit rtl-test signoff test lock sim model-params plots plots-setup clean
 
 all: tools cosim
 
@@ -16,7 +16,7 @@ setup:
 	tools/setup.sh
 
 # programs
-tools: $(BIN)/sweep $(BIN)/lock_bench $(BIN)/test_measure $(BIN)/test_sweep
+tools: $(BIN)/sweep $(BIN)/lock_bench $(BIN)/model_bench $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_model_bench
 
 $(BIN)/sweep: tools/sweep/sweep.cpp tools/sweep/sweep.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tools/sweep/sweep.cpp
@@ -26,6 +26,14 @@ $(BIN)/test_sweep: tests/test_sweep.cpp tools/sweep/sweep.hpp | $(BIN)
 
 $(BIN)/lock_bench: benches/lock/lock_bench.cpp $(MEASURE) $(SPICE) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/measure -Itools/bench -o $@ benches/lock/lock_bench.cpp tools/measure/measure.cpp tools/bench/spice.cpp
+
+MODEL_BENCH := benches/model/readings.cpp benches/model/readings.hpp
+
+$(BIN)/model_bench: benches/model/model_bench.cpp $(MODEL_BENCH) $(MEASURE) $(SPICE) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/measure -Itools/bench -Ibenches/model -o $@ benches/model/model_bench.cpp benches/model/readings.cpp tools/measure/measure.cpp tools/bench/spice.cpp
+
+$(BIN)/test_model_bench: tests/test_model_bench.cpp $(MODEL_BENCH) $(MEASURE) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/measure -Ibenches/model -o $@ tests/test_model_bench.cpp benches/model/readings.cpp tools/measure/measure.cpp
 
 $(BIN)/test_measure: tests/test_measure.cpp $(MEASURE) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/measure -o $@ tests/test_measure.cpp tools/measure/measure.cpp
@@ -45,9 +53,10 @@ build/cosim/mash_cosim.vvp: benches/cosim/mash_cosim.sv rtl/mash.sv
 	iverilog -g2012 -s mash_cosim -o $@ benches/cosim/mash_cosim.sv rtl/mash.sv
 
 # unit tests of the project's own measurement and sweep code
-unit: $(BIN)/test_measure $(BIN)/test_sweep
+unit: $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_model_bench
 	$(BIN)/test_measure
 	$(BIN)/test_sweep
+	$(BIN)/test_model_bench
 
 rtl-test:
 	mkdir -p build/rtl
@@ -74,6 +83,16 @@ lock: setup
 
 sim: tools cosim
 	signoff sim signoff/poptile.toml $(BENCH) --corner $(CORNER)
+
+# model parameter files at typ and slow, committed with their generator
+# The bench stops with an error where the loop model fails, after it has written the file.
+MODEL_RUN := build/model-params/spec/model
+
+model-params: tools
+	rm -rf build/model-params
+	-signoff sim signoff/poptile.toml model --corner typ,slow -j 2 --out build/model-params
+	cp $(MODEL_RUN)/typ/model.params tests/cases/model_typ.params
+	cp $(MODEL_RUN)/slow/model.params tests/cases/model_slow.params
 
 # committed plots: tuning curves from the ring bench, lock transient from the last lock run at typ
 plots-setup:

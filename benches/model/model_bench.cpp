@@ -1,0 +1,556 @@
+#include "measure.hpp"
+#include "readings.hpp"
+#include "spice.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <iomanip>
+#include <iostream>
+#include <regex>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+using measure::Error;
+using measure::Trace;
+using bench::Setting;
+using bench::fixed;
+using bench::held;
+using bench::includes;
+using bench::read_text;
+using bench::run_ngspice;
+using bench::write_text;
+
+constexpr double fref = 40e6;
+constexpr double window_edge = 0.35;
+constexpr double operating_frequency = 985e6;
+
+// tuning runs
+constexpr int tune_points = 5;
+constexpr double tune_time = 28e-9;
+constexpr double tune_settle = 14e-9;
+constexpr double tune_settle_tolerance = 2e-3;
+
+// pump run
+constexpr double clock_delay = 5e-9;
+constexpr double clock_edge = 100e-12;
+constexpr int settle_cycles = 280;
+constexpr int measured_cycles = 4;
+constexpr int pump_codes[] = {8, 16, 32, 64, 127};
+constexpr int check_code = 32;
+constexpr double icpref_settle_tolerance = 5e-3;
+constexpr double rail_resistance = 2e3;
+constexpr double pfd_time = 60e-9;
+constexpr double pfd_from = 20e-9;
+
+// filter runs
+constexpr double ac_low = 10e3;
+constexpr double ac_high = 10e6;
+constexpr double ac_split = 3e6;
+constexpr double fit_tolerance = 0.02;
+constexpr double force_time = 8e-6;
+
+// divider run
+constexpr int divider_p = 6;
+constexpr int divider_s = 0;
+constexpr double divider_release = 10e-9;
+constexpr int divider_periods = 2;
+constexpr double divider_spread = 5e-12;
+
+void note(const std::string& text)
+{
+    bench::note("model_bench", text);
+}
+
+double tune_vctrl(const Setting& setting, int point)
+{
+    double low = window_edge, high = setting.vdd - window_edge;
+    return low + (high - low) * point / (tune_points - 1);
+}
+
+std::string tune_name(int band, int point)
+{
+    return "tune_b" + std::to_string(band) + "_p" + std::to_string(point) + ".txt";
+}
+
+std::string wire_load(const Setting& setting, const std::string& net)
+{
+    static const std::regex load(R"(^cw_\w+\s+(\w+)\s+vss\s+(\S+))", std::regex::icase);
+    std::istringstream lines(read_text(setting.root + "/circuits/poptile.sp"));
+    std::string line;
+    std::smatch match;
+    while (std::getline(lines, line))
+        if (std::regex_search(line, match, load) && match[1].str() == net)
+            return match[2].str();
+    throw Error("circuits/poptile.sp has no wire load on " + net);
+}
+
+// a level or clock driven through a real source impedance
+std::string driven(const std::string& node, const std::string& source)
+{
+    return "v" + node + " " + node + "_level 0 " + source + "\nr" + node + " " + node + "_level " + node + " 1k\n";
+}
+
+// filter: admittance, forced level and force settling
+
+struct FilterReading {
+    readings::Filter filter;
+    double vmid;
+    double force_tau;
+};
+
+FilterReading measure_filter(const Setting& setting, double& cpu, bool run)
+{
+    std::string vctrl_load = wire_load(setting, "vctrl"), vdd = fixed(setting.vdd, 4);
+    std::ostringstream deck;
+    deck << "poptile filter at the " << setting.corner << " corner: admittance, forced level and force settling\n"
+         << includes(setting, false) << "\n"
+         << "vsupply vdd 0 {vdd}\n\n"
+         << "* admittance with the force off\n"
+         << "vac vctrl_ac 0 dc {vdd/2} ac 1\n"
+         << "xac vdd 0 vctrl_ac force_off filter\n"
+         << held("force_off", false) << "cw_vctrl_ac vctrl_ac 0 " << vctrl_load << "\n\n"
+         << "* forced level\n"
+         << "xmid vdd 0 vctrl_mid force_on filter\n"
+         << held("force_on", true) << "cw_vctrl_mid vctrl_mid 0 " << vctrl_load << "\n\n"
+         << "* settling from either rail\n"
+         << "xdown vdd 0 vctrl_down force_on filter\ncw_vctrl_down vctrl_down 0 " << vctrl_load << "\n"
+         << "xup vdd 0 vctrl_up force_on filter\ncw_vctrl_up vctrl_up 0 " << vctrl_load << "\n"
+         << ".ic v(vctrl_down)=" << vdd << " v(xdown.c1)=" << vdd << " v(vctrl_up)=0 v(xup.c1)=0\n\n"
+         << ".control\n"
+         << "op\n"
+         << "let vmid = v(vctrl_mid)\n"
+         << "let c1mid = v(xmid.c1)\n"
+         << "echo $&vmid $&c1mid > filter_op.txt\n"
+         << "alter vac dc = $&vmid\n"
+         << "ac dec 20 1k 100meg\n"
+         << "let admittance = -i(vac)\n"
+         << "let conductance = real(admittance)\n"
+         << "let susceptance = imag(admittance)\n"
+         << "wrdata filter_ac.txt conductance susceptance\n"
+         << "tran 2n " << force_time << " 0 5n\n"
+         << "wrdata filter_force.txt v(xdown.c1) v(xup.c1)\n"
+         << ".endc\n.end\n";
+    write_text(setting.dir + "/filter.sp", deck.str());
+    if (!run)
+        return FilterReading{};
+    cpu += run_ngspice(setting, "filter");
+
+    std::istringstream op(read_text(setting.dir + "/filter_op.txt"));
+    double vmid = 0, c1mid = 0;
+    if (!(op >> vmid >> c1mid) || !(vmid > 0 && vmid < setting.vdd))
+        throw Error(setting.dir + "/filter_op.txt: no forced level");
+    if (std::fabs(vmid - c1mid) > 1e-3)
+        throw Error("the forced vctrl (" + fixed(vmid, 4) + " V) and C1 node (" + fixed(c1mid, 4) + " V) differ");
+
+    std::vector<Trace> ac = measure::read_wrdata(setting.dir + "/filter_ac.txt");
+    if (ac.size() != 2)
+        throw Error(setting.dir + "/filter_ac.txt: " + std::to_string(ac.size()) + " vectors, expected 2");
+    readings::Filter filter = readings::fit_filter(ac[0], ac[1], ac_low, ac_high, ac_split);
+    if (filter.worst_residual > fit_tolerance)
+        throw Error("the filter's admittance departs " + fixed(100 * filter.worst_residual, 1) + "% from R in series with C1");
+
+    std::vector<Trace> force = measure::read_wrdata(setting.dir + "/filter_force.txt");
+    if (force.size() != 2)
+        throw Error(setting.dir + "/filter_force.txt: " + std::to_string(force.size()) + " vectors, expected 2");
+    double tau = std::max(readings::settling_time_constant(force[0], c1mid), readings::settling_time_constant(force[1], c1mid));
+    note("filter R " + fixed(filter.r, 0) + " ohm, C1 " + fixed(filter.c1 * 1e12, 2) + " pF, C2 " + fixed(filter.c2 * 1e12, 3)
+         + " pF, vmid " + fixed(vmid, 4) + " V, force time constant " + fixed(tau * 1e9, 1) + " ns");
+    return FilterReading{filter, vmid, tau};
+}
+
+// tuning curves through the whole oscillator chain, in one ngspice run
+
+std::vector<readings::Band> measure_tuning(const Setting& setting, double& cpu, bool run)
+{
+    std::ostringstream deck;
+    deck << "poptile tuning curves at the " << setting.corner << " corner\n"
+         << includes(setting, false) << "\n"
+         << ".param bit0=0 bit1=0 bit2=0 vc={vdd/2}\n"
+         << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
+         << bench::reference_source(clock_delay, fref) << "\n"
+         << held("pll_en", true) << held("clk_en", true)
+         << driven("band0", "dc {vdd*bit0}") << driven("band1", "dc {vdd*bit1}") << driven("band2", "dc {vdd*bit2}") << "\n"
+         << "vvctrl vctrl_level 0 dc {vc}\nrvctrl vctrl_level vctrl 10k\n\n"
+         << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias\n"
+         << "xvtoi vdd 0 vctrl ivtoi ictl vtoi\n"
+         << "xring vdd 0 ictl band0 band1 band2 ring_out vrail ring\n"
+         << "xbuffer vdd 0 ring_out clk_en clk_out clk_pre clk_ret buffer\n\n"
+         << "* next stages\n"
+         << "xprescaler vdd 0 clk_pre mc pll_en pout prescaler\n"
+         << "xretime vdd 0 clk_ret dout clk_div retime\n"
+         << held("mc", false) << held("dout", false)
+         << "xpump_input icpref icpref 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n"
+         << "cload clk_out 0 100f\n"
+         << bench::chain_wire_loads(setting) << "\n"
+         << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
+         << ".ic v(ring_out)=0\n\n"
+         << ".control\nsave v(clk_out) v(vrail)\n";
+    for (int band = 0; band < 8; ++band)
+        for (int point = 0; point < tune_points; ++point) {
+            deck << "alterparam bit0=" << (band & 1) << "\nalterparam bit1=" << ((band >> 1) & 1) << "\nalterparam bit2=" << ((band >> 2) & 1)
+                 << "\nalterparam vc=" << fixed(tune_vctrl(setting, point), 5) << "\nreset\n"
+                 << "tran 10p " << tune_time << " 0 20p\n"
+                 << "wrdata " << tune_name(band, point) << " v(clk_out) v(vrail)\n"
+                 << "destroy all\n";
+        }
+    deck << ".endc\n.end\n";
+    write_text(setting.dir + "/tune.sp", deck.str());
+    if (!run)
+        return {};
+    for (int band = 0; band < 8; ++band)
+        for (int point = 0; point < tune_points; ++point)
+            std::remove((setting.dir + "/" + tune_name(band, point)).c_str());
+    cpu += run_ngspice(setting, "tune");
+
+    std::vector<readings::Band> bands;
+    for (int band = 0; band < 8; ++band) {
+        readings::Band curve{band, {}};
+        for (int point = 0; point < tune_points; ++point) {
+            std::vector<Trace> traces = measure::read_wrdata(setting.dir + "/" + tune_name(band, point));
+            if (traces.size() != 2)
+                throw Error(tune_name(band, point) + ": " + std::to_string(traces.size()) + " vectors, expected 2");
+            curve.points.push_back(readings::tune_point(tune_vctrl(setting, point), traces[0], traces[1], setting.vdd / 2, tune_settle,
+                                                        traces[0].time.back(), tune_settle_tolerance));
+        }
+        std::string text;
+        for (const readings::TunePoint& point : curve.points)
+            text += " " + fixed(point.frequency / 1e6, 1);
+        note("band " + std::to_string(band) + " MHz:" + text);
+        bands.push_back(curve);
+    }
+    return bands;
+}
+
+// bias, pump and filter as in the loop, vctrl held at vmid and the rail from the tuning runs
+std::string pump_circuit(const Setting& setting, double vmid, double rail)
+{
+    std::ostringstream text;
+    text << "* the ring's rail at " << fixed(operating_frequency / 1e6, 0) << " MHz from the tuning runs, through about the inverse gm of its stages\n"
+         << "vrail_level rail_level 0 dc " << fixed(rail, 5) << "\nrrail rail_level vrail " << fixed(rail_resistance, 0) << "\n"
+         << "vhold vctrl 0 dc " << fixed(vmid, 5) << "\n\n"
+         << held("pll_en", true) << held("force_mid", false)
+         << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias\n"
+         << "vsense icpref icpref_pump 0\n"
+         << "xvtoi vdd 0 vctrl ivtoi ictl vtoi\n"
+         << "xmaster ictl ictl vdd vdd sg13_lv_pmos w=20u l=0.26u ng=4 ad=3.8p as=5.44p pd=20.76u ps=27.44u\n"
+         << "xcp vdd 0 up upb dn dnb cp_en icpref_pump icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl cp\n"
+         << "xfilter vdd 0 vctrl force_mid filter\n";
+    for (const char* net : {"icpref", "ivtoi", "ictl", "up", "upb", "dn", "dnb", "ref_clk"})
+        text << "cw_" << net << " " << net << " 0 " << wire_load(setting, net) << "\n";
+    text << ".ic v(xfilter.c1)=" << fixed(vmid, 5) << "\n";
+    return text.str();
+}
+
+// pump commands held, with the phase detector's output drive
+std::string pump_commands(const Setting& setting, bool up, bool down)
+{
+    std::string vdd = fixed(setting.vdd, 4);
+    return "vup up_level 0 dc " + (up ? vdd : "0") + "\nrup up_level up_gate 100\nxup up up_gate vbench 0 sg13g2_buf_1\nxupb upb up vbench 0 sg13g2_inv_1\n"
+           + "vdn dn_level 0 dc " + (down ? vdd : "0") + "\nrdn dn_level dn_gate 100\nxdn dn dn_gate vbench 0 sg13g2_buf_1\nxdnb dnb dn vbench 0 sg13g2_inv_1\n";
+}
+
+// reset overlap of the phase detector with reference and divider in phase, driving the pump
+
+readings::Overlap measure_pfd(const Setting& setting, double vmid, double rail, double& cpu, bool run)
+{
+    std::ostringstream deck;
+    deck << "poptile phase detector reset overlap at the " << setting.corner << " corner, reference and divider in phase\n"
+         << includes(setting, false) << "\n"
+         << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
+         << bench::reference_source(clock_delay, fref)
+         << "vdivider divider_source 0 pulse(0 {vdd} " << clock_delay << " 100p 100p " << 0.5 / fref - 100e-12 << " " << 1 / fref << ")\n"
+         << "rdivider divider_source divider_gate 100\nxdivider clk_div divider_gate vbench 0 sg13g2_buf_1\n"
+         << "cw_clk_div clk_div 0 " << wire_load(setting, "clk_div") << "\n\n"
+         << held("cp_en", true) << bench::code("icp", check_code, 7)
+         << "xpfd vdd 0 ref_clk clk_div cp_en up upb dn dnb pfd\n"
+         << pump_circuit(setting, vmid, rail) << "\n"
+         << ".control\nsave v(up) v(dn)\n"
+         << "tran 5p " << pfd_time << " 0 10p\n"
+         << "wrdata pfd.txt v(up) v(dn)\n"
+         << ".endc\n.end\n";
+    write_text(setting.dir + "/pfd.sp", deck.str());
+    if (!run)
+        return readings::Overlap{};
+    cpu += run_ngspice(setting, "pfd");
+
+    std::vector<Trace> pfd = measure::read_wrdata(setting.dir + "/pfd.txt");
+    if (pfd.size() != 2)
+        throw Error(setting.dir + "/pfd.txt: " + std::to_string(pfd.size()) + " vectors, expected 2");
+    readings::Overlap overlap = readings::pulse_overlap(pfd[0], pfd[1], setting.vdd / 2, pfd_from, pfd_time);
+    note("pfd pulses: up " + fixed(overlap.first_width * 1e12, 1) + " ps, dn " + fixed(overlap.second_width * 1e12, 1) + " ps, overlap "
+         + fixed(overlap.overlap * 1e12, 1) + " ps over " + std::to_string(overlap.pulses) + " pulses");
+    return overlap;
+}
+
+// pump current at several codes and its leakage
+// The bias's switched-capacitor output settles over several microseconds, so one transient
+// settles it and reads its mean output into the pump. The pump's currents and leakage are then
+// operating points with that mean current into its input, because a held command in a transient
+// wanders by several percent from cycle to cycle and the leakage is far below the ripple.
+
+struct PumpReading {
+    double icpref;
+    std::vector<readings::PumpLine> lines;
+    double leak;
+};
+
+double measure_icpref(const Setting& setting, double vmid, double rail, double& cpu, bool run)
+{
+    double period = 1 / fref, stop = clock_delay + settle_cycles * period - period / 4;
+    std::ostringstream deck;
+    deck << "poptile bias output into the pump at the " << setting.corner << " corner, settled at pump code " << check_code << " with UP held\n"
+         << includes(setting, false) << "\n"
+         << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
+         << bench::reference_source(clock_delay, fref) << "\n"
+         << held("cp_en", true) << bench::code("icp", check_code, 7) << pump_commands(setting, true, false) << "\n"
+         << pump_circuit(setting, vmid, rail) << "\n"
+         << ".control\nsave i(vsense)\n"
+         << "tran 1n " << stop << " 0 1n\n"
+         << "wrdata icpref.txt i(vsense)\n"
+         << ".endc\n.end\n";
+    write_text(setting.dir + "/icpref.sp", deck.str());
+    if (!run)
+        return 0;
+    cpu += run_ngspice(setting, "icpref");
+
+    std::vector<Trace> traces = measure::read_wrdata(setting.dir + "/icpref.txt");
+    if (traces.size() != 1)
+        throw Error(setting.dir + "/icpref.txt: " + std::to_string(traces.size()) + " vectors, expected 1");
+    double late = measure::mean(traces[0], stop - measured_cycles * period, stop);
+    double early = measure::mean(traces[0], stop - 2 * measured_cycles * period, stop - measured_cycles * period);
+    if (!(late > 0) || std::fabs(early / late - 1) > icpref_settle_tolerance)
+        throw Error("the bias output into the pump moved from " + fixed(early * 1e6, 4) + " to " + fixed(late * 1e6, 4) + " uA at the end of the settling run");
+    note("bias output into the pump " + fixed(late * 1e6, 4) + " uA after " + std::to_string(settle_cycles) + " reference cycles");
+    return late;
+}
+
+PumpReading measure_pump(const Setting& setting, double vmid, double rail, double& cpu, bool run)
+{
+    PumpReading result{};
+    result.icpref = measure_icpref(setting, vmid, rail, cpu, run);
+    if (!run)
+        result.icpref = 6e-6;
+
+    std::string vdd = fixed(setting.vdd, 4);
+    std::ostringstream deck;
+    deck << "poptile pump currents at the " << setting.corner << " corner, with the bias's settled output into its input\n"
+         << includes(setting, false) << "\n"
+         << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
+         << "iref vdd icpref_pump " << result.icpref << "\n"
+         << "vhold vctrl 0 dc " << fixed(vmid, 5) << "\n"
+         << held("force_mid", false) << held("cp_en", true) << bench::code("icp", 0, 7) << pump_commands(setting, false, false)
+         << "xcp vdd 0 up upb dn dnb cp_en icpref_pump icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl cp\n"
+         << "xfilter vdd 0 vctrl force_mid filter\n"
+         << "cw_icpref icpref_pump 0 " << wire_load(setting, "icpref") << "\n\n"
+         << ".control\n"
+         << "echo \"# state code current\" > pump.txt\n";
+    // ngspice counts a source's current positive into its plus node, which is the current that charges vctrl
+    auto point = [&](const std::string& state, int code) {
+        deck << "op\nlet current = vhold#branch\necho " << state << " " << code << " $&current >> pump.txt\n";
+    };
+    int previous = 0;
+    for (int code : pump_codes) {
+        for (int bit = 0; bit < 7; ++bit)
+            if (((code ^ previous) >> bit) & 1)
+                deck << "alter vicp" << bit << " dc = " << ((code >> bit) & 1 ? vdd : "0") << "\n";
+        previous = code;
+        deck << "alter vup dc = " << vdd << "\nalter vdn dc = 0\n";
+        point("up", code);
+        deck << "alter vup dc = 0\nalter vdn dc = " << vdd << "\n";
+        point("down", code);
+    }
+    deck << "alter vdn dc = 0\nalter vcp_en dc = 0\n";
+    point("leak", previous);
+    deck << ".endc\n.end\n";
+    write_text(setting.dir + "/pump.sp", deck.str());
+    if (!run)
+        return result;
+    cpu += run_ngspice(setting, "pump");
+
+    std::vector<readings::PumpPoint> points = readings::read_pump_points(read_text(setting.dir + "/pump.txt"), setting.dir + "/pump.txt");
+    std::vector<int> codes(std::begin(pump_codes), std::end(pump_codes));
+    readings::PumpTable table = readings::pump_table(points, codes);
+    result.lines = table.lines;
+    result.leak = table.leak;
+
+    std::string text;
+    for (const readings::PumpLine& line : result.lines)
+        text += " " + std::to_string(line.code) + ": " + fixed(line.up * 1e6, 3) + "/" + fixed(line.down * 1e6, 3);
+    note("pump uA up/down at rail " + fixed(rail, 3) + " V," + text + "; leak " + fixed(result.leak * 1e9, 4) + " nA");
+    return result;
+}
+
+// divider delay from the ring edge that ends a count to clk_div
+
+double measure_divider(const Setting& setting, double rail, double& cpu, bool run)
+{
+    double period = 1 / operating_frequency, ratio = 4 * divider_p - divider_s;
+    double stop = divider_release + (divider_periods + 0.6) * ratio * period;
+
+    std::ostringstream deck;
+    deck << "poptile divider delay at the " << setting.corner << " corner, N = " << ratio << " at " << fixed(operating_frequency / 1e6, 0) << " MHz\n"
+         << includes(setting, false) << "\n"
+         << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
+         << "* ring-like tap swinging to the rail of the tuning runs, through about a starved stage's impedance\n"
+         << "vring ring_source 0 sin(" << fixed(rail / 2, 5) << " " << fixed(rail / 2, 5) << " " << operating_frequency << ")\n"
+         << "rring ring_source ring_out 1k\n\n"
+         << "vrelease release_source 0 pwl(0 0 " << divider_release << " 0 " << divider_release + clock_edge << " {vdd})\n"
+         << "xrelease rstb release_source vbench 0 sg13g2_buf_1\n"
+         << held("clk_en", true) << bench::code("p", divider_p, 4) << bench::code("s", divider_s, 2) << held("cp_en", false)
+         << held("pfd_ref", false) << "\n"
+         << "xbuffer vdd 0 ring_out clk_en clk_out clk_pre clk_ret buffer\n"
+         << "xprescaler vdd 0 clk_pre mc rstb pout prescaler\n"
+         << "xcounters vdd 0 pout p0 p1 p2 p3 s0 s1 rstb mc dout counters\n"
+         << "xretime vdd 0 clk_ret dout clk_div retime\n"
+         << "xpfd vdd 0 pfd_ref clk_div cp_en up upb dn dnb pfd\n"
+         << "cload clk_out 0 100f\n";
+    for (const char* net : {"ring_out", "clk_pre", "clk_ret", "mc", "pout", "dout", "clk_div", "up", "upb", "dn", "dnb"})
+        deck << "cw_" << net << " " << net << " 0 " << wire_load(setting, net) << "\n";
+    deck << "\n.control\n"
+         << "save v(ring_out) v(clk_ret) v(xretime.ck) v(clk_div)\n"
+         << "tran " << period / 50 << " " << stop << " 0 " << period / 50 << "\n"
+         << "wrdata divider.txt v(ring_out) v(clk_ret) v(xretime.ck) v(clk_div)\n"
+         << ".endc\n.end\n";
+    write_text(setting.dir + "/divider.sp", deck.str());
+    if (!run)
+        return 0;
+    cpu += run_ngspice(setting, "divider");
+
+    std::vector<Trace> traces = measure::read_wrdata(setting.dir + "/divider.txt");
+    if (traces.size() != 4)
+        throw Error(setting.dir + "/divider.txt: " + std::to_string(traces.size()) + " vectors, expected 4");
+    double from = divider_release + ratio * period;
+    auto [low, high] = std::minmax_element(traces[0].value.begin(), traces[0].value.end());
+    double ring_mid = 0.5 * (*low + *high);
+
+    std::vector<double> edges = measure::crossings(traces[3], setting.vdd / 2, measure::Edge::rising, from, stop);
+    if (edges.size() < 2)
+        throw Error("the divider gave " + std::to_string(edges.size()) + " clk_div edges after release");
+    for (double length : measure::periods(edges))
+        if (std::fabs(length / period - ratio) > 0.25)
+            throw Error("a clk_div period of " + fixed(length / period, 2) + " ring cycles, not " + fixed(ratio, 0));
+
+    // clk_ret and the retime flop's own clock are inverted from the tap
+    std::vector<readings::Stage> stages{{traces[0], ring_mid, measure::Edge::falling},
+                                        {traces[1], setting.vdd / 2, measure::Edge::rising},
+                                        {traces[2], setting.vdd / 2, measure::Edge::rising},
+                                        {traces[3], setting.vdd / 2, measure::Edge::rising}};
+    double delay = readings::chain_delay(stages, from, divider_spread);
+    note("divider delay " + fixed(delay * 1e12, 1) + " ps from the falling tap edge to clk_div");
+    return delay;
+}
+
+std::string commit(const Setting& setting)
+{
+    std::string text;
+    FILE* pipe = popen(("git -C '" + setting.root + "' rev-parse --short=12 HEAD 2>/dev/null").c_str(), "r");
+    if (pipe) {
+        char buffer[64];
+        while (fgets(buffer, sizeof buffer, pipe))
+            text += buffer;
+        if (pclose(pipe) != 0)
+            text.clear();
+    }
+    while (!text.empty() && std::isspace(static_cast<unsigned char>(text.back())))
+        text.pop_back();
+    if (text.empty())
+        throw Error("cannot read the commit of " + setting.root);
+    pipe = popen(("git -C '" + setting.root + "' status --porcelain --untracked-files=no 2>/dev/null").c_str(), "r");
+    std::string changes;
+    if (pipe) {
+        char buffer[256];
+        while (fgets(buffer, sizeof buffer, pipe))
+            changes += buffer;
+        pclose(pipe);
+    }
+    return changes.empty() ? text : text + " with uncommitted changes";
+}
+
+readings::Parameters measure_blocks(const Setting& setting, double& cpu)
+{
+    FilterReading filter = measure_filter(setting, cpu, true);
+    std::vector<readings::Band> bands = measure_tuning(setting, cpu, true);
+
+    int band = -1;
+    readings::TunePoint operating = readings::operating_point(bands, operating_frequency, filter.vmid, band);
+    note("band " + std::to_string(band) + " holds " + fixed(operating_frequency / 1e6, 0) + " MHz at " + fixed(operating.vctrl, 4)
+         + " V with the rail at " + fixed(operating.rail, 4) + " V");
+
+    readings::Overlap overlap = measure_pfd(setting, filter.vmid, operating.rail, cpu, true);
+    PumpReading pump = measure_pump(setting, filter.vmid, operating.rail, cpu, true);
+    double delay = measure_divider(setting, operating.rail, cpu, true);
+
+    readings::Parameters p;
+    p.header = {"generated by benches/model/model_bench.cpp (signoff bench model) at the " + setting.corner + " corner from commit "
+                    + commit(setting),
+                "schematic blocks in ngspice; do not edit, regenerate with make model-params"};
+    p.corner = setting.corner;
+    p.vdd = setting.vdd;
+    p.temp = setting.temp;
+    p.fref = fref;
+    p.window_low = window_edge;
+    p.window_high = setting.vdd - window_edge;
+    p.vmid = filter.vmid;
+    p.tune = bands;
+    p.pump = pump.lines;
+    p.pump_rail = operating.rail;
+    p.pump_leak = pump.leak;
+    p.filter = filter.filter;
+    p.force_tau = filter.force_tau;
+    p.pfd_reset = overlap.overlap;
+    p.divider_delay = delay;
+    return p;
+}
+
+// every deck with a rail and vmid that only stand in, for running by hand
+void write_decks(const Setting& setting)
+{
+    double cpu = 0, vmid = setting.vdd / 2, rail = 0.65 * setting.vdd;
+    measure_filter(setting, cpu, false);
+    measure_tuning(setting, cpu, false);
+    measure_pfd(setting, vmid, rail, cpu, false);
+    measure_pump(setting, vmid, rail, cpu, false);
+    measure_divider(setting, rail, cpu, false);
+    note("wrote filter.sp, tune.sp, pfd.sp, icpref.sp, pump.sp and divider.sp in " + setting.dir);
+}
+
+int usage()
+{
+    std::cerr << "usage: model_bench [--measure-only | --deck-only]\n";
+    return 2;
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    std::vector<std::string> arguments(argv + 1, argv + argc);
+    bool measure_only = arguments.size() == 1 && arguments[0] == "--measure-only";
+    bool deck_only = arguments.size() == 1 && arguments[0] == "--deck-only";
+    if (!arguments.empty() && !measure_only && !deck_only)
+        return usage();
+
+    try {
+        Setting setting = bench::read_setting();
+        if (deck_only) {
+            write_decks(setting);
+            return 0;
+        }
+        double cpu = 0;
+        readings::Parameters parameters = measure_blocks(setting, cpu);
+        std::string text = readings::format(parameters);
+        readings::parse(text, "model.params");
+        write_text(setting.dir + "/model.params", text);
+        note("wrote " + setting.dir + "/model.params after " + fixed(cpu / 60, 2) + " CPU minutes of ngspice");
+        if (measure_only)
+            return 0;
+        throw Error("the loop model is not built into this bench yet");
+    } catch (const std::exception& error) {
+        note(error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,467 @@
+#include "readings.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <iomanip>
+#include <limits>
+#include <map>
+#include <set>
+#include <sstream>
+
+namespace readings {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+std::string number(double value)
+{
+    std::ostringstream text;
+    text << std::setprecision(7) << value;
+    return text.str();
+}
+
+double parse_number(const std::string& field, const std::string& where)
+{
+    errno = 0;
+    char* end = nullptr;
+    double value = std::strtod(field.c_str(), &end);
+    if (field.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+        throw Error(where + ": '" + field + "' is not a number");
+    return value;
+}
+
+bool finite_positive(double value)
+{
+    return std::isfinite(value) && value > 0;
+}
+
+}
+
+TunePoint tune_point(double vctrl, const Trace& clock, const Trace& rail, double threshold, double from, double to,
+                     double settle_tolerance)
+{
+    double middle = 0.5 * (from + to);
+    measure::Clock whole = measure::clock(clock, threshold, from, to);
+    measure::Clock early = measure::clock(clock, threshold, from, middle);
+    measure::Clock late = measure::clock(clock, threshold, middle, to);
+    if (std::fabs(early.period / late.period - 1) > settle_tolerance)
+        throw Error("tuning run at " + number(vctrl) + " V: the period moves from " + number(early.period) + " s to "
+                    + number(late.period) + " s inside the window");
+    double level = measure::mean(rail, from, to);
+    if (!finite_positive(level))
+        throw Error("tuning run at " + number(vctrl) + " V: no rail");
+    return TunePoint{vctrl, 1 / whole.period, level};
+}
+
+TunePoint at_frequency(const Band& band, double frequency)
+{
+    const std::vector<TunePoint>& points = band.points;
+    for (std::size_t i = 1; i < points.size(); ++i) {
+        const TunePoint &a = points[i - 1], &b = points[i];
+        if (!(b.vctrl > a.vctrl))
+            throw Error("band " + std::to_string(band.band) + ": vctrl does not ascend");
+        if (!(b.frequency > a.frequency))
+            throw Error("band " + std::to_string(band.band) + ": frequency does not rise with vctrl");
+        if (frequency >= a.frequency && frequency <= b.frequency) {
+            double share = (frequency - a.frequency) / (b.frequency - a.frequency);
+            return TunePoint{a.vctrl + share * (b.vctrl - a.vctrl), frequency, a.rail + share * (b.rail - a.rail)};
+        }
+    }
+    throw Error("band " + std::to_string(band.band) + " does not reach " + number(frequency) + " Hz");
+}
+
+TunePoint operating_point(const std::vector<Band>& bands, double frequency, double middle, int& band)
+{
+    band = -1;
+    TunePoint best{};
+    for (const Band& candidate : bands) {
+        if (candidate.points.size() < 2)
+            throw Error("band " + std::to_string(candidate.band) + ": fewer than two tuning points");
+        if (frequency < candidate.points.front().frequency || frequency > candidate.points.back().frequency)
+            continue;
+        TunePoint point = at_frequency(candidate, frequency);
+        if (band < 0 || std::fabs(point.vctrl - middle) < std::fabs(best.vctrl - middle)) {
+            band = candidate.band;
+            best = point;
+        }
+    }
+    if (band < 0)
+        throw Error("no band reaches " + number(frequency) + " Hz");
+    return best;
+}
+
+Filter fit_filter(const Trace& conductance, const Trace& susceptance, double low, double high, double split)
+{
+    if (conductance.time.size() != susceptance.time.size() || conductance.time.empty())
+        throw Error("filter fit: conductance and susceptance differ in length or are empty");
+
+    // 1/G against 1/w^2
+    double n = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
+    std::vector<std::pair<double, double>> used;
+    for (std::size_t i = 0; i < conductance.time.size(); ++i) {
+        double f = conductance.time[i];
+        if (f != susceptance.time[i])
+            throw Error("filter fit: frequencies of G and B differ");
+        if (f < low || f > high)
+            continue;
+        if (!finite_positive(conductance.value[i]))
+            throw Error("filter fit: conductance " + number(conductance.value[i]) + " S at " + number(f) + " Hz");
+        double w = 2 * pi * f, x = 1 / (w * w), y = 1 / conductance.value[i];
+        used.emplace_back(x, y);
+        n += 1;
+        sx += x;
+        sy += y;
+        sxx += x * x;
+        sxy += x * y;
+    }
+    if (n < 3)
+        throw Error("filter fit: fewer than three points between " + number(low) + " and " + number(high) + " Hz");
+    double slope = (n * sxy - sx * sy) / (n * sxx - sx * sx);
+    double r = (sy - slope * sx) / n;
+    if (!finite_positive(r) || !finite_positive(slope))
+        throw Error("filter fit: the conductance does not follow a series R and C (R " + number(r) + ", slope " + number(slope) + ")");
+    double c1 = 1 / std::sqrt(r * slope);
+
+    Filter result{r, c1, 0, 0};
+    for (const auto& [x, y] : used)
+        result.worst_residual = std::max(result.worst_residual, std::fabs((r + slope * x) / y - 1));
+
+    // C2 from the susceptance less the series branch
+    double sum = 0;
+    int count = 0;
+    for (std::size_t i = 0; i < susceptance.time.size(); ++i) {
+        double f = susceptance.time[i];
+        if (f < split || f > high)
+            continue;
+        double w = 2 * pi * f, tau = r * c1;
+        sum += (susceptance.value[i] - w * c1 / (1 + w * w * tau * tau)) / w;
+        ++count;
+    }
+    if (count == 0)
+        throw Error("filter fit: no points between " + number(split) + " and " + number(high) + " Hz for C2");
+    result.c2 = sum / count;
+    if (!finite_positive(result.c2))
+        throw Error("filter fit: C2 comes out at " + number(result.c2) + " F");
+    return result;
+}
+
+double settling_time_constant(const Trace& node, double final)
+{
+    if (node.time.size() < 2)
+        throw Error("settling: trace has fewer than two samples");
+    double start = node.value.front() - final;
+    if (!(std::fabs(start) > 0))
+        throw Error("settling: the node starts at its final value");
+
+    // first time the deviation falls to share of the start
+    auto reach = [&](double share) {
+        for (std::size_t i = 1; i < node.time.size(); ++i) {
+            double d0 = (node.value[i - 1] - final) / start, d1 = (node.value[i] - final) / start;
+            if (d0 > share && d1 <= share)
+                return node.time[i - 1] + (d0 - share) * (node.time[i] - node.time[i - 1]) / (d0 - d1);
+        }
+        throw Error("settling: the node never comes within " + number(share) + " of its start deviation");
+    };
+    double first = reach(std::exp(-1.0)), second = reach(std::exp(-2.0));
+    return second - first;
+}
+
+Overlap pulse_overlap(const Trace& first, const Trace& second, double threshold, double from, double to)
+{
+    using measure::Edge;
+    std::vector<double> rise_a = measure::crossings(first, threshold, Edge::rising);
+    std::vector<double> fall_a = measure::crossings(first, threshold, Edge::falling);
+    std::vector<double> rise_b = measure::crossings(second, threshold, Edge::rising);
+    std::vector<double> fall_b = measure::crossings(second, threshold, Edge::falling);
+
+    auto next = [](const std::vector<double>& edges, double after) {
+        auto found = std::upper_bound(edges.begin(), edges.end(), after);
+        return found == edges.end() ? std::numeric_limits<double>::quiet_NaN() : *found;
+    };
+
+    Overlap result{0, 0, 0, 0};
+    for (double start_a : rise_a) {
+        if (start_a < from || start_a > to)
+            continue;
+        double end_a = next(fall_a, start_a);
+
+        // the second pulse is the one that starts nearest the first
+        auto nearest = std::min_element(rise_b.begin(), rise_b.end(),
+                                        [&](double x, double y) { return std::fabs(x - start_a) < std::fabs(y - start_a); });
+        if (nearest == rise_b.end())
+            throw Error("overlap: the second trace has no pulse");
+        double start_b = *nearest, end_b = next(fall_b, start_b);
+        if (std::isnan(end_a) || std::isnan(end_b))
+            throw Error("overlap: a pulse does not end inside the trace");
+        double both = std::min(end_a, end_b) - std::max(start_a, start_b);
+        if (!(both > 0))
+            throw Error("overlap: the pulses at " + number(start_a) + " s do not overlap");
+        result.overlap += both;
+        result.first_width += end_a - start_a;
+        result.second_width += end_b - start_b;
+        ++result.pulses;
+    }
+    if (result.pulses == 0)
+        throw Error("overlap: no pulse starts inside the window");
+    result.overlap /= result.pulses;
+    result.first_width /= result.pulses;
+    result.second_width /= result.pulses;
+    return result;
+}
+
+double chain_delay(const std::vector<Stage>& stages, double from, double spread)
+{
+    if (stages.size() < 2)
+        throw Error("chain delay: fewer than two stages");
+    std::vector<std::vector<double>> edges;
+    for (const Stage& stage : stages)
+        edges.push_back(measure::crossings(stage.trace, stage.threshold, stage.edge));
+
+    std::vector<double> delays;
+    for (double last : edges.back()) {
+        if (last < from)
+            continue;
+        double edge = last;
+        for (std::size_t k = stages.size() - 1; k-- > 0;) {
+            auto after = std::lower_bound(edges[k].begin(), edges[k].end(), edge);
+            if (after == edges[k].begin())
+                throw Error("chain delay: stage " + std::to_string(k) + " has no edge before " + number(edge) + " s");
+            edge = *(after - 1);
+        }
+        delays.push_back(last - edge);
+    }
+    if (delays.empty())
+        throw Error("chain delay: no edge of the last stage after " + number(from) + " s");
+    auto [low, high] = std::minmax_element(delays.begin(), delays.end());
+    if (*high - *low > spread)
+        throw Error("chain delay: the delays spread from " + number(*low) + " to " + number(*high) + " s");
+    double sum = 0;
+    for (double delay : delays)
+        sum += delay;
+    return sum / double(delays.size());
+}
+
+std::vector<PumpPoint> read_pump_points(const std::string& text, const std::string& name)
+{
+    std::vector<PumpPoint> points;
+    std::istringstream lines(text);
+    std::string line;
+    int count = 0;
+    while (std::getline(lines, line)) {
+        ++count;
+        if (auto hash = line.find('#'); hash != std::string::npos)
+            line = line.substr(0, hash);
+        std::istringstream words(line);
+        std::vector<std::string> fields;
+        for (std::string field; words >> field;)
+            fields.push_back(field);
+        if (fields.empty())
+            continue;
+        std::string where = name + ":" + std::to_string(count);
+        if (fields.size() != 3 || (fields[0] != "up" && fields[0] != "down" && fields[0] != "leak"))
+            throw Error(where + ": expected a state, a code and a current");
+        double code = parse_number(fields[1], where);
+        if (code != std::floor(code) || code < 0 || code > 127)
+            throw Error(where + ": code " + fields[1]);
+        points.push_back(PumpPoint{fields[0], int(code), parse_number(fields[2], where)});
+    }
+    if (points.empty())
+        throw Error(name + ": no pump points");
+    return points;
+}
+
+PumpTable pump_table(const std::vector<PumpPoint>& points, const std::vector<int>& codes)
+{
+    auto find = [&](const std::string& state, int code) {
+        const PumpPoint* found = nullptr;
+        for (const PumpPoint& point : points)
+            if (point.state == state && (state == "leak" || point.code == code)) {
+                if (found)
+                    throw Error("pump: two " + state + " points at code " + std::to_string(code));
+                found = &point;
+            }
+        if (!found)
+            throw Error("pump: no " + state + " point at code " + std::to_string(code));
+        return found->current;
+    };
+
+    PumpTable table{};
+    for (int code : codes) {
+        double up = find("up", code), down = find("down", code);
+        if (!(up > 0))
+            throw Error("pump: UP held at code " + std::to_string(code) + " gives " + number(up) + " A into vctrl");
+        if (!(down < 0))
+            throw Error("pump: DN held at code " + std::to_string(code) + " gives " + number(down) + " A into vctrl");
+        table.lines.push_back(PumpLine{code, up, -down});
+    }
+    for (std::size_t i = 1; i < table.lines.size(); ++i)
+        if (!(table.lines[i].up > table.lines[i - 1].up && table.lines[i].down > table.lines[i - 1].down))
+            throw Error("pump: the current does not rise from code " + std::to_string(table.lines[i - 1].code) + " to "
+                        + std::to_string(table.lines[i].code));
+    table.leak = find("leak", 0);
+    return table;
+}
+
+std::string format(const Parameters& p)
+{
+    std::ostringstream text;
+    text << std::setprecision(7);
+    for (const std::string& line : p.header)
+        text << "# " << line << "\n";
+    text << "corner " << p.corner << "\n"
+         << "vdd " << p.vdd << "\n"
+         << "temp " << p.temp << "\n"
+         << "fref " << p.fref << "\n"
+         << "window " << p.window_low << " " << p.window_high << "\n"
+         << "vmid " << p.vmid << "\n";
+    for (const Band& band : p.tune) {
+        text << "tune " << band.band;
+        for (const TunePoint& point : band.points)
+            text << " " << point.vctrl << " " << point.frequency;
+        text << "\n";
+    }
+    for (const PumpLine& line : p.pump)
+        text << "pump " << line.code << " " << line.up << " " << line.down << "\n";
+    text << "pump_leak " << p.pump_leak << "\n"
+         << "filter_r " << p.filter.r << "\n"
+         << "filter_c1 " << p.filter.c1 << "\n"
+         << "filter_c2 " << p.filter.c2 << "\n"
+         << "force_tau " << p.force_tau << "\n"
+         << "pfd_reset " << p.pfd_reset << "\n"
+         << "divider_delay " << p.divider_delay << "\n";
+
+    // the rail is not a key of the file, so it goes in as comments
+    text << "# the pump lines were measured with the ring rail at " << p.pump_rail << " V; the unit current follows the rail\n";
+    for (const Band& band : p.tune) {
+        text << "# rail " << band.band;
+        for (const TunePoint& point : band.points)
+            text << " " << point.vctrl << " " << point.rail;
+        text << "\n";
+    }
+    return text.str();
+}
+
+
+Parameters parse(const std::string& text, const std::string& name)
+{
+    Parameters p;
+    std::map<std::string, int> seen;
+    std::map<int, Band> tune;
+    std::set<int> pump_codes;
+    std::istringstream lines(text);
+    std::string line;
+    int number_of_line = 0;
+
+    while (std::getline(lines, line)) {
+        ++number_of_line;
+        std::string where = name + ":" + std::to_string(number_of_line);
+        if (auto hash = line.find('#'); hash != std::string::npos) {
+            if (hash == 0 && tune.empty() && seen.empty())
+                p.header.push_back(line.size() > 2 ? line.substr(2) : "");
+            line = line.substr(0, hash);
+        }
+        std::istringstream words(line);
+        std::string key;
+        if (!(words >> key))
+            continue;
+        std::vector<std::string> fields;
+        for (std::string field; words >> field;)
+            fields.push_back(field);
+
+        auto values = [&](std::size_t count) {
+            if (fields.size() != count)
+                throw Error(where + ": " + key + " takes " + std::to_string(count) + " values, not " + std::to_string(fields.size()));
+            std::vector<double> result;
+            for (const std::string& field : fields)
+                result.push_back(parse_number(field, where));
+            return result;
+        };
+        auto single = [&](double& target) {
+            if (seen[key]++)
+                throw Error(where + ": " + key + " is given twice");
+            target = values(1)[0];
+        };
+
+        if (key == "corner") {
+            if (seen[key]++ || fields.size() != 1)
+                throw Error(where + ": corner takes one name, once");
+            p.corner = fields[0];
+        } else if (key == "vdd") {
+            single(p.vdd);
+        } else if (key == "temp") {
+            single(p.temp);
+        } else if (key == "fref") {
+            single(p.fref);
+        } else if (key == "window") {
+            if (seen[key]++)
+                throw Error(where + ": window is given twice");
+            std::vector<double> pair = values(2);
+            p.window_low = pair[0];
+            p.window_high = pair[1];
+        } else if (key == "vmid") {
+            single(p.vmid);
+        } else if (key == "tune") {
+            if (fields.size() < 3 || fields.size() % 2 != 1)
+                throw Error(where + ": " + key + " takes a band and vctrl value pairs");
+            std::vector<double> all = values(fields.size());
+            int band = int(all[0]);
+            if (all[0] != band || band < 0 || band > 7)
+                throw Error(where + ": band " + fields[0]);
+            if (tune.count(band))
+                throw Error(where + ": band " + fields[0] + " is given twice");
+            Band& entry = tune[band];
+            entry.band = band;
+            for (std::size_t i = 1; i + 1 < all.size(); i += 2)
+                entry.points.push_back(TunePoint{all[i], all[i + 1], 0});
+        } else if (key == "pump") {
+            std::vector<double> triple = values(3);
+            int code = int(triple[0]);
+            if (triple[0] != code || code < 1 || code > 127 || pump_codes.count(code))
+                throw Error(where + ": pump code " + fields[0]);
+            pump_codes.insert(code);
+            p.pump.push_back(PumpLine{code, triple[1], triple[2]});
+        } else if (key == "pump_leak") {
+            single(p.pump_leak);
+        } else if (key == "filter_r") {
+            single(p.filter.r);
+        } else if (key == "filter_c1") {
+            single(p.filter.c1);
+        } else if (key == "filter_c2") {
+            single(p.filter.c2);
+        } else if (key == "force_tau") {
+            single(p.force_tau);
+        } else if (key == "pfd_reset") {
+            single(p.pfd_reset);
+        } else if (key == "divider_delay") {
+            single(p.divider_delay);
+        } else {
+            throw Error(where + ": unknown key " + key);
+        }
+    }
+
+    for (const char* needed : {"corner", "vdd", "temp", "fref", "window", "vmid", "pump_leak", "filter_r", "filter_c1",
+                               "filter_c2", "force_tau", "pfd_reset", "divider_delay"})
+        if (!seen.count(needed))
+            throw Error(name + ": no " + needed);
+    if (tune.size() != 8)
+        throw Error(name + ": " + std::to_string(tune.size()) + " tune lines, expected 8");
+    if (p.pump.empty())
+        throw Error(name + ": no pump line");
+
+    for (auto& [band, entry] : tune) {
+        if (entry.points.size() < 5)
+            throw Error(name + ": band " + std::to_string(band) + " has fewer than five points");
+        for (std::size_t i = 1; i < entry.points.size(); ++i)
+            if (!(entry.points[i].vctrl > entry.points[i - 1].vctrl))
+                throw Error(name + ": band " + std::to_string(band) + ": vctrl does not ascend");
+        if (entry.points.front().vctrl > p.window_low + 1e-9 || entry.points.back().vctrl < p.window_high - 1e-9)
+            throw Error(name + ": band " + std::to_string(band) + " does not span the window");
+        p.tune.push_back(entry);
+    }
+    return p;
+}
+
+}

@@ -1,0 +1,117 @@
+#pragma once
+
+#include "measure.hpp"
+
+#include <string>
+#include <vector>
+
+namespace readings {
+
+using measure::Error;
+using measure::Trace;
+
+struct TunePoint {
+    double vctrl;
+    double frequency;
+    double rail;
+};
+
+// frequency over [from, to] and the mean rail; fails if the two halves of the window
+// differ by more than settle_tolerance, because the chain was still moving
+TunePoint tune_point(double vctrl, const Trace& clock, const Trace& rail, double threshold, double from, double to,
+                     double settle_tolerance);
+
+struct Band {
+    int band;
+    std::vector<TunePoint> points;
+};
+
+// vctrl and rail at which the band runs at frequency, by linear interpolation; fails outside the curve
+TunePoint at_frequency(const Band& band, double frequency);
+
+// band holding frequency with its vctrl nearest the middle of the window
+TunePoint operating_point(const std::vector<Band>& bands, double frequency, double middle, int& band);
+
+// R in series with C1, C2 in shunt, fitted to the admittance G + jB of an AC run (traces over
+// frequency in Hz); 1/G is linear in 1/w^2 with intercept R and slope 1/(R C1^2), fitted over
+// [low, high], and C2 is what is left of B/w at the points above split
+struct Filter {
+    double r;
+    double c1;
+    double c2;
+    double worst_residual;
+};
+Filter fit_filter(const Trace& conductance, const Trace& susceptance, double low, double high, double split);
+
+// time constant of a settling node towards final, from the crossings of 1/e and 1/e^2 of its
+// starting deviation
+double settling_time_constant(const Trace& node, double final);
+
+// mean overlap of two pulse trains, each overlap the time both are above threshold, over the
+// pulses that start inside [from, to]
+struct Overlap {
+    double overlap;
+    double first_width;
+    double second_width;
+    int pulses;
+};
+Overlap pulse_overlap(const Trace& first, const Trace& second, double threshold, double from, double to);
+
+// delay through a chain of stages, each edge of the last stage traced back through the latest
+// edge of each earlier stage before it, over the last stage's edges after from; fails if the
+// delays spread by more than spread
+struct Stage {
+    const Trace& trace;
+    double threshold;
+    measure::Edge edge;
+};
+double chain_delay(const std::vector<Stage>& stages, double from, double spread);
+
+struct PumpLine {
+    int code;
+    double up;
+    double down;
+};
+
+// operating points of the pump, one line each: state (up, down or leak), code and the current
+// into vctrl
+struct PumpPoint {
+    std::string state;
+    int code;
+    double current;
+};
+std::vector<PumpPoint> read_pump_points(const std::string& text, const std::string& name);
+
+// up and down magnitudes at each code and the leakage, checked for sign
+struct PumpTable {
+    std::vector<PumpLine> lines;
+    double leak;
+};
+PumpTable pump_table(const std::vector<PumpPoint>& points, const std::vector<int>& codes);
+
+struct Parameters {
+    std::vector<std::string> header;
+    std::string corner;
+    double vdd = 0;
+    double temp = 0;
+    double fref = 0;
+    double window_low = 0;
+    double window_high = 0;
+    double vmid = 0;
+    std::vector<Band> tune;
+    std::vector<PumpLine> pump;
+    double pump_rail = 0;
+    double pump_leak = 0;
+    Filter filter{};
+    double force_tau = 0;
+    double pfd_reset = 0;
+    double divider_delay = 0;
+};
+
+// the model parameter file; header lines are written as comments
+std::string format(const Parameters& parameters);
+
+// reads it back; a missing key, a repeated key or a line that does not parse fails
+Parameters parse(const std::string& text, const std::string& name);
+
+}

@@ -1,0 +1,392 @@
+#include "readings.hpp"
+
+#include <cmath>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace readings;
+
+namespace {
+
+int passed = 0, failed = 0;
+constexpr double pi = 3.14159265358979323846;
+
+void check(const std::string& name, bool condition, const std::string& detail = "")
+{
+    if (condition) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
+}
+
+void near(const std::string& name, double value, double expected, double tolerance)
+{
+    std::ostringstream detail;
+    detail << "got " << value << ", expected " << expected;
+    check(name, std::fabs(value - expected) <= tolerance, detail.str());
+}
+
+void throws(const std::string& name, const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const Error&) {
+        ++passed;
+        return;
+    } catch (const std::exception& other) {
+        check(name, false, std::string("threw another exception: ") + other.what());
+        return;
+    }
+    check(name, false, "did not throw");
+}
+
+void guarded(const std::string& name, const std::function<void()>& test)
+{
+    try {
+        test();
+    } catch (const std::exception& error) {
+        check(name, false, std::string("threw: ") + error.what());
+    }
+}
+
+// square wave with linear edges, period given per cycle
+Trace square(const std::vector<double>& periods, double start, double high, double edge)
+{
+    Trace trace{{0, start}, {0, 0}};
+    double t = start;
+    for (double period : periods) {
+        trace.time.insert(trace.time.end(), {t + edge, t + period / 2, t + period / 2 + edge, t + period});
+        trace.value.insert(trace.value.end(), {high, high, 0, 0});
+        t += period;
+    }
+    return trace;
+}
+
+Trace flat(double value, double end)
+{
+    return Trace{{0, end}, {value, value}};
+}
+
+// one pulse a cycle, rising at the given times
+Trace pulses(const std::vector<std::pair<double, double>>& spans, double end, double high, double edge)
+{
+    Trace trace{{0}, {0}};
+    for (const auto& [rise, fall] : spans) {
+        trace.time.insert(trace.time.end(), {rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2});
+        trace.value.insert(trace.value.end(), {0, high, high, 0});
+    }
+    trace.time.push_back(end);
+    trace.value.push_back(0);
+    return trace;
+}
+
+void test_tune_point()
+{
+    guarded("tune point", [] {
+        Trace clock = square(std::vector<double>(60, 1e-9), 1e-9, 1.2, 20e-12);
+        TunePoint point = tune_point(0.6, clock, flat(0.8, 62e-9), 0.6, 20e-9, 60e-9, 2e-3);
+        near("tune point frequency", point.frequency, 1e9, 1e3);
+        near("tune point rail", point.rail, 0.8, 1e-12);
+        near("tune point vctrl", point.vctrl, 0.6, 0);
+
+        Trace slow = square(std::vector<double>(30, 2e-9), 1e-9, 1.2, 20e-12);
+        near("tune point half rate", tune_point(0.6, slow, flat(0.8, 62e-9), 0.6, 20e-9, 60e-9, 2e-3).frequency, 0.5e9, 1e3);
+    });
+
+    std::vector<double> drifting;
+    for (int i = 0; i < 60; ++i)
+        drifting.push_back(1e-9 * (1 + 0.001 * i));
+    Trace moving = square(drifting, 1e-9, 1.2, 20e-12);
+    throws("tune point still moving", [&] { tune_point(0.6, moving, flat(0.8, 70e-9), 0.6, 20e-9, 60e-9, 2e-3); });
+    throws("tune point no clock", [] { tune_point(0.6, flat(0, 60e-9), flat(0.8, 60e-9), 0.6, 20e-9, 60e-9, 2e-3); });
+    throws("tune point no rail", [] {
+        tune_point(0.6, square(std::vector<double>(60, 1e-9), 1e-9, 1.2, 20e-12), flat(0, 62e-9), 0.6, 20e-9, 60e-9, 2e-3);
+    });
+}
+
+Band band_of(int number, std::vector<std::pair<double, double>> curve)
+{
+    Band band{number, {}};
+    double rail = 0.7;
+    for (const auto& [vctrl, frequency] : curve) {
+        band.points.push_back(TunePoint{vctrl, frequency, rail});
+        rail += 0.02;
+    }
+    return band;
+}
+
+void test_interpolation()
+{
+    guarded("interpolation", [] {
+        Band band = band_of(2, {{0.35, 500e6}, {0.6, 700e6}, {0.85, 800e6}});
+        TunePoint low = at_frequency(band, 600e6), high = at_frequency(band, 750e6);
+        near("interpolated vctrl below the middle", low.vctrl, 0.475, 1e-12);
+        near("interpolated rail below the middle", low.rail, 0.71, 1e-12);
+        near("interpolated vctrl above the middle", high.vctrl, 0.725, 1e-12);
+
+        // both orders, so the nearer to the middle wins and not the first or last
+        Band fast = band_of(1, {{0.35, 900e6}, {0.6, 1000e6}, {0.85, 1100e6}});
+        Band slow = band_of(2, {{0.35, 700e6}, {0.6, 850e6}, {0.85, 1000e6}});
+        int chosen = -1;
+        TunePoint point = operating_point({fast, slow}, 985e6, 0.6, chosen);
+        check("operating band, fast first", chosen == 1, "got " + std::to_string(chosen));
+        near("operating vctrl", point.vctrl, 0.5625, 1e-12);
+        operating_point({slow, fast}, 985e6, 0.6, chosen);
+        check("operating band, slow first", chosen == 1, "got " + std::to_string(chosen));
+        operating_point({slow, fast}, 860e6, 0.6, chosen);
+        check("operating band below the fast band", chosen == 2, "got " + std::to_string(chosen));
+    });
+    throws("interpolation outside the band", [] { at_frequency(band_of(0, {{0.35, 500e6}, {0.85, 800e6}}), 900e6); });
+    throws("interpolation falling curve", [] { at_frequency(band_of(0, {{0.35, 800e6}, {0.6, 700e6}, {0.85, 600e6}}), 650e6); });
+    throws("no band reaches", [] {
+        int chosen;
+        operating_point({band_of(0, {{0.35, 500e6}, {0.85, 800e6}})}, 985e6, 0.6, chosen);
+    });
+}
+
+void admittance(double r, double c1, double c2, Trace& conductance, Trace& susceptance)
+{
+    for (double decade = 3; decade <= 8.001; decade += 0.05) {
+        double f = std::pow(10, decade), w = 2 * pi * f, tau = r * c1;
+        conductance.time.push_back(f);
+        susceptance.time.push_back(f);
+        conductance.value.push_back(w * w * r * c1 * c1 / (1 + w * w * tau * tau));
+        susceptance.value.push_back(w * c2 + w * c1 / (1 + w * w * tau * tau));
+    }
+}
+
+void test_filter_fit()
+{
+    guarded("filter fit", [] {
+        Trace g, b;
+        admittance(9.4e3, 80e-12, 5.3e-12, g, b);
+        Filter filter = fit_filter(g, b, 10e3, 10e6, 3e6);
+        near("filter R", filter.r, 9.4e3, 1);
+        near("filter C1", filter.c1, 80e-12, 0.01e-12);
+        near("filter C2", filter.c2, 5.3e-12, 0.001e-12);
+        check("filter residual", filter.worst_residual < 1e-6);
+
+        Trace g2, b2;
+        admittance(4.7e3, 40e-12, 10.6e-12, g2, b2);
+        Filter other = fit_filter(g2, b2, 10e3, 10e6, 3e6);
+        near("filter half R", other.r, 4.7e3, 1);
+        near("filter half C1", other.c1, 40e-12, 0.01e-12);
+        near("filter double C2", other.c2, 10.6e-12, 0.002e-12);
+
+        // a parallel leak shows as a departure from the series branch
+        for (double& value : g.value)
+            value += 1e-6;
+        check("filter leak departs", fit_filter(g, b, 10e3, 10e6, 3e6).worst_residual > 0.02);
+    });
+    throws("filter negative conductance", [] {
+        Trace g, b;
+        admittance(9.4e3, 80e-12, 5.3e-12, g, b);
+        for (double& value : g.value)
+            value = -value;
+        fit_filter(g, b, 10e3, 10e6, 3e6);
+    });
+    throws("filter too few points", [] {
+        Trace g, b;
+        admittance(9.4e3, 80e-12, 5.3e-12, g, b);
+        fit_filter(g, b, 1.1e4, 1.15e4, 3e6);
+    });
+    throws("filter lengths differ", [] {
+        Trace g, b;
+        admittance(9.4e3, 80e-12, 5.3e-12, g, b);
+        b.time.pop_back();
+        b.value.pop_back();
+        fit_filter(g, b, 10e3, 10e6, 3e6);
+    });
+    throws("filter empty", [] { fit_filter(Trace{}, Trace{}, 10e3, 10e6, 3e6); });
+}
+
+Trace exponential(double start, double final, double tau, double end)
+{
+    Trace trace;
+    for (double t = 0; t <= end; t += tau / 200) {
+        trace.time.push_back(t);
+        trace.value.push_back(final + (start - final) * std::exp(-t / tau));
+    }
+    return trace;
+}
+
+void test_settling()
+{
+    guarded("settling", [] {
+        near("settling from above", settling_time_constant(exponential(1.2, 0.6, 1e-6, 8e-6), 0.6), 1e-6, 1e-9);
+        near("settling from below", settling_time_constant(exponential(0, 0.6, 0.2e-6, 2e-6), 0.6), 0.2e-6, 0.2e-9);
+    });
+    throws("settling never gets there", [] { settling_time_constant(exponential(1.2, 0.6, 1e-6, 1.5e-6), 0.6); });
+    throws("settling starts at its end", [] { settling_time_constant(flat(0.6, 1e-6), 0.6); });
+    throws("settling empty", [] { settling_time_constant(Trace{}, 0.6); });
+}
+
+void test_overlap()
+{
+    guarded("overlap", [] {
+        std::vector<std::pair<double, double>> up, dn;
+        for (int k = 0; k < 4; ++k) {
+            double edge = 5e-9 + k * 25e-9;
+            up.push_back({edge, edge + 200e-12});
+            dn.push_back({edge + 50e-12, edge + 300e-12});
+        }
+        Trace first = pulses(up, 110e-9, 1.2, 20e-12), second = pulses(dn, 110e-9, 1.2, 20e-12);
+        Overlap forward = pulse_overlap(first, second, 0.6, 20e-9, 110e-9);
+        near("overlap", forward.overlap, 150e-12, 0.1e-12);
+        near("overlap first width", forward.first_width, 200e-12, 0.1e-12);
+        near("overlap second width", forward.second_width, 250e-12, 0.1e-12);
+        check("overlap pulses counted", forward.pulses == 3, "got " + std::to_string(forward.pulses));
+        Overlap backward = pulse_overlap(second, first, 0.6, 20e-9, 110e-9);
+        near("overlap swapped", backward.overlap, 150e-12, 0.1e-12);
+        near("overlap swapped first width", backward.first_width, 250e-12, 0.1e-12);
+    });
+    throws("overlap disjoint", [] {
+        pulse_overlap(pulses({{30e-9, 30.2e-9}}, 60e-9, 1.2, 20e-12), pulses({{30.4e-9, 30.6e-9}}, 60e-9, 1.2, 20e-12), 0.6, 20e-9, 60e-9);
+    });
+    throws("overlap no pulse", [] { pulse_overlap(flat(0, 60e-9), flat(0, 60e-9), 0.6, 20e-9, 60e-9); });
+}
+
+void test_chain_delay()
+{
+    guarded("chain delay", [] {
+        // tap falls every ns, the divider rises 450 ps after every 24th falling tap edge
+        std::vector<double> period(100, 1e-9);
+        Trace tap = square(period, 0, 0.7, 20e-12);
+        std::vector<std::pair<double, double>> clock_spans, retime_spans, divider_spans;
+        for (int k = 0; k < 100; ++k) {
+            double fall = k * 1e-9 + 0.5e-9 + 10e-12;
+            clock_spans.push_back({fall + 100e-12, fall + 600e-12});
+            retime_spans.push_back({fall + 300e-12, fall + 800e-12});
+        }
+        for (int k = 1; k < 4; ++k)
+            divider_spans.push_back({(24 * k) * 1e-9 + 0.51e-9 + 450e-12, (24 * k + 12) * 1e-9});
+        Trace clock = pulses(clock_spans, 101e-9, 1.2, 20e-12), retime = pulses(retime_spans, 101e-9, 1.2, 20e-12);
+        Trace divider = pulses(divider_spans, 101e-9, 1.2, 20e-12);
+        std::vector<Stage> stages{{tap, 0.35, measure::Edge::falling},
+                                  {clock, 0.6, measure::Edge::rising},
+                                  {retime, 0.6, measure::Edge::rising},
+                                  {divider, 0.6, measure::Edge::rising}};
+        near("chain delay", chain_delay(stages, 10e-9, 5e-12), 450e-12, 0.5e-12);
+
+        // the rising tap edge is half a period off
+        std::vector<Stage> rising{{tap, 0.35, measure::Edge::rising}, {divider, 0.6, measure::Edge::rising}};
+        near("chain delay on the other edge", chain_delay(rising, 10e-9, 5e-12), 950e-12, 0.5e-12);
+    });
+    throws("chain delay spread", [] {
+        Trace tap = square(std::vector<double>(100, 1e-9), 0, 0.7, 20e-12);
+        Trace divider = pulses({{24.51e-9 + 450e-12, 30e-9}, {48.51e-9 + 480e-12, 60e-9}}, 101e-9, 1.2, 20e-12);
+        chain_delay({{tap, 0.35, measure::Edge::falling}, {divider, 0.6, measure::Edge::rising}}, 10e-9, 5e-12);
+    });
+    throws("chain delay no edge", [] {
+        Trace tap = square(std::vector<double>(100, 1e-9), 0, 0.7, 20e-12);
+        chain_delay({{tap, 0.35, measure::Edge::falling}, {flat(0, 101e-9), 0.6, measure::Edge::rising}}, 10e-9, 5e-12);
+    });
+}
+
+Parameters sample()
+{
+    Parameters p;
+    p.header = {"generated for a test"};
+    p.corner = "typ";
+    p.vdd = 1.2;
+    p.temp = 25;
+    p.fref = 40e6;
+    p.window_low = 0.35;
+    p.window_high = 0.85;
+    p.vmid = 0.586;
+    for (int band = 0; band < 8; ++band) {
+        Band curve{band, {}};
+        for (int k = 0; k < 5; ++k)
+            curve.points.push_back(TunePoint{0.35 + 0.125 * k, 1e9 / (1 + 0.2 * band) + 1e8 * k, 0.7 + 0.01 * k});
+        p.tune.push_back(curve);
+    }
+    p.pump = {{8, 6.1e-6, 6.0e-6}, {127, 96e-6, 95e-6}};
+    p.pump_rail = 0.75;
+    p.pump_leak = -1.7e-11;
+    p.filter = Filter{9.4e3, 80e-12, 5.3e-12, 0};
+    p.force_tau = 1.09e-6;
+    p.pfd_reset = 2.07e-10;
+    p.divider_delay = 5.5e-10;
+    return p;
+}
+
+std::string without(const std::string& text, const std::string& key)
+{
+    std::istringstream lines(text);
+    std::string line, kept;
+    while (std::getline(lines, line))
+        if (line.rfind(key + " ", 0) != 0)
+            kept += line + "\n";
+    return kept;
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to)
+{
+    auto at = text.find(from);
+    if (at == std::string::npos)
+        throw std::logic_error("test text lacks " + from);
+    return text.replace(at, from.size(), to);
+}
+
+void test_parameter_file()
+{
+    std::string text = format(sample());
+    guarded("parameter file", [&] {
+        Parameters back = parse(text, "sample");
+        check("round trip corner", back.corner == "typ");
+        check("round trip header", back.header.size() == 1 && back.header[0] == "generated for a test");
+        near("round trip vmid", back.vmid, 0.586, 1e-9);
+        check("round trip bands", back.tune.size() == 8 && back.tune[3].points.size() == 5);
+        near("round trip tune", back.tune[3].points[2].frequency, 1e9 / 1.6 + 2e8, 1e3);
+        check("rail as a comment", text.find("# rail 3 0.35 0.7 ") != std::string::npos);
+        check("round trip pump", back.pump.size() == 2 && back.pump[1].code == 127);
+        near("round trip pump down", back.pump[1].down, 95e-6, 1e-12);
+        near("round trip leak sign", back.pump_leak, -1.7e-11, 1e-15);
+        near("round trip R", back.filter.r, 9.4e3, 1e-6);
+        near("round trip divider delay", back.divider_delay, 5.5e-10, 1e-16);
+        check("window line", text.find("window 0.35 0.85\n") != std::string::npos);
+    });
+    throws("file without vmid", [&] { parse(without(text, "vmid"), "x"); });
+    throws("file without pump lines", [&] { parse(without(text, "pump"), "x"); });
+    throws("file with a band missing", [&] { parse(replaced(text, "tune 7", "# tune 7"), "x"); });
+    throws("file with a garbled number", [&] { parse(replaced(text, "filter_r 9400", "filter_r 9.4k"), "x"); });
+    throws("file with a key twice", [&] { parse(text + "vmid 0.6\n", "x"); });
+    throws("file with an unknown key", [&] { parse(text + "icp_unit 7.5e-7\n", "x"); });
+    throws("file with a short curve", [&] {
+        Parameters short_curve = sample();
+        short_curve.tune[0].points.pop_back();
+        parse(format(short_curve), "x");
+    });
+    throws("file with a band inside the window", [&] {
+        Parameters inside = sample();
+        inside.tune[1].points.front().vctrl = 0.36;
+        parse(format(inside), "x");
+    });
+    throws("file with vctrl out of order", [&] {
+        Parameters swapped = sample();
+        std::swap(swapped.tune[2].points[1], swapped.tune[2].points[2]);
+        parse(format(swapped), "x");
+    });
+    throws("file with an odd tune line", [&] { parse(replaced(text, "tune 0 0.35", "tune 0"), "x"); });
+    throws("empty file", [] { parse("", "x"); });
+}
+
+}
+
+int main()
+{
+    test_tune_point();
+    test_interpolation();
+    test_filter_fit();
+    test_settling();
+    test_overlap();
+    test_chain_delay();
+    test_parameter_file();
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}
