@@ -103,6 +103,13 @@ void test_tune_point()
         drifting.push_back(1e-9 * (1 + 0.001 * i));
     Trace moving = square(drifting, 1e-9, 1.2, 20e-12);
     throws("tune point still moving", [&] { tune_point(0.6, moving, flat(0.8, 70e-9), 0.6, 20e-9, 60e-9, 2e-3); });
+    throws("tune point three cycles", [] {
+        tune_point(0.6, square(std::vector<double>(60, 3.5e-9), 1e-9, 1.2, 20e-12), flat(0.8, 220e-9), 0.6, 20e-9, 34e-9, 2e-3);
+    });
+    guarded("tune point four cycles", [] {
+        Trace clock = square(std::vector<double>(60, 2.9e-9), 1e-9, 1.2, 20e-12);
+        near("tune point slow band", tune_point(0.6, clock, flat(0.8, 180e-9), 0.6, 14e-9, 30e-9, 2e-3).frequency, 1 / 2.9e-9, 1e3);
+    });
     throws("tune point no clock", [] { tune_point(0.6, flat(0, 60e-9), flat(0.8, 60e-9), 0.6, 20e-9, 60e-9, 2e-3); });
     throws("tune point no rail", [] {
         tune_point(0.6, square(std::vector<double>(60, 1e-9), 1e-9, 1.2, 20e-12), flat(0, 62e-9), 0.6, 20e-9, 60e-9, 2e-3);

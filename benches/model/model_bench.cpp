@@ -30,8 +30,9 @@ constexpr double operating_frequency = 985e6;
 
 // tuning runs
 constexpr int tune_points = 5;
-constexpr double tune_time = 28e-9;
-constexpr double tune_settle = 14e-9;
+constexpr double tune_time = 26e-9;
+constexpr double tune_settle = 10e-9;
+constexpr double tune_first_step = 20e-12;
 constexpr double tune_settle_tolerance = 2e-3;
 
 // pump run
@@ -188,14 +189,24 @@ std::vector<readings::Band> measure_tuning(const Setting& setting, double& cpu, 
          << bench::chain_wire_loads(setting) << "\n"
          << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
          << ".ic v(ring_out)=0\n\n"
-         << ".control\nsave v(clk_out) v(vrail)\n";
+         << ".control\nsave v(clk_out) v(vrail)\n"
+         << "* Each run's step is a fiftieth of the period of the run before it, the band's point below\n"
+         << "* or, at the window bottom, the faster band's. Its own measures only set the step.\n"
+         << "setplot const\nlet step = " << tune_first_step << "\nlet band_step = step\nlet ta = 0\nlet tb = 0\n";
     for (int band = 0; band < 8; ++band)
         for (int point = 0; point < tune_points; ++point) {
+            if (point == 0)
+                deck << "let step = band_step\n";
             deck << "alterparam bit0=" << (band & 1) << "\nalterparam bit1=" << ((band >> 1) & 1) << "\nalterparam bit2=" << ((band >> 2) & 1)
                  << "\nalterparam vc=" << fixed(tune_vctrl(setting, point), 5) << "\nreset\n"
-                 << "tran 10p " << tune_time << " 0 20p\n"
+                 << "tran 10p " << tune_time << " 0 $&step\n"
                  << "wrdata " << tune_name(band, point) << " v(clk_out) v(vrail)\n"
-                 << "destroy all\n";
+                 << "meas tran ta when v(clk_out)=" << fixed(setting.vdd / 2, 4) << " rise=1 td=" << tune_settle << " > /dev/null\n"
+                 << "meas tran tb when v(clk_out)=" << fixed(setting.vdd / 2, 4) << " rise=3 td=" << tune_settle << " > /dev/null\n"
+                 << "let step = (tb - ta) / 100\n";
+            if (point == 0)
+                deck << "let band_step = step\n";
+            deck << "destroy all\n";
         }
     deck << ".endc\n.end\n";
     write_text(setting.dir + "/tune.sp", deck.str());

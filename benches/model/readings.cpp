@@ -43,17 +43,20 @@ bool finite_positive(double value)
 TunePoint tune_point(double vctrl, const Trace& clock, const Trace& rail, double threshold, double from, double to,
                      double settle_tolerance)
 {
-    double middle = 0.5 * (from + to);
-    measure::Clock whole = measure::clock(clock, threshold, from, to);
-    measure::Clock early = measure::clock(clock, threshold, from, middle);
-    measure::Clock late = measure::clock(clock, threshold, middle, to);
-    if (std::fabs(early.period / late.period - 1) > settle_tolerance)
-        throw Error("tuning run at " + number(vctrl) + " V: the period moves from " + number(early.period) + " s to "
-                    + number(late.period) + " s inside the window");
+    std::vector<double> edges = measure::crossings(clock, threshold, measure::Edge::rising, from, to);
+    if (edges.size() < 5)
+        throw Error("tuning run at " + number(vctrl) + " V: " + std::to_string(edges.size()) + " rising edges in the window, fewer than five");
+
+    // mean period of the first half of the cycles against the second
+    std::size_t cycles = edges.size() - 1, half = cycles / 2;
+    double early = (edges[half] - edges[0]) / double(half), late = (edges[cycles] - edges[cycles - half]) / double(half);
+    if (std::fabs(early / late - 1) > settle_tolerance)
+        throw Error("tuning run at " + number(vctrl) + " V: the period moves from " + number(early) + " s to " + number(late)
+                    + " s inside the window");
     double level = measure::mean(rail, from, to);
     if (!finite_positive(level))
         throw Error("tuning run at " + number(vctrl) + " V: no rail");
-    return TunePoint{vctrl, 1 / whole.period, level};
+    return TunePoint{vctrl, double(cycles) / (edges.back() - edges.front()), level};
 }
 
 TunePoint at_frequency(const Band& band, double frequency)

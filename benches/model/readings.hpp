@@ -16,8 +16,9 @@ struct TunePoint {
     double rail;
 };
 
-// frequency over [from, to] and the mean rail; fails if the two halves of the window
-// differ by more than settle_tolerance, because the chain was still moving
+// frequency over [from, to] and the mean rail; fails on fewer than four cycles, or if the mean
+// periods of the first and second half of the cycles differ by more than settle_tolerance,
+// because the chain was still moving
 TunePoint tune_point(double vctrl, const Trace& clock, const Trace& rail, double threshold, double from, double to,
                      double settle_tolerance);
 
