@@ -358,6 +358,7 @@ void test_parameter_file()
         near("round trip divider delay", back.divider_delay, 5.5e-10, 1e-16);
         check("window line", text.find("window 0.35 0.85\n") != std::string::npos);
     });
+    guarded("file with noise lines", [&] { near("noise lines skipped", parse(text + "noise_carrier 9.85e8\nnoise_point 1 0.48 31\n", "x").vmid, 0.586, 1e-9); });
     throws("file without vmid", [&] { parse(without(text, "vmid"), "x"); });
     throws("file without pump lines", [&] { parse(without(text, "pump"), "x"); });
     throws("file with a band missing", [&] { parse(replaced(text, "tune 7", "# tune 7"), "x"); });

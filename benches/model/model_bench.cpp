@@ -30,8 +30,8 @@ constexpr double operating_frequency = 985e6;
 
 // tuning runs
 constexpr int tune_points = 5;
-constexpr double tune_time = 26e-9;
-constexpr double tune_settle = 10e-9;
+constexpr double tune_time = 30e-9;
+constexpr double tune_settle = 14e-9;
 constexpr double tune_first_step = 20e-12;
 constexpr double tune_settle_tolerance = 2e-3;
 

@@ -374,6 +374,10 @@ Parameters parse(const std::string& text, const std::string& name)
         for (std::string field; words >> field;)
             fields.push_back(field);
 
+        // the noise measurement's lines are read by the model
+        if (key.rfind("noise_", 0) == 0)
+            continue;
+
         auto values = [&](std::size_t count) {
             if (fields.size() != count)
                 throw Error(where + ": " + key + " takes " + std::to_string(count) + " values, not " + std::to_string(fields.size()));
