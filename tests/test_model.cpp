@@ -450,6 +450,54 @@ void step_response()
     check("phase error settles near zero", std::fabs(late) < 100e-12);
 }
 
+void measurements()
+{
+    // an exponential from 1% below the target with a 1 us time constant crosses 100 ppm at
+    // ln(100) us; the 32-sample mean at 25 ns lags it by about 0.4 us
+    std::vector<double> times, frequencies;
+    double target = 900e6;
+    for (int i = 0; i < 800; ++i) {
+        double t = 10e-6 + i * 25e-9;
+        times.push_back(t);
+        frequencies.push_back(target * (1 - 0.01 * std::exp(-(t - 10e-6) / 1e-6)));
+    }
+    Settle settle = settling(times, frequencies, target, 10e-6);
+    check("exponential settles", settle.settled);
+    near("exponential settling time", settle.time, std::log(100.0) * 1e-6 + 0.39e-6, 0.05e-6);
+    check("no peak above target", settle.peak < 0);
+
+    // an overshoot of 0.3% then the target: peak read, settled after the overshoot ends
+    std::vector<double> overshoot(200, target);
+    std::vector<double> overshoot_times;
+    for (int i = 0; i < 200; ++i)
+        overshoot_times.push_back(i * 25e-9);
+    for (int i = 10; i < 40; ++i)
+        overshoot[i] = target * 1.003;
+    Settle over = settling(overshoot_times, overshoot, target, 0);
+    near("overshoot peak", over.peak, 0.003, 1e-9);
+    near("overshoot settles once one sample of it is left in the mean", over.time, 69 * 25e-9, 1e-12);
+
+    // a run that ends outside is not settled
+    std::vector<double> late = overshoot;
+    late.back() = target * 1.05;
+    check("late excursion not settled", !settling(overshoot_times, late, target, 0).settled);
+
+    throws("settling with too few samples", [&] { settling({0, 1}, {target, target}, target, 0); });
+    throws("settling with unequal lengths", [&] { settling(overshoot_times, frequencies, target, 0); });
+    std::vector<double> garbled = overshoot;
+    garbled[50] = std::nan("");
+    throws("settling with a missing sample", [&] { settling(overshoot_times, garbled, target, 0); });
+
+    // worst values picked in either order
+    Range rising, falling;
+    for (double value : {0.72, 0.95, 0.81})
+        rising.add(value);
+    for (double value : {0.81, 0.95, 0.72})
+        falling.add(value);
+    check("range low in both orders", rising.low == 0.72 && falling.low == 0.72);
+    check("range high in both orders", rising.high == 0.95 && falling.high == 0.95);
+}
+
 void cold_start()
 {
     Parameters p = read_parameters("tests/cases/model_unit.params");
@@ -480,6 +528,7 @@ int main()
     guarded("linearisation", linearisation);
     guarded("pump table", pump_table);
     guarded("frac step", step_response);
+    guarded("measurements", measurements);
     guarded("cold start", cold_start);
     std::cout << "test_model: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;

@@ -16,9 +16,6 @@ constexpr long search_cycles = 2000;
 constexpr long lock_cycles = 2000;
 constexpr long hop_cycles = 1000;
 constexpr long speed_cycles = 200000;
-constexpr double settle_ppm = 100;
-constexpr std::size_t settle_window = 32;
-constexpr double settle_hold = 2e-6;
 
 struct Code {
     int integer;
@@ -80,39 +77,25 @@ struct Settling {
     bool refused;
 };
 
-// from the hop command until the frequency that C1 sets, averaged over 32 reference cycles to
-// take out the modulator's pattern, stays within 100 ppm of the target. The peak is read on C1
-// alone, so it includes that pattern.
 Settling hop_settling(Simulator& simulator, const Code& to, long cycles)
 {
     const Parameters& parameters = simulator.loop().parameters();
     double target = to.ratio() * parameters.fref;
     double start = simulator.loop().time();
-    double last_outside = start;
-    double peak = -1;
     bool gated = false;
 
     simulator.hop(to.integer, to.frac);
     bool refused = simulator.read(reg::status) & (1 << 4);
-    std::vector<double> window;
+    std::vector<double> times, frequencies;
     for (long cycle = 0; cycle < cycles; ++cycle) {
         simulator.loop().run_cycles(1);
         Probe probe = simulator.loop().probe();
-        window.push_back(probe.frequency_c1);
-        if (window.size() > settle_window)
-            window.erase(window.begin());
-        double mean = 0;
-        for (double frequency : window)
-            mean += frequency / window.size();
-        double error = mean / target - 1;
-        if (window.size() < settle_window || std::fabs(error) > settle_ppm * 1e-6)
-            last_outside = probe.time;
-        peak = std::max(peak, probe.frequency_c1 / target - 1);
+        times.push_back(probe.time);
+        frequencies.push_back(probe.frequency_c1);
         gated = gated || !probe.controls.clk_en;
     }
-    double end = simulator.loop().time();
-    bool settled = !refused && end - last_outside > settle_hold;
-    return {last_outside - start, peak * 100, settled, simulator.loop().probe().controls.band, gated, refused};
+    Settle settle = settling(times, frequencies, target, start);
+    return {settle.time, settle.peak * 100, settle.settled && !refused, simulator.loop().probe().controls.band, gated, refused};
 }
 
 // cold start and wait for lock with busy low, so that a hop is taken
@@ -131,6 +114,40 @@ std::string describe(const Settling& settling)
            + "%, ended in band " + std::to_string(settling.band) + (settling.output_gated ? ", output gated" : "");
 }
 
+}
+
+// from the start until the frequency that C1 sets, averaged over the last 32 samples to take
+// out the modulator's pattern, stays within 100 ppm of the target for the last 2 us or more.
+// The peak is read on the samples alone, so it includes that pattern.
+Settle settling(const std::vector<double>& times, const std::vector<double>& frequencies, double target, double start)
+{
+    constexpr std::size_t window = 32;
+    constexpr double tolerance = 100e-6;
+    constexpr double hold = 2e-6;
+    if (times.size() != frequencies.size() || times.size() < window)
+        throw Error("settling: fewer than 32 samples, or times and frequencies of unequal length");
+    if (!(target > 0))
+        throw Error("settling: target frequency not positive");
+
+    double last_outside = start, peak = -1e9, sum = 0;
+    for (std::size_t i = 0; i < times.size(); ++i) {
+        if (!std::isfinite(frequencies[i]) || (i > 0 && !(times[i] > times[i - 1])))
+            throw Error("settling: samples not finite or not in time order");
+        sum += frequencies[i];
+        if (i >= window)
+            sum -= frequencies[i - window];
+        double error = sum / std::min(i + 1, window) / target - 1;
+        if (i + 1 < window || std::fabs(error) > tolerance)
+            last_outside = times[i];
+        peak = std::max(peak, frequencies[i] / target - 1);
+    }
+    return {last_outside - start, peak, times.back() - last_outside >= hold};
+}
+
+void Range::add(double value)
+{
+    low = std::min(low, value);
+    high = std::max(high, value);
 }
 
 std::vector<Figure> Evaluation::figures() const
@@ -184,9 +201,7 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
     }
 
     // bandwidth and phase margin over every ratio, band and code from the logic
-    result.bw_min_mhz = 1e9;
-    result.bw_max_mhz = 0;
-    result.pm_min_deg = 1e9;
+    Range bandwidth, margin;
     for (double ratio = first_ratio; ratio <= last_ratio + 1e-9; ratio += 0.125) {
         Simulator simulator(parameters);
         Code code = code_for(ratio);
@@ -194,14 +209,18 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
         if (!search.done)
             throw Error("evaluate: the search at N = " + format(ratio) + " did not finish");
         Margins loop = margins(parameters, operating_point(parameters, search.band, search.icp, code.ratio()));
-        result.bw_min_mhz = std::min(result.bw_min_mhz, loop.unity / 1e6);
-        result.bw_max_mhz = std::max(result.bw_max_mhz, loop.unity / 1e6);
-        result.pm_min_deg = std::min(result.pm_min_deg, loop.phase_margin);
+        bandwidth.add(loop.unity / 1e6);
+        margin.add(loop.phase_margin);
         log.push_back("loop: N " + format(ratio) + " band " + std::to_string(search.band) + " code " + std::to_string(search.icp)
                       + " unity " + format(loop.unity / 1e6) + " MHz, margin " + format(loop.phase_margin, 1) + " deg");
     }
 
+    result.bw_min_mhz = bandwidth.low;
+    result.bw_max_mhz = bandwidth.high;
+    result.pm_min_deg = margin.low;
+
     // in-band hops between the lowest, middle and highest codes that each band keeps
+    Range in_band, peaks, cross_band;
     for (int band = 0; band < 8; ++band) {
         std::vector<double> own;
         for (std::size_t i = 0; i < grid; ++i)
@@ -219,15 +238,15 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
                 std::string name = "hop in band " + std::to_string(band) + ": " + format(from.ratio() * parameters.fref / 1e6) + " to "
                                    + format(to.ratio() * parameters.fref / 1e6) + " MHz, ";
                 if (!lock_before_hop(simulator, from)) {
-                    result.hop_settle_us = std::max(result.hop_settle_us, hop_cycles / parameters.fref * 1e6);
+                    in_band.add(hop_cycles / parameters.fref * 1e6);
                     log.push_back(name + "no lock before the hop");
                     continue;
                 }
                 Settling settling = hop_settling(simulator, to, hop_cycles);
                 double time = settling.settled ? settling.time * 1e6 : hop_cycles / parameters.fref * 1e6;
-                result.hop_settle_us = std::max(result.hop_settle_us, time);
+                in_band.add(time);
                 if (to.ratio() > from.ratio())
-                    result.hop_peak_pct = std::max(result.hop_peak_pct, settling.peak_pct);
+                    peaks.add(settling.peak_pct);
                 log.push_back(name + describe(settling));
             }
     }
@@ -252,15 +271,21 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
             Simulator simulator(parameters);
             std::string name = "hop from band " + std::to_string(middle_bands[i]) + " to band " + std::to_string(middle_bands[j]) + ": ";
             if (!lock_before_hop(simulator, middles[i])) {
-                result.crossband_hop_us = std::max(result.crossband_hop_us, hop_cycles / parameters.fref * 1e6);
+                cross_band.add(hop_cycles / parameters.fref * 1e6);
                 log.push_back(name + "no lock before the hop");
                 continue;
             }
             Settling settling = hop_settling(simulator, middles[j], hop_cycles);
             double time = settling.settled ? settling.time * 1e6 : hop_cycles / parameters.fref * 1e6;
-            result.crossband_hop_us = std::max(result.crossband_hop_us, time);
+            cross_band.add(time);
             log.push_back(name + describe(settling));
         }
+
+    if (in_band.high < 0 || peaks.high < -1e9 || cross_band.high < 0)
+        throw Error("evaluate: no in-band, upward or cross-band hop could be run");
+    result.hop_settle_us = in_band.high;
+    result.hop_peak_pct = peaks.high;
+    result.crossband_hop_us = cross_band.high;
 
     // loop-gain product at 985 MHz against the pump table's design
     {

@@ -383,6 +383,20 @@ double read_design_product(const std::string& table_path);
 
 // analyses
 
+struct Settle {
+    double time;
+    double peak;
+    bool settled;
+};
+
+Settle settling(const std::vector<double>& times, const std::vector<double>& frequencies, double target, double start);
+
+struct Range {
+    double low = std::numeric_limits<double>::infinity();
+    double high = -std::numeric_limits<double>::infinity();
+    void add(double value);
+};
+
 struct Figure {
     std::string name;
     double value;
