@@ -75,6 +75,7 @@ struct Settling {
     int band;
     bool output_gated;
     bool refused;
+    bool unlocked;
 };
 
 Settling hop_settling(Simulator& simulator, const Code& to, long cycles)
@@ -95,7 +96,7 @@ Settling hop_settling(Simulator& simulator, const Code& to, long cycles)
         gated = gated || !probe.controls.clk_en;
     }
     Settle settle = settling(times, frequencies, target, start);
-    return {settle.time, settle.peak * 100, settle.settled && !refused, simulator.loop().probe().controls.band, gated, refused};
+    return {settle.time, settle.peak * 100, settle.settled && !refused, simulator.loop().probe().controls.band, gated, refused, false};
 }
 
 // cold start and wait for lock with busy low, so that a hop is taken
@@ -110,6 +111,8 @@ std::string describe(const Settling& settling)
 {
     if (settling.refused)
         return "refused by the logic";
+    if (settling.unlocked)
+        return "no lock before the hop";
     return std::string(settling.settled ? "" : "not ") + "settled " + format(settling.time * 1e6) + " us, peak " + format(settling.peak_pct)
            + "%, ended in band " + std::to_string(settling.band) + (settling.output_gated ? ", output gated" : "");
 }
@@ -161,6 +164,7 @@ std::vector<Figure> Evaluation::figures() const
         {"hop_settle_us", hop_settle_us},
         {"hop_peak_pct", hop_peak_pct},
         {"crossband_hop_us", crossband_hop_us},
+        {"hop_span_min_pct", hop_span_min_pct},
         {"loop_gain_error_pct", loop_gain_error_pct},
         {"cycles_per_second", cycles_per_second},
     };
@@ -219,39 +223,33 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
     result.bw_max_mhz = bandwidth.high;
     result.pm_min_deg = margin.low;
 
-    // in-band hops between the lowest, middle and highest codes that each band keeps
-    Range in_band, peaks, cross_band;
-    for (int band = 0; band < 8; ++band) {
-        std::vector<double> own;
-        for (std::size_t i = 0; i < grid; ++i)
-            if (grid_band[i] == band)
-                own.push_back(targets[i]);
-        if (own.size() < 2)
-            continue;
-        std::vector<Code> codes{code_for(own.front() / parameters.fref), code_for(own[own.size() / 2] / parameters.fref),
-                                code_for(own.back() / parameters.fref)};
-        for (const auto& from : codes)
-            for (const auto& to : codes) {
-                if (from.ratio() == to.ratio())
-                    continue;
-                Simulator simulator(parameters);
-                std::string name = "hop in band " + std::to_string(band) + ": " + format(from.ratio() * parameters.fref / 1e6) + " to "
-                                   + format(to.ratio() * parameters.fref / 1e6) + " MHz, ";
-                if (!lock_before_hop(simulator, from)) {
-                    in_band.add(hop_cycles / parameters.fref * 1e6);
-                    log.push_back(name + "no lock before the hop");
-                    continue;
-                }
-                Settling settling = hop_settling(simulator, to, hop_cycles);
-                double time = settling.settled ? settling.time * 1e6 : hop_cycles / parameters.fref * 1e6;
-                in_band.add(time);
-                if (to.ratio() > from.ratio())
-                    peaks.add(settling.peak_pct);
-                log.push_back(name + describe(settling));
-            }
-    }
+    // Hops from the middle of the codes that each band keeps to every 5 MHz code that the band
+    // reaches. Those the logic takes in band (output running, band kept) give the band's lowest
+    // and highest in-band codes, between which the remaining hops run; the others re-search.
+    Range in_band, peaks, cross_band, span;
+    // locked at from, reached through the codes of via, then the hop to to
+    auto hop = [&](const Code& from, const std::vector<Code>& via, const Code& to, const std::string& name) {
+        Simulator simulator(parameters);
+        bool locked = lock_before_hop(simulator, from);
+        for (const auto& code : via) {
+            if (!locked)
+                break;
+            simulator.hop(code.integer, code.frac);
+            locked = simulator.loop().run_until([&](const Loop&) { return simulator.status().locked && !simulator.status().busy; }, lock_cycles);
+        }
+        if (!locked) {
+            log.push_back(name + "no lock before the hop, counted as not settled");
+            return Settling{hop_cycles / parameters.fref, 0, false, -1, false, false, true};
+        }
+        Settling settling = hop_settling(simulator, to, hop_cycles);
+        log.push_back(name + describe(settling));
+        return settling;
+    };
+    auto settle_us = [&](const Settling& settling) {
+        return settling.settled ? settling.time * 1e6 : hop_cycles / parameters.fref * 1e6;
+    };
+    auto megahertz = [&](const Code& code) { return format(code.ratio() * parameters.fref / 1e6); };
 
-    // hops between the middle codes of bands
     std::vector<Code> middles;
     std::vector<int> middle_bands;
     for (int band = 0; band < 8; ++band) {
@@ -259,33 +257,72 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
         for (std::size_t i = 0; i < grid; ++i)
             if (grid_band[i] == band)
                 own.push_back(targets[i]);
-        if (!own.empty()) {
-            middles.push_back(code_for(own[own.size() / 2] / parameters.fref));
-            middle_bands.push_back(band);
+        if (own.empty())
+            continue;
+        Code middle = code_for(own[own.size() / 2] / parameters.fref);
+        middles.push_back(middle);
+        middle_bands.push_back(band);
+
+        std::vector<Code> reached;
+        for (std::size_t i = 0; i < grid; ++i)
+            if (reaches(parameters, band, targets[i]))
+                reached.push_back(code_for(targets[i] / parameters.fref));
+        std::size_t centre = 0;
+        while (centre < reached.size() && reached[centre].ratio() != middle.ratio())
+            ++centre;
+        if (centre == reached.size())
+            throw Error("evaluate: band " + std::to_string(band) + " does not reach its own middle code");
+
+        Code lowest = middle, highest = middle;
+        for (int direction : {-1, 1}) {
+            bool inside = true;
+            for (long i = long(centre) + direction; i >= 0 && i < long(reached.size()); i += direction) {
+                const Code& to = reached[i];
+                Settling settling = hop(middle, {}, to, "hop in band " + std::to_string(band) + ": " + megahertz(middle) + " to " + megahertz(to) + " MHz, ");
+                bool taken_in_band = settling.unlocked || (!settling.output_gated && !settling.refused && settling.band == band);
+                inside = inside && taken_in_band && !settling.unlocked;
+                if (taken_in_band) {
+                    in_band.add(settle_us(settling));
+                    if (direction > 0)
+                        peaks.add(settling.peak_pct);
+                } else {
+                    cross_band.add(settle_us(settling));
+                }
+                if (inside)
+                    (direction < 0 ? lowest : highest) = to;
+            }
+        }
+        auto reach = band_reach(parameters, band);
+        span.add((highest.ratio() / lowest.ratio() - 1) * 100);
+        log.push_back("band " + std::to_string(band) + ": reaches " + format(reach.first / 1e6) + " to " + format(reach.second / 1e6)
+                      + " MHz, hops in band from " + megahertz(lowest) + " to " + megahertz(highest) + " MHz");
+
+        // the ends are reached from the middle code, in band, before the hop
+        std::vector<std::pair<Code, Code>> ends{{lowest, middle}, {highest, middle}, {lowest, highest}, {highest, lowest}};
+        for (const auto& [from, to] : ends) {
+            if (from.ratio() == to.ratio())
+                continue;
+            Settling settling = hop(middle, {from}, to, "hop in band " + std::to_string(band) + ": " + megahertz(from) + " to " + megahertz(to) + " MHz, ");
+            bool taken_in_band = settling.unlocked || (!settling.output_gated && !settling.refused && settling.band == band);
+            (taken_in_band ? in_band : cross_band).add(settle_us(settling));
+            if (taken_in_band && to.ratio() > from.ratio())
+                peaks.add(settling.peak_pct);
         }
     }
+
+    // hops between the middle codes of bands
     for (std::size_t i = 0; i < middles.size(); ++i)
-        for (std::size_t j = 0; j < middles.size(); ++j) {
-            if (i == j)
-                continue;
-            Simulator simulator(parameters);
-            std::string name = "hop from band " + std::to_string(middle_bands[i]) + " to band " + std::to_string(middle_bands[j]) + ": ";
-            if (!lock_before_hop(simulator, middles[i])) {
-                cross_band.add(hop_cycles / parameters.fref * 1e6);
-                log.push_back(name + "no lock before the hop");
-                continue;
-            }
-            Settling settling = hop_settling(simulator, middles[j], hop_cycles);
-            double time = settling.settled ? settling.time * 1e6 : hop_cycles / parameters.fref * 1e6;
-            cross_band.add(time);
-            log.push_back(name + describe(settling));
-        }
+        for (std::size_t j = 0; j < middles.size(); ++j)
+            if (i != j)
+                cross_band.add(settle_us(hop(middles[i], {}, middles[j], "hop from band " + std::to_string(middle_bands[i]) + " to band "
+                                                                          + std::to_string(middle_bands[j]) + ": ")));
 
     if (in_band.high < 0 || peaks.high < -1e9 || cross_band.high < 0)
         throw Error("evaluate: no in-band, upward or cross-band hop could be run");
     result.hop_settle_us = in_band.high;
     result.hop_peak_pct = peaks.high;
     result.crossband_hop_us = cross_band.high;
+    result.hop_span_min_pct = span.low;
 
     // loop-gain product at 985 MHz against the pump table's design
     {

@@ -411,6 +411,9 @@ struct Evaluation {
     double hop_settle_us = 0;
     double hop_peak_pct = 0;
     double crossband_hop_us = 0;
+
+    // narrowest span of in-band hops over the bands, as a share of its lowest code
+    double hop_span_min_pct = 0;
     double loop_gain_error_pct = 0;
     double cycles_per_second = 0;
 
