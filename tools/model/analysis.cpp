@@ -50,10 +50,10 @@ struct Search {
     int icp;
 };
 
-// cold start from discharged capacitors, up to the end of the band search
-Search cold_search(Simulator& simulator, const Code& code)
+// cold start with C1 and vctrl at a level, up to the end of the band search
+Search cold_search(Simulator& simulator, const Code& code, double level = 0)
 {
-    simulator.loop().preset(0, 0);
+    simulator.loop().preset(level, level);
     simulator.start(code.integer, code.frac);
     bool done = simulator.loop().run_until(
         [&](const Loop& loop) { return loop.probe().controls.cp_en || simulator.status().cal_fail; }, search_cycles);
@@ -187,22 +187,24 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
                 targets.push_back(extra);
     }
 
+    // from discharged capacitors, and from both at vdd as after a runaway
     std::vector<int> grid_band(grid, -1);
-    for (std::size_t i = 0; i < targets.size(); ++i) {
-        Simulator simulator(parameters);
-        Code code = code_for(targets[i] / parameters.fref);
-        Search search = cold_search(simulator, code);
-        double frequency = code.ratio() * parameters.fref;
-        bool miss = !search.done || search.cal_fail || !reaches(parameters, search.band, frequency);
-        if (i < grid && !miss)
-            grid_band[i] = search.band;
-        ++result.search_targets;
-        if (miss) {
-            ++result.search_misses;
-            log.push_back("search miss: " + format(frequency / 1e6) + " MHz ended in band " + std::to_string(search.band)
-                          + (search.cal_fail ? " with cal_fail" : "") + (search.done ? "" : " without finishing"));
+    for (std::size_t i = 0; i < targets.size(); ++i)
+        for (double level : {0.0, parameters.vdd}) {
+            Simulator simulator(parameters);
+            Code code = code_for(targets[i] / parameters.fref);
+            Search search = cold_search(simulator, code, level);
+            double frequency = code.ratio() * parameters.fref;
+            bool miss = !search.done || search.cal_fail || !reaches(parameters, search.band, frequency);
+            if (i < grid && level == 0 && !miss)
+                grid_band[i] = search.band;
+            ++result.search_targets;
+            if (miss) {
+                ++result.search_misses;
+                log.push_back("search miss: " + format(frequency / 1e6) + " MHz from C1 at " + format(level, 2) + " V ended in band "
+                              + std::to_string(search.band) + (search.cal_fail ? " with cal_fail" : "") + (search.done ? "" : " without finishing"));
+            }
         }
-    }
 
     // bandwidth and phase margin over every ratio, band and code from the logic
     Range bandwidth, margin;
