@@ -268,6 +268,30 @@ void divider()
     drops.drop_divider_edges(2);
     drops.run_cycles(4);
     near("dropped edges", drops.divider_edges().at(0), 72 * ring_period + p.divider_delay, 1e-15);
+
+    // a divider limit below the ring drops every edge, one above it none
+    Loop limited(p, plain);
+    limited.limit_divider(900e6);
+    limited.run_cycles(10);
+    check("divider limit drops edges above it", limited.divider_edges().empty());
+    Loop unlimited(p, plain);
+    unlimited.limit_divider(1000e6);
+    unlimited.run_cycles(10);
+    check("divider limit keeps edges below it", unlimited.divider_edges().size() >= 9);
+
+    // a stopped reference resumes on its own grid, and observers see every edge taken
+    Loop stopped(p, plain);
+    int observed = 0;
+    stopped.on_reference_edge([&](const Loop&) { ++observed; });
+    stopped.run_cycles(2);
+    stopped.stop_reference(5 * stopped.reference_period());
+    stopped.run_cycles(8);
+    const auto& reference = stopped.reference_edges();
+    // edges at 1 T and 2 T, four inside the stop, then 7 T to 10 T
+    check("stopped reference skips four edges", reference.size() == 6);
+    if (reference.size() == 6)
+        near("reference resumes on its grid", reference[2], 7 * stopped.reference_period(), 1e-15);
+    check("observer at every reference edge", observed == int(reference.size()));
 }
 
 void pfd_and_pump()
