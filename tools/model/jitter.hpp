@@ -1,0 +1,98 @@
+#pragma once
+
+#include <complex>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace jitter {
+
+class Error : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// single-sided density at ascending offsets, interpolated on log-log axes and
+// extended flat beyond its ends
+struct Spectrum {
+    std::vector<double> frequency;
+    std::vector<double> density;
+
+    double at(double f) const;
+};
+
+// the noise_ keys of the model parameter file
+struct Noise {
+    double carrier = 0;
+    int band = 0;
+    double vctrl = 0;
+    int pump_code = 0;
+    Spectrum ring;
+    Spectrum pump;
+    Spectrum filter_r;
+    Spectrum vctrl_referred;
+};
+
+Noise read_noise(const std::string& path);
+Noise parse_noise(const std::string& text, const std::string& source);
+
+// linear loop at lock: pump current, R in series with C1, C2 in shunt, ring gain in Hz/V,
+// mean ratio and reference frequency. Both pump branches conduct for pfd_reset each cycle,
+// and one of them for the phase error besides.
+struct Loop {
+    double icp = 0;
+    double r = 0;
+    double c1 = 0;
+    double c2 = 0;
+    double kv = 0;
+    double n = 0;
+    double fref = 0;
+    double pfd_reset = 0;
+};
+
+double vco_frequency(const Loop& loop);
+std::complex<double> filter_impedance(const Loop& loop, double f);
+std::complex<double> open_loop(const Loop& loop, double f);
+
+// |output phase / source|^2 for each source
+double ring_transfer(const Loop& loop, double f);
+double divider_transfer(const Loop& loop, double f);
+double pump_transfer(const Loop& loop, double f);
+double resistor_transfer(const Loop& loop, double f);
+double vctrl_transfer(const Loop& loop, double f);
+
+// ratio sequence of the MASH 1-1 (bit-exact with its RTL) from reset, and the divider's
+// timing error against the mean ratio, in seconds at each divider edge
+std::vector<int> mash_ratios(int integer, int frac, bool dither, int count);
+std::vector<double> quantization_timing(const std::vector<int>& ratios, double tvco);
+
+// Welch estimate, Hann windows with half overlap, of a sequence sampled at rate
+Spectrum welch(const std::vector<double>& samples, double rate, int segment);
+
+// rms timing jitter in s of a phase-noise density S_phi (rad^2/Hz, single-sided) at carrier
+double rms_jitter(const Spectrum& phase, double carrier, double from, double to);
+
+struct Source {
+    std::string name;
+    Spectrum phase;
+    double rms = 0;
+};
+
+struct Result {
+    double total_rms = 0;
+    std::vector<Source> sources;
+};
+
+struct Band {
+    double from = 10e3;
+    double to = 20e6;
+    int points = 400;
+};
+
+// output phase noise of each source through its transfer, and its rms jitter over the band
+Result integrate(const Noise& noise, const Loop& loop, const std::vector<int>& ratios, const Band& band = {});
+
+// offset, total and one column a source, S_phi in dBc/Hz (10 log10 of S_phi / 2)
+std::string phase_noise_table(const Result& result);
+
+}

@@ -195,3 +195,19 @@ The model bench measures the blocks at its corner and writes one text file, whic
 | pfd_reset | s | width of the UP and DN overlap with reference and divider in phase |
 | divider_delay | s | from the ring edge that ends a count to the clk_div rising edge |
 | noise keys | | written by the noise measurement and described with it |
+
+### Noise keys
+
+The noise measurement runs at the band and vctrl that give 985 MHz at the corner, with the pump code of the table, and appends the keys below. Each spectrum is a list of frequency and density pairs at ascending offsets, single-sided. The ring's phase noise is free-running and comes from its impulse sensitivity function (charge kicks in one transient against an unkicked run) and from .noise at bias points across its cycle. The other sources are .noise at the lock point. Every jitter figure built from these keys is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+| Key | Values | Meaning |
+|---|---|---|
+| noise_carrier | Hz | ring frequency at the measured point |
+| noise_point | band vctrl code | band, vctrl (V) and pump code of that point |
+| noise_ring | f S pairs | free-running ring phase noise S_phi (rad^2/Hz) |
+| noise_pump | f S pairs | pump output current noise (A^2/Hz) with UP and DN both on, bias in the deck, output held at vctrl |
+| noise_filter_r | f S pairs | noise voltage in series with the filter resistor (V^2/Hz) |
+| noise_vctrl | f S pairs | bias, vtoi and the ring's current source referred to vctrl (V^2/Hz) |
+| noise_isf | node, then phase shift pairs | timing shift of clk_out per charge kicked into that ring node (s/C), phase 0 to 1 from a clk_out rising edge; one line a node, for the record |
+
+The loop model shapes each source by its transfer to the output: the ring's phase noise high-passed by the loop, the pump current low-passed, the resistor and vctrl noise through the filter and the ring's gain. The modulator's quantization noise is taken from the MASH's own ratio sequence, with dither as the chip runs it. The pump is taken to carry its both-on noise for the PFD reset width plus the mean quantization phase error each reference cycle.
