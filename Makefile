@@ -8,7 +8,7 @@ BIN := build/bin
 MEASURE := tools/measure/measure.cpp tools/measure/measure.hpp
 SPICE := tools/bench/spice.cpp tools/bench/spice.hpp
 
-.PHONY: all setup tools tables cosim unit rtl-test signoff test lock sim plots plots-setup clean
+.PHONY: all setup tools tables cosim unit rtl-test signoff test lock sim plots plots-setup clean mash-sequence
 
 all: tools cosim
 
@@ -16,7 +16,7 @@ setup:
 	tools/setup.sh
 
 # programs
-tools: $(BIN)/sweep $(BIN)/lock_bench $(BIN)/test_measure $(BIN)/test_sweep
+tools: $(BIN)/sweep $(BIN)/lock_bench $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_noise $(BIN)/test_jitter
 
 $(BIN)/sweep: tools/sweep/sweep.cpp tools/sweep/sweep.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tools/sweep/sweep.cpp
@@ -29,6 +29,15 @@ $(BIN)/lock_bench: benches/lock/lock_bench.cpp $(MEASURE) $(SPICE) | $(BIN)
 
 $(BIN)/test_measure: tests/test_measure.cpp $(MEASURE) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/measure -o $@ tests/test_measure.cpp tools/measure/measure.cpp
+
+NOISE := benches/model/noise.cpp benches/model/noise.hpp
+JITTER := tools/model/jitter.cpp tools/model/jitter.hpp
+
+$(BIN)/test_noise: tests/test_noise.cpp $(NOISE) $(MEASURE) $(SPICE) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/measure -Itools/bench -Ibenches/model -o $@ tests/test_noise.cpp benches/model/noise.cpp tools/measure/measure.cpp tools/bench/spice.cpp
+
+$(BIN)/test_jitter: tests/test_jitter.cpp $(JITTER) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/model -o $@ tests/test_jitter.cpp tools/model/jitter.cpp
 
 $(BIN):
 	mkdir -p $@
@@ -45,14 +54,22 @@ build/cosim/mash_cosim.vvp: benches/cosim/mash_cosim.sv rtl/mash.sv
 	iverilog -g2012 -s mash_cosim -o $@ benches/cosim/mash_cosim.sv rtl/mash.sv
 
 # unit tests of the project's own measurement and sweep code
-unit: $(BIN)/test_measure $(BIN)/test_sweep
+unit: $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_noise $(BIN)/test_jitter
 	$(BIN)/test_measure
 	$(BIN)/test_sweep
+	$(BIN)/test_noise
+	$(BIN)/test_jitter
 
 rtl-test:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/mash_tb.vvp tests/mash_tb.sv rtl/mash.sv
 	vvp -n build/rtl/mash_tb.vvp
+
+# the modulator's ratio sequence with dither, against which the jitter model's replica is tested
+mash-sequence:
+	mkdir -p build/rtl
+	iverilog -g2012 -DCOMMIT=\"$$(git log -1 --format=%h -- rtl/mash.sv)\" -o build/rtl/mash_sequence.vvp tests/mash_sequence_tb.sv rtl/mash.sv
+	vvp -n build/rtl/mash_sequence.vvp +out=tests/cases/mash_sequence_24_40960_dither.txt
 
 # the whole sign-off, every configuration
 signoff: tools cosim

@@ -1,0 +1,474 @@
+#include "noise.hpp"
+
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <iomanip>
+#include <regex>
+#include <sstream>
+
+namespace noise {
+
+namespace {
+
+using bench::fixed;
+using bench::held;
+using bench::includes;
+using bench::read_text;
+using bench::run_ngspice;
+using bench::write_text;
+
+constexpr double pi = 3.14159265358979323846;
+
+// kick transient
+constexpr int kicks = 48;
+constexpr int kick_spacing = 12;
+constexpr double settle = 40e-9;
+constexpr double kick_charge = 2e-15;
+constexpr double kick_rise = 2e-12;
+constexpr double kick_flat = 6e-12;
+constexpr int steps_a_cycle = 200;
+constexpr double guess_period = 1 / 985e6;
+
+// noise analyses
+constexpr const char* sweep = "dec 5 1e3 1e9";
+constexpr double kicked_node_stages = 3;
+constexpr double resistor_offset = 1e-3;
+
+void note(const std::string& text)
+{
+    bench::note("noise", text);
+}
+
+std::string number(double value)
+{
+    std::ostringstream text;
+    text << std::setprecision(9) << value;
+    return text.str();
+}
+
+// bias, vtoi, ring and buffer with vctrl held through a noiseless 10 kohm, loaded as the chain is
+std::string chain(const Setting& setting, const Point& point, bool ac_input, bool pump = false)
+{
+    std::ostringstream deck;
+    deck << includes(setting, false) << "\n"
+         << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
+         << bench::reference_source(5e-9, 40e6) << "\n"
+         << held("pll_en", true) << held("clk_en", true) << bench::code("band", point.band, 3) << "\n"
+         << "vvctrl vctrl_level 0 dc " << fixed(point.vctrl, 5) << (ac_input ? " ac 1" : "") << "\n"
+         << "rvctrl vctrl_level vctrl 10k noisy=0\n\n"
+         << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias\n"
+         << "xvtoi vdd 0 vctrl ivtoi ictl vtoi\n"
+         << "xring vdd 0 ictl band0 band1 band2 ring_out vrail ring\n"
+         << "xbuffer vdd 0 ring_out clk_en clk_out clk_pre clk_ret buffer\n\n"
+         << "* next stages\n"
+         << "xprescaler vdd 0 clk_pre mc pll_en pout prescaler\n"
+         << "xretime vdd 0 clk_ret dout clk_div retime\n"
+         << held("mc", false) << held("dout", false)
+         << (pump ? "" : "xpump_input icpref icpref 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n")
+         << "cload clk_out 0 100f\n"
+         << bench::chain_wire_loads(setting) << "\n";
+    return deck.str();
+}
+
+// a node held at a level through a noiseless 1 ohm, so that its voltage reads the node's
+// short-circuit current
+std::string hold(const std::string& name, const std::string& node, double level)
+{
+    return "vhold_" + name + " hold_" + name + " 0 dc " + number(level) + "\nrsense_" + name + " " + node + " hold_" + name +
+           " 1 noisy=0\n";
+}
+
+std::vector<std::string> devices(const Setting& setting, const std::string& cell, const std::string& instance)
+{
+    static const std::regex device(R"(^(x\w+)\s.*\b(sg13_lv_[np]mos)\b)", std::regex::icase);
+    std::istringstream lines(read_text(setting.root + "/circuits/" + cell + ".sp"));
+    std::string line;
+    std::smatch match;
+    std::vector<std::string> names;
+    while (std::getline(lines, line))
+        if (std::regex_search(line, match, device))
+            names.push_back("onoise_n." + instance + "." + match[1].str() + ".n" + match[2].str());
+    if (names.empty())
+        throw Error("no transistor found in circuits/" + cell + ".sp");
+    return names;
+}
+
+std::string join(const std::vector<std::string>& names)
+{
+    std::string text;
+    for (const auto& name : names)
+        text += " " + name;
+    return text;
+}
+
+std::vector<double> rising_edges(const Setting& setting, const std::string& file, double from)
+{
+    auto traces = measure::read_wrdata(setting.dir + "/" + file);
+    auto edges = measure::crossings(traces.at(0), setting.vdd / 2, measure::Edge::rising, from, traces.at(0).time.back());
+    if (edges.size() < 3)
+        throw Error(file + ": the ring does not run");
+    return edges;
+}
+
+struct Cycle {
+    std::vector<double> edges;
+    double period = 0;
+    std::vector<measure::Trace> nodes;
+};
+
+std::string transient(const Setting& setting, const Point& point, double stop, double step, const std::string& kick,
+                      const std::string& name, bool nodes)
+{
+    std::ostringstream deck;
+    deck << "poptile ring " << (kick.empty() ? "unkicked" : "kicked") << " at the " << setting.corner << " corner, band "
+         << point.band << " at vctrl " << fixed(point.vctrl, 4) << " V\n"
+         << chain(setting, point, false) << kick << "\n"
+         << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
+         << ".ic v(ring_out)=0\n\n"
+         << ".control\n"
+         << "save v(clk_out)" << (nodes ? " v(ring_out) v(xring.n2) v(xring.n3) v(vrail)" : "") << "\n"
+         << "tran " << number(step) << " " << number(stop) << " 0 " << number(step) << "\n"
+         << "wrdata " << name << ".txt v(clk_out)" << (nodes ? " v(ring_out) v(xring.n2) v(xring.n3) v(vrail)" : "") << "\n"
+         << ".endc\n.end\n";
+    return deck.str();
+}
+
+Spectrum column(const measure::Trace& trace)
+{
+    return {trace.time, trace.value};
+}
+
+Spectrum squared(const measure::Trace& trace, double scale)
+{
+    Spectrum spectrum{trace.time, {}};
+    for (double value : trace.value)
+        spectrum.density.push_back(value * value * scale);
+    return spectrum;
+}
+
+}
+
+std::vector<Spectrum> read_noise_columns(const std::string& path, std::size_t columns)
+{
+    auto traces = measure::read_wrdata(path);
+    if (traces.size() != columns)
+        throw Error(path + ": " + std::to_string(traces.size()) + " columns where " + std::to_string(columns) + " were written");
+    std::vector<Spectrum> spectra;
+    for (const auto& trace : traces) {
+        if (trace.time.size() < 2 || !std::is_sorted(trace.time.begin(), trace.time.end()) || trace.time.front() <= 0)
+            throw Error(path + ": no ascending frequency column");
+        for (double value : trace.value)
+            if (!(value >= 0))
+                throw Error(path + ": a negative noise density");
+        spectra.push_back(column(trace));
+    }
+    for (const auto& spectrum : spectra)
+        if (spectrum.frequency != spectra.front().frequency)
+            throw Error(path + ": the columns have different frequencies");
+    return spectra;
+}
+
+std::vector<double> kick_shifts(const std::vector<double>& free_edges, const std::vector<double>& kicked_edges,
+                                const std::vector<double>& kick_times)
+{
+    if (free_edges.size() < 3 || kicked_edges.size() != free_edges.size())
+        throw Error("kick_shifts: the kicked run has " + std::to_string(kicked_edges.size()) + " edges against " +
+                    std::to_string(free_edges.size()));
+    if (kick_times.empty() || !std::is_sorted(kick_times.begin(), kick_times.end()))
+        throw Error("kick_shifts: no kicks, or kicks out of order");
+    double period = (free_edges.back() - free_edges.front()) / double(free_edges.size() - 1);
+    for (std::size_t i = 0; i < free_edges.size(); ++i)
+        if (std::fabs(kicked_edges[i] - free_edges[i]) > period / 4)
+            throw Error("kick_shifts: edge " + std::to_string(i) + " moved by more than a quarter period");
+
+    // displacement on the last edge before a time
+    auto before = [&](double time) {
+        auto found = std::lower_bound(free_edges.begin(), free_edges.end(), time);
+        if (found == free_edges.begin())
+            throw Error("kick_shifts: a kick before the first edge");
+        std::size_t i = std::size_t(found - free_edges.begin()) - 1;
+        return kicked_edges[i] - free_edges[i];
+    };
+
+    if (kick_times.back() >= free_edges.back() - 2 * period)
+        throw Error("kick_shifts: the run ends too soon after the last kick");
+    std::vector<double> shifts;
+    for (std::size_t k = 0; k < kick_times.size(); ++k) {
+        double next = k + 1 < kick_times.size() ? kick_times[k + 1] : free_edges.back() + period / 2;
+        shifts.push_back(before(next) - before(kick_times[k]));
+    }
+    return shifts;
+}
+
+double cycle_phase(const std::vector<double>& free_edges, double time)
+{
+    auto found = std::upper_bound(free_edges.begin(), free_edges.end(), time);
+    if (found == free_edges.begin() || found == free_edges.end())
+        throw Error("cycle_phase: time outside the run's edges");
+    double start = *(found - 1), end = *found;
+    return (time - start) / (end - start);
+}
+
+Spectrum ring_phase_noise(const std::vector<Isf>& isf, const std::vector<NodeNoise>& cycle, double carrier,
+                          const std::vector<double>& offsets)
+{
+    if (isf.empty() || cycle.empty() || offsets.empty() || !(carrier > 0))
+        throw Error("ring_phase_noise: no isf, no cycle noise, no offsets or no carrier");
+
+    // isf at a phase, periodic and linear between the kicks
+    auto sensitivity = [](const Isf& node, double phase) {
+        std::size_t n = node.phase.size();
+        for (std::size_t i = 0; i < n; ++i) {
+            double a = node.phase[i], b = node.phase[(i + 1) % n] + (i + 1 == n ? 1.0 : 0.0);
+            double p = phase < a ? phase + 1 : phase;
+            if (p >= a && p <= b)
+                return node.shift[i] + (node.shift[(i + 1) % n] - node.shift[i]) * (p - a) / (b - a);
+        }
+        throw Error("ring_phase_noise: isf phases not ascending within one cycle");
+    };
+
+    Spectrum result;
+    for (double f : offsets) {
+        double timing = 0;
+        for (const Isf& node : isf) {
+            if (node.phase.size() < 4 || node.phase.size() != node.shift.size() ||
+                !std::is_sorted(node.phase.begin(), node.phase.end()) || node.phase.front() < 0 || node.phase.back() >= 1)
+                throw Error("ring_phase_noise: isf of " + node.node + " is not a cycle of at least four points");
+            std::vector<const NodeNoise*> points;
+            for (const NodeNoise& point : cycle)
+                if (point.node == node.node)
+                    points.push_back(&point);
+            if (points.empty())
+                throw Error("ring_phase_noise: no noise at node " + node.node);
+            std::size_t count = points.front()->device.size();
+
+            // device by device, white through mean(h^2 S), flicker through mean(h sqrt(S))^2
+            for (std::size_t d = 0; d < count; ++d) {
+                double white = 0, flicker = 0;
+                for (const NodeNoise* point : points) {
+                    if (point->device.size() != count || point->current.size() != count)
+                        throw Error("ring_phase_noise: the cycle points list different devices");
+                    const Spectrum& s = point->current[d];
+                    double h = sensitivity(node, point->phase);
+                    double floor = s.density.back();
+                    double at = measure::value_at(measure::Trace{s.frequency, s.density}, f);
+                    white += h * h * floor;
+                    flicker += h * std::sqrt(std::max(0.0, at - floor));
+                }
+                white /= double(points.size());
+                flicker /= double(points.size());
+                timing += white + flicker * flicker;
+            }
+        }
+        timing /= std::pow(2 * pi * f, 2);
+        result.frequency.push_back(f);
+        result.density.push_back(std::pow(2 * pi * carrier, 2) * timing);
+    }
+    return result;
+}
+
+Measurement measure(const Setting& setting, const Point& point)
+{
+    Measurement result;
+    result.point = point;
+
+    // unkicked run, with the ring's nodes for the bias points
+    double step = guess_period / steps_a_cycle;
+    double stop = settle + (kicks + 2) * kick_spacing * guess_period * 1.1;
+    write_text(setting.dir + "/noise_free.sp", transient(setting, point, stop, step, "", "noise_free", true));
+    result.cpu_seconds += run_ngspice(setting, "noise_free");
+    auto free_traces = measure::read_wrdata(setting.dir + "/noise_free.txt");
+    if (free_traces.size() != 5)
+        throw Error("noise_free.txt: five columns expected");
+    std::vector<double> free_edges = rising_edges(setting, "noise_free.txt", settle);
+    result.period = (free_edges.back() - free_edges.front()) / double(free_edges.size() - 1);
+    result.carrier = 1 / result.period;
+    if (free_edges.size() < std::size_t(kicks * kick_spacing + 4))
+        throw Error("noise_free: " + std::to_string(free_edges.size()) + " cycles are too few for the kicks");
+    note("ring at " + fixed(result.carrier / 1e6, 2) + " MHz, band " + std::to_string(point.band) + ", vctrl " +
+         fixed(point.vctrl, 4) + " V");
+
+    // kicks into n2 at spread phases, one every kick_spacing cycles
+    std::vector<double> kick_times, phases;
+    std::ostringstream pwl;
+    double current = kick_charge / (kick_flat + kick_rise);
+    pwl << "ikick 0 xring.n2 pwl(0 0";
+    for (int k = 0; k < kicks; ++k) {
+        std::size_t e = std::size_t(1 + k * kick_spacing);
+        double period = free_edges[e + 1] - free_edges[e];
+        double phase = double(k) / kicks;
+        double t = free_edges[e] + phase * period;
+        kick_times.push_back(t);
+        phases.push_back(phase);
+        pwl << "\n+ " << number(t) << " 0 " << number(t + kick_rise) << " " << number(current) << " "
+            << number(t + kick_rise + kick_flat) << " " << number(current) << " " << number(t + 2 * kick_rise + kick_flat)
+            << " 0";
+    }
+    pwl << ")\n";
+    double kicked_stop = kick_times.back() + (kick_spacing + 2) * result.period;
+    if (kicked_stop > free_edges.back())
+        throw Error("noise: the unkicked run is shorter than the kicks need");
+    write_text(setting.dir + "/noise_kicked.sp", transient(setting, point, kicked_stop, step, pwl.str(), "noise_kicked", false));
+    result.cpu_seconds += run_ngspice(setting, "noise_kicked");
+    std::vector<double> kicked_edges = rising_edges(setting, "noise_kicked.txt", settle);
+    if (kicked_edges.size() > free_edges.size())
+        throw Error("noise_kicked: more edges than the unkicked run");
+    std::vector<double> compared(free_edges.begin(), free_edges.begin() + long(kicked_edges.size()));
+    std::vector<double> shifts = kick_shifts(compared, kicked_edges, kick_times);
+
+    Isf isf{"n2", phases, {}};
+    for (double shift : shifts)
+        isf.shift.push_back(shift / kick_charge);
+    result.isf.push_back(isf);
+
+    // bias points at the kicks' phases, in the cycle after the last kick's run
+    std::size_t reference = free_edges.size() - 3;
+    std::vector<std::vector<double>> levels;
+    for (double phase : phases) {
+        double t = free_edges[reference] + phase * (free_edges[reference + 1] - free_edges[reference]);
+        levels.push_back({measure::value_at(free_traces[1], t), measure::value_at(free_traces[2], t),
+                          measure::value_at(free_traces[3], t), measure::value_at(free_traces[4], t)});
+    }
+
+    // noise at n2 at each bias point, every node and the rail held
+    std::vector<std::string> ring_devices = devices(setting, "ring", "xring");
+    std::ostringstream deck;
+    deck << "poptile ring noise across its cycle at the " << setting.corner << " corner\n"
+         << chain(setting, point, true) << hold("out", "ring_out", levels[0][0]) << hold("n2", "xring.n2", levels[0][1])
+         << hold("n3", "xring.n3", levels[0][2]) << hold("rail", "vrail", levels[0][3]) << "\n.control\n";
+    for (std::size_t m = 0; m < levels.size(); ++m) {
+        deck << "alter vhold_out dc=" << number(levels[m][0]) << "\nalter vhold_n2 dc=" << number(levels[m][1])
+             << "\nalter vhold_n3 dc=" << number(levels[m][2]) << "\nalter vhold_rail dc=" << number(levels[m][3]) << "\n"
+             << "noise v(xring.n2,hold_n2) vvctrl " << sweep << "\n"
+             << "setplot noise" << 2 * m + 1 << "\n"
+             << "wrdata noise_cycle_" << m << ".txt" << join(ring_devices) << "\n";
+    }
+    deck << ".endc\n.end\n";
+    write_text(setting.dir + "/noise_cycle.sp", deck.str());
+    result.cpu_seconds += run_ngspice(setting, "noise_cycle");
+    for (std::size_t m = 0; m < levels.size(); ++m) {
+        auto spectra = read_noise_columns(setting.dir + "/noise_cycle_" + std::to_string(m) + ".txt", ring_devices.size());
+        NodeNoise point_noise{"n2", phases[m], ring_devices, {}};
+        for (auto& spectrum : spectra) {
+            for (double& value : spectrum.density)
+                value *= value;
+            point_noise.current.push_back(spectrum);
+        }
+        result.cycle.push_back(point_noise);
+    }
+
+    // the three stages are alike, so each node adds what n2 adds
+    std::vector<double> offsets(result.cycle.front().current.front().frequency);
+    offsets.pop_back();
+    result.ring = ring_phase_noise(result.isf, result.cycle, result.carrier, offsets);
+    for (double& value : result.ring.density)
+        value *= kicked_node_stages;
+
+    // feed: bias, vtoi and the ring's current source, with the ring's nodes at their cycle means
+    double means[4] = {0, 0, 0, 0};
+    for (const auto& level : levels)
+        for (int i = 0; i < 4; ++i)
+            means[i] += level[i] / double(levels.size());
+    std::vector<std::string> stage_devices;
+    for (const auto& name : ring_devices)
+        if (std::regex_search(name, std::regex(R"(\.x(p|n|s)\d)")))
+            stage_devices.push_back(name);
+    deck.str("");
+    deck << "poptile ring feed noise at the " << setting.corner << " corner\n"
+         << chain(setting, point, true) << hold("out", "ring_out", means[0]) << hold("n2", "xring.n2", means[1])
+         << hold("n3", "xring.n3", means[2]) << hold("rail", "vrail", means[3]) << "\n.control\n"
+         << "noise v(vrail,hold_rail) vvctrl " << sweep << "\nsetplot noise1\n"
+         << "wrdata noise_feed.txt onoise_spectrum inoise_spectrum" << join(stage_devices) << "\n.endc\n.end\n";
+    write_text(setting.dir + "/noise_feed.sp", deck.str());
+    result.cpu_seconds += run_ngspice(setting, "noise_feed");
+    {
+        auto spectra = read_noise_columns(setting.dir + "/noise_feed.txt", stage_devices.size() + 2);
+        result.vctrl_referred.frequency = spectra[0].frequency;
+        for (std::size_t i = 0; i < spectra[0].frequency.size(); ++i) {
+            double total = std::pow(spectra[0].density[i], 2), stages = 0;
+            for (std::size_t d = 2; d < spectra.size(); ++d)
+                stages += std::pow(spectra[d].density[i], 2);
+            double gain = spectra[0].density[i] / spectra[1].density[i];
+            result.vctrl_referred.density.push_back(std::max(0.0, total - stages) / (gain * gain));
+        }
+    }
+
+    // pump with both branches on at the code, the bias in the deck, output held at vctrl
+    deck.str("");
+    deck << "poptile pump noise at the " << setting.corner << " corner, code " << point.pump_code << "\n"
+         << chain(setting, point, true, true) << hold("out", "ring_out", means[0]) << hold("n2", "xring.n2", means[1])
+         << hold("n3", "xring.n3", means[2])
+         << held("cp_en", true) << held("up", true) << held("upb", false) << held("dn", true) << held("dnb", false)
+         << bench::code("icp", point.pump_code, 7)
+         << "xcp vdd 0 up upb dn dnb cp_en icpref icp0 icp1 icp2 icp3 icp4 icp5 icp6 pump_out cp\n"
+         << hold("pump", "pump_out", point.vctrl) << "\n.control\n"
+         << "noise v(pump_out,hold_pump) vvctrl " << sweep << "\nsetplot noise1\n"
+         << "wrdata noise_pump.txt onoise_spectrum\n"
+         << "alter vdn dc=0\nalter vdnb dc=" << number(setting.vdd) << "\nop\n"
+         << "let up_current = i(vhold_pump)\necho \"up_current $&up_current\" > noise_pump_current.txt\n.endc\n.end\n";
+    write_text(setting.dir + "/noise_pump.sp", deck.str());
+    result.cpu_seconds += run_ngspice(setting, "noise_pump");
+    result.pump = squared(measure::read_wrdata(setting.dir + "/noise_pump.txt").at(0), 1);
+    {
+        std::istringstream text(read_text(setting.dir + "/noise_pump_current.txt"));
+        std::string key;
+        double value = 0;
+        if (!(text >> key >> value) || key != "up_current")
+            throw Error("noise_pump_current.txt: no up current");
+        result.pump_current = std::fabs(value);
+    }
+
+    // filter resistor: c1 and vctrl held, 1 mV apart, so the sense reads the resistor's current
+    deck.str("");
+    deck << "poptile filter resistor noise at the " << setting.corner << " corner\n"
+         << includes(setting, false) << "\nvsupply vdd 0 {vdd}\n" << held("force_mid", false)
+         << "xfilter vdd 0 filter_v force_mid filter\n"
+         << hold("v", "filter_v", point.vctrl + resistor_offset)
+         << "vhold_c1 hold_c1 0 dc " << number(point.vctrl) << " ac 1\nrsense_c1 xfilter.c1 hold_c1 1 noisy=0\n\n.control\n"
+         << "noise v(filter_v,hold_v) vhold_c1 " << sweep << "\nsetplot noise1\n"
+         << "wrdata noise_filter.txt onoise_spectrum\nop\n"
+         << "let resistor_current = i(vhold_v)\necho \"resistor_current $&resistor_current\" > noise_filter_current.txt\n.endc\n.end\n";
+    write_text(setting.dir + "/noise_filter.sp", deck.str());
+    result.cpu_seconds += run_ngspice(setting, "noise_filter");
+    {
+        std::istringstream text(read_text(setting.dir + "/noise_filter_current.txt"));
+        std::string key;
+        double value = 0;
+        if (!(text >> key >> value) || key != "resistor_current" || value == 0)
+            throw Error("noise_filter_current.txt: no resistor current");
+        double resistance = resistor_offset / std::fabs(value);
+        result.filter_r = squared(measure::read_wrdata(setting.dir + "/noise_filter.txt").at(0), resistance * resistance);
+    }
+
+    note("ran in " + fixed(result.cpu_seconds / 60, 2) + " CPU minutes");
+    return result;
+}
+
+std::string parameter_lines(const Measurement& m)
+{
+    auto pairs = [](const std::string& key, const Spectrum& spectrum) {
+        std::ostringstream line;
+        line << key;
+        for (std::size_t i = 0; i < spectrum.frequency.size(); ++i)
+            line << " " << number(spectrum.frequency[i]) << " " << number(spectrum.density[i]);
+        return line.str() + "\n";
+    };
+    std::ostringstream text;
+    text << "# noise estimates from simulated sensitivities and device noise (ngspice has no periodic noise analysis)\n"
+         << "noise_carrier " << number(m.carrier) << "\n"
+         << "noise_point " << m.point.band << " " << number(m.point.vctrl) << " " << m.point.pump_code << "\n"
+         << pairs("noise_ring", m.ring) << pairs("noise_pump", m.pump) << pairs("noise_filter_r", m.filter_r)
+         << pairs("noise_vctrl", m.vctrl_referred);
+    for (const Isf& isf : m.isf) {
+        text << "noise_isf " << isf.node;
+        for (std::size_t i = 0; i < isf.phase.size(); ++i)
+            text << " " << number(isf.phase[i]) << " " << number(isf.shift[i]);
+        text << "\n";
+    }
+    return text.str();
+}
+
+}

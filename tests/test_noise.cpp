@@ -1,0 +1,176 @@
+#include "noise.hpp"
+
+#include <cmath>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace noise;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+int passed = 0, failed = 0;
+
+void check(const std::string& name, bool condition, const std::string& detail = "")
+{
+    if (condition) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
+}
+
+void near(const std::string& name, double value, double expected, double tolerance)
+{
+    std::ostringstream detail;
+    detail << "got " << value << ", expected " << expected;
+    check(name, std::fabs(value - expected) <= tolerance, detail.str());
+}
+
+void throws(const std::string& name, const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const Error&) {
+        ++passed;
+        return;
+    } catch (const std::exception& other) {
+        check(name, false, std::string("threw another exception: ") + other.what());
+        return;
+    }
+    check(name, false, "did not throw");
+}
+
+void guarded(const std::string& name, const std::function<void()>& test)
+{
+    try {
+        test();
+    } catch (const std::exception& error) {
+        check(name, false, std::string("threw: ") + error.what());
+    }
+}
+
+// edges every period, each kick moving every later edge by its shift
+std::vector<double> edges(double period, int count, const std::vector<double>& kicks, const std::vector<double>& shifts)
+{
+    std::vector<double> result;
+    for (int n = 0; n < count; ++n) {
+        double t = n * period;
+        for (std::size_t k = 0; k < kicks.size(); ++k)
+            if (kicks[k] < t)
+                t += shifts[k];
+        result.push_back(t);
+    }
+    return result;
+}
+
+// flat white floor plus flicker, ending at 1 GHz where the floor is read
+Spectrum device_noise(double white, double flicker)
+{
+    Spectrum spectrum;
+    for (double f = 1e3; f <= 1.0001e9; f *= 10) {
+        spectrum.frequency.push_back(f);
+        spectrum.density.push_back(white + flicker / f);
+    }
+    return spectrum;
+}
+
+std::vector<NodeNoise> cycle(const Spectrum& spectrum, int points)
+{
+    std::vector<NodeNoise> result;
+    for (int m = 0; m < points; ++m)
+        result.push_back(NodeNoise{"n2", double(m) / points, {"device"}, {spectrum}});
+    return result;
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    std::string cases = argc > 1 ? argv[1] : "tests/cases";
+
+    // kicks with known shifts, late and early
+    guarded("kick shifts", [] {
+        double period = 1e-9;
+        std::vector<double> kicks{10.3e-9, 30.7e-9, 50.1e-9}, shifts{2e-12, -3e-12, 1e-12};
+        std::vector<double> free = edges(period, 100, {}, {}), kicked = edges(period, 100, kicks, shifts);
+        std::vector<double> measured = kick_shifts(free, kicked, kicks);
+        check("one shift a kick", measured.size() == 3);
+        for (std::size_t k = 0; k < 3; ++k)
+            near("shift of kick " + std::to_string(k), measured[k], shifts[k], 1e-16);
+
+        // runs swapped, every sign turns
+        std::vector<double> swapped = kick_shifts(kicked, free, kicks);
+        near("swapped runs turn the sign", swapped[1], 3e-12, 1e-16);
+    });
+    throws("kicked run with an edge missing", [] {
+        std::vector<double> free = edges(1e-9, 100, {}, {}), kicked = edges(1e-9, 99, {}, {});
+        kick_shifts(free, kicked, {10.3e-9});
+    });
+    throws("kick too near the end", [] {
+        std::vector<double> free = edges(1e-9, 100, {}, {});
+        kick_shifts(free, free, {98.5e-9});
+    });
+    throws("kicked edge off by half a period", [] {
+        std::vector<double> free = edges(1e-9, 100, {}, {}), kicked = edges(1e-9, 100, {20.5e-9}, {0.5e-9});
+        kick_shifts(free, kicked, {20.5e-9});
+    });
+
+    guarded("cycle phase", [] {
+        std::vector<double> free{0, 1e-9, 2e-9, 3e-9};
+        near("phase a quarter in", cycle_phase(free, 1.25e-9), 0.25, 1e-12);
+        near("phase at an edge", cycle_phase(free, 2e-9), 0, 1e-12);
+    });
+    throws("phase before the first edge", [] { cycle_phase({1e-9, 2e-9}, 0.5e-9); });
+
+    // ring phase noise of a known isf and device noise
+    guarded("ring phase noise", [] {
+        double h = 1e3, white = 1e-23, flicker = 1e-17, carrier = 1e9, f = 1e5;
+        Isf constant{"n2", {0, 0.25, 0.5, 0.75}, {h, h, h, h}};
+        Isf alternating{"n2", {0, 0.25, 0.5, 0.75}, {h, -h, h, -h}};
+        double scale = std::pow(carrier / f, 2);
+
+        Spectrum white_only = ring_phase_noise({constant}, cycle(device_noise(white, 0), 4), carrier, {f});
+        near("white through mean isf^2", white_only.density[0], scale * h * h * white, 1e-6 * scale * h * h * white);
+
+        // the flicker of 1e-17 / f is read against the 1 GHz floor, which holds 1e-26 of it
+        double floor = white + flicker / 1e9;
+        Spectrum both = ring_phase_noise({constant}, cycle(device_noise(white, flicker), 4), carrier, {f});
+        double expected = scale * h * h * (floor + (white + flicker / f - floor));
+        near("flicker through mean isf squared", both.density[0], expected, 1e-6 * expected);
+
+        // an isf that averages to nothing upconverts no flicker
+        Spectrum cancelled = ring_phase_noise({alternating}, cycle(device_noise(white, flicker), 4), carrier, {f});
+        near("no flicker from a zero-mean isf", cancelled.density[0], scale * h * h * floor, 1e-6 * scale * h * h * floor);
+
+        // twice the offset, a quarter of the white part
+        Spectrum further = ring_phase_noise({constant}, cycle(device_noise(white, 0), 4), carrier, {2 * f});
+        near("white falls as 1/f^2", further.density[0], white_only.density[0] / 4, 1e-6 * white_only.density[0]);
+    });
+    throws("ring noise with no node noise", [] {
+        Isf isf{"n2", {0, 0.25, 0.5, 0.75}, {1, 1, 1, 1}};
+        ring_phase_noise({isf}, {}, 1e9, {1e5});
+    });
+    throws("ring noise of another node", [] {
+        Isf isf{"n3", {0, 0.25, 0.5, 0.75}, {1, 1, 1, 1}};
+        ring_phase_noise({isf}, cycle(device_noise(1, 0), 4), 1e9, {1e5});
+    });
+
+    // ngspice noise columns
+    guarded("noise columns", [&] {
+        auto spectra = read_noise_columns(cases + "/noise_columns.txt", 2);
+        near("first column", spectra[0].density[1], 1.3e-10, 1e-22);
+        near("frequency", spectra[1].frequency[2], 1e5, 1e-6);
+    });
+    throws("noise columns missing", [&] { read_noise_columns(cases + "/absent.txt", 2); });
+    throws("noise columns garbled", [&] { read_noise_columns(cases + "/noise_columns_garbled.txt", 2); });
+    throws("noise columns fewer than written", [&] { read_noise_columns(cases + "/noise_columns.txt", 3); });
+
+    std::cout << "test_noise: " << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}
