@@ -235,6 +235,28 @@ int main(int argc, char** argv)
         near("total is the ring alone", result.total_rms, result.sources[0].rms, 1e-18);
     });
 
+    // phase-noise table for the plot
+    guarded("phase noise table", [] {
+        Result result;
+        result.sources.push_back(Source{"ring", Spectrum{{1e4, 1e5}, {2e-10, 2e-12}}, 0});
+        result.sources.push_back(Source{"pump", Spectrum{{1e4, 1e5}, {2e-10, 0}}, 0});
+        std::istringstream table(phase_noise_table(result, "slow"));
+        std::string header, corner, note, row;
+        std::getline(table, header);
+        std::getline(table, corner);
+        std::getline(table, note);
+        std::getline(table, row);
+        check("table header", header == "# offset_hz total ring pump", header);
+        check("table corner", corner == "# corner slow", corner);
+        std::istringstream fields(row);
+        double offset = 0, total = 0, ring = 0, pump = 0;
+        fields >> offset >> total >> ring >> pump;
+        near("table offset", offset, 1e4, 1e-6);
+        near("ring at -100 dBc/Hz", ring, -100, 0.01);
+        near("total of two equal sources", total, -100 + 10 * std::log10(2.0), 0.01);
+    });
+    throws("empty phase noise table", [] { phase_noise_table(Result{}, "slow"); });
+
     std::cout << "test_jitter: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }

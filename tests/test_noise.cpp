@@ -80,11 +80,11 @@ Spectrum device_noise(double white, double flicker)
     return spectrum;
 }
 
-std::vector<NodeNoise> cycle(const Spectrum& spectrum, int points)
+std::vector<NodeNoise> cycle(const Spectrum& spectrum, int points, const std::string& source = "")
 {
     std::vector<NodeNoise> result;
     for (int m = 0; m < points; ++m)
-        result.push_back(NodeNoise{"n2", double(m) / points, {"device"}, {spectrum}});
+        result.push_back(NodeNoise{"n2", double(m) / points, {"device"}, {spectrum}, {source}});
     return result;
 }
 
@@ -147,6 +147,12 @@ int main(int argc, char** argv)
         // an isf that averages to nothing upconverts no flicker
         Spectrum cancelled = ring_phase_noise({alternating}, cycle(device_noise(white, flicker), 4), carrier, {f});
         near("no flicker from a zero-mean isf", cancelled.density[0], scale * h * h * floor, 1e-6 * scale * h * h * floor);
+
+        // a device fed from the rail acts through the difference of the two isfs
+        Isf rail{"rail", {0, 0.25, 0.5, 0.75}, {0.25 * h, 0.25 * h, 0.25 * h, 0.25 * h}};
+        Spectrum fed = ring_phase_noise({constant, rail}, cycle(device_noise(white, 0), 4, "rail"), carrier, {f});
+        near("rail-fed device", fed.density[0], scale * 0.5625 * h * h * white, 1e-6 * scale * h * h * white);
+        throws("rail-fed device with no rail isf", [&] { ring_phase_noise({constant}, cycle(device_noise(white, 0), 4, "rail"), carrier, {f}); });
 
         // twice the offset, a quarter of the white part
         Spectrum further = ring_phase_noise({constant}, cycle(device_noise(white, 0), 4), carrier, {2 * f});

@@ -23,17 +23,18 @@ using bench::write_text;
 constexpr double pi = 3.14159265358979323846;
 
 // kick transient
-constexpr int kicks = 48;
-constexpr int kick_spacing = 12;
+constexpr int kicks = 24;
+constexpr int rail_kicks = 6;
+constexpr int kick_spacing = 6;
 constexpr double settle = 40e-9;
 constexpr double kick_charge = 2e-15;
 constexpr double kick_rise = 2e-12;
 constexpr double kick_flat = 6e-12;
-constexpr int steps_a_cycle = 200;
+constexpr int steps_a_cycle = 100;
 constexpr double guess_period = 1 / 985e6;
 
 // noise analyses
-constexpr const char* sweep = "dec 5 1e3 1e9";
+constexpr const char* sweep = "dec 5 1e3 1e9 1";
 constexpr double kicked_node_stages = 3;
 constexpr double resistor_offset = 1e-3;
 
@@ -104,10 +105,19 @@ std::string join(const std::vector<std::string>& names)
     return text;
 }
 
-std::vector<double> rising_edges(const Setting& setting, const std::string& file, double from)
+// n2 edges are read rather than clk_out's, because its slower edges interpolate well at the time step
+double midswing(const measure::Trace& trace, double from)
 {
-    auto traces = measure::read_wrdata(setting.dir + "/" + file);
-    auto edges = measure::crossings(traces.at(0), setting.vdd / 2, measure::Edge::rising, from, traces.at(0).time.back());
+    auto first = std::lower_bound(trace.time.begin(), trace.time.end(), from) - trace.time.begin();
+    auto [low, high] = std::minmax_element(trace.value.begin() + first, trace.value.end());
+    if (*high - *low < 0.2)
+        throw Error("the ring does not run: n2 swings " + fixed(*high - *low, 3) + " V");
+    return 0.5 * (*low + *high);
+}
+
+std::vector<double> rising_edges(const measure::Trace& trace, double threshold, double from, const std::string& file)
+{
+    auto edges = measure::crossings(trace, threshold, measure::Edge::rising, from, trace.time.back());
     if (edges.size() < 3)
         throw Error(file + ": the ring does not run");
     return edges;
@@ -129,9 +139,9 @@ std::string transient(const Setting& setting, const Point& point, double stop, d
          << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
          << ".ic v(ring_out)=0\n\n"
          << ".control\n"
-         << "save v(clk_out)" << (nodes ? " v(ring_out) v(xring.n2) v(xring.n3) v(vrail)" : "") << "\n"
+         << "save v(xring.n2)" << (nodes ? " v(ring_out) v(xring.n3) v(vrail)" : "") << "\n"
          << "tran " << number(step) << " " << number(stop) << " 0 " << number(step) << "\n"
-         << "wrdata " << name << ".txt v(clk_out)" << (nodes ? " v(ring_out) v(xring.n2) v(xring.n3) v(vrail)" : "") << "\n"
+         << "wrdata " << name << ".txt v(xring.n2)" << (nodes ? " v(ring_out) v(xring.n3) v(vrail)" : "") << "\n"
          << ".endc\n.end\n";
     return deck.str();
 }
@@ -230,29 +240,43 @@ Spectrum ring_phase_noise(const std::vector<Isf>& isf, const std::vector<NodeNoi
         throw Error("ring_phase_noise: isf phases not ascending within one cycle");
     };
 
+    auto find = [&](const std::string& name) -> const Isf& {
+        for (const Isf& node : isf)
+            if (node.node == name) {
+                if (node.phase.size() < 4 || node.phase.size() != node.shift.size() ||
+                    !std::is_sorted(node.phase.begin(), node.phase.end()) || node.phase.front() < 0 || node.phase.back() >= 1)
+                    throw Error("ring_phase_noise: isf of " + name + " is not a cycle of at least four points");
+                return node;
+            }
+        throw Error("ring_phase_noise: no isf for node " + name);
+    };
+
+    std::vector<std::string> nodes;
+    for (const NodeNoise& point : cycle)
+        if (std::find(nodes.begin(), nodes.end(), point.node) == nodes.end())
+            nodes.push_back(point.node);
+
     Spectrum result;
     for (double f : offsets) {
         double timing = 0;
-        for (const Isf& node : isf) {
-            if (node.phase.size() < 4 || node.phase.size() != node.shift.size() ||
-                !std::is_sorted(node.phase.begin(), node.phase.end()) || node.phase.front() < 0 || node.phase.back() >= 1)
-                throw Error("ring_phase_noise: isf of " + node.node + " is not a cycle of at least four points");
+        for (const std::string& name : nodes) {
+            const Isf& node = find(name);
             std::vector<const NodeNoise*> points;
             for (const NodeNoise& point : cycle)
-                if (point.node == node.node)
+                if (point.node == name)
                     points.push_back(&point);
-            if (points.empty())
-                throw Error("ring_phase_noise: no noise at node " + node.node);
             std::size_t count = points.front()->device.size();
 
             // device by device, white through mean(h^2 S), flicker through mean(h sqrt(S))^2
             for (std::size_t d = 0; d < count; ++d) {
                 double white = 0, flicker = 0;
                 for (const NodeNoise* point : points) {
-                    if (point->device.size() != count || point->current.size() != count)
+                    if (point->device.size() != count || point->current.size() != count || point->source.size() != count)
                         throw Error("ring_phase_noise: the cycle points list different devices");
                     const Spectrum& s = point->current[d];
                     double h = sensitivity(node, point->phase);
+                    if (!point->source[d].empty())
+                        h -= sensitivity(find(point->source[d]), point->phase);
                     double floor = s.density.back();
                     double at = measure::value_at(measure::Trace{s.frequency, s.density}, f);
                     white += h * h * floor;
@@ -277,60 +301,68 @@ Measurement measure(const Setting& setting, const Point& point)
 
     // unkicked run, with the ring's nodes for the bias points
     double step = guess_period / steps_a_cycle;
-    double stop = settle + (kicks + 2) * kick_spacing * guess_period * 1.1;
+    double stop = settle + (kicks + rail_kicks + 2) * kick_spacing * guess_period * 1.1;
     write_text(setting.dir + "/noise_free.sp", transient(setting, point, stop, step, "", "noise_free", true));
     result.cpu_seconds += run_ngspice(setting, "noise_free");
     auto free_traces = measure::read_wrdata(setting.dir + "/noise_free.txt");
-    if (free_traces.size() != 5)
-        throw Error("noise_free.txt: five columns expected");
-    std::vector<double> free_edges = rising_edges(setting, "noise_free.txt", settle);
+    if (free_traces.size() != 4)
+        throw Error("noise_free.txt: four columns expected");
+    double threshold = midswing(free_traces[0], settle);
+    std::vector<double> free_edges = rising_edges(free_traces[0], threshold, settle, "noise_free.txt");
     result.period = (free_edges.back() - free_edges.front()) / double(free_edges.size() - 1);
     result.carrier = 1 / result.period;
-    if (free_edges.size() < std::size_t(kicks * kick_spacing + 4))
+    if (free_edges.size() < std::size_t((kicks + rail_kicks) * kick_spacing + 4))
         throw Error("noise_free: " + std::to_string(free_edges.size()) + " cycles are too few for the kicks");
     note("ring at " + fixed(result.carrier / 1e6, 2) + " MHz, band " + std::to_string(point.band) + ", vctrl " +
          fixed(point.vctrl, 4) + " V");
 
-    // kicks into n2 at spread phases, one every kick_spacing cycles
+    // kicks into n2 at spread phases, then into the rail, one every kick_spacing cycles
     std::vector<double> kick_times, phases;
-    std::ostringstream pwl;
+    std::ostringstream node_pwl, rail_pwl;
     double current = kick_charge / (kick_flat + kick_rise);
-    pwl << "ikick 0 xring.n2 pwl(0 0";
-    for (int k = 0; k < kicks; ++k) {
+    node_pwl << "ikick_n2 0 xring.n2 pwl(0 0";
+    rail_pwl << "ikick_rail 0 vrail pwl(0 0";
+    for (int k = 0; k < kicks + rail_kicks; ++k) {
         std::size_t e = std::size_t(1 + k * kick_spacing);
-        double period = free_edges[e + 1] - free_edges[e];
-        double phase = double(k) / kicks;
-        double t = free_edges[e] + phase * period;
+        double phase = k < kicks ? double(k) / kicks : (k - kicks + 0.5) / rail_kicks;
+        double t = free_edges[e] + phase * (free_edges[e + 1] - free_edges[e]);
         kick_times.push_back(t);
         phases.push_back(phase);
-        pwl << "\n+ " << number(t) << " 0 " << number(t + kick_rise) << " " << number(current) << " "
-            << number(t + kick_rise + kick_flat) << " " << number(current) << " " << number(t + 2 * kick_rise + kick_flat)
-            << " 0";
+        (k < kicks ? node_pwl : rail_pwl) << "\n+ " << number(t) << " 0 " << number(t + kick_rise) << " " << number(current) << " "
+                                          << number(t + kick_rise + kick_flat) << " " << number(current) << " "
+                                          << number(t + 2 * kick_rise + kick_flat) << " 0";
     }
-    pwl << ")\n";
+    node_pwl << ")\n";
+    rail_pwl << ")\n";
     double kicked_stop = kick_times.back() + (kick_spacing + 2) * result.period;
     if (kicked_stop > free_edges.back())
         throw Error("noise: the unkicked run is shorter than the kicks need");
-    write_text(setting.dir + "/noise_kicked.sp", transient(setting, point, kicked_stop, step, pwl.str(), "noise_kicked", false));
+    write_text(setting.dir + "/noise_kicked.sp",
+               transient(setting, point, kicked_stop, step, node_pwl.str() + rail_pwl.str(), "noise_kicked", false));
     result.cpu_seconds += run_ngspice(setting, "noise_kicked");
-    std::vector<double> kicked_edges = rising_edges(setting, "noise_kicked.txt", settle);
+    std::vector<double> kicked_edges =
+        rising_edges(measure::read_wrdata(setting.dir + "/noise_kicked.txt").at(0), threshold, settle, "noise_kicked.txt");
     if (kicked_edges.size() > free_edges.size())
         throw Error("noise_kicked: more edges than the unkicked run");
     std::vector<double> compared(free_edges.begin(), free_edges.begin() + long(kicked_edges.size()));
     std::vector<double> shifts = kick_shifts(compared, kicked_edges, kick_times);
 
-    Isf isf{"n2", phases, {}};
-    for (double shift : shifts)
-        isf.shift.push_back(shift / kick_charge);
-    result.isf.push_back(isf);
+    Isf node_isf{"n2", {}, {}}, rail_isf{"rail", {}, {}};
+    for (int k = 0; k < kicks + rail_kicks; ++k) {
+        Isf& isf = k < kicks ? node_isf : rail_isf;
+        isf.phase.push_back(phases[std::size_t(k)]);
+        isf.shift.push_back(shifts[std::size_t(k)] / kick_charge);
+    }
+    result.isf = {node_isf, rail_isf};
+    phases.resize(kicks);
 
     // bias points at the kicks' phases, in the cycle after the last kick's run
     std::size_t reference = free_edges.size() - 3;
     std::vector<std::vector<double>> levels;
     for (double phase : phases) {
         double t = free_edges[reference] + phase * (free_edges[reference + 1] - free_edges[reference]);
-        levels.push_back({measure::value_at(free_traces[1], t), measure::value_at(free_traces[2], t),
-                          measure::value_at(free_traces[3], t), measure::value_at(free_traces[4], t)});
+        levels.push_back({measure::value_at(free_traces[1], t), measure::value_at(free_traces[0], t),
+                          measure::value_at(free_traces[2], t), measure::value_at(free_traces[3], t)});
     }
 
     // noise at n2 at each bias point, every node and the rail held
@@ -351,7 +383,9 @@ Measurement measure(const Setting& setting, const Point& point)
     result.cpu_seconds += run_ngspice(setting, "noise_cycle");
     for (std::size_t m = 0; m < levels.size(); ++m) {
         auto spectra = read_noise_columns(setting.dir + "/noise_cycle_" + std::to_string(m) + ".txt", ring_devices.size());
-        NodeNoise point_noise{"n2", phases[m], ring_devices, {}};
+        NodeNoise point_noise{"n2", phases[m], ring_devices, {}, {}};
+        for (const auto& name : ring_devices)
+            point_noise.source.push_back(std::regex_search(name, std::regex(R"(\.xp\d\.)")) ? "rail" : "");
         for (auto& spectrum : spectra) {
             for (double& value : spectrum.density)
                 value *= value;

@@ -16,8 +16,8 @@ struct Spectrum {
     std::vector<double> density;
 };
 
-// timing shift of the ring's output per unit charge kicked into one node (s/C, positive late),
-// against the kick's phase in the cycle (0 to 1 from a clk_out rising edge)
+// lasting timing shift of the ring's edges per unit charge kicked into one node (s/C, positive
+// late), against the kick's phase in the cycle (0 to 1 from a rising mid-swing crossing of n2)
 struct Isf {
     std::string node;
     std::vector<double> phase;
@@ -25,12 +25,14 @@ struct Isf {
 };
 
 // short-circuit noise current of one ring node at one phase of the cycle (A^2/Hz), split into
-// the devices that conduct it
+// the devices that conduct it. A device's current leaves its source node, the rail for the
+// stages' pmos, and leaves nothing for a source on vss ("").
 struct NodeNoise {
     std::string node;
     double phase = 0;
     std::vector<std::string> device;
     std::vector<Spectrum> current;
+    std::vector<std::string> source;
 };
 
 struct Point {
@@ -68,8 +70,9 @@ std::vector<double> kick_shifts(const std::vector<double>& free_edges, const std
 double cycle_phase(const std::vector<double>& free_edges, double time);
 
 // free-running phase noise S_phi (rad^2/Hz) at the offsets, from the isf of each node and the
-// node's device noise at the same phases. White noise enters through the mean of isf^2 S,
-// flicker noise through the squared mean of isf sqrt(S), device by device.
+// node's device noise at the same phases. A device acts through the isf of its node less that
+// of its source node. White noise enters through the mean of isf^2 S, flicker noise through the
+// squared mean of isf sqrt(S), device by device.
 Spectrum ring_phase_noise(const std::vector<Isf>& isf, const std::vector<NodeNoise>& cycle, double carrier,
                           const std::vector<double>& offsets);
 

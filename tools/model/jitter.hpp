@@ -92,7 +92,7 @@ struct Band {
 // output phase noise of each source through its transfer, and its rms jitter over the band
 Result integrate(const Noise& noise, const Loop& loop, const std::vector<int>& ratios, const Band& band = {});
 
-// offset, total and one column a source, S_phi in dBc/Hz (10 log10 of S_phi / 2)
-std::string phase_noise_table(const Result& result);
+// offset, total and one column a source, in dBc/Hz (10 log10 of S_phi / 2)
+std::string phase_noise_table(const Result& result, const std::string& corner);
 
 }

@@ -208,6 +208,6 @@ The noise measurement runs at the band and vctrl that give 985 MHz at the corner
 | noise_pump | f S pairs | pump output current noise (A^2/Hz) with UP and DN both on, bias in the deck, output held at vctrl |
 | noise_filter_r | f S pairs | noise voltage in series with the filter resistor (V^2/Hz) |
 | noise_vctrl | f S pairs | bias, vtoi and the ring's current source referred to vctrl (V^2/Hz) |
-| noise_isf | node, then phase shift pairs | timing shift of clk_out per charge kicked into that ring node (s/C), phase 0 to 1 from a clk_out rising edge; one line a node, for the record |
+| noise_isf | node, then phase shift pairs | lasting timing shift of the ring's edges per charge kicked into that ring node (s/C, positive late), phase 0 to 1 from a rising mid-swing crossing of n2; one line a node, for the record |
 
 The loop model shapes each source by its transfer to the output: the ring's phase noise high-passed by the loop, the pump current low-passed, the resistor and vctrl noise through the filter and the ring's gain. The modulator's quantization noise is taken from the MASH's own ratio sequence, with dither as the chip runs it. The pump is taken to carry its both-on noise for the PFD reset width plus the mean quantization phase error each reference cycle.
