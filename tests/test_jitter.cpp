@@ -233,6 +233,9 @@ int main(int argc, char** argv)
         check("ring share near its flat value, with the loop's peaking", result.sources[0].rms > 0.95 * flat_rms && result.sources[0].rms < 1.1 * flat_rms);
         near("no quantization with a constant ratio", result.sources[1].rms, 0, 1e-18);
         near("total is the ring alone", result.total_rms, result.sources[0].rms, 1e-18);
+        auto list = figures(result);
+        check("figures name the total first", list.size() == 6 && list[0].first == "jitter_rms_ps" && list[1].first == "jitter_ring_ps");
+        near("figures in ps", list[0].second, result.total_rms * 1e12, 1e-9);
     });
 
     // phase-noise table for the plot

@@ -366,4 +366,12 @@ std::string phase_noise_table(const Result& result, const std::string& corner)
     return text.str();
 }
 
+std::vector<std::pair<std::string, double>> figures(const Result& result)
+{
+    std::vector<std::pair<std::string, double>> list{{"jitter_rms_ps", result.total_rms * 1e12}};
+    for (const auto& source : result.sources)
+        list.emplace_back("jitter_" + source.name + "_ps", source.rms * 1e12);
+    return list;
+}
+
 }

@@ -3,7 +3,12 @@
 #include <complex>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
+
+namespace model {
+struct Parameters;
+}
 
 namespace jitter {
 
@@ -94,5 +99,14 @@ Result integrate(const Noise& noise, const Loop& loop, const std::vector<int>& r
 
 // offset, total and one column a source, in dBc/Hz (10 log10 of S_phi / 2)
 std::string phase_noise_table(const Result& result, const std::string& corner);
+
+// the jitter row at 985 MHz (INT 24, FRAC 40960, dither on), at the band, vctrl and pump code of
+// noise_point, with the ring's gain, pump current and filter fitted at the same corner
+Noise noise_from(const model::Parameters& parameters);
+Loop loop_at(const model::Parameters& parameters, const Noise& noise);
+Result estimate(const model::Parameters& parameters, int sequence_length = 1 << 18);
+
+// figure names and values in ps: jitter_rms_ps, then jitter_NAME_ps for each source
+std::vector<std::pair<std::string, double>> figures(const Result& result);
 
 }
