@@ -1,6 +1,7 @@
 #include "jitter.hpp"
 
 #include <cmath>
+#include <complex>
 #include <cstdint>
 #include <fstream>
 #include <functional>
@@ -236,6 +237,31 @@ int main(int argc, char** argv)
         auto list = figures(result);
         check("figures name the total first", list.size() == 6 && list[0].first == "jitter_rms_ps" && list[1].first == "jitter_ring_ps");
         near("figures in ps", list[0].second, result.total_rms * 1e12, 1e-9);
+    });
+
+    // modulator spurs: without dither the sequence repeats every 16 ratios, so its timing error is
+    // a set of lines at multiples of 2.5 MHz whose power follows from one period's Fourier series
+    guarded("quantization lines", [] {
+        Loop loop = design_loop();
+        Noise noise = parse_noise(good_noise, "good");
+        noise.ring = flat(0);
+        noise.pump = flat(0);
+        noise.filter_r = flat(0);
+        noise.vctrl_referred = flat(0);
+        std::vector<int> ratios = mash_ratios(24, 40960, false, 1 << 16);
+        double tvco = 1 / vco_frequency(loop);
+        std::vector<double> timing = quantization_timing(ratios, tvco);
+        double expected = 0;
+        for (int k = 1; k < 8; ++k) {
+            std::complex<double> c = 0;
+            for (int n = 0; n < 16; ++n)
+                c += timing[std::size_t(n)] * std::polar(1.0, -2 * pi * k * n / 16) / 16.0;
+            double f = k * loop.fref / 16;
+            expected += 2 * std::norm(c) * divider_transfer(loop, f) / (loop.n * loop.n);
+        }
+        expected = std::sqrt(expected);
+        Result result = integrate(noise, loop, ratios, Band{10e3, 19e6, 400});
+        near("quantization lines in ps", result.sources[1].rms * 1e12, expected * 1e12, 0.02 * expected * 1e12);
     });
 
     // phase-noise table for the plot

@@ -316,11 +316,33 @@ Result integrate(const Noise& noise, const Loop& loop, const std::vector<int>& r
     double floor = noise.pump.density.back();
     auto pump = [&](double f) { return duty * duty * noise.pump.at(f) + (duty - duty * duty) * floor; };
 
+    // The modulator's spectrum holds spurs one Welch bin wide, so it is shaped and summed bin by
+    // bin, and drawn as the mean density of the bins around each plotted offset.
+    Spectrum shaped_quantization;
+    double quantization_power = 0, bin = quantization.frequency[1] - quantization.frequency[0];
+    for (std::size_t k = 0; k < quantization.frequency.size(); ++k) {
+        double f = quantization.frequency[k];
+        double s = std::pow(2 * pi * loop.fref, 2) * quantization.density[k] * divider_transfer(loop, f);
+        shaped_quantization.frequency.push_back(f);
+        shaped_quantization.density.push_back(s);
+        if (f >= band.from && f <= band.to)
+            quantization_power += s * bin;
+    }
+
     std::vector<std::pair<std::string, std::vector<double>>> shaped = {
         {"ring", {}}, {"quantization", {}}, {"pump", {}}, {"filter_r", {}}, {"vctrl", {}}};
-    for (double f : offsets) {
+    for (std::size_t i = 0; i < offsets.size(); ++i) {
+        double f = offsets[i];
+        double low = i > 0 ? std::sqrt(f * offsets[i - 1]) : f, high = i + 1 < offsets.size() ? std::sqrt(f * offsets[i + 1]) : f;
+        double sum = 0;
+        int count = 0;
+        for (std::size_t k = 0; k < shaped_quantization.frequency.size(); ++k)
+            if (shaped_quantization.frequency[k] >= low && shaped_quantization.frequency[k] < high) {
+                sum += shaped_quantization.density[k];
+                ++count;
+            }
         double s_ring = noise.ring.at(f) * ring_transfer(loop, f);
-        double s_quantization = std::pow(2 * pi * loop.fref, 2) * quantization.at(f) * divider_transfer(loop, f);
+        double s_quantization = count > 0 ? sum / count : shaped_quantization.at(f);
         double s_pump = pump(f) * pump_transfer(loop, f);
         double s_resistor = noise.filter_r.at(f) * resistor_transfer(loop, f);
         double s_vctrl = noise.vctrl_referred.at(f) * vctrl_transfer(loop, f);
@@ -335,7 +357,8 @@ Result integrate(const Noise& noise, const Loop& loop, const std::vector<int>& r
     double total = 0;
     for (auto& [name, density] : shaped) {
         Source source{name, Spectrum{offsets, density}, 0};
-        source.rms = rms_jitter(source.phase, f0, band.from, band.to);
+        source.rms = name == "quantization" ? std::sqrt(quantization_power) / (2 * pi * f0)
+                                            : rms_jitter(source.phase, f0, band.from, band.to);
         total += source.rms * source.rms;
         result.sources.push_back(source);
     }
