@@ -82,6 +82,8 @@ const char* good_noise = "corner slow\n"
                          "noise_point 1 0.749 38  # lock point\n"
                          "noise_ring 1e3 1e-4 1e6 1e-10 1e8 1e-14\n"
                          "noise_pump 1e3 1e-22 1e9 1e-24\n"
+                         "noise_pump_single 1e3 2e-22 1e9 2e-24\n"
+                         "noise_pump_current 23e-6\n"
                          "noise_filter_r 1e3 1.6e-16 1e9 1.6e-16\n"
                          "noise_vctrl 1e3 1e-14 1e9 1e-16\n"
                          "noise_isf n2 0 1e3 0.5 -1e3\n";
@@ -223,6 +225,7 @@ int main(int argc, char** argv)
         Noise noise = parse_noise(good_noise, "good");
         noise.ring = flat(1e-14);
         noise.pump = flat(0);
+        noise.pump_single = flat(0);
         noise.filter_r = flat(0);
         noise.vctrl_referred = flat(0);
         Loop loop = design_loop();
@@ -239,6 +242,23 @@ int main(int argc, char** argv)
         near("figures in ps", list[0].second, result.total_rms * 1e12, 1e-9);
     });
 
+    // pump gated by the pfd reset alone: white floor w at share d gives d w in band, scaled to icp
+    guarded("gated pump", [] {
+        Noise noise = parse_noise(good_noise, "good");
+        double w = 1e-22;
+        noise.ring = flat(0);
+        noise.pump = flat(w);
+        noise.pump_single = flat(0);
+        noise.filter_r = flat(0);
+        noise.vctrl_referred = flat(0);
+        noise.pump_current = 15e-6;
+        Loop loop = design_loop();
+        Result result = integrate(noise, loop, std::vector<int>(1 << 14, 24), Band{10e3, 20e6, 400});
+        double d = loop.pfd_reset * loop.fref, f = 20e3;
+        double expected = d * w * (loop.icp / 15e-6) * pump_transfer(loop, f);
+        near("gated pump density", result.sources[2].phase.at(f), expected, 1e-3 * expected);
+    });
+
     // modulator spurs: without dither the sequence repeats every 16 ratios, so its timing error is
     // a set of lines at multiples of 2.5 MHz whose power follows from one period's Fourier series
     guarded("quantization lines", [] {
@@ -246,6 +266,7 @@ int main(int argc, char** argv)
         Noise noise = parse_noise(good_noise, "good");
         noise.ring = flat(0);
         noise.pump = flat(0);
+        noise.pump_single = flat(0);
         noise.filter_r = flat(0);
         noise.vctrl_referred = flat(0);
         std::vector<int> ratios = mash_ratios(24, 40960, false, 1 << 16);

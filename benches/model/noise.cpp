@@ -26,7 +26,7 @@ constexpr double pi = 3.14159265358979323846;
 constexpr int kicks = 24;
 constexpr int rail_kicks = 6;
 constexpr int kick_spacing = 6;
-constexpr double settle = 40e-9;
+constexpr double settle = 25e-9;
 constexpr double kick_charge = 2e-15;
 constexpr double kick_rise = 2e-12;
 constexpr double kick_flat = 6e-12;
@@ -34,7 +34,8 @@ constexpr int steps_a_cycle = 100;
 constexpr double guess_period = 1 / 985e6;
 
 // noise analyses
-constexpr const char* sweep = "dec 5 1e3 1e9 1";
+constexpr const char* sweep = "dec 4 1e3 1e9";
+constexpr const char* sweep_devices = "dec 4 1e3 1e9 1";
 constexpr double kicked_node_stages = 3;
 constexpr double resistor_offset = 1e-3;
 
@@ -374,7 +375,7 @@ Measurement measure(const Setting& setting, const Point& point)
     for (std::size_t m = 0; m < levels.size(); ++m) {
         deck << "alter vhold_out dc=" << number(levels[m][0]) << "\nalter vhold_n2 dc=" << number(levels[m][1])
              << "\nalter vhold_n3 dc=" << number(levels[m][2]) << "\nalter vhold_rail dc=" << number(levels[m][3]) << "\n"
-             << "noise v(xring.n2,hold_n2) vvctrl " << sweep << "\n"
+             << "noise v(xring.n2,hold_n2) vvctrl " << sweep_devices << "\n"
              << "setplot noise" << 2 * m + 1 << "\n"
              << "wrdata noise_cycle_" << m << ".txt" << join(ring_devices) << "\n";
     }
@@ -414,7 +415,7 @@ Measurement measure(const Setting& setting, const Point& point)
     deck << "poptile ring feed noise at the " << setting.corner << " corner\n"
          << chain(setting, point, true) << hold("out", "ring_out", means[0]) << hold("n2", "xring.n2", means[1])
          << hold("n3", "xring.n3", means[2]) << hold("rail", "vrail", means[3]) << "\n.control\n"
-         << "noise v(vrail,hold_rail) vvctrl " << sweep << "\nsetplot noise1\n"
+         << "noise v(vrail,hold_rail) vvctrl " << sweep_devices << "\nsetplot noise1\n"
          << "wrdata noise_feed.txt onoise_spectrum inoise_spectrum" << join(stage_devices) << "\n.endc\n.end\n";
     write_text(setting.dir + "/noise_feed.sp", deck.str());
     result.cpu_seconds += run_ngspice(setting, "noise_feed");
@@ -430,7 +431,9 @@ Measurement measure(const Setting& setting, const Point& point)
         }
     }
 
-    // pump with both branches on at the code, the bias in the deck, output held at vctrl
+    // pump at the code with the bias in the deck, output held at vctrl: both branches on, then
+    // each alone, and the up current it ran at
+    std::string vdd = number(setting.vdd);
     deck.str("");
     deck << "poptile pump noise at the " << setting.corner << " corner, code " << point.pump_code << "\n"
          << chain(setting, point, true, true) << hold("out", "ring_out", means[0]) << hold("n2", "xring.n2", means[1])
@@ -439,18 +442,30 @@ Measurement measure(const Setting& setting, const Point& point)
          << bench::code("icp", point.pump_code, 7)
          << "xcp vdd 0 up upb dn dnb cp_en icpref icp0 icp1 icp2 icp3 icp4 icp5 icp6 pump_out cp\n"
          << hold("pump", "pump_out", point.vctrl) << "\n.control\n"
-         << "noise v(pump_out,hold_pump) vvctrl " << sweep << "\nsetplot noise1\n"
-         << "wrdata noise_pump.txt onoise_spectrum\n"
-         << "alter vdn dc=0\nalter vdnb dc=" << number(setting.vdd) << "\nop\n"
+         << "noise v(pump_out,hold_pump) vvctrl " << sweep << "\nsetplot noise1\nwrdata noise_pump_both.txt onoise_spectrum\n"
+         << "alter vdn dc=0\nalter vdnb dc=" << vdd << "\n"
+         << "noise v(pump_out,hold_pump) vvctrl " << sweep << "\nsetplot noise3\nwrdata noise_pump_up.txt onoise_spectrum\n"
+         << "alter vdn dc=" << vdd << "\nalter vdnb dc=0\nalter vup dc=0\nalter vupb dc=" << vdd << "\n"
+         << "noise v(pump_out,hold_pump) vvctrl " << sweep << "\nsetplot noise5\nwrdata noise_pump_down.txt onoise_spectrum\n"
+         << "alter vdn dc=0\nalter vdnb dc=" << vdd << "\nalter vup dc=" << vdd << "\nalter vupb dc=0\nop\n"
          << "let up_current = i(vhold_pump)\necho \"up_current $&up_current\" > noise_pump_current.txt\n.endc\n.end\n";
     write_text(setting.dir + "/noise_pump.sp", deck.str());
     result.cpu_seconds += run_ngspice(setting, "noise_pump");
-    result.pump = squared(measure::read_wrdata(setting.dir + "/noise_pump.txt").at(0), 1);
+    result.pump = squared(measure::read_wrdata(setting.dir + "/noise_pump_both.txt").at(0), 1);
+    {
+        Spectrum up = squared(measure::read_wrdata(setting.dir + "/noise_pump_up.txt").at(0), 1);
+        Spectrum down = squared(measure::read_wrdata(setting.dir + "/noise_pump_down.txt").at(0), 1);
+        if (up.frequency != down.frequency || up.density == down.density || up.density == result.pump.density)
+            throw Error("noise_pump: the single-branch runs did not run apart");
+        result.pump_single = up;
+        for (std::size_t i = 0; i < up.density.size(); ++i)
+            result.pump_single.density[i] = 0.5 * (up.density[i] + down.density[i]);
+    }
     {
         std::istringstream text(read_text(setting.dir + "/noise_pump_current.txt"));
         std::string key;
         double value = 0;
-        if (!(text >> key >> value) || key != "up_current")
+        if (!(text >> key >> value) || key != "up_current" || value == 0)
             throw Error("noise_pump_current.txt: no up current");
         result.pump_current = std::fabs(value);
     }
@@ -494,7 +509,8 @@ std::string parameter_lines(const Measurement& m)
     text << "# noise estimates from simulated sensitivities and device noise (ngspice has no periodic noise analysis)\n"
          << "noise_carrier " << number(m.carrier) << "\n"
          << "noise_point " << m.point.band << " " << number(m.point.vctrl) << " " << m.point.pump_code << "\n"
-         << pairs("noise_ring", m.ring) << pairs("noise_pump", m.pump) << pairs("noise_filter_r", m.filter_r)
+         << pairs("noise_ring", m.ring) << pairs("noise_pump", m.pump) << pairs("noise_pump_single", m.pump_single)
+         << "noise_pump_current " << number(m.pump_current) << "\n" << pairs("noise_filter_r", m.filter_r)
          << pairs("noise_vctrl", m.vctrl_referred);
     for (const Isf& isf : m.isf) {
         text << "noise_isf " << isf.node;

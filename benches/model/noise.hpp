@@ -49,6 +49,7 @@ struct Measurement {
     std::vector<NodeNoise> cycle;
     Spectrum ring;
     Spectrum pump;
+    Spectrum pump_single;
     double pump_current = 0;
     Spectrum filter_r;
     Spectrum vctrl_referred;

@@ -133,6 +133,14 @@ Noise parse_noise(const std::string& text, const std::string& source)
             noise.ring = parse_pairs(fields, 1, where);
         } else if (key == "noise_pump") {
             noise.pump = parse_pairs(fields, 1, where);
+        } else if (key == "noise_pump_single") {
+            noise.pump_single = parse_pairs(fields, 1, where);
+        } else if (key == "noise_pump_current") {
+            if (fields.size() != 2)
+                throw Error(where + ": one value expected");
+            noise.pump_current = parse_number(fields[1], where);
+            if (noise.pump_current <= 0)
+                throw Error(where + ": not positive");
         } else if (key == "noise_filter_r") {
             noise.filter_r = parse_pairs(fields, 1, where);
         } else if (key == "noise_vctrl") {
@@ -141,7 +149,8 @@ Noise parse_noise(const std::string& text, const std::string& source)
             throw Error(where + ": unknown noise key");
         }
     }
-    for (const char* key : {"noise_carrier", "noise_point", "noise_ring", "noise_pump", "noise_filter_r", "noise_vctrl"})
+    for (const char* key : {"noise_carrier", "noise_point", "noise_ring", "noise_pump", "noise_pump_single", "noise_pump_current",
+                            "noise_filter_r", "noise_vctrl"})
         if (!seen.count(key))
             throw Error(source + ": " + key + " is missing");
     return noise;
@@ -310,11 +319,17 @@ Result integrate(const Noise& noise, const Loop& loop, const std::vector<int>& r
     double mean_error = 0;
     for (double t : timing)
         mean_error += std::fabs(t) / double(timing.size());
-    double duty = std::min(1.0, (loop.pfd_reset + mean_error) * loop.fref);
+    double both = std::min(1.0, loop.pfd_reset * loop.fref), single = std::min(1.0 - both, mean_error * loop.fref);
 
-    // the pump's flicker is seen through the gate's mean, its white floor through the gate's power
-    double floor = noise.pump.density.back();
-    auto pump = [&](double f) { return duty * duty * noise.pump.at(f) + (duty - duty * duty) * floor; };
+    // A pump branch gated for a share d of each cycle passes its flicker with d^2 and its white
+    // floor with d, the rest of the floor folding down from the reference harmonics.
+    if (!(noise.pump_current > 0))
+        throw Error("integrate: no pump current for the pump's noise");
+    double scale = loop.icp / noise.pump_current;
+    auto gated = [&](const Spectrum& on, double d, double f) {
+        return scale * (d * d * on.at(f) + (d - d * d) * on.density.back());
+    };
+    auto pump = [&](double f) { return gated(noise.pump, both, f) + gated(noise.pump_single, single, f); };
 
     // The modulator's spectrum holds spurs one Welch bin wide, so it is shaped and summed bin by
     // bin, and drawn as the mean density of the bins around each plotted offset.

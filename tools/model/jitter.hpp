@@ -34,6 +34,8 @@ struct Noise {
     int pump_code = 0;
     Spectrum ring;
     Spectrum pump;
+    Spectrum pump_single;
+    double pump_current = 0;
     Spectrum filter_r;
     Spectrum vctrl_referred;
 };
@@ -43,7 +45,8 @@ Noise parse_noise(const std::string& text, const std::string& source);
 
 // linear loop at lock: pump current, R in series with C1, C2 in shunt, ring gain in Hz/V,
 // mean ratio and reference frequency. Both pump branches conduct for pfd_reset each cycle,
-// and one of them for the phase error besides.
+// and one of them for the phase error besides. The pump's noise densities are scaled from the
+// current they were measured at to icp in proportion.
 struct Loop {
     double icp = 0;
     double r = 0;

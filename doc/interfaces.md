@@ -206,8 +206,10 @@ The noise measurement runs at the band and vctrl that give 985 MHz at the corner
 | noise_point | band vctrl code | band, vctrl (V) and pump code of that point |
 | noise_ring | f S pairs | free-running ring phase noise S_phi (rad^2/Hz) |
 | noise_pump | f S pairs | pump output current noise (A^2/Hz) with UP and DN both on, bias in the deck, output held at vctrl |
+| noise_pump_single | f S pairs | the same with one branch on, the mean of UP alone and DN alone |
+| noise_pump_current | A | UP current in the noise deck |
 | noise_filter_r | f S pairs | noise voltage in series with the filter resistor (V^2/Hz) |
 | noise_vctrl | f S pairs | bias, vtoi and the ring's current source referred to vctrl (V^2/Hz) |
 | noise_isf | node, then phase shift pairs | lasting timing shift of the ring's edges per charge kicked into that ring node (s/C, positive late), phase 0 to 1 from a rising mid-swing crossing of n2; one line a node, for the record |
 
-The loop model shapes each source by its transfer to the output: the ring's phase noise high-passed by the loop, the pump current low-passed, the resistor and vctrl noise through the filter and the ring's gain. The modulator's quantization noise is taken from the MASH's own ratio sequence, with dither as the chip runs it. The pump is taken to carry its both-on noise for the PFD reset width plus the mean quantization phase error each reference cycle.
+The loop model shapes each source by its transfer to the output: the ring's phase noise high-passed by the loop, the pump current low-passed, the resistor and vctrl noise through the filter and the ring's gain. The modulator's quantization noise is taken from the MASH's own ratio sequence, with dither as the chip runs it. The pump is taken to carry its both-on noise for the PFD reset width and its single-branch noise for the mean quantization phase error each reference cycle. The noise deck holds ref_clk still, so the bias's switched-capacitor trim does not act and the pump runs at about three quarters of its current in the loop. Its densities are therefore scaled in proportion to the pump current that the model takes at the code.
