@@ -376,8 +376,9 @@ Measurement measure(const Setting& setting, const Point& point)
         deck << "alter vhold_out dc=" << number(levels[m][0]) << "\nalter vhold_n2 dc=" << number(levels[m][1])
              << "\nalter vhold_n3 dc=" << number(levels[m][2]) << "\nalter vhold_rail dc=" << number(levels[m][3]) << "\n"
              << "noise v(xring.n2,hold_n2) vvctrl " << sweep_devices << "\n"
-             << "setplot noise" << 2 * m + 1 << "\n"
-             << "wrdata noise_cycle_" << m << ".txt" << join(ring_devices) << "\n";
+             << "setplot noise1\n"
+             << "wrdata noise_cycle_" << m << ".txt" << join(ring_devices) << "\n"
+             << "destroy all\n";
     }
     deck << ".endc\n.end\n";
     write_text(setting.dir + "/noise_cycle.sp", deck.str());
@@ -442,11 +443,11 @@ Measurement measure(const Setting& setting, const Point& point)
          << bench::code("icp", point.pump_code, 7)
          << "xcp vdd 0 up upb dn dnb cp_en icpref icp0 icp1 icp2 icp3 icp4 icp5 icp6 pump_out cp\n"
          << hold("pump", "pump_out", point.vctrl) << "\n.control\n"
-         << "noise v(pump_out,hold_pump) vvctrl " << sweep << "\nsetplot noise1\nwrdata noise_pump_both.txt onoise_spectrum\n"
+         << "noise v(pump_out,hold_pump) vvctrl " << sweep << "\nsetplot noise1\nwrdata noise_pump_both.txt onoise_spectrum\ndestroy all\n"
          << "alter vdn dc=0\nalter vdnb dc=" << vdd << "\n"
-         << "noise v(pump_out,hold_pump) vvctrl " << sweep << "\nsetplot noise3\nwrdata noise_pump_up.txt onoise_spectrum\n"
+         << "noise v(pump_out,hold_pump) vvctrl " << sweep << "\nsetplot noise1\nwrdata noise_pump_up.txt onoise_spectrum\ndestroy all\n"
          << "alter vdn dc=" << vdd << "\nalter vdnb dc=0\nalter vup dc=0\nalter vupb dc=" << vdd << "\n"
-         << "noise v(pump_out,hold_pump) vvctrl " << sweep << "\nsetplot noise5\nwrdata noise_pump_down.txt onoise_spectrum\n"
+         << "noise v(pump_out,hold_pump) vvctrl " << sweep << "\nsetplot noise1\nwrdata noise_pump_down.txt onoise_spectrum\ndestroy all\n"
          << "alter vdn dc=0\nalter vdnb dc=" << vdd << "\nalter vup dc=" << vdd << "\nalter vupb dc=0\nop\n"
          << "let up_current = i(vhold_pump)\necho \"up_current $&up_current\" > noise_pump_current.txt\n.endc\n.end\n";
     write_text(setting.dir + "/noise_pump.sp", deck.str());
