@@ -8,7 +8,7 @@ BIN := build/bin
 MEASURE := tools/measure/measure.cpp tools/measure/measure.hpp
 SPICE := tools/bench/spice.cpp tools/bench/spice.hpp
 
-.PHONY: all setup tools tables cosim unit rtl-test signoff test lock sim plots plots-setup clean mash-sequence
+.PHONY: all setup tools tables cosim unit rtl-test signoff test lock sim plots plots-setup clean mash-sequence phase-noise-plot
 
 all: tools cosim
 
@@ -103,6 +103,15 @@ plots: plots-setup
 	mkdir -p doc/plots
 	tools/plots/tuning.sh doc/plots/tuning.png build/plots/ring/spec/ring/typ build/plots/ring/spec/ring/slow build/plots/ring/spec/ring/fast
 	tools/plots/lock.sh doc/plots/lock.png $(LOCK_RUN)
+
+# phase noise by source at slow, from the table that the model bench writes in its run folder
+PHASE_NOISE_RUN ?= build/plots/model/spec/model/slow
+
+phase-noise-plot: plots-setup
+	$(MAKE) tools cosim
+	signoff sim signoff/poptile.toml model --corner slow --out build/plots/model
+	mkdir -p doc/plots
+	tools/plots/phase_noise.sh doc/plots/phase_noise.png $(PHASE_NOISE_RUN)/phase_noise.txt
 
 clean:
 	rm -rf build

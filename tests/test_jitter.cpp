@@ -290,14 +290,16 @@ int main(int argc, char** argv)
         Result result;
         result.sources.push_back(Source{"ring", Spectrum{{1e4, 1e5}, {2e-10, 2e-12}}, 0});
         result.sources.push_back(Source{"pump", Spectrum{{1e4, 1e5}, {2e-10, 0}}, 0});
-        std::istringstream table(phase_noise_table(result, "slow"));
-        std::string header, corner, note, row;
+        std::istringstream table(phase_noise_table(result, "slow", "model"));
+        std::string header, corner, origin, note, row;
         std::getline(table, header);
         std::getline(table, corner);
+        std::getline(table, origin);
         std::getline(table, note);
         std::getline(table, row);
         check("table header", header == "# offset_hz total ring pump", header);
         check("table corner", corner == "# corner slow", corner);
+        check("table origin", origin == "# origin model", origin);
         std::istringstream fields(row);
         double offset = 0, total = 0, ring = 0, pump = 0;
         fields >> offset >> total >> ring >> pump;
@@ -305,7 +307,7 @@ int main(int argc, char** argv)
         near("ring at -100 dBc/Hz", ring, -100, 0.01);
         near("total of two equal sources", total, -100 + 10 * std::log10(2.0), 0.01);
     });
-    throws("empty phase noise table", [] { phase_noise_table(Result{}, "slow"); });
+    throws("empty phase noise table", [] { phase_noise_table(Result{}, "slow", "model"); });
 
     std::cout << "test_jitter: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;

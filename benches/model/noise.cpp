@@ -44,6 +44,13 @@ void note(const std::string& text)
     bench::note("noise", text);
 }
 
+double run(const Setting& setting, const std::string& deck)
+{
+    double seconds = run_ngspice(setting, deck);
+    note(deck + " took " + fixed(seconds, 1) + " CPU seconds");
+    return seconds;
+}
+
 std::string number(double value)
 {
     std::ostringstream text;
@@ -304,7 +311,7 @@ Measurement measure(const Setting& setting, const Point& point)
     double step = guess_period / steps_a_cycle;
     double stop = settle + (kicks + rail_kicks + 2) * kick_spacing * guess_period * 1.1;
     write_text(setting.dir + "/noise_free.sp", transient(setting, point, stop, step, "", "noise_free", true));
-    result.cpu_seconds += run_ngspice(setting, "noise_free");
+    result.cpu_seconds += run(setting, "noise_free");
     auto free_traces = measure::read_wrdata(setting.dir + "/noise_free.txt");
     if (free_traces.size() != 4)
         throw Error("noise_free.txt: four columns expected");
@@ -340,7 +347,7 @@ Measurement measure(const Setting& setting, const Point& point)
         throw Error("noise: the unkicked run is shorter than the kicks need");
     write_text(setting.dir + "/noise_kicked.sp",
                transient(setting, point, kicked_stop, step, node_pwl.str() + rail_pwl.str(), "noise_kicked", false));
-    result.cpu_seconds += run_ngspice(setting, "noise_kicked");
+    result.cpu_seconds += run(setting, "noise_kicked");
     std::vector<double> kicked_edges =
         rising_edges(measure::read_wrdata(setting.dir + "/noise_kicked.txt").at(0), threshold, settle, "noise_kicked.txt");
     if (kicked_edges.size() > free_edges.size())
@@ -382,7 +389,7 @@ Measurement measure(const Setting& setting, const Point& point)
     }
     deck << ".endc\n.end\n";
     write_text(setting.dir + "/noise_cycle.sp", deck.str());
-    result.cpu_seconds += run_ngspice(setting, "noise_cycle");
+    result.cpu_seconds += run(setting, "noise_cycle");
     for (std::size_t m = 0; m < levels.size(); ++m) {
         auto spectra = read_noise_columns(setting.dir + "/noise_cycle_" + std::to_string(m) + ".txt", ring_devices.size());
         NodeNoise point_noise{"n2", phases[m], ring_devices, {}, {}};
@@ -419,7 +426,7 @@ Measurement measure(const Setting& setting, const Point& point)
          << "noise v(vrail,hold_rail) vvctrl " << sweep_devices << "\nsetplot noise1\n"
          << "wrdata noise_feed.txt onoise_spectrum inoise_spectrum" << join(stage_devices) << "\n.endc\n.end\n";
     write_text(setting.dir + "/noise_feed.sp", deck.str());
-    result.cpu_seconds += run_ngspice(setting, "noise_feed");
+    result.cpu_seconds += run(setting, "noise_feed");
     {
         auto spectra = read_noise_columns(setting.dir + "/noise_feed.txt", stage_devices.size() + 2);
         result.vctrl_referred.frequency = spectra[0].frequency;
@@ -451,7 +458,7 @@ Measurement measure(const Setting& setting, const Point& point)
          << "alter vdn dc=0\nalter vdnb dc=" << vdd << "\nalter vup dc=" << vdd << "\nalter vupb dc=0\nop\n"
          << "let up_current = i(vhold_pump)\necho \"up_current $&up_current\" > noise_pump_current.txt\n.endc\n.end\n";
     write_text(setting.dir + "/noise_pump.sp", deck.str());
-    result.cpu_seconds += run_ngspice(setting, "noise_pump");
+    result.cpu_seconds += run(setting, "noise_pump");
     result.pump = squared(measure::read_wrdata(setting.dir + "/noise_pump_both.txt").at(0), 1);
     {
         Spectrum up = squared(measure::read_wrdata(setting.dir + "/noise_pump_up.txt").at(0), 1);
@@ -482,7 +489,7 @@ Measurement measure(const Setting& setting, const Point& point)
          << "wrdata noise_filter.txt onoise_spectrum\nop\n"
          << "let resistor_current = i(vhold_v)\necho \"resistor_current $&resistor_current\" > noise_filter_current.txt\n.endc\n.end\n";
     write_text(setting.dir + "/noise_filter.sp", deck.str());
-    result.cpu_seconds += run_ngspice(setting, "noise_filter");
+    result.cpu_seconds += run(setting, "noise_filter");
     {
         std::istringstream text(read_text(setting.dir + "/noise_filter_current.txt"));
         std::string key;

@@ -381,7 +381,7 @@ Result integrate(const Noise& noise, const Loop& loop, const std::vector<int>& r
     return result;
 }
 
-std::string phase_noise_table(const Result& result, const std::string& corner)
+std::string phase_noise_table(const Result& result, const std::string& corner, const std::string& origin)
 {
     if (result.sources.empty())
         throw Error("phase_noise_table: no sources");
@@ -389,7 +389,7 @@ std::string phase_noise_table(const Result& result, const std::string& corner)
     text << "# offset_hz total";
     for (const auto& source : result.sources)
         text << " " << source.name;
-    text << "\n# corner " << corner << "\n# phase noise in dBc/Hz, estimated from simulated sensitivities and device noise\n";
+    text << "\n# corner " << corner << "\n# origin " << origin << "\n# phase noise in dBc/Hz, estimated from simulated sensitivities and device noise\n";
     const auto& offsets = result.sources.front().phase.frequency;
     auto dbc = [](double s) { return 10 * std::log10(std::max(s, 1e-300) / 2); };
     for (std::size_t i = 0; i < offsets.size(); ++i) {

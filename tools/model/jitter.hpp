@@ -100,8 +100,9 @@ struct Band {
 // output phase noise of each source through its transfer, and its rms jitter over the band
 Result integrate(const Noise& noise, const Loop& loop, const std::vector<int>& ratios, const Band& band = {});
 
-// offset, total and one column a source, in dBc/Hz (10 log10 of S_phi / 2)
-std::string phase_noise_table(const Result& result, const std::string& corner);
+// offset, total and one column a source, in dBc/Hz (10 log10 of S_phi / 2), with the corner and
+// where the loop's values came from in comment lines
+std::string phase_noise_table(const Result& result, const std::string& corner, const std::string& origin);
 
 // the jitter row at 985 MHz (INT 24, FRAC 40960, dither on), at the band, vctrl and pump code of
 // noise_point, with the ring's gain, pump current and filter fitted at the same corner

@@ -1,7 +1,7 @@
-set terminal pngcairo size 800,560 font "DejaVu Sans,11" noenhanced
+set terminal pngcairo size 720,520 font "DejaVu Sans,10" noenhanced
 set output output
 
-set title "Phase noise at 985 MHz by source, " . corner . " corner (model, estimated from simulated sensitivities and device noise)" font ",10"
+set title "Phase noise at 985 MHz by source, " . corner . " corner\n" . origin . "\nestimated from simulated sensitivities and device noise" font ",9"
 set xlabel "offset (Hz)"
 set ylabel "L(f) (dBc/Hz)"
 set logscale x
@@ -16,4 +16,4 @@ plot file using 1:2 with lines lw 2.5 lc rgb "#000000" title "total", \
      file using 1:4 with lines lw 1.5 lc rgb "#c0392b" title "modulator quantization", \
      file using 1:5 with lines lw 1.5 lc rgb "#1e8449" title "pump", \
      file using 1:6 with lines lw 1.5 lc rgb "#8e44ad" title "filter resistor", \
-     file using 1:7 with lines lw 1.5 lc rgb "#d68910" title "bias and vtoi"
+     file using 1:7 with lines lw 1.5 lc rgb "#d68910" title "bias, vtoi and ring current source"

@@ -17,7 +17,10 @@ expected="# offset_hz total ring quantization pump filter_r vctrl"
 [ -s "$table" ] || { echo "$0: $table is missing or empty" >&2; exit 1; }
 [ "$(head -n 1 "$table")" = "$expected" ] || { echo "$0: $table does not start with '$expected'" >&2; exit 1; }
 corner=$(sed -n 's/^# corner //p' "$table")
+origin=$(sed -n 's/^# origin //p' "$table")
 [ -n "$corner" ] || { echo "$0: $table names no corner" >&2; exit 1; }
+[ -n "$origin" ] || { echo "$0: $table names no origin" >&2; exit 1; }
+case "$corner$origin" in *"'"*) echo "$0: quote in the corner or origin" >&2; exit 1 ;; esac
 
 awk -v name="$table" -v number="$number" '
     /^#/ { next }
@@ -30,5 +33,5 @@ awk -v name="$table" -v number="$number" '
     }
     END { if (rows < 10) { printf "%s: %d rows\n", name, rows > "/dev/stderr"; exit 1 } }' "$table" > "$work/table.txt"
 
-gnuplot -e "output='$output'; file='$work/table.txt'; corner='$corner'" "$here/phase_noise.gp"
+gnuplot -e "output='$output'; file='$work/table.txt'; corner='$corner'; origin='$origin'" "$here/phase_noise.gp"
 echo "wrote $output, $(stat -c %s "$output") bytes"
