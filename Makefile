@@ -30,15 +30,6 @@ $(BIN)/lock_bench: benches/lock/lock_bench.cpp $(MEASURE) $(SPICE) | $(BIN)
 $(BIN)/test_measure: tests/test_measure.cpp $(MEASURE) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/measure -o $@ tests/test_measure.cpp tools/measure/measure.cpp
 
-NOISE := benches/model/noise.cpp benches/model/noise.hpp
-JITTER := tools/model/jitter.cpp tools/model/jitter.hpp
-
-$(BIN)/test_noise: tests/test_noise.cpp $(NOISE) $(MEASURE) $(SPICE) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/measure -Itools/bench -Ibenches/model -o $@ tests/test_noise.cpp benches/model/noise.cpp tools/measure/measure.cpp tools/bench/spice.cpp
-
-$(BIN)/test_jitter: tests/test_jitter.cpp $(JITTER) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/model -o $@ tests/test_jitter.cpp tools/model/jitter.cpp
-
 $(BIN):
 	mkdir -p $@
 
@@ -72,6 +63,16 @@ $(BIN)/test_model: tests/test_model.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGI
 
 $(BIN)/model_evaluate: tools/model/evaluate_main.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -o $@ tools/model/evaluate_main.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
+
+# noise measurement and jitter integration
+NOISE := benches/model/noise.cpp benches/model/noise.hpp
+JITTER := tools/model/jitter.cpp tools/model/jitter_loop.cpp tools/model/jitter.hpp
+
+$(BIN)/test_noise: tests/test_noise.cpp $(NOISE) $(MEASURE) $(SPICE) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/measure -Itools/bench -Ibenches/model -o $@ tests/test_noise.cpp benches/model/noise.cpp tools/measure/measure.cpp tools/bench/spice.cpp
+
+$(BIN)/test_jitter: tests/test_jitter.cpp $(JITTER) $(MODEL_CORE) $(MODEL_HEADER) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/model -o $@ tests/test_jitter.cpp tools/model/jitter.cpp tools/model/jitter_loop.cpp $(MODEL_CORE)
 
 # logic bench around the loop model
 logic-bench: $(BIN)/logic_bench

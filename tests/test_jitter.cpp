@@ -1,4 +1,5 @@
 #include "jitter.hpp"
+#include "model.hpp"
 
 #include <cmath>
 #include <complex>
@@ -308,6 +309,28 @@ int main(int argc, char** argv)
         near("total of two equal sources", total, -100 + 10 * std::log10(2.0), 0.01);
     });
     throws("empty phase noise table", [] { phase_noise_table(Result{}, "slow", "model"); });
+
+    // the row from a parameter file through the model's fitted blocks
+    guarded("row from the model's parameters", [&] {
+        model::Parameters parameters = model::read_parameters(cases + "/model_noise.params");
+        Noise noise = noise_from(parameters);
+        check("noise point from the file", noise.band == 2 && noise.pump_code == 40);
+        Loop loop = loop_at(parameters, noise);
+        near("ring gain of band 2 at 0.6 V", loop.kv, (1.032e9 - 8.88e8) / 0.25, 1e6);
+        near("pump current at code 40", loop.icp, 30e-6, 1e-9);
+        near("ratio of the row", loop.n, 24.625, 1e-12);
+        near("pfd reset", loop.pfd_reset, 200e-12, 1e-15);
+        Result result = estimate(parameters, 1 << 14);
+        double sum = 0;
+        for (const auto& source : result.sources)
+            sum += source.rms * source.rms;
+        near("total is the root sum of the sources", result.total_rms, std::sqrt(sum), 1e-18);
+        check("quantization in the row", result.sources[1].rms > 1e-12);
+    });
+    throws("row with a noise key missing", [&] {
+        model::Parameters parameters = model::read_parameters(cases + "/model_unit.params");
+        estimate(parameters, 1 << 14);
+    });
 
     std::cout << "test_jitter: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
