@@ -23,8 +23,8 @@ using bench::write_text;
 constexpr double pi = 3.14159265358979323846;
 
 // kick transient
-constexpr int kicks = 24;
-constexpr int rail_kicks = 6;
+constexpr int kicks = 20;
+constexpr int rail_kicks = 4;
 constexpr int kick_spacing = 6;
 constexpr double settle = 25e-9;
 constexpr double kick_charge = 2e-15;
@@ -34,8 +34,8 @@ constexpr int steps_a_cycle = 100;
 constexpr double guess_period = 1 / 985e6;
 
 // noise analyses
-constexpr const char* sweep = "dec 4 1e3 1e9";
-constexpr const char* sweep_devices = "dec 4 1e3 1e9 1";
+constexpr const char* sweep = "dec 3 1e3 1e9";
+constexpr const char* sweep_devices = "dec 3 1e3 1e9 1";
 constexpr double kicked_node_stages = 3;
 constexpr double resistor_offset = 1e-3;
 
@@ -309,7 +309,7 @@ Measurement measure(const Setting& setting, const Point& point)
 
     // unkicked run, with the ring's nodes for the bias points
     double step = guess_period / steps_a_cycle;
-    double stop = settle + (kicks + rail_kicks + 2) * kick_spacing * guess_period * 1.1;
+    double stop = settle + ((kicks + rail_kicks) * kick_spacing + 12) * guess_period * 1.02;
     write_text(setting.dir + "/noise_free.sp", transient(setting, point, stop, step, "", "noise_free", true));
     result.cpu_seconds += run(setting, "noise_free");
     auto free_traces = measure::read_wrdata(setting.dir + "/noise_free.txt");
