@@ -121,6 +121,33 @@ int main(int argc, char** argv)
         kick_shifts(free, kicked, {20.5e-9});
     });
 
+    // waveforms: a 1 GHz ring node whose phase moves by a known step after each kick, sampled on
+    // different time grids in the two runs as two transients would be
+    guarded("shifts from waveforms", [] {
+        std::vector<double> kicks{10.3e-9, 30.7e-9, 50.1e-9}, shifts{2e-12, -3e-12, 1e-12};
+        auto node = [&](double step, double offset, bool kicked) {
+            measure::Trace trace;
+            for (double t = offset; t < 80e-9; t += step) {
+                double late = 0;
+                for (std::size_t k = 0; k < kicks.size(); ++k)
+                    if (kicked && t > kicks[k] + 0.2e-9)
+                        late += shifts[k];
+                trace.time.push_back(t);
+                trace.value.push_back(0.4 - 0.4 * std::cos(2 * pi * 1e9 * (t - late)));
+            }
+            return trace;
+        };
+        std::vector<double> measured = waveform_shifts(node(10e-12, 0, false), node(10e-12, 3e-12, true), kicks, 5e-9);
+        for (std::size_t k = 0; k < 3; ++k)
+            near("waveform shift of kick " + std::to_string(k), measured[k] * 1e12, shifts[k] * 1e12, 0.05);
+        std::vector<double> swapped = waveform_shifts(node(10e-12, 3e-12, true), node(10e-12, 0, false), kicks, 5e-9);
+        near("swapped waveforms turn the sign", swapped[0] * 1e12, -2, 0.05);
+    });
+    throws("waveform of a stopped ring", [] {
+        measure::Trace flat{{0, 1e-9, 100e-9}, {0.4, 0.4, 0.4}};
+        waveform_shifts(flat, flat, {10e-9}, 5e-9);
+    });
+
     guarded("cycle phase", [] {
         std::vector<double> free{0, 1e-9, 2e-9, 3e-9};
         near("phase a quarter in", cycle_phase(free, 1.25e-9), 0.25, 1e-12);

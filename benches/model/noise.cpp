@@ -221,6 +221,18 @@ std::vector<double> kick_shifts(const std::vector<double>& free_edges, const std
     return shifts;
 }
 
+std::vector<double> waveform_shifts(const measure::Trace& free, const measure::Trace& kicked,
+                                    const std::vector<double>& kick_times, double settle)
+{
+    double threshold = midswing(free, settle);
+    std::vector<double> free_edges = rising_edges(free, threshold, settle, "unkicked run");
+    std::vector<double> kicked_edges = rising_edges(kicked, threshold, settle, "kicked run");
+    if (kicked_edges.size() > free_edges.size())
+        throw Error("waveform_shifts: the kicked run has more edges than the unkicked run");
+    free_edges.resize(kicked_edges.size());
+    return kick_shifts(free_edges, kicked_edges, kick_times);
+}
+
 double cycle_phase(const std::vector<double>& free_edges, double time)
 {
     auto found = std::upper_bound(free_edges.begin(), free_edges.end(), time);
@@ -348,12 +360,8 @@ Measurement measure(const Setting& setting, const Point& point)
     write_text(setting.dir + "/noise_kicked.sp",
                transient(setting, point, kicked_stop, step, node_pwl.str() + rail_pwl.str(), "noise_kicked", false));
     result.cpu_seconds += run(setting, "noise_kicked");
-    std::vector<double> kicked_edges =
-        rising_edges(measure::read_wrdata(setting.dir + "/noise_kicked.txt").at(0), threshold, settle, "noise_kicked.txt");
-    if (kicked_edges.size() > free_edges.size())
-        throw Error("noise_kicked: more edges than the unkicked run");
-    std::vector<double> compared(free_edges.begin(), free_edges.begin() + long(kicked_edges.size()));
-    std::vector<double> shifts = kick_shifts(compared, kicked_edges, kick_times);
+    std::vector<double> shifts =
+        waveform_shifts(free_traces[0], measure::read_wrdata(setting.dir + "/noise_kicked.txt").at(0), kick_times, settle);
 
     Isf node_isf{"n2", {}, {}}, rail_isf{"rail", {}, {}};
     for (int k = 0; k < kicks + rail_kicks; ++k) {

@@ -1,5 +1,6 @@
 #pragma once
 
+#include "measure.hpp"
 #include "spice.hpp"
 
 #include <string>
@@ -66,6 +67,11 @@ std::string parameter_lines(const Measurement& measurement);
 // rising edges against the unkicked run's, each read on the last edge before the next kick.
 std::vector<double> kick_shifts(const std::vector<double>& free_edges, const std::vector<double>& kicked_edges,
                                 const std::vector<double>& kick_times);
+
+// the same from the n2 waveforms of the two runs, edges read at the unkicked run's mid-swing
+// after settle
+std::vector<double> waveform_shifts(const measure::Trace& free, const measure::Trace& kicked,
+                                    const std::vector<double>& kick_times, double settle);
 
 // phase of a time in the cycle of the unkicked run's rising edges, 0 to 1
 double cycle_phase(const std::vector<double>& free_edges, double time);
