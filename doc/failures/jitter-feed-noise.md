@@ -17,7 +17,7 @@ The architecture budgets about 10 ps for all device noise. The ring alone is wel
 
 ## Cause
 
-The current into the ring carries about 3.3e-11 A/rtHz of white noise on roughly 240 uA at typical, which is 170 nV/rtHz referred to vctrl above 1 MHz and 210 nV/rtHz at 1 MHz. At 10 MHz about half of it comes from three devices that carry ivtoi: the bias's output mirrors xmpoc and xmpo, and the vtoi's reference diode xmb0. ivtoi sets the vtoi's 12 uA offset and 20 uA bleed, so its noise reaches ictl at full strength, and the ring's feed multiplies ictl by three into the rail. The loop removes this noise only inside its 0.85 MHz bandwidth. Above it the ring integrates the current noise straight into phase, as Kv^2 S_v / f^2.
+The current into the ring carries about 3.3e-11 A/rtHz of white noise at typical, which is 160 to 170 nV/rtHz referred to vctrl at 10 MHz and 210 nV/rtHz at 1 MHz at both corners. At 10 MHz about half of it comes from three devices that carry ivtoi: the bias's output mirrors xmpoc and xmpo, and the vtoi's reference diode xmb0. ivtoi sets the vtoi's 12 uA offset and 20 uA bleed, so its noise reaches ictl at full strength, and the ring's feed multiplies ictl by three into the rail. The loop removes this noise only inside its 0.85 MHz bandwidth. Above it the ring integrates the current noise straight into phase, as Kv^2 S_v / f^2.
 
 ## Fix
 
