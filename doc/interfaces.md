@@ -209,7 +209,7 @@ The model bench measures the blocks at its corner and writes one text file, whic
 
 The noise measurement (benches/model/noise.cpp) runs at the band and vctrl that give 985 MHz at the corner, with the pump code of the table, and appends the keys below. Each spectrum is a list of frequency and density pairs at ascending offsets, single-sided. Every jitter figure built from these keys is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The ring's phase noise is free-running. Its impulse sensitivity function comes from one transient of the ring chain with 20 charge kicks of 2 fC into n2 at phases spread over the cycle, then 4 into the rail, each 6 cycles apart, read as the lasting shift of the n2 edges against an unkicked run of the same deck. The device noise comes from .noise at the cycle's bias points, with out, n2, n3 and the rail held at their levels at each kick's phase through noiseless 1 ohm resistors, so that each device's short-circuit noise current into n2 is read alone. A device acts through the sensitivity of n2 less that of the node its current leaves (the rail for the stages' pmos). White noise enters through the cycle mean of the sensitivity squared times the density at 1 GHz, and flicker noise through the squared cycle mean of the sensitivity times the root of the density above that floor, device by device. The three stages are alike apart from the buffer's input on out, so n2's share is counted three times. The other sources are .noise at the lock point, with the ring's nodes held at their cycle means.
+The ring's phase noise is free-running. Its impulse sensitivity function comes from one transient of the ring chain with 20 charge kicks of 2 fC into n2 at phases spread over the cycle, then 4 into the rail, each 6 cycles apart, read as the lasting shift of the n2 edges against an unkicked run of the same deck. The device noise comes from .noise at the cycle's bias points, with out, n2, n3 and the rail held at their levels at each kick's phase through noiseless 1 ohm resistors, so that each device's short-circuit noise current into n2 is read alone. A device acts through the sensitivity of n2 less that of the node its current leaves (the rail for the stages' pmos). White noise enters through the cycle mean of the sensitivity squared times the density at 1 GHz, and flicker noise through the squared cycle mean of the sensitivity times the root of the density above that floor, device by device. The three stages are alike apart from the buffer's 40 fF input on out, so n2's share is counted three times. The larger load on out lowers its sensitivity, so this overstates out's share a little. The other sources are .noise at the lock point, with the ring's nodes held at their cycle means.
 
 | Key | Values | Meaning |
 |---|---|---|
