@@ -4,7 +4,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <fstream>
 #include <iomanip>
 #include <regex>
 #include <sstream>
@@ -117,6 +116,8 @@ std::string join(const std::vector<std::string>& names)
 double midswing(const measure::Trace& trace, double from)
 {
     auto first = std::lower_bound(trace.time.begin(), trace.time.end(), from) - trace.time.begin();
+    if (trace.time.size() - std::size_t(first) < 2)
+        throw Error("the ring's run ends before it settles");
     auto [low, high] = std::minmax_element(trace.value.begin() + first, trace.value.end());
     if (*high - *low < 0.2)
         throw Error("the ring does not run: n2 swings " + fixed(*high - *low, 3) + " V");
@@ -130,12 +131,6 @@ std::vector<double> rising_edges(const measure::Trace& trace, double threshold, 
         throw Error(file + ": the ring does not run");
     return edges;
 }
-
-struct Cycle {
-    std::vector<double> edges;
-    double period = 0;
-    std::vector<measure::Trace> nodes;
-};
 
 std::string transient(const Setting& setting, const Point& point, double stop, double step, const std::string& kick,
                       const std::string& name, bool nodes)
@@ -159,11 +154,12 @@ Spectrum column(const measure::Trace& trace)
     return {trace.time, trace.value};
 }
 
-Spectrum squared(const measure::Trace& trace, double scale)
+// one onoise column of V/rtHz as a density, scaled
+Spectrum density(const Setting& setting, const std::string& file, double scale)
 {
-    Spectrum spectrum{trace.time, {}};
-    for (double value : trace.value)
-        spectrum.density.push_back(value * value * scale);
+    Spectrum spectrum = read_noise_columns(setting.dir + "/" + file, 1).front();
+    for (double& value : spectrum.density)
+        value *= value * scale;
     return spectrum;
 }
 
@@ -467,10 +463,10 @@ Measurement measure(const Setting& setting, const Point& point)
          << "let up_current = i(vhold_pump)\necho \"up_current $&up_current\" > noise_pump_current.txt\n.endc\n.end\n";
     write_text(setting.dir + "/noise_pump.sp", deck.str());
     result.cpu_seconds += run(setting, "noise_pump");
-    result.pump = squared(measure::read_wrdata(setting.dir + "/noise_pump_both.txt").at(0), 1);
+    result.pump = density(setting, "noise_pump_both.txt", 1);
     {
-        Spectrum up = squared(measure::read_wrdata(setting.dir + "/noise_pump_up.txt").at(0), 1);
-        Spectrum down = squared(measure::read_wrdata(setting.dir + "/noise_pump_down.txt").at(0), 1);
+        Spectrum up = density(setting, "noise_pump_up.txt", 1);
+        Spectrum down = density(setting, "noise_pump_down.txt", 1);
         if (up.frequency != down.frequency || up.density == down.density || up.density == result.pump.density)
             throw Error("noise_pump: the single-branch runs did not run apart");
         result.pump_single = up;
@@ -505,7 +501,7 @@ Measurement measure(const Setting& setting, const Point& point)
         if (!(text >> key >> value) || key != "resistor_current" || value == 0)
             throw Error("noise_filter_current.txt: no resistor current");
         double resistance = resistor_offset / std::fabs(value);
-        result.filter_r = squared(measure::read_wrdata(setting.dir + "/noise_filter.txt").at(0), resistance * resistance);
+        result.filter_r = density(setting, "noise_filter.txt", resistance * resistance);
     }
 
     note("ran in " + fixed(result.cpu_seconds / 60, 2) + " CPU minutes");
