@@ -383,6 +383,20 @@ double read_design_product(const std::string& table_path);
 
 // analyses
 
+struct Settle {
+    double time;
+    double peak;
+    bool settled;
+};
+
+Settle settling(const std::vector<double>& times, const std::vector<double>& frequencies, double target, double start);
+
+struct Range {
+    double low = std::numeric_limits<double>::infinity();
+    double high = -std::numeric_limits<double>::infinity();
+    void add(double value);
+};
+
 struct Figure {
     std::string name;
     double value;
@@ -397,6 +411,9 @@ struct Evaluation {
     double hop_settle_us = 0;
     double hop_peak_pct = 0;
     double crossband_hop_us = 0;
+
+    // narrowest span of in-band hops over the bands, as a share of its lowest code
+    double hop_span_min_pct = 0;
     double loop_gain_error_pct = 0;
     double cycles_per_second = 0;
 
