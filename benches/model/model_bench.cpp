@@ -1,6 +1,11 @@
+#include "jitter.hpp"
 #include "measure.hpp"
+#include "model.hpp"
+#include "noise.hpp"
 #include "readings.hpp"
 #include "spice.hpp"
+
+#include <sys/resource.h>
 
 #include <algorithm>
 #include <cmath>
@@ -27,6 +32,11 @@ using bench::write_text;
 constexpr double fref = 40e6;
 constexpr double window_edge = 0.35;
 constexpr double operating_frequency = 985e6;
+
+// noise point, as the logic searches it for the jitter row's code
+constexpr int noise_integer = 24;
+constexpr int noise_frac = 40960;
+constexpr long search_cycles = 4000;
 
 // tuning runs
 constexpr int tune_points = 5;
@@ -532,6 +542,31 @@ void write_decks(const Setting& setting)
     note("wrote filter.sp, tune.sp, pfd.sp, icpref.sp, pump.sp and divider.sp in " + setting.dir);
 }
 
+// band and pump code that the logic picks for the jitter row's code, from a cold start
+noise::Point noise_point(const model::Parameters& parameters)
+{
+    model::Simulator simulator(parameters);
+    simulator.loop().preset(parameters.vmid, parameters.vmid);
+    simulator.start(noise_integer, noise_frac);
+    bool done = simulator.loop().run_until(
+        [&](const model::Loop& loop) { return loop.probe().controls.cp_en || simulator.status().cal_fail; }, search_cycles);
+    if (!done || simulator.status().cal_fail)
+        throw Error("the logic found no band for INT " + std::to_string(noise_integer) + ", FRAC " + std::to_string(noise_frac));
+    model::Controls controls = simulator.loop().probe().controls;
+    double target = (noise_integer + noise_frac / 65536.0) * parameters.fref;
+    noise::Point point{controls.band, model::vctrl_for(parameters, controls.band, target), controls.icp};
+    note("noise point: band " + std::to_string(point.band) + ", vctrl " + fixed(point.vctrl, 4) + " V, pump code "
+         + std::to_string(point.pump_code) + " from the logic's search at " + fixed(target / 1e6, 1) + " MHz");
+    return point;
+}
+
+double own_cpu_seconds()
+{
+    rusage usage{};
+    getrusage(RUSAGE_SELF, &usage);
+    return double(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) + 1e-6 * double(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
 int usage()
 {
     std::cerr << "usage: model_bench [--measure-only | --deck-only]\n";
@@ -555,14 +590,35 @@ int main(int argc, char** argv)
             return 0;
         }
         double cpu = 0;
-        readings::Parameters parameters = measure_blocks(setting, cpu);
-        std::string text = readings::format(parameters);
+        readings::Parameters blocks = measure_blocks(setting, cpu);
+        std::string text = readings::format(blocks), path = setting.dir + "/model.params";
         readings::parse(text, "model.params");
-        write_text(setting.dir + "/model.params", text);
-        note("wrote " + setting.dir + "/model.params after " + fixed(cpu / 60, 2) + " CPU minutes of ngspice");
+        write_text(path, text);
+        note("wrote " + path + " after " + fixed(cpu / 60, 2) + " CPU minutes of ngspice");
         if (measure_only)
             return 0;
-        throw Error("the loop model is not built into this bench yet");
+
+        // noise at the point that the logic picks, then the whole file back through the model's reader
+        noise::Measurement noise = noise::measure(setting, noise_point(model::read_parameters(path)));
+        cpu += noise.cpu_seconds;
+        text += noise::parameter_lines(noise);
+        readings::parse(text, "model.params");
+        write_text(path, text);
+        model::Parameters parameters = model::read_parameters(path);
+
+        model::Evaluation evaluation = model::evaluate(parameters);
+        for (const std::string& line : evaluation.log)
+            note(line);
+        jitter::Result jitter = jitter::estimate(parameters);
+        write_text(setting.dir + "/phase_noise.txt", jitter::phase_noise_table(jitter, setting.corner, blocks.header.front()));
+
+        for (const model::Figure& figure : evaluation.figures())
+            std::cout << figure.name << " = " << figure.value << "\n";
+        for (const auto& [name, value] : jitter::figures(jitter))
+            std::cout << name << " = " << value << "\n";
+        std::cout << "ngspice_minutes = " << fixed(cpu / 60, 2) << "\n"
+                  << "cpu_minutes = " << fixed((cpu + own_cpu_seconds()) / 60, 2) << "\n";
+        return 0;
     } catch (const std::exception& error) {
         note(error.what());
         return 1;
