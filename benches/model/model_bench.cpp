@@ -480,8 +480,9 @@ std::string commit(const Setting& setting)
     }
     while (!text.empty() && std::isspace(static_cast<unsigned char>(text.back())))
         text.pop_back();
+    // a copy of the project without its history, as a planted fault runs in, still gets its file
     if (text.empty())
-        throw Error("cannot read the commit of " + setting.root);
+        return "unknown (no git history in " + setting.root + ")";
     pipe = popen(("git -C '" + setting.root + "' status --porcelain --untracked-files=no 2>/dev/null").c_str(), "r");
     std::string changes;
     if (pipe) {
