@@ -295,6 +295,32 @@ void test_chain_delay()
     });
 }
 
+void test_pump_points()
+{
+    const std::string text = "# state code current\nup 8 6.3e-06\ndown 8 -6.4E-06\nup 32 2.5e-05\ndown 32 -2.55e-05\nleak 32 -7.6e-12\n";
+    guarded("pump points", [&] {
+        std::vector<PumpPoint> points = read_pump_points(text, "pump.txt");
+        check("pump point count", points.size() == 5, "got " + std::to_string(points.size()));
+        PumpTable table = pump_table(points, {8, 32});
+        check("pump lines", table.lines.size() == 2 && table.lines[1].code == 32);
+        near("pump up magnitude", table.lines[0].up, 6.3e-6, 1e-12);
+        near("pump down magnitude", table.lines[0].down, 6.4e-6, 1e-12);
+        near("pump leak keeps its sign", table.leak, -7.6e-12, 1e-16);
+    });
+    throws("pump garbled current", [] { read_pump_points("up 8 6.3u\n", "x"); });
+    throws("pump unknown state", [] { read_pump_points("sideways 8 6.3e-6\n", "x"); });
+    throws("pump fractional code", [] { read_pump_points("up 8.5 6.3e-6\n", "x"); });
+    throws("pump short line", [] { read_pump_points("up 8\n", "x"); });
+    throws("pump empty", [] { read_pump_points("# state code current\n", "x"); });
+    throws("pump missing down", [&] { pump_table(read_pump_points("up 8 6.3e-6\nleak 8 0\n", "x"), {8}); });
+    throws("pump missing leak", [&] { pump_table(read_pump_points("up 8 6.3e-6\ndown 8 -6.4e-6\n", "x"), {8}); });
+    throws("pump up and down swapped", [&] { pump_table(read_pump_points("up 8 -6.3e-6\ndown 8 6.4e-6\nleak 8 0\n", "x"), {8}); });
+    throws("pump falling with code", [&] {
+        pump_table(read_pump_points("up 8 6.3e-6\ndown 8 -6.4e-6\nup 16 5e-6\ndown 16 -12e-6\nleak 16 0\n", "x"), {8, 16});
+    });
+    throws("pump point twice", [&] { pump_table(read_pump_points("up 8 6.3e-6\nup 8 6.3e-6\ndown 8 -6.4e-6\nleak 8 0\n", "x"), {8}); });
+}
+
 Parameters sample()
 {
     Parameters p;
@@ -394,6 +420,7 @@ int main()
     test_settling();
     test_overlap();
     test_chain_delay();
+    test_pump_points();
     test_parameter_file();
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
