@@ -127,33 +127,22 @@ Band band_of(int number, std::vector<std::pair<double, double>> curve)
     return band;
 }
 
-void test_interpolation()
+void test_rail()
 {
-    guarded("interpolation", [] {
-        Band band = band_of(2, {{0.35, 500e6}, {0.6, 700e6}, {0.85, 800e6}});
-        TunePoint low = at_frequency(band, 600e6), high = at_frequency(band, 750e6);
-        near("interpolated vctrl below the middle", low.vctrl, 0.475, 1e-12);
-        near("interpolated rail below the middle", low.rail, 0.71, 1e-12);
-        near("interpolated vctrl above the middle", high.vctrl, 0.725, 1e-12);
-
-        // both orders, so the nearer to the middle wins and not the first or last
-        Band fast = band_of(1, {{0.35, 900e6}, {0.6, 1000e6}, {0.85, 1100e6}});
-        Band slow = band_of(2, {{0.35, 700e6}, {0.6, 850e6}, {0.85, 1000e6}});
-        int chosen = -1;
-        TunePoint point = operating_point({fast, slow}, 985e6, 0.6, chosen);
-        check("operating band, fast first", chosen == 1, "got " + std::to_string(chosen));
-        near("operating vctrl", point.vctrl, 0.5625, 1e-12);
-        operating_point({slow, fast}, 985e6, 0.6, chosen);
-        check("operating band, slow first", chosen == 1, "got " + std::to_string(chosen));
-        operating_point({slow, fast}, 860e6, 0.6, chosen);
-        check("operating band below the fast band", chosen == 2, "got " + std::to_string(chosen));
+    guarded("rail", [] {
+        // rails 0.70, 0.72, 0.74 at 0.35, 0.60, 0.85 V in the first band, 0.02 V higher in the second
+        Band first = band_of(0, {{0.35, 900e6}, {0.6, 1000e6}, {0.85, 1100e6}});
+        Band second = band_of(1, {{0.35, 700e6}, {0.6, 850e6}, {0.85, 1000e6}});
+        for (TunePoint& point : second.points)
+            point.rail += 0.02;
+        near("rail at a point", rail_at({first}, 0.6), 0.72, 1e-12);
+        near("rail between points", rail_at({first}, 0.725), 0.73, 1e-12);
+        near("rail over two bands", rail_at({first, second}, 0.475), 0.72, 1e-12);
+        near("rail over two bands, other order", rail_at({second, first}, 0.475), 0.72, 1e-12);
     });
-    throws("interpolation outside the band", [] { at_frequency(band_of(0, {{0.35, 500e6}, {0.85, 800e6}}), 900e6); });
-    throws("interpolation falling curve", [] { at_frequency(band_of(0, {{0.35, 800e6}, {0.6, 700e6}, {0.85, 600e6}}), 650e6); });
-    throws("no band reaches", [] {
-        int chosen;
-        operating_point({band_of(0, {{0.35, 500e6}, {0.85, 800e6}})}, 985e6, 0.6, chosen);
-    });
+    throws("rail outside the window", [] { rail_at({band_of(0, {{0.35, 500e6}, {0.85, 800e6}})}, 0.9); });
+    throws("rail no bands", [] { rail_at({}, 0.6); });
+    throws("rail vctrl out of order", [] { rail_at({band_of(0, {{0.6, 500e6}, {0.35, 800e6}})}, 0.5); });
 }
 
 void admittance(double r, double c1, double c2, Trace& conductance, Trace& susceptance)
@@ -415,7 +404,7 @@ void test_parameter_file()
 int main()
 {
     test_tune_point();
-    test_interpolation();
+    test_rail();
     test_filter_fit();
     test_settling();
     test_overlap();

@@ -59,41 +59,27 @@ TunePoint tune_point(double vctrl, const Trace& clock, const Trace& rail, double
     return TunePoint{vctrl, double(cycles) / (edges.back() - edges.front()), level};
 }
 
-TunePoint at_frequency(const Band& band, double frequency)
+double rail_at(const std::vector<Band>& bands, double vctrl)
 {
-    const std::vector<TunePoint>& points = band.points;
-    for (std::size_t i = 1; i < points.size(); ++i) {
-        const TunePoint &a = points[i - 1], &b = points[i];
-        if (!(b.vctrl > a.vctrl))
-            throw Error("band " + std::to_string(band.band) + ": vctrl does not ascend");
-        if (!(b.frequency > a.frequency))
-            throw Error("band " + std::to_string(band.band) + ": frequency does not rise with vctrl");
-        if (frequency >= a.frequency && frequency <= b.frequency) {
-            double share = (frequency - a.frequency) / (b.frequency - a.frequency);
-            return TunePoint{a.vctrl + share * (b.vctrl - a.vctrl), frequency, a.rail + share * (b.rail - a.rail)};
+    if (bands.empty())
+        throw Error("rail: no bands");
+    double sum = 0;
+    for (const Band& band : bands) {
+        const std::vector<TunePoint>& points = band.points;
+        bool found = false;
+        for (std::size_t i = 1; i < points.size() && !found; ++i) {
+            const TunePoint &a = points[i - 1], &b = points[i];
+            if (!(b.vctrl > a.vctrl))
+                throw Error("band " + std::to_string(band.band) + ": vctrl does not ascend");
+            if (vctrl >= a.vctrl && vctrl <= b.vctrl) {
+                sum += a.rail + (b.rail - a.rail) * (vctrl - a.vctrl) / (b.vctrl - a.vctrl);
+                found = true;
+            }
         }
+        if (!found)
+            throw Error("band " + std::to_string(band.band) + " has no rail at " + number(vctrl) + " V");
     }
-    throw Error("band " + std::to_string(band.band) + " does not reach " + number(frequency) + " Hz");
-}
-
-TunePoint operating_point(const std::vector<Band>& bands, double frequency, double middle, int& band)
-{
-    band = -1;
-    TunePoint best{};
-    for (const Band& candidate : bands) {
-        if (candidate.points.size() < 2)
-            throw Error("band " + std::to_string(candidate.band) + ": fewer than two tuning points");
-        if (frequency < candidate.points.front().frequency || frequency > candidate.points.back().frequency)
-            continue;
-        TunePoint point = at_frequency(candidate, frequency);
-        if (band < 0 || std::fabs(point.vctrl - middle) < std::fabs(best.vctrl - middle)) {
-            band = candidate.band;
-            best = point;
-        }
-    }
-    if (band < 0)
-        throw Error("no band reaches " + number(frequency) + " Hz");
-    return best;
+    return sum / double(bands.size());
 }
 
 Filter fit_filter(const Trace& conductance, const Trace& susceptance, double low, double high, double split)

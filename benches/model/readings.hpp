@@ -27,11 +27,8 @@ struct Band {
     std::vector<TunePoint> points;
 };
 
-// vctrl and rail at which the band runs at frequency, by linear interpolation; fails outside the curve
-TunePoint at_frequency(const Band& band, double frequency);
-
-// band holding frequency with its vctrl nearest the middle of the window
-TunePoint operating_point(const std::vector<Band>& bands, double frequency, double middle, int& band);
+// mean over the bands of the rail at vctrl, by linear interpolation; fails outside a curve
+double rail_at(const std::vector<Band>& bands, double vctrl);
 
 // R in series with C1, C2 in shunt, fitted to the admittance G + jB of an AC run (traces over
 // frequency in Hz); 1/G is linear in 1/w^2 with intercept R and slope 1/(R C1^2), fitted over
