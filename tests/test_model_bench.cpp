@@ -127,33 +127,22 @@ Band band_of(int number, std::vector<std::pair<double, double>> curve)
     return band;
 }
 
-void test_interpolation()
+void test_rail()
 {
-    guarded("interpolation", [] {
-        Band band = band_of(2, {{0.35, 500e6}, {0.6, 700e6}, {0.85, 800e6}});
-        TunePoint low = at_frequency(band, 600e6), high = at_frequency(band, 750e6);
-        near("interpolated vctrl below the middle", low.vctrl, 0.475, 1e-12);
-        near("interpolated rail below the middle", low.rail, 0.71, 1e-12);
-        near("interpolated vctrl above the middle", high.vctrl, 0.725, 1e-12);
-
-        // both orders, so the nearer to the middle wins and not the first or last
-        Band fast = band_of(1, {{0.35, 900e6}, {0.6, 1000e6}, {0.85, 1100e6}});
-        Band slow = band_of(2, {{0.35, 700e6}, {0.6, 850e6}, {0.85, 1000e6}});
-        int chosen = -1;
-        TunePoint point = operating_point({fast, slow}, 985e6, 0.6, chosen);
-        check("operating band, fast first", chosen == 1, "got " + std::to_string(chosen));
-        near("operating vctrl", point.vctrl, 0.5625, 1e-12);
-        operating_point({slow, fast}, 985e6, 0.6, chosen);
-        check("operating band, slow first", chosen == 1, "got " + std::to_string(chosen));
-        operating_point({slow, fast}, 860e6, 0.6, chosen);
-        check("operating band below the fast band", chosen == 2, "got " + std::to_string(chosen));
+    guarded("rail", [] {
+        // rails 0.70, 0.72, 0.74 at 0.35, 0.60, 0.85 V in the first band, 0.02 V higher in the second
+        Band first = band_of(0, {{0.35, 900e6}, {0.6, 1000e6}, {0.85, 1100e6}});
+        Band second = band_of(1, {{0.35, 700e6}, {0.6, 850e6}, {0.85, 1000e6}});
+        for (TunePoint& point : second.points)
+            point.rail += 0.02;
+        near("rail at a point", rail_at({first}, 0.6), 0.72, 1e-12);
+        near("rail between points", rail_at({first}, 0.725), 0.73, 1e-12);
+        near("rail over two bands", rail_at({first, second}, 0.475), 0.72, 1e-12);
+        near("rail over two bands, other order", rail_at({second, first}, 0.475), 0.72, 1e-12);
     });
-    throws("interpolation outside the band", [] { at_frequency(band_of(0, {{0.35, 500e6}, {0.85, 800e6}}), 900e6); });
-    throws("interpolation falling curve", [] { at_frequency(band_of(0, {{0.35, 800e6}, {0.6, 700e6}, {0.85, 600e6}}), 650e6); });
-    throws("no band reaches", [] {
-        int chosen;
-        operating_point({band_of(0, {{0.35, 500e6}, {0.85, 800e6}})}, 985e6, 0.6, chosen);
-    });
+    throws("rail outside the window", [] { rail_at({band_of(0, {{0.35, 500e6}, {0.85, 800e6}})}, 0.9); });
+    throws("rail no bands", [] { rail_at({}, 0.6); });
+    throws("rail vctrl out of order", [] { rail_at({band_of(0, {{0.6, 500e6}, {0.35, 800e6}})}, 0.5); });
 }
 
 void admittance(double r, double c1, double c2, Trace& conductance, Trace& susceptance)
@@ -295,6 +284,32 @@ void test_chain_delay()
     });
 }
 
+void test_pump_points()
+{
+    const std::string text = "# state code current\nup 8 6.3e-06\ndown 8 -6.4E-06\nup 32 2.5e-05\ndown 32 -2.55e-05\nleak 32 -7.6e-12\n";
+    guarded("pump points", [&] {
+        std::vector<PumpPoint> points = read_pump_points(text, "pump.txt");
+        check("pump point count", points.size() == 5, "got " + std::to_string(points.size()));
+        PumpTable table = pump_table(points, {8, 32});
+        check("pump lines", table.lines.size() == 2 && table.lines[1].code == 32);
+        near("pump up magnitude", table.lines[0].up, 6.3e-6, 1e-12);
+        near("pump down magnitude", table.lines[0].down, 6.4e-6, 1e-12);
+        near("pump leak keeps its sign", table.leak, -7.6e-12, 1e-16);
+    });
+    throws("pump garbled current", [] { read_pump_points("up 8 6.3u\n", "x"); });
+    throws("pump unknown state", [] { read_pump_points("sideways 8 6.3e-6\n", "x"); });
+    throws("pump fractional code", [] { read_pump_points("up 8.5 6.3e-6\n", "x"); });
+    throws("pump short line", [] { read_pump_points("up 8\n", "x"); });
+    throws("pump empty", [] { read_pump_points("# state code current\n", "x"); });
+    throws("pump missing down", [&] { pump_table(read_pump_points("up 8 6.3e-6\nleak 8 0\n", "x"), {8}); });
+    throws("pump missing leak", [&] { pump_table(read_pump_points("up 8 6.3e-6\ndown 8 -6.4e-6\n", "x"), {8}); });
+    throws("pump up and down swapped", [&] { pump_table(read_pump_points("up 8 -6.3e-6\ndown 8 6.4e-6\nleak 8 0\n", "x"), {8}); });
+    throws("pump falling with code", [&] {
+        pump_table(read_pump_points("up 8 6.3e-6\ndown 8 -6.4e-6\nup 16 5e-6\ndown 16 -12e-6\nleak 16 0\n", "x"), {8, 16});
+    });
+    throws("pump point twice", [&] { pump_table(read_pump_points("up 8 6.3e-6\nup 8 6.3e-6\ndown 8 -6.4e-6\nleak 8 0\n", "x"), {8}); });
+}
+
 Parameters sample()
 {
     Parameters p;
@@ -389,11 +404,12 @@ void test_parameter_file()
 int main()
 {
     test_tune_point();
-    test_interpolation();
+    test_rail();
     test_filter_fit();
     test_settling();
     test_overlap();
     test_chain_delay();
+    test_pump_points();
     test_parameter_file();
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
