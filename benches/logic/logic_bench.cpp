@@ -159,6 +159,8 @@ public:
     double frequency_c1() const { return simulator.loop().frequency_c1(); }
 };
 
+long code_of(double ratio) { return std::lround(ratio * 65536); }
+
 double ppm(double frequency, double target) { return (frequency / target - 1) * 1e6; }
 
 bool band_reaches(const Parameters& parameters, int band, double frequency)
@@ -211,8 +213,6 @@ int cold_start(Tally& tally, const Parameters& parameters, const std::string& na
     tally.check(run.read(reg::icp) == run.samples.back().controls.icp, "ICP reads the pump code in use");
     return band;
 }
-
-long code_of(double ratio) { return std::lround(ratio * 65536); }
 
 // from lock at band 2's frequency at vmid, a hop of a few percent that stays in the band
 void in_band_hop(Tally& tally, const Parameters& parameters, const std::string& name, double step)
@@ -625,19 +625,30 @@ void large_down_hop(Tally& tally, const Parameters& parameters)
                 "settled " + fixed(error, 1) + " ppm from target as busy falls");
 }
 
-// a search that starts with C1 and vctrl at a rail must count with both at vmid
-void search_from_rail(Tally& tally, const Parameters& parameters, double level, const std::string& name, int cold_band)
+// a search that starts with C1 and vctrl at a rail must count with both at vmid, and end in
+// the band that the same search from vmid ends in
+int searched_band(const Parameters& parameters, double level, double& forced, bool& locked)
 {
-    tally.begin(name);
+    // the target is band 2's frequency at vmid, so that no near tie between two bands decides
+    long code = code_of(model::ring_frequency(parameters, 2, parameters.vmid) / parameters.fref);
     Run run(parameters);
     run.loop().preset(level, level);
-    run.start(24, 40960, 0);
-    bool locked = run.run_until_locked(60e-6);
-    tally.check(locked, "locked at 985 MHz");
-    double forced = forced_distance(parameters, run, 0);
+    run.start(int(code >> 16), int(code & 0xffff), 0);
+    locked = run.run_until_locked(60e-6);
+    forced = forced_distance(parameters, run, 0);
+    return run.samples.back().controls.band;
+}
+
+void search_from_rail(Tally& tally, const Parameters& parameters, double level, const std::string& name)
+{
+    tally.begin(name);
+    double forced_mid = 0, forced = 0;
+    bool locked_mid = false, locked = false;
+    int reference = searched_band(parameters, parameters.vmid, forced_mid, locked_mid);
+    int band = searched_band(parameters, level, forced, locked);
+    tally.check(locked_mid && locked, "locked at band 2's vmid frequency from vmid and from " + fixed(level, 2) + " V");
     tally.check(forced <= force_tolerance, "C1 and vctrl within " + fixed(forced * 1e3, 2) + " mV of vmid while counting, at most 5");
-    int band = run.samples.back().controls.band;
-    tally.check(band == cold_band, "band " + std::to_string(band) + ", as from vmid (" + std::to_string(cold_band) + ")");
+    tally.check(band == reference, "band " + std::to_string(band) + ", as from vmid (" + std::to_string(reference) + ")");
 }
 
 // the reset test in Icarus, counting output bits that are ever unknown
@@ -686,9 +697,9 @@ int main_bench(int argc, char** argv)
     auto wanted = [&](const std::string& name) { return only.empty() || name.find(only) != std::string::npos; };
 
     Tally tally;
-    int cold_band = -1, band_640 = -1;
-    if (wanted("cold_start_985_dither") || wanted("search_from"))
-        cold_band = cold_start(tally, typical, "cold_start_985_dither", 24, 40960, reg::dither);
+    int band_640 = -1;
+    if (wanted("cold_start_985_dither"))
+        cold_start(tally, typical, "cold_start_985_dither", 24, 40960, reg::dither);
     if (wanted("cold_start_985"))
         cold_start(tally, typical, "cold_start_985", 24, 40960, 0);
     if (wanted("cold_start_n25"))
@@ -716,9 +727,9 @@ int main_bench(int argc, char** argv)
     if (wanted("down_hop_25pct_slow"))
         large_down_hop(tally, slow);
     if (wanted("search_from_c1_at_vdd"))
-        search_from_rail(tally, typical, typical.vdd, "search_from_c1_at_vdd", cold_band);
+        search_from_rail(tally, typical, typical.vdd, "search_from_c1_at_vdd");
     if (wanted("search_from_c1_at_0v"))
-        search_from_rail(tally, typical, 0.0, "search_from_c1_at_0v", cold_band);
+        search_from_rail(tally, typical, 0.0, "search_from_c1_at_0v");
 
     std::cout << "checks: " << tally.checks << ", missed: " << tally.failures << "\n";
     for (const auto& name : tally.missed)
