@@ -8,4 +8,4 @@ The same race stops in-band hops from completing. After a hop from 780 to 850 MH
 
 Silicon has the same race, with metastability added, because the divider edges sit on the reference's rising edge by design (the same cause as R2 for the lock detector's count).
 
-The fix is in the logic: ref_toggle must change half a reference period away from the divider edges, on the falling edge of ref_clk, so that the clk_div domain samples a settled value in lock. The model reproduces the failure with the logic's own RTL, so the logic bench's lock cases with dither on will show it until the fix is in.
+The fix is in the logic: ref_toggle now changes on the falling edge of ref_clk, half a reference period away from the divider edges, so that the clk_div domain samples a settled value in lock. With it the logic bench's cold start at 985 MHz with dither on holds lock with no lol for 200 us in the model.
