@@ -36,11 +36,12 @@ module poptile_logic (
   // falling-edge gray sample lags by one and a half
   localparam int BAND_WAIT = 4;
 
-  // reach of a band around its vmid frequency in 1/256 of that frequency. The ring bench gives
-  // at least 14% either side at slow over the 0.22 V half window. A hop is taken in-band within
-  // 14% less a guard of 1.6% (one count in 64) and 3.5% (vctrl drift over temperature), which
-  // is 9% (23/256). A search fails only beyond 20% (51/256), the widest reach of any corner.
-  localparam int HOP_REACH = 23;
+  // reach of a band around its vmid frequency in 1/256 of that frequency. The slow tuning curves
+  // reach 13.5% above vmid and 14.2% below. A hop is taken in-band within 13.5% less 1.6% for
+  // the count's resolution (one in 64) and 3.5% for the vctrl drift over temperature, which is
+  // 8.4%, so 21/256. A search fails only beyond 20% (51/256), about the reach of the typical
+  // bands, so that only a target that no band reaches fails.
+  localparam int HOP_REACH = 21;
   localparam int CAL_REACH = 51;
   localparam logic [7:0] COUNT_LOW = 8'((64 * 256 + 256 + CAL_REACH - 1) / (256 + CAL_REACH));
   localparam logic [7:0] COUNT_HIGH = 8'((64 * 256) / (256 - CAL_REACH));

@@ -56,7 +56,7 @@ With CTRL.auto_relock set, each event that sets lol starts a new search from vmi
 
 A hop is a write of INT and FRAC followed by CTRL with hop set. It is refused while busy, or when the new ratio lies outside 13.75 to 25. An accepted hop keeps the running INT, FRAC and band as the fallback, clears locked, restarts the lock detector and raises busy. busy falls once lock is reported and at least 240 reference cycles (6 us) have passed since the hop, or since the release after a search, so that the tile never lowers its voltage under a clock that has not yet moved.
 
-A hop is taken in-band when the new ratio lies within 9% of the searched band's ratio at vmid. The ratio then moves at clk_div edges with the output running. An upward hop ramps the ratio over 40 divider edges (1 us), to avoid overshooting the target. While slips are seen during an in-band hop the pump code is tripled, held at 127, and it returns to the table code after 64 cycles without a slip or when busy falls. Any other hop gates the output and searches again.
+A hop is taken in-band when the new ratio lies within 8.2% (21/256) of the searched band's ratio at vmid. The ratio then moves at clk_div edges with the output running. An upward hop ramps the ratio over 40 divider edges (1 us), to avoid overshooting the target. While slips are seen during an in-band hop the pump code is tripled, held at 127, and it returns to the table code after 64 cycles without a slip or when busy falls. Any other hop gates the output and searches again.
 
 ## Status and refused writes
 
@@ -77,8 +77,8 @@ A write of INT outside 13 to 25, a start or hop whose ratio lies outside 13.75 t
 | bias wait | 80 cycles | 2 us for the bias to start |
 | force wait | 48 cycles | the force network settles C1 from a rail to 5 mV of vmid in 4.8 time constants, 0.87 us at the slow corner's 0.18 us (filter bench) |
 | band wait | 4 cycles | the divider period in flight ends within one reference cycle, and the gray sample lags by one and a half |
-| in-band reach | 9% of the band's vmid frequency | the ring bench gives at least 14% either side at slow over the 0.22 V half window, less one count in 64 (1.6%) and the 3.5% that vctrl moves over temperature |
-| search failure | 20% | the widest reach of any band at any corner, so that only a target no band reaches fails |
+| in-band reach | 8.2% of the band's vmid frequency | the slow tuning curves reach 13.5% above vmid and 14.2% below, less one count in 64 (1.6%) and the 3.5% that vctrl moves over temperature |
+| search failure | 20% | about the reach of the typical bands (17 to 18%), so that only a target that no band reaches fails |
 | lock window | 128 cycles | 3.2 us without a slip |
 | minimum busy | 240 cycles | 6 us, the in-band hop limit |
 | time-out | 480 cycles | 12 us, the cross-band hop limit |

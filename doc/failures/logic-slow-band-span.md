@@ -2,6 +2,6 @@
 
 The logic bench's case of a 25% downward in-band hop at slow, with auto_relock on, ends in a search. Its ring is the committed slow parameter file, in which the bands span 1.323 (band 0) to 1.332 (band 7) over the window, reaching 14.2 to 14.5% below their vmid frequency and 13.5 to 13.8% above it. A hop to 75% of the starting frequency needs a span of 1.333, so no band at slow holds both ends. The case uses band 2 (629.8 to 835.9 MHz, 1.327), the widest with both ends inside 0.55 to 1.0 GHz, and its ends fall just outside it (837.8 to 628.4 MHz).
 
-The logic also takes a hop in-band only when the new ratio lies within 9% of the band's ratio at vmid, which is the slow reach of about 14% less 1.6% for the count's resolution and 3.5% for the vctrl drift over temperature. The case's first hop, from band 2's vmid frequency of 735.5 MHz up to 837.8 MHz (13.9%), is therefore already a cross-band hop.
+The logic also takes a hop in-band only when the new ratio lies within 8.2% of the band's ratio at vmid, which is the slow reach above vmid of 13.5% less 1.6% for the count's resolution and 3.5% for the vctrl drift over temperature. The case's first hop, from band 2's vmid frequency of 735.5 MHz up to 837.8 MHz (13.9%), is therefore already a cross-band hop.
 
-A wider in-band reach was tried on the typical parameter file. At 15.6% the typical 25% hop stayed in band 4 and settled in 6.1 us, but the model's in-band hops then took up to 6.275 us against the 6 us limit (910 to 760 MHz in band 2), and an upward hop from 585 to 795 MHz peaked 2.0% above its target against 0.5%. At 10.9% and 12.5% the typical hops settled within 5.6 and 5.725 us with a 0.013% peak. The reach stays at 9%, because the binding in-band hop row and the upward peak limit weigh more than this case, and the case stays in as a miss. It can pass only with bands that span more than 1.333 at slow, and even then only with an in-band reach near 14.3%, which leaves no guard for the count or for temperature.
+A wider in-band reach was tried on the typical parameter file. At 15.6% the typical 25% hop stayed in band 4 and settled in 6.1 us, but the model's in-band hops then took up to 6.275 us against the 6 us limit (910 to 760 MHz in band 2), and an upward hop from 585 to 795 MHz peaked 2.0% above its target against 0.5%. At 10.9% and 12.5% the typical hops settled within 5.6 and 5.725 us with a 0.013% peak. The reach stays at 8.2%, because the binding in-band hop row and the upward peak limit weigh more than this case, and the case stays in as a miss. It can pass only with bands that span more than 1.333 at slow, and even then only with an in-band reach near 14.3%, which leaves no guard for the count or for temperature.
