@@ -204,3 +204,23 @@ The model bench measures the blocks at its corner and writes one text file, whic
 | pfd_reset | s | width of the UP and DN overlap with reference and divider in phase |
 | divider_delay | s | from the ring edge that ends a count to the clk_div rising edge |
 | noise keys | | written by the noise measurement and described with it |
+
+### Noise keys
+
+The noise measurement (benches/model/noise.cpp) runs at the band and vctrl that give 985 MHz at the corner, with the pump code of the table, and appends the keys below. Each spectrum is a list of frequency and density pairs at ascending offsets, single-sided. Every jitter figure built from these keys is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+The ring's phase noise is free-running. Its impulse sensitivity function comes from one transient of the ring chain with 20 charge kicks of 2 fC into n2 at phases spread over the cycle, then 4 into the rail, each 6 cycles apart, read as the lasting shift of the n2 edges against an unkicked run of the same deck. The device noise comes from .noise at the cycle's bias points, with out, n2, n3 and the rail held at their levels at each kick's phase through noiseless 1 ohm resistors, so that each device's short-circuit noise current into n2 is read alone. A device acts through the sensitivity of n2 less that of the node its current leaves (the rail for the stages' pmos). White noise enters through the cycle mean of the sensitivity squared times the density at 1 GHz, and flicker noise through the squared cycle mean of the sensitivity times the root of the density above that floor, device by device. The three stages are alike apart from the buffer's 40 fF input on out, so n2's share is counted three times. The larger load on out lowers its sensitivity, so this overstates out's share a little. The other sources are .noise at the lock point, with the ring's nodes held at their cycle means.
+
+| Key | Values | Meaning |
+|---|---|---|
+| noise_carrier | Hz | ring frequency at the measured point |
+| noise_point | band vctrl code | band, vctrl (V) and pump code of that point |
+| noise_ring | f S pairs | free-running ring phase noise S_phi (rad^2/Hz) |
+| noise_pump | f S pairs | pump output current noise (A^2/Hz) with UP and DN both on, bias in the deck, output held at vctrl |
+| noise_pump_single | f S pairs | the same with one branch on, the mean of UP alone and DN alone |
+| noise_pump_current | A | UP current in the noise deck |
+| noise_filter_r | f S pairs | noise voltage in series with the filter resistor (V^2/Hz) |
+| noise_vctrl | f S pairs | bias, vtoi and the ring's current source referred to vctrl (V^2/Hz) |
+| noise_isf | node, then phase shift pairs | lasting timing shift of the ring's edges per charge kicked into that ring node (s/C, positive late), phase 0 to 1 from a rising mid-swing crossing of n2; one line a node, for the record |
+
+The loop model shapes each source by its transfer to the output: the ring's phase noise high-passed by the loop, the pump current low-passed, the resistor and vctrl noise through the filter and the ring's gain. The modulator's quantization noise is taken from the MASH's own ratio sequence, with dither as the chip runs it. The pump is taken to carry its both-on noise for the PFD reset width and its single-branch noise for the mean quantization phase error each reference cycle. The noise deck holds ref_clk still, so the bias's switched-capacitor trim does not act and the pump runs at about three quarters of its current in the loop. Its densities are therefore scaled in proportion to the pump current that the model takes at the code.
