@@ -114,6 +114,20 @@ void parameter_file()
     throws("key twice", [&] { parse(text + "vdd 1.2\n"); });
     throws("number with a tail", [&] { parse(text + "noise_x 1\nfilter_r 9k4\n"); });
     throws("tune with four points", [&] { parse(text + "tune 3 0.35 1e9 0.5 1.1e9 0.7 1.2e9 0.85 1.3e9\n"); });
+    std::string rails = "pump_rail 0.75\n";
+    for (int band = 0; band < 8; ++band)
+        rails += "rail " + std::to_string(band) + " 0.35 0.72 0.475 0.75 0.6 0.78 0.725 0.80 0.85 0.82\n";
+    guarded("rails scale the pump", [&] {
+        Parameters p = parse(text + rails);
+        near("pump scale at 0.475 V", pump_scale(p, 3, 0.475), 1.0, 1e-12);
+        near("pump scale between points", pump_scale(p, 3, 0.6625), 0.79 / 0.75, 1e-12);
+        near("pump scale held above the window", pump_scale(p, 3, 1.0), 0.82 / 0.75, 1e-12);
+        near("no rails, no scale", pump_scale(parse(text), 3, 0.6), 1.0, 0);
+        near("operating point carries the scale", operating_point(p, 2, 40, 24, 0.6).icp, 30e-6 * 0.78 / 0.75, 1e-12);
+    });
+    throws("rails without pump_rail", [&] { parse(text + rails.substr(rails.find('\n') + 1)); });
+    throws("pump_rail without rails", [&] { parse(text + "pump_rail 0.75\n"); });
+    throws("rails for seven bands", [&] { parse(text + rails.substr(0, rails.rfind("rail 7"))); });
     guarded("noise keys kept", [&] {
         Parameters p = parse(text + "noise_ring_isf 0.1 0.2 0.3\nnoise_ring_isf 0.4\n");
         check("noise lines kept", p.noise.count("noise_ring_isf") == 2);
@@ -430,7 +444,8 @@ void linearisation()
 void pump_table()
 {
     Parameters p = read_parameters("tests/cases/model_unit.params");
-    int code = design_code(p, 2, 24.625);
+    double v = vctrl_for(p, 2, 985e6);
+    int code = design_code(p, 2, 24.625, v);
     double below = margins(p, operating_point(p, 2, code - 1, 24.625)).unity;
     double above = margins(p, operating_point(p, 2, code + 1, 24.625)).unity;
     check("design code brackets 0.85 MHz", below < design_bandwidth && above > design_bandwidth);
@@ -450,8 +465,9 @@ void step_response()
 {
     Parameters p = read_parameters("tests/cases/model_unit.params");
     double ratio = 24.625;
-    int band = 2, code = design_code(p, band, ratio);
+    int band = 2;
     double v = vctrl_for(p, band, ratio * p.fref);
+    int code = design_code(p, band, ratio, v);
     FracStep step;
     step.band = band;
     step.icp = code;

@@ -174,6 +174,8 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
 {
     Evaluation result;
     auto& log = result.log;
+    if (parameters.pump_rail <= 0)
+        log.push_back("pump current held at its measured value: the file gives no ring rail");
 
     // search coverage
     std::vector<double> targets;

@@ -137,6 +137,21 @@ PumpCurrent pump_current(const Parameters& parameters, int code)
     return {std::max(0.0, a.up + (b.up - a.up) * x), std::max(0.0, a.down + (b.down - a.down) * x)};
 }
 
+double pump_scale(const Parameters& parameters, int band, double vctrl)
+{
+    if (parameters.pump_rail <= 0)
+        return 1;
+    const auto& curve = parameters.rail.at(band);
+    double v = std::clamp(vctrl, parameters.window_low, parameters.window_high);
+    std::size_t above = 1;
+    while (above + 1 < curve.size() && curve[above].vctrl < v)
+        ++above;
+    const auto& a = curve[above - 1];
+    const auto& b = curve[above];
+    double rail = a.rail + (b.rail - a.rail) * (v - a.vctrl) / (b.vctrl - a.vctrl);
+    return rail / parameters.pump_rail;
+}
+
 FilterSegment::FilterSegment(const Parameters& parameters, FilterState start, double current, bool forced)
     : vmid(parameters.vmid), c1(parameters.filter_c1), c2(parameters.filter_c2)
 {

@@ -88,7 +88,8 @@ double Loop::current() const
     double current = parameters_.pump_leak;
     if (controls_.cp_en && (up || down)) {
         PumpCurrent pump = pump_current(parameters_, controls_.icp);
-        current += (up ? pump.up : 0) - (down ? pump.down : 0);
+        double scale = pump_scale(parameters_, controls_.band, state.vctrl);
+        current += scale * ((up ? pump.up : 0) - (down ? pump.down : 0));
     }
 
     // the pump has no headroom beyond the rails

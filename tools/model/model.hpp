@@ -27,6 +27,11 @@ struct TunePoint {
     double frequency;
 };
 
+struct RailPoint {
+    double vctrl;
+    double rail;
+};
+
 struct PumpPoint {
     int code;
     double up;
@@ -51,6 +56,10 @@ struct Parameters {
     double force_tau = 0;
     double pfd_reset = 0;
     double divider_delay = 0;
+
+    // ring rail over vctrl per band, and the rail of the pump lines; both or neither
+    std::array<std::vector<RailPoint>, 8> rail;
+    double pump_rail = 0;
 
     // noise_ keys in file order, each line's values as written
     std::multimap<std::string, std::vector<std::string>> noise;
@@ -78,6 +87,10 @@ struct PumpCurrent {
 
 // linear between measured codes, extended from the nearest two outside them
 PumpCurrent pump_current(const Parameters& parameters, int code);
+
+// the pump's unit current follows the ring rail: rail at the band and vctrl over the rail of the
+// pump lines, 1 where the file gives no rails
+double pump_scale(const Parameters& parameters, int band, double vctrl);
 
 // filter: R from vctrl to the C1 node, C1 and C2 to ground, constant current into vctrl.
 // With force_mid both nodes relax towards vmid with force_tau.
@@ -349,7 +362,9 @@ struct OperatingPoint {
     double icp;
 };
 
+// at the vctrl where the band runs at ratio x fref, clamped to the window, or at a given vctrl
 OperatingPoint operating_point(const Parameters& parameters, int band, int code, double ratio);
+OperatingPoint operating_point(const Parameters& parameters, int band, int code, double ratio, double vctrl);
 
 // open-loop gain of the sampled loop at a frequency: charge impulses at the reference
 // edges through the filter and ring, read by the divider after its delay
@@ -375,8 +390,8 @@ struct PumpTable {
     int design_band;
 };
 
-// code whose unity-gain frequency lies nearest design_bandwidth
-int design_code(const Parameters& parameters, int band, double ratio);
+// code whose unity-gain frequency at the vctrl lies nearest design_bandwidth
+int design_code(const Parameters& parameters, int band, double ratio, double vctrl);
 PumpTable design_pump_table(const Parameters& parameters);
 void write_pump_table(const PumpTable& table, const std::string& parameters_path, const std::string& commit, const std::string& path);
 double read_design_product(const std::string& table_path);

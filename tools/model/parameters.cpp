@@ -75,7 +75,7 @@ Parameters parse_parameters(std::istream& text, const std::string& name)
     Parameters parameters;
     parameters.source = name;
     std::set<std::string> seen;
-    std::array<bool, 8> tuned{};
+    std::array<bool, 8> tuned{}, railed{};
     std::set<int> pump_codes;
 
     std::string raw;
@@ -139,6 +139,28 @@ Parameters parse_parameters(std::istream& text, const std::string& name)
                     line.fail("frequency falls as vctrl rises");
                 curve.push_back(point);
             }
+        } else if (line.key == "rail") {
+            if (line.values.size() < 11 || line.values.size() % 2 != 1)
+                line.fail("expected a band and at least five vctrl and rail pairs");
+            int band = line.integer_at(0);
+            if (band < 0 || band > 7)
+                line.fail("band outside 0 to 7");
+            if (railed[band])
+                line.fail("band " + std::to_string(band) + " given twice");
+            railed[band] = true;
+            auto& curve = parameters.rail[band];
+            for (std::size_t i = 1; i < line.values.size(); i += 2) {
+                RailPoint point{line.number_at(i), line.number_at(i + 1)};
+                if (point.rail <= 0)
+                    line.fail("rail must be positive");
+                if (!curve.empty() && point.vctrl <= curve.back().vctrl)
+                    line.fail("vctrl not ascending");
+                curve.push_back(point);
+            }
+        } else if (line.key == "pump_rail") {
+            if (!seen.insert(line.key).second)
+                line.fail("given twice");
+            parameters.pump_rail = line.positive();
         } else if (line.key == "pump") {
             line.expect(3);
             PumpPoint point{line.integer_at(0), line.number_at(1), line.number_at(2)};
@@ -182,6 +204,17 @@ Parameters parse_parameters(std::istream& text, const std::string& name)
             throw Error(name + ": tune band " + std::to_string(band) + " does not span the window");
         if (!(ring_frequency(parameters, band, parameters.window_high) > ring_frequency(parameters, band, parameters.window_low)))
             throw Error(name + ": tune band " + std::to_string(band) + " does not rise over the window");
+    }
+    int rails = int(std::count(railed.begin(), railed.end(), true));
+    if (rails != 0 && rails != 8)
+        throw Error(name + ": rail lines for " + std::to_string(rails) + " of the eight bands");
+    if ((rails == 8) != seen.count("pump_rail"))
+        throw Error(name + ": rail lines and pump_rail must come together");
+    for (int band = 0; band < 8 && rails == 8; ++band) {
+        const auto& curve = parameters.rail[band];
+        double slack = 1e-6;
+        if (curve.front().vctrl > parameters.window_low + slack || curve.back().vctrl < parameters.window_high - slack)
+            throw Error(name + ": rail band " + std::to_string(band) + " does not span the window");
     }
     if (parameters.pump.size() < 2)
         throw Error(name + ": fewer than two pump lines");

@@ -16,9 +16,9 @@ constexpr double last_ratio = 25;
 constexpr double lock_frequency = 985e6;
 const char product_label[] = "design loop-gain product ";
 
-double unity_at(const Parameters& parameters, int band, int code, double ratio)
+double unity_at(const Parameters& parameters, int band, int code, double ratio, double vctrl)
 {
-    return margins(parameters, operating_point(parameters, band, code, ratio)).unity;
+    return margins(parameters, operating_point(parameters, band, code, ratio, vctrl)).unity;
 }
 
 // the band the search keeps: the one whose vmid frequency lies nearest the target
@@ -34,20 +34,20 @@ int searched_band(const Parameters& parameters, double frequency)
 
 }
 
-int design_code(const Parameters& parameters, int band, double ratio)
+int design_code(const Parameters& parameters, int band, double ratio, double vctrl)
 {
     int low = 1, high = 127;
-    if (unity_at(parameters, band, high, ratio) < design_bandwidth)
+    if (unity_at(parameters, band, high, ratio, vctrl) < design_bandwidth)
         return high;
     while (high - low > 1) {
         int middle = (low + high) / 2;
-        if (unity_at(parameters, band, middle, ratio) < design_bandwidth)
+        if (unity_at(parameters, band, middle, ratio, vctrl) < design_bandwidth)
             low = middle;
         else
             high = middle;
     }
-    double below = std::fabs(std::log(unity_at(parameters, band, low, ratio) / design_bandwidth));
-    double above = std::fabs(std::log(unity_at(parameters, band, high, ratio) / design_bandwidth));
+    double below = std::fabs(std::log(unity_at(parameters, band, low, ratio, vctrl) / design_bandwidth));
+    double above = std::fabs(std::log(unity_at(parameters, band, high, ratio, vctrl) / design_bandwidth));
     return below < above ? low : high;
 }
 
@@ -58,7 +58,9 @@ PumpTable design_pump_table(const Parameters& parameters)
         for (int integer = 13; integer <= 25; ++integer)
             for (int quarter = 0; quarter < 4; ++quarter) {
                 double ratio = std::clamp(integer + quarter / 4.0 + 1.0 / 8, first_ratio, last_ratio);
-                table.code[band][integer - 13][quarter] = design_code(parameters, band, ratio);
+                double frequency = ratio * parameters.fref;
+                double vctrl = searched_band(parameters, frequency) == band ? vctrl_for(parameters, band, frequency) : parameters.vmid;
+                table.code[band][integer - 13][quarter] = design_code(parameters, band, ratio, vctrl);
             }
 
     double ratio = lock_frequency / parameters.fref;

@@ -7,12 +7,17 @@ namespace model {
 
 OperatingPoint operating_point(const Parameters& parameters, int band, int code, double ratio)
 {
-    // a target outside the band's reach sits at the window end, with the end piece's gain
+    return operating_point(parameters, band, code, ratio, vctrl_for(parameters, band, ratio * parameters.fref));
+}
+
+OperatingPoint operating_point(const Parameters& parameters, int band, int code, double ratio, double vctrl)
+{
+    // at the window ends, the end piece's gain
     double margin = 1e-9;
-    double vctrl = vctrl_for(parameters, band, ratio * parameters.fref);
     vctrl = std::clamp(vctrl, parameters.window_low + margin, parameters.window_high - margin);
     PumpCurrent pump = pump_current(parameters, code);
-    return {band, ratio, vctrl, ring_gain(parameters, band, vctrl), 0.5 * (pump.up + pump.down)};
+    double scale = pump_scale(parameters, band, vctrl);
+    return {band, ratio, vctrl, ring_gain(parameters, band, vctrl), scale * 0.5 * (pump.up + pump.down)};
 }
 
 // A charge icp x e at reference edge 0 moves the divider edge k by g(kT - divider_delay),

@@ -198,6 +198,8 @@ The model bench measures the blocks at its corner and writes one text file, whic
 | vmid | V | level that the force network holds, measured |
 | tune | band, then vctrl f pairs | tuning curve of one band, ascending vctrl, at least five points spanning the window; one line a band, eight lines |
 | pump | code i_up i_dn | pump output current magnitudes at one code with the bias in the deck, at vmid; several lines |
+| rail | band, then vctrl and rail pairs | ring rail of one band over the window, ascending vctrl, at least five points spanning it; one line a band, eight lines, together with pump_rail or not at all |
+| pump_rail | V | ring rail at which the pump lines were measured; the pump's unit current is scaled by the rail over this |
 | pump_leak | A | current into vctrl with cp_en low, positive charging |
 | filter_r, filter_c1, filter_c2 | ohm, F, F | the filter's passives at the corner and temperature |
 | force_tau | s | time constant of C1 towards vmid while force_mid is high |
