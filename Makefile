@@ -100,7 +100,7 @@ $(BIN)/test_logic_bench: tests/test_logic_bench.cpp $(LOGIC_CHECKS) | $(BIN)
 PUMP_PARAMETERS ?= tests/cases/model_typ.params
 
 pump-table: $(BIN)/pump_table
-	$(BIN)/pump_table $(PUMP_PARAMETERS) $$(git rev-parse --short HEAD) rtl/pump_table.svh
+	$(BIN)/pump_table $(PUMP_PARAMETERS) "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- tools/model $(PUMP_PARAMETERS) || echo ' with uncommitted changes')" rtl/pump_table.svh
 
 # sizing tables, committed with their generator
 tables: $(BIN)/sweep
