@@ -555,6 +555,21 @@ void cold_start()
     check("locked in STATUS", simulator.read(reg::status) & 1);
 }
 
+void evaluation()
+{
+    // the unit loop runs through the typical table, so only the counts and the shape are known
+    Parameters p = read_parameters("tests/cases/model_unit.params");
+    Evaluation result = evaluate(p);
+    check("every search target run from both starts", result.search_targets == 2 * (91 + 16));
+    check("no search miss in the unit loop", result.search_misses == 0);
+    for (const auto& figure : result.figures())
+        check("figure " + figure.name + " finite", std::isfinite(figure.value));
+    check("bandwidth ordered", result.bw_min_mhz > 0.3 && result.bw_min_mhz <= result.bw_max_mhz && result.bw_max_mhz < 2);
+    check("hops measured", result.hop_settle_us > 1 && result.crossband_hop_us > result.hop_settle_us);
+    check("speed measured", result.cycles_per_second > 1000);
+    throws("evaluation without its pump table", [&] { evaluate(p, EvaluationOptions{"build/no_such_table.svh"}); });
+}
+
 }
 
 int main()
@@ -570,6 +585,7 @@ int main()
     guarded("frac step", step_response);
     guarded("measurements", measurements);
     guarded("cold start", cold_start);
+    guarded("evaluation", evaluation);
     std::cout << "test_model: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }

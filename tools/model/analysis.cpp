@@ -174,6 +174,7 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
 {
     Evaluation result;
     auto& log = result.log;
+    double design = read_design_product(options.pump_table);
     if (parameters.pump_rail <= 0)
         log.push_back("pump current held at its measured value: the file gives no ring rail");
 
@@ -336,7 +337,6 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
         if (!search.done || search.cal_fail)
             throw Error("evaluate: the search at 985 MHz did not finish");
         double product = loop_gain_product(parameters, operating_point(parameters, search.band, search.icp, code.ratio()));
-        double design = read_design_product(options.pump_table);
         result.loop_gain_error_pct = std::fabs(product / design - 1) * 100;
         log.push_back("loop-gain product at 985 MHz: band " + std::to_string(search.band) + " code " + std::to_string(search.icp) + ", "
                       + format(product / 1e6) + " MHz against " + format(design / 1e6) + " MHz designed");
