@@ -9,3 +9,5 @@ The same race stops in-band hops from completing. After a hop from 780 to 850 MH
 Silicon has the same race, with metastability added, because the divider edges sit on the reference's rising edge by design (the same cause as R2 for the lock detector's count).
 
 The fix is in the logic: ref_toggle must change half a reference period away from the divider edges, on the falling edge of ref_clk, so that the clk_div domain samples a settled value in lock. The model reproduces the failure with the logic's own RTL, so the logic bench's lock cases with dither on will show it until the fix is in.
+
+The logic now moves ref_toggle on the falling edge of ref_clk. With that logic the model shows no lol in the dithered lock at 985 MHz, in the unit-test loop or in the typical loop (tests/cases/model_typ.params), and the hop from 780 to 850 MHz locks at 4.1 us and holds, although the phase error still changes sign on five consecutive cycles in both dithered runs.
