@@ -84,3 +84,25 @@ A write of INT outside 13 to 25, a start or hop whose ratio lies outside 13.75 t
 | time-out | 480 cycles | 12 us, the cross-band hop limit |
 | boost hold | 64 cycles | 1.6 us without a slip |
 | watchdog | 5 divider edges | more than four divider edges without a reference edge |
+
+## Verification
+
+The reset test (tests/logic_reset_tb.sv) holds rst_n low and drives every input, both clocks included, with random levels, x and z. It then releases rst_n with reg_we low and the address and data still random, and checks each of the 40 output bits at 2800 points. It counts the output bits that are ever unknown. `make rtl-test` runs it in Icarus, and `make logic-lint` lints the logic in Verilator and synthesises it in Yosys with a check for latches.
+
+The logic bench (benches/logic) runs the reset test and then sixteen cases around the loop model, with the Verilated logic in the loop. It reads the model parameter files of the typical and slow corners from tests/cases, and prints failures (checks missed), cases and reset_unknown_outputs. A case that misses stays in and is listed at the end of its printout.
+
+| Case | Checks |
+|---|---|
+| cold_start_985_dither, cold_start_985, cold_start_n25, cold_start_640 | lock within 10 us of the release, clk_en low until lock, no lol over 200 us, within 100 ppm, a band that reaches the target, BAND and ICP read what is in use |
+| in_band_hop_up, in_band_hop_down | 4% from band 2's vmid frequency: locked cleared as the hop is taken, busy for at least 240 cycles and until lock, within 100 ppm as busy falls, output running and band kept, upward peak at most 0.5% |
+| cross_band_hop | 985 to 640 MHz: clk_en low from the hop to lock, cp_en low while forced, C1 and vctrl within 5 mV of vmid while counting, the band of a cold search at 640 MHz, within 100 ppm as busy falls |
+| hop_refused_while_busy | bad_code set, CTRL unchanged, locked at the first hop's frequency |
+| bad_code | INT 26, 12 and 0x8018, hops to N 13.5 and 25 + 1/65536, and a start at N 13: bad_code set and every other register unchanged, the loop undisturbed |
+| cal_fail | a ring slowed so that band 0 reaches only 884 MHz, hop from 600 MHz to 1 GHz: cal_fail set, INT, FRAC and band restored, output gated until the old frequency relocks within 30 us |
+| reference_stopped | reference stopped for 20 us: lol and locked cleared within 1 us, relock after the restart |
+| divider_drops_edges | a divider that fails 8% above the target and 60 dropped edges: lol, a search with the output gated, relock with the limit still in place |
+| boost_saturates | the table's highest code and a 7% in-band hop into a band that reaches only 4%: the boosted code is three times the table code, held at 127 |
+| down_hop_25pct_slow | slow parameter file, auto_relock on: a 25% downward hop taken in-band and settled within the 12 us time-out |
+| search_from_c1_at_vdd, search_from_c1_at_0v | C1 and vctrl within 5 mV of vmid while counting, the band of the same search from vmid |
+
+Run on the committed parameter files, the bench misses 5 of 122 checks. The 25% downward hop at slow cannot stay in one band (doc/failures/logic-slow-band-span.md), and the searches that start at a rail and the cross-band hop count with C1 up to 205 mV from vmid, because the parameter files carry the force time constant of the network before it was made stiffer (doc/failures/logic-force-wait.md). The reset test finds no unknown output bit.
