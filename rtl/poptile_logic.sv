@@ -531,8 +531,11 @@ module poptile_logic (
               end else if (slip_lost) begin
                 locked_reg <= 1'b0;
               end else if (lock_gained) begin
+                // the detector's reference difference was taken while the loop still settled,
+                // so it is taken again here to leave a whole count of margin either side
                 locked_reg <= 1'b1;
                 clk_en <= 1'b1;
+                detect_restart <= 1'b1;
               end
 
               // rearmed once the divider side has cleared its trip

@@ -504,6 +504,30 @@ void divider_drops(Tally& tally, const Parameters& parameters)
     tally.check(std::fabs(error) <= settled_ppm, "back at 985 MHz, " + fixed(error, 1) + " ppm");
 }
 
+// with the pump off and vctrl moved 0.5% off the target, the count moves by two within 400
+// cycles, which the lock detector must report
+void off_frequency(Tally& tally, const Parameters& parameters)
+{
+    tally.begin("off_frequency_sets_lol");
+    Run run(parameters);
+    run.start(24, 40960, 0);
+    if (!tally.check(run.run_until_locked(60e-6), "locked at 985 MHz"))
+        return;
+    double target = ratio_of(24, 40960) * parameters.fref;
+    int band = run.samples.back().controls.band;
+    std::uint16_t ctrl = run.read(reg::ctrl);
+    run.write(reg::icp, 0);
+    run.write(reg::ctrl, ctrl | reg::icp_override);
+    double vctrl = model::vctrl_for(parameters, band, 1.005 * target);
+    run.loop().preset(vctrl, vctrl);
+    double moved = run.now();
+    tally.check(run.samples.back().controls.icp == 0, "pump code 0");
+    bool lost = run.run_until([&] { return run.status().lol; }, 30e-6);
+    tally.check(lost && !run.status().locked, "lol set and locked cleared, " +
+                (lost ? fixed((run.now() - moved) * 1e6, 2) + " us" : std::string("never")) + " after the move");
+    tally.note("ring at " + fixed((run.loop().ring_frequency_now() / target - 1) * 100, 3) + "% from the target");
+}
+
 logic_checks::TableEntry highest_table_code(const std::string& path)
 {
     std::ifstream file(path);
@@ -718,6 +742,8 @@ int main_bench(int argc, char** argv)
         bad_codes(tally, typical);
     if (wanted("cal_fail"))
         unreachable(tally, typical);
+    if (wanted("off_frequency_sets_lol"))
+        off_frequency(tally, typical);
     if (wanted("reference_stopped"))
         reference_stop(tally, typical);
     if (wanted("divider_drops_edges"))

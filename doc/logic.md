@@ -40,7 +40,7 @@ With CTRL.band_override set the search is skipped, and the written band is used 
 
 ## Lock detection
 
-The lock detector takes the difference of the clk_div and ref_clk edge counts at each restart. A move of that difference by two or more is a slip. Lock is reported when no slip has been seen for 128 reference cycles. The detector restarts at each release and at each accepted hop.
+The lock detector takes the difference of the clk_div and ref_clk edge counts at each restart. A move of that difference by two or more is a slip. Lock is reported when no slip has been seen for 128 reference cycles, and the difference is taken again at that moment, because the one taken at the restart may date from the loop's settling and leave less than a count of margin. The detector restarts at each release and at each accepted hop.
 
 The watchdog counts clk_div edges that see no reference edge, and trips on the fifth. Its trip reaches locked and lol directly, because no ref_clk edge may come while the reference is stopped. The ref_clk side then records lol, disarms the watchdog until its trip has cleared, and rearms it.
 
@@ -89,7 +89,7 @@ A write of INT outside 13 to 25, a start or hop whose ratio lies outside 13.75 t
 
 The reset test (tests/logic_reset_tb.sv) holds rst_n low and drives every input, both clocks included, with random levels, x and z. It then releases rst_n with reg_we low and the address and data still random, and checks each of the 40 output bits at 2800 points. It counts the output bits that are ever unknown. `make rtl-test` runs it in Icarus, and `make logic-lint` lints the logic in Verilator and synthesises it in Yosys with a check for latches.
 
-The logic bench (benches/logic) runs the reset test and then sixteen cases around the loop model, with the Verilated logic in the loop. It reads the model parameter files of the typical and slow corners from tests/cases, and prints failures (checks missed), cases and reset_unknown_outputs. A case that misses stays in and is listed at the end of its printout.
+The logic bench (benches/logic) runs the reset test and then seventeen cases around the loop model, with the Verilated logic in the loop. It reads the model parameter files of the typical and slow corners from tests/cases, and prints failures (checks missed), cases and reset_unknown_outputs. A case that misses stays in and is listed at the end of its printout.
 
 | Case | Checks |
 |---|---|
@@ -97,6 +97,7 @@ The logic bench (benches/logic) runs the reset test and then sixteen cases aroun
 | in_band_hop_up, in_band_hop_down | 4% from band 2's vmid frequency: locked cleared as the hop is taken, busy for at least 240 cycles and until lock, within 100 ppm as busy falls, output running and band kept, upward peak at most 0.5% |
 | cross_band_hop | 985 to 640 MHz: clk_en low from the hop to lock, cp_en low while forced, C1 and vctrl within 5 mV of vmid while counting, the band of a cold search at 640 MHz, within 100 ppm as busy falls |
 | hop_refused_while_busy | bad_code set, CTRL unchanged, locked at the first hop's frequency |
+| off_frequency_sets_lol | pump code 0 by override and vctrl moved 0.5% off the target: lol set and locked cleared |
 | bad_code | INT 26, 12 and 0x8018, hops to N 13.5 and 25 + 1/65536, and a start at N 13: bad_code set and every other register unchanged, the loop undisturbed |
 | cal_fail | a ring slowed so that band 0 reaches only 884 MHz, hop from 600 MHz to 1 GHz: cal_fail set, INT, FRAC and band restored, output gated until the old frequency relocks within 30 us |
 | reference_stopped | reference stopped for 20 us: lol and locked cleared within 1 us, relock after the restart |
@@ -105,4 +106,4 @@ The logic bench (benches/logic) runs the reset test and then sixteen cases aroun
 | down_hop_25pct_slow | slow parameter file, auto_relock on: a 25% downward hop taken in-band and settled within the 12 us time-out |
 | search_from_c1_at_vdd, search_from_c1_at_0v | C1 and vctrl within 5 mV of vmid while counting, the band of the same search from vmid |
 
-Run on the committed parameter files, the bench misses 5 of 122 checks. The 25% downward hop at slow cannot stay in one band (doc/failures/logic-slow-band-span.md), and the searches that start at a rail and the cross-band hop count with C1 up to 205 mV from vmid, because the parameter files carry the force time constant of the network before it was made stiffer (doc/failures/logic-force-wait.md). The reset test finds no unknown output bit.
+Run on the committed parameter files, the bench misses 5 of 125 checks. The 25% downward hop at slow cannot stay in one band (doc/failures/logic-slow-band-span.md), and the searches that start at a rail and the cross-band hop count with C1 up to 205 mV from vmid, because the parameter files carry the force time constant of the network before it was made stiffer (doc/failures/logic-force-wait.md). The reset test finds no unknown output bit.
