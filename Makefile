@@ -8,7 +8,7 @@ BIN := build/bin
 MEASURE := tools/measure/measure.cpp tools/measure/measure.hpp
 SPICE := tools/bench/spice.cpp tools/bench/spice.hpp
 
-.PHONY: all setup tools tables cosim unit rtl-test signoff test lock sim plots plots-setup clean
+.PHONY: all setup tools tables cosim model pump-table logic-bench logic-lint unit rtl-test signoff test lock sim model-params plots plots-setup clean mash-sequence phase-noise-plot
 
 all: tools cosim
 
@@ -16,7 +16,7 @@ setup:
 	tools/setup.sh
 
 # programs
-tools: $(BIN)/sweep $(BIN)/lock_bench $(BIN)/temperature_bench $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_temperature
+tools: $(BIN)/sweep $(BIN)/lock_bench $(BIN)/temperature_bench $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_temperature $(BIN)/test_model $(BIN)/logic_bench $(BIN)/test_logic_bench $(BIN)/test_noise $(BIN)/test_jitter $(BIN)/model_bench $(BIN)/test_model_bench
 
 $(BIN)/sweep: tools/sweep/sweep.cpp tools/sweep/sweep.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tools/sweep/sweep.cpp
@@ -41,6 +41,75 @@ $(BIN)/test_measure: tests/test_measure.cpp $(MEASURE) | $(BIN)
 $(BIN):
 	mkdir -p $@
 
+# loop model around the Verilated logic
+MODEL_HEADER := tools/model/model.hpp
+MODEL_CORE := tools/model/parameters.cpp tools/model/blocks.cpp tools/model/loop.cpp tools/model/sampled.cpp tools/model/pump_table.cpp
+MODEL_MASH := tools/model/modulator.cpp tools/model/step.cpp
+MODEL_LOGIC := tools/model/logic.cpp tools/model/simulator.cpp tools/model/analysis.cpp
+LOGIC_RTL := rtl/poptile_logic.sv rtl/div_domain.sv rtl/lock_detect.sv rtl/pump_table.sv rtl/reset_sync.sv rtl/sync_bit.sv rtl/mash.sv
+VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
+VERILATED := build/verilator
+VERILATOR_FLAGS := --cc --build -j 1 -O3 -Wno-fatal -MAKEFLAGS CXX=$(CXX) -CFLAGS "-std=c++17 -O2"
+MODEL_INCLUDES = -Itools/model -isystem $(VERILATED)/logic -isystem $(VERILATED)/mash -isystem $(VERILATOR_ROOT_DIR)/include
+MODEL_LIBS := $(VERILATED)/logic/libVpoptile_logic.a $(VERILATED)/mash/libVmash.a $(VERILATED)/mash/libverilated.a
+
+model: $(BIN)/test_model $(BIN)/pump_table $(BIN)/model_evaluate
+
+$(VERILATED)/logic/libVpoptile_logic.a: $(LOGIC_RTL) rtl/pump_table.svh
+	rm -rf $(VERILATED)/logic && mkdir -p $(VERILATED)/logic
+	verilator $(VERILATOR_FLAGS) --Mdir $(VERILATED)/logic --prefix Vpoptile_logic --top-module poptile_logic -Irtl $(LOGIC_RTL)
+
+$(VERILATED)/mash/libVmash.a $(VERILATED)/mash/libverilated.a &: rtl/mash.sv
+	rm -rf $(VERILATED)/mash && mkdir -p $(VERILATED)/mash
+	verilator $(VERILATOR_FLAGS) --Mdir $(VERILATED)/mash --prefix Vmash --top-module mash rtl/mash.sv
+
+$(BIN)/pump_table: tools/model/pump_table_main.cpp $(MODEL_CORE) $(MODEL_HEADER) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/model -o $@ tools/model/pump_table_main.cpp $(MODEL_CORE)
+
+$(BIN)/test_model: tests/test_model.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -o $@ tests/test_model.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
+
+$(BIN)/model_evaluate: tools/model/evaluate_main.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -o $@ tools/model/evaluate_main.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
+
+# noise measurement and jitter integration
+NOISE := benches/model/noise.cpp benches/model/noise.hpp
+JITTER := tools/model/jitter.cpp tools/model/jitter_loop.cpp tools/model/jitter.hpp
+
+$(BIN)/test_noise: tests/test_noise.cpp $(NOISE) $(MEASURE) $(SPICE) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/measure -Itools/bench -Ibenches/model -o $@ tests/test_noise.cpp benches/model/noise.cpp tools/measure/measure.cpp tools/bench/spice.cpp
+
+$(BIN)/test_jitter: tests/test_jitter.cpp $(JITTER) $(MODEL_CORE) $(MODEL_HEADER) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/model -o $@ tests/test_jitter.cpp tools/model/jitter.cpp tools/model/jitter_loop.cpp $(MODEL_CORE)
+
+# model bench: block measurements at the corner, noise, and the loop model
+MODEL_BENCH := benches/model/readings.cpp benches/model/readings.hpp
+
+$(BIN)/model_bench: benches/model/model_bench.cpp $(MODEL_BENCH) $(NOISE) $(JITTER) $(MEASURE) $(SPICE) $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Itools/measure -Itools/bench -Ibenches/model -o $@ benches/model/model_bench.cpp benches/model/readings.cpp \
+	    benches/model/noise.cpp tools/model/jitter.cpp tools/model/jitter_loop.cpp tools/measure/measure.cpp tools/bench/spice.cpp \
+	    $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
+
+$(BIN)/test_model_bench: tests/test_model_bench.cpp $(MODEL_BENCH) $(MEASURE) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/measure -Ibenches/model -o $@ tests/test_model_bench.cpp benches/model/readings.cpp tools/measure/measure.cpp
+
+# logic bench around the loop model
+logic-bench: $(BIN)/logic_bench
+
+LOGIC_CHECKS := benches/logic/checks.cpp benches/logic/checks.hpp
+
+$(BIN)/logic_bench: benches/logic/logic_bench.cpp $(LOGIC_CHECKS) $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Ibenches/logic -o $@ benches/logic/logic_bench.cpp benches/logic/checks.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
+
+$(BIN)/test_logic_bench: tests/test_logic_bench.cpp $(LOGIC_CHECKS) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Ibenches/logic -o $@ tests/test_logic_bench.cpp benches/logic/checks.cpp
+
+# pump table of the logic, designed once from the typical parameter file
+PUMP_PARAMETERS ?= tests/cases/model_typ.params
+
+pump-table: $(BIN)/pump_table
+	$(BIN)/pump_table $(PUMP_PARAMETERS) "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- tools/model $(PUMP_PARAMETERS) || echo ' with uncommitted changes')" rtl/pump_table.svh
+
 # sizing tables, committed with their generator
 tables: $(BIN)/sweep
 	$(BIN)/sweep build/sweep tables
@@ -53,15 +122,34 @@ build/cosim/mash_cosim.vvp: benches/cosim/mash_cosim.sv rtl/mash.sv
 	iverilog -g2012 -s mash_cosim -o $@ benches/cosim/mash_cosim.sv rtl/mash.sv
 
 # unit tests of the project's own measurement and sweep code
-unit: $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_temperature
+unit: $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_temperature $(BIN)/test_model $(BIN)/test_logic_bench $(BIN)/test_noise $(BIN)/test_jitter $(BIN)/test_model_bench
 	$(BIN)/test_measure
 	$(BIN)/test_sweep
 	$(BIN)/test_temperature
+	$(BIN)/test_model
+	$(BIN)/test_logic_bench
+	$(BIN)/test_noise
+	$(BIN)/test_jitter
+	$(BIN)/test_model_bench
 
 rtl-test:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/mash_tb.vvp tests/mash_tb.sv rtl/mash.sv
 	vvp -n build/rtl/mash_tb.vvp
+	iverilog -g2012 -Irtl -o build/rtl/logic_reset_tb.vvp tests/logic_reset_tb.sv $(LOGIC_RTL)
+	vvp -n build/rtl/logic_reset_tb.vvp | tee build/rtl/logic_reset.log
+	grep -q '^reset_unknown_outputs 0$$' build/rtl/logic_reset.log
+
+# lint, and synthesis with no latch
+logic-lint:
+	verilator --lint-only -Wall -Irtl --top-module poptile_logic $(LOGIC_RTL)
+	yosys -q -p "read_slang -Irtl $(LOGIC_RTL) --top poptile_logic; synth -top poptile_logic; select -assert-none t:\$$dlatch t:\$$_DLATCH* t:\$$sr t:\$$_SR*"
+
+# the modulator's ratio sequence with dither, against which the jitter model's replica is tested
+mash-sequence:
+	mkdir -p build/rtl
+	iverilog -g2012 -DCOMMIT=\"$$(git log -1 --format=%h -- rtl/mash.sv)\" -o build/rtl/mash_sequence.vvp tests/mash_sequence_tb.sv rtl/mash.sv
+	vvp -n build/rtl/mash_sequence.vvp +out=tests/cases/mash_sequence_24_40960_dither.txt
 
 # the whole sign-off, every configuration
 signoff: tools cosim
@@ -84,6 +172,16 @@ lock: setup
 sim: tools cosim
 	signoff sim signoff/poptile.toml $(BENCH) --corner $(CORNER)
 
+# model parameter files at typ and slow, committed with their generator
+# The bench stops with an error where the loop model fails, after it has written the file.
+MODEL_RUN := build/model-params/spec/model
+
+model-params: tools
+	rm -rf build/model-params
+	-signoff sim signoff/poptile.toml model --corner typ,slow -j 2 --out build/model-params
+	cp $(MODEL_RUN)/typ/model.params tests/cases/model_typ.params
+	cp $(MODEL_RUN)/slow/model.params tests/cases/model_slow.params
+
 # committed plots: tuning curves from the ring bench, lock transient from the last lock run at typ
 plots-setup:
 	command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox fonts-dejavu-core; }
@@ -95,6 +193,15 @@ plots: plots-setup
 	mkdir -p doc/plots
 	tools/plots/tuning.sh doc/plots/tuning.png build/plots/ring/spec/ring/typ build/plots/ring/spec/ring/slow build/plots/ring/spec/ring/fast
 	tools/plots/lock.sh doc/plots/lock.png $(LOCK_RUN)
+
+# phase noise by source at slow, from the table that the model bench writes in its run folder
+PHASE_NOISE_RUN ?= build/plots/model/spec/model/slow
+
+phase-noise-plot: plots-setup
+	$(MAKE) tools cosim
+	signoff sim signoff/poptile.toml model --corner slow --out build/plots/model
+	mkdir -p doc/plots
+	tools/plots/phase_noise.sh doc/plots/phase_noise.png $(PHASE_NOISE_RUN)/phase_noise.txt
 
 clean:
 	rm -rf build
