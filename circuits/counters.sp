@@ -168,7 +168,7 @@ cw_wb4 wb4 vss 2f
 
 .ends counters
 
-* tspc precharge and output stages, qb takes x at the rising edge and holds it while clk is low
+* tspc precharge and output stages, qb takes x at the rising edge and a keeper holds it while clk is low
 .subckt counters_flop vdd vss clk x qb
 xp1 y clk vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u  $ twice minimum length, since pclk is at most a third of the ring rate, nearest row 120 ps into 5 fF (tables/inverter_slow.tsv, L 0.26 wn 0.5 wp 0.75)
 xn1 y x y1 vss sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u  $ evaluation pair wider than the output pulldown, so y falls before qb can dip far
@@ -176,9 +176,17 @@ xn2 y1 clk vss vss sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u p
 xp2 qb y vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u  $ nearest row 179 ps into 10 fF (tables/inverter_slow.tsv, L 0.26 wn 0.5 wp 0.75)
 xn3 qb clk q1 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xn4 q1 y vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* keeper, holds qb while clk is low
+xn7 kq qb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u  $ minimum sense inverter, under 1 fF on qb
+xp7 kq qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+xn8 qb kq vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u  $ minimum width at 2 um, a fortieth of the output stage in W/L, so it never wins a transition
+xp8 qb kq vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
+
 cw_y y vss 2f
 cw_y1 y1 vss 2f
 cw_q1 q1 vss 2f
+cw_kq kq vss 2f
 .ends counters_flop
 
 * the same with reset, which pulls y low with the precharge cut and so drives qb high
@@ -191,8 +199,16 @@ xn5 y rst vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 ad=0.10p as=0.10p pd=1.28u ps
 xp2 qb y vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
 xn3 qb clk q1 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xn4 q1 y vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* keeper, holds qb while clk is low
+xn7 kq qb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xp7 kq qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+xn8 qb kq vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xp8 qb kq vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
+
 cw_y0 y0 vss 2f
 cw_y y vss 2f
 cw_y1 y1 vss 2f
 cw_q1 q1 vss 2f
+cw_kq kq vss 2f
 .ends counters_flop_reset

@@ -41,7 +41,7 @@ cw_b1 b1 vss 2f
 
 .ends prescaler
 
-* positive-edge tspc flop with reset, output qb
+* positive-edge tspc flop with reset, output qb, held by a keeper while clk is low
 * rst pulls y low with the precharge cut, so qb is driven high with the clock stopped or running.
 .subckt prescaler_flop vdd vss clk d rst qb
 
@@ -62,6 +62,12 @@ xp5 qb y vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=
 xn5 qb clk q1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
 xn6 q1 y vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
 
+* keeper, holds qb while clk is low
+xn7 kq qb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u  $ minimum sense inverter, under 1 fF on qb
+xp7 kq qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+xn8 qb kq vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u  $ minimum width at 2 um, under a hundredth of the output stage in W/L, so it never wins a transition
+xp8 qb kq vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
+
 * wire loads
 cw_x1 x1 vss 2f
 cw_x x vss 2f
@@ -69,5 +75,6 @@ cw_y1 y1 vss 2f
 cw_y y vss 2f
 cw_y2 y2 vss 2f
 cw_q1 q1 vss 2f
+cw_kq kq vss 2f
 
 .ends prescaler_flop
