@@ -14,7 +14,7 @@ vss vss 0 0
 * is close to a ring tap, and unlike a pulse it sets no breakpoints, which saves about a third of the run time.
 vck ckraw 0 sin(0.35 0.35 {1/tin})
 rck ckraw ring_out 1k
-xbuffer vdd vss ring_out vdd clk_out clk_pre clk_ret buffer
+xbuffer vdd vss ring_out pll_en vdd clk_out clk_pre clk_ret buffer
 cload clk_out vss 100f
 
 * divider under test
@@ -37,7 +37,11 @@ cw_pout pout vss 4f
 cw_dout dout vss 4f
 cw_clk_div clk_div vss 20f
 
-* reset, released after the buffer's input bias has settled
+* enable and reset
+* The operating point is taken with the buffer disabled and the divider in reset, the state in which
+* pll_en low holds them. The reset is released after the buffer's input bias has settled.
+ven enraw 0 pwl(0 0 1n 0 1.1n {vdd})
+xenbuf pll_en enraw vdd vss sg13g2_buf_1
 vrst rstraw 0 pwl(0 0 10n 0 10.1n {vdd})
 xrstbuf rstb rstraw vdd vss sg13g2_buf_1
 

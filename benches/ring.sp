@@ -31,7 +31,7 @@ cset vctrl vss 5.3p
 xbias vdd vss ref_clk vdd vrail ivtoi icpref bias
 xvtoi vdd vss vctrl ivtoi ictl vtoi
 xring vdd vss ictl b0 b1 b2 ring_out vrail ring
-xbuffer vdd vss ring_out clk_en clk_out clk_pre clk_ret buffer
+xbuffer vdd vss ring_out vdd clk_en clk_out clk_pre clk_ret buffer
 
 * next stages
 cload clk_out vss 100f

@@ -1,13 +1,22 @@
 * poptile output buffer
 
-.subckt buffer vdd vss in clk_en clk_out clk_pre clk_ret
+.subckt buffer vdd vss in pll_en clk_en clk_out clk_pre clk_ret
 
 * level shifter
 * The tap only swings to the ring rail, so it is ac-coupled into an inverter that biases itself at its
 * own trip point through xrfb. The inverter then switches at the mean of the tap whatever the rail,
 * and draws no static current.
 xcin in a cap_cmim w=5.2u l=5.2u  $ 40 fF, several times the gate load of a, so little tap swing is lost
-xrfb a s1 vss rppd w=0.5u l=115u b=0  $ 60 kohm, a 3 ns high-pass with xcin, slow for the clock and fast for 20 MHz on vdd
+xrfb a f vss rppd w=0.5u l=115u b=0  $ 60 kohm, a 3 ns high-pass with xcin, slow for the clock and fast for 20 MHz on vdd
+xtn f pll_en s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ a few kohm in series with 60 kohm
+xtp f pll_enb s1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* disable
+* While pll_en is low the feedback is cut and a is pulled to vdd, so s1 is low and every branch holds
+* a rail level (clk_pre and clk_ret low) with no current through xrfb.
+xnen pll_enb pll_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static input, smallest useful device
+xpen pll_enb pll_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpa a pll_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u  $ small, its drain adds well under 1 fF to the 40 fF on a
 xn1 s1 a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ minimum length for a light tap, 13 to 20 fF over the bands, 55 ps into 20 fF (tables/inverter_typ.tsv, L 0.13 wn 1 wp 2)
 xp1 s1 a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ twice the nmos for a trip point near mid-supply
 
@@ -47,6 +56,8 @@ xp6 clk_out g vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.5u
 
 * wire loads
 cw_a a vss 2f
+cw_f f vss 2f
+cw_pll_enb pll_enb vss 2f
 cw_s1 s1 vss 2f
 cw_c2 c2 vss 4f
 cw_ckf ckf vss 3f

@@ -7,7 +7,7 @@
 xbias vdd vss ref_clk pll_en vrail ivtoi icpref bias
 xvtoi vdd vss vctrl ivtoi ictl vtoi
 xring vdd vss ictl band0 band1 band2 ring_out vrail ring
-xbuffer vdd vss ring_out clk_en clk_out clk_pre clk_ret buffer
+xbuffer vdd vss ring_out pll_en clk_en clk_out clk_pre clk_ret buffer
 
 * pulse-swallow divider
 xprescaler vdd vss clk_pre mc pll_en pout prescaler

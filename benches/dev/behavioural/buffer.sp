@@ -1,6 +1,7 @@
 * behavioural buffer for the development loop
 
-.subckt buffer vdd vss in clk_en clk_out clk_pre clk_ret
+.subckt buffer vdd vss in pll_en clk_en clk_out clk_pre clk_ret
+rsense_en pll_en vss 100meg
 asense [in clk_en] [in_d en_d] sense
 .model sense adc_bridge(in_low=0.4 in_high=0.4 rise_delay=10p fall_delay=10p)
 agate [in_d en_d] gated_d gate
