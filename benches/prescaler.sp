@@ -6,9 +6,10 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * clock through the buffer's last two stages
-* A sine through 1 kohm sets no breakpoints. The two inverters have the sizes of the buffer's restore
-* stage and prescaler branch, so clk_pre gets the edges and the source impedance it has in the top level.
-vck ckraw 0 sin({vdd/2} {vdd/2} {1/tin})
+* A sine through 1 kohm sets no breakpoints, and it starts at its low peak, so the operating point has
+* the clock low. The two inverters have the sizes of the buffer's restore stage and prescaler branch,
+* so clk_pre gets the edges and the source impedance it has in the top level.
+vck ckraw 0 sin({vdd/2} {vdd/2} {1/tin} 0 0 270)
 rck ckraw ck_in 1k
 xnr c2 ck_in vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xpr c2 ck_in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u
@@ -47,7 +48,8 @@ xrstbuf rstb rstraw vdd vss sg13g2_buf_1
 
 .control
 * Every step runs 70 input cycles after reset. From the third output edge on, each output period must
-* be 3 or 4 input cycles and differ from the one before. The sweep stops at the first failing step.
+* be 3 or 4 input cycles and differ from the one before. The sweep stops at the first failing step,
+* and a step whose run fails keeps edges at 0 and so fails too.
 let fstart = 0.45e9
 let fstep = 0.05e9
 let steps = 72
@@ -63,6 +65,7 @@ while (n < steps) & (failed eq 0)
   reset
   let tstep = tin / 50
   let tstop = 74 * tin
+  let edges = 0
   tran $&tstep $&tstop 0 $&tstep
   let half = mean(v(vdd)) / 2
   let above = v(pout) gt half

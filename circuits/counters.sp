@@ -177,16 +177,20 @@ xp2 qb y vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=
 xn3 qb clk q1 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xn4 q1 y vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* keeper, holds qb while clk is low
+* keeper, only while clk is low
+* The pull-up is cut by clk and the pull-down runs through the output stage's y device, so the
+* keeper drives qb only while the output stage leaves it floating and never meets an edge.
 xn7 kq qb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u  $ minimum sense inverter, under 1 fF on qb
 xp7 kq qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
-xn8 qb kq vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u  $ minimum width at 2 um, a fortieth of the output stage in W/L, so it never wins a transition
-xp8 qb kq vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xn8 qb kq q1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u  $ minimum, it only has to beat leakage
+xp8 k1 kq vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xp9 qb clk k1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
 
 cw_y y vss 2f
 cw_y1 y1 vss 2f
 cw_q1 q1 vss 2f
 cw_kq kq vss 2f
+cw_k1 k1 vss 2f
 .ends counters_flop
 
 * the same with reset, which pulls y low with the precharge cut and so drives qb high
@@ -200,15 +204,17 @@ xp2 qb y vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=
 xn3 qb clk q1 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xn4 q1 y vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* keeper, holds qb while clk is low
+* keeper, only while clk is low
 xn7 kq qb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
 xp7 kq qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
-xn8 qb kq vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xp8 qb kq vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xn8 qb kq q1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xp8 k1 kq vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xp9 qb clk k1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
 
 cw_y0 y0 vss 2f
 cw_y y vss 2f
 cw_y1 y1 vss 2f
 cw_q1 q1 vss 2f
 cw_kq kq vss 2f
+cw_k1 k1 vss 2f
 .ends counters_flop_reset
