@@ -44,10 +44,11 @@ build/cosim/mash_cosim.vvp: benches/cosim/mash_cosim.sv rtl/mash.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -s mash_cosim -o $@ benches/cosim/mash_cosim.sv rtl/mash.sv
 
-# unit tests of the project's own measurement and sweep code
+# unit tests of the project's own measurement, sweep and bench check code
 unit: $(BIN)/test_measure $(BIN)/test_sweep
 	$(BIN)/test_measure
 	$(BIN)/test_sweep
+	tests/prescaler_check.sh
 
 rtl-test:
 	mkdir -p build/rtl
