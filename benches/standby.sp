@@ -47,6 +47,15 @@ cload clk_out vss 100f
 xlogic clk_div_n clk_div vdrive vss sg13g2_inv_1
 
 .control
+* pll_en low
+op
+let idd_na = -i(vsupply) * 1e9
+let clk_pre_v = v(xpll.clk_pre)
+let pout_v = v(xpll.pout)
+let ck_v = v(xpll.xcounters.ck)
+print idd_na clk_pre_v pout_v ck_v
+destroy all
+
 * pll_en high with the reference stopped
 * A failed operating point leaves no plot, so the line after it stops the run with an error.
 alterparam enable = 1
@@ -54,17 +63,6 @@ reset
 op
 let enabled_idd_ua = -i(vsupply) * 1e6
 print enabled_idd_ua
-destroy all
-
-* pll_en low
-alterparam enable = 0
-reset
-op
-let idd_na = -i(vsupply) * 1e9
-let clk_pre_v = v(xpll.clk_pre)
-let pout_v = v(xpll.pout)
-let ck_v = v(xpll.xcounters.ck)
-print idd_na clk_pre_v pout_v ck_v
 quit
 .endc
 
