@@ -46,23 +46,32 @@ xpll vdd vss ref_clk pll_en cp_en force_mid band0 band1 band2 icp0 icp1 icp2 icp
 cload clk_out vss 100f
 xlogic clk_div_n clk_div vdrive vss sg13g2_inv_1
 
+* clock stopped low with pll_en high
+* A ring has no stopped state of its own and the level shifter's dc point is its trip point, so the
+* tap and the shifter's input are held for the transient's operating point: the clock then rests low,
+* as it does right after pll_en rises. The operating point with pll_en low uses no hold.
+.ic v(xpll.ring_out)=0 v(xpll.xbuffer.a)={vdd}
+
 .control
+* pll_en high, reference stopped
+* A failed operating point leaves no plot, so the line after it stops the run with an error.
+alterparam enable = 1
+reset
+tran 1p 2p
+let enabled_idd_ua = -i(vsupply)[0] * 1e6
+let enabled_clk_pre_v = v(xpll.clk_pre)[0]
+print enabled_idd_ua enabled_clk_pre_v
+destroy all
+
 * pll_en low
+alterparam enable = 0
+reset
 op
 let idd_na = -i(vsupply) * 1e9
 let clk_pre_v = v(xpll.clk_pre)
 let pout_v = v(xpll.pout)
 let ck_v = v(xpll.xcounters.ck)
 print idd_na clk_pre_v pout_v ck_v
-destroy all
-
-* pll_en high with the reference stopped
-* A failed operating point leaves no plot, so the line after it stops the run with an error.
-alterparam enable = 1
-reset
-op
-let enabled_idd_ua = -i(vsupply) * 1e6
-print enabled_idd_ua
 quit
 .endc
 
