@@ -121,7 +121,7 @@ build/cosim/mash_cosim.vvp: benches/cosim/mash_cosim.sv rtl/mash.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -s mash_cosim -o $@ benches/cosim/mash_cosim.sv rtl/mash.sv
 
-# unit tests of the project's own measurement and sweep code
+# unit tests of the project's own measurement, sweep and bench check code
 unit: $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_temperature $(BIN)/test_model $(BIN)/test_logic_bench $(BIN)/test_noise $(BIN)/test_jitter $(BIN)/test_model_bench
 	$(BIN)/test_measure
 	$(BIN)/test_sweep
@@ -131,6 +131,7 @@ unit: $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_temperature $(BIN)/test_
 	$(BIN)/test_noise
 	$(BIN)/test_jitter
 	$(BIN)/test_model_bench
+	tests/prescaler_check.sh
 
 rtl-test:
 	mkdir -p build/rtl

@@ -168,7 +168,7 @@ cw_wb4 wb4 vss 2f
 
 .ends counters
 
-* tspc precharge and output stages, qb takes x at the rising edge and holds it while clk is low
+* tspc precharge and output stages, qb takes x at the rising edge and a keeper holds it while clk is low
 .subckt counters_flop vdd vss clk x qb
 xp1 y clk vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u  $ twice minimum length, since pclk is at most a third of the ring rate, nearest row 120 ps into 5 fF (tables/inverter_slow.tsv, L 0.26 wn 0.5 wp 0.75)
 xn1 y x y1 vss sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u  $ evaluation pair wider than the output pulldown, so y falls before qb can dip far
@@ -176,9 +176,21 @@ xn2 y1 clk vss vss sg13_lv_nmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u p
 xp2 qb y vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u  $ nearest row 179 ps into 10 fF (tables/inverter_slow.tsv, L 0.26 wn 0.5 wp 0.75)
 xn3 qb clk q1 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xn4 q1 y vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* keeper, only while clk is low
+* The pull-up is cut by clk and the pull-down runs through the output stage's y device, so the
+* keeper drives qb only while the output stage leaves it floating and never meets an edge.
+xn7 kq qb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u  $ minimum sense inverter, under 1 fF on qb
+xp7 kq qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+xn8 qb kq q1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u  $ minimum, it only has to beat leakage
+xp8 k1 kq vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xp9 qb clk k1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
+
 cw_y y vss 2f
 cw_y1 y1 vss 2f
 cw_q1 q1 vss 2f
+cw_kq kq vss 2f
+cw_k1 k1 vss 2f
 .ends counters_flop
 
 * the same with reset, which pulls y low with the precharge cut and so drives qb high
@@ -191,8 +203,18 @@ xn5 y rst vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 ad=0.10p as=0.10p pd=1.28u ps
 xp2 qb y vdd vdd sg13_lv_pmos w=0.8u l=0.26u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
 xn3 qb clk q1 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xn4 q1 y vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* keeper, only while clk is low
+xn7 kq qb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xp7 kq qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+xn8 qb kq q1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xp8 k1 kq vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xp9 qb clk k1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
+
 cw_y0 y0 vss 2f
 cw_y y vss 2f
 cw_y1 y1 vss 2f
 cw_q1 q1 vss 2f
+cw_kq kq vss 2f
+cw_k1 k1 vss 2f
 .ends counters_flop_reset
