@@ -8,7 +8,7 @@ BIN := build/bin
 MEASURE := tools/measure/measure.cpp tools/measure/measure.hpp
 SPICE := tools/bench/spice.cpp tools/bench/spice.hpp
 
-.PHONY: all setup tools tables cosim model pump-table logic-bench logic-lint unit rtl-test signoff test lock sim model-params plots plots-setup clean mash-sequence phase-noise-plot
+.PHONY: all setup tools tables cosim model model-eval pump-table logic-bench logic-lint unit rtl-test signoff test lock sim model-params plots plots-setup clean mash-sequence phase-noise-plot
 
 all: tools cosim
 
@@ -95,6 +95,11 @@ $(BIN)/logic_bench: benches/logic/logic_bench.cpp $(LOGIC_CHECKS) $(MODEL_CORE) 
 
 $(BIN)/test_logic_bench: tests/test_logic_bench.cpp $(LOGIC_CHECKS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Ibenches/logic -o $@ tests/test_logic_bench.cpp benches/logic/checks.cpp
+
+# the model's analyses on the committed parameter files, while designing
+model-eval: $(BIN)/model_evaluate
+	$(BIN)/model_evaluate tests/cases/model_typ.params
+	$(BIN)/model_evaluate tests/cases/model_slow.params
 
 # pump table of the logic, designed once from the typical parameter file
 PUMP_PARAMETERS ?= tests/cases/model_typ.params
