@@ -4,13 +4,13 @@
 
 * zero
 xr vctrl c1 vss rppd w=2u l=72u b=0  $ 36 squares and two heads, 9.4 kohm at typical
-xc1a c1 vss cap_cmim w=115.5u l=115.5u  $ four 20 pF plates make C1 = 80 pF
-xc1b c1 vss cap_cmim w=115.5u l=115.5u
-xc1c c1 vss cap_cmim w=115.5u l=115.5u
-xc1d c1 vss cap_cmim w=115.5u l=115.5u
+xc1a c1 vss cap_cmim w=96.6u l=96.6u  $ four 14 pF plates make C1 = 56 pF, a 0.30 MHz zero whose time constant sets how fast a hop's last 100 ppm settles
+xc1b c1 vss cap_cmim w=96.6u l=96.6u
+xc1c c1 vss cap_cmim w=96.6u l=96.6u
+xc1d c1 vss cap_cmim w=96.6u l=96.6u
 
 * shunt pole
-xc2 vctrl vss cap_cmim w=59.4u l=59.4u  $ 5.3 pF, a sixteenth of C1
+xc2 vctrl vss cap_cmim w=49.7u l=49.7u  $ 3.7 pF, a sixteenth of C1
 
 * force to vmid
 * The legs are switched at the rails, where the switches see the full supply on their gates. A
@@ -19,7 +19,7 @@ xc2 vctrl vss cap_cmim w=59.4u l=59.4u  $ 5.3 pF, a sixteenth of C1
 * devices because a single one leaks into C1 while off: at slow, longer lv devices leak more, not less.
 xpdiv1 ptop force_midb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=19.52u ps=28.24u  $ two in series, about 100 ohm on, small against the legs
 xpdiv2 rtop force_midb ptop vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=18.72u  $ half width, since its drain leakage into C1 sets the network's share
-xrtop rtop c1 vss rppd w=2u l=21u b=0  $ 3 kohm legs with their switches, a 1.5 kohm source that settles 85 pF in about 0.14 us (0.18 us at slow), drawing 160 to 230 uA while forced; 2 um shorter than xrbot for the pmos stack
+xrtop rtop c1 vss rppd w=2u l=21u b=0  $ 3 kohm legs with their switches, a 1.5 kohm source that settles 60 pF in about 0.1 us, drawing 160 to 230 uA while forced; 2 um shorter than xrbot for the pmos stack
 xrbot c1 rbot vss rppd w=2u l=23u b=0
 xndiv1 rbot force_mid nbot vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=18.72u  $ two in series, about 100 ohm on, small against the legs
 xndiv2 nbot force_mid vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=18.72u

@@ -382,7 +382,9 @@ double loop_gain_product(const Parameters& parameters, const OperatingPoint& poi
 
 // pump table
 
-constexpr double design_bandwidth = 0.85e6;
+// above the 0.85 MHz centre because the slow corner's loop gain falls about 17% under the
+// typical table's while fast stays within 5%, so the spread is centred in 0.7 to 1.3 MHz
+constexpr double design_bandwidth = 0.9e6;
 
 struct PumpTable {
     std::array<std::array<std::array<int, 4>, 13>, 8> code;
