@@ -202,7 +202,7 @@ std::vector<readings::Band> measure_tuning(const Setting& setting, double& cpu, 
          << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
          << ".ic v(ring_out)=0\n\n"
          << ".control\nsave v(clk_out) v(vrail)\n"
-         << "* Each run's step is a fiftieth of the period of the run before it, the band's point below\n"
+         << "* Each run's step is a fortieth of the period of the run before it, the band's point below\n"
          << "* or, at the window bottom, the faster band's. Its own measures only set the step.\n"
          << "setplot const\nlet step = " << tune_first_step << "\nlet band_step = step\nlet ta = 0\nlet tb = 0\n";
     for (int band = 0; band < 8; ++band)
@@ -215,7 +215,7 @@ std::vector<readings::Band> measure_tuning(const Setting& setting, double& cpu, 
                  << "wrdata " << tune_name(band, point) << " v(clk_out) v(vrail)\n"
                  << "meas tran ta when v(clk_out)=" << fixed(setting.vdd / 2, 4) << " rise=1 td=" << tune_settle << " > /dev/null\n"
                  << "meas tran tb when v(clk_out)=" << fixed(setting.vdd / 2, 4) << " rise=3 td=" << tune_settle << " > /dev/null\n"
-                 << "let step = (tb - ta) / 100\n";
+                 << "let step = (tb - ta) / 80\n";
             if (point == 0)
                 deck << "let band_step = step\n";
             deck << "destroy all\n";
