@@ -36,11 +36,12 @@ module poptile_logic (
   // falling-edge gray sample lags by one and a half
   localparam int BAND_WAIT = 4;
 
-  // reach of a band around its vmid frequency in 1/256 of that frequency. The ring bench gives
-  // at least 14% either side at slow over the 0.22 V half window. A hop is taken in-band within
-  // 14% less a guard of 1.6% (one count in 64) and 3.5% (vctrl drift over temperature), which
-  // is 9% (23/256). A search fails only beyond 20% (51/256), the widest reach of any corner.
-  localparam int HOP_REACH = 23;
+  // reach of a band around its vmid frequency in 1/256 of that frequency. The slow tuning curves
+  // reach 13.5% above vmid and 14.2% below. A hop is taken in-band within 13.5% less 1.6% for
+  // the count's resolution (one in 64) and 3.5% for the vctrl drift over temperature, which is
+  // 8.4%, so 21/256. A search fails only beyond 20% (51/256), about the reach of the typical
+  // bands, so that only a target that no band reaches fails.
+  localparam int HOP_REACH = 21;
   localparam int CAL_REACH = 51;
   localparam logic [7:0] COUNT_LOW = 8'((64 * 256 + 256 + CAL_REACH - 1) / (256 + CAL_REACH));
   localparam logic [7:0] COUNT_HIGH = 8'((64 * 256) / (256 - CAL_REACH));
@@ -100,8 +101,10 @@ module poptile_logic (
   logic        watch_trip, track_timeout, slip_lost, relock, lock_gained;
 
   // clock-domain crossing
-  logic        load_req, load_ack, ack_seen, load_ramp;
+  logic        load_req, load_ack, ack_seen;
   logic [20:0] load_code;
+  logic [15:0] load_step, ramp_step;
+  logic [31:0] ramp_product;
   logic        ref_toggle, watch_arm, watchdog, watchdog_seen, watch_live;
   logic [7:0]  edge_gray, div_edges, quiet;
   logic        detect_restart, slip;
@@ -121,7 +124,7 @@ module poptile_logic (
     .rst_n     (rst_div_n),
     .load_req  (load_req),
     .load_code (load_code),
-    .load_ramp (load_ramp),
+    .load_step (load_step),
     .load_ack  (load_ack),
     .dither    (dither),
     .ref_toggle(ref_toggle),
@@ -187,6 +190,10 @@ module poptile_logic (
   assign hop_high = vmid_code + vmid_margin;
   assign hop_in_band = cal_valid && !band_override &&
                        23'(written_code) >= hop_low && 23'(written_code) <= hop_high;
+
+  // an upward hop ramps in 40 equal steps, each (new - old) x 1638 / 65536
+  assign ramp_product = 32'(written_code - target) * 32'd1638;
+  assign ramp_step = 16'(ramp_product >> 16);
 
   // search arithmetic
   assign count = div_edges - count_start;
@@ -311,7 +318,7 @@ module poptile_logic (
       boost <= 1'b0;
       load_req <= 1'b0;
       load_code <= CODE_RESET;
-      load_ramp <= 1'b0;
+      load_step <= '0;
       watch_arm <= 1'b0;
       detect_restart <= 1'b0;
     end else begin
@@ -359,7 +366,7 @@ module poptile_logic (
           in_band <= 1'b1;
           load_req <= ~load_req;
           load_code <= written_code;
-          load_ramp <= written_code > target;
+          load_step <= written_code > target ? ramp_step : '0;
         end else begin
           state <= LOAD;
           in_band <= 1'b0;
@@ -393,7 +400,7 @@ module poptile_logic (
             if (load_req == ack_seen) begin
               load_req <= ~load_req;
               load_code <= target;
-              load_ramp <= 1'b0;
+              load_step <= '0;
               state <= FORCE;
               timer <= '0;
             end else if (timer >= 9'(ACK_WAIT)) begin
@@ -466,7 +473,10 @@ module poptile_logic (
           DECIDE: begin
             timer <= '0;
             if (restore || band_override || kept_reaches) begin
+              // the 240-cycle minimum of busy counts from the release, since the loop starts
+              // settling only here
               state <= TRACK;
+              busy_timer <= '0;
               searching <= 1'b0;
               force_mid <= 1'b0;
               cp_en <= 1'b1;
@@ -521,8 +531,11 @@ module poptile_logic (
               end else if (slip_lost) begin
                 locked_reg <= 1'b0;
               end else if (lock_gained) begin
+                // the detector's reference difference was taken while the loop still settled,
+                // so it is taken again here to leave a whole count of margin either side
                 locked_reg <= 1'b1;
                 clk_en <= 1'b1;
+                detect_restart <= 1'b1;
               end
 
               // rearmed once the divider side has cleared its trip

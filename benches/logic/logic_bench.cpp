@@ -159,6 +159,8 @@ public:
     double frequency_c1() const { return simulator.loop().frequency_c1(); }
 };
 
+long code_of(double ratio) { return std::lround(ratio * 65536); }
+
 double ppm(double frequency, double target) { return (frequency / target - 1) * 1e6; }
 
 bool band_reaches(const Parameters& parameters, int band, double frequency)
@@ -212,20 +214,25 @@ int cold_start(Tally& tally, const Parameters& parameters, const std::string& na
     return band;
 }
 
-// from lock at 985 MHz, a hop that stays in the band
-void in_band_hop(Tally& tally, const Parameters& parameters, const std::string& name, int int_code, int frac)
+// from lock at band 2's frequency at vmid, a hop of a few percent that stays in the band
+void in_band_hop(Tally& tally, const Parameters& parameters, const std::string& name, double step)
 {
     tally.begin(name);
+    int band = 2;
+    double before = model::ring_frequency(parameters, band, parameters.vmid);
+    long start_code = code_of(before / parameters.fref);
+    long hop_code = code_of(before * (1 + step) / parameters.fref);
+    int int_code = int(hop_code >> 16), frac = int(hop_code & 0xffff);
+    before = start_code / 65536.0 * parameters.fref;
+    double target = hop_code / 65536.0 * parameters.fref;
+
     Run run(parameters);
-    run.start(24, 40960, 0);
-    if (!tally.check(run.run_until_locked(60e-6), "locked at 985 MHz before the hop"))
+    run.start(int(start_code >> 16), int(start_code & 0xffff), 0);
+    if (!tally.check(run.run_until_locked(60e-6), "locked at band 2's vmid frequency before the hop"))
         return;
+    tally.check(run.samples.back().controls.band == band, "search picked band 2");
     run.run_for(10e-6);
-    double before = ratio_of(24, 40960) * parameters.fref;
-    double target = ratio_of(int_code, frac) * parameters.fref;
-    int band = run.samples.back().controls.band;
-    tally.note("band " + std::to_string(band) + ", hop from " + fixed(before / 1e6, 2) + " to " +
-               fixed(target / 1e6, 2) + " MHz");
+    tally.note("hop from " + fixed(before / 1e6, 2) + " to " + fixed(target / 1e6, 2) + " MHz");
 
     std::size_t from = run.samples.size();
     run.simulator.hop(int_code, std::uint16_t(frac));
@@ -476,13 +483,18 @@ void divider_drops(Tally& tally, const Parameters& parameters)
     double target = ratio_of(24, 40960) * parameters.fref;
     std::size_t from = run.samples.size();
 
-    // a divider that fails above 950 MHz reads slow and would drive vctrl to the rail
-    run.loop().limit_divider(0.95 * target);
+    // a divider that fails 8% above the target reads slow once a disturbance takes the ring
+    // past that, and drives vctrl to the rail
+    run.loop().limit_divider(1.08 * target);
+    run.loop().drop_divider_edges(60);
     bool lost = run.run_until([&] { return run.status().lol; }, 20e-6);
     tally.check(lost, "lol set");
+    double peak = 0;
+    for (std::size_t i = from; i < run.samples.size(); ++i)
+        peak = std::max(peak, run.samples[i].probe.frequency);
+    tally.note("ring reached " + fixed(peak / 1e6, 1) + " MHz before lol");
     bool searched = run.run_until([&] { return run.samples.back().controls.force_mid; }, 20e-6);
     tally.check(searched, "band searched again");
-    run.loop().limit_divider(0);
     long search = run.find(from, [](const Sample& s) { return s.controls.force_mid; });
     tally.check(search >= 0 && !run.samples[std::size_t(search)].controls.clk_en, "output gated for the search");
     bool relocked = run.run_until_locked(relock_time);
@@ -490,6 +502,30 @@ void divider_drops(Tally& tally, const Parameters& parameters)
     run.run_for(5e-6);
     double error = ppm(run.frequency_c1(), target);
     tally.check(std::fabs(error) <= settled_ppm, "back at 985 MHz, " + fixed(error, 1) + " ppm");
+}
+
+// with the pump off and vctrl moved 0.5% off the target, the count moves by two within 400
+// cycles, which the lock detector must report
+void off_frequency(Tally& tally, const Parameters& parameters)
+{
+    tally.begin("off_frequency_sets_lol");
+    Run run(parameters);
+    run.start(24, 40960, 0);
+    if (!tally.check(run.run_until_locked(60e-6), "locked at 985 MHz"))
+        return;
+    double target = ratio_of(24, 40960) * parameters.fref;
+    int band = run.samples.back().controls.band;
+    std::uint16_t ctrl = run.read(reg::ctrl);
+    run.write(reg::icp, 0);
+    run.write(reg::ctrl, ctrl | reg::icp_override);
+    double vctrl = model::vctrl_for(parameters, band, 1.005 * target);
+    run.loop().preset(vctrl, vctrl);
+    double moved = run.now();
+    tally.check(run.samples.back().controls.icp == 0, "pump code 0");
+    bool lost = run.run_until([&] { return run.status().lol; }, 30e-6);
+    tally.check(lost && !run.status().locked, "lol set and locked cleared, " +
+                (lost ? fixed((run.now() - moved) * 1e6, 2) + " us" : std::string("never")) + " after the move");
+    tally.note("ring at " + fixed((run.loop().ring_frequency_now() / target - 1) * 100, 3) + "% from the target");
 }
 
 logic_checks::TableEntry highest_table_code(const std::string& path)
@@ -613,19 +649,30 @@ void large_down_hop(Tally& tally, const Parameters& parameters)
                 "settled " + fixed(error, 1) + " ppm from target as busy falls");
 }
 
-// a search that starts with C1 and vctrl at a rail must count with both at vmid
-void search_from_rail(Tally& tally, const Parameters& parameters, double level, const std::string& name, int cold_band)
+// a search that starts with C1 and vctrl at a rail must count with both at vmid, and end in
+// the band that the same search from vmid ends in
+int searched_band(const Parameters& parameters, double level, double& forced, bool& locked)
 {
-    tally.begin(name);
+    // the target is band 2's frequency at vmid, so that no near tie between two bands decides
+    long code = code_of(model::ring_frequency(parameters, 2, parameters.vmid) / parameters.fref);
     Run run(parameters);
     run.loop().preset(level, level);
-    run.start(24, 40960, 0);
-    bool locked = run.run_until_locked(60e-6);
-    tally.check(locked, "locked at 985 MHz");
-    double forced = forced_distance(parameters, run, 0);
+    run.start(int(code >> 16), int(code & 0xffff), 0);
+    locked = run.run_until_locked(60e-6);
+    forced = forced_distance(parameters, run, 0);
+    return run.samples.back().controls.band;
+}
+
+void search_from_rail(Tally& tally, const Parameters& parameters, double level, const std::string& name)
+{
+    tally.begin(name);
+    double forced_mid = 0, forced = 0;
+    bool locked_mid = false, locked = false;
+    int reference = searched_band(parameters, parameters.vmid, forced_mid, locked_mid);
+    int band = searched_band(parameters, level, forced, locked);
+    tally.check(locked_mid && locked, "locked at band 2's vmid frequency from vmid and from " + fixed(level, 2) + " V");
     tally.check(forced <= force_tolerance, "C1 and vctrl within " + fixed(forced * 1e3, 2) + " mV of vmid while counting, at most 5");
-    int band = run.samples.back().controls.band;
-    tally.check(band == cold_band, "band " + std::to_string(band) + ", as from vmid (" + std::to_string(cold_band) + ")");
+    tally.check(band == reference, "band " + std::to_string(band) + ", as from vmid (" + std::to_string(reference) + ")");
 }
 
 // the reset test in Icarus, counting output bits that are ever unknown
@@ -674,9 +721,9 @@ int main_bench(int argc, char** argv)
     auto wanted = [&](const std::string& name) { return only.empty() || name.find(only) != std::string::npos; };
 
     Tally tally;
-    int cold_band = -1, band_640 = -1;
-    if (wanted("cold_start_985_dither") || wanted("search_from"))
-        cold_band = cold_start(tally, typical, "cold_start_985_dither", 24, 40960, reg::dither);
+    int band_640 = -1;
+    if (wanted("cold_start_985_dither"))
+        cold_start(tally, typical, "cold_start_985_dither", 24, 40960, reg::dither);
     if (wanted("cold_start_985"))
         cold_start(tally, typical, "cold_start_985", 24, 40960, 0);
     if (wanted("cold_start_n25"))
@@ -684,9 +731,9 @@ int main_bench(int argc, char** argv)
     if (wanted("cold_start_640") || wanted("cross_band"))
         band_640 = cold_start(tally, typical, "cold_start_640", 16, 0, 0);
     if (wanted("in_band_hop_up"))
-        in_band_hop(tally, typical, "in_band_hop_up", 25, 0);
+        in_band_hop(tally, typical, "in_band_hop_up", 0.04);
     if (wanted("in_band_hop_down"))
-        in_band_hop(tally, typical, "in_band_hop_down", 23, 40960);
+        in_band_hop(tally, typical, "in_band_hop_down", -0.04);
     if (wanted("cross_band_hop"))
         cross_band_hop(tally, typical, band_640);
     if (wanted("hop_refused_while_busy"))
@@ -695,6 +742,8 @@ int main_bench(int argc, char** argv)
         bad_codes(tally, typical);
     if (wanted("cal_fail"))
         unreachable(tally, typical);
+    if (wanted("off_frequency_sets_lol"))
+        off_frequency(tally, typical);
     if (wanted("reference_stopped"))
         reference_stop(tally, typical);
     if (wanted("divider_drops_edges"))
@@ -704,9 +753,9 @@ int main_bench(int argc, char** argv)
     if (wanted("down_hop_25pct_slow"))
         large_down_hop(tally, slow);
     if (wanted("search_from_c1_at_vdd"))
-        search_from_rail(tally, typical, typical.vdd, "search_from_c1_at_vdd", cold_band);
+        search_from_rail(tally, typical, typical.vdd, "search_from_c1_at_vdd");
     if (wanted("search_from_c1_at_0v"))
-        search_from_rail(tally, typical, 0.0, "search_from_c1_at_0v", cold_band);
+        search_from_rail(tally, typical, 0.0, "search_from_c1_at_0v");
 
     std::cout << "checks: " << tally.checks << ", missed: " << tally.failures << "\n";
     for (const auto& name : tally.missed)

@@ -40,7 +40,7 @@ With CTRL.band_override set the search is skipped, and the written band is used 
 
 ## Lock detection
 
-The lock detector takes the difference of the clk_div and ref_clk edge counts at each restart. A move of that difference by two or more is a slip. Lock is reported when no slip has been seen for 128 reference cycles. The detector restarts at each release and at each accepted hop.
+The lock detector takes the difference of the clk_div and ref_clk edge counts at each restart. A move of that difference by two or more is a slip. Lock is reported when no slip has been seen for 128 reference cycles, and the difference is taken again at that moment, because the one taken at the restart may date from the loop's settling and leave less than a count of margin. The detector restarts at each release and at each accepted hop.
 
 The watchdog counts clk_div edges that see no reference edge, and trips on the fifth. Its trip reaches locked and lol directly, because no ref_clk edge may come while the reference is stopped. The ref_clk side then records lol, disarms the watchdog until its trip has cleared, and rearms it.
 
@@ -54,16 +54,16 @@ With CTRL.auto_relock set, each event that sets lol starts a new search from vmi
 
 ## Hops
 
-A hop is a write of INT and FRAC followed by CTRL with hop set. It is refused while busy, or when the new ratio lies outside 13.75 to 25. An accepted hop keeps the running INT, FRAC and band as the fallback, clears locked, restarts the lock detector and raises busy. busy falls once lock is reported and at least 240 reference cycles (6 us) have passed since the hop, so that the tile never lowers its voltage under a clock that has not yet moved.
+A hop is a write of INT and FRAC followed by CTRL with hop set. It is refused while busy, or when the new ratio lies outside 13.75 to 25. An accepted hop keeps the running INT, FRAC and band as the fallback, clears locked, restarts the lock detector and raises busy. busy falls once lock is reported and at least 240 reference cycles (6 us) have passed since the hop, or since the release after a search, so that the tile never lowers its voltage under a clock that has not yet moved.
 
-A hop is taken in-band when the new ratio lies within 9% of the searched band's ratio at vmid. The ratio then moves at clk_div edges with the output running. An upward hop ramps the ratio over 40 divider edges (1 us), to avoid overshooting the target. While slips are seen during an in-band hop the pump code is tripled, held at 127, and it returns to the table code after 64 cycles without a slip or when busy falls. Any other hop gates the output and searches again.
+A hop is taken in-band when the new ratio lies within 8.2% (21/256) of the searched band's ratio at vmid. The ratio then moves at clk_div edges with the output running. An upward hop ramps the ratio over 40 divider edges (1 us), to avoid overshooting the target. While slips are seen during an in-band hop the pump code is tripled, held at 127, and it returns to the table code after 64 cycles without a slip or when busy falls. Any other hop gates the output and searches again.
 
 ## Status and refused writes
 
 | Bit | Set | Cleared |
 |---|---|---|
 | locked | lock detector, 128 cycles without a slip | accepted hop, slip, watchdog trip, search |
-| busy | accepted start or hop, search after lol | lock reported, and 240 cycles after a hop |
+| busy | accepted start or hop, search after lol | lock reported, and 240 cycles after a hop or a release |
 | cal_fail | failed search | accepted start or hop |
 | lol | slip in lock, watchdog trip, 12 us without lock | accepted start or hop |
 | bad_code | refused write | accepted start or hop |
@@ -77,10 +77,33 @@ A write of INT outside 13 to 25, a start or hop whose ratio lies outside 13.75 t
 | bias wait | 80 cycles | 2 us for the bias to start |
 | force wait | 48 cycles | the force network settles C1 from a rail to 5 mV of vmid in 4.8 time constants, 0.87 us at the slow corner's 0.18 us (filter bench) |
 | band wait | 4 cycles | the divider period in flight ends within one reference cycle, and the gray sample lags by one and a half |
-| in-band reach | 9% of the band's vmid frequency | the ring bench gives at least 14% either side at slow over the 0.22 V half window, less one count in 64 (1.6%) and the 3.5% that vctrl moves over temperature |
-| search failure | 20% | the widest reach of any band at any corner, so that only a target no band reaches fails |
+| in-band reach | 8.2% of the band's vmid frequency | the slow tuning curves reach 13.5% above vmid and 14.2% below, less one count in 64 (1.6%) and the 3.5% that vctrl moves over temperature |
+| search failure | 20% | about the reach of the typical bands (17 to 18%), so that only a target that no band reaches fails |
 | lock window | 128 cycles | 3.2 us without a slip |
 | minimum busy | 240 cycles | 6 us, the in-band hop limit |
 | time-out | 480 cycles | 12 us, the cross-band hop limit |
 | boost hold | 64 cycles | 1.6 us without a slip |
 | watchdog | 5 divider edges | more than four divider edges without a reference edge |
+
+## Verification
+
+The reset test (tests/logic_reset_tb.sv) holds rst_n low and drives every input, both clocks included, with random levels, x and z. It then releases rst_n with reg_we low and the address and data still random, and checks each of the 40 output bits at 2800 points. It counts the output bits that are ever unknown. `make rtl-test` runs it in Icarus, and `make logic-lint` lints the logic in Verilator and synthesises it in Yosys with a check for latches.
+
+The logic bench (benches/logic) runs the reset test and then seventeen cases around the loop model, with the Verilated logic in the loop. It reads the model parameter files of the typical and slow corners from tests/cases, and prints failures (checks missed), cases and reset_unknown_outputs. A case that misses stays in and is listed at the end of its printout.
+
+| Case | Checks |
+|---|---|
+| cold_start_985_dither, cold_start_985, cold_start_n25, cold_start_640 | lock within 10 us of the release, clk_en low until lock, no lol over 200 us, within 100 ppm, a band that reaches the target, BAND and ICP read what is in use |
+| in_band_hop_up, in_band_hop_down | 4% from band 2's vmid frequency: locked cleared as the hop is taken, busy for at least 240 cycles and until lock, within 100 ppm as busy falls, output running and band kept, upward peak at most 0.5% |
+| cross_band_hop | 985 to 640 MHz: clk_en low from the hop to lock, cp_en low while forced, C1 and vctrl within 5 mV of vmid while counting, the band of a cold search at 640 MHz, within 100 ppm as busy falls |
+| hop_refused_while_busy | bad_code set, CTRL unchanged, locked at the first hop's frequency |
+| off_frequency_sets_lol | pump code 0 by override and vctrl moved 0.5% off the target: lol set and locked cleared |
+| bad_code | INT 26, 12 and 0x8018, hops to N 13.5 and 25 + 1/65536, and a start at N 13: bad_code set and every other register unchanged, the loop undisturbed |
+| cal_fail | a ring slowed so that band 0 reaches only 884 MHz, hop from 600 MHz to 1 GHz: cal_fail set, INT, FRAC and band restored, output gated until the old frequency relocks within 30 us |
+| reference_stopped | reference stopped for 20 us: lol and locked cleared within 1 us, relock after the restart |
+| divider_drops_edges | a divider that fails 8% above the target and 60 dropped edges: lol, a search with the output gated, relock with the limit still in place |
+| boost_saturates | the table's highest code and a 7% in-band hop into a band that reaches only 4%: the boosted code is three times the table code, held at 127 |
+| down_hop_25pct_slow | slow parameter file, auto_relock on: a 25% downward hop taken in-band and settled within the 12 us time-out |
+| search_from_c1_at_vdd, search_from_c1_at_0v | C1 and vctrl within 5 mV of vmid while counting, the band of the same search from vmid |
+
+Run on the committed parameter files, the bench misses 5 of 125 checks. The 25% downward hop at slow cannot stay in one band (doc/failures/logic-slow-band-span.md), and the searches that start at a rail and the cross-band hop count with C1 up to 205 mV from vmid, because the parameter files carry the force time constant of the network before it was made stiffer (doc/failures/logic-force-wait.md). The reset test finds no unknown output bit.
