@@ -4,6 +4,9 @@
 #include <cmath>
 #include <complex>
 #include <cstdint>
+#include <filesystem>
+#include <iomanip>
+#include <unistd.h>
 #include <fstream>
 #include <functional>
 #include <iostream>
@@ -326,6 +329,26 @@ int main(int argc, char** argv)
             sum += source.rms * source.rms;
         near("total is the root sum of the sources", result.total_rms, std::sqrt(sum), 1e-18);
         check("quantization in the row", result.sources[1].rms > 1e-12);
+    });
+    guarded("row report", [&] {
+        model::Parameters parameters = model::read_parameters(cases + "/model_noise.params");
+        std::string folder = std::filesystem::temp_directory_path() / ("test_jitter_" + std::to_string(::getpid()));
+        std::filesystem::create_directories(folder);
+        std::ostringstream printed;
+        Result result = report(parameters, folder, printed);
+        std::ostringstream expected;
+        expected << std::fixed << std::setprecision(2) << "jitter_rms_ps = " << result.total_rms * 1e12 << "\n";
+        check("report prints the total", printed.str().find(expected.str()) != std::string::npos, printed.str());
+        std::ifstream table(folder + "/phase_noise.txt");
+        std::string header;
+        std::getline(table, header);
+        check("report writes the table", header == "# offset_hz total ring quantization pump filter_r vctrl", header);
+        std::filesystem::remove_all(folder);
+    });
+    throws("report into a missing folder", [&] {
+        model::Parameters parameters = model::read_parameters(cases + "/model_noise.params");
+        std::ostringstream printed;
+        report(parameters, "/nonexistent/folder", printed);
     });
     throws("row with a noise key missing", [&] {
         model::Parameters parameters = model::read_parameters(cases + "/model_unit.params");

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <complex>
+#include <ostream>
 #include <stdexcept>
 #include <string>
 #include <utility>
@@ -109,6 +110,9 @@ std::string phase_noise_table(const Result& result, const std::string& corner, c
 Noise noise_from(const model::Parameters& parameters);
 Loop loop_at(const model::Parameters& parameters, const Noise& noise);
 Result estimate(const model::Parameters& parameters, int sequence_length = 1 << 18);
+
+// the row's estimate printed as NAME = VALUE lines, and FOLDER/phase_noise.txt for the plot
+Result report(const model::Parameters& parameters, const std::string& folder, std::ostream& out);
 
 // figure names and values in ps: jitter_rms_ps, then jitter_NAME_ps for each source
 std::vector<std::pair<std::string, double>> figures(const Result& result);

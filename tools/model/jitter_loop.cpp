@@ -1,6 +1,8 @@
 #include "jitter.hpp"
 #include "model.hpp"
 
+#include <fstream>
+#include <iomanip>
 #include <sstream>
 
 namespace jitter {
@@ -44,6 +46,21 @@ Result estimate(const model::Parameters& parameters, int sequence_length)
     Noise noise = noise_from(parameters);
     Loop loop = loop_at(parameters, noise);
     return integrate(noise, loop, mash_ratios(row_integer, row_frac, true, sequence_length));
+}
+
+Result report(const model::Parameters& parameters, const std::string& folder, std::ostream& out)
+{
+    Result result = estimate(parameters);
+    out << "# jitter 10 kHz to 20 MHz at 985 MHz, estimated from simulated sensitivities and device noise\n";
+    for (const auto& [name, value] : figures(result))
+        out << name << " = " << std::fixed << std::setprecision(2) << value << std::defaultfloat << "\n";
+
+    std::string path = folder + "/phase_noise.txt";
+    std::ofstream file(path);
+    file << phase_noise_table(result, parameters.corner, "model");
+    if (!file)
+        throw Error(path + ": cannot write");
+    return result;
 }
 
 }
