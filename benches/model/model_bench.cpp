@@ -610,13 +610,9 @@ int main(int argc, char** argv)
         model::Evaluation evaluation = model::evaluate(parameters);
         for (const std::string& line : evaluation.log)
             note(line);
-        jitter::Result jitter = jitter::estimate(parameters);
-        write_text(setting.dir + "/phase_noise.txt", jitter::phase_noise_table(jitter, setting.corner, blocks.header.front()));
-
         for (const model::Figure& figure : evaluation.figures())
             std::cout << figure.name << " = " << figure.value << "\n";
-        for (const auto& [name, value] : jitter::figures(jitter))
-            std::cout << name << " = " << value << "\n";
+        jitter::report(parameters, setting.dir, std::cout);
         std::cout << "ngspice_minutes = " << fixed(cpu / 60, 2) << "\n"
                   << "cpu_minutes = " << fixed((cpu + own_cpu_seconds()) / 60, 2) << "\n";
         return 0;
