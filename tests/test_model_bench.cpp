@@ -365,7 +365,8 @@ void test_parameter_file()
         near("round trip vmid", back.vmid, 0.586, 1e-9);
         check("round trip bands", back.tune.size() == 8 && back.tune[3].points.size() == 5);
         near("round trip tune", back.tune[3].points[2].frequency, 1e9 / 1.6 + 2e8, 1e3);
-        check("rail as a comment", text.find("# rail 3 0.35 0.7 ") != std::string::npos);
+        near("round trip rail", back.tune[3].points[4].rail, 0.74, 1e-9);
+        near("round trip pump rail", back.pump_rail, 0.75, 1e-9);
         check("round trip pump", back.pump.size() == 2 && back.pump[1].code == 127);
         near("round trip pump down", back.pump[1].down, 95e-6, 1e-12);
         near("round trip leak sign", back.pump_leak, -1.7e-11, 1e-15);
@@ -396,6 +397,9 @@ void test_parameter_file()
         parse(format(swapped), "x");
     });
     throws("file with an odd tune line", [&] { parse(replaced(text, "tune 0 0.35", "tune 0"), "x"); });
+    throws("file without pump_rail", [&] { parse(without(text, "pump_rail"), "x"); });
+    throws("file without rail lines", [&] { parse(without(text, "rail"), "x"); });
+    throws("file with a rail line off the tune points", [&] { parse(replaced(text, "rail 4 0.35", "rail 4 0.36"), "x"); });
     throws("empty file", [] { parse("", "x"); });
 }
 

@@ -312,24 +312,22 @@ std::string format(const Parameters& p)
             text << " " << point.vctrl << " " << point.frequency;
         text << "\n";
     }
+    for (const Band& band : p.tune) {
+        text << "rail " << band.band;
+        for (const TunePoint& point : band.points)
+            text << " " << point.vctrl << " " << point.rail;
+        text << "\n";
+    }
     for (const PumpLine& line : p.pump)
         text << "pump " << line.code << " " << line.up << " " << line.down << "\n";
-    text << "pump_leak " << p.pump_leak << "\n"
+    text << "pump_rail " << p.pump_rail << "\n"
+         << "pump_leak " << p.pump_leak << "\n"
          << "filter_r " << p.filter.r << "\n"
          << "filter_c1 " << p.filter.c1 << "\n"
          << "filter_c2 " << p.filter.c2 << "\n"
          << "force_tau " << p.force_tau << "\n"
          << "pfd_reset " << p.pfd_reset << "\n"
          << "divider_delay " << p.divider_delay << "\n";
-
-    // the rail is not a key of the file, so it goes in as comments
-    text << "# the pump lines were measured with the ring rail at " << p.pump_rail << " V; the unit current follows the rail\n";
-    for (const Band& band : p.tune) {
-        text << "# rail " << band.band;
-        for (const TunePoint& point : band.points)
-            text << " " << point.vctrl << " " << point.rail;
-        text << "\n";
-    }
     return text.str();
 }
 
@@ -338,7 +336,7 @@ Parameters parse(const std::string& text, const std::string& name)
 {
     Parameters p;
     std::map<std::string, int> seen;
-    std::map<int, Band> tune;
+    std::map<int, Band> tune, rail;
     std::set<int> pump_codes;
     std::istringstream lines(text);
     std::string line;
@@ -396,19 +394,20 @@ Parameters parse(const std::string& text, const std::string& name)
             p.window_high = pair[1];
         } else if (key == "vmid") {
             single(p.vmid);
-        } else if (key == "tune") {
+        } else if (key == "tune" || key == "rail") {
             if (fields.size() < 3 || fields.size() % 2 != 1)
                 throw Error(where + ": " + key + " takes a band and vctrl value pairs");
             std::vector<double> all = values(fields.size());
             int band = int(all[0]);
             if (all[0] != band || band < 0 || band > 7)
                 throw Error(where + ": band " + fields[0]);
-            if (tune.count(band))
+            std::map<int, Band>& table = key == "tune" ? tune : rail;
+            if (table.count(band))
                 throw Error(where + ": band " + fields[0] + " is given twice");
-            Band& entry = tune[band];
+            Band& entry = table[band];
             entry.band = band;
             for (std::size_t i = 1; i + 1 < all.size(); i += 2)
-                entry.points.push_back(TunePoint{all[i], all[i + 1], 0});
+                entry.points.push_back(key == "tune" ? TunePoint{all[i], all[i + 1], 0} : TunePoint{all[i], 0, all[i + 1]});
         } else if (key == "pump") {
             std::vector<double> triple = values(3);
             int code = int(triple[0]);
@@ -416,6 +415,8 @@ Parameters parse(const std::string& text, const std::string& name)
                 throw Error(where + ": pump code " + fields[0]);
             pump_codes.insert(code);
             p.pump.push_back(PumpLine{code, triple[1], triple[2]});
+        } else if (key == "pump_rail") {
+            single(p.pump_rail);
         } else if (key == "pump_leak") {
             single(p.pump_leak);
         } else if (key == "filter_r") {
@@ -435,18 +436,24 @@ Parameters parse(const std::string& text, const std::string& name)
         }
     }
 
-    for (const char* needed : {"corner", "vdd", "temp", "fref", "window", "vmid", "pump_leak", "filter_r", "filter_c1",
+    for (const char* needed : {"corner", "vdd", "temp", "fref", "window", "vmid", "pump_rail", "pump_leak", "filter_r", "filter_c1",
                                "filter_c2", "force_tau", "pfd_reset", "divider_delay"})
         if (!seen.count(needed))
             throw Error(name + ": no " + needed);
-    if (tune.size() != 8)
-        throw Error(name + ": " + std::to_string(tune.size()) + " tune lines, expected 8");
+    if (tune.size() != 8 || rail.size() != 8)
+        throw Error(name + ": " + std::to_string(tune.size()) + " tune and " + std::to_string(rail.size()) + " rail lines, expected 8 each");
     if (p.pump.empty())
         throw Error(name + ": no pump line");
 
     for (auto& [band, entry] : tune) {
-        if (entry.points.size() < 5)
-            throw Error(name + ": band " + std::to_string(band) + " has fewer than five points");
+        const Band& rails = rail.at(band);
+        if (entry.points.size() < 5 || rails.points.size() != entry.points.size())
+            throw Error(name + ": band " + std::to_string(band) + " needs at least five points, the same in tune and rail");
+        for (std::size_t i = 0; i < entry.points.size(); ++i) {
+            if (rails.points[i].vctrl != entry.points[i].vctrl || !(rails.points[i].rail > 0))
+                throw Error(name + ": band " + std::to_string(band) + ": rail line does not match the tune line");
+            entry.points[i].rail = rails.points[i].rail;
+        }
         for (std::size_t i = 1; i < entry.points.size(); ++i)
             if (!(entry.points[i].vctrl > entry.points[i - 1].vctrl))
                 throw Error(name + ": band " + std::to_string(band) + ": vctrl does not ascend");

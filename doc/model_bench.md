@@ -19,7 +19,7 @@ The runs go in the order below, because the pump and divider decks take the rail
 
 The tuning step is a fortieth of the period of the run before it, so slow bands take longer steps, and trap integration at that step reads the period about 0.05% long. 14 ns after the start the chain is still within 0.1 to 0.2% of its settled period at the slow corner, so the curves read that much slow. A run whose mean period over the first and second half of its cycles differs by more than 0.5% fails the bench.
 
-The pump and divider decks replace the ring by its rail at vmid, the mean over the bands of the tuning runs' rail interpolated there, through 2 kohm (about the inverse gm of the ring's stages). The pump's unit current is Csc x V(vrail) x fref, so its currents follow the rail, which moves from about 0.73 to 0.82 V over the window at typical and is nearly the same in every band at one vctrl. Measured at the middle of the window, the pump lines are within about 6% of the current at any operating point. The file keeps the rail of each tuning point as comment lines, because the agreed format has no key for it.
+The pump and divider decks replace the ring by its rail at vmid, the mean over the bands of the tuning runs' rail interpolated there, through 2 kohm (about the inverse gm of the ring's stages). The pump's unit current is Csc x V(vrail) x fref, so its currents follow the rail, which moves from about 0.73 to 0.82 V over the window at typical and is nearly the same in every band at one vctrl. The file gives the rail at each tuning point (rail lines) and the rail at which the pump lines were measured (pump_rail), and the model scales the pump current by their ratio.
 
 ## Noise and model
 
