@@ -4,13 +4,19 @@
 
 * bias from ibias
 xmb0 ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 10 uA reference diode, gm/ID 10 at L = 1 um, 5.3 uA/um (tables/gmid_nmos_typ.tsv)
-xmb1 pb ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmb1 pb ibf vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmbp pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ pmos reference diode, gm/ID 8 at L = 1 um, 2.4 uA/um (tables/gmid_pmos_typ.tsv)
 xmb3 vcn pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmb2 vcn vcn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ weak diode, holds the output cascode source near 0.4 V
 
+* bias line filter
+* ivtoi sets the 32 uA offset and bleed at three times its own size, so its noise and the diode's would
+* reach ictl above the loop bandwidth. Every mirror of the diode takes its gate from ibf instead.
+xrf ibias ibf vss rppd w=0.5u l=19u b=0  $ 10 kohm, about the diode's 1/gm, so the pole is set mostly by xcf and the resistor's own noise stays below the diode's
+xcf ibf vss cap_cmim w=141.4u l=141.4u  $ 30 pF, pole near 270 kHz, a third of the loop bandwidth; to vss, where the mirrors' sources are, and no larger, because the offset must settle with the bias at start-up
+
 * nmos input pair, active in the upper part of the window
-xmnt tn ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 10 uA tail, gm/ID 10 at L = 1 um, 5.3 uA/um (tables/gmid_nmos_typ.tsv)
+xmnt tn ibf vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 10 uA tail, gm/ID 10 at L = 1 um, 5.3 uA/um (tables/gmid_nmos_typ.tsv)
 xmna gp vctrl tn vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ gm/ID 20 at L = 0.5 um, 1.2 uA/um (tables/gmid_nmos_typ.tsv)
 xmnb dn x tn vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmld dn dn vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ long, so its diode sits close to gp and the offset stays small, gm/ID 8 at L = 1 um, 2.4 uA/um (tables/gmid_pmos_typ.tsv)
@@ -30,21 +36,24 @@ xmko gp dp vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1
 * need its gate a threshold above the window top.
 xm1 x gp vdd vdd sg13_lv_pmos w=30u l=1u ng=2 ad=5.7p as=10.2p pd=30.8u ps=61.4u  $ 40 um and 20 um both left Kv 17 to 35% off its mean at the slow window top, gm/ID 9 at L = 1 um, 1.9 uA/um mid-window (tables/gmid_pmos_typ.tsv)
 xr x vss vss rppd w=1u l=60u b=0  $ 16 kohm, sets Kv
-xmbl x ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 20 uA bleed keeps xm1 conducting at the window bottom, so gp stays in the pmos pair's range
+xmbl x ibf vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 20 uA bleed keeps xm1 conducting at the window bottom, so gp stays in the pmos pair's range
 xm2 dd gp vdd vdd sg13_lv_pmos w=30u l=1u ng=2 ad=5.7p as=10.2p pd=30.8u ps=61.4u
-xmd dd dd vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u  $ gm/ID 8 at L = 1 um, 8.4 uA/um (tables/gmid_nmos_typ.tsv)
+xmd dd dd sd vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u  $ gm/ID 8 at L = 1 um, 8.4 uA/um (tables/gmid_nmos_typ.tsv)
+xrsd sd vss vss rppd w=1u l=5.5u b=0  $ 1.5 kohm, gm R near 1, halves the mirror's own noise in ictl for a 0.1 V drop that s can spare
 xcgp gp vdd cap_cmim w=20u l=20u  $ 0.6 pF, dominant pole of the loop, tied to vdd for supply rejection
 
 * current clamp
 * Above the window xm1 runs out of headroom and the loop pulls gp down. xmo3 compares a quarter
 * of the copied current with xmlim, and once it exceeds that, xmk lifts gp.
-xmo3 d3 dd vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmo3 d3 dd s3 vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrs3 s3 vss vss rppd w=1u l=22u b=0  $ four times xrsd for the quarter-size copy, so the clamp keeps its ratio
 xmlim d3 pb vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u  $ 25 uA, so xm2 is held near 100 uA, above its 92 uA at the fast window top
 xmk gp d3 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * output
-xmo s dd vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
-xmoff s ibias vss vss sg13_lv_nmos w=2.4u l=1u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u  $ 12 uA, with the bleed a 32 uA offset
+xmo s dd so vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
+xrso so vss vss rppd w=1u l=5.5u b=0  $ matches xrsd
+xmoff s ibf vss vss sg13_lv_nmos w=2.4u l=1u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u  $ 12 uA, with the bleed a 32 uA offset
 xmcas ictl vcn s vss sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ gm/ID 10 at L = 0.5 um, 9.8 uA/um (tables/gmid_nmos_typ.tsv)
 
 * wire loads
@@ -59,5 +68,9 @@ cw_dn dn vss 2f
 cw_dp dp vss 2f
 cw_pb pb vss 2f
 cw_vcn vcn vss 2f
+cw_ibf ibf vss 2f
+cw_sd sd vss 1f
+cw_so so vss 1f
+cw_s3 s3 vss 1f
 
 .ends vtoi
