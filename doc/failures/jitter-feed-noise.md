@@ -56,4 +56,4 @@ The blocks' benches were run on the schematic before and after the change.
 | supply_jitter (supply, typical) | 4.40 ps | 4.19 ps |
 | supply_jitter (supply, slow) | 10.36 ps | 5.60 ps |
 
-The output mirror's degeneration lowers ictl by about 1.5% over the window, so the supply bench's band choice at 985 MHz moved to the next faster band at both corners (vctrl 0.722 to 0.496 V at typical, 0.753 to 0.442 V at slow). The supply figures are therefore not taken at the same operating point, and most of the gain at slow is likely due to the lower vctrl rather than to the filter.
+The output mirror's degeneration lowers ictl by about 1.5% over the window, so the supply bench's band choice at 985 MHz moved to the next faster band at both corners (vctrl 0.722 to 0.496 V at typical, 0.753 to 0.442 V at slow). The supply figures are therefore not taken at the same operating point, and how much of the gain at slow comes from the lower vctrl rather than from the filter has not been separated.
