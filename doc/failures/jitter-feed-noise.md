@@ -43,7 +43,7 @@ The noise measurement of the model bench was then run in full at the same points
 | pump | 1.1 | 1.1 | 1.0 | 1.0 |
 | total | 41.6 | 33.5 | 34.6 | 30.1 |
 
-At the same points the ring now runs at 975 MHz at typical rather than 985 MHz, because ictl fell by about 1.5%.
+At the same points the ring now runs at 975 MHz rather than 985 MHz at both corners, because ictl fell by about 1.5%.
 
 The target of about 50 nV/rtHz is not met. At 1 MHz the largest remaining shares are the ring's current master xmm (64 nV/rtHz at typical, 73 at slow), the vtoi's resistor driver xm1 and its copy xm2 (59 and 65 each), the bleed xmbl (33) and the offset xmoff (24). The filter leaves 20 to 24 nV/rtHz each from the diode, xmpoc and the filter resistor at 1 MHz, and under 2 nV/rtHz at 10 MHz. xm1 and xm2 cannot be degenerated like the output mirror, because xm1 has only 0.35 V across it at the window top. With 1.1 kohm in their sources the vtoi's gain at slow fell by 40% at vctrl 0.749 V. The pole cannot move much lower either, because the offset current then settles too slowly after pll_en rises (see Ring current settling after pll_en).
 
