@@ -21,7 +21,9 @@ module poptile_logic (
 );
 
   // sequencer times in reference cycles
-  localparam int BIAS_WAIT = 80;
+  // the ring's current is still 3 to 4% high 4 us after pll_en (bias gate lines and the vtoi's
+  // noise filter), so the search waits 5 us, where it is within about 2% of its final value
+  localparam int BIAS_WAIT = 200;
   localparam int ACK_WAIT = 16;
   localparam int LOCK_QUIET = 128;
   localparam int BOOST_QUIET = 64;

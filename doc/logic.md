@@ -24,7 +24,7 @@ Writing CTRL with enable set starts the loop, provided INT + FRAC/65536 lies fro
 | Step | pll_en | force_mid | cp_en | clk_en | Length |
 |---|---|---|---|---|---|
 | idle | 0 | 0 | 0 | 0 | until enable |
-| bias | 1 | 0 | 0 | 0 | 80 cycles (2 us) |
+| bias | 1 | 0 | 0 | 0 | 200 cycles (5 us) |
 | force | 1 | 1 | 0 | 0 | 48 cycles (1.2 us), the ratio sent to the modulator first |
 | search | 1 | 1 | 0 | 0 | three 32-cycle and two 64-cycle counts, 4 cycles before each |
 | acquire | 1 | 0 | 1 | 0 | until the lock detector reports lock |
@@ -74,7 +74,7 @@ A write of INT outside 13 to 25, a start or hop whose ratio lies outside 13.75 t
 
 | Quantity | Value | Reason |
 |---|---|---|
-| bias wait | 80 cycles | 2 us for the bias to start |
+| bias wait | 200 cycles | 5 us for the bias and the ring's current to settle within about 2% |
 | force wait | 48 cycles | the force network settles C1 from a rail to 5 mV of vmid in 4.8 time constants, 0.87 us at the slow corner's 0.18 us (filter bench) |
 | band wait | 4 cycles | the divider period in flight ends within one reference cycle, and the gray sample lags by one and a half |
 | in-band reach | 8.2% of the band's vmid frequency | the slow tuning curves reach 13.5% above vmid and 14.2% below, less one count in 64 (1.6%) and the 3.5% that vctrl moves over temperature |

@@ -15,4 +15,6 @@ The bias itself settles slowly. Its gate lines gp and gc carry 20 pF each to hol
 
 ## Fix
 
-Not made. A band searched at 3 us counts a ring that runs fast with either vtoi, so the searched band can differ from the one the settled ring needs, and the locked vctrl then lies away from the window centre. Whether that happens has not been run. Either the sequencer's bias wait grows to about 4 us (160 reference cycles), or the bias's start-up is sped up. The filter's pole cannot move lower without lengthening the tail again.
+The sequencer's bias wait is 200 reference cycles (5 us), so the first count starts about 6 us after pll_en, where the table above leaves the ring's current within about 2% of its final value, well inside a band spacing of 12 to 15%. The ring's current was not simulated beyond 4 us to confirm the 5 us figure, and the bias's own start-up was not changed.
+
+Before the change: a band searched at 3 us counts a ring that runs fast with either vtoi, so the searched band can differ from the one the settled ring needs, and the locked vctrl then lies away from the window centre. Whether that happens has not been run. Either the sequencer's bias wait grows to about 4 us (160 reference cycles), or the bias's start-up is sped up. The filter's pole cannot move lower without lengthening the tail again.
