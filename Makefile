@@ -8,7 +8,7 @@ BIN := build/bin
 MEASURE := tools/measure/measure.cpp tools/measure/measure.hpp
 SPICE := tools/bench/spice.cpp tools/bench/spice.hpp
 
-.PHONY: all setup tools tables cosim unit rtl-test signoff test lock sim plots plots-setup clean
+.PHONY: all setup tools tables cosim unit rtl-test signoff test lock lock-full sim plots plots-setup clean
 
 all: tools cosim
 
@@ -38,11 +38,15 @@ tables: $(BIN)/sweep
 	$(BIN)/sweep build/sweep tables
 
 # modulator for the transistor runs
-cosim: build/cosim/mash_cosim.vvp
+cosim: build/cosim/mash_cosim.vvp build/cosim/mash_phase.vvp
 
 build/cosim/mash_cosim.vvp: benches/cosim/mash_cosim.sv rtl/mash.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -s mash_cosim -o $@ benches/cosim/mash_cosim.sv rtl/mash.sv
+
+build/cosim/mash_phase.vvp: benches/cosim/mash_phase.sv rtl/mash.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -s mash_phase -o $@ benches/cosim/mash_phase.sv rtl/mash.sv
 
 # unit tests of the project's own measurement and sweep code
 unit: $(BIN)/test_measure $(BIN)/test_sweep
@@ -67,10 +71,15 @@ signoff: tools cosim
 test: setup
 	$(MAKE) unit rtl-test signoff
 
-# transistor lock run at one corner
+# lock bench at one corner: the settling run and the ten-cycle transistor run
 lock: setup
 	$(MAKE) tools cosim
 	signoff sim signoff/poptile.toml lock --corner $(CORNER)
+
+# whole transistor loop for 10 us at one corner, about two CPU hours, judged by the same lock rows
+lock-full: setup
+	$(MAKE) tools cosim
+	signoff sim benches/lock/full.toml lock --corner $(CORNER)
 
 sim: tools cosim
 	signoff sim signoff/poptile.toml $(BENCH) --corner $(CORNER)

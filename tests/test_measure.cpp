@@ -101,37 +101,34 @@ struct Loop {
     Trace ratio;
 };
 
-const LoopModel designed{34 * 0.75e-6, 9.4e3, 80e-12, 5.3e-12, 547e6};
-const LoopModel open_loop{34 * 0.75e-6, 9.4e3, 80e-12, 5.3e-12, 0};
+constexpr double tref = 25e-9, step_time = 5e-6, end_time = 10e-6, first_edge = 27e-9;
+const double nmean_before = 24.625, nmean_after = 24.75;
 
-// divider edges from a mash 1-1 with the phase error of the modelled loop plus an added phase,
-// with the ratio shown one divider period ahead of the period that uses it
-Loop synthetic_loop(const std::function<double(double)>& added, int latency = 1, const LoopModel& model = open_loop)
+// divider edges in lock from a mash 1-1 stepped from 0.625 to 0.75, each at its reference edge plus
+// the open-loop quantization phase, a static offset and an added phase, with the ratio shown one
+// divider period ahead of the period that uses it
+Loop locked_loop(const std::function<double(double)>& added, int latency = 1)
 {
-    const double tref = 25e-9, step = 3e-6, end = 6e-6, start = 27e-9;
-    const double nmean_before = 24.625, nmean_after = 24.0 + 42598.0 / 65536.0;
-    std::vector<int> before = mash(24, 40960, 400), after = mash(24, 42598, 400);
+    std::vector<int> before = mash(24, 40960, 400), after = mash(24, 49152, 400);
 
     Loop loop;
-    for (double t = start; t < end; t += tref)
+    for (double t = first_edge; t < end_time; t += tref)
         loop.reference.push_back(t);
 
-    // divider edge k pairs with reference edge k, and the code changes at the first edge past the step
-    std::size_t change = std::size_t(std::ceil((step - start) / tref)), count = std::size_t((end - start) / tref) + 2;
+    std::size_t change = std::size_t(std::ceil((step_time - first_edge) / tref)), count = loop.reference.size() + 2;
     std::vector<double> used;
     for (std::size_t k = 0; k < count; ++k)
-        used.push_back(k < change ? before[k] : after[k]);
+        used.push_back(k < change ? before[k] : after[k - change]);
 
-    // the model starts at edge 1, where the decision first knows the ratio, and again at the change
-    std::vector<double> ideal{start, start + used[0] * tref / nmean_before};
-    std::vector<double> early = closed_loop_phase({used.begin() + 1, used.begin() + long(change)}, nmean_before, tref, model);
-    for (std::size_t k = 2; k <= change; ++k)
-        ideal.push_back(ideal[1] + double(k - 1) * tref + early[k - 1]);
-    std::vector<double> late = closed_loop_phase({used.begin() + long(change), used.end()}, nmean_after, tref, model);
-    for (std::size_t k = change + 1; k <= count; ++k)
-        ideal.push_back(ideal[change] + double(k - change) * tref + late[k - change]);
-    for (double edge : ideal)
-        loop.divider.push_back(edge + added(edge));
+    // quantization phase about its own mean on either side of the change
+    double tvco_before = tref / nmean_before, tvco_after = tref / nmean_after, phase = 0;
+    for (std::size_t k = 0; k < count; ++k) {
+        double ideal = first_edge + double(k) * tref + phase - (k < change ? 0.45 * tvco_before : 0.4 * tvco_after) + 200e-12;
+        loop.divider.push_back(ideal + added(ideal));
+        phase += (used[k] - (k < change ? nmean_before : nmean_after)) * (k < change ? tvco_before : tvco_after);
+        if (k + 1 == change)
+            phase = 0;
+    }
 
     for (std::size_t m = 0; m + 1 < loop.divider.size(); ++m) {
         std::size_t k = m + std::size_t(latency);
@@ -146,40 +143,9 @@ Loop synthetic_loop(const std::function<double(double)>& added, int latency = 1,
     return loop;
 }
 
-Lock judge(const Loop& loop, int latency = 1, const LoopModel& model = open_loop)
+Lock judge(const Loop& loop)
 {
-    PhaseError phase = phase_error(loop.reference, loop.divider, 6e-6);
-    return lock_decision(phase, divider_ratios(loop.ratio, loop.divider, latency), 3e-6, 24.625, 24.0 + 42598.0 / 65536.0, model);
-}
-
-// the same loop stepped by 1 ps, as a reference for the closed form
-std::vector<double> stepped_loop(const std::vector<double>& ratios, double nmean, double tref, const LoopModel& loop)
-{
-    const double dt = 1e-12;
-    double v1 = 0, v2 = 0, divider_time = 0;
-    std::vector<double> error{0.0};
-    for (std::size_t k = 0; k < ratios.size(); ++k) {
-        v2 += loop.icp * error.back() / loop.c2;
-        double cycles = 0, t = 0;
-        for (;;) {
-            double f = nmean / tref + loop.kv * v2, h = std::min(dt, (ratios[k] - cycles) / f);
-            double i = (v2 - v1) / loop.r;
-            cycles += f * h;
-            t += h;
-            v2 -= i * h / loop.c2;
-            v1 += i * h / loop.c1;
-            if (h < dt)
-                break;
-        }
-        divider_time += t;
-        error.push_back(divider_time - double(k + 1) * tref);
-    }
-    return error;
-}
-
-std::vector<double> as_doubles(const std::vector<int>& values)
-{
-    return {values.begin(), values.end()};
+    return lock_decision(phase_error(loop.reference, loop.divider, end_time), step_time, nmean_before, nmean_after);
 }
 
 std::string picoseconds(double seconds)
@@ -275,121 +241,54 @@ int main(int argc, char** argv)
             near("quantization at edge " + std::to_string(k), phase[k], expected[k], 1e-18);
     });
 
-    // closed-loop quantization phase
-    guarded("closed loop known answers", [] {
-        std::vector<double> ratios = as_doubles(mash(24, 40960, 400));
-        std::vector<double> open = quantization_phase(ratios, 24.625, 25e-9 / 24.625);
-        std::vector<double> closed = closed_loop_phase(ratios, 24.625, 25e-9, open_loop);
-        check("closed loop length", closed.size() == ratios.size() + 1);
-        double worst = 0;
-        for (std::size_t k = 0; k < open.size() && k < closed.size(); ++k)
-            worst = std::max(worst, std::fabs(closed[k] - open[k]));
-        near("closed loop without vco gain is the open-loop phase", worst, 0, 1e-18);
-
-        std::vector<double> still = closed_loop_phase(std::vector<double>(200, 25), 25, 25e-9, designed);
-        double largest = 0;
-        for (double e : still)
-            largest = std::max(largest, std::fabs(e));
-        near("closed loop on the mean ratio", largest, 0, 1e-18);
-    });
-    guarded("closed loop tracks a frequency offset", [] {
-        // a ratio held above the mean is a phase ramp of 10 ps a cycle, which a type-II loop takes up
-        std::vector<double> ratios(400, 25.01);
-        std::vector<double> open = quantization_phase(ratios, 25, 1e-9), weak = closed_loop_phase(ratios, 25, 25e-9, open_loop),
-                            closed = closed_loop_phase(ratios, 25, 25e-9, designed);
-        LoopModel strong = designed;
-        strong.kv *= 4;
-        std::vector<double> stronger = closed_loop_phase(ratios, 25, 25e-9, strong);
-        near("closed loop without gain follows the ramp", weak.back(), open.back(), 1e-15);
-        near("closed loop error after the ramp", closed.back(), 0, 0.1e-12);
-        check("closed loop higher gain holds less error", std::fabs(stronger[40]) < std::fabs(closed[40]),
-              picoseconds(stronger[40]) + " against " + picoseconds(closed[40]));
-    });
-    guarded("closed loop impulse", [] {
-        // one extra vco period makes the divider 1 ns late, and the pump then pulls it back
-        std::vector<double> ratios(60, 25);
-        ratios[0] = 26;
-        std::vector<double> closed = closed_loop_phase(ratios, 25, 25e-9, designed), stepped = stepped_loop(ratios, 25, 25e-9, designed);
-        near("closed loop impulse first edge", closed[1], 1e-9, 1e-18);
-        check("closed loop impulse pulled back", closed[2] < closed[1] && closed[2] > 0.9e-9, picoseconds(closed[2]));
-        double worst = 0;
-        for (std::size_t k = 0; k < closed.size(); ++k)
-            worst = std::max(worst, std::fabs(closed[k] - stepped[k]));
-        near("closed loop against a stepped loop", worst, 0, 0.05e-12);
-
-        LoopModel doubled = designed;
-        doubled.icp *= 2;
-        std::vector<double> twice = closed_loop_phase(ratios, 25, 25e-9, doubled);
-        near("closed loop correction with twice the pump", (twice[1] - twice[2]) / (closed[1] - closed[2]), 2, 0.02);
-    });
-    for (auto [name, sign] : {std::make_pair("reversed pump", -1.0), std::make_pair("reversed vco gain", 1.0)})
-        throws(std::string("closed loop with a ") + name + " loses lock", [sign = sign] {
-            LoopModel reversed = designed;
-            (sign < 0 ? reversed.icp : reversed.kv) *= -1;
-            closed_loop_phase(as_doubles(mash(24, 40960, 400)), 24.625, 25e-9, reversed);
-        });
-    throws("closed loop without a filter", [] {
-        LoopModel empty = designed;
-        empty.c2 = 0;
-        closed_loop_phase({25, 25}, 25, 25e-9, empty);
-    });
-
     // ratio alignment picks the latency that was built in
     guarded("ratio latency", [] {
         for (int latency : {1, 2}) {
-            Loop loop = synthetic_loop([](double) { return 0.0; }, latency);
+            Loop loop = locked_loop([](double) { return 0.0; }, latency);
             check("ratio latency " + std::to_string(latency), ratio_latency(loop.ratio, loop.divider, 10, 100, 3) == latency);
         }
     });
     throws("ratio not whole", [] { divider_ratios(pwl({0, 1e-6}, {24.5, 24.5}), {1e-9, 26e-9, 51e-9}, 0); });
 
-    // lock decision on a synthetic loop
+    // lock decision on the period means of a locked loop
     guarded("lock clean", [] {
-        Loop loop = synthetic_loop([](double) { return 0.0; });
-        Lock lock = judge(loop);
-        check("lock clean loop", lock.locked);
-        check("lock quantization within bounds", lock.before_step.worst_step < 1e-12, std::to_string(lock.before_step.worst_step));
-        near("lock vco period", lock.before_step.tvco, 25e-9 / 24.625, 2e-12);
-    });
-    guarded("lock wrong latency", [] { check("lock wrong latency fails", !judge(synthetic_loop([](double) { return 0.0; }), 0).locked); });
-    guarded("lock offsets", [] {
-        const double tvco = 25e-9 / 24.625;
-        // the quantization alone reaches about 0.9 of a period
-        check("lock offset of 1.4 periods holds", judge(synthetic_loop([&](double) { return 1.4 * tvco; })).locked);
-        check("lock offset of -1.4 periods holds", judge(synthetic_loop([&](double) { return -1.4 * tvco; })).locked);
-        check("lock offset of 2.6 periods fails", !judge(synthetic_loop([&](double) { return 2.6 * tvco; })).locked);
-        check("lock offset of -2.6 periods fails", !judge(synthetic_loop([&](double) { return -2.6 * tvco; })).locked);
+        Lock lock = judge(locked_loop([](double) { return 0.0; }));
+        check("lock periodic loop holds", lock.locked);
+        check("lock periodic means are flat", lock.before_step.span < 1e-15 && lock.at_end.span < 1e-15,
+              picoseconds(lock.before_step.span) + " and " + picoseconds(lock.at_end.span));
+        near("lock vco period before the step", lock.before_step.tvco, tref / nmean_before, 1e-15);
+        near("lock vco period at the end", lock.at_end.tvco, tref / nmean_after, 1e-15);
+        check("lock windows", lock.before_step.last == 199 && lock.before_step.first == 135 && lock.at_end.last == 399,
+              std::to_string(lock.before_step.first) + " to " + std::to_string(lock.before_step.last) + ", end "
+                  + std::to_string(lock.at_end.last));
     });
     guarded("lock drift", [] {
-        Lock slow = judge(synthetic_loop([](double t) { return 1.5e-12 * t / 25e-9; }));
-        check("lock drift of 12 ps a block holds", slow.locked);
-        Lock fast = judge(synthetic_loop([](double t) { return 3e-12 * t / 25e-9; }));
-        check("lock drift of 24 ps a block fails", !fast.locked);
-        near("lock drift block step", fast.at_end.worst_step, 24e-12, 1.5e-12);
-        Lock falling = judge(synthetic_loop([](double t) { return -3e-12 * t / 25e-9; }));
-        check("lock falling drift fails", !falling.locked);
+        for (double rate : {1e-12, -1e-12}) {
+            Lock lock = judge(locked_loop([&](double t) { return rate * t / tref; }));
+            check("lock drift of 1 ps a cycle fails", !lock.locked);
+            near("lock drift span before the step", lock.before_step.span, 48e-12, 0.5e-12);
+            near("lock drift span at the end", lock.at_end.span, 48e-12, 0.5e-12);
+        }
+        Lock slow = judge(locked_loop([](double t) { return 0.4e-12 * t / tref; }));
+        check("lock drift of 0.4 ps a cycle holds", slow.locked, picoseconds(slow.at_end.span));
     });
-    guarded("lock closed loop", [] {
-        Lock lock = judge(synthetic_loop([](double) { return 0.0; }, 1, designed), 1, designed);
-        check("lock closed loop holds", lock.locked);
-        check("lock closed loop residual", std::max(lock.before_step.worst_step, lock.at_end.worst_step) < 0.1e-12,
-              picoseconds(lock.before_step.worst_step) + " and " + picoseconds(lock.at_end.worst_step));
-        check("lock closed loop open-loop residual moves", std::max(lock.before_step.open_loop_step, lock.at_end.open_loop_step) > 5e-12,
-              picoseconds(lock.before_step.open_loop_step) + " and " + picoseconds(lock.at_end.open_loop_step));
+    guarded("lock drift in one window", [] {
+        Lock early = judge(locked_loop([](double t) { return t < step_time ? 1e-12 * t / tref : 0.0; }));
+        check("lock drift before the step fails", !early.locked && !early.before_step.pass && early.at_end.pass);
+        Lock late = judge(locked_loop([](double t) { return t > step_time ? 1e-12 * (t - step_time) / tref : 0.0; }));
+        check("lock drift after the step fails", !late.locked && late.before_step.pass && !late.at_end.pass);
     });
-    guarded("lock closed loop off frequency", [] {
-        // 100 ppm is 20 ps a block, the limit itself. It fails because the drift also scales the
-        // edges' quantization phase, which adds about 0.01 ps to the worst step.
-        Lock lock = judge(synthetic_loop([](double t) { return 1e-4 * t; }, 1, designed), 1, designed);
-        check("lock 100 ppm off frequency fails", !lock.locked);
-        near("lock 100 ppm block step before the step", lock.before_step.worst_step, 20e-12, 0.5e-12);
-        near("lock 100 ppm block step at the end", lock.at_end.worst_step, 20e-12, 0.5e-12);
-        for (double offset : {150e-6, -150e-6})
-            check("lock 150 ppm off frequency fails", !judge(synthetic_loop([&](double t) { return offset * t; }, 1, designed), 1, designed).locked);
+    guarded("lock offsets", [] {
+        const double tvco = tref / nmean_before;
+        // the quantization phase reaches about a period, so 1.3 periods more stays inside 2.5
+        check("lock offset of 1.3 periods holds", judge(locked_loop([&](double) { return 1.3 * tvco; })).locked);
+        check("lock offset of -1.3 periods holds", judge(locked_loop([&](double) { return -1.3 * tvco; })).locked);
+        check("lock offset of 2.6 periods fails", !judge(locked_loop([&](double) { return 2.6 * tvco; })).locked);
+        check("lock offset of -2.6 periods fails", !judge(locked_loop([&](double) { return -2.6 * tvco; })).locked);
     });
     guarded("lock slip", [] {
-        for (double at : {2.1e-6, 5.1e-6}) {
-            Loop loop = synthetic_loop([](double) { return 0.0; });
+        for (double at : {4.5e-6, 9.5e-6}) {
+            Loop loop = locked_loop([](double) { return 0.0; });
             for (std::size_t k = 0; k < loop.divider.size(); ++k)
                 if (loop.divider[k] > at) {
                     loop.divider.erase(loop.divider.begin() + long(k));
@@ -400,32 +299,52 @@ int main(int argc, char** argv)
             check("lock slip counted", lock.before_step.slips + lock.at_end.slips >= 1);
         }
     });
-
-    // settling of a phase error that drops by 200 ps at a known time
-    guarded("settle", [] {
-        for (const LoopModel& model : {open_loop, designed})
-            for (double at : {1.0e-6, 2.0e-6}) {
-                Loop loop = synthetic_loop([&](double t) { return t < at ? 200e-12 : 0.0; }, 1, model);
-                PhaseError phase = phase_error(loop.reference, loop.divider, 6e-6);
-                std::optional<double> settled = settle_time(phase, divider_ratios(loop.ratio, loop.divider, 1), 3e-6, 24.625, model);
-                check("settle found", settled.has_value());
-                double first_clean = 27e-9 + 25e-9 * std::ceil((at - 27e-9) / 25e-9);
-                if (settled)
-                    near("settle time", *settled, first_clean, 1e-12);
-            }
-        Loop late = synthetic_loop([](double) { return 0.0; });
-        for (std::size_t k = 0; k < late.divider.size(); ++k)
-            if (late.divider[k] > 2.97e-6) {
-                late.divider.erase(late.divider.begin() + long(k));
-                break;
-            }
-        PhaseError late_phase = phase_error(late.reference, late.divider, 6e-6);
-        check("settle with a slip just before the step", !settle_time(late_phase, divider_ratios(late.ratio, late.divider, 1), 3e-6, 24.625, open_loop));
-
-        Loop never = synthetic_loop([](double t) { return 2e-9 * std::exp(-t / 3e-6); });
-        PhaseError phase = phase_error(never.reference, never.divider, 6e-6);
-        check("settle not found", !settle_time(phase, divider_ratios(never.ratio, never.divider, 1), 3e-6, 24.625, open_loop).has_value());
+    throws("lock short record", [] {
+        Loop loop = locked_loop([](double) { return 0.0; });
+        loop.reference.resize(240);
+        lock_decision(phase_error(loop.reference, loop.divider, end_time), step_time, nmean_before, nmean_after);
     });
+    throws("lock step too early", [] {
+        Loop loop = locked_loop([](double) { return 0.0; });
+        lock_decision(phase_error(loop.reference, loop.divider, end_time), 1e-6, nmean_before, nmean_after);
+    });
+    throws("lock garbled error", [] {
+        Loop loop = locked_loop([](double) { return 0.0; });
+        PhaseError phase = phase_error(loop.reference, loop.divider, end_time);
+        phase.error[150] = std::nan("");
+        lock_decision(phase, step_time, nmean_before, nmean_after);
+    });
+    throws("lock garbled order", [] {
+        Loop loop = locked_loop([](double) { return 0.0; });
+        PhaseError phase = phase_error(loop.reference, loop.divider, end_time);
+        std::swap(phase.reference[300], phase.reference[301]);
+        lock_decision(phase, step_time, nmean_before, nmean_after);
+    });
+
+    // model agreement on a step response with a known answer
+    guarded("agreement", [] {
+        std::vector<double> measured, half, shifted;
+        for (int i = 0; i < 60; ++i) {
+            double settling = 200e-12 * std::exp(-i / 8.0);
+            measured.push_back(50e-12 + settling);
+            half.push_back(50e-12 + 0.8 * settling);
+            shifted.push_back(60e-12 + settling);
+        }
+        near("agreement with itself", agreement_error(measured, measured, 4), 0, 1e-12);
+        near("agreement with a response 0.8 times as large", agreement_error(measured, half, 4), 0.2, 1e-3);
+        near("agreement with a response 1.5 times as large", agreement_error(half, measured, 4), 0.25, 1e-3);
+
+        // the final value is the measured record's own, so an offset counts against its deviation
+        double rms = 0;
+        for (int i = 0; i < 56; ++i)
+            rms += std::pow(measured[i] - 50e-12, 2);
+        rms = std::sqrt(rms / 56);
+        near("agreement with an offset", agreement_error(measured, shifted, 4), 10e-12 / rms, 0.01 * 10e-12 / rms);
+    });
+    throws("agreement lengths differ", [] { agreement_error({1, 2, 3, 4, 5}, {1, 2, 3, 4}, 2); });
+    throws("agreement too short", [] { agreement_error({1, 2}, {1, 2}, 1); });
+    throws("agreement flat record", [] { agreement_error({1, 1, 1, 1, 1}, {1, 2, 1, 1, 1}, 2); });
+    throws("agreement garbled", [] { agreement_error({1, std::nan(""), 3, 4, 5}, {1, 2, 3, 4, 5}, 2); });
 
     // supply power and window mean
     guarded("power", [] {

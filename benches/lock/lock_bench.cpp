@@ -6,12 +6,15 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdint>
 #include <cstdlib>
 #include <fstream>
 #include <iomanip>
 #include <iostream>
 #include <limits>
 #include <map>
+#include <numeric>
+#include <optional>
 #include <regex>
 #include <sstream>
 #include <string>
@@ -30,34 +33,159 @@ using bench::read_text;
 using bench::run_ngspice;
 using bench::write_text;
 
-// frequency plan of the lock run
+// frequency plan
 constexpr double target = 985e6;
 constexpr double fref = 40e6;
+constexpr double tref = 1 / fref;
 constexpr int integer = 24;
 constexpr int frac = 40960;
-constexpr int frac_step = 42598;
-constexpr double step_time = 3e-6;
-constexpr double run_time = 6e-6;
+constexpr int frac_step = 49152;
+constexpr int reset_ratio = 24;
+constexpr double step_time = 5e-6;
+constexpr double run_time = 10e-6;
 constexpr double phase_offset = 2e-9;
+constexpr double nmean_before = integer + frac / 65536.0;
+constexpr double nmean_after = integer + frac_step / 65536.0;
 
-// loop setting
+// pump
 constexpr double bandwidth = 0.85e6;
 constexpr double filter_r = 9.4e3;
-constexpr double filter_c1 = 80e-12;
-constexpr double filter_c2 = 5.3e-12;
 constexpr double icp_unit = 0.75e-6;
 constexpr int icp_top = 127;
+constexpr double pi = 3.14159265358979323846;
 
 // ring chain runs
 constexpr double window_edge = 0.35;
-constexpr double chain_tolerance = 1e-3;
-constexpr double kv_step = 0.02;
-constexpr int bisections = 10;
+constexpr double chain_tolerance = 3e-5;
+constexpr int refinements = 4;
 
-// the ratio codes are read from here on, once the modulator is out of reset
-constexpr double codes_from = 1e-6;
-constexpr double power_window = 1e-6;
-constexpr double pi = 3.14159265358979323846;
+// probe and ten-cycle runs
+constexpr double probe_time = 60e-9;
+constexpr double reference_move = 0.3e-9;
+constexpr int dropped_cycles = 2;
+constexpr int moved_cycles = 4;
+constexpr double charge_low = 0.7;
+constexpr double charge_high = 1.3;
+
+// settling run
+constexpr double divider_source = 100;
+constexpr double hold_time = 5e-9;
+constexpr double edge_spread_limit = 2e-12;
+constexpr double comb_wide_time = 1.5e-6;
+
+void note(const std::string& text)
+{
+    bench::note("lock_bench", text);
+}
+
+std::string sci(double value)
+{
+    std::ostringstream text;
+    text << std::setprecision(10) << value;
+    return text.str();
+}
+
+// mash 1-1 with dither off, as rtl/mash.sv, from reset
+std::vector<int> mash_ratios(int int_code, int fraction, int count)
+{
+    std::uint32_t acc1 = 0, acc2 = 0;
+    int carry2_last = 0;
+    std::vector<int> ratios;
+    for (int k = 0; k < count; ++k) {
+        std::uint32_t sum1 = acc1 + std::uint32_t(fraction), sum2 = acc2 + (sum1 & 0xffff);
+        int c1 = int(sum1 >> 16), c2 = int(sum2 >> 16);
+        ratios.push_back(int_code + c1 + c2 - carry2_last);
+        acc1 = sum1 & 0xffff;
+        acc2 = sum2 & 0xffff;
+        carry2_last = c2;
+    }
+    return ratios;
+}
+
+// natural cubic spline through the ring chain's points
+struct Spline {
+    std::vector<double> x, a, b, c, d;
+
+    Spline(std::vector<double> xs, std::vector<double> ys)
+    {
+        std::size_t n = xs.size();
+        if (n < 3)
+            throw Error("spline: fewer than three points");
+        x = xs;
+        a = ys;
+        std::vector<double> h(n - 1), alpha(n, 0), l(n, 1), mu(n, 0), z(n, 0);
+        for (std::size_t i = 0; i + 1 < n; ++i) {
+            h[i] = xs[i + 1] - xs[i];
+            if (!(h[i] > 0))
+                throw Error("spline: points out of order");
+        }
+        for (std::size_t i = 1; i + 1 < n; ++i)
+            alpha[i] = 3 / h[i] * (a[i + 1] - a[i]) - 3 / h[i - 1] * (a[i] - a[i - 1]);
+        for (std::size_t i = 1; i + 1 < n; ++i) {
+            l[i] = 2 * (xs[i + 1] - xs[i - 1]) - h[i - 1] * mu[i - 1];
+            mu[i] = h[i] / l[i];
+            z[i] = (alpha[i] - h[i - 1] * z[i - 1]) / l[i];
+        }
+        c.assign(n, 0);
+        b.assign(n - 1, 0);
+        d.assign(n - 1, 0);
+        for (std::size_t j = n - 1; j-- > 0;) {
+            c[j] = z[j] - mu[j] * c[j + 1];
+            b[j] = (a[j + 1] - a[j]) / h[j] - h[j] * (c[j + 1] + 2 * c[j]) / 3;
+            d[j] = (c[j + 1] - c[j]) / (3 * h[j]);
+        }
+    }
+
+    std::size_t segment(double v) const
+    {
+        std::size_t i = 0;
+        while (i + 2 < x.size() && v >= x[i + 1])
+            ++i;
+        return i;
+    }
+
+    double operator()(double v) const
+    {
+        std::size_t i = segment(v);
+        double u = v - x[i];
+        return a[i] + u * (b[i] + u * (c[i] + u * d[i]));
+    }
+
+    double slope(double v) const
+    {
+        std::size_t i = segment(v);
+        double u = v - x[i];
+        return b[i] + u * (2 * c[i] + 3 * u * d[i]);
+    }
+
+    // solves spline(v) = y on [low, high], where the spline is monotonic
+    double solve(double y, double low, double high) const
+    {
+        double f_low = (*this)(low) - y, f_high = (*this)(high) - y;
+        if (f_low * f_high > 0)
+            throw Error("spline: " + sci(y) + " is outside the curve");
+        for (int i = 0; i < 100; ++i) {
+            double middle = 0.5 * (low + high), f = (*this)(middle) - y;
+            ((f < 0) == (f_low < 0) ? low : high) = middle;
+        }
+        return 0.5 * (low + high);
+    }
+
+    // the same curve as an ngspice expression of the node voltage named by input
+    std::string expression(const std::string& input, double scale) const
+    {
+        std::string text;
+        for (std::size_t i = 0; i + 1 < x.size(); ++i) {
+            std::string u = "(" + input + " - " + sci(x[i]) + ")";
+            std::string piece = "(" + sci(a[i] * scale) + " + " + u + " * (" + sci(b[i] * scale) + " + " + u + " * (" + sci(c[i] * scale)
+                                + " + " + u + " * " + sci(d[i] * scale) + ")))";
+            text += i + 2 < x.size() ? "(" + input + " < " + sci(x[i + 1]) + " ? " + piece + " : " : piece;
+        }
+        for (std::size_t i = 0; i + 2 < x.size(); ++i)
+            text += ")";
+        return text;
+    }
+};
 
 struct Search {
     int band = -1;
@@ -65,24 +193,40 @@ struct Search {
     double frequency = 0;
     double kv = 0;
     int icp_code = 0;
+    std::string icp_source;
+    std::vector<double> points, frequencies, rails;
 };
 
-void note(const std::string& text)
+int kv_pump_code(double kv)
 {
-    bench::note("lock_bench", text);
-}
-
-int pump_code(double kv)
-{
-    double n = integer + frac / 65536.0;
-    // unity-gain frequency Icp R Kv / (2 pi N)
-    double icp = 2 * pi * bandwidth * n / (filter_r * kv);
+    // unity-gain frequency Icp R Kv / (2 pi N) with the typical filter and unit current
+    double icp = 2 * pi * bandwidth * nmean_before / (filter_r * kv);
     return int(std::clamp(std::lround(icp / icp_unit), 1L, long(icp_top)));
 }
 
-Search search_band(const Setting& setting)
+// the logic's pump table, indexed as the chip indexes it, when the table exists
+std::optional<int> table_pump_code(const Setting& setting, int band)
 {
-    Chain chain(setting);
+    std::string path = setting.root + "/rtl/pump_table.svh";
+    std::ifstream file(path);
+    if (!file)
+        return std::nullopt;
+    std::ostringstream text;
+    text << file.rdbuf();
+    std::string body = text.str();
+
+    // case items {band, INT, FRAC[15:14]}: code = value
+    std::regex entry(R"(\{\s*3'd(\d+)\s*,\s*5'd(\d+)\s*,\s*2'd(\d+)\s*\}\s*:\s*code\s*=\s*7'd(\d+)\s*;)");
+    int quarter = frac >> 14;
+    for (auto it = std::sregex_iterator(body.begin(), body.end(), entry); it != std::sregex_iterator(); ++it)
+        if (std::stoi((*it)[1]) == band && std::stoi((*it)[2]) == integer && std::stoi((*it)[3]) == quarter)
+            return std::stoi((*it)[4]);
+    throw Error(path + ": no entry for band " + std::to_string(band) + ", INT " + std::to_string(integer) + " and FRAC[15:14] "
+                + std::to_string(quarter));
+}
+
+Search search_band(const Setting& setting, Chain& chain)
+{
     double low = window_edge, high = setting.vdd - window_edge, middle = setting.vdd / 2;
 
     // binary steps from the fastest band, as the logic searches
@@ -100,215 +244,673 @@ Search search_band(const Setting& setting)
         return std::fabs(chain.frequency(a, middle) - target) < std::fabs(chain.frequency(b, middle) - target);
     });
 
-    Search result;
     for (int candidate : candidates) {
         double f_middle = chain.frequency(candidate, middle);
         double edge = f_middle >= target ? low : high;
-        double f_edge = chain.frequency(candidate, edge);
-        if ((f_edge - target) * (f_middle - target) > 0)
+        if ((chain.frequency(candidate, edge) - target) * (f_middle - target) > 0)
             continue;
 
-        // bisection between vmid and the window edge
-        double below = f_middle >= target ? edge : middle, above = f_middle >= target ? middle : edge;
-        double best = middle, f_best = f_middle;
-        for (int i = 0; i < bisections && std::fabs(f_best - target) > chain_tolerance * target && above - below > 5e-4; ++i) {
-            double trial = 0.5 * (below + above), f = chain.frequency(candidate, trial);
-            (f >= target ? above : below) = trial;
-            if (std::fabs(f - target) < std::fabs(f_best - target)) {
-                best = trial;
-                f_best = f;
+        // tuning curve over the window, refined where it crosses the target
+        std::map<double, double> curve;
+        for (double v : {low, middle, high})
+            curve[v] = chain.frequency(candidate, v);
+        double vctrl = middle, f = curve[middle];
+        for (int i = 0; i < refinements && std::fabs(f - target) > chain_tolerance * target; ++i) {
+            std::vector<double> xs, ys;
+            for (auto [v, fv] : curve) {
+                xs.push_back(v);
+                ys.push_back(fv);
             }
+            vctrl = std::round(Spline(xs, ys).solve(target, low, high) * 1e5) / 1e5;
+            f = chain.frequency(candidate, vctrl);
+            curve[vctrl] = f;
         }
+        if (std::fabs(f - target) > chain_tolerance * target)
+            throw Error("the ring chain in band " + std::to_string(candidate) + " reaches " + fixed(f / 1e6, 3) + " MHz at best, not "
+                        + fixed(target / 1e6, 0) + " MHz within " + fixed(chain_tolerance * 1e6, 0) + " ppm");
 
+        // the window's points and the last refinement, since points a few mV apart make the spline wiggle
+        Search result;
         result.band = candidate;
-        result.vctrl = best;
-        result.frequency = f_best;
-        result.kv = (chain.frequency(candidate, best + kv_step) - chain.frequency(candidate, best - kv_step)) / (2 * kv_step);
+        result.vctrl = vctrl;
+        result.frequency = f;
+        for (auto [v, fv] : curve)
+            if (v == low || v == middle || v == high || v == vctrl) {
+                result.points.push_back(v);
+                result.frequencies.push_back(fv);
+                result.rails.push_back(chain.rail(candidate, v));
+            }
+        result.kv = Spline(result.points, result.frequencies).slope(vctrl);
         if (result.kv <= 0)
             throw Error("the ring's frequency falls with vctrl in band " + std::to_string(candidate));
-        result.icp_code = pump_code(result.kv);
+
+        if (std::optional<int> table = table_pump_code(setting, candidate)) {
+            result.icp_code = *table;
+            result.icp_source = "the logic's pump table";
+        } else {
+            result.icp_code = kv_pump_code(result.kv);
+            result.icp_source = "the measured Kv, because rtl/pump_table.svh does not exist yet";
+        }
         return result;
     }
     throw Error("no band holds " + fixed(target / 1e6, 0) + " MHz inside the control window");
 }
 
-void write_search(const Setting& setting, const Search& search)
+void link_compiled(const Setting& setting, const std::string& name)
+{
+    // ngspice lowers the case of a path in sim_args, so the compiled wrapper is linked into the run folder
+    std::string compiled = setting.root + "/build/cosim/" + name, link = setting.dir + "/" + name;
+    struct stat info{};
+    if (stat(compiled.c_str(), &info) != 0)
+        throw Error(compiled + " is missing; build the co-simulation wrappers first");
+    unlink(link.c_str());
+    if (symlink(compiled.c_str(), link.c_str()) != 0)
+        throw Error("cannot link " + link);
+}
+
+std::string sim_args(const std::string& compiled, bool step)
 {
     std::ostringstream text;
-    text << "band " << search.band << "\nvctrl " << std::setprecision(8) << search.vctrl << "\nfrequency " << search.frequency
-         << "\nkv " << search.kv << "\nicp_code " << search.icp_code << "\n";
-    write_text(setting.dir + "/search.txt", text.str());
+    text << "+ sim_args=[\"" << compiled << "\" \"+int=" << integer << "\" \"+frac=" << frac << "\"";
+    if (step)
+        text << " \"+frac_step=" << frac_step << "\" \"+step_ns=" << std::lround(step_time * 1e9) << "\"";
+    text << "]\n";
+    return text.str();
 }
 
-Search read_search(const std::string& dir)
-{
-    std::istringstream text(read_text(dir + "/search.txt"));
-    std::map<std::string, double> values;
-    std::string key;
-    double value;
-    while (text >> key >> value)
-        values[key] = value;
-    for (const char* needed : {"band", "vctrl", "frequency", "kv", "icp_code"})
-        if (!values.count(needed))
-            throw Error(dir + "/search.txt: no " + needed);
-    return Search{int(values["band"]), values["vctrl"], values["frequency"], values["kv"], int(values["icp_code"])};
-}
-
-// modulator in d_cosim
-// the code drivers sit on the bench supply so that the lock power holds the analog blocks alone
-std::string modulator()
+// modulator of the whole deck, held in reset until release (never when release is negative)
+// the code drivers sit on the bench supply so that the power holds the analog blocks alone
+std::string modulator(bool step, double release)
 {
     std::ostringstream text;
     text << ".model clock_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p\n"
          << ".model code_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p\n"
          << ".model modulator d_cosim simulation=\"ivlng\" delay=20p\n"
-         << "+ sim_args=[\"mash_cosim.vvp\" \"+int=" << integer << "\" \"+frac=" << frac << "\" \"+frac_step=" << frac_step
-         << "\" \"+step_ns=" << std::lround(step_time * 1e9) << "\"]\n\n"
+         << sim_args("mash_cosim.vvp", step) << "\n"
          << "aclock [clk_div rst_n] [clk_d rst_d] clock_in\n"
          << "amash [clk_d rst_d] [p0_d p1_d p2_d p3_d s0_d s1_d n0_d n1_d n2_d n3_d n4_d] modulator\n"
          << "acodes [p0_d p1_d p2_d p3_d s0_d s1_d n0_d n1_d n2_d n3_d n4_d]\n"
          << "+ [p0_b p1_b p2_b p3_b s0_b s1_b n0 n1 n2 n3 n4] code_out\n\n";
     for (const char* bit : {"p0", "p1", "p2", "p3", "s0", "s1"})
         text << "xdrive_" << bit << " " << bit << " " << bit << "_b vbench 0 sg13g2_buf_1\n";
-    text << "vreset rst_n 0 pwl(0 0 10n 0 10.08n {vdd})\n";
+    if (release < 0)
+        text << "vreset rst_n 0 dc 0\n";
+    else
+        text << "vreset rst_n 0 pwl(0 0 " << sci(release) << " 0 " << sci(release + 80e-12) << " {vdd})\n";
     return text.str();
 }
 
-void link_modulator(const Setting& setting)
+// a reference with rising edges where ref_clk should cross vdd/2, through 100 ohm and a kit buffer
+std::string moved_reference(const std::vector<double>& crossings, double path_delay, double end)
 {
-    // ngspice lowers the case of a path in sim_args, so the compiled modulator is linked into the run folder
-    std::string compiled = setting.root + "/build/cosim/mash_cosim.vvp", link = setting.dir + "/mash_cosim.vvp";
-    struct stat info{};
-    if (stat(compiled.c_str(), &info) != 0)
-        throw Error(compiled + " is missing; build the modulator first");
-    unlink(link.c_str());
-    if (symlink(compiled.c_str(), link.c_str()) != 0)
-        throw Error("cannot link " + link);
+    const double edge = 100e-12;
+    std::vector<std::pair<double, int>> corners;
+    for (double crossing : crossings) {
+        double rise = crossing - path_delay - edge / 2, fall = rise + tref / 2;
+        corners.push_back({rise, 0});
+        corners.push_back({rise + edge, 1});
+        corners.push_back({fall, 1});
+        corners.push_back({fall + edge, 0});
+    }
+    std::ostringstream text;
+    text << "vref ref_source 0 pwl(0 0";
+    for (auto [time, level] : corners)
+        if (time > 0 && time < end)
+            text << " " << sci(time) << " " << (level ? "{vdd}" : "0");
+    text << ")\nrref ref_source ref_gate 100\nxref ref_clk ref_gate vbench 0 sg13g2_buf_1\n";
+    return text.str();
 }
 
-void write_lock_deck(const Setting& setting, const Search& search)
-{
-    double tvco = 1 / target;
-    double first_edge = (integer + frac / 65536.0) * tvco + phase_offset;
+struct WholeDeck {
+    std::string name;
+    std::string title;
+    std::string reference;
+    std::string cp_en;
+    bool step = false;
+    double release = -1;
+    double end = 0;
+    std::string saves;
+    std::string written;
+};
 
+void write_whole_deck(const Setting& setting, const Search& search, const WholeDeck& run)
+{
     std::ostringstream deck;
-    deck << "poptile closed loop at 985 MHz at the " << setting.corner << " corner, band " << search.band << ", pump code " << search.icp_code << "\n"
+    deck << "poptile " << run.title << " at the " << setting.corner << " corner, band " << search.band << ", pump code " << search.icp_code
+         << "\n"
          << includes(setting, true) << "\n"
          << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
          << "xpll vdd 0 ref_clk pll_en cp_en force_mid band0 band1 band2 icp0 icp1 icp2 icp3 icp4 icp5 icp6 clk_en\n"
          << "+ p0 p1 p2 p3 s0 s1 clk_out clk_div poptile\n"
          << "cload clk_out 0 100f\n"
          << "xclk_div_load clk_div_load clk_div vbench 0 sg13g2_buf_1\n\n"
-         << "* the first reference edge comes 2 ns after one divider period at 985 MHz\n"
-         << bench::reference_source(first_edge - 50e-12, fref) << "\n"
-         << held("pll_en", true) << held("cp_en", true) << held("force_mid", false) << held("clk_en", true)
-         << code("band", search.band, 3) << code("icp", search.icp_code, 7) << "\n"
-         << modulator() << "\n"
+         << run.reference << "\n"
+         << held("pll_en", true) << run.cp_en << held("force_mid", false) << held("clk_en", true) << code("band", search.band, 3)
+         << code("icp", search.icp_code, 7) << "\n"
+         << modulator(run.step, run.release) << "\n"
          << "* xspice devices otherwise cut the truncation tolerance to 1 and add time points\n"
          << ".options method=trap xtrtol=7\n"
          << ".ic v(xpll.xfilter.c1)=" << fixed(search.vctrl, 5) << " v(xpll.vctrl)=" << fixed(search.vctrl, 5) << " v(xpll.ring_out)=0\n\n"
          << ".control\n"
-         << "save v(ref_clk) v(clk_div) v(n0) v(n1) v(n2) v(n3) v(n4) v(vdd) i(vsupply)\n"
-         << "tran 20p " << run_time << " 0 " << std::setprecision(4) << tvco / 50 << "\n"
-         << "let ratio = (v(n0) + 2 * v(n1) + 4 * v(n2) + 8 * v(n3) + 16 * v(n4)) / v(vdd)\n"
-         << "wrdata lock.txt v(ref_clk) v(clk_div) ratio v(vdd) i(vsupply)\n"
-         << ".endc\n.end\n";
-    write_text(setting.dir + "/lock.sp", deck.str());
+         << "save " << run.saves << "\n"
+         << "tran 20p " << sci(run.end) << " 0 " << sci(1 / target / 50) << "\n"
+         << run.written << ".endc\n.end\n";
+    write_text(setting.dir + "/" + run.name + ".sp", deck.str());
 }
 
-struct Result {
-    bool locked;
-    double open_loop_step;
-    std::optional<double> settle;
-    double power;
+std::vector<measure::Trace> read_run(const std::string& dir, const std::string& name, std::size_t vectors, double end)
+{
+    std::vector<measure::Trace> traces = measure::read_wrdata(dir + "/" + name + ".txt");
+    if (traces.size() != vectors)
+        throw Error(name + ".txt: " + std::to_string(traces.size()) + " vectors, expected " + std::to_string(vectors));
+    if (traces[0].time.back() < end * (1 - 1e-6))
+        throw Error("the " + name + " run stopped at " + fixed(traces[0].time.back() * 1e9, 3) + " ns");
+    return traces;
+}
+
+// first divider edges of the whole deck from its start state, with the pump idle
+struct Probe {
+    double first_edge;
+    double divider_delay;
+    double rise;
+    double reference_delay;
+    double cpu;
 };
 
-Result measure_lock(const std::string& dir, double vdd, const Search& search)
+Probe run_probe(const Setting& setting, const Search& search)
 {
-    if (!(search.kv > 0))
-        throw Error(dir + "/search.txt: kv is " + fixed(search.kv, 0) + " but the loop model needs the ring's measured gain in Hz/V");
+    const double reference_start = 5e-9;
+    WholeDeck run;
+    run.name = "probe";
+    run.title = "start of the whole deck with the pump idle";
+    run.reference = bench::reference_source(reference_start, fref);
+    run.cp_en = held("cp_en", false);
+    run.end = probe_time;
+    run.saves = "v(ref_clk) v(clk_div) v(xpll.clk_pre)";
+    run.written = "wrdata probe.txt v(ref_clk) v(clk_div) v(xpll.clk_pre)\n";
+    write_whole_deck(setting, search, run);
 
-    std::vector<measure::Trace> traces = measure::read_wrdata(dir + "/lock.txt");
-    if (traces.size() != 5)
-        throw Error(dir + "/lock.txt: " + std::to_string(traces.size()) + " vectors, expected 5");
-    const measure::Trace &reference = traces[0], &divider = traces[1], &ratio = traces[2], &supply = traces[3], &current = traces[4];
-    double end = reference.time.back();
-    if (end < 0.99 * run_time)
-        throw Error("the lock run stopped at " + fixed(end * 1e6, 3) + " us");
+    Probe probe{};
+    probe.cpu = run_ngspice(setting, "probe");
+    std::vector<measure::Trace> traces = read_run(setting.dir, "probe", 3, probe_time);
+    double half = setting.vdd / 2;
+    std::vector<double> reference = measure::crossings(traces[0], half, measure::Edge::rising);
+    std::vector<double> divider = measure::crossings(traces[1], half, measure::Edge::rising);
+    std::vector<double> ring = measure::crossings(traces[2], half, measure::Edge::rising);
+    if (reference.empty() || divider.size() < 2)
+        throw Error("the probe run shows " + std::to_string(divider.size()) + " divider edges and " + std::to_string(reference.size())
+                    + " reference edges");
 
-    std::vector<double> reference_edges = measure::crossings(reference, vdd / 2, measure::Edge::rising);
-    std::vector<double> divider_edges = measure::crossings(divider, vdd / 2, measure::Edge::rising);
-    measure::PhaseError phase = measure::phase_error(reference_edges, divider_edges, end);
+    // two divider edges a reset ratio apart show a divider that counts from its start state
+    probe.first_edge = divider[0];
+    double period = divider[1] - divider[0], expected = reset_ratio / target;
+    if (std::fabs(period / expected - 1) > 0.01)
+        throw Error("the probe's first divider period is " + fixed(period * 1e9, 3) + " ns, not " + fixed(expected * 1e9, 3) + " ns");
 
-    // which divider period each code is taken up in
-    std::size_t first = std::size_t(std::lower_bound(divider_edges.begin(), divider_edges.end(), codes_from) - divider_edges.begin());
-    int latency = measure::ratio_latency(ratio, divider_edges, first, divider_edges.size() - 1, 3);
-    std::vector<double> ratios = measure::divider_ratios(ratio, divider_edges, latency);
-    note("ratio code latency of " + std::to_string(latency) + (latency == 1 ? " divider period" : " divider periods"));
+    auto before = std::lower_bound(ring.begin(), ring.end(), divider[0]);
+    if (before == ring.begin())
+        throw Error("no ring edge before the first divider edge");
+    probe.divider_delay = divider[0] - *(before - 1);
 
-    // the sequence must average the programmed ratio, or the codes were not read right
-    double nmean_before = integer + frac / 65536.0, nmean_after = integer + frac_step / 65536.0, sum = 0;
-    std::size_t last = std::size_t(std::lower_bound(divider_edges.begin(), divider_edges.end(), step_time) - divider_edges.begin()) - 2;
-    if (last <= first + 32)
-        throw Error("too few divider periods before the step");
-    for (std::size_t k = first; k < last; ++k)
-        sum += ratios[k];
-    double sequence_mean = sum / double(last - first);
-    if (std::fabs(sequence_mean - nmean_before) > 3.0 / double(last - first))
-        throw Error("the ratio sequence averages " + fixed(sequence_mean, 4) + ", not " + fixed(nmean_before, 4));
+    std::vector<double> low = measure::crossings(traces[1], 0.1 * setting.vdd, measure::Edge::rising);
+    std::vector<double> high = measure::crossings(traces[1], 0.9 * setting.vdd, measure::Edge::rising);
+    if (low.empty() || high.empty() || !(high[0] > low[0]))
+        throw Error("the probe's divider edge has no clean rise");
+    probe.rise = high[0] - low[0];
 
-    // the designed loop, for its own quantization phase error
-    measure::LoopModel loop{search.icp_code * icp_unit, filter_r, filter_c1, filter_c2, search.kv};
-    std::ostringstream parameters;
-    parameters << std::setprecision(8) << "icp " << loop.icp << "\nr " << loop.r << "\nc1 " << loop.c1 << "\nc2 " << loop.c2 << "\nkv "
-               << loop.kv << "\nnmean_before " << nmean_before << "\nnmean_after " << nmean_after << "\nratio_latency " << latency << "\n";
-    write_text(dir + "/loop.txt", parameters.str());
+    probe.reference_delay = reference[0] - (reference_start + 50e-12);
+    return probe;
+}
 
-    measure::Lock lock = measure::lock_decision(phase, ratios, step_time, nmean_before, nmean_after, loop);
-    for (const auto& [name, window] : {std::make_pair("before the step", lock.before_step), std::make_pair("at the end", lock.at_end)})
-        note("window " + std::string(name) + ": " + std::to_string(window.slips) + " slips, worst error " + fixed(window.worst_error * 1e12, 1)
-             + " ps, worst 8-cycle step " + fixed(window.worst_step * 1e12, 1) + " ps, open-loop " + fixed(window.open_loop_step * 1e12, 1) + " ps");
+// where the modulator's own phase puts divider edge k, from reset, relative to a uniform reference
+std::vector<double> modulator_phase(int count)
+{
+    std::vector<int> ratios = mash_ratios(integer, frac, count);
+    std::vector<double> phase{0};
+    // the period from edge 1 runs the reset ratio, and every later one the ratio before it
+    int length = reset_ratio;
+    for (int k = 1; k < count; ++k) {
+        phase.push_back(phase.back() + (length - nmean_before) / target);
+        length = ratios[std::size_t(k - 1)];
+    }
+    return phase;
+}
 
-    Result result;
-    result.locked = lock.locked;
-    result.open_loop_step = std::max(lock.before_step.open_loop_step, lock.at_end.open_loop_step);
-    if (std::isnan(lock.before_step.open_loop_step) || std::isnan(lock.at_end.open_loop_step))
-        result.open_loop_step = std::numeric_limits<double>::quiet_NaN();
-    result.settle = measure::settle_time(phase, ratios, step_time, nmean_before, loop);
-    result.power = measure::supply_power(supply, current, end - power_window, end);
-    if (!(result.power > 0))
-        throw Error("the supply delivers no power");
+struct Settle {
+    measure::Lock lock;
+    double offset;
+    double edge_spread;
+    double cpu;
+};
 
-    // phase record for the comparison with the model
-    std::ostringstream record;
-    record << std::setprecision(9);
-    for (std::size_t i = 0; i < phase.size(); ++i)
-        record << phase.reference[i] << " " << phase.error[i] << " " << phase.divider_edges[i] << "\n";
-    write_text(dir + "/phase.txt", record.str());
+// Breakpoints about each reference edge: every 100 ps where divider edges and pump pulses fall in
+// lock, every 200 ps on the flanks, and over a wider window while the initial error is pulled in
+std::string comb(double first, double until)
+{
+    std::ostringstream text;
+    text << "vcomb comb 0 pwl(0 0";
+    int level = 0;
+    for (double reference = first; reference < until; reference += tref) {
+        bool wide = reference < first + comb_wide_time;
+        double t = reference - (wide ? 3.4e-9 : 1.6e-9), stop = reference + (wide ? 3.0e-9 : 2.2e-9);
+        while (t < stop) {
+            if (t > 0 && t < until) {
+                level = 1 - level;
+                text << " " << sci(t) << " " << level;
+            }
+            bool core = t >= reference - 0.6e-9 - 1e-13 && t < reference + 1.4e-9 - 1e-13;
+            t += core ? 100e-12 : 200e-12;
+        }
+    }
+    text << ")\nrcomb comb 0 1meg\n";
+    return text.str();
+}
+
+Settle measure_settle(const std::string& dir, double vdd);
+
+Settle run_settle(const Setting& setting, const Search& search, const Probe& probe)
+{
+    Spline tuning(search.points, search.frequencies);
+
+    // the rail is sensed on a gate only, so a straight line fitted to the chain's points serves
+    double n = double(search.points.size()), sx = 0, sy = 0, sxx = 0, sxy = 0;
+    for (std::size_t i = 0; i < search.points.size(); ++i) {
+        sx += search.points[i];
+        sy += search.rails[i];
+        sxx += search.points[i] * search.points[i];
+        sxy += search.points[i] * search.rails[i];
+    }
+    double rail_slope = (n * sxy - sx * sy) / (n * sxx - sx * sx), rail_offset = (sy - rail_slope * sx) / n;
+    double low = window_edge, high = setting.vdd - window_edge;
+    double start_vctrl = tuning.solve(nmean_before * fref, low, high);
+    double f0 = nmean_before * fref, f1 = nmean_after * fref;
+    double first_divider = reset_ratio / f0 + probe.divider_delay;
+    double first_reference = first_divider + phase_offset;
+    double width = probe.rise * target / 2.197;
+
+    std::ostringstream deck;
+    deck << "poptile settling run at the " << setting.corner << " corner, band " << search.band << ", pump code " << search.icp_code << "\n"
+         << includes(setting, false) << "\n"
+         << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
+         << "* the first reference edge comes 2 ns after the first divider edge\n"
+         << bench::reference_source(first_reference - probe.reference_delay - 50e-12, fref) << "\n"
+         << held("pll_en", true) << held("cp_en", true) << held("force_mid", false) << code("icp", search.icp_code, 7) << "\n"
+         << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias\n"
+         << "xpfd vdd 0 ref_clk clk_div cp_en up upb dn dnb pfd\n"
+         << "xcp vdd 0 up upb dn dnb cp_en icpref icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl cp\n"
+         << "xfilter vdd 0 vctrl force_mid filter\n"
+         << "xclk_div_load clk_div_load clk_div vbench 0 sg13g2_buf_1\n"
+         << "* the vtoi's input diode and the gates that share it\n"
+         << "xvtoi_input ivtoi ivtoi 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n"
+         << "xvtoi_gates 0 ivtoi 0 0 sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u\n\n"
+         << "* wire loads of the top level\n"
+         << "cw_vctrl vctrl 0 40f\ncw_icpref icpref 0 40f\ncw_ivtoi ivtoi 0 10f\ncw_vrail_sense vrail 0 5f\ncw_clk_div clk_div 0 20f\n"
+         << "cw_up up 0 5f\ncw_upb upb 0 5f\ncw_dn dn 0 5f\ncw_dnb dnb 0 5f\ncw_ref_clk ref_clk 0 20f\n\n"
+         << "* behavioural oscillator: the chain's tuning curve in GHz and its ring rail, both against vctrl\n"
+         << "bfrequency frequency 0 v = " << tuning.expression("v(vctrl)", 1e-9) << "\n"
+         << "brail rail_source 0 v = " << sci(rail_offset) << " + " << sci(rail_slope) << " * v(vctrl)\n"
+         << "rrail rail_source vrail 1k\n\n"
+         << "* Ring phase less its nominal, in cycles. The nominal phase is exact in the expressions below,\n"
+         << "* so the integrated quantity stays within a few cycles and keeps its precision.\n"
+         << "bdeviation 0 deviation i = 1e-12 * (1e9 * v(frequency) - (time < " << sci(step_time) << " ? " << sci(f0) << " : " << sci(f1)
+         << "))\n"
+         << "cdeviation deviation 0 1p\n"
+         << "rdeviation deviation 0 1e14\n\n"
+         << "* behavioural divider: phase past the count end, delayed by the measured divider and retime delay\n"
+         << "bcount count 0 v = v(c0)";
+    for (int bit = 1; bit < 15; ++bit)
+        deck << " + " << (1 << bit) << " * v(c" << bit << ")";
+    deck << "\n"
+         << "bpast past 0 v = (time < " << sci(step_time) << " ? " << sci(f0) << " * time : " << sci(f0 * step_time) << " + " << sci(f1)
+         << " * (time - " << sci(step_time) << ")) + v(deviation) - 1e9 * v(frequency) * " << sci(probe.divider_delay) << " - v(count)\n"
+         << "* The edge rises as the retime flop's did in the probe run, and is held high while the count end\n"
+         << "* moves. It is held low for the first nanosecond, before the modulator's count end reaches the deck.\n"
+         << "bdivider divider_source 0 v = {vdd} * (1 - (1 - (time < 1n ? 0 : 0.5 + 0.5 * tanh(v(past) / " << sci(width)
+         << "))) * (1 - v(hold)))\n"
+         << "rdivider divider_source clk_div " << divider_source << "\n\n"
+         << "* modulator and count end\n"
+         << ".model clock_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=300p fall_delay=20p\n"
+         << ".model count_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p\n"
+         << ".model hold_out dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=10p t_fall=40p\n"
+         << ".model hold_delay d_buffer rise_delay=" << sci(hold_time) << " fall_delay=" << sci(hold_time) << "\n"
+         << ".model fast_inverter d_inverter rise_delay=1p fall_delay=1p\n"
+         << ".model fast_and d_and rise_delay=1p fall_delay=1p\n"
+         << ".model modulator d_cosim simulation=\"ivlng\" delay=20p\n"
+         << sim_args("mash_phase.vvp", true)
+         << "aclock [clk_div rst_n] [clk_d rst_d] clock_in\n"
+         << "amash [clk_d rst_d] [c0_d c1_d c2_d c3_d c4_d c5_d c6_d c7_d c8_d c9_d c10_d c11_d c12_d c13_d c14_d n0_d n1_d n2_d n3_d n4_d]"
+            " modulator\n"
+         << "acount [c0_d c1_d c2_d c3_d c4_d c5_d c6_d c7_d c8_d c9_d c10_d c11_d c12_d c13_d c14_d n0_d n1_d n2_d n3_d n4_d]\n"
+         << "+ [c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 n0 n1 n2 n3 n4] count_out\n"
+         << "adelay clk_d clk_late hold_delay\n"
+         << "ainvert clk_late clk_late_n fast_inverter\n"
+         << "aand [clk_d clk_late_n] hold_d fast_and\n"
+         << "ahold [hold_d] [hold] hold_out\n"
+         << "vreset rst_n 0 pwl(0 0 10n 0 10.08n {vdd})\n\n"
+         << "* Time-step comb. Its corners are breakpoints, so every divider edge and pump pulse near a\n"
+         << "* reference edge is resolved by the time step. It drives nothing but its own load.\n"
+         << comb(first_reference, run_time) << "\n"
+         << ".options method=trap xtrtol=7\n"
+         << ".ic v(xfilter.c1)=" << fixed(start_vctrl, 6) << " v(vctrl)=" << fixed(start_vctrl, 6) << " v(deviation)=0\n\n"
+         << ".control\n"
+         << "save v(ref_clk) v(clk_div) v(past) v(n0) v(n1) v(n2) v(n3) v(n4) v(vctrl)\n"
+         << "tran 20p " << sci(run_time) << " 0 2n\n"
+         << "let ratio = v(n0) + 2 * v(n1) + 4 * v(n2) + 8 * v(n3) + 16 * v(n4)\n"
+         << "wrdata settle.txt v(ref_clk) v(clk_div) v(past) ratio v(vctrl)\n"
+         << ".endc\n.end\n";
+    write_text(setting.dir + "/settle.sp", deck.str());
+
+    link_compiled(setting, "mash_phase.vvp");
+    double cpu = run_ngspice(setting, "settle");
+    Settle settle = measure_settle(setting.dir, setting.vdd);
+    settle.cpu = cpu;
+    return settle;
+}
+
+Settle measure_settle(const std::string& dir, double vdd)
+{
+    Settle settle{};
+    std::vector<measure::Trace> traces = read_run(dir, "settle", 5, run_time);
+    double half = vdd / 2, end = traces[0].time.back();
+    std::vector<double> reference = measure::crossings(traces[0], half, measure::Edge::rising);
+    std::vector<double> divider = measure::crossings(traces[1], half, measure::Edge::rising);
+    measure::PhaseError phase = measure::phase_error(reference, divider, end);
+
+    // the ratio sequence must average the programmed ratio on either side of the step
+    std::vector<double> ratios = measure::divider_ratios(traces[3], divider, 1);
+    auto average = [&](double from, double to) {
+        double sum = 0;
+        int count = 0;
+        for (std::size_t k = 0; k < ratios.size(); ++k)
+            if (divider[k] > from && divider[k] < to && std::isfinite(ratios[k])) {
+                sum += ratios[k];
+                ++count;
+            }
+        if (count < 64)
+            throw Error("the settling run has too few divider periods between " + fixed(from * 1e6, 2) + " and " + fixed(to * 1e6, 2) + " us");
+        return std::make_pair(sum, count);
+    };
+    for (auto [from, to, nmean] : {std::make_tuple(step_time - 66 * tref, step_time, nmean_before),
+                                   std::make_tuple(end - 66 * tref, end, nmean_after)}) {
+        auto [sum, count] = average(from, to);
+        if (std::fabs(sum / count - nmean) > 2.0 / count)
+            throw Error("the settling run's ratios average " + fixed(sum / count, 4) + ", not " + fixed(nmean, 4));
+    }
+
+    settle.lock = measure::lock_decision(phase, step_time, nmean_before, nmean_after);
+
+    // static phase offset over the window before the step
+    const measure::Window& before = settle.lock.before_step;
+    double sum = 0;
+    for (std::size_t i = before.first; i < before.last; ++i)
+        sum += phase.error[i];
+    settle.offset = sum / double(before.last - before.first);
+
+    // every judged divider edge must follow the behavioural phase by the same small delay
+    std::vector<double> zero = measure::crossings(traces[2], 0, measure::Edge::rising);
+    double shortest = std::numeric_limits<double>::infinity(), longest = -shortest;
+    for (const measure::Window* window : {&settle.lock.before_step, &settle.lock.at_end})
+        for (std::size_t i = window->first; i < window->last; ++i) {
+            double edge = divider[std::size_t(phase.divider_index[i])];
+            auto crossing = std::upper_bound(zero.begin(), zero.end(), edge);
+            if (crossing == zero.begin())
+                throw Error("a divider edge of the settling run has no phase crossing before it");
+            double delay = edge - *(crossing - 1);
+            shortest = std::min(shortest, delay);
+            longest = std::max(longest, delay);
+        }
+    settle.edge_spread = longest - shortest;
+    return settle;
+}
+
+struct TenCycles {
+    int wrong_counts;
+    int slips;
+    double charge;
+    double expected;
+    double power;
+    double cpu;
+};
+
+std::string filter_current()
+{
+    std::string text;
+    for (const char* plate : {"xc2", "xc1a", "xc1b", "xc1c", "xc1d"})
+        text += std::string(text.empty() ? "" : " + ") + "@c.xpll.xfilter." + plate + ".c1[i]";
+    return text + " + @c.xpll.cw_vctrl[i]";
+}
+
+struct TenPlan {
+    std::vector<double> quantization;
+    double mean;
+    std::vector<double> planned, crossings;
+    double end;
+};
+
+TenPlan plan_ten_cycles(double first_edge, double offset)
+{
+    // the reference sits where the loop in lock would put it: the modulator's phase about its
+    // mean over one sequence period, plus the settling run's static offset
+    TenPlan plan;
+    plan.quantization = modulator_phase(17);
+    plan.mean = std::accumulate(plan.quantization.begin() + 1, plan.quantization.begin() + 17, 0.0) / 16;
+    int cycles = dropped_cycles + 2 * moved_cycles;
+    for (int k = -2; k <= cycles + 2; ++k) {
+        double edge = first_edge + (k - 1) * tref + plan.mean - offset;
+        if (k >= 1 && k <= cycles)
+            plan.planned.push_back(edge);
+        if (k > dropped_cycles && k <= dropped_cycles + moved_cycles)
+            edge -= reference_move;
+        else if (k > dropped_cycles + moved_cycles && k <= cycles)
+            edge += reference_move;
+        plan.crossings.push_back(edge);
+    }
+    plan.end = plan.planned.back() + 3e-9;
+    return plan;
+}
+
+TenCycles measure_ten_cycles(const std::string& dir, double vdd, int icp_code, const TenPlan& plan);
+
+TenCycles run_ten_cycles(const Setting& setting, const Search& search, const Probe& probe, double offset)
+{
+    TenPlan plan = plan_ten_cycles(probe.first_edge, offset);
+    double end = plan.end;
+
+    std::vector<std::string> saves{"v(ref_clk)", "v(clk_div)", "v(xpll.clk_pre)", "v(vdd)", "i(vsupply)"};
+    WholeDeck run;
+    run.name = "tran10";
+    run.title = "whole deck for ten reference cycles in lock";
+    run.reference = moved_reference(plan.crossings, probe.reference_delay, end);
+    run.cp_en = "vcp_en cp_en_level 0 pwl(0 0 " + sci(probe.first_edge - 8e-9) + " 0 " + sci(probe.first_edge - 7.9e-9)
+                + " {vdd})\nrcp_en cp_en_level cp_en 1k\n";
+    run.release = probe.first_edge - 5e-9;
+    run.end = end;
+    run.saves = "v(ref_clk) v(clk_div) v(xpll.clk_pre) v(n0) v(n1) v(n2) v(n3) v(n4) v(vdd) i(vsupply) " + filter_current();
+    run.written = "let ratio = (v(n0) + 2 * v(n1) + 4 * v(n2) + 8 * v(n3) + 16 * v(n4)) / v(vdd)\n"
+                  "let ifilter = " + filter_current() + "\n"
+                  "wrdata tran10.txt v(ref_clk) v(clk_div) v(xpll.clk_pre) ratio ifilter v(vdd) i(vsupply)\n";
+    write_whole_deck(setting, search, run);
+
+    double cpu = run_ngspice(setting, "tran10");
+    TenCycles result = measure_ten_cycles(setting.dir, setting.vdd, search.icp_code, plan);
+    result.cpu = cpu;
     return result;
 }
 
-void print(const Search& search, const Result& result, double cpu_seconds)
+TenCycles measure_ten_cycles(const std::string& dir, double vdd, int icp_code, const TenPlan& plan)
 {
-    std::cout << "band = " << search.band << "\n"
-              << "icp_code = " << search.icp_code << "\n"
-              << "vctrl_v = " << fixed(search.vctrl, 4) << "\n"
-              << "locked = " << (result.locked ? 1 : 0) << "\n"
-              << "power_mw = " << fixed(result.power * 1e3, 3) << "\n";
-    if (std::isfinite(result.open_loop_step))
-        std::cout << "open_loop_step_ps = " << fixed(result.open_loop_step * 1e12, 1) << "\n";
-    else
-        note("no open-loop step, because a window slipped");
-    if (result.settle)
-        std::cout << "settle_us = " << fixed(*result.settle * 1e6, 3) << "\n";
-    else
-        note("the loop did not settle before the FRAC step");
-    std::cout << "cpu_minutes = " << fixed(cpu_seconds / 60, 2) << "\n";
+    const std::vector<double>&quantization = plan.quantization, &planned = plan.planned, &crossings = plan.crossings;
+    double mean = plan.mean, end = plan.end;
+    int cycles = dropped_cycles + 2 * moved_cycles;
+    TenCycles result{};
+    std::vector<measure::Trace> traces = read_run(dir, "tran10", 7, end);
+    double half = vdd / 2;
+    std::vector<double> reference = measure::crossings(traces[0], half, measure::Edge::rising);
+    std::vector<double> divider = measure::crossings(traces[1], half, measure::Edge::rising);
+    std::vector<double> ring = measure::crossings(traces[2], half, measure::Edge::rising);
+    const measure::Trace &ratio = traces[3], &current = traces[4];
+
+    // each planned reference edge, its divider edge and its pump charge
+    std::vector<double> error, charge;
+    for (std::size_t k = 0; k < planned.size(); ++k) {
+        double expected = crossings[k + 3];
+        auto nearest = [&](const std::vector<double>& edges, double at) {
+            auto next = std::lower_bound(edges.begin(), edges.end(), at);
+            if (next == edges.end() || (next != edges.begin() && at - *(next - 1) < *next - at))
+                --next;
+            if (next == edges.end() || std::fabs(*next - at) > tref / 2)
+                throw Error("no edge near " + fixed(at * 1e9, 3) + " ns in the ten-cycle run");
+            return *next;
+        };
+        double r = nearest(reference, expected);
+        if (std::fabs(r - expected) > 20e-12)
+            throw Error("reference edge " + std::to_string(k + 1) + " crosses at " + fixed(r * 1e9, 4) + " ns, planned "
+                        + fixed(expected * 1e9, 4) + " ns");
+        double d = nearest(divider, r);
+        int inside = int(std::count_if(divider.begin(), divider.end(), [&](double t) { return std::fabs(t - r) < tref / 2; }));
+        result.slips += inside != 1;
+        error.push_back(d - r);
+        double from = r - tref / 2, to = std::min(r + tref / 2, end);
+        charge.push_back(measure::mean(current, from, to) * (to - from));
+    }
+
+    // ring cycles in every whole divider period against the ratio the modulator presented one period before
+    std::vector<double> periods;
+    for (double t : divider)
+        if (t >= divider.front() && t <= end)
+            periods.push_back(t);
+    for (std::size_t k = 0; k + 1 < periods.size(); ++k) {
+        double shown = k == 0 ? measure::value_at(ratio, periods[0] - 1e-9) : measure::value_at(ratio, 0.5 * (periods[k - 1] + periods[k]));
+        int count = int(std::count_if(ring.begin(), ring.end(), [&](double t) { return t > periods[k] && t <= periods[k + 1]; }));
+        int presented = int(std::lround(shown));
+        std::vector<int> sequence = mash_ratios(integer, frac, int(k) + 1);
+        int planned_ratio = k == 0 ? reset_ratio : sequence[k - 1];
+        if (count != presented || presented != planned_ratio) {
+            ++result.wrong_counts;
+            note("divider period " + std::to_string(k + 1) + " counts " + std::to_string(count) + " ring cycles, the modulator showed "
+                 + std::to_string(presented) + " and the sequence from reset is " + std::to_string(planned_ratio));
+        }
+    }
+    if (periods.size() < std::size_t(cycles))
+        throw Error("the ten-cycle run shows " + std::to_string(periods.size()) + " divider edges");
+
+    // late less early, with the modulator's own phase error taken out
+    double icp = icp_code * icp_unit, early = 0, late = 0;
+    for (int k = dropped_cycles; k < cycles; ++k) {
+        double own = icp * (quantization[std::size_t(k)] - mean);
+        (k < dropped_cycles + moved_cycles ? early : late) += charge[std::size_t(k)] - own;
+        note("cycle " + std::to_string(k + 1) + ": phase error " + fixed(error[std::size_t(k)] * 1e12, 1) + " ps, charge "
+             + fixed(charge[std::size_t(k)] * 1e15, 2) + " fC, modulator's part " + fixed(own * 1e15, 2) + " fC");
+    }
+    result.charge = late - early;
+    result.expected = -icp * 2 * moved_cycles * reference_move;
+
+    double from = planned[std::size_t(dropped_cycles)] - tref / 2;
+    result.power = measure::supply_power(traces[5], traces[6], from, end);
+    if (!(result.power > 0))
+        throw Error("the supply delivers no power");
+    return result;
+}
+
+struct Full {
+    measure::Lock lock;
+    double power;
+    double cpu;
+};
+
+Full run_full(const Setting& setting, const Search& search)
+{
+    double first_edge = nmean_before / target + phase_offset;
+    WholeDeck run;
+    run.name = "full";
+    run.title = "closed loop at 985 MHz";
+    run.reference = "* the first reference edge comes 2 ns after one divider period at 985 MHz\n"
+                    + bench::reference_source(first_edge - 50e-12, fref);
+    run.cp_en = held("cp_en", true);
+    run.step = true;
+    run.release = 10e-9;
+    run.end = run_time;
+    run.saves = "v(ref_clk) v(clk_div) v(vdd) i(vsupply)";
+    run.written = "wrdata full.txt v(ref_clk) v(clk_div) v(vdd) i(vsupply)\n";
+    write_whole_deck(setting, search, run);
+
+    Full full{};
+    full.cpu = run_ngspice(setting, "full");
+    std::vector<measure::Trace> traces = read_run(setting.dir, "full", 4, run_time);
+    double half = setting.vdd / 2, end = traces[0].time.back();
+    measure::PhaseError phase = measure::phase_error(measure::crossings(traces[0], half, measure::Edge::rising),
+                                                     measure::crossings(traces[1], half, measure::Edge::rising), end);
+    full.lock = measure::lock_decision(phase, step_time, nmean_before, nmean_after);
+    full.power = measure::supply_power(traces[2], traces[3], end - 1e-6, end);
+    return full;
+}
+
+void print(const std::string& name, double value, int digits)
+{
+    std::cout << name << " = " << fixed(value, digits) << "\n";
+}
+
+void print_window(const std::string& run, const measure::Lock& lock)
+{
+    for (auto [name, window] : {std::make_pair("before", lock.before_step), std::make_pair("end", lock.at_end)}) {
+        note(run + " window " + name + ": " + std::to_string(window.slips) + " slips, worst error " + fixed(window.worst_error * 1e12, 1)
+             + " ps, 16-cycle means span " + fixed(window.span * 1e12, 2) + " ps");
+        print(run + "_span_" + name + "_ps", window.span * 1e12, 2);
+        print(run + "_worst_error_" + name + "_ps", window.worst_error * 1e12, 1);
+        print(run + "_slips_" + name, window.slips, 0);
+    }
+}
+
+// values the measurements need, kept in the run folder so that a recorded run can be measured again
+void record(const std::string& dir, const std::map<std::string, double>& values)
+{
+    std::ostringstream text;
+    for (const auto& [key, value] : values)
+        text << key << " " << sci(value) << "\n";
+    write_text(dir + "/record.txt", text.str());
+}
+
+std::map<std::string, double> read_record(const std::string& dir)
+{
+    std::istringstream text(read_text(dir + "/record.txt"));
+    std::map<std::string, double> values;
+    std::string key, value;
+    while (text >> key >> value)
+        values[key] = std::stod(value);
+    for (const char* needed : {"vdd", "icp_code", "first_edge", "offset"})
+        if (!values.count(needed))
+            throw Error(dir + "/record.txt: no " + needed);
+    return values;
+}
+
+bool print_settle(const Settle& settle)
+{
+    print_window("settle", settle.lock);
+    print("settle_offset_ps", settle.offset * 1e12, 1);
+    print("settle_edge_spread_ps", settle.edge_spread * 1e12, 3);
+    bool holds = settle.lock.locked && settle.edge_spread < edge_spread_limit;
+    if (settle.edge_spread >= edge_spread_limit)
+        note("the settling run's divider edges spread " + fixed(settle.edge_spread * 1e12, 3) + " ps about the behavioural phase, so the "
+             "time step did not resolve them");
+    print("settle_locked", holds ? 1 : 0, 0);
+    return holds;
+}
+
+bool print_ten_cycles(const TenCycles& ten)
+{
+    double share = ten.charge / ten.expected;
+    bool holds = ten.wrong_counts == 0 && ten.slips == 0 && share > charge_low && share < charge_high;
+    print("tran10_wrong_counts", ten.wrong_counts, 0);
+    print("tran10_slips", ten.slips, 0);
+    print("tran10_charge_fc", ten.charge * 1e15, 2);
+    print("tran10_charge_share", share, 3);
+    print("tran10_ok", holds ? 1 : 0, 0);
+    return holds;
 }
 
 int usage()
 {
-    std::cerr << "usage: lock_bench [--deck-only | --measure-only DIR]\n";
+    std::cerr << "usage: lock_bench [--full | --measure DIR]\n";
     return 2;
 }
 
@@ -317,41 +919,66 @@ int usage()
 int main(int argc, char** argv)
 {
     std::vector<std::string> arguments(argv + 1, argv + argc);
-    bool deck_only = arguments.size() == 1 && arguments[0] == "--deck-only";
-    bool measure_only = arguments.size() == 2 && arguments[0] == "--measure-only";
-    if (!arguments.empty() && !deck_only && !measure_only)
+    bool full = arguments.size() == 1 && arguments[0] == "--full";
+    bool again = arguments.size() == 2 && arguments[0] == "--measure";
+    if (!arguments.empty() && !full && !again)
         return usage();
 
     try {
-        if (measure_only) {
-            std::string dir = arguments[1];
-            Search search = read_search(dir);
-            double vdd = std::stod(read_text(dir + "/vdd.txt"));
-            double cpu = std::stod(read_text(dir + "/cpu.txt"));
-            print(search, measure_lock(dir, vdd, search), cpu);
+        if (again) {
+            std::map<std::string, double> values = read_record(arguments[1]);
+            bool settle_holds = print_settle(measure_settle(arguments[1], values["vdd"]));
+            TenPlan plan = plan_ten_cycles(values["first_edge"], values["offset"]);
+            bool ten_holds = print_ten_cycles(measure_ten_cycles(arguments[1], values["vdd"], int(values["icp_code"]), plan));
+            print("locked", settle_holds && ten_holds ? 1 : 0, 0);
             return 0;
         }
 
         Setting setting = bench::read_setting();
-        write_text(setting.dir + "/vdd.txt", fixed(setting.vdd, 4) + "\n");
+        Chain chain(setting);
+        Search search = search_band(setting, chain);
+        note("band " + std::to_string(search.band) + " at " + fixed(search.vctrl, 5) + " V, Kv " + fixed(search.kv / 1e6, 1)
+             + " MHz/V, pump code " + std::to_string(search.icp_code) + " from " + search.icp_source);
+        print("chain_band", search.band, 0);
+        print("chain_icp_code", search.icp_code, 0);
+        print("chain_vctrl_v", search.vctrl, 5);
+        print("chain_kv_mhz_per_v", search.kv / 1e6, 1);
+        print("chain_cpu_minutes", chain.cpu_seconds() / 60, 2);
+        double cpu = chain.cpu_seconds();
 
-        if (deck_only) {
-            // the search is not run, so the lock deck takes a band and pump code that only stand in
-            Chain(setting).write_deck(0, setting.vdd / 2);
-            write_lock_deck(setting, Search{4, setting.vdd / 2, target, 500e6, pump_code(500e6)});
-            note("wrote " + Chain::name(0, setting.vdd / 2) + ".sp and lock.sp in " + setting.dir);
+        link_compiled(setting, "mash_cosim.vvp");
+        if (full) {
+            Full result = run_full(setting, search);
+            print_window("full", result.lock);
+            print("full_cpu_minutes", result.cpu / 60, 2);
+            print("locked", result.lock.locked ? 1 : 0, 0);
+            print("power_mw", result.power * 1e3, 3);
+            print("cpu_minutes", (cpu + result.cpu) / 60, 2);
             return 0;
         }
-        Search search = search_band(setting);
-        write_search(setting, search);
-        note("band " + std::to_string(search.band) + " at " + fixed(search.vctrl, 4) + " V, Kv " + fixed(search.kv / 1e6, 1) + " MHz/V");
 
-        link_modulator(setting);
-        write_lock_deck(setting, search);
-        double cpu = run_ngspice(setting, "lock");
-        write_text(setting.dir + "/cpu.txt", fixed(cpu, 1) + "\n");
+        Probe probe = run_probe(setting, search);
+        note("first divider edge at " + fixed(probe.first_edge * 1e9, 4) + " ns, " + fixed(probe.divider_delay * 1e12, 1)
+             + " ps after its ring edge, rising in " + fixed(probe.rise * 1e12, 1) + " ps; reference path " + fixed(probe.reference_delay * 1e12, 1)
+             + " ps");
+        print("probe_divider_delay_ps", probe.divider_delay * 1e12, 1);
+        print("probe_cpu_minutes", probe.cpu / 60, 2);
+        cpu += probe.cpu;
 
-        print(search, measure_lock(setting.dir, setting.vdd, search), cpu);
+        Settle settle = run_settle(setting, search, probe);
+        record(setting.dir, {{"vdd", setting.vdd}, {"icp_code", search.icp_code}, {"first_edge", probe.first_edge}, {"offset", settle.offset}});
+        bool settle_holds = print_settle(settle);
+        print("settle_cpu_minutes", settle.cpu / 60, 2);
+        cpu += settle.cpu;
+
+        TenCycles ten = run_ten_cycles(setting, search, probe, settle.offset);
+        bool ten_holds = print_ten_cycles(ten);
+        print("tran10_cpu_minutes", ten.cpu / 60, 2);
+        cpu += ten.cpu;
+
+        print("locked", settle_holds && ten_holds ? 1 : 0, 0);
+        print("power_mw", ten.power * 1e3, 3);
+        print("cpu_minutes", cpu / 60, 2);
         return 0;
     } catch (const std::exception& error) {
         note(error.what());

@@ -190,9 +190,9 @@ void Chain::write_deck(int band, double vctrl) const
          << chain_wire_loads(setting_) << "\n"
          << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
          << ".ic v(ring_out)=0\n\n"
-         << ".control\nsave v(clk_out)\n"
+         << ".control\nsave v(clk_out) v(vrail)\n"
          << "tran 10p " << chain_time << " 0 20p\n"
-         << "wrdata " << name(band, vctrl) << ".txt v(clk_out)\n.endc\n.end\n";
+         << "wrdata " << name(band, vctrl) << ".txt v(clk_out) v(vrail)\n.endc\n.end\n";
     write_text(setting_.dir + "/" + name(band, vctrl) + ".sp", deck.str());
 }
 
@@ -210,7 +210,18 @@ double Chain::frequency(int band, double vctrl)
     double f = 1 / clk.period;
     note("chain", "band " + std::to_string(band) + " at " + fixed(vctrl, 4) + " V runs at " + fixed(f / 1e6, 2) + " MHz");
     cache_[key] = f;
+    if (traces.size() > 1)
+        rails_[key] = measure::mean(traces[1], chain_settle, traces[1].time.back());
     return f;
+}
+
+double Chain::rail(int band, double vctrl)
+{
+    frequency(band, vctrl);
+    auto found = rails_.find(std::make_pair(band, int(std::lround(vctrl * 1e5))));
+    if (found == rails_.end())
+        throw Error("chain: no ring rail recorded for band " + std::to_string(band) + " at " + fixed(vctrl, 4) + " V");
+    return found->second;
 }
 
 }

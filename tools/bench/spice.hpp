@@ -54,6 +54,9 @@ public:
     // ring frequency in Hz, from one short transient; cached by band and vctrl
     double frequency(int band, double vctrl);
 
+    // mean ring rail over the same run
+    double rail(int band, double vctrl);
+
     static std::string name(int band, double vctrl);
     void write_deck(int band, double vctrl) const;
 
@@ -62,6 +65,7 @@ public:
 private:
     const Setting& setting_;
     std::map<std::pair<int, int>, double> cache_;
+    std::map<std::pair<int, int>, double> rails_;
     double cpu_seconds_ = 0;
 };
 

@@ -51,34 +51,6 @@ double mean_of(const std::vector<double>& values, std::size_t first, std::size_t
     return sum / double(last - first);
 }
 
-void remove_mean(std::vector<double>& values)
-{
-    double offset = mean_of(values, 0, values.size());
-    for (double& value : values)
-        value -= offset;
-}
-
-double worst_block_step(const std::vector<double>& values, std::size_t block)
-{
-    std::vector<double> means = block_means(values, 0, block);
-    if (means.size() < 2)
-        throw Error("judge_window: fewer than two blocks in the window");
-    double worst = 0;
-    for (std::size_t b = 1; b < means.size(); ++b)
-        worst = std::max(worst, std::fabs(means[b] - means[b - 1]));
-    return worst;
-}
-
-// the earliest reference cycle from which every later divider period has a known ratio
-std::size_t first_known(const PhaseError& phase, const std::vector<double>& ratios, std::size_t before)
-{
-    std::size_t first = 0;
-    while (first < before && !std::all_of(ratios.begin() + std::min<long>(phase.divider_index[first], long(ratios.size())),
-                                          ratios.end(), [](double ratio) { return std::isfinite(ratio); }))
-        ++first;
-    return first;
-}
-
 }
 
 std::vector<Trace> read_wrdata(const std::string& path)
@@ -299,91 +271,6 @@ std::vector<double> quantization_phase(const std::vector<double>& ratios, double
     return phase;
 }
 
-std::vector<double> closed_loop_phase(const std::vector<double>& ratios, double nmean, double tref, const LoopModel& loop)
-{
-    if (!(loop.r > 0 && loop.c1 > 0 && loop.c2 > 0 && nmean > 0 && tref > 0))
-        throw Error("closed_loop_phase: the filter, the mean ratio and the reference period must be positive");
-
-    const double f0 = nmean / tref;
-    const double c = loop.c1 + loop.c2;
-    const double tau = loop.r * loop.c1 * loop.c2 / c;
-
-    double v1 = 0, v2 = 0, divider_time = 0;
-    std::vector<double> error;
-    for (std::size_t k = 0;; ++k) {
-        // past half a reference period the detector pairs other edges, and the linear model ends
-        double e = divider_time - double(k) * tref;
-        if (!(std::fabs(e) < tref / 2))
-            throw Error("closed_loop_phase: the modelled loop loses lock at divider edge " + std::to_string(k));
-        error.push_back(e);
-        if (k == ratios.size())
-            return error;
-
-        // pump charge onto C2
-        v2 += loop.icp * e / loop.c2;
-
-        // C1 and C2 share their charge through R
-        double v_final = (loop.c1 * v1 + loop.c2 * v2) / c;
-        double swing = v2 - v_final;
-        auto frequency = [&](double t) { return f0 + loop.kv * (v_final + swing * std::exp(-t / tau)); };
-        auto cycles = [&](double t) { return (f0 + loop.kv * v_final) * t + loop.kv * swing * tau * (1 - std::exp(-t / tau)); };
-
-        // vco period count reaches the ratio
-        double t = ratios[k] / frequency(0);
-        for (int i = 0;; ++i) {
-            double f = frequency(t);
-            if (!(f > 0) || i == 50)
-                throw Error("closed_loop_phase: the modelled vco stops in divider period " + std::to_string(k));
-            double correction = (cycles(t) - ratios[k]) / f;
-            t -= correction;
-            if (std::fabs(correction) < 1e-9 * tref)
-                break;
-        }
-
-        divider_time += t;
-        v2 = v_final + swing * std::exp(-t / tau);
-        v1 = v_final - (v2 - v_final) * loop.c2 / loop.c1;
-    }
-}
-
-Residual residual_phase(const PhaseError& phase, const std::vector<double>& ratios, double nmean, const LoopModel& loop,
-                        std::size_t start, std::size_t first, std::size_t last)
-{
-    if (last > phase.size() || last < first + 2)
-        throw Error("residual_phase: fewer than two reference edges");
-    if (start > first)
-        throw Error("residual_phase: the model starts after the segment");
-    std::size_t model_start = std::size_t(phase.divider_index[start]), segment_start = std::size_t(phase.divider_index[first]),
-                stop = std::size_t(phase.divider_index[last - 1]);
-    if (stop <= segment_start || segment_start < model_start || stop > ratios.size())
-        throw Error("residual_phase: divider edges out of order or beyond the ratio sequence");
-    for (std::size_t k = model_start; k < stop; ++k)
-        if (!std::isfinite(ratios[k]))
-            throw Error("residual_phase: a divider period with no known ratio");
-
-    Residual result;
-    result.nmean = nmean;
-    double tref = (phase.reference[last - 1] - phase.reference[first]) / double(last - 1 - first);
-    result.tvco = tref / result.nmean;
-    std::vector<double> open_loop = quantization_phase({ratios.begin() + long(segment_start), ratios.begin() + long(stop)}, nmean, result.tvco);
-    std::vector<double> closed_loop = closed_loop_phase({ratios.begin() + long(model_start), ratios.begin() + long(stop)}, nmean, tref, loop);
-
-    for (std::size_t i = first; i < last; ++i) {
-        long offset = long(phase.divider_index[i]) - long(segment_start);
-        if (offset < 0 || offset >= long(open_loop.size()))
-            throw Error("residual_phase: divider edge outside the segment");
-        std::size_t edge = std::size_t(offset), model_edge = edge + segment_start - model_start;
-        result.time.push_back(phase.reference[i]);
-        result.error.push_back(phase.error[i]);
-        result.residual.push_back(phase.error[i] - closed_loop[model_edge]);
-        result.open_loop.push_back(phase.error[i] - open_loop[edge]);
-        result.slip.push_back(phase.slip(i));
-    }
-    remove_mean(result.residual);
-    remove_mean(result.open_loop);
-    return result;
-}
-
 std::vector<double> block_means(const std::vector<double>& values, std::size_t start, std::size_t block)
 {
     std::vector<double> means;
@@ -392,77 +279,76 @@ std::vector<double> block_means(const std::vector<double>& values, std::size_t s
     return means;
 }
 
-Window judge_window(const PhaseError& phase, const std::vector<double>& ratios, double nmean, const LoopModel& loop,
-                    std::size_t start, std::size_t first, std::size_t last, const LockRule& rule)
+Window judge_window(const PhaseError& phase, std::size_t first, std::size_t last, double nmean, const LockRule& rule)
 {
-    const double nan = std::numeric_limits<double>::quiet_NaN();
-    Window window{first, last, 0, 0, nan, nan, nan, false};
+    if (last > phase.size() || last < first + rule.block * rule.blocks || rule.block == 0 || rule.blocks < 2)
+        throw Error("judge_window: the window holds fewer than " + std::to_string(rule.blocks) + " blocks");
+    if (!(nmean > 0))
+        throw Error("judge_window: the mean ratio must be positive");
+
+    Window window{first, last, 0, 0, 0, 0, false};
+    window.tvco = (phase.reference[last - 1] - phase.reference[first]) / double(last - 1 - first) / nmean;
     for (std::size_t i = first; i < last; ++i) {
         window.slips += phase.slip(i);
         window.worst_error = std::max(window.worst_error, std::fabs(phase.error[i]));
     }
-    if (window.slips > 0)
-        return window;
 
-    Residual residual = residual_phase(phase, ratios, nmean, loop, start, first, last);
-    window.tvco = residual.tvco;
-    window.worst_step = worst_block_step(residual.residual, rule.block);
-    window.open_loop_step = worst_block_step(residual.open_loop, rule.block);
-    window.pass = window.worst_error <= rule.error_periods * window.tvco && window.worst_step < rule.block_step;
+    // the last blocks of the window, so that the record's end is always judged
+    std::vector<double> errors(phase.error.begin() + long(last - rule.block * rule.blocks), phase.error.begin() + long(last));
+    std::vector<double> means = block_means(errors, 0, rule.block);
+    auto [low, high] = std::minmax_element(means.begin(), means.end());
+    window.span = *high - *low;
+    window.pass = window.slips == 0 && window.worst_error <= rule.error_periods * window.tvco && window.span < rule.span;
     return window;
 }
 
-Lock lock_decision(const PhaseError& phase, const std::vector<double>& ratios, double step, double nmean_before,
-                   double nmean_after, const LoopModel& loop, const LockRule& rule)
+Lock lock_decision(const PhaseError& phase, double step, double nmean_before, double nmean_after, const LockRule& rule)
 {
-    std::size_t before = std::size_t(std::lower_bound(phase.reference.begin(), phase.reference.end(), step) - phase.reference.begin());
-    if (before < rule.cycles)
-        throw Error("lock_decision: fewer reference cycles before the step than the window");
-    if (phase.size() < before + rule.cycles)
-        throw Error("lock_decision: fewer reference cycles after the step than the window");
+    std::size_t n = phase.size();
+    if (phase.error.size() != n || phase.divider_edges.size() != n || phase.divider_index.size() != n)
+        throw Error("lock_decision: the phase record's columns differ in length");
+    for (std::size_t i = 0; i < n; ++i) {
+        if (!std::isfinite(phase.reference[i]) || !std::isfinite(phase.error[i]))
+            throw Error("lock_decision: a reference edge or phase error is not a number");
+        if (i > 0 && !(phase.reference[i] > phase.reference[i - 1]))
+            throw Error("lock_decision: reference edges out of order");
+    }
 
-    // The model starts as early as the ratios are known, and again at the step. Started only a
-    // microsecond ahead of the window, it moved by up to 30 ps more within it, because the loop's
-    // slow mode holds its response to earlier codes that long.
-    std::size_t first = before - rule.cycles, end_first = phase.size() - rule.cycles;
+    std::size_t length = rule.block * rule.blocks;
+    std::size_t before = std::size_t(std::lower_bound(phase.reference.begin(), phase.reference.end(), step) - phase.reference.begin());
+    if (before < length)
+        throw Error("lock_decision: fewer than " + std::to_string(length) + " reference cycles before the step");
+    if (n < before + length)
+        throw Error("lock_decision: fewer than " + std::to_string(length) + " reference cycles after the step");
 
     Lock lock;
-    lock.before_step = judge_window(phase, ratios, nmean_before, loop, first_known(phase, ratios, first), first, before, rule);
-    lock.at_end = judge_window(phase, ratios, nmean_after, loop, before, end_first, phase.size(), rule);
+    lock.before_step = judge_window(phase, before - length, before, nmean_before, rule);
+    lock.at_end = judge_window(phase, n - length, n, nmean_after, rule);
     lock.locked = lock.before_step.pass && lock.at_end.pass;
     return lock;
 }
 
-std::optional<double> settle_time(const PhaseError& phase, const std::vector<double>& ratios, double step, double nmean,
-                                  const LoopModel& loop, const LockRule& rule)
+double agreement_error(const std::vector<double>& measured, const std::vector<double>& model, std::size_t final_blocks)
 {
-    std::size_t before = std::size_t(std::lower_bound(phase.reference.begin(), phase.reference.end(), step) - phase.reference.begin());
+    if (measured.size() != model.size())
+        throw Error("agreement_error: the records hold " + std::to_string(measured.size()) + " and " + std::to_string(model.size())
+                    + " means");
+    if (final_blocks == 0 || measured.size() < final_blocks + 2)
+        throw Error("agreement_error: too few means for a settling and a final value");
+    for (std::size_t i = 0; i < measured.size(); ++i)
+        if (!std::isfinite(measured[i]) || !std::isfinite(model[i]))
+            throw Error("agreement_error: a mean is not a number");
 
-    // start where every later divider period has a known ratio
-    std::size_t first = first_known(phase, ratios, before);
-    if (before < first + 2 * rule.block)
-        throw Error("settle_time: fewer than two blocks of reference cycles before the step");
-
-    Residual residual = residual_phase(phase, ratios, nmean, loop, first, first, before);
-    double limit = rule.error_periods * residual.tvco;
-
-    std::size_t latest = before - first - 2 * rule.block;
-    for (std::size_t i = first + latest + 1; i < before; ++i)
-        if (phase.slip(i) || std::fabs(phase.error[i]) > limit)
-            return std::nullopt;
-
-    // the earliest start from which every later cycle is clean and every block mean agrees
-    std::optional<double> settled;
-    for (std::size_t s = latest + 1; s-- > 0;) {
-        std::size_t i = first + s;
-        if (phase.slip(i) || std::fabs(phase.error[i]) > limit)
-            break;
-        std::vector<double> means = block_means(residual.residual, s, rule.block);
-        auto [low, high] = std::minmax_element(means.begin(), means.end());
-        if (*high - *low < rule.block_step)
-            settled = phase.reference[i];
+    std::size_t settling = measured.size() - final_blocks;
+    double final_value = mean_of(measured, settling, measured.size());
+    double difference = 0, deviation = 0;
+    for (std::size_t i = 0; i < settling; ++i) {
+        difference += (model[i] - measured[i]) * (model[i] - measured[i]);
+        deviation += (measured[i] - final_value) * (measured[i] - final_value);
     }
-    return settled;
+    if (!(deviation > 0))
+        throw Error("agreement_error: the measured record does not move, so the share is undefined");
+    return std::sqrt(difference / deviation);
 }
 
 double supply_power(const Trace& voltage, const Trace& current, double from, double to)

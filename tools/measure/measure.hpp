@@ -60,42 +60,14 @@ int ratio_latency(const Trace& ratio, const std::vector<double>& divider, std::s
 // accumulated quantization phase at divider edge k, k = 0 .. ratios.size()
 std::vector<double> quantization_phase(const std::vector<double>& ratios, double nmean, double tvco);
 
-// pump current, R in series with C1, C2 in shunt, vco gain in Hz/V
-struct LoopModel {
-    double icp;
-    double r;
-    double c1;
-    double c2;
-    double kv;
-};
-
-// phase error at divider edge k, k = 0 .. ratios.size(), of the linear loop driven by the
-// ratio sequence alone from lock with zero error
-std::vector<double> closed_loop_phase(const std::vector<double>& ratios, double nmean, double tref, const LoopModel& loop);
-
-struct Residual {
-    std::vector<double> time;
-    std::vector<double> error;
-    std::vector<double> residual;
-    std::vector<double> open_loop;
-    std::vector<bool> slip;
-    double nmean;
-    double tvco;
-};
-
-// The residual is the error less the closed-loop quantization phase of the model started at
-// reference cycle start, and open_loop is the error less the open-loop one. nmean is the
-// programmed ratio (INT + FRAC / 65536). The mean of a short stretch of the sequence misses it
-// by up to a few vco periods over the stretch, which tilts the residual.
-Residual residual_phase(const PhaseError& phase, const std::vector<double>& ratios, double nmean, const LoopModel& loop,
-                        std::size_t start, std::size_t first, std::size_t last);
-
 std::vector<double> block_means(const std::vector<double>& values, std::size_t start, std::size_t block);
 
+// In lock with dither off the modulator's sequence repeats, so every mean over a whole number of
+// its periods is the same. block is a multiple of the period at both ratios.
 struct LockRule {
-    std::size_t cycles = 40;
-    std::size_t block = 8;
-    double block_step = 20e-12;
+    std::size_t block = 16;
+    std::size_t blocks = 4;
+    double span = 20e-12;
     double error_periods = 2.5;
 };
 
@@ -104,8 +76,7 @@ struct Window {
     std::size_t last;
     int slips;
     double worst_error;
-    double worst_step;
-    double open_loop_step;
+    double span;
     double tvco;
     bool pass;
 };
@@ -116,12 +87,13 @@ struct Lock {
     bool locked;
 };
 
-Window judge_window(const PhaseError& phase, const std::vector<double>& ratios, double nmean, const LoopModel& loop,
-                    std::size_t start, std::size_t first, std::size_t last, const LockRule& rule);
-Lock lock_decision(const PhaseError& phase, const std::vector<double>& ratios, double step, double nmean_before,
-                   double nmean_after, const LoopModel& loop, const LockRule& rule = {});
-std::optional<double> settle_time(const PhaseError& phase, const std::vector<double>& ratios, double step, double nmean,
-                                  const LoopModel& loop, const LockRule& rule = {});
+// the last blocks x block reference cycles before the step, and the last ones of the record
+Window judge_window(const PhaseError& phase, std::size_t first, std::size_t last, double nmean, const LockRule& rule);
+Lock lock_decision(const PhaseError& phase, double step, double nmean_before, double nmean_after, const LockRule& rule = {});
+
+// root mean square of model less measured over the settling, as a share of the root mean square
+// of the measured record's deviation from its final value, the mean of its last final_blocks entries
+double agreement_error(const std::vector<double>& measured, const std::vector<double>& model, std::size_t final_blocks);
 
 // power delivered by a supply source, with ngspice's current sign (positive into the plus node)
 double supply_power(const Trace& voltage, const Trace& current, double from, double to);

@@ -132,6 +132,16 @@ The step takes effect at the first clk_div rising edge after the step time. A mi
 
 The codes change about 55 ps after clk_div crosses vdd/2 (20 ps in the adc_bridge, 20 ps in d_cosim and half of the 20 ps edge). d_cosim sets its inputs before the Verilog processes start waiting, so a rst_n held low from t = 0 makes no edge. The wrapper therefore pulses the modulator's reset for 1 ps at the start, whatever rst_n does. The codes read 0 for the first 30 to 80 ps, depending on the time step, and then hold the reset values until the first clk_div rising edge after rst_n is high. With rst_n tied to vdd the first 32 ratios after that edge still sum to 788 (24.625 on average) at FRAC 40960.
 
+### Phase-domain wrapper
+
+The lock bench's settling run has no ring waveform, so its divider is made from the ring phase. A second wrapper, benches/cosim/mash_phase.sv (module mash_phase), runs the same mash and outputs the count end c0 to c14 (c0 the LSB) and N as n0 to n4. The count end is the number of ring cycles from the start of the run to the end of the count in progress. It starts at 24 and, at each rising edge of clk, adds the ratio that the modulator presented after the edge before, which is the one-period latency of the counters. It is built as mash_cosim is, with `-s mash_phase`, and takes the same plusargs. The deck places its divider edge where the ring phase, less the divider delay, crosses the count end, and must not let the output fall while the count end moves, because d_cosim changes the bits one by one. d_cosim passes on changes only, so the count end leaves its unknown state together with the 1 ps reset pulse, and reads 0 in the deck until then.
+
+| Position | Wrapper port | Meaning |
+|---|---|---|
+| input 1, 2 | clk, rst_n | as in mash_cosim |
+| output 1 to 15 | c0 ... c14 | count end, c0 the LSB |
+| output 16 to 20 | n0 ... n4 | N, n0 the LSB |
+
 ### Demonstration deck
 
 benches/dev/mash_cosim.sp drives the wrapper from a 40 MHz pulse source through 100 ohm and a kit inverter, with the deck lines above and a step from FRAC 40960 to 42598 at 3 us. It prints N, P and S for the 20 cycles on either side of the step and the mean of N over the 32 cycles on either side. It is run by hand from the repository root after the build, at the typical corner, with PDK_ROOT set and an ngspice init file that loads the kit's PSP103 model and puts the kit's standard-cell SPICE folder on sourcepath.
