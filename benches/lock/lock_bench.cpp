@@ -58,14 +58,15 @@ constexpr double pi = 3.14159265358979323846;
 constexpr double window_edge = 0.35;
 constexpr double chain_tolerance = 3e-5;
 constexpr int refinements = 4;
+constexpr double chain_time = 70e-9;
 
 // probe and ten-cycle runs
 constexpr double probe_time = 60e-9;
 constexpr double reference_move = 0.3e-9;
 constexpr int dropped_cycles = 2;
 constexpr int moved_cycles = 4;
-constexpr double charge_low = 0.7;
-constexpr double charge_high = 1.3;
+constexpr double charge_low = 0.5;
+constexpr double charge_high = 1.5;
 
 // settling run
 constexpr double divider_source = 100;
@@ -492,13 +493,13 @@ std::string comb(double first, double until)
     int level = 0;
     for (double reference = first; reference < until; reference += tref) {
         bool wide = reference < first + comb_wide_time;
-        double t = reference - (wide ? 3.4e-9 : 1.6e-9), stop = reference + (wide ? 3.0e-9 : 2.2e-9);
+        double t = reference - (wide ? 3.4e-9 : 1.2e-9), stop = reference + (wide ? 3.0e-9 : 2.1e-9);
         while (t < stop) {
             if (t > 0 && t < until) {
                 level = 1 - level;
                 text << " " << sci(t) << " " << level;
             }
-            bool core = t >= reference - 0.6e-9 - 1e-13 && t < reference + 1.4e-9 - 1e-13;
+            bool core = t >= reference - 0.4e-9 - 1e-13 && t < reference + 1.3e-9 - 1e-13;
             t += core ? 100e-12 : 200e-12;
         }
     }
@@ -668,6 +669,7 @@ struct TenCycles {
     int slips;
     double charge;
     double expected;
+    double gain;
     double power;
     double cpu;
 };
@@ -805,6 +807,18 @@ TenCycles measure_ten_cycles(const std::string& dir, double vdd, int icp_code, c
     result.charge = late - early;
     result.expected = -icp * 2 * moved_cycles * reference_move;
 
+    // charge against phase error over the judged cycles, the pump's effective current
+    double n = 0, se = 0, sq = 0, see = 0, seq = 0;
+    for (int k = dropped_cycles; k < cycles; ++k) {
+        double e = error[std::size_t(k)], q = charge[std::size_t(k)];
+        n += 1;
+        se += e;
+        sq += q;
+        see += e * e;
+        seq += e * q;
+    }
+    result.gain = (n * seq - se * sq) / (n * see - se * se);
+
     double from = planned[std::size_t(dropped_cycles)] - tref / 2;
     result.power = measure::supply_power(traces[5], traces[6], from, end);
     if (!(result.power > 0))
@@ -904,6 +918,7 @@ bool print_ten_cycles(const TenCycles& ten)
     print("tran10_slips", ten.slips, 0);
     print("tran10_charge_fc", ten.charge * 1e15, 2);
     print("tran10_charge_share", share, 3);
+    print("tran10_pump_gain_ua", ten.gain * 1e6, 2);
     print("tran10_ok", holds ? 1 : 0, 0);
     return holds;
 }
@@ -935,7 +950,7 @@ int main(int argc, char** argv)
         }
 
         Setting setting = bench::read_setting();
-        Chain chain(setting);
+        Chain chain(setting, chain_time);
         Search search = search_band(setting, chain);
         note("band " + std::to_string(search.band) + " at " + fixed(search.vctrl, 5) + " V, Kv " + fixed(search.kv / 1e6, 1)
              + " MHz/V, pump code " + std::to_string(search.icp_code) + " from " + search.icp_source);

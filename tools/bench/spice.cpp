@@ -18,7 +18,6 @@ namespace bench {
 
 namespace {
 
-constexpr double chain_time = 100e-9;
 constexpr double chain_settle = 40e-9;
 constexpr double chain_fref = 40e6;
 
@@ -191,7 +190,7 @@ void Chain::write_deck(int band, double vctrl) const
          << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
          << ".ic v(ring_out)=0\n\n"
          << ".control\nsave v(clk_out) v(vrail)\n"
-         << "tran 10p " << chain_time << " 0 20p\n"
+         << "tran 10p " << run_time_ << " 0 20p\n"
          << "wrdata " << name(band, vctrl) << ".txt v(clk_out) v(vrail)\n.endc\n.end\n";
     write_text(setting_.dir + "/" + name(band, vctrl) + ".sp", deck.str());
 }

@@ -49,7 +49,8 @@ std::string chain_wire_loads(const Setting& setting);
 // bias, vtoi, ring and buffer on transistors with vctrl held, loaded by their next stages
 class Chain {
 public:
-    explicit Chain(const Setting& setting) : setting_(setting) {}
+    // the frequency is read from 40 ns to the end of the run
+    explicit Chain(const Setting& setting, double run_time = 100e-9) : setting_(setting), run_time_(run_time) {}
 
     // ring frequency in Hz, from one short transient; cached by band and vctrl
     double frequency(int band, double vctrl);
@@ -64,6 +65,7 @@ public:
 
 private:
     const Setting& setting_;
+    double run_time_;
     std::map<std::pair<int, int>, double> cache_;
     std::map<std::pair<int, int>, double> rails_;
     double cpu_seconds_ = 0;
