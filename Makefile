@@ -24,8 +24,6 @@ $(BIN)/sweep: tools/sweep/sweep.cpp tools/sweep/sweep.hpp | $(BIN)
 $(BIN)/test_sweep: tests/test_sweep.cpp tools/sweep/sweep.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/sweep -o $@ tests/test_sweep.cpp
 
-$(BIN)/lock_bench: benches/lock/lock_bench.cpp $(MEASURE) $(SPICE) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/measure -Itools/bench -o $@ benches/lock/lock_bench.cpp tools/measure/measure.cpp tools/bench/spice.cpp
 
 $(BIN)/test_measure: tests/test_measure.cpp $(MEASURE) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/measure -o $@ tests/test_measure.cpp tools/measure/measure.cpp
@@ -54,6 +52,11 @@ $(VERILATED)/logic/libVpoptile_logic.a: $(LOGIC_RTL) rtl/pump_table.svh
 $(VERILATED)/mash/libVmash.a $(VERILATED)/mash/libverilated.a &: rtl/mash.sv
 	rm -rf $(VERILATED)/mash && mkdir -p $(VERILATED)/mash
 	verilator $(VERILATOR_FLAGS) --Mdir $(VERILATED)/mash --prefix Vmash --top-module mash rtl/mash.sv
+
+# the lock bench runs the model on the settling run's frequency step
+$(BIN)/lock_bench: benches/lock/lock_bench.cpp $(MEASURE) $(SPICE) $(MODEL_CORE) $(MODEL_MASH) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Itools/measure -Itools/bench -o $@ benches/lock/lock_bench.cpp tools/measure/measure.cpp \
+	    tools/bench/spice.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LIBS) -pthread -latomic
 
 $(BIN)/pump_table: tools/model/pump_table_main.cpp $(MODEL_CORE) $(MODEL_HEADER) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/model -o $@ tools/model/pump_table_main.cpp $(MODEL_CORE)

@@ -1,7 +1,10 @@
 #include "measure.hpp"
+#include "model.hpp"
 #include "spice.hpp"
 
+#include <sys/resource.h>
 #include <sys/stat.h>
+#include <sys/wait.h>
 #include <unistd.h>
 
 #include <algorithm>
@@ -73,6 +76,10 @@ constexpr double divider_source = 100;
 constexpr double hold_time = 5e-9;
 constexpr double edge_spread_limit = 2e-12;
 constexpr double comb_wide_time = 1.5e-6;
+
+// model agreement, in sequence periods at FRAC 0.75
+constexpr std::size_t agreement_block = 8;
+constexpr std::size_t agreement_final_blocks = 4;
 
 void note(const std::string& text)
 {
@@ -479,6 +486,8 @@ std::vector<double> modulator_phase(int count)
 
 struct Settle {
     measure::Lock lock;
+    measure::PhaseError phase;
+    double start_vctrl;
     double offset;
     double edge_spread;
     double cpu;
@@ -605,6 +614,7 @@ Settle run_settle(const Setting& setting, const Search& search, const Probe& pro
     double cpu = run_ngspice(setting, "settle");
     Settle settle = measure_settle(setting.dir, setting.vdd);
     settle.cpu = cpu;
+    settle.start_vctrl = start_vctrl;
     return settle;
 }
 
@@ -639,6 +649,7 @@ Settle measure_settle(const std::string& dir, double vdd)
     }
 
     settle.lock = measure::lock_decision(phase, step_time, nmean_before, nmean_after);
+    settle.phase = phase;
 
     // static phase offset over the window before the step
     const measure::Window& before = settle.lock.before_step;
@@ -772,7 +783,7 @@ TenCycles measure_ten_cycles(const std::string& dir, double vdd, int icp_code, c
         int inside = int(std::count_if(divider.begin(), divider.end(), [&](double t) { return std::fabs(t - r) < tref / 2; }));
         result.slips += inside != 1;
         error.push_back(d - r);
-        double from = r - tref / 2, to = std::min(r + tref / 2, end);
+        double from = r - tref / 2, to = std::min(r + tref / 2, current.time.back());
         charge.push_back(measure::mean(current, from, to) * (to - from));
     }
 
@@ -820,10 +831,85 @@ TenCycles measure_ten_cycles(const std::string& dir, double vdd, int icp_code, c
     result.gain = (n * seq - se * sq) / (n * see - se * se);
 
     double from = planned[std::size_t(dropped_cycles)] - tref / 2;
-    result.power = measure::supply_power(traces[5], traces[6], from, end);
+    result.power = measure::supply_power(traces[5], traces[6], from, traces[5].time.back());
     if (!(result.power > 0))
         throw Error("the supply delivers no power");
     return result;
+}
+
+// the model bench's block measurements at this corner, in a folder of their own
+double run_model_bench(const Setting& setting, const std::string& dir)
+{
+    mkdir(dir.c_str(), 0755);
+    std::string log = dir + "/model_bench.log", program = setting.root + "/build/bin/model_bench";
+    pid_t child = fork();
+    if (child < 0)
+        throw Error("fork failed");
+    if (child == 0) {
+        FILE* out = std::freopen(log.c_str(), "w", stdout);
+        if (!out || !std::freopen(log.c_str(), "a", stderr) || chdir(setting.root.c_str()) != 0)
+            _exit(127);
+        setenv("SIGNOFF_DIR", dir.c_str(), 1);
+        setenv("SIGNOFF_HEADER", setting.header.c_str(), 1);
+        setenv("SIGNOFF_NETLIST", setting.netlist.c_str(), 1);
+        execl(program.c_str(), program.c_str(), "--measure-only", static_cast<char*>(nullptr));
+        _exit(127);
+    }
+    int status = 0;
+    rusage usage{};
+    if (wait4(child, &status, 0, &usage) < 0)
+        throw Error("wait for the model bench failed");
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+        throw Error("the model bench failed, see " + log);
+    return double(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) + 1e-6 * double(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+// sequence-period means of the phase error from the first reference edge after the step
+std::vector<double> step_means(const std::vector<double>& reference, const std::vector<double>& error, std::size_t blocks)
+{
+    std::size_t first = std::size_t(std::lower_bound(reference.begin(), reference.end(), step_time) - reference.begin());
+    if (first + blocks * agreement_block > error.size())
+        throw Error("a step record holds fewer than " + std::to_string(blocks) + " sequence periods after the step");
+    std::vector<double> after(error.begin() + long(first), error.begin() + long(first + blocks * agreement_block));
+    return measure::block_means(after, 0, agreement_block);
+}
+
+struct Agreement {
+    double error;
+    double cpu;
+};
+
+Agreement model_agreement(const Setting& setting, const Search& search, const Settle& settle)
+{
+    Agreement agreement{};
+    std::string dir = setting.dir + "/model";
+    agreement.cpu = run_model_bench(setting, dir);
+    model::Parameters parameters = model::read_parameters(dir + "/model.params");
+
+    // the settling run's start: C1 and vctrl preset, the first divider edge 2 ns ahead of the reference
+    model::FracStep step;
+    step.band = search.band;
+    step.icp = search.icp_code;
+    step.c1 = settle.start_vctrl;
+    step.vctrl = settle.start_vctrl;
+    step.phase_error = -phase_offset;
+    step.int_before = integer;
+    step.frac_before = std::uint16_t(frac);
+    step.int_after = integer;
+    step.frac_after = std::uint16_t(frac_step);
+    step.step_time = step_time;
+    step.end_time = run_time;
+    model::PhaseErrors modelled = model::frac_step(parameters, step);
+
+    std::size_t blocks = std::size_t((run_time - step_time) / tref) / agreement_block - 1;
+    std::vector<double> measured = step_means(settle.phase.reference, settle.phase.error, blocks);
+    std::vector<double> predicted = step_means(modelled.reference, modelled.error, blocks);
+    std::ostringstream record;
+    for (std::size_t b = 0; b < blocks; ++b)
+        record << b << " " << sci(measured[b]) << " " << sci(predicted[b]) << "\n";
+    write_text(setting.dir + "/agreement.txt", record.str());
+    agreement.error = measure::agreement_error(measured, predicted, agreement_final_blocks);
+    return agreement;
 }
 
 struct Full {
@@ -942,10 +1028,23 @@ int main(int argc, char** argv)
     try {
         if (again) {
             std::map<std::string, double> values = read_record(arguments[1]);
-            bool settle_holds = print_settle(measure_settle(arguments[1], values["vdd"]));
+            Settle settle = measure_settle(arguments[1], values["vdd"]);
+            bool settle_holds = print_settle(settle);
             TenPlan plan = plan_ten_cycles(values["first_edge"], values["offset"]);
             bool ten_holds = print_ten_cycles(measure_ten_cycles(arguments[1], values["vdd"], int(values["icp_code"]), plan));
             print("locked", settle_holds && ten_holds ? 1 : 0, 0);
+
+            // the model's step again, where the bench's settings are given
+            if (std::getenv("SIGNOFF_CORNER") && values.count("band") && values.count("start_vctrl")) {
+                Setting setting = bench::read_setting();
+                Search search;
+                search.band = int(values["band"]);
+                search.icp_code = int(values["icp_code"]);
+                settle.start_vctrl = values["start_vctrl"];
+                Agreement agreement = model_agreement(setting, search, settle);
+                print("model_error_pct", agreement.error * 100, 1);
+                print("model_cpu_minutes", agreement.cpu / 60, 2);
+            }
             return 0;
         }
 
@@ -981,7 +1080,12 @@ int main(int argc, char** argv)
         cpu += probe.cpu;
 
         Settle settle = run_settle(setting, search, probe);
-        record(setting.dir, {{"vdd", setting.vdd}, {"icp_code", search.icp_code}, {"first_edge", probe.first_edge}, {"offset", settle.offset}});
+        record(setting.dir, {{"vdd", setting.vdd},
+                             {"band", search.band},
+                             {"icp_code", search.icp_code},
+                             {"first_edge", probe.first_edge},
+                             {"offset", settle.offset},
+                             {"start_vctrl", settle.start_vctrl}});
         bool settle_holds = print_settle(settle);
         print("settle_cpu_minutes", settle.cpu / 60, 2);
         cpu += settle.cpu;
@@ -993,6 +1097,16 @@ int main(int argc, char** argv)
 
         print("locked", settle_holds && ten_holds ? 1 : 0, 0);
         print("power_mw", ten.power * 1e3, 3);
+
+        // a model that cannot run leaves model_error_pct unprinted, so its row fails on its own
+        try {
+            Agreement agreement = model_agreement(setting, search, settle);
+            print("model_error_pct", agreement.error * 100, 1);
+            print("model_cpu_minutes", agreement.cpu / 60, 2);
+            cpu += agreement.cpu;
+        } catch (const std::exception& error) {
+            note("no model agreement: " + std::string(error.what()));
+        }
         print("cpu_minutes", cpu / 60, 2);
         return 0;
     } catch (const std::exception& error) {
