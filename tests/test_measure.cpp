@@ -334,12 +334,15 @@ int main(int argc, char** argv)
         near("agreement with a response 0.8 times as large", agreement_error(measured, half, 4), 0.2, 1e-3);
         near("agreement with a response 1.5 times as large", agreement_error(half, measured, 4), 0.25, 1e-3);
 
-        // the final value is the measured record's own, so an offset counts against its deviation
-        double rms = 0;
+        // a static offset is no part of the response
+        near("agreement with an offset", agreement_error(measured, shifted, 4), 0, 1e-9);
+        std::vector<double> slower;
+        for (int i = 0; i < 60; ++i)
+            slower.push_back(50e-12 + 200e-12 * std::exp(-i / 8.0) + (i < 10 ? 20e-12 : 0.0));
+        double final_value = (measured[56] + measured[57] + measured[58] + measured[59]) / 4, rms = 0;
         for (int i = 0; i < 56; ++i)
-            rms += std::pow(measured[i] - 50e-12, 2);
-        rms = std::sqrt(rms / 56);
-        near("agreement with an offset", agreement_error(measured, shifted, 4), 10e-12 / rms, 0.01 * 10e-12 / rms);
+            rms += std::pow(measured[i] - final_value, 2);
+        near("agreement with a bump on the first ten means", agreement_error(measured, slower, 4), std::sqrt(10 * 400e-24 / rms), 1e-9);
     });
     throws("agreement lengths differ", [] { agreement_error({1, 2, 3, 4, 5}, {1, 2, 3, 4}, 2); });
     throws("agreement too short", [] { agreement_error({1, 2}, {1, 2}, 1); });

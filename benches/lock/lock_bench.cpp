@@ -876,6 +876,7 @@ std::vector<double> step_means(const std::vector<double>& reference, const std::
 
 struct Agreement {
     double error;
+    double offset;
     double cpu;
 };
 
@@ -909,6 +910,12 @@ Agreement model_agreement(const Setting& setting, const Search& search, const Se
         record << b << " " << sci(measured[b]) << " " << sci(predicted[b]) << "\n";
     write_text(setting.dir + "/agreement.txt", record.str());
     agreement.error = measure::agreement_error(measured, predicted, agreement_final_blocks);
+
+    // the static phase offset is no part of the response, so it is printed on its own
+    auto final_value = [&](const std::vector<double>& means) {
+        return std::accumulate(means.end() - long(agreement_final_blocks), means.end(), 0.0) / double(agreement_final_blocks);
+    };
+    agreement.offset = final_value(predicted) - final_value(measured);
     return agreement;
 }
 
@@ -1043,6 +1050,7 @@ int main(int argc, char** argv)
                 settle.start_vctrl = values["start_vctrl"];
                 Agreement agreement = model_agreement(setting, search, settle);
                 print("model_error_pct", agreement.error * 100, 1);
+                print("model_offset_ps", agreement.offset * 1e12, 1);
                 print("model_cpu_minutes", agreement.cpu / 60, 2);
             }
             return 0;
@@ -1102,6 +1110,7 @@ int main(int argc, char** argv)
         try {
             Agreement agreement = model_agreement(setting, search, settle);
             print("model_error_pct", agreement.error * 100, 1);
+            print("model_offset_ps", agreement.offset * 1e12, 1);
             print("model_cpu_minutes", agreement.cpu / 60, 2);
             cpu += agreement.cpu;
         } catch (const std::exception& error) {

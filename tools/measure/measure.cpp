@@ -340,11 +340,12 @@ double agreement_error(const std::vector<double>& measured, const std::vector<do
             throw Error("agreement_error: a mean is not a number");
 
     std::size_t settling = measured.size() - final_blocks;
-    double final_value = mean_of(measured, settling, measured.size());
+    double measured_final = mean_of(measured, settling, measured.size()), model_final = mean_of(model, settling, model.size());
     double difference = 0, deviation = 0;
     for (std::size_t i = 0; i < settling; ++i) {
-        difference += (model[i] - measured[i]) * (model[i] - measured[i]);
-        deviation += (measured[i] - final_value) * (measured[i] - final_value);
+        double response = measured[i] - measured_final, predicted = model[i] - model_final;
+        difference += (predicted - response) * (predicted - response);
+        deviation += response * response;
     }
     if (!(deviation > 0))
         throw Error("agreement_error: the measured record does not move, so the share is undefined");

@@ -91,8 +91,9 @@ struct Lock {
 Window judge_window(const PhaseError& phase, std::size_t first, std::size_t last, double nmean, const LockRule& rule);
 Lock lock_decision(const PhaseError& phase, double step, double nmean_before, double nmean_after, const LockRule& rule = {});
 
-// root mean square of model less measured over the settling, as a share of the root mean square
-// of the measured record's deviation from its final value, the mean of its last final_blocks entries
+// Each record's response is its deviation from its own final value, the mean of its last
+// final_blocks entries. The result is the root mean square of the model's response less the
+// measured one over the settling, as a share of the root mean square of the measured response.
 double agreement_error(const std::vector<double>& measured, const std::vector<double>& model, std::size_t final_blocks);
 
 // power delivered by a supply source, with ngspice's current sign (positive into the plus node)
