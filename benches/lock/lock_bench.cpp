@@ -398,7 +398,11 @@ void write_whole_deck(const Setting& setting, const Search& search, const WholeD
          << modulator(run.step, run.release) << "\n"
          << "* xspice devices otherwise cut the truncation tolerance to 1 and add time points\n"
          << ".options method=trap xtrtol=7\n"
-         << ".ic v(xpll.xfilter.c1)=" << fixed(search.vctrl, 5) << " v(xpll.vctrl)=" << fixed(search.vctrl, 5) << " v(xpll.ring_out)=0\n\n"
+         << "* The ring starts from its tap held low. The prescaler output is held high in the operating point,\n"
+         << "* because the counters' TSPC flops leave their outputs floating while their clock is low and at\n"
+         << "* the fast corner the deck then has no operating point. The probe and the ten-cycle run start alike.\n"
+         << ".ic v(xpll.xfilter.c1)=" << fixed(search.vctrl, 5) << " v(xpll.vctrl)=" << fixed(search.vctrl, 5)
+         << " v(xpll.ring_out)=0 v(xpll.pout)={vdd}\n\n"
          << ".control\n"
          << "save " << run.saves << "\n"
          << "tran 20p " << sci(run.end) << " 0 " << sci(1 / target / 50) << "\n"
