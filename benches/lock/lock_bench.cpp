@@ -65,6 +65,7 @@ constexpr double chain_time = 70e-9;
 
 // probe and ten-cycle runs
 constexpr double probe_time = 60e-9;
+constexpr double probe_earliest = 12e-9;
 constexpr double reference_move = 0.3e-9;
 constexpr int dropped_cycles = 2;
 constexpr int moved_cycles = 4;
@@ -453,20 +454,25 @@ Probe run_probe(const Setting& setting, const Search& search)
         throw Error("the probe run shows " + std::to_string(divider.size()) + " divider edges and " + std::to_string(reference.size())
                     + " reference edges");
 
-    // two divider edges a reset ratio apart show a divider that counts from its start state
-    probe.first_edge = divider[0];
-    double period = divider[1] - divider[0], expected = reset_ratio / target;
+    // The ten-cycle run needs time before its first edge to release the pump and the modulator, so
+    // an earlier edge from the counters' start state is passed over. Two divider edges a reset ratio
+    // apart show a divider that counts from its start state.
+    auto first = std::lower_bound(divider.begin(), divider.end(), probe_earliest);
+    if (first == divider.end() || first + 1 == divider.end())
+        throw Error("the probe run shows no two divider edges after " + fixed(probe_earliest * 1e9, 0) + " ns");
+    probe.first_edge = *first;
+    double period = *(first + 1) - *first, expected = reset_ratio / target;
     if (std::fabs(period / expected - 1) > 0.01)
         throw Error("the probe's first divider period is " + fixed(period * 1e9, 3) + " ns, not " + fixed(expected * 1e9, 3) + " ns");
 
-    auto before = std::lower_bound(ring.begin(), ring.end(), divider[0]);
+    auto before = std::lower_bound(ring.begin(), ring.end(), probe.first_edge);
     if (before == ring.begin())
         throw Error("no ring edge before the first divider edge");
-    probe.divider_delay = divider[0] - *(before - 1);
+    probe.divider_delay = probe.first_edge - *(before - 1);
 
-    std::vector<double> low = measure::crossings(traces[1], 0.1 * setting.vdd, measure::Edge::rising);
-    std::vector<double> high = measure::crossings(traces[1], 0.9 * setting.vdd, measure::Edge::rising);
-    if (low.empty() || high.empty() || !(high[0] > low[0]))
+    std::vector<double> low = measure::crossings(traces[1], 0.1 * setting.vdd, measure::Edge::rising, probe.first_edge - 1e-9, probe.first_edge);
+    std::vector<double> high = measure::crossings(traces[1], 0.9 * setting.vdd, measure::Edge::rising, probe.first_edge, probe.first_edge + 1e-9);
+    if (low.size() != 1 || high.size() != 1)
         throw Error("the probe's divider edge has no clean rise");
     probe.rise = high[0] - low[0];
 
