@@ -370,6 +370,12 @@ std::string moved_reference(const std::vector<double>& crossings, double path_de
     return text.str();
 }
 
+// cp_en low, holding the PFD in reset and the pump idle, until the given time
+std::string enable_before(double time)
+{
+    return "vcp_en cp_en_level 0 pwl(0 0 " + sci(time) + " 0 " + sci(time + 0.1e-9) + " {vdd})\nrcp_en cp_en_level cp_en 1k\n";
+}
+
 struct WholeDeck {
     std::string name;
     std::string title;
@@ -744,8 +750,7 @@ TenCycles run_ten_cycles(const Setting& setting, const Search& search, const Pro
     run.name = "tran10";
     run.title = "whole deck for ten reference cycles in lock";
     run.reference = moved_reference(plan.crossings, probe.reference_delay, end);
-    run.cp_en = "vcp_en cp_en_level 0 pwl(0 0 " + sci(probe.first_edge - 8e-9) + " 0 " + sci(probe.first_edge - 7.9e-9)
-                + " {vdd})\nrcp_en cp_en_level cp_en 1k\n";
+    run.cp_en = enable_before(probe.first_edge - 8e-9);
     run.release = probe.first_edge - 5e-9;
     run.end = end;
     run.saves = "v(ref_clk) v(clk_div) v(xpll.clk_pre) v(n0) v(n1) v(n2) v(n3) v(n4) v(vdd) i(vsupply) " + filter_current();
@@ -935,16 +940,18 @@ struct Full {
     double cpu;
 };
 
-Full run_full(const Setting& setting, const Search& search)
+Full run_full(const Setting& setting, const Search& search, const Probe& probe)
 {
-    double first_edge = nmean_before / target + phase_offset;
+    // as the settling run: the pump and modulator released before the probe's divider edge, and
+    // the reference 2 ns behind it
     WholeDeck run;
     run.name = "full";
     run.title = "closed loop at 985 MHz";
-    run.reference = "* the first reference edge comes 2 ns after one divider period at 985 MHz\n"
-                    + bench::reference_source(first_edge - 50e-12, fref);
-    run.cp_en = held("cp_en", true);
+    run.reference = "* the first reference edge comes 2 ns after the first divider edge that the pump sees\n"
+                    + bench::reference_source(probe.first_edge + phase_offset - probe.reference_delay - 50e-12, fref);
+    run.cp_en = enable_before(probe.first_edge - 8e-9);
     run.step = true;
+    run.release = probe.first_edge - 5e-9;    run.step = true;
     run.release = 10e-9;
     run.end = run_time;
     run.saves = "v(ref_clk) v(clk_div) v(vdd) i(vsupply)";
@@ -1079,16 +1086,6 @@ int main(int argc, char** argv)
         double cpu = chain.cpu_seconds();
 
         link_compiled(setting, "mash_cosim.vvp");
-        if (full) {
-            Full result = run_full(setting, search);
-            print_window("full", result.lock);
-            print("full_cpu_minutes", result.cpu / 60, 2);
-            print("locked", result.lock.locked ? 1 : 0, 0);
-            print("power_mw", result.power * 1e3, 3);
-            print("cpu_minutes", (cpu + result.cpu) / 60, 2);
-            return 0;
-        }
-
         Probe probe = run_probe(setting, search);
         note("first divider edge at " + fixed(probe.first_edge * 1e9, 4) + " ns, " + fixed(probe.divider_delay * 1e12, 1)
              + " ps after its ring edge, rising in " + fixed(probe.rise * 1e12, 1) + " ps; reference path " + fixed(probe.reference_delay * 1e12, 1)
@@ -1096,6 +1093,16 @@ int main(int argc, char** argv)
         print("probe_divider_delay_ps", probe.divider_delay * 1e12, 1);
         print("probe_cpu_minutes", probe.cpu / 60, 2);
         cpu += probe.cpu;
+
+        if (full) {
+            Full result = run_full(setting, search, probe);
+            print_window("full", result.lock);
+            print("full_cpu_minutes", result.cpu / 60, 2);
+            print("locked", result.lock.locked ? 1 : 0, 0);
+            print("power_mw", result.power * 1e3, 3);
+            print("cpu_minutes", (cpu + result.cpu) / 60, 2);
+            return 0;
+        }
 
         Settle settle = run_settle(setting, search, probe);
         record(setting.dir, {{"vdd", setting.vdd},
