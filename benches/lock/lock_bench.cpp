@@ -74,7 +74,7 @@ constexpr double charge_high = 1.5;
 
 // settling run
 constexpr double divider_source = 100;
-constexpr double hold_time = 5e-9;
+const std::vector<double> hold_times{5e-9, 5.37e-9};
 constexpr double edge_spread_limit = 2e-12;
 constexpr double comb_wide_time = 1.5e-6;
 
@@ -509,7 +509,7 @@ struct Settle {
     double cpu;
 };
 
-// Breakpoints about each reference edge: every 100 ps where divider edges and pump pulses fall in
+// Breakpoints about each reference edge: every 50 ps where divider edges and pump pulses fall in
 // lock, every 200 ps on the flanks, and over a wider window while the initial error is pulled in
 std::string comb(double first, double until)
 {
@@ -518,14 +518,14 @@ std::string comb(double first, double until)
     int level = 0;
     for (double reference = first; reference < until; reference += tref) {
         bool wide = reference < first + comb_wide_time;
-        double t = reference - (wide ? 3.4e-9 : 1.2e-9), stop = reference + (wide ? 3.0e-9 : 2.1e-9);
+        double t = reference - (wide ? 3.4e-9 : 1.4e-9), stop = reference + (wide ? 3.0e-9 : 2.1e-9);
         while (t < stop) {
             if (t > 0 && t < until) {
                 level = 1 - level;
                 text << " " << sci(t) << " " << level;
             }
-            bool core = t >= reference - 0.4e-9 - 1e-13 && t < reference + 1.3e-9 - 1e-13;
-            t += core ? 100e-12 : 200e-12;
+            bool core = t >= reference - 0.8e-9 - 1e-13 && t < reference + 1.3e-9 - 1e-13;
+            t += core ? 50e-12 : 200e-12;
         }
     }
     text << ")\nrcomb comb 0 1meg\n";
@@ -534,7 +534,7 @@ std::string comb(double first, double until)
 
 Settle measure_settle(const std::string& dir, double vdd);
 
-Settle run_settle(const Setting& setting, const Search& search, const Probe& probe)
+void write_settle(const Setting& setting, const Search& search, const Probe& probe, double hold_time, double& start_vctrl)
 {
     Spline tuning(search.points, search.frequencies);
 
@@ -548,7 +548,7 @@ Settle run_settle(const Setting& setting, const Search& search, const Probe& pro
     }
     double rail_slope = (n * sxy - sx * sy) / (n * sxx - sx * sx), rail_offset = (sy - rail_slope * sx) / n;
     double low = window_edge, high = setting.vdd - window_edge;
-    double start_vctrl = tuning.solve(nmean_before * fref, low, high);
+    start_vctrl = tuning.solve(nmean_before * fref, low, high);
     double f0 = nmean_before * fref, f1 = nmean_after * fref;
     double first_divider = reset_ratio / f0 + probe.divider_delay;
     double first_reference = first_divider + phase_offset;
@@ -625,9 +625,29 @@ Settle run_settle(const Setting& setting, const Search& search, const Probe& pro
          << "wrdata settle.txt v(ref_clk) v(clk_div) v(past) ratio v(vctrl)\n"
          << ".endc\n.end\n";
     write_text(setting.dir + "/settle.sp", deck.str());
+}
 
+Settle run_settle(const Setting& setting, const Search& search, const Probe& probe)
+{
+    double start_vctrl = 0, cpu = 0;
     link_compiled(setting, "mash_phase.vvp");
-    double cpu = run_ngspice(setting, "settle");
+
+    // An analog time point a rounding error before an XSPICE event stops ngspice with a time step
+    // too small, which has been seen once in a whole run. The run is then repeated once with
+    // another hold time, which moves every event that the hold makes.
+    for (std::size_t attempt = 0;; ++attempt) {
+        write_settle(setting, search, probe, hold_times[attempt], start_vctrl);
+        try {
+            cpu += run_ngspice(setting, "settle");
+            break;
+        } catch (const Error& error) {
+            bool step = read_text(setting.dir + "/settle.log").find("Timestep too small") != std::string::npos;
+            if (attempt + 1 == hold_times.size() || !step)
+                throw;
+            note("settling run stopped (" + std::string(error.what()) + "); repeated with a hold of " + fixed(hold_times[attempt + 1] * 1e9, 2)
+                 + " ns");
+        }
+    }
     Settle settle = measure_settle(setting.dir, setting.vdd);
     settle.cpu = cpu;
     settle.start_vctrl = start_vctrl;
@@ -680,10 +700,12 @@ Settle measure_settle(const std::string& dir, double vdd)
     for (const measure::Window* window : {&settle.lock.before_step, &settle.lock.at_end})
         for (std::size_t i = window->first; i < window->last; ++i) {
             double edge = divider[std::size_t(phase.divider_index[i])];
-            auto crossing = std::upper_bound(zero.begin(), zero.end(), edge);
-            if (crossing == zero.begin())
-                throw Error("a divider edge of the settling run has no phase crossing before it");
-            double delay = edge - *(crossing - 1);
+            auto crossing = std::lower_bound(zero.begin(), zero.end(), edge);
+            if (crossing == zero.end() || (crossing != zero.begin() && edge - *(crossing - 1) < *crossing - edge))
+                --crossing;
+            if (crossing == zero.end())
+                throw Error("a divider edge of the settling run has no phase crossing near it");
+            double delay = edge - *crossing;
             shortest = std::min(shortest, delay);
             longest = std::max(longest, delay);
         }
