@@ -4,6 +4,8 @@ The first settling run made the divider edge from a behavioural expression of th
 
 XSPICE d_osc was tried in place of the integrator, since its events are breakpoints. Driven by a 3 MHz, 6 MHz-peak frequency modulation it placed its edges up to 25 ps from the exact integral of its own input, and after a frequency step its edges stayed offset by the step times a nanosecond or more, whatever the maximum time step. Its phase is therefore not good to a picosecond and it is not used.
 
-The settling run now keeps the phase in a capacitor integrator (trapezoidal, the deviation from the nominal phase only, a few cycles at most) and forces time points with a PWL comb whose corners are breakpoints, every 100 ps from 1.6 ns before to 2.0 ns after each reference edge, and from 3.5 ns before to 3.0 ns after for the first 1.5 us while the initial phase error is pulled in. ngspice restarts with a small step after each corner, so the comb costs about four time points a corner. In 1 us trials at typ the delay from the phase crossing to the clk_div crossing was 2.5 +- 0.1 ps with corners every 50 ps and 2.4 to 3.0 ps with corners every 100 ps, for every edge inside a window, which is the RC of the 100 ohm source, and 38 to 132 ps for edges outside a window. The two trials' divider edges differed by up to 4 ps over the microsecond. The bench prints the spread of that delay over the judged cycles as settle_edge_spread_ps and fails the settling run if it reaches 2 ps. In the first whole settling run at typ, with corners every 100 ps, it was 1.64 ps.
+The settling run keeps the phase in a capacitor integrator (trapezoidal, the deviation from the nominal phase only, a few cycles at most) and forces time points with a PWL comb whose corners are breakpoints. ngspice restarts with a small step after each corner, so the comb costs about four time points a corner. In 1 us trials at typ the delay from the phase crossing to the clk_div crossing was 2.5 +- 0.1 ps with corners every 50 ps and 2.4 to 3.0 ps with corners every 100 ps, for every edge inside a window, which is the RC of the 100 ohm source, and 38 to 132 ps for edges outside a window. Two trials' divider edges differed by up to 4 ps over the microsecond.
 
-Two PWL combs with corners a rounding error apart stopped the run with a time step too small, so there is one comb.
+A whole run at typ with corners every 100 ps from 0.4 ns before to 1.3 ns after each reference edge then showed a spread of 5.7 ps: in lock the earliest divider edge of the modulator's sequence falls 0.33 ns before the reference edge, and after the corner at 0.4 ns ngspice took one 86 ps step across it. Corners a rounding error apart in two combs stopped a run with a time step too small, so there is one comb. It now has corners every 50 ps from 0.8 ns before to 1.3 ns after each reference edge, every 200 ps on the flanks out to 1.4 ns before and 2.1 ns after, and over 3.4 ns before to 3.0 ns after for the first 1.5 us while the initial phase error is pulled in. The bench prints the spread of the delay over the judged cycles as settle_edge_spread_ps and fails the settling run if it reaches 2 ps.
+
+At fast one settling run stopped at 858 ns with a time step too small of 2.5e-21 s, where the XSPICE delay that ends the divider's hold fell a rounding error after an analog time point. An analog hold timer in place of the XSPICE delays made Icarus report time reversals instead. The bench therefore repeats a settling run that stops on a time step too small once, with the hold moved from 5 to 5.37 ns, which moves every event that the hold makes.
