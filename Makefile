@@ -8,7 +8,7 @@ BIN := build/bin
 MEASURE := tools/measure/measure.cpp tools/measure/measure.hpp
 SPICE := tools/bench/spice.cpp tools/bench/spice.hpp
 
-.PHONY: all setup tools tables cosim model model-eval pump-table logic-bench logic-lint unit rtl-test signoff test lock sim model-params plots plots-setup clean mash-sequence phase-noise-plot
+.PHONY: all setup tools tables cosim model model-eval pump-table logic-bench logic-lint unit rtl-test signoff test lock lock-full sim model-params plots plots-setup clean mash-sequence phase-noise-plot
 
 all: tools cosim
 
@@ -24,8 +24,6 @@ $(BIN)/sweep: tools/sweep/sweep.cpp tools/sweep/sweep.hpp | $(BIN)
 $(BIN)/test_sweep: tests/test_sweep.cpp tools/sweep/sweep.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/sweep -o $@ tests/test_sweep.cpp
 
-$(BIN)/lock_bench: benches/lock/lock_bench.cpp $(MEASURE) $(SPICE) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/measure -Itools/bench -o $@ benches/lock/lock_bench.cpp tools/measure/measure.cpp tools/bench/spice.cpp
 
 HOLD := benches/temperature/hold.cpp benches/temperature/hold.hpp
 
@@ -62,6 +60,11 @@ $(VERILATED)/logic/libVpoptile_logic.a: $(LOGIC_RTL) rtl/pump_table.svh
 $(VERILATED)/mash/libVmash.a $(VERILATED)/mash/libverilated.a &: rtl/mash.sv
 	rm -rf $(VERILATED)/mash && mkdir -p $(VERILATED)/mash
 	verilator $(VERILATOR_FLAGS) --Mdir $(VERILATED)/mash --prefix Vmash --top-module mash rtl/mash.sv
+
+# the lock bench runs the model on the settling run's frequency step
+$(BIN)/lock_bench: benches/lock/lock_bench.cpp $(MEASURE) $(SPICE) $(MODEL_CORE) $(MODEL_MASH) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Itools/measure -Itools/bench -o $@ benches/lock/lock_bench.cpp tools/measure/measure.cpp \
+	    tools/bench/spice.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LIBS) -pthread -latomic
 
 $(BIN)/pump_table: tools/model/pump_table_main.cpp $(MODEL_CORE) $(MODEL_HEADER) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/model -o $@ tools/model/pump_table_main.cpp $(MODEL_CORE)
@@ -120,11 +123,15 @@ tables: $(BIN)/sweep
 	$(BIN)/sweep build/sweep tables
 
 # modulator for the transistor runs
-cosim: build/cosim/mash_cosim.vvp
+cosim: build/cosim/mash_cosim.vvp build/cosim/mash_phase.vvp
 
 build/cosim/mash_cosim.vvp: benches/cosim/mash_cosim.sv rtl/mash.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -s mash_cosim -o $@ benches/cosim/mash_cosim.sv rtl/mash.sv
+
+build/cosim/mash_phase.vvp: benches/cosim/mash_phase.sv rtl/mash.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -s mash_phase -o $@ benches/cosim/mash_phase.sv rtl/mash.sv
 
 # unit tests of the project's own measurement, sweep and bench check code
 unit: $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_temperature $(BIN)/test_model $(BIN)/test_logic_bench $(BIN)/test_noise $(BIN)/test_jitter $(BIN)/test_model_bench
@@ -170,10 +177,15 @@ signoff: tools cosim
 test: setup
 	$(MAKE) unit rtl-test signoff
 
-# transistor lock run at one corner
+# lock bench at one corner: the settling run and the ten-cycle transistor run
 lock: setup
 	$(MAKE) tools cosim
 	signoff sim signoff/poptile.toml lock --corner $(CORNER)
+
+# whole transistor loop for 10 us at one corner, about two CPU hours, judged by the same lock rows
+lock-full: setup
+	$(MAKE) tools cosim
+	signoff sim benches/lock/full.toml lock --corner $(CORNER)
 
 sim: tools cosim
 	signoff sim signoff/poptile.toml $(BENCH) --corner $(CORNER)
