@@ -40,11 +40,12 @@ constexpr long search_cycles = 4000;
 
 // tuning runs
 constexpr int tune_points = 5;
-constexpr double tune_time = 30e-9;
-constexpr double tune_settle = 14e-9;
+constexpr double tune_time = 38e-9;
+constexpr double tune_settle = 20e-9;
 constexpr double tune_first_step = 20e-12;
-// The chain reaches its settled period with a tail of about 8 ns, so 14 ns after the start
-// the window still reads 0.1 to 0.2% slow at slow; the check catches a chain that has not started.
+// The chain's period still moves 0.5% between 14 and 30 ns in the slowest band at slow, since the
+// vtoi's filtered bias line holds a slow tail, so the window opens at 20 ns; the check catches a
+// chain that has not started.
 constexpr double tune_settle_tolerance = 5e-3;
 
 // pump run
@@ -60,7 +61,8 @@ constexpr double pfd_time = 60e-9;
 constexpr double pfd_from = 20e-9;
 
 // filter runs
-constexpr double ac_low = 10e3;
+// a decade under the zero; lower down the force switches' off leakage at 125 C bends 1/G
+constexpr double ac_low = 30e3;
 constexpr double ac_high = 10e6;
 constexpr double ac_split = 3e6;
 constexpr double fit_tolerance = 0.02;
@@ -191,7 +193,7 @@ std::vector<readings::Band> measure_tuning(const Setting& setting, double& cpu, 
          << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias\n"
          << "xvtoi vdd 0 vctrl ivtoi ictl vtoi\n"
          << "xring vdd 0 ictl band0 band1 band2 ring_out vrail ring\n"
-         << "xbuffer vdd 0 ring_out clk_en clk_out clk_pre clk_ret buffer\n\n"
+         << "xbuffer vdd 0 ring_out pll_en clk_en clk_out clk_pre clk_ret buffer\n\n"
          << "* next stages\n"
          << "xprescaler vdd 0 clk_pre mc pll_en pout prescaler\n"
          << "xretime vdd 0 clk_ret dout clk_div retime\n"
@@ -423,9 +425,9 @@ double measure_divider(const Setting& setting, double rail, double& cpu, bool ru
          << "rring ring_source ring_out 1k\n\n"
          << "vrelease release_source 0 pwl(0 0 " << divider_release << " 0 " << divider_release + clock_edge << " {vdd})\n"
          << "xrelease rstb release_source vbench 0 sg13g2_buf_1\n"
-         << held("clk_en", true) << bench::code("p", divider_p, 4) << bench::code("s", divider_s, 2) << held("cp_en", false)
+         << held("pll_en", true) << held("clk_en", true) << bench::code("p", divider_p, 4) << bench::code("s", divider_s, 2) << held("cp_en", false)
          << held("pfd_ref", false) << "\n"
-         << "xbuffer vdd 0 ring_out clk_en clk_out clk_pre clk_ret buffer\n"
+         << "xbuffer vdd 0 ring_out pll_en clk_en clk_out clk_pre clk_ret buffer\n"
          << "xprescaler vdd 0 clk_pre mc rstb pout prescaler\n"
          << "xcounters vdd 0 pout p0 p1 p2 p3 s0 s1 rstb mc dout counters\n"
          << "xretime vdd 0 clk_ret dout clk_div retime\n"

@@ -70,7 +70,7 @@ std::string chain(const Setting& setting, const Point& point, bool ac_input, boo
          << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias\n"
          << "xvtoi vdd 0 vctrl ivtoi ictl vtoi\n"
          << "xring vdd 0 ictl band0 band1 band2 ring_out vrail ring\n"
-         << "xbuffer vdd 0 ring_out clk_en clk_out clk_pre clk_ret buffer\n\n"
+         << "xbuffer vdd 0 ring_out pll_en clk_en clk_out clk_pre clk_ret buffer\n\n"
          << "* next stages\n"
          << "xprescaler vdd 0 clk_pre mc pll_en pout prescaler\n"
          << "xretime vdd 0 clk_ret dout clk_div retime\n"
