@@ -825,9 +825,10 @@ TenCycles measure_ten_cycles(const std::string& dir, double vdd, int icp_code, c
     }
 
     // ring cycles in every whole divider period against the ratio the modulator presented one period before
+    // from the divider edge planned as the first, since the counters' start state can give one earlier
     std::vector<double> periods;
     for (double t : divider)
-        if (t >= divider.front() && t <= end)
+        if (t >= planned.front() - tref / 2 && t <= end)
             periods.push_back(t);
     for (std::size_t k = 0; k + 1 < periods.size(); ++k) {
         double shown = k == 0 ? measure::value_at(ratio, periods[0] - 1e-9) : measure::value_at(ratio, 0.5 * (periods[k - 1] + periods[k]));
