@@ -2,4 +2,4 @@
 
 At the fast corner the whole-loop deck found no operating point. Dynamic gmin, true gmin and source stepping all failed, the transient operating point then stopped with "timestep too small" and every node was left at NaN. The resistor and capacitor models were excluded by replacing every rppd and cap_cmim with an ideal element, and the modulator was excluded because the deck still failed with its codes from DC sources. The deck converged as soon as the counters were removed. The counters alone at -40 C failed gmin and source stepping with pclk low and converged at once with pclk high. While their clock is low the TSPC flops leave their outputs (c0b, c1b, c2b, tc) floating, and these nodes feed back through the count logic. At -40 C the leakage on them is too small to give Newton a usable Jacobian, while at typ source stepping still finishes with pout at 0.62 V. Adding v(xpll.pout) at vdd to the .ic line of the lock deck clocks the counters high and drives every flop output during the operating point, and the operating point then converges in dynamic gmin stepping at the typ, slow and fast corners. The hold was withdrawn after the whole 6 us runs. It starts the counters in another state, so the first divider edge and with it the starting phase error move. At typ the loop then had not settled when FRAC stepped at 3 us (an 8-cycle step of 351 ps before the step, settled at 2.53 us, locked = 0), where the same deck without the hold had settled at 2.00 us and locked. The fast corner therefore still has no operating point, and the fix belongs in the counters themselves (a keeper or static output stage on the flops), so that their DC state is defined without help from the bench.
 
-The two-run lock bench meets the same failure at fast: its probe of the whole deck, which finds the first divider edge for the ten-cycle run, stops in the transient operating point, so neither run is reached there.
+The two-run lock bench met the same failure at fast in its probe of the whole deck, which finds the first divider edge for the ten-cycle run. Its whole-deck runs (probe, ten-cycle run and the whole run of `make lock-full`) now hold v(xpll.pout) at vdd in the operating point, and the probe at fast converges in dynamic gmin stepping. The start state no longer matters there, because the probe measures the first divider edge from the same start and the ten-cycle run places its reference on that edge. The counters still need their own fix.
