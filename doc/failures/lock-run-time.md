@@ -8,4 +8,4 @@ The closed-loop deck has the same problem. A 500 ns run of it, with every block 
 
 Measured in the first whole run of the closed loop, the transient took 77 CPU minutes at typical and 70 at slow, with the XSPICE truncation tolerance held at 7 (`.options xtrtol=7`; ngspice otherwise cuts it to 1 for A devices and takes about a fifth more time points). The two-run form is listed in signoff/pending.
 
-The lock bench now shows lock by two runs at each corner, a settling run with a behavioural oscillator and divider and ten reference cycles of the whole deck, and keeps the whole run as `make lock-full`. At typ the first complete bench took 14.6 CPU minutes: 2.8 for the ring chain runs of the band search, 1.0 for the probe of the whole deck's first divider edges, 7.5 for the 10 us settling run (89000 time points) and 3.4 for the ten-cycle run. The chain runs were then cut from 100 to 70 ns. The model bench's block measurements, which the model agreement needs, add about 7.5 CPU minutes.
+The lock bench now shows lock by two runs at each corner, a settling run with a behavioural oscillator and divider and ten reference cycles of the whole deck, and keeps the whole run as `make lock-full`. At typ the first complete bench took 14.6 CPU minutes: 2.8 for the ring chain runs of the band search, 1.0 for the probe of the whole deck's first divider edges, 7.5 for the 10 us settling run (89000 time points) and 3.4 for the ten-cycle run. The chain runs were then cut from 100 to 70 ns. Resolving every divider edge needed breakpoints every 50 ps near each reference edge (the note on the settling run's edge resolution), which raised the settling run to 9.2 CPU minutes, and the model bench's block measurements, which the model agreement needs, add 6.3 to 6.9, so the bench takes about 22 CPU minutes a corner against the 15 aimed at.
