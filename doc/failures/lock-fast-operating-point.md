@@ -4,5 +4,4 @@ At the fast corner the whole-loop deck found no operating point. Dynamic gmin, t
 
 Every TSPC flop of the counters and prescaler now has a keeper that holds its output while its clock is low (doc/failures/tspc-keeper-operating-point.md), and the buffer holds clk_pre and clk_ret low while pll_en is low. With the clock resting low the divider's operating point converges at every corner: the divider bench starts each transient from it, with pll_en low, and a scratch deck of the buffer, prescaler, counters and retime flop at fast, with the buffer disabled and the divider out of reset, converged in dynamic gmin stepping. A clock resting between the rails, or high, still leaves x and y of the prescaler flops undriven, and then the deck has no solution at fast. With the ring tap held low and pll_en high, the AC-coupled level shifter settles at its own trip point, which leaves clk_pre and pout between the rails, and a scratch deck of the prescaler and counters at fast failed with clk_pre held at 0.6 V (with the keepers and without them) and at 0.9 V (with them), while 0.3 V converged. The standby bench therefore holds the shifter's input at vdd as well as the tap, so that the clock rests low as it does just after pll_en rises, and the whole deck then converges at fast in dynamic gmin stepping. The lock deck holds only the tap and has not been rerun.
 
-The two-run lock bench meets the same failure at fast: its probe of the whole deck, which finds the first divider edge for the ten-cycle run, stops in the transient operating point, so neither run is reached there.
 The two-run lock bench met the same failure at fast in its probe of the whole deck, which finds the first divider edge for the ten-cycle run. Its whole-deck runs (probe, ten-cycle run and the whole run of `make lock-full`) now hold v(xpll.pout) at vdd in the operating point, and the probe at fast converges in dynamic gmin stepping. The start state no longer matters there, because the probe measures the first divider edge from the same start and the ten-cycle run places its reference on that edge. The counters still need their own fix.
