@@ -200,17 +200,18 @@ model-params: tools
 	cp $(MODEL_RUN)/typ/model.params tests/cases/model_typ.params
 	cp $(MODEL_RUN)/slow/model.params tests/cases/model_slow.params
 
-# committed plots: tuning curves from the ring bench, lock transient from the last lock run at typ
+# committed plots: tuning curves from the ring bench, and the model against the settling run of the last
+# whole sign-off at typ (doc/plots/lock.png is the first loop's whole transistor run, drawn by tools/plots/lock.sh)
 plots-setup:
 	command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox fonts-dejavu-core; }
 
-LOCK_RUN ?= build/signoff/poptile.sim.lock/spec/lock/typ
+AGREEMENT_RUN ?= build/signoff/poptile/spec/lock/typ
 
 plots: plots-setup
 	-signoff sim signoff/poptile.toml ring --corner typ,slow,fast -j 3 --out build/plots/ring
 	mkdir -p doc/plots
 	tools/plots/tuning.sh doc/plots/tuning.png build/plots/ring/spec/ring/typ build/plots/ring/spec/ring/slow build/plots/ring/spec/ring/fast
-	tools/plots/lock.sh doc/plots/lock.png $(LOCK_RUN)
+	tools/plots/agreement.sh doc/plots/agreement.png $(AGREEMENT_RUN) typ
 
 # phase noise by source at slow, from the table that the model bench writes in its run folder
 PHASE_NOISE_RUN ?= build/plots/model/spec/model/slow

@@ -3,7 +3,7 @@ Design review
 
 The plan was broken on paper before any circuit was drawn. Each finding below is a concrete failing case worked through the plan at its worst corner, with the fix that the architecture now carries and the test or run that covers it. A finding whose test belongs to a part not built yet stands in signoff/pending until that part lands. No limit was eased for any finding.
 
-A second reading of the plan added R14 to R17. Each of those was first run as the shortest simulation that shows it, where the part exists, and its outcome is given in the last column.
+A second reading of the plan added R14 to R17. Each of those was first run as the shortest simulation that shows it, where the part exists, and its outcome is given in the last column. R18 to R27 come from a review of the first transistor loop, and R28 to R30 were found in the runs of the model bench and the noise measurement and were not given to a reviewer. The figures named in the last column are those of the whole sign-off run recorded in the README unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -18,17 +18,17 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - serious
      - A pump current referenced to a resistor leaves the loop gain proportional to 1/(R x C). At the slow corner the 0.855 MHz centre falls to 0.69 MHz, and a table indexed by INT alone with 1.5 uA DAC steps takes it to about 0.62 MHz, under the 0.7 MHz limit. The fast corner rises to 1.07 MHz.
      - The pump's unit current comes from a switched cap_cmim charged to a replica of the ring rail at the reference rate, so the loop gain is a product of ratios. 7-bit DAC of 0.75 uA steps, table indexed by band, INT and the two top FRAC bits, centre 0.85 MHz.
-     - Circuit: the bias bench prints the unit current. Bandwidth and phase margin over corners, ratios and bands come with the loop model, and the loop-gain product per corner with it (pending).
+     - Rows bandwidth_low, bandwidth_high and phase_margin on the model bench at every corner, every INT and FRAC in steps of 1/8 with the searched band, and the project row loop_gain_product (pump current x filter R x ring gain at 985 MHz within 10% of the table's design product). The table is centred at 0.9 MHz (R28).
    * - R2
      - serious
      - In lock the clk_div edges land on the ref_clk edge, so a Gray count sampled on that edge reads k or k+1 at random. The count difference toggles, lock is never declared and clk_en never rises.
      - The Gray count is sampled on the falling edge of ref_clk, and a slip is a move of the count difference by two or more.
-     - Logic bench around the model (pending with the lock detector).
+     - Logic bench: cold starts at 985 MHz with dither on and off and at N = 25, FRAC 0, each locked within 10 us of release with no lol over 200 us, and a 0.44% offset that sets lol.
    * - R3
      - serious
      - A three-step binary search over 32-cycle counts ends in the band whose vmid frequency lies on one side of the target, up to a whole band spacing away. Targets such as 890 MHz end in a band that cannot reach them.
      - After the binary steps the chosen band and its neighbour on the far side of the target are counted over 64 cycles and the nearer is kept with its count.
-     - model.search_misses at every corner (pending with the band search and the model).
+     - Row search_coverage on the model bench at every corner, with targets 5 MHz below each band's vmid frequency and at each band's reach edges.
    * - R4
      - serious
      - An offset current carrying 70 to 90% of the ring current from a bias that moves 1% per 10 mV gives 14 to 18 ps peak-to-peak from a 10 mV, 20 MHz ripple. A stage starved only from the top also clips near vdd.
@@ -38,7 +38,7 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - serious
      - The pump stays on during band search, so each trial band is counted with vctrl at the window edge and the search picks a band that cannot reach the target.
      - During a search cp_en is low, the PFD is held in reset, the pump steers to its dummy, and the C1 node and vctrl are forced to vmid.
-     - Circuit: the filter's force switches and the PFD's cp_en reset exist. Count windows at vmid are checked by the logic bench and the model (pending).
+     - Logic bench cross-band hop and searches from C1 at vdd and at 0 V. The model forces C1 and vctrl with the force time constant that the model bench measures.
    * - R6
      - serious
      - A degenerated NMOS V-to-I carries almost no current at the 0.35 V bottom of the window at slow and cold, so Kv collapses and the band's reach below vmid is a few percent.
@@ -48,12 +48,12 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - serious
      - A stopped reference holds DN on and vctrl falls to the floor within about 1.5 us while the lock detector, frozen on ref_clk, keeps locked high.
      - A watchdog on clk_div clears locked and sets lol after more than four clk_div edges without a reference edge.
-     - Logic bench with the reference stopped for 20 us (pending with the watchdog).
+     - Logic bench: reference stopped for 20 us and restarted, lol within 1 us, then relock. A planted fault that moves the watchdog behind a ref_clk synchroniser is caught by this case.
    * - R8
      - moderate
      - Tripling a table code above 21 overflows a 6-bit DAC, and a wrapped code makes a 22% in-band hop at slow take 11 to 14 us.
      - 7-bit DAC, and the boosted code saturates at the top code.
-     - Circuit: the pump's DAC has 7 bits. The saturating boost is a logic case (pending).
+     - Logic bench: a high table code with a slipping hop, the boosted code held at 127.
    * - R9
      - moderate
      - A ring starved only from the top gives about 33% duty at one node, so 45 to 55% cannot be met from one tap.
@@ -63,7 +63,7 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - moderate
      - A hop to a target beyond the top band moves band and ratio before cal_fail is known, so the previous frequency cannot be restored. A hop during a search is undefined.
      - INT, FRAC, band and pump code are kept at CTRL.hop and restored on cal_fail. A hop is refused while busy.
-     - Logic bench (pending with the hop control).
+     - Logic bench: a target that no band reaches, issued as a hop from lock, sets cal_fail and relocks at the old frequency.
    * - R11
      - moderate
      - At the fast corner the top band with vctrl at the pump's upper limit reaches about 1.8 GHz, above the divider's tested 1.25 GHz. A divider that drops edges reads slow and the loop latches at the rail.
@@ -73,22 +73,22 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - moderate
      - A loop with 20% step overshoot takes an in-band hop from 975 to 1000 MHz to about 1005 MHz with the output running.
      - Upward hops ramp the ratio over 1 us.
-     - Model hop sweep (pending with the hop control and the model).
+     - Model bench: hop_peak_pct over every upward in-band hop, and the logic bench's in-band hop up.
    * - R13
      - moderate
      - A pole-to-zero ratio of 12 gives 58 deg in continuous time, but the PFD's sampling delay and about 2 ns of divider and retime delay cost about 4.4 deg.
      - Pole-to-zero ratio of 16 in the filter, phase margin read from the sampled loop.
-     - The filter's values. The lock run's step response on transistors, and its comparison with the model once the model lands (pending).
+     - Row phase_margin on the model bench, read from the sampled event-driven loop at every corner, and the model against the settling run on the FRAC step (model_agreement).
    * - R14
      - serious
      - Locked at 985 MHz, the tile hops down to 945 MHz in the same band and will lower its voltage once the hop is reported done. The divider runs 1.7 MHz fast, and at 0.85 MHz bandwidth the phase error peaks near 0.26 reference cycle, so the edge-count difference never moves by two and locked never falls. If lock ends busy, busy falls with the output still near 985 MHz.
      - Each accepted hop clears locked and restarts the lock detector. busy stays high for at least 240 reference cycles (6 us) and until lock is reported again.
-     - Not built yet: a logic-bench case of an in-band hop down, checking that busy stays high until the output has settled (pending with the hop control).
+     - Logic bench: in-band hops up and down with locked cleared and busy held until the loop has settled (241 reference cycles or more).
    * - R15
      - serious
      - A band searched at 25 C with vctrl near vmid drifts as the die warms to 125 C, because a beta multiplier's current rises with absolute temperature and the window allows only 0.25 V of correction either side.
      - The vtoi's offset current comes from a bias current made near zero temperature coefficient (a PTAT and a CTAT share), and the ring's own drift at fixed current partly cancels it.
-     - Held on a scratch ring run at the typical process with an ideal 10 uA bias current: the vctrl holding 985 MHz in band 2 is 0.745 V at -40 C, 0.713 V at 25 C and 0.690 V at 125 C, inside the window. A bench row with the band searched at either extreme is not written yet (pending as temperature_hold).
+     - Superseded by R24: the temperature bench searches the band at each temperature extreme and runs the loop at the other.
    * - R16
      - serious
      - At 1.14 V the window top is 0.79 V, which leaves 0.35 V for a PMOS input pair's source-gate voltage and its tail. The pair loses its tail current over the top 0.1 V or more, worst at slow and -40 C, which removes range and band overlap.
@@ -99,3 +99,68 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - The bias charges a capacitor to a replica of the ring rail every ref_clk cycle. A 40 MHz ripple of 0.2% in the ring's current moves 985 MHz by 2 MHz peak, a -32 dBc spur, the whole limit, and a spur bench with only the PFD, pump and filter cannot see it.
      - The switched capacitor sits in the pump's branch of the bias, behind its own OTA and filter capacitor, and the vtoi's current is taken from the beta multiplier alone. The spur bench must include the bias clocked by ref_clk and add the 40 MHz modulation of the ring's current to the spur.
      - Not built yet: the spur bench (pending as spur_bench). The bias bench prints the 40 MHz ripple of the vtoi's current (bias.ref_ripple_ppm).
+   * - R18
+     - serious
+     - The whole transistor lock run takes 70 to 77 CPU minutes a corner, so one CI run took about 90 minutes on 8 cores.
+     - Two runs at each corner: a settling run with bias, PFD, pump and filter on transistors and a phase-domain oscillator and divider fitted in the same bench, and ten reference cycles of the whole deck started in lock. The whole run stays as make lock-full.
+     - Rows lock_typ and lock_corners. The whole run at each corner is recorded in doc/results/lock-full.md. The bench takes about 22 CPU minutes a corner against the 15 aimed at (pending as lock_cpu).
+   * - R19
+     - serious
+     - The lock decision subtracted a loop model built from typical values, so at slow it judged the model, and 8-cycle means move in perfect lock at FRAC 0.625.
+     - Locked means no slip, every error within 2.5 VCO periods and four consecutive 16-cycle means spanning less than 20 ps before the step and at the end, with no model.
+     - Unit tests in tests/test_measure.cpp: perfect lock passes, a drift of 1 ps a cycle of either sign fails, a slip fails, a short or garbled record fails.
+   * - R20
+     - serious
+     - TSPC flop outputs float while the clock is low and the level shifter sits at its trip point, so the whole deck had no operating point at fast and would draw crowbar current with pll_en low.
+     - A keeper on every TSPC flop output, active while the clock is low, and a level shifter whose input is held at vdd while pll_en is low.
+     - Divider bench from its operating point at every corner. Standby bench: the whole deck's operating point with pll_en low and high at every corner, and the row standby_current, which misses (the vtoi's bias floats, pending). A clock stopped high or mid-rail is still undefined (pending as tspc_clock_high).
+   * - R21
+     - serious
+     - Supply jitter 10.4 ps at slow, with the ring's rail source out of saturation.
+     - A rail source that stays saturated at slow and 125 C, and a lower vtoi cascode gate.
+     - Later work, with the prescaler layout. The vtoi's feed change (R29) brought supply_jitter at slow to 5.6 ps (supply bench), still open.
+   * - R22
+     - moderate
+     - The clamp cannot hold the fastest band under the divider's tested 1.25 GHz at every corner.
+     - The divider is shown correct to each corner's clamped maximum, and the logic recovers a runaway.
+     - Logic bench: a divider that drops edges sets lol and the band is searched again. The per-corner divider bench is later work; ring_clamp stays pending.
+   * - R23
+     - moderate
+     - UP and DN reach their switches through unequal stages, giving a static phase offset near 250 ps.
+     - Balanced drive, pump bench at the switch gates with mismatch samples.
+     - Later work. The settling run prints the static offset (settle_offset_ps), 258 ps at typ on the first filter.
+   * - R24
+     - moderate
+     - vctrl for a fixed frequency drifts with temperature, so a band searched hot can need a vctrl past the window when the die cools.
+     - The band choice is held by the window with margin; the drift was measured before any trim and no trim was needed.
+     - Row temperature_hold on the temperature bench at slow and fast.
+   * - R25
+     - serious
+     - A legal downward in-band hop of 21 to 24% moves the count by two and would take the cross-band path.
+     - While busy after an in-band hop a count move only raises the pump; lol and auto_relock act only on the watchdog or a 12 us time-out.
+     - Logic bench case down_hop_25pct_slow, which misses: no band at slow spans the 1.333 that a 25% hop needs (at most 1.331), so the case stays as a listed miss in signoff/pending.
+   * - R26
+     - serious
+     - The force network settled 85 pF with a time constant near 1 us, and counting started at once.
+     - 3 kohm rppd legs switched at the rails straight onto C1, a force time constant of about 0.1 to 0.2 us, current drawn only while forced; the model takes the measured time constant.
+     - Row force_settle on the filter bench at every corner, and the logic bench's searches from C1 at vdd and at 0 V.
+   * - R27
+     - serious
+     - The lock bench recomputed the pump code from the measured Kv at each corner, undoing R1.
+     - The lock bench and the model take the code from the logic's table, generated once from the typical parameter file.
+     - The lock bench prints the table's code it used. Row loop_gain_product at every corner.
+   * - R28
+     - serious
+     - With the first filter (9.4 kohm, 80 pF, 5.3 pF) the longest in-band hop at slow settled in 6.7 to 6.9 us against 6 us, and the least bandwidth at slow was 0.69 to 0.71 MHz against 0.7 MHz. A faster loop did not help, because the last 100 ppm settle on the pole next to the filter zero (doc/failures/hop-settle-zero.md).
+     - C1 and C2 cut to 56 pF and 3.7 pF, which moves the zero to 0.30 MHz, and the pump table centred at 0.9 MHz.
+     - Rows hop_in_band, bandwidth_low and phase_margin on the model bench at every corner.
+   * - R29
+     - serious
+     - The noise of the ring's current feed, referred to vctrl, was about 210 nV/rtHz at 1 MHz, which gave an estimated 43.9 ps rms at slow against 35 ps (doc/failures/jitter-feed-noise.md).
+     - A 10 kohm and 30 pF low-pass on the vtoi's bias line and a degenerated output mirror. The ring's master and the vtoi's driver still leave about 150 nV/rtHz.
+     - Row jitter on the model bench at slow, still open (pending with its attempts).
+   * - R30
+     - moderate
+     - The ring's current is 12 to 19% high 2 us after pll_en, when the first plan started the search (doc/failures/feed-start-up.md).
+     - The sequencer waits 5 us for the bias.
+     - Scratch transient of bias and vtoi only; no bench starts the loop from pll_en on transistors yet (pending as bias_start_up).
