@@ -30,10 +30,10 @@ HOLD := benches/temperature/hold.cpp benches/temperature/hold.hpp
 $(BIN)/temperature_bench: benches/temperature/temperature_bench.cpp $(HOLD) $(MEASURE) $(SPICE) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/measure -Itools/bench -o $@ benches/temperature/temperature_bench.cpp benches/temperature/hold.cpp tools/measure/measure.cpp tools/bench/spice.cpp
 
-$(BIN)/test_temperature: tests/test_temperature.cpp $(HOLD) | $(BIN)
+$(BIN)/test_temperature: tests/test_temperature.cpp tests/check.hpp $(HOLD) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Ibenches/temperature -o $@ tests/test_temperature.cpp benches/temperature/hold.cpp
 
-$(BIN)/test_measure: tests/test_measure.cpp $(MEASURE) | $(BIN)
+$(BIN)/test_measure: tests/test_measure.cpp tests/check.hpp $(MEASURE) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/measure -o $@ tests/test_measure.cpp tools/measure/measure.cpp
 
 $(BIN):
@@ -69,7 +69,7 @@ $(BIN)/lock_bench: benches/lock/lock_bench.cpp $(MEASURE) $(SPICE) $(MODEL_CORE)
 $(BIN)/pump_table: tools/model/pump_table_main.cpp $(MODEL_CORE) $(MODEL_HEADER) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/model -o $@ tools/model/pump_table_main.cpp $(MODEL_CORE)
 
-$(BIN)/test_model: tests/test_model.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
+$(BIN)/test_model: tests/test_model.cpp tests/check.hpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -o $@ tests/test_model.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
 
 $(BIN)/model_evaluate: tools/model/evaluate_main.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
@@ -79,10 +79,10 @@ $(BIN)/model_evaluate: tools/model/evaluate_main.cpp $(MODEL_CORE) $(MODEL_MASH)
 NOISE := benches/model/noise.cpp benches/model/noise.hpp
 JITTER := tools/model/jitter.cpp tools/model/jitter_loop.cpp tools/model/jitter.hpp
 
-$(BIN)/test_noise: tests/test_noise.cpp $(NOISE) $(MEASURE) $(SPICE) | $(BIN)
+$(BIN)/test_noise: tests/test_noise.cpp tests/check.hpp $(NOISE) $(MEASURE) $(SPICE) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/measure -Itools/bench -Ibenches/model -o $@ tests/test_noise.cpp benches/model/noise.cpp tools/measure/measure.cpp tools/bench/spice.cpp
 
-$(BIN)/test_jitter: tests/test_jitter.cpp $(JITTER) $(MODEL_CORE) $(MODEL_HEADER) | $(BIN)
+$(BIN)/test_jitter: tests/test_jitter.cpp tests/check.hpp $(JITTER) $(MODEL_CORE) $(MODEL_HEADER) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/model -o $@ tests/test_jitter.cpp tools/model/jitter.cpp tools/model/jitter_loop.cpp $(MODEL_CORE)
 
 # model bench: block measurements at the corner, noise, and the loop model
@@ -93,7 +93,7 @@ $(BIN)/model_bench: benches/model/model_bench.cpp $(MODEL_BENCH) $(NOISE) $(JITT
 	    benches/model/noise.cpp tools/model/jitter.cpp tools/model/jitter_loop.cpp tools/measure/measure.cpp tools/bench/spice.cpp \
 	    $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
 
-$(BIN)/test_model_bench: tests/test_model_bench.cpp $(MODEL_BENCH) $(MEASURE) | $(BIN)
+$(BIN)/test_model_bench: tests/test_model_bench.cpp tests/check.hpp $(MODEL_BENCH) $(MEASURE) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/measure -Ibenches/model -o $@ tests/test_model_bench.cpp benches/model/readings.cpp tools/measure/measure.cpp
 
 # logic bench around the loop model

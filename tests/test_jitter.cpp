@@ -1,5 +1,6 @@
 #include "jitter.hpp"
 #include "model.hpp"
+#include "check.hpp"
 
 #include <cmath>
 #include <complex>
@@ -20,46 +21,15 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 
-int passed = 0, failed = 0;
-
-void check(const std::string& name, bool condition, const std::string& detail = "")
-{
-    if (condition) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
-}
-
-void near(const std::string& name, double value, double expected, double tolerance)
-{
-    std::ostringstream detail;
-    detail << "got " << value << ", expected " << expected;
-    check(name, std::fabs(value - expected) <= tolerance, detail.str());
-}
+using unit::check;
+using unit::failed;
+using unit::guarded;
+using unit::near;
+using unit::passed;
 
 void throws(const std::string& name, const std::function<void()>& action)
 {
-    try {
-        action();
-    } catch (const Error&) {
-        ++passed;
-        return;
-    } catch (const std::exception& other) {
-        check(name, false, std::string("threw another exception: ") + other.what());
-        return;
-    }
-    check(name, false, "did not throw");
-}
-
-void guarded(const std::string& name, const std::function<void()>& test)
-{
-    try {
-        test();
-    } catch (const std::exception& error) {
-        check(name, false, std::string("threw: ") + error.what());
-    }
+    unit::throws_as<Error>(name, action);
 }
 
 Loop design_loop()

@@ -1,4 +1,5 @@
 #include "readings.hpp"
+#include "check.hpp"
 
 #include <cmath>
 #include <functional>
@@ -11,47 +12,17 @@ using namespace readings;
 
 namespace {
 
-int passed = 0, failed = 0;
+using unit::check;
+using unit::failed;
+using unit::guarded;
+using unit::near;
+using unit::passed;
+
 constexpr double pi = 3.14159265358979323846;
-
-void check(const std::string& name, bool condition, const std::string& detail = "")
-{
-    if (condition) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
-}
-
-void near(const std::string& name, double value, double expected, double tolerance)
-{
-    std::ostringstream detail;
-    detail << "got " << value << ", expected " << expected;
-    check(name, std::fabs(value - expected) <= tolerance, detail.str());
-}
 
 void throws(const std::string& name, const std::function<void()>& action)
 {
-    try {
-        action();
-    } catch (const Error&) {
-        ++passed;
-        return;
-    } catch (const std::exception& other) {
-        check(name, false, std::string("threw another exception: ") + other.what());
-        return;
-    }
-    check(name, false, "did not throw");
-}
-
-void guarded(const std::string& name, const std::function<void()>& test)
-{
-    try {
-        test();
-    } catch (const std::exception& error) {
-        check(name, false, std::string("threw: ") + error.what());
-    }
+    unit::throws_as<Error>(name, action);
 }
 
 // square wave with linear edges, period given per cycle

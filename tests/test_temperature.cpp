@@ -1,4 +1,5 @@
 #include "hold.hpp"
+#include "check.hpp"
 
 #include <cmath>
 #include <functional>
@@ -11,24 +12,11 @@
 
 namespace {
 
-int passed = 0, failed = 0;
-
-void check(const std::string& name, bool condition, const std::string& detail = "")
-{
-    if (condition) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
-}
-
-void near(const std::string& name, double value, double expected, double tolerance)
-{
-    std::ostringstream detail;
-    detail << "got " << value << ", expected " << expected;
-    check(name, std::fabs(value - expected) <= tolerance, detail.str());
-}
+using unit::check;
+using unit::failed;
+using unit::guarded;
+using unit::near;
+using unit::passed;
 
 void equal(const std::string& name, int value, int expected)
 {
@@ -37,22 +25,7 @@ void equal(const std::string& name, int value, int expected)
 
 void throws(const std::string& name, const std::function<void()>& action)
 {
-    try {
-        action();
-    } catch (const std::exception&) {
-        ++passed;
-        return;
-    }
-    check(name, false, "did not throw");
-}
-
-void guarded(const std::string& name, const std::function<void()>& test)
-{
-    try {
-        test();
-    } catch (const std::exception& error) {
-        check(name, false, std::string("threw: ") + error.what());
-    }
+    unit::throws_as<std::exception>(name, action);
 }
 
 // vmid frequencies 1.2 GHz in band 0 down to 0.5 GHz in band 7, 100 MHz apart
