@@ -34,11 +34,12 @@ void throws_as(const std::string& name, const std::function<void()>& action)
 {
     try {
         action();
-    } catch (const Expected&) {
-        ++passed;
-        return;
-    } catch (const std::exception& other) {
-        check(name, false, std::string("threw another exception: ") + other.what());
+    } catch (const std::exception& error) {
+        if (dynamic_cast<const Expected*>(&error)) {
+            ++passed;
+            return;
+        }
+        check(name, false, std::string("threw another exception: ") + error.what());
         return;
     }
     check(name, false, "did not throw");
