@@ -6,6 +6,7 @@
 #include <iostream>
 #include <sstream>
 #include <string>
+#include <type_traits>
 
 namespace unit {
 
@@ -35,7 +36,10 @@ void throws_as(const std::string& name, const std::function<void()>& action)
     try {
         action();
     } catch (const std::exception& error) {
-        if (dynamic_cast<const Expected*>(&error)) {
+        if constexpr (std::is_same_v<Expected, std::exception>) {
+            ++passed;
+            return;
+        } else if (dynamic_cast<const Expected*>(&error)) {
             ++passed;
             return;
         }
