@@ -9,3 +9,5 @@ The settling run keeps the phase in a capacitor integrator (trapezoidal, the dev
 A whole run at typ with corners every 100 ps from 0.4 ns before to 1.3 ns after each reference edge then showed a spread of 5.7 ps: in lock the earliest divider edge of the modulator's sequence falls 0.33 ns before the reference edge, and after the corner at 0.4 ns ngspice took one 86 ps step across it. Corners a rounding error apart in two combs stopped a run with a time step too small, so there is one comb. It now has corners every 50 ps from 0.8 ns before to 1.3 ns after each reference edge, every 200 ps on the flanks out to 1.4 ns before and 2.1 ns after, and over 3.4 ns before to 3.0 ns after for the first 1.5 us while the initial phase error is pulled in. The bench prints the spread of the delay over the judged cycles as settle_edge_spread_ps and fails the settling run if it reaches 2 ps.
 
 At fast one settling run stopped at 858 ns with a time step too small of 2.5e-21 s, where the XSPICE delay that ends the divider's hold fell a rounding error after an analog time point. An analog hold timer in place of the XSPICE delays made Icarus report time reversals instead. The bench therefore repeats a settling run that stops on a time step too small once, with the hold moved from 5 to 5.37 ns, which moves every event that the hold makes.
+
+Two more trials were made at fast on a copy of the settling deck of a whole sign-off run, outside the bench. ngspice named cp_en as the troubled node, so a 10 fF wire load was put on it, and the run then stopped at 2.31 us instead of 1.38 us, again with a time step of 2.5e-21 s. With 10 ps instead of 1 ps on the hold's inverter and AND gate as well, it stopped at 1.31 us. Neither change is in the bench, and the settling run at fast has no figure yet.
