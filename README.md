@@ -1,99 +1,151 @@
 # poptile
 
-poptile is a fractional-N ring PLL clock IP for the per-tile DVFS clocks of a many-core accelerator on IHP SG13G2. It multiplies a 40 MHz reference to any frequency from 0.55 to 1.0 GHz, drives the tile's 100 fF clock load, and is retuned while the tile runs. Its feedback divider is a true single-phase clock (TSPC) pulse-swallow divider: a TSPC 3/4 prescaler with reset and NOR mode control ahead of TSPC program and swallow counters, dividing by every integer from 12 to 31. A second-order MASH 1-1 in SystemVerilog moves the ratio every reference cycle.
+poptile is a fractional-N ring PLL clock IP for the per-tile DVFS clocks of a many-core accelerator on IHP SG13G2. It multiplies a 40 MHz reference to any frequency from 0.55 to 1.0 GHz, drives the tile's 100 fF clock load, and is retuned while the tile runs. Its feedback divider is a true single-phase clock (TSPC) pulse-swallow divider: a TSPC 3/4 prescaler with reset and NOR mode control ahead of TSPC program and swallow counters, dividing by every integer from 12 to 31. Logic at the reference rate starts the loop, searches the band, sets the pump current from a table, watches lock and carries out frequency hops, and a second-order MASH 1-1 moves the ratio every reference cycle.
 
-This version holds the first closed loop: every analog block as a transistor subcircuit, the MASH in RTL, and a transistor lock run at 985 MHz. The start-up sequencer, band search, pump table, lock detector, hop control, register block, the loop model, the prescaler layout and the OpenROAD flow are not built yet, and stand in signoff/pending.
+This version holds every analog block as a transistor subcircuit, the whole logic in SystemVerilog, the event-driven loop model around the Verilated logic with the bench that fits it at each corner, and lock shown at each corner by the two runs that the specification allows. The prescaler layout, the reference-spur bench, the OpenROAD flow and the deliverables for integration are not built yet and stand in signoff/pending.
 
 ## Block diagram
 
 ```
-                      MASH 1-1 (rtl/mash.sv, on clk_div)
-                               | ratio_p, ratio_s
-ref_clk --> pfd --> cp --> filter --vctrl--> vtoi --> ring --> buffer --+--> clk_out (100 fF)
-             ^       ^                        ^        |                |
-             |       +------ icpref --- bias -+        +-- vrail -> bias+--> prescaler --> counters
-             |                                                          |                     |
-             +-------------------- clk_div <----- retime <--------------+---------------------+
+              +------------------------- logic (rtl/, on ref_clk and clk_div) ---------------------------+
+              | registers  sequencer  band search  pump table  lock detect  watchdog  hop  MASH 1-1     |
+              +---+---------+-----------+------------+-------------+----------------+-----------------+
+              cp_en    force_mid     icp[6:0]     band[2:0]       clk_en       ratio_p, ratio_s
+                |          |            |            |               |                |
+ref_clk --> pfd --> cp ----> filter --vctrl--> vtoi --> ring --> buffer --+--> clk_out (100 fF)
+             ^       ^                          ^        |                |
+             |      bias (SC unit current) -----+  vrail-+                +--> prescaler --> counters
+             |                                                            |                     |
+             +---------------------------- clk_div <----- retime <--------+---------------------+
 ```
 
-Each leaf is one subcircuit in circuits/, and the top subcircuit poptile (circuits/poptile.sp) only connects them. Ports and the nets between blocks are listed in doc/interfaces.md.
+Each analog leaf is one subcircuit in circuits/, and the top subcircuit poptile (circuits/poptile.sp) only connects them. Ports, the nets between blocks, the logic's registers and the model's parameter file are listed in doc/interfaces.md.
 
 | Block | File | Design |
 |---|---|---|
 | bias | circuits/bias.sp | cascoded beta multiplier on rppd with start-up, and the pump's unit current from a switched cap_cmim charged to a replica of the ring rail at the reference rate |
-| vtoi | circuits/vtoi.sp | complementary-input OTA forcing vctrl across rppd, plus a fixed offset current, clamped at the window top |
+| vtoi | circuits/vtoi.sp | complementary-input OTA forcing vctrl across rppd, plus a fixed offset current, clamped at the window top; its bias line is low-passed (10 kohm, 30 pF) and its output mirror degenerated to cut the noise fed to the ring |
 | ring | circuits/ring.sp | three inverters on one rail fed by a cascoded PMOS source, C/2C/4C cap_cmim bank per stage |
-| buffer | circuits/buffer.sp | self-biased AC-coupled level shifter, glitch-free enable, 100 fF driver and two ungated branches |
-| prescaler | circuits/prescaler.sp | TSPC 3/4 prescaler, two TSPC flip-flops with reset and two NOR mode gates |
-| counters | circuits/counters.sp | TSPC program (P) and swallow (S) counters, P and S loaded at the end of count, N = 4P - S |
+| buffer | circuits/buffer.sp | self-biased AC-coupled level shifter whose input is held at vdd while pll_en is low, glitch-free enable, 100 fF driver and two ungated branches |
+| prescaler | circuits/prescaler.sp | TSPC 3/4 prescaler, two TSPC flip-flops with reset and two NOR mode gates; each flop output has a keeper that acts only while its clock is low |
+| counters | circuits/counters.sp | TSPC program (P) and swallow (S) counters, P and S loaded at the end of count, N = 4P - S, keepers as in the prescaler |
 | retime | circuits/retime.sp | static master-slave flip-flop retiming the divider output on a delayed ring edge |
 | pfd | circuits/pfd.sp | tri-state PFD of kit flip-flops with a gate-delay reset, held in reset while cp_en is low |
 | cp | circuits/cp.sp | cascoded current-steering pump with an OTA-held dummy branch and a 7-bit DAC of 0.75 uA steps |
-| filter | circuits/filter.sp | 9.4 kohm rppd with 80 pF and 5.3 pF cap_cmim, force switches to vmid |
+| filter | circuits/filter.sp | 9.4 kohm rppd with 56 pF and 3.7 pF cap_cmim (zero at 0.30 MHz, pole-to-zero ratio 16), and a force network of 3 kohm rppd legs switched at the rails onto C1 |
+
+No block is laid out yet, so every circuit figure below is from the schematic, with junction areas and estimated wire loads.
+
+## Logic and loop model
+
+The logic (rtl/, top poptile_logic, described in doc/logic.md) holds the register block, the start-up sequencer (5 us for the bias, 1.2 us of force to vmid, then the search), the band search (three binary 32-cycle counts, then the nearer of the chosen band and its neighbour over 64 cycles), the pump table indexed by band, INT and FRAC[15:14], the lock detector with its Gray count sampled on the falling reference edge, the reference watchdog, and hop control with fallback, upward ramp, saturating boost and runaway recovery. The pump table (rtl/pump_table.svh) is generated by `make pump-table` from the typical parameter file, for a 0.9 MHz unity-gain frequency, and every corner uses it unchanged.
+
+The loop model (tools/model/, described in doc/model.md) is an event-driven C++17 simulator around the Verilated logic. Between reference edges, divider edges and PFD resets it solves the filter exactly and integrates the ring's phase over the fitted tuning curve of the selected band. It runs at about 500,000 reference cycles per CPU second. The model bench (benches/model, described in doc/model_bench.md) measures every block at its corner in short ngspice runs (tuning curves of all eight bands through the whole chain, the pump at codes 8 to 127 fed by the bias, the filter's R, C1 and C2 from an AC fit, vmid and the force time constant, the PFD overlap and the divider delay), writes the parameter file, adds the noise measurement, and runs the model's analyses. The committed files tests/cases/model_typ.params and tests/cases/model_slow.params are generated by `make model-params` and feed the pump table and the logic bench.
+
+Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's impulse sensitivity comes from 20 charge kicks into a ring node and 4 into its rail in one transient, read against an unkicked run, and its device noise from .noise at 20 bias points across the cycle. The pump, filter resistor, bias and vtoi come from .noise at the lock point. The model shapes each source through the fitted linear loop and adds the quantization noise of the MASH's own dithered sequence. The phase noise by source at the slow corner is in doc/plots/phase_noise.png.
 
 ## Results
 
-Every figure below is from the schematic (no block is laid out yet), simulated by `signoff run signoff/poptile.toml` in a clean clone of commit 6e29d9f with ngspice 45 and the kit's corner models: typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). No figure comes from a model yet, and none from an extracted layout. Random jitter and phase noise are not estimated yet. Rows marked open stand in signoff/pending.
+Every figure below comes from one whole `signoff run signoff/poptile.toml` in a clean clone of commit bcc2110 with ngspice 45 and the kit's corner models: typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). Later commits changed documents, the unit tests' shared header, the filter fault's patch context and the open-item texts, not the circuits, benches or logic. Source says whether a figure comes from the schematic (no block is laid out yet) or from the loop model fitted to schematic block runs at the same corner. Rows marked open stand in signoff/pending with their reason.
 
-| Row | Limit | typ | slow | fast | Bench | Status |
-|---|---|---|---|---|---|---|
-| range_low | at most 0.55 GHz | 0.424 | 0.345 | 0.513 | ring | met |
-| range_high | at least 1.0 GHz | 1.502 | 1.223 | 1.774 | ring | met |
-| band_overlap | at least 15% | 53.8 | 31.8 | 66.1 | ring | met |
-| division | 0 wrong counts | 0 | 0 | 0 | divider | met |
-| division_cases | at least 60 cases | 60 | 60 | 60 | divider | met |
-| supply_jitter | at most 5 ps pk-pk, slow | 4.40 | 10.36 | 3.42 | supply | open at slow |
-| power | at most 50 mW, typ | 1.51 mW | | | lock | met |
-| lock_typ | locked, typ | 1 | | | lock | met |
-| lock_corners | locked at every corner | 1 | 0 | no operating point | lock | open |
-| vtoi_kv_flatness | Kv within 15% of its mean | 6.4% | 8.3% | 10.6% | vtoi | met |
-| ring_duty_low, ring_duty_high | 45 to 55% | 49.6 to 50.4 | 49.8 to 50.7 | 49.3 to 50.0 | ring | met |
-| ring_clamp | at most 1.25 GHz | 1.63 | 1.30 | 1.94 | ring | open |
-| bias_supply_rejection | at most 0.05% | 0.043 | 0.036 | 0.067 | bias | open at fast |
-| pump_mismatch | at most 3% | 1.28 | 1.73 | 1.40 | pump | met |
-| pump_leakage | at most 10 nA | 0.017 | 1.83 | 0.031 | pump | met |
-| pfd_reset_low, pfd_reset_high | 150 to 300 ps | 207 | 265 | 172 | pump | met |
-| retime_margin | at least 100 ps | 183 | 260 | 132 | divider | met |
+| Row | Limit | typ | slow | fast | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|
+| range_low | at most 0.55 GHz | 0.419 | 0.342 | 0.508 | ring | schematic | met |
+| range_high | at least 1.0 GHz | 1.49 | 1.21 | 1.76 | ring | schematic | met |
+| band_overlap | at least 15% | 54.0 | 31.9 | 66.3 | ring | schematic | met |
+| search_coverage | 0 misses | 0 | 0 | 0 | model | model | met |
+| division | 0 wrong counts | 0 | 0 | 0 | divider | schematic | met |
+| division_cases | at least 60 cases | 60 | 60 | 60 | divider | schematic | met |
+| bandwidth_low | at least 0.7 MHz | 0.886 | 0.746 | 0.926 | model | model | met |
+| bandwidth_high | at most 1.3 MHz | 0.931 | 0.965 | 0.986 | model | model | met |
+| phase_margin | at least 50 deg | 60.1 | 60.5 | 58.4 | model | model | met |
+| hop_in_band | at most 6 us | 3.83 | 4.75 | 3.55 | model | model | met |
+| hop_cross_band | at most 12 us (stretch) | 10.6 | 11.2 | 10.3 | model | model | met (stretch) |
+| jitter | at most 35 ps rms, slow |  | 37.3 |  | model | model, estimated from device noise | open |
+| jitter_stretch | at most 25 ps rms, slow (stretch) |  | 37.3 |  | model | model, estimated from device noise | missed (stretch) |
+| supply_jitter | at most 5 ps pk-pk, slow |  | 5.88 |  | supply | schematic | open |
+| supply_jitter_every_corner | at most 5 ps pk-pk (stretch) | 4.26 | 5.88 | 3.21 | supply | schematic | missed (stretch) |
+| power | at most 50 mW, typ | 1.36 |  |  | lock, ten-cycle run | schematic | met |
+| lock_typ | locked at typ | 1 |  |  | lock, both runs | schematic | met |
+| lock_corners | locked at every corner | 1 | 1 | no figure | lock, both runs | schematic | open |
+| model_agreement | at most 20% | 10.0 | 24.7 | no figure | lock, settling run and model | schematic and model | open |
+| logic_bench | 0 failed checks | 2 |  |  | logic | model | open |
+| logic_cases | at least 8 cases | 17 |  |  | logic | model | met |
+| reset_unknowns | 0 unknown outputs | 0 |  |  | logic | RTL in Icarus | met |
+| loop_gain_product | within 10% of the design product | 0.0 | 9.25 | 1.49 | model | model | met |
+| vtoi_kv_flatness | Kv within 15% of its mean | 5.47 | 9.85 | 8.63 | vtoi | schematic | met |
+| ring_duty_low | at least 45% | 48.3 | 48.4 | 48.5 | ring | schematic | met |
+| ring_duty_high | at most 55% | 49.7 | 49.8 | 49.5 | ring | schematic | met |
+| ring_clamp | at most 1.25 GHz | 1.61 | 1.28 | 1.92 | ring | schematic | open |
+| pump_mismatch | at most 3% | 1.28 | 1.72 | 1.40 | pump | schematic | met |
+| pump_leakage | at most 10 nA | 0.060 | 2.36 | 0.052 | pump | schematic | met |
+| pfd_reset_low | at least 150 ps | 207 | 265 | 172 | pump | schematic | met |
+| pfd_reset_high | at most 300 ps | 207 | 265 | 172 | pump | schematic | met |
+| retime_margin | at least 100 ps | 193 | 243 | 140 | divider | schematic | met |
+| bias_supply_rejection | at most 0.05% | 0.043 | 0.035 | 0.067 | bias | schematic | open |
+| force_settle | at most 1 us | 0.510 | 0.634 | 0.409 | filter | schematic | met |
+| temperature_hold | at least 30 mV, slow and fast |  | 77.2 | 123 | temperature | schematic | met |
+| standby_current | at most 820 nA | 25457 | 6111 | 22225 | standby | schematic | open |
 
-The rows of the loop model (search_coverage, bandwidth, phase_margin, hop_in_band, jitter, model_agreement), of the spur bench (ref_spur), of the logic bench and of the OpenROAD flow have no bench yet and are open. The goal on total power waits for the flow's logic power.
+The rows of the spur bench (ref_spur) and of the OpenROAD flow (route_violations, setup_slack, hold_slack, logic_power) have no bench yet and are open, and so is the goal on total power, which waits for the flow's logic power. The prescaler's own configuration (signoff/prescaler.toml) holds the row prescaler_fmax of the drawn cell, which is open until the layout exists; on the schematic the prescaler divides by 3 and 4 alternately up to 2.40, 1.65 and 3.40 GHz at typ, slow and fast (prescaler bench).
 
-The ring's gain (ring bench, schematic) runs from 894 MHz/V in band 0 to 367 MHz/V in band 7 at typical, 678 to 260 MHz/V at slow and 1059 to 469 MHz/V at fast. The tuning curves are in doc/plots/tuning.png.
+The jitter at slow is 37.3 ps rms against 35 ps: 29.5 ps of it comes from the noise of the ring's current feed (bias and vtoi referred to vctrl), 21.7 ps from the modulator's quantization and 6.6 ps from the ring (model bench at slow, estimated from simulated sensitivities and device noise). The phase noise by source is in doc/plots/phase_noise.png.
 
 ## Lock run
 
-The lock bench (tools/lock_bench) finds the band and vctrl that hold 985 MHz from short runs of the ring chain at the corner, sets the pump code for a 0.85 MHz loop bandwidth from the measured Kv, and runs the whole transistor deck of poptile with the MASH in d_cosim for 6 us: INT 24, FRAC 40960, the C1 and C2 voltages preset, and a 2 ns phase error on the reference. FRAC steps to 0.650 (42598) at 3 us. The loop counts as locked when, over the 40 reference cycles before the step and over the last 40, no cycle slips, every phase error lies within 2.5 VCO periods, and the residual phase error moves by less than 20 ps between consecutive 8-cycle means. The residual is the measured error less the phase error that the designed loop shows when driven by the run's own ratio sequence (doc/failures/lock-rule-quantization.md), and the bench also prints the worst step of the open-loop residual (open_loop_step_ps).
+Lock is shown at each corner by the two runs that the specification allows, because the whole transistor loop costs about 125 CPU minutes for 10 us.
 
-| Corner | Band | Pump code | vctrl | Locked | Settled | Worst 8-cycle step, before / end | open_loop_step_ps | Power | CPU minutes |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | 2 | 31 | 0.721 V | 1 | 2.00 us | 15.9 / 9.2 ps | 36.2 ps | 1.51 mW | 77.1 |
-| slow | 1 | 38 | 0.749 V | 0 | 2.03 us | 8.5 / 33.9 ps | 62.1 ps | 1.36 mW | 70.5 |
-| fast | 3 | 27 | 0.656 V | no value | | | | | |
+The settling run has the bias, PFD, pump and filter on transistors, a behavioural oscillator (the tuning curve of the searched band, from short runs of the transistor chain of bias, vtoi, ring and buffer at that corner) and a phase-domain divider (the divider delay measured in a probe run of the whole deck), with the MASH in d_cosim. The ring's phase is integrated as its deviation from the nominal phase, so the divider edges are placed to a fraction of a picosecond, and a comb of breakpoints around each reference edge makes the time step resolve them. The run starts from the searched band, the table's pump code, the C1 and vctrl voltage of 985 MHz and a 2 ns phase error, steps FRAC from 0.625 to 0.75 at 5 us and ends at 10 us.
 
-At fast the whole deck finds no operating point, so the lock run there ends with an error (doc/failures/lock-fast-operating-point.md).
+The ten-cycle run is the whole transistor deck at 985 MHz started in lock: C1 and vctrl at the voltage where the chain runs at 985 MHz, the modulator released at a boundary of its 16-cycle sequence and the reference placed on the divider edge that the probe run found. After two dropped cycles the reference moves 0.3 ns early for four cycles and 0.3 ns late for four. Every divider period must count the modulator's ratio, and the late-less-early pump charge, with the modulator's own phase error taken out, must have the sign that corrects the error and lie strictly between 0.5 and 1.5 times Icp x 2.4 ns. Power is read from this run.
 
-The transient runs at one fiftieth of the ring period, trap, one thread. It takes 70 to 77 CPU minutes a corner, far over the 25 minutes a corner of the plan, so the lock bench sets the length of a whole CI run (about 90 minutes on 8 cores, against the 30 minutes aimed at). The CPU minutes in the table were taken while other simulations shared the machine. The two-run form that the specification allows for such runs is not built yet and is listed in signoff/pending. The phase error of the typical run is plotted in doc/plots/lock.png: the divider edge starts 2.2 ns late, and the error settles in about 2 us to a static offset near 250 ps. The offset follows from the pump's UP pulse reaching its switch later and shorter than DN, which the pump bench's waveforms show. After the FRAC step the 8-cycle mean rises by about 200 ps and returns within about 1.5 us.
+Locked means that the settling run has no slip, every phase error within 2.5 VCO periods, and four consecutive 16-cycle means spanning less than 20 ps just before the step and at the end, with no loop model in the decision, and that the ten-cycle run holds.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| searched band, pump code from the table | 1, 28 | 0, 24 | 3, 37 |
+| vctrl at 985 MHz (V) | 0.492 | 0.438 | 0.665 |
+| 16-cycle span before the step / at the end (ps) | 2.49 / 0.70 | 4.22 / 2.36 | no figure |
+| static phase offset in the settling run (ps) | 256 | 148 | |
+| ten-cycle run: wrong counts, charge share of Icp x 2.4 ns | 0, 0.82 | 0, 1.01 | |
+| locked | 1 | 1 | no figure |
+| power (mW) | 1.357 | 1.144 | |
+| model_error_pct | 10.0 | 24.7 | |
+| CPU minutes: chain, probe, settling, ten-cycle, model measurements, whole bench | 2.4, 0.9, 8.9, 3.7, 8.2, 24.1 | 2.7, 0.8, 9.0, 3.4, 7.5, 23.4 | |
+
+At fast the settling run stops with a time step too small at an XSPICE event of the behavioural divider (doc/failures/settle-edge-resolution.md), so lock_corners and model_agreement are open there. The model misses the transistor loop's static phase offset, which comes from the pump's unequal UP and DN drive (R23), and model_agreement compares each run's step response with its own final value. doc/plots/agreement.png shows both at typ. The whole transistor run stays as `make lock-full CORNER=...`; its record, in which the runs were stopped before the end, is doc/results/lock-full.md.
 
 ## Sign-off and tests
 
-The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs the benches of signoff/poptile.toml at the typical, slow and fast corners and holds every figure to the limits of signoff/poptile.limits.toml, which is an unchanged copy of the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the list of open items, signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs the benches of signoff/poptile.toml at the typical, slow and fast corners and holds every figure to the limits of signoff/poptile.limits.toml, an unchanged copy of the locked limits; signoff/prescaler.toml does the same for the drawn prescaler. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the list of open items, signoff/pending, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make test` | what CI runs: set-up, the unit tests of the measurement and sweep code, the MASH testbench in Icarus, and `signoff run` on each configuration in signoff/ |
-| `make lock` | the transistor lock run at 985 MHz at one corner (`CORNER=typ` by default) |
-| `make sim BENCH=ring CORNER=slow` | one bench at one corner |
+| `make test` | what CI runs: set-up, the unit tests, the MASH testbench and the logic's reset test in Icarus, and `signoff run` on each configuration in signoff/ |
+| `make lock` | the lock bench (settling run and ten-cycle run) at one corner (`CORNER=typ` by default) |
+| `make lock-full CORNER=slow` | the whole transistor lock run at one corner, about 125 CPU minutes |
+| `make sim BENCH=model CORNER=slow` | one bench at one corner |
+| `make model-params` | the committed typical and slow model parameter files, measured again |
+| `make pump-table` | rtl/pump_table.svh from the typical parameter file |
+| `make model-eval` | the model's analyses on the committed parameter files, in seconds |
 | `make tables` | the gm/ID and inverter-delay tables in tables/, regenerated from ngspice |
-| `make plots` | the tuning-curve and lock-transient plots in doc/plots/ |
+| `make plots`, `make phase-noise-plot` | the plots in doc/plots/ |
 
-Other tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (the MASH runs inside ngspice through d_cosim), g++ 12 and the IHP SG13G2 PDK under PDK_ROOT. tools/setup.sh installs what is missing from Debian's packages.
+The whole CI run (`.ci/run` in a clean clone with an empty HOME) took about 50 minutes on 8 cores, of which 44 minutes were the spec check, while three whole transistor lock runs shared the machine for its first 40 minutes. That is over the 30 minutes aimed at. The longest benches a corner are the lock bench (23 to 24 CPU minutes), the temperature bench (12 to 15 CPU minutes at slow and fast) and the model bench (11 to 14 CPU minutes); the filter fault reruns the model bench at every corner.
 
+Other tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (the MASH runs inside ngspice through d_cosim), Verilator 5 (the logic inside the loop model), Yosys for a synthesis check of the logic, g++ 12, gnuplot for the plots, and the IHP SG13G2 PDK under PDK_ROOT. tools/setup.sh installs what is missing from Debian's packages.
 
 ## Documents
 
 | File | Contents |
 |---|---|
-| doc/interfaces.md | ports of every block and of the top, and the modulator's co-simulation |
+| doc/interfaces.md | ports of every block, of the top and of the logic, the registers, the modulator's co-simulation and the model parameter file |
+| doc/logic.md | the logic: crossings, start-up, search, lock detection, hops and status |
+| doc/model.md | the loop model's events, equations and analyses |
+| doc/model_bench.md | what the model bench measures and how |
 | doc/design_review.rst | the findings of the design review, their fixes and the runs that cover them |
+| doc/results/lock-full.md | the whole transistor lock runs |
 | doc/failures/ | one note per design failure met, with its cause and fix |
+| doc/plots/ | tuning curves, the first loop's lock transient, phase noise by source at slow, the model against the settling run |
 | tables/ | sizing tables, generated by tools/sweep |
 | signoff/pending | every row and part not met or not built yet, with its reason |
