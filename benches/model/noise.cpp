@@ -67,17 +67,7 @@ std::string chain(const Setting& setting, const Point& point, bool ac_input, boo
          << held("pll_en", true) << held("clk_en", true) << bench::code("band", point.band, 3) << "\n"
          << "vvctrl vctrl_level 0 dc " << fixed(point.vctrl, 5) << (ac_input ? " ac 1" : "") << "\n"
          << "rvctrl vctrl_level vctrl 10k noisy=0\n\n"
-         << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias\n"
-         << "xvtoi vdd 0 vctrl ivtoi ictl vtoi\n"
-         << "xring vdd 0 ictl band0 band1 band2 ring_out vrail ring\n"
-         << "xbuffer vdd 0 ring_out pll_en clk_en clk_out clk_pre clk_ret buffer\n\n"
-         << "* next stages\n"
-         << "xprescaler vdd 0 clk_pre mc pll_en pout prescaler\n"
-         << "xretime vdd 0 clk_ret dout clk_div retime\n"
-         << held("mc", false) << held("dout", false)
-         << (pump ? "" : "xpump_input icpref icpref 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n")
-         << "cload clk_out 0 100f\n"
-         << bench::chain_wire_loads(setting) << "\n";
+         << bench::chain_blocks(setting, !pump);
     return deck.str();
 }
 

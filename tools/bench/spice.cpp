@@ -162,6 +162,23 @@ std::string chain_wire_loads(const Setting& setting)
     return text;
 }
 
+std::string chain_blocks(const Setting& setting, bool pump_input)
+{
+    std::ostringstream text;
+    text << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias\n"
+         << "xvtoi vdd 0 vctrl ivtoi ictl vtoi\n"
+         << "xring vdd 0 ictl band0 band1 band2 ring_out vrail ring\n"
+         << "xbuffer vdd 0 ring_out pll_en clk_en clk_out clk_pre clk_ret buffer\n\n"
+         << "* next stages\n"
+         << "xprescaler vdd 0 clk_pre mc pll_en pout prescaler\n"
+         << "xretime vdd 0 clk_ret dout clk_div retime\n"
+         << held("mc", false) << held("dout", false)
+         << (pump_input ? "xpump_input icpref icpref 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n" : "")
+         << "cload clk_out 0 100f\n"
+         << chain_wire_loads(setting) << "\n";
+    return text.str();
+}
+
 std::string Chain::name(int band, double vctrl)
 {
     return "chain_b" + std::to_string(band) + "_" + std::to_string(std::lround(vctrl * 1e5));
@@ -177,17 +194,7 @@ void Chain::write_deck(int band, double vctrl) const
          << reference_source(5e-9, chain_fref) << "\n"
          << held("pll_en", true) << held("clk_en", true) << code("band", band, 3) << "\n"
          << "vvctrl vctrl_level 0 dc " << fixed(vctrl, 5) << "\nrvctrl vctrl_level vctrl 10k\n\n"
-         << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias\n"
-         << "xvtoi vdd 0 vctrl ivtoi ictl vtoi\n"
-         << "xring vdd 0 ictl band0 band1 band2 ring_out vrail ring\n"
-         << "xbuffer vdd 0 ring_out pll_en clk_en clk_out clk_pre clk_ret buffer\n\n"
-         << "* next stages\n"
-         << "xprescaler vdd 0 clk_pre mc pll_en pout prescaler\n"
-         << "xretime vdd 0 clk_ret dout clk_div retime\n"
-         << held("mc", false) << held("dout", false)
-         << "xpump_input icpref icpref 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n"
-         << "cload clk_out 0 100f\n"
-         << chain_wire_loads(setting_) << "\n"
+         << chain_blocks(setting_, true)
          << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
          << ".ic v(ring_out)=0\n\n"
          << ".control\nsave v(clk_out) v(vrail)\n"

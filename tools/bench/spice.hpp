@@ -46,6 +46,10 @@ std::string code(const std::string& prefix, int value, int bits);
 // the top's estimated wire loads on the nets that the ring chain shares with the loop
 std::string chain_wire_loads(const Setting& setting);
 
+// bias, vtoi, ring and buffer with their next stages, the clock load and the top's wire loads;
+// the pump's input diode is left out where the deck holds the pump itself
+std::string chain_blocks(const Setting& setting, bool pump_input);
+
 // bias, vtoi, ring and buffer on transistors with vctrl held, loaded by their next stages, at the
 // setting's temperature
 class Chain {
