@@ -40,15 +40,15 @@ $(BIN):
 	mkdir -p $@
 
 # loop model around the Verilated logic
-MODEL_HEADER := tools/model/model.hpp
+MODEL_HEADER := tools/model/model.hpp tools/measure/measure.hpp
 MODEL_CORE := tools/model/parameters.cpp tools/model/blocks.cpp tools/model/loop.cpp tools/model/sampled.cpp tools/model/pump_table.cpp
-MODEL_MASH := tools/model/modulator.cpp tools/model/step.cpp
+MODEL_MASH := tools/model/modulator.cpp tools/model/step.cpp tools/measure/measure.cpp
 MODEL_LOGIC := tools/model/logic.cpp tools/model/simulator.cpp tools/model/analysis.cpp
 LOGIC_RTL := rtl/poptile_logic.sv rtl/div_domain.sv rtl/lock_detect.sv rtl/pump_table.sv rtl/reset_sync.sv rtl/sync_bit.sv rtl/mash.sv
 VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
 VERILATED := build/verilator
 VERILATOR_FLAGS := --cc --build -j 1 -O3 -Wno-fatal -MAKEFLAGS CXX=$(CXX) -CFLAGS "-std=c++17 -O2"
-MODEL_INCLUDES = -Itools/model -isystem $(VERILATED)/logic -isystem $(VERILATED)/mash -isystem $(VERILATOR_ROOT_DIR)/include
+MODEL_INCLUDES = -Itools/model -Itools/measure -isystem $(VERILATED)/logic -isystem $(VERILATED)/mash -isystem $(VERILATOR_ROOT_DIR)/include
 MODEL_LIBS := $(VERILATED)/logic/libVpoptile_logic.a $(VERILATED)/mash/libVmash.a $(VERILATED)/mash/libverilated.a
 
 model: $(BIN)/test_model $(BIN)/pump_table $(BIN)/model_evaluate
@@ -63,11 +63,11 @@ $(VERILATED)/mash/libVmash.a $(VERILATED)/mash/libverilated.a &: rtl/mash.sv
 
 # the lock bench runs the model on the settling run's frequency step
 $(BIN)/lock_bench: benches/lock/lock_bench.cpp $(MEASURE) $(SPICE) $(MODEL_CORE) $(MODEL_MASH) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
-	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Itools/measure -Itools/bench -o $@ benches/lock/lock_bench.cpp tools/measure/measure.cpp \
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Itools/measure -Itools/bench -o $@ benches/lock/lock_bench.cpp \
 	    tools/bench/spice.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LIBS) -pthread -latomic
 
 $(BIN)/pump_table: tools/model/pump_table_main.cpp $(MODEL_CORE) $(MODEL_HEADER) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/model -o $@ tools/model/pump_table_main.cpp $(MODEL_CORE)
+	$(CXX) $(CXXFLAGS) -Itools/model -Itools/measure -o $@ tools/model/pump_table_main.cpp $(MODEL_CORE)
 
 $(BIN)/test_model: tests/test_model.cpp tests/check.hpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -o $@ tests/test_model.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
@@ -83,14 +83,14 @@ $(BIN)/test_noise: tests/test_noise.cpp tests/check.hpp $(NOISE) $(MEASURE) $(SP
 	$(CXX) $(CXXFLAGS) -Itools/measure -Itools/bench -Ibenches/model -o $@ tests/test_noise.cpp benches/model/noise.cpp tools/measure/measure.cpp tools/bench/spice.cpp
 
 $(BIN)/test_jitter: tests/test_jitter.cpp tests/check.hpp $(JITTER) $(MODEL_CORE) $(MODEL_HEADER) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/model -o $@ tests/test_jitter.cpp tools/model/jitter.cpp tools/model/jitter_loop.cpp $(MODEL_CORE)
+	$(CXX) $(CXXFLAGS) -Itools/model -Itools/measure -o $@ tests/test_jitter.cpp tools/model/jitter.cpp tools/model/jitter_loop.cpp $(MODEL_CORE)
 
 # model bench: block measurements at the corner, noise, and the loop model
 MODEL_BENCH := benches/model/readings.cpp benches/model/readings.hpp
 
 $(BIN)/model_bench: benches/model/model_bench.cpp $(MODEL_BENCH) $(NOISE) $(JITTER) $(MEASURE) $(SPICE) $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Itools/measure -Itools/bench -Ibenches/model -o $@ benches/model/model_bench.cpp benches/model/readings.cpp \
-	    benches/model/noise.cpp tools/model/jitter.cpp tools/model/jitter_loop.cpp tools/measure/measure.cpp tools/bench/spice.cpp \
+	    benches/model/noise.cpp tools/model/jitter.cpp tools/model/jitter_loop.cpp tools/bench/spice.cpp \
 	    $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
 
 $(BIN)/test_model_bench: tests/test_model_bench.cpp tests/check.hpp $(MODEL_BENCH) $(MEASURE) | $(BIN)

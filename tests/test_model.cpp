@@ -390,7 +390,7 @@ void linearisation()
     loop.preset_divider((period - p.divider_delay) * ratio * p.fref);
     loop.shift_reference(delta);
     loop.run_cycles(200);
-    PhaseErrors errors = phase_errors(loop.reference_edges(), loop.divider_edges(), loop.time());
+    PhaseErrors errors = measure::phase_error(loop.reference_edges(), loop.divider_edges(), loop.time());
 
     double total = p.filter_c1 + p.filter_c2, tau_z = p.filter_r * p.filter_c1;
     double tau_p = p.filter_r * p.filter_c1 * p.filter_c2 / total, a = tau_z - tau_p;

@@ -259,35 +259,4 @@ bool Loop::run_until(const std::function<bool(const Loop&)>& condition, long mos
     return false;
 }
 
-PhaseErrors phase_errors(const std::vector<double>& reference, const std::vector<double>& divider, double end)
-{
-    if (reference.size() < 2)
-        throw Error("phase_errors: fewer than two reference edges");
-    if (divider.empty())
-        throw Error("phase_errors: no divider edge");
-
-    PhaseErrors result;
-    for (std::size_t i = 0; i < reference.size(); ++i) {
-        double before = i > 0 ? reference[i] - reference[i - 1] : reference[1] - reference[0];
-        double after = i + 1 < reference.size() ? reference[i + 1] - reference[i] : before;
-        double open = reference[i] - before / 2, close = reference[i] + after / 2;
-        if (close > end)
-            break;
-
-        auto low = std::lower_bound(divider.begin(), divider.end(), open);
-        auto high = std::lower_bound(divider.begin(), divider.end(), close);
-        auto next = std::lower_bound(divider.begin(), divider.end(), reference[i]);
-        auto nearest = next;
-        if (next == divider.end() || (next != divider.begin() && reference[i] - *(next - 1) < *next - reference[i]))
-            nearest = next - 1;
-
-        result.reference.push_back(reference[i]);
-        result.error.push_back(*nearest - reference[i]);
-        result.divider_edges.push_back(int(high - low));
-    }
-    if (result.reference.empty())
-        throw Error("phase_errors: no whole reference cycle before the end");
-    return result;
-}
-
 }

@@ -1,5 +1,7 @@
 #pragma once
 
+#include "measure.hpp"
+
 #include <array>
 #include <complex>
 #include <cstdint>
@@ -234,17 +236,8 @@ private:
     Event step(double limit);
 };
 
-// phase error at each reference rising edge: the nearest divider edge less the reference
-// edge, with the number of divider edges in the reference cycle centred on it
-struct PhaseErrors {
-    std::vector<double> reference;
-    std::vector<double> error;
-    std::vector<int> divider_edges;
-
-    bool slip(std::size_t i) const { return divider_edges[i] != 1; }
-};
-
-PhaseErrors phase_errors(const std::vector<double>& reference, const std::vector<double>& divider, double end);
+// phase error at each reference rising edge, measured as in the transistor runs
+using PhaseErrors = measure::PhaseError;
 
 // the logic, Verilated
 

@@ -41,7 +41,7 @@ PhaseErrors frac_step(const Parameters& parameters, const FracStep& step)
     loop.run_for(step.step_time);
     modulator.set_code(step.int_after, step.frac_after);
     loop.run_for(step.end_time - step.step_time);
-    return phase_errors(loop.reference_edges(), loop.divider_edges(), step.end_time);
+    return measure::phase_error(loop.reference_edges(), loop.divider_edges(), step.end_time);
 }
 
 }
