@@ -46,7 +46,7 @@ Jitter and phase noise are estimates from simulated sensitivities and device noi
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/poptile.toml` in a clean clone of commit bcc2110 with ngspice 45 and the kit's corner models: typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). Later commits changed documents, the unit tests' shared header, the filter fault's patch context and the open-item texts, and moved the oscillator chain's deck lines into one writer that three benches share (the chain and model bench decks it writes were compared with the earlier ones and are the same to the letter, and the model bench at typ, run again on the final commit in a clean clone, gave the whole run's figures); the circuits and the logic are those of that run. Source says whether a figure comes from the schematic (no block is laid out yet) or from the loop model fitted to schematic block runs at the same corner. Rows marked open stand in signoff/pending with their reason.
+Every figure below comes from one whole `signoff run signoff/poptile.toml` in a clean clone of commit bcc2110 with ngspice 45 and the kit's corner models: typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). Later commits changed documents, the unit tests' shared header, the filter fault's patch context and the open-item texts, made the loop model pair its divider edges with the measurement library's phase_error (the same rule as its former copy), and moved the oscillator chain's deck lines into one writer that three benches share (the chain and model bench decks it writes were compared with the earlier ones and are the same to the letter, and the model bench at typ, run again on the final commit in a clean clone, gave the whole run's figures); the circuits and the logic are those of that run. Source says whether a figure comes from the schematic (no block is laid out yet) or from the loop model fitted to schematic block runs at the same corner. Rows marked open stand in signoff/pending with their reason.
 
 | Row | Limit | typ | slow | fast | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
