@@ -974,8 +974,7 @@ Full run_full(const Setting& setting, const Search& search, const Probe& probe)
                     + bench::reference_source(probe.first_edge + phase_offset - probe.reference_delay - 50e-12, fref);
     run.cp_en = enable_before(probe.first_edge - 8e-9);
     run.step = true;
-    run.release = probe.first_edge - 5e-9;    run.step = true;
-    run.release = 10e-9;
+    run.release = probe.first_edge - 5e-9;
     run.end = run_time;
     run.saves = "v(ref_clk) v(clk_div) v(vdd) i(vsupply)";
     run.written = "wrdata full.txt v(ref_clk) v(clk_div) v(vdd) i(vsupply)\n";
