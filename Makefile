@@ -8,7 +8,7 @@ BIN := build/bin
 MEASURE := tools/measure/measure.cpp tools/measure/measure.hpp
 SPICE := tools/bench/spice.cpp tools/bench/spice.hpp
 
-.PHONY: all setup tools tables cosim model model-eval pump-table logic-bench logic-lint unit rtl-test signoff test lock lock-full sim model-params plots plots-setup clean mash-sequence phase-noise-plot
+.PHONY: all setup tools tables cosim model model-eval pump-table logic-bench logic-case logic-lint unit rtl-test signoff test lock lock-full sim model-params plots plots-setup clean mash-sequence phase-noise-plot
 
 all: tools cosim
 
@@ -98,6 +98,10 @@ $(BIN)/test_model_bench: tests/test_model_bench.cpp tests/check.hpp $(MODEL_BENC
 
 # logic bench around the loop model
 logic-bench: $(BIN)/logic_bench
+
+# one case of the logic bench as a test, on the committed parameter files
+logic-case: $(BIN)/logic_bench
+	$(BIN)/logic_bench tests/cases/model_typ.params tests/cases/model_slow.params $(CASE)
 
 LOGIC_CHECKS := benches/logic/checks.cpp benches/logic/checks.hpp
 

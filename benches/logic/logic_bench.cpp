@@ -716,7 +716,7 @@ int main_bench(int argc, char** argv)
     Parameters typical = model::read_parameters(typical_path);
     Parameters slow = model::read_parameters(slow_path);
 
-    // a third argument runs only the cases whose names hold it, while designing
+    // a third argument runs only the cases whose names hold it
     std::string only = argc == 4 ? argv[3] : "";
     auto wanted = [&](const std::string& name) { return only.empty() || name.find(only) != std::string::npos; };
 
@@ -763,6 +763,10 @@ int main_bench(int argc, char** argv)
     std::cout << "failures = " << tally.failures << "\n";
     std::cout << "cases = " << tally.cases << "\n";
     std::cout << "reset_unknown_outputs = " << unknown << "\n";
+
+    // with cases named the bench is a test, and its status says whether they held
+    if (!only.empty() && (tally.cases == 0 || tally.failures > 0))
+        return 1;
     return 0;
 }
 
