@@ -959,9 +959,22 @@ Agreement model_agreement(const Setting& setting, const Search& search, const Se
 
 struct Full {
     measure::Lock lock;
+    measure::PhaseError phase;
     double power;
     double cpu;
 };
+
+Full measure_full(const std::string& dir, double vdd)
+{
+    Full full{};
+    std::vector<measure::Trace> traces = read_run(dir, "full", 4, run_time);
+    double half = vdd / 2, end = traces[0].time.back();
+    full.phase = measure::phase_error(measure::crossings(traces[0], half, measure::Edge::rising),
+                                      measure::crossings(traces[1], half, measure::Edge::rising), end);
+    full.lock = measure::lock_decision(full.phase, step_time, nmean_before, nmean_after);
+    full.power = measure::supply_power(traces[2], traces[3], end - 1e-6, end);
+    return full;
+}
 
 Full run_full(const Setting& setting, const Search& search, const Probe& probe)
 {
@@ -980,14 +993,9 @@ Full run_full(const Setting& setting, const Search& search, const Probe& probe)
     run.written = "wrdata full.txt v(ref_clk) v(clk_div) v(vdd) i(vsupply)\n";
     write_whole_deck(setting, search, run);
 
-    Full full{};
-    full.cpu = run_ngspice(setting, "full");
-    std::vector<measure::Trace> traces = read_run(setting.dir, "full", 4, run_time);
-    double half = setting.vdd / 2, end = traces[0].time.back();
-    measure::PhaseError phase = measure::phase_error(measure::crossings(traces[0], half, measure::Edge::rising),
-                                                     measure::crossings(traces[1], half, measure::Edge::rising), end);
-    full.lock = measure::lock_decision(phase, step_time, nmean_before, nmean_after);
-    full.power = measure::supply_power(traces[2], traces[3], end - 1e-6, end);
+    double cpu = run_ngspice(setting, "full");
+    Full full = measure_full(setting.dir, setting.vdd);
+    full.cpu = cpu;
     return full;
 }
 
@@ -1023,7 +1031,7 @@ std::map<std::string, double> read_record(const std::string& dir)
     std::string key, value;
     while (text >> key >> value)
         values[key] = std::stod(value);
-    for (const char* needed : {"vdd", "icp_code", "first_edge", "offset"})
+    for (const char* needed : {"vdd", "band", "icp_code", "start_vctrl"})
         if (!values.count(needed))
             throw Error(dir + "/record.txt: no " + needed);
     return values;
@@ -1055,6 +1063,21 @@ bool print_ten_cycles(const TenCycles& ten)
     return holds;
 }
 
+// A model that cannot run leaves model_error_pct unprinted, so its row fails on its own.
+double print_agreement(const Setting& setting, const Search& search, const Settle& settle)
+{
+    try {
+        Agreement agreement = model_agreement(setting, search, settle);
+        print("model_error_pct", agreement.error * 100, 1);
+        print("model_offset_ps", agreement.offset * 1e12, 1);
+        print("model_cpu_minutes", agreement.cpu / 60, 2);
+        return agreement.cpu;
+    } catch (const std::exception& error) {
+        note("no model agreement: " + std::string(error.what()));
+        return 0;
+    }
+}
+
 int usage()
 {
     std::cerr << "usage: lock_bench [--full | --measure DIR]\n";
@@ -1073,24 +1096,33 @@ int main(int argc, char** argv)
 
     try {
         if (again) {
-            std::map<std::string, double> values = read_record(arguments[1]);
-            Settle settle = measure_settle(arguments[1], values["vdd"]);
-            bool settle_holds = print_settle(settle);
-            TenPlan plan = plan_ten_cycles(values["first_edge"], values["offset"]);
-            bool ten_holds = print_ten_cycles(measure_ten_cycles(arguments[1], values["vdd"], int(values["icp_code"]), plan));
-            print("locked", settle_holds && ten_holds ? 1 : 0, 0);
+            const std::string& dir = arguments[1];
+            std::map<std::string, double> values = read_record(dir);
+            Settle settle{};
+            if (values.count("full")) {
+                Full result = measure_full(dir, values["vdd"]);
+                print_window("full", result.lock);
+                print("locked", result.lock.locked ? 1 : 0, 0);
+                print("power_mw", result.power * 1e3, 3);
+                settle.phase = result.phase;
+            } else {
+                if (!values.count("first_edge") || !values.count("offset"))
+                    throw Error(dir + "/record.txt: no first_edge or offset of a settling run");
+                settle = measure_settle(dir, values["vdd"]);
+                bool settle_holds = print_settle(settle);
+                TenPlan plan = plan_ten_cycles(values["first_edge"], values["offset"]);
+                bool ten_holds = print_ten_cycles(measure_ten_cycles(dir, values["vdd"], int(values["icp_code"]), plan));
+                print("locked", settle_holds && ten_holds ? 1 : 0, 0);
+            }
 
             // the model's step again, where the bench's settings are given
-            if (std::getenv("SIGNOFF_CORNER") && values.count("band") && values.count("start_vctrl")) {
+            if (std::getenv("SIGNOFF_CORNER")) {
                 Setting setting = bench::read_setting();
                 Search search;
                 search.band = int(values["band"]);
                 search.icp_code = int(values["icp_code"]);
                 settle.start_vctrl = values["start_vctrl"];
-                Agreement agreement = model_agreement(setting, search, settle);
-                print("model_error_pct", agreement.error * 100, 1);
-                print("model_offset_ps", agreement.offset * 1e12, 1);
-                print("model_cpu_minutes", agreement.cpu / 60, 2);
+                print_agreement(setting, search, settle);
             }
             return 0;
         }
@@ -1122,7 +1154,14 @@ int main(int argc, char** argv)
             print("full_cpu_minutes", result.cpu / 60, 2);
             print("locked", result.lock.locked ? 1 : 0, 0);
             print("power_mw", result.power * 1e3, 3);
-            print("cpu_minutes", (cpu + result.cpu) / 60, 2);
+            record(setting.dir, {{"vdd", setting.vdd}, {"band", search.band}, {"icp_code", search.icp_code}, {"start_vctrl", search.vctrl}, {"full", 1}});
+
+            // the model on the same step from the run's own preset
+            Settle start{};
+            start.phase = result.phase;
+            start.start_vctrl = search.vctrl;
+            cpu += result.cpu + print_agreement(setting, search, start);
+            print("cpu_minutes", cpu / 60, 2);
             return 0;
         }
 
@@ -1145,16 +1184,7 @@ int main(int argc, char** argv)
         print("locked", settle_holds && ten_holds ? 1 : 0, 0);
         print("power_mw", ten.power * 1e3, 3);
 
-        // a model that cannot run leaves model_error_pct unprinted, so its row fails on its own
-        try {
-            Agreement agreement = model_agreement(setting, search, settle);
-            print("model_error_pct", agreement.error * 100, 1);
-            print("model_offset_ps", agreement.offset * 1e12, 1);
-            print("model_cpu_minutes", agreement.cpu / 60, 2);
-            cpu += agreement.cpu;
-        } catch (const std::exception& error) {
-            note("no model agreement: " + std::string(error.what()));
-        }
+        cpu += print_agreement(setting, search, settle);
         print("cpu_minutes", cpu / 60, 2);
         return 0;
     } catch (const std::exception& error) {
