@@ -127,6 +127,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make sim BENCH=model CORNER=slow` | one bench at one corner |
 | `make model-params` | the committed typical and slow model parameter files, measured again |
 | `make pump-table` | rtl/pump_table.svh from the typical parameter file |
+| `make logic-case CASE=reference_stopped` | one case of the logic bench as a test, failing when it misses (the logic fault's judge) |
 | `make model-eval` | the model's analyses on the committed parameter files, in seconds |
 | `make tables` | the gm/ID and inverter-delay tables in tables/, regenerated from ngspice |
 | `make plots`, `make phase-noise-plot` | the plots in doc/plots/ |
