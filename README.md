@@ -113,7 +113,7 @@ Locked means that the settling run has no slip, every phase error within 2.5 VCO
 | model_error_pct | 10.0 | 24.7 | |
 | CPU minutes: chain, probe, settling, ten-cycle, model measurements, whole bench | 2.4, 0.9, 8.9, 3.7, 8.2, 24.1 | 2.7, 0.8, 9.0, 3.4, 7.5, 23.4 | |
 
-At fast the settling run stops with a time step too small at an XSPICE event of the behavioural divider (doc/failures/settle-edge-resolution.md), so lock_corners and model_agreement are open there. The model misses the transistor loop's static phase offset, which comes from the pump's unequal UP and DN drive (R23), and model_agreement compares each run's step response with its own final value. doc/plots/agreement.png shows both at typ. The whole transistor run stays as `make lock-full CORNER=...`; its record, in which the runs were stopped before the end, is doc/results/lock-full.md.
+At fast the settling run stops with a time step too small at an XSPICE event of the behavioural divider (doc/failures/settle-edge-resolution.md), so lock_corners and model_agreement are open there. The model misses the transistor loop's static phase offset, which comes from the pump's unequal UP and DN drive (R23), and model_agreement compares each run's step response with its own final value. doc/plots/agreement.png shows both at typ. The whole transistor run stays as `make lock-full CORNER=...`; at commit 50c7ada it locked at typ, slow and fast (115, 107 and 121 CPU minutes of whole deck), and the model agreed with it within 10.2, 10.6 and 13.2% (doc/results/lock-full.md).
 
 ## Sign-off and tests
 

@@ -4,14 +4,25 @@
 
 ## Runs
 
-| Corner | Commit | Band, pump code | Outcome | CPU minutes |
-|---|---|---|---|---|
-| typ | 5d10e47 | 1, 28 | stopped before the end, no figure | 43.7 of about 125 |
-| slow | 5d10e47 | 0, 24 | stopped before the end, no figure | 44.1 of about 125 |
-| fast | 5d10e47 | 3, 37 | stopped before the end, no figure | 43.1 of about 125 |
+| Corner | Commit | Band, pump code | Locked | Span of four 16-cycle means before the step, at the end (ps) | Worst error before, at the end (ps) | Slips | Power (mW) | Whole-deck CPU minutes | Bench CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 50c7ada | 1, 28 | 1 | 2.70, 0.24 | 924.9, 645.7 | 0 | 1.397 | 115.0 | 125.3 |
+| slow | 50c7ada | 0, 24 | 1 | 1.58, 0.99 | 856.2, 555.7 | 0 | 1.192 | 107.3 | 118.2 |
+| fast | 50c7ada | 3, 37 | 1 | 9.84, 0.05 | 956.1, 667.8 | 0 | 1.717 | 121.0 | 133.0 |
 
-The three corners were started together at 04:38 UTC on the circuits of commit 5d10e47 (the filter with 56 pF and 3.7 pF, the vtoi with its filtered bias line). The first loop's whole deck took 70 to 77 CPU minutes for 6 us, so 10 us needs about 125 CPU minutes a corner. Sharing the machine with the whole sign-off run, the runs had used about 44 CPU minutes each after 54 minutes, and they could not have finished within the working session, so they were stopped and no figure was taken. ngspice writes the waveforms only at the end of the run, so nothing of the first part was kept. The deck of each corner converged to an operating point and ran without a time-step failure for as long as it ran, at fast too, where the whole deck of the first loop found no operating point.
+The three corners were run together from 07:38 UTC on the schematic of commit 50c7ada, each on one core beside other simulations. Every corner locked by the decision above, fast included, where the two-run lock bench has no settling run yet. The bench's CPU minutes add the ring-chain runs, the probe and the model's block measurements to the whole deck. An earlier start at 5d10e47 was stopped before the end with no figure.
+
+## Model against the whole run
+
+The bench then measures the blocks at the corner (the model bench's measurements), runs the model on the same FRAC step from the same preset (C1 and vctrl at the chain's 985 MHz voltage, 2 ns phase error), and compares the sequence-period means over the settling as the lock bench's model_agreement does.
+
+| Corner | model_error_pct | Model's final offset less the run's (ps) |
+|---|---|---|
+| typ | 10.2 | -253.8 |
+| slow | 10.6 | -162.2 |
+| fast | 13.2 | -276.1 |
+
+Against the whole transistor deck the model agrees within the 20% of model_agreement at every corner. Its offset is the static phase offset of the transistor loop that the model leaves out (R23).
 
 The runs of the first loop (6 us, FRAC step to 0.650 at 3 us, a decision with a loop model) are in the README of that version: typ locked at commit 6e29d9f in 77.1 CPU minutes, slow missed the step window's rule, and fast had no operating point.
 
-The model has not been compared with a whole transistor run yet. Its comparison with the settling run is the model_agreement row of the lock bench.
