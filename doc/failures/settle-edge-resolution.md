@@ -12,4 +12,4 @@ At fast one settling run stopped at 858 ns with a time step too small of 2.5e-21
 
 Two more trials were made at fast on a copy of the settling deck of a whole sign-off run, outside the bench. ngspice named cp_en as the troubled node, so a 10 fF wire load was put on it, and the run then stopped at 2.31 us instead of 1.38 us, again with a time step of 2.5e-21 s. With 10 ps instead of 1 ps on the hold's inverter and AND gate as well, it stopped at 1.31 us. Neither change is in the bench, and the settling run at fast has no figure yet.
 
-A further lock bench run at fast stopped in both settling runs, with the hold at 5 ns and at 5.37 ns, the second at 1.38263 us with a time step of 2.5e-21 s, again naming cp_en. The chain, band search (band 3 at 0.66511 V, Kv 681 MHz/V, pump code 37) and probe (divider delay 291.4 ps) ran as before. The time step is the least step (1e-11 of the 2 ns maximum step) cut once by 8 after a failed Newton iteration, so the stop is a step near the least step that does not converge, which XSPICE forces when a hybrid's breakpoint falls within the minimum breakpoint spacing (5e-5 of the maximum step) after the last accepted time point and the step is backed up to it. No change to the deck has been tried on that account yet.
+A further lock bench run at fast stopped in both settling runs, with the hold at 5 ns and at 5.37 ns, the second at 1.38263 us with a time step of 2.5e-21 s, again naming cp_en. The chain, band search (band 3 at 0.66511 V, Kv 681 MHz/V, pump code 37) and probe (divider delay 291.4 ps) ran as before. The time step is the least step (1e-11 of the 2 ns maximum step) cut once by 8 after a failed Newton iteration, so a step near the least step did not converge. In the ngspice transient loop as published, XSPICE backs a step up to a hybrid's breakpoint with no lower bound on the step, which would give such a step when a breakpoint falls within the minimum breakpoint spacing (5e-5 of the maximum step) after the last accepted time point. This is a reading of the source only, not confirmed by a step trace of the deck, and no change to the deck has been tried on that account yet.
