@@ -132,7 +132,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make tables` | the gm/ID and inverter-delay tables in tables/, regenerated from ngspice |
 | `make plots`, `make phase-noise-plot` | the plots in doc/plots/ |
 
-The whole CI run (`.ci/run` in a clean clone of commit bcc2110 with an empty HOME) took 54 minutes on 8 cores, of which 44 minutes were the spec check, while three whole transistor lock runs shared the machine for its first 40 minutes. That is over the 30 minutes aimed at. Its verdict was SIGNOFF FAIL on the faults check alone: the filter fault's patch no longer applied after the filter's capacitors changed, and its context has been renewed since. Every missed row of that run stands in signoff/pending, and the prescaler configuration ended SIGNOFF OPEN. The renewed fault was then run on its own (the model bench with the patch at every corner): the least bandwidth fell to 0.61, 0.51 and 0.66 MHz at typ, slow and fast, below the 0.7 MHz limit. The faults check of that partial run was stopped before it finished, so the renewed fault has not been judged by a whole run yet. The logic fault is caught by the logic bench in a patched copy, but the faults check cannot count it while the clean logic bench misses its R25 case. The longest benches a corner are the lock bench (23 to 24 CPU minutes), the temperature bench (12 to 15 CPU minutes at slow and fast) and the model bench (11 to 14 CPU minutes); the filter fault reruns the model bench at every corner.
+The whole CI run (`.ci/run` in a clean clone of commit bcc2110 with an empty HOME) took 54 minutes on 8 cores, of which 44 minutes were the spec check, while three whole transistor lock runs shared the machine for its first 40 minutes. That is over the 30 minutes aimed at. Its verdict was SIGNOFF FAIL on the faults check alone: the filter fault's patch no longer applied after the filter's capacitors changed, and its context has been renewed since. Every missed row of that run stands in signoff/pending, and the prescaler configuration ended SIGNOFF OPEN. The renewed fault was then run on its own (the model bench with the patch at every corner): the least bandwidth fell to 0.61, 0.51 and 0.66 MHz at typ, slow and fast, below the 0.7 MHz limit. The faults check of that partial run was stopped before it finished, so the renewed fault has not been judged by a whole run yet. The logic fault is now judged by its own case of the logic bench run as a test (`make logic-case CASE=reference_stopped`), which passes on a clean copy and misses in the patched one, because the whole bench also counts the R25 case; no whole run has judged that entry yet. The longest benches a corner are the lock bench (23 to 24 CPU minutes), the temperature bench (12 to 15 CPU minutes at slow and fast) and the model bench (11 to 14 CPU minutes); the filter fault reruns the model bench at every corner.
 
 Other tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (the MASH runs inside ngspice through d_cosim), Verilator 5 (the logic inside the loop model), Yosys for a synthesis check of the logic, g++ 12, gnuplot for the plots, and the IHP SG13G2 PDK under PDK_ROOT. tools/setup.sh installs what is missing from Debian's packages.
 
