@@ -5,13 +5,17 @@
 * current master
 * The vtoi sinks ictl through xrb, so the drop across xrb biases the cascode gate and no second
 * bias branch is needed. About 0.11 V is left across xmm, which keeps vrail headroom at 1.14 V.
-xmm am dm vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u  $ wide for a low source-gate voltage, so ictl stays above 0.45 V at the slow window top, vgs 0.525 V at L = 0.5 um, 2.4 uA/um (tables/gmid_pmos_typ.tsv)
-xmmc dm ictl am am sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u  $ matches xmm, own well against body effect
-xrb dm ictl vss rppd w=1u l=4u b=0  $ 1.1 kohm, 0.09 V at 80 uA
+* The master is two units against the rail source's three. Its own noise then reaches the rail at
+* half the power, relative to the rail current, of a one-unit master, and the vtoi runs at twice the current.
+xmm1 am dm vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u  $ wide for a low source-gate voltage, so ictl stays above 0.45 V at the slow window top, vgs 0.525 V at L = 0.5 um, 2.4 uA/um (tables/gmid_pmos_typ.tsv)
+xmm2 am dm vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u
+xmmc1 dm ictl am am sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u  $ matches xmm1, own well against body effect
+xmmc2 dm ictl am am sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u
+xrb dm ictl vss rppd w=2u l=4u b=0  $ 0.55 kohm, 0.09 V at 160 uA
 xcdm dm vdd cap_cmim w=25u l=25u  $ 0.94 pF, ties the gate to vdd at the 20 MHz ripple
 xcict ictl vdd cap_cmim w=25u l=25u
 
-* rail source, three times the master
+* rail source, one and a half times the master
 xms1 as dm vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u
 xms2 as dm vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u
 xms3 as dm vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u
@@ -81,8 +85,8 @@ cw_s3a s3a vss 2f
 cw_s3b s3b vss 2f
 cw_s3c s3c vss 2f
 cw_vrail vrail vss 6f  $ rail wiring and the bias's sense gate
-cw_dm dm vss 2f
-cw_am am vss 2f
+cw_dm dm vss 3f
+cw_am am vss 3f
 cw_as as vss 3f
 cw_ictl ictl vss 3f
 

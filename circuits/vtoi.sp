@@ -10,7 +10,7 @@ xmb3 vcn pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.
 xmb2 vcn vcn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ weak diode, holds the output cascode source near 0.4 V
 
 * bias line filter
-* ivtoi sets the 32 uA offset and bleed at three times its own size, so its noise and the diode's would
+* ivtoi sets the 64 uA offset and bleed at six times its own size, so its noise and the diode's would
 * reach ictl above the loop bandwidth. Every mirror of the diode takes its gate from ibf instead.
 xrf ibias ibf vss rppd w=0.5u l=19u b=0  $ 10 kohm, about the diode's 1/gm, so the pole is set mostly by xcf and the resistor's own noise stays below the diode's
 xcf ibf vss cap_cmim w=141.4u l=141.4u  $ 30 pF, pole near 270 kHz, a third of the loop bandwidth; to vss, where the mirrors' sources are, and no larger, because the offset must settle with the bias at start-up
@@ -34,33 +34,33 @@ xmko gp dp vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1
 * resistor driver and its copy
 * The resistor is driven from a pmos so that x can reach vdd - 0.35 V. An nmos follower would
 * need its gate a threshold above the window top.
-xm1 x gp vdd vdd sg13_lv_pmos w=30u l=1u ng=2 ad=5.7p as=10.2p pd=30.8u ps=61.4u  $ 40 um and 20 um both left Kv 17 to 35% off its mean at the slow window top, gm/ID 9 at L = 1 um, 1.9 uA/um mid-window (tables/gmid_pmos_typ.tsv)
-xr x vss vss rppd w=1u l=60u b=0  $ 16 kohm, sets Kv
-xmbl x ibf vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 20 uA bleed keeps xm1 conducting at the window bottom, so gp stays in the pmos pair's range
-xm2 dd gp vdd vdd sg13_lv_pmos w=30u l=1u ng=2 ad=5.7p as=10.2p pd=30.8u ps=61.4u
-xmd dd dd sd vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u  $ gm/ID 8 at L = 1 um, 8.4 uA/um (tables/gmid_nmos_typ.tsv)
-xrsd sd vss vss rppd w=1u l=5.5u b=0  $ 1.5 kohm, gm R near 1, halves the mirror's own noise in ictl for a 0.1 V drop that s can spare
+xm1 x gp vdd vdd sg13_lv_pmos w=60u l=1u ng=4 ad=11.4p as=15.9p pd=61.5u ps=92.1u  $ 15 um a finger, as at half this current, where 40 um and 20 um in two fingers left Kv 17 to 35% off its mean at the slow window top, gm/ID 9 at L = 1 um, 1.9 uA/um mid-window (tables/gmid_pmos_typ.tsv)
+xr x vss vss rppd w=1u l=29.85u b=0  $ 7.7 kohm, sets Kv; the ring's master is two units, so the vtoi runs at twice its former current and the noise power of its own devices falls by half against the signal
+xmbl x ibf vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u  $ 40 uA bleed keeps xm1 conducting at the window bottom, so gp stays in the pmos pair's range
+xm2 dd gp vdd vdd sg13_lv_pmos w=60u l=1u ng=4 ad=11.4p as=15.9p pd=61.5u ps=92.1u
+xmd dd dd sd vss sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u  $ gm/ID 8 at L = 1 um, 8.4 uA/um (tables/gmid_nmos_typ.tsv)
+xrsd sd vss vss rppd w=2u l=5.5u b=0  $ 0.75 kohm, gm R near 1, halves the mirror's own noise in ictl for a 0.1 V drop that s can spare
 xcgp gp vdd cap_cmim w=20u l=20u  $ 0.6 pF, dominant pole of the loop, tied to vdd for supply rejection
 
 * current clamp
-* Above the window xm1 runs out of headroom and the loop pulls gp down. xmo3 compares a quarter
+* Above the window xm1 runs out of headroom and the loop pulls gp down. xmo3 compares an eighth
 * of the copied current with xmlim, and once it exceeds that, xmk lifts gp.
 xmo3 d3 dd s3 vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrs3 s3 vss vss rppd w=1u l=22u b=0  $ four times xrsd for the quarter-size copy, so the clamp keeps its ratio
-xmlim d3 pb vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u  $ 25 uA, so xm2 is held near 100 uA, above its 92 uA at the fast window top
+xrs3 s3 vss vss rppd w=1u l=22u b=0  $ eight times xrsd for the eighth-size copy, so the clamp keeps its ratio
+xmlim d3 pb vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u  $ 25 uA, so xm2 is held near 200 uA, above its 184 uA at the fast window top
 xmk gp d3 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * output
-xmo s dd so vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
-xrso so vss vss rppd w=1u l=5.5u b=0  $ matches xrsd
-xmoff s ibf vss vss sg13_lv_nmos w=2.4u l=1u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u  $ 12 uA, with the bleed a 32 uA offset
-xmcas ictl vcn s vss sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ gm/ID 10 at L = 0.5 um, 9.8 uA/um (tables/gmid_nmos_typ.tsv)
+xmo s dd so vss sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
+xrso so vss vss rppd w=2u l=5.5u b=0  $ matches xrsd
+xmoff s ibf vss vss sg13_lv_nmos w=4.8u l=1u ng=2 ad=0.912p as=1.63p pd=5.56u ps=11.0u  $ 24 uA, with the bleed a 64 uA offset; the mirrors that were doubled keep their finger widths, because a single wider finger draws 5 to 10% more per um
+xmcas ictl vcn s vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u  $ gm/ID 10 at L = 0.5 um, 9.8 uA/um (tables/gmid_nmos_typ.tsv)
 
 * wire loads
 cw_gp gp vss 5f
-cw_x x vss 3f
-cw_dd dd vss 2f
-cw_s s vss 2f
+cw_x x vss 4f
+cw_dd dd vss 3f
+cw_s s vss 3f
 cw_d3 d3 vss 2f
 cw_tn tn vss 2f
 cw_tp tp vss 2f
