@@ -12,8 +12,8 @@ xmm2 am dm vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=
 xmmc1 dm ictl am am sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u  $ matches xmm1, own well against body effect
 xmmc2 dm ictl am am sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u
 xrb dm ictl vss rppd w=2u l=4u b=0  $ 0.55 kohm, 0.09 V at 160 uA
-xcdm dm vdd cap_cmim w=25u l=25u  $ 0.94 pF, ties the gate to vdd at the 20 MHz ripple
-xcict ictl vdd cap_cmim w=25u l=25u
+xcdm dm vdd cap_cmim w=35.4u l=35.4u  $ 1.9 pF, ties the gate to vdd at the 20 MHz ripple; twice the 0.94 pF of a one-unit master, whose gm was half, and at 0.94 pF the slow supply bench read 6.4 ps against 5.8
+xcict ictl vdd cap_cmim w=35.4u l=35.4u
 
 * rail source, one and a half times the master
 xms1 as dm vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u
