@@ -4,15 +4,15 @@
 
 * current master
 * The vtoi sinks ictl through xrb, so the drop across xrb biases the cascode gate and no second
-* bias branch is needed. About 0.11 V is left across xmm, which keeps vrail headroom at 1.14 V.
-* The master is two units against the rail source's three. Its own noise then reaches the rail at
-* half the power, relative to the rail current, of a one-unit master, and the vtoi runs at twice the current.
+* bias branch is needed. About 0.11 V is left across xmm1 and xmm2, which keeps vrail headroom at 1.14 V.
+* The master is two units against the rail source's three, so ictl is 2/3 of the rail current. The
+* master's own noise then reaches the rail at half the power that a one-unit master gave.
 xmm1 am dm vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u  $ wide for a low source-gate voltage, so ictl stays above 0.45 V at the slow window top, vgs 0.525 V at L = 0.5 um, 2.4 uA/um (tables/gmid_pmos_typ.tsv)
 xmm2 am dm vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u
 xmmc1 dm ictl am am sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u  $ matches xmm1, own well against body effect
 xmmc2 dm ictl am am sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u
 xrb dm ictl vss rppd w=2u l=4u b=0  $ 0.55 kohm, 0.09 V at 160 uA
-xcdm dm vdd cap_cmim w=35.4u l=35.4u  $ 1.9 pF, ties the gate to vdd at the 20 MHz ripple; twice the 0.94 pF of a one-unit master, whose gm was half, and at 0.94 pF the slow supply bench read 6.4 ps against 5.8
+xcdm dm vdd cap_cmim w=35.4u l=35.4u  $ 1.9 pF, ties the gate to vdd at the 20 MHz ripple; with this and xcict at 0.94 pF, which suited a one-unit master, the slow supply bench read 6.4 ps against 5.8
 xcict ictl vdd cap_cmim w=35.4u l=35.4u
 
 * rail source, one and a half times the master
