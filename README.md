@@ -24,8 +24,8 @@ Each analog leaf is one subcircuit in circuits/, and the top subcircuit poptile 
 | Block | File | Design |
 |---|---|---|
 | bias | circuits/bias.sp | cascoded beta multiplier on rppd with start-up, and the pump's unit current from a switched cap_cmim charged to a replica of the ring rail at the reference rate |
-| vtoi | circuits/vtoi.sp | complementary-input OTA forcing vctrl across rppd, plus a fixed offset current, clamped at the window top; its bias line is low-passed (10 kohm, 30 pF) and its output mirror degenerated to cut the noise fed to the ring |
-| ring | circuits/ring.sp | three inverters on one rail fed by a cascoded PMOS source, C/2C/4C cap_cmim bank per stage |
+| vtoi | circuits/vtoi.sp | complementary-input OTA forcing vctrl across rppd, plus a fixed offset current, clamped at the window top; its bias line is low-passed (10 kohm, 30 pF), its output mirror degenerated, and ictl is mirrored only by 1.5 into the ring's rail, all to cut the noise fed to the ring |
+| ring | circuits/ring.sp | three inverters on one rail fed by a cascoded PMOS source of three units, mirrored from a two-unit master, C/2C/4C cap_cmim bank per stage |
 | buffer | circuits/buffer.sp | self-biased AC-coupled level shifter whose input is held at vdd while pll_en is low, glitch-free enable, 100 fF driver and two ungated branches |
 | prescaler | circuits/prescaler.sp | TSPC 3/4 prescaler, two TSPC flip-flops with reset and two NOR mode gates; each flop output has a keeper that acts only while its clock is low |
 | counters | circuits/counters.sp | TSPC program (P) and swallow (S) counters, P and S loaded at the end of count, N = 4P - S, keepers as in the prescaler |

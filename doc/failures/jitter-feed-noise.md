@@ -68,3 +68,71 @@ The blocks' benches were run on the schematic before and after the change.
 | supply_jitter (supply, slow) | 10.36 ps | 5.60 ps |
 
 The output mirror's degeneration lowers ictl by about 1.5% over the window, so the supply bench's band choice at 985 MHz moved to the next faster band at both corners (vctrl 0.722 to 0.496 V at typical, 0.753 to 0.442 V at slow). The supply figures are therefore not taken at the same operating point, and how much of the gain at slow comes from the lower vctrl rather than from the filter has not been separated.
+
+## Attempt 3, a two-unit master and the vtoi at twice its current
+
+After the low-pass and the degenerated output mirror, the model bench at slow still estimated 37.29 ps rms against 35 ps, of which 28.0 ps came from the feed and 23.7 ps from the modulator's quantization (model bench, slow, commit 2087d4c, whose circuits are those of the whole sign-off run). At the noise point that the bench chose (band 0 at vctrl 0.440 V), the feed noise referred to vctrl was 143 nV/rtHz at 1 MHz. Its largest shares there were the ring's master xmm (60 nV/rtHz), the vtoi's xm1 and xm2 (58 and 59), the master's cascode xmmc (33), the bleed xmbl (33), the output mirror xmo and xmd (32 and 30) and the offset xmoff (27). Each of these carries ictl or a fixed share of it, so its noise current grows as the square root of its current while the signal grows with the current.
+
+The ring's master is now two units (xmm1 and xmm2 with the cascodes xmmc1 and xmmc2) against the rail source's three, and the vtoi runs at twice its current. Its Kv resistor is halved to 7.7 kohm, and xm1, xm2, the output mirror with its degeneration, the output cascode, the bleed (40 uA) and the offset (24 uA) are doubled. The rail current and the ring's Kv stay where they were, while the noise power of every doubled device falls by half against the signal. The master's own noise now reaches the rail through a mirror gain of 1.5 instead of 3, which halves its share as well. The clamp's copy xmo3 and its reference xmlim are unchanged, so the copy is now an eighth of the output mirror and the clamp holds xm2 near 200 uA.
+
+The doubled mirrors keep their former finger widths (the bleed and offset in two fingers each). A first try with single fingers of twice the width drew 5 to 10% more current per um, which left the offset at 2.26 times its former value and ictl 4 to 7% high at slow (vtoi bench, slow, schematic, uncommitted).
+
+Devices that carry a fixed current are not helped. These are the rail source's three units xms1 to xms3, the vtoi's input pairs and their loads, and the ivtoi path through the 270 kHz filter. At 1 MHz they give 63 nV/rtHz of the remaining 110, a third of its power, and the doubled devices give 91.
+
+The first run of the supply bench after the change read 6.43 ps at slow against 5.885 ps before. The master's gate dm and ictl still had the 0.94 pF capacitors to vdd chosen for a one-unit master, so at twice the master's gm they tied those nodes to vdd less well at 20 MHz. Both capacitors are now 1.9 pF. In a ripple-only copy of the supply deck at slow (band 0, vctrl 0.4385 V), doubling xcdm alone gave 6.18 ps and doubling both gave 5.78 ps.
+
+Feed noise referred to vctrl at slow was measured at the model bench's noise point, with the model bench's own feed deck rerun by hand to report each device. The stages' own noise is left out, as in the noise measurement.
+
+| Feed noise referred to vctrl (nV/rtHz) | 10 kHz | 100 kHz | 1 MHz | 10 MHz |
+|---|---|---|---|---|
+| before (2087d4c, vctrl 0.4400 V) | 1461 | 443 | 143 | 118 |
+| master and vtoi doubled (b349198, vctrl 0.4389 V) | 1364 | 404 | 110 | 89 |
+| and capacitors doubled (9bac217, vctrl 0.4389 V) | 1365 | 404 | 110 | 90 |
+
+Below 100 kHz the bias's diode xmb0 and its output mirror xmpo and xmpoc still dominate, because the filter on ibf passes them there.
+
+The model bench estimates below come from simulated sensitivities and device noise through the loop fitted at each corner, each from one bench run.
+
+| Model bench, slow (ps rms, unless stated) | before (2087d4c) | b349198 | 9bac217 |
+|---|---|---|---|
+| feed, referred to vctrl | 28.0 | 22.38 | 22.39 |
+| modulator quantization | 23.65 | 23.67 | 23.67 |
+| ring | 6.31 | 6.34 | 6.35 |
+| filter resistor | 2.29 | 2.29 | 2.29 |
+| pump | 1.56 | 1.56 | 1.56 |
+| total (jitter row, at most 35) | 37.29 | 33.30 | 33.31 |
+| bandwidth, lowest (MHz) | 0.746 | 0.745 | 0.745 |
+| phase margin, lowest (deg) | 60.5 | 60.5 | 60.5 |
+| loop gain product (%, at most 10) | 9.25 | 9.33 | 9.32 |
+
+The jitter row is met at slow. The stretch row (25 ps) is not, because the modulator's quantization alone gives 23.7 ps there.
+
+At typical the model bench gave 33.46 ps before (feed 24.36 ps, 2087d4c) and 30.34 ps after (feed 19.85 ps, 9bac217), with the bandwidth at 0.887 to 0.932 MHz and the phase margin at 60.1 deg. At fast it gave 34.79 ps before (feed 24.4 ps, 2087d4c) and 32.09 ps after (feed 20.33 ps, 9bac217), with the bandwidth at 0.927 to 0.985 MHz and the phase margin at 58.4 deg. The quantization is 22.4 ps at typical and 24.4 ps at fast, unchanged.
+
+The lock bench at typical (9bac217) locked, with the model within 10% of the settling run, and the analog blocks drew 1.568 mW, against 1.36 mW in the whole sign-off run before the change. The added 0.21 mW agrees with an estimate from the vtoi bench's currents at the window ends, interpolated to the lock point (vctrl 0.492 V): ictl, xm1 and xm2 each carry 55 to 66 uA more, about 175 uA in all from 1.2 V.
+
+The block benches were run on the schematic before and after the change. The vtoi bench after the change ran on b349198, because the capacitors added later do not move its DC sweep.
+
+| Row (bench, corner) | before | after |
+|---|---|---|
+| vtoi_kv_flatness (vtoi, typical) | 5.47% | 5.42% |
+| vtoi_kv_flatness (vtoi, slow) | 9.85% | 9.91% |
+| vtoi_kv_flatness (vtoi, fast) | 8.63% | 8.58% |
+| ictl at the window ends (vtoi, typical) | 56.2 and 91.6 uA | 112.4 and 183.1 uA |
+| ictl at the window ends (vtoi, slow) | 51.0 and 77.5 uA | 102.1 and 155.0 uA |
+| ictl at the window ends (vtoi, fast) | 60.4 and 104.9 uA | 120.8 and 209.8 uA |
+| range_low, range_high (ring, typical) | 0.419, 1.49 GHz | 0.4187, 1.4875 GHz |
+| band_overlap (ring, typical) | 54.0% | 54.0% |
+| duty (ring, typical) | 48.3 to 49.7% | 48.3 to 49.6% |
+| ring_clamp (ring, typical) | 1.61 GHz | 1.612 GHz |
+| range_low, range_high (ring, slow) | 0.3419, 1.2088 GHz | 0.3422, 1.2103 GHz |
+| band_overlap (ring, slow) | 31.85% | 31.82% |
+| duty (ring, slow) | 48.4 to 49.8% | 48.4 to 49.8% |
+| ring_clamp (ring, slow) | 1.2818 GHz | 1.2830 GHz |
+| range_low, range_high (ring, fast) | 0.5082, 1.7619 GHz | 0.5082, 1.7617 GHz |
+| band_overlap (ring, fast) | 66.26% | 66.23% |
+| duty (ring, fast) | 48.5 to 49.5% | 48.5 to 49.5% |
+| ring_clamp (ring, fast) | 1.9249 GHz | 1.9231 GHz |
+| supply_jitter (supply, slow) | 5.885 ps at vctrl 0.4402 V | 5.784 ps at vctrl 0.4385 V |
+
+The typical ring figures before are those of the whole sign-off run. The others before are from runs of commit 2087d4c. The ring bench after the change ran on 9bac217.
