@@ -53,7 +53,7 @@ xmk gp d3 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 * output
 xmo s dd so vss sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
 xrso so vss vss rppd w=2u l=5.5u b=0  $ matches xrsd
-xmoff s ibf vss vss sg13_lv_nmos w=4.8u l=1u ng=2 ad=0.912p as=1.63p pd=5.56u ps=11.0u  $ 24 uA, with the bleed a 64 uA offset; the mirrors that were doubled keep their finger widths, because a single wider finger draws 5 to 10% more per um
+xmoff s ibf vss vss sg13_lv_nmos w=4.8u l=1u ng=2 ad=0.912p as=1.63p pd=5.56u ps=11.0u  $ 24 uA, with the bleed a 64 uA offset; the mirrors that were doubled keep their finger widths, because a single finger of twice the width draws 10 to 13% more per um
 xmcas ictl vcn s vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u  $ gm/ID 10 at L = 0.5 um, 9.8 uA/um (tables/gmid_nmos_typ.tsv)
 
 * wire loads

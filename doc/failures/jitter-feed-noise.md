@@ -75,11 +75,11 @@ After the low-pass and the degenerated output mirror, the model bench at slow st
 
 The ring's master is now two units (xmm1 and xmm2 with the cascodes xmmc1 and xmmc2) against the rail source's three, and the vtoi runs at twice its current. Its Kv resistor is halved to 7.7 kohm, and xm1, xm2, the output mirror with its degeneration, the output cascode, the bleed (40 uA) and the offset (24 uA) are doubled. The rail current and the ring's Kv stay where they were, while the noise power of every doubled device falls by half against the signal. The master's own noise now reaches the rail through a mirror gain of 1.5 instead of 3, which halves its share as well. The clamp's copy xmo3 and its reference xmlim are unchanged, so the copy is now an eighth of the output mirror and the clamp holds xm2 near 200 uA.
 
-The doubled mirrors keep their former finger widths (the bleed and offset in two fingers each). A first try with single fingers of twice the width drew 5 to 10% more current per um, which left the offset at 2.26 times its former value and ictl 4 to 7% high at slow (vtoi bench, slow, schematic, uncommitted).
+The doubled mirrors keep their former finger widths (the bleed and offset in two fingers each). A first try with single fingers of twice the width drew 10 to 13% more current per um, which left the offset at 2.26 times its former value and ictl 4 to 7% high at slow (vtoi bench, slow, schematic, uncommitted).
 
 Devices that carry a fixed current are not helped. These are the rail source's three units xms1 to xms3, the vtoi's input pairs and their loads, and the ivtoi path through the 270 kHz filter. At 1 MHz they give 63 nV/rtHz of the remaining 110, a third of its power, and the doubled devices give 91.
 
-The first run of the supply bench after the change read 6.43 ps at slow against 5.885 ps before. The master's gate dm and ictl still had the 0.94 pF capacitors to vdd chosen for a one-unit master, so at twice the master's gm they tied those nodes to vdd less well at 20 MHz. Both capacitors are now 1.9 pF. In a ripple-only copy of the supply deck at slow (band 0, vctrl 0.4385 V), doubling xcdm alone gave 6.18 ps and doubling both gave 5.78 ps.
+The first run of the supply bench after the change read 6.43 ps at slow against 5.885 ps before. The master's gate dm and ictl still had the 0.94 pF capacitors to vdd chosen for a one-unit master. An AC run of the feed deck at slow, with the ac source on vdd, put 6.97e-5 A/V into the held rail at 20 MHz against 6.49e-5 A/V before, and 6.42e-5 A/V with both capacitors doubled. Both capacitors are now 1.9 pF. In a ripple-only copy of the supply deck at slow (band 0, vctrl 0.4385 V), doubling xcdm alone gave 6.18 ps and doubling both gave 5.78 ps.
 
 Feed noise referred to vctrl at slow was measured at the model bench's noise point, with the model bench's own feed deck rerun by hand to report each device. The stages' own noise is left out, as in the noise measurement.
 
