@@ -157,8 +157,8 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
    * - R29
      - serious
      - The noise of the ring's current feed, referred to vctrl, was about 210 nV/rtHz at 1 MHz, which gave an estimated 43.9 ps rms at slow against 35 ps (doc/failures/jitter-feed-noise.md).
-     - A 10 kohm and 30 pF low-pass on the vtoi's bias line and a degenerated output mirror. The ring's master and the vtoi's driver still leave about 150 nV/rtHz.
-     - Row jitter on the model bench at slow, still open (pending with its attempts).
+     - A 10 kohm and 30 pF low-pass on the vtoi's bias line and a degenerated output mirror, then the ring's master made two units so that the vtoi runs at twice its current (about 110 nV/rtHz at 1 MHz at slow).
+     - Row jitter on the model bench at slow, met at 33.3 ps (schematic at commit 9bac217, estimated from device noise).
    * - R30
      - moderate
      - The ring's current is 12 to 19% high 2 us after pll_en, when the first plan started the search (doc/failures/feed-start-up.md).

@@ -41,7 +41,7 @@ Every analog leaf is one subcircuit in circuits/, named as its file. The top sub
 | ivtoi | bias | vtoi ibias | 10 uA sourced by the bias into the vtoi's NMOS diode |
 | icpref | bias | cp | switched-capacitor unit current, Csc x V(vrail) x fref, sourced into the pump's NMOS diode; 8 DAC steps (6 uA) at typical |
 | vrail | ring | bias | common rail of the ring's inverters, sensed on a gate only |
-| ictl | vtoi | ring | current sunk from the ring's diode-connected PMOS master, Ioff + vctrl / R, clamped at the window top |
+| ictl | vtoi | ring | current sunk from the ring's two-unit diode-connected PMOS master, Ioff + vctrl / R, clamped at the window top; the rail source is 1.5 times ictl |
 | ring_out | ring out | buffer in | ring tap, swinging from vss to vrail |
 | clk_pre | buffer | prescaler clk | full-swing ring clock, never gated |
 | clk_ret | buffer | retime clk | full-swing ring clock, never gated |
