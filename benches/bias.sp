@@ -29,14 +29,14 @@ vctrl_set vctrl 0 {vdd/2}
 * and ictl goes to a pmos diode in place of the ring's master.
 xbias_quiet vdd_quiet vss ref_clk_quiet pll_en vrail_quiet ivtoi_quiet icpref_quiet bias
 vsense_ivtoi_quiet ivtoi_quiet ivtoi_load_quiet 0
-xvtoi_quiet vdd_quiet vss vctrl ivtoi_load_quiet ictl_quiet vtoi
+xvtoi_quiet vdd_quiet vss vctrl ivtoi_load_quiet ictl_quiet pll_en vtoi
 xmaster_quiet ictl_quiet ictl_quiet vdd_quiet vdd_quiet sg13_lv_pmos w=20u l=0.26u ng=4 ad=3.8p as=5.44p pd=20.76u ps=27.44u
 vsense_icpref_quiet icpref_quiet icpref_load_quiet 0
 xpump_quiet icpref_load_quiet icpref_load_quiet vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 xbias_tone vdd_tone vss ref_clk_tone pll_en vrail_tone ivtoi_tone icpref_tone bias
 vsense_ivtoi_tone ivtoi_tone ivtoi_load_tone 0
-xvtoi_tone vdd_tone vss vctrl ivtoi_load_tone ictl_tone vtoi
+xvtoi_tone vdd_tone vss vctrl ivtoi_load_tone ictl_tone pll_en vtoi
 xmaster_tone ictl_tone ictl_tone vdd_tone vdd_tone sg13_lv_pmos w=20u l=0.26u ng=4 ad=3.8p as=5.44p pd=20.76u ps=27.44u
 vsense_icpref_tone icpref_tone icpref_load_tone 0
 xpump_tone icpref_load_tone icpref_load_tone vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -23,7 +23,7 @@ cw_div div vss 20f
 * icpref comes from a current source standing in for the bias, into the pump's own diode.
 iref vdd icpref 6u
 xpfd vdd vss ref div cp_en up upb dn dnb pfd
-xcp vdd vss up upb dn dnb cp_en icpref vss vss vss hi vss hi vss vctrl cp
+xcp vdd vss up upb dn dnb cp_en icpref vss vss vss hi vss hi vss vctrl vdd cp
 xfilter vdd vss vctrl force_mid filter
 cw_up up vss 5f
 cw_upb upb vss 5f
@@ -49,7 +49,7 @@ vhb3 hb3 0 0
 vhb4 hb4 0 0
 vhb5 hb5 0 0
 vhb6 hb6 0 0
-xheld vdd vss hup hupb hdn hdnb hen hicpref hb0 hb1 hb2 hb3 hb4 hb5 hb6 hout cp
+xheld vdd vss hup hupb hdn hdnb hen hicpref hb0 hb1 hb2 hb3 hb4 hb5 hb6 hout vdd cp
 xhfilter vdd vss hout force_mid filter
 vsweep sweep 0 0
 rsweep sweep vss 1meg

@@ -29,7 +29,7 @@ cset vctrl vss 5.3p
 
 * oscillator chain
 xbias vdd vss ref_clk vdd vrail ivtoi icpref bias
-xvtoi vdd vss vctrl ivtoi ictl vtoi
+xvtoi vdd vss vctrl ivtoi ictl vdd vtoi
 xring vdd vss ictl b0 b1 b2 ring_out vrail ring
 xbuffer vdd vss ring_out vdd clk_en clk_out clk_pre clk_ret buffer
 

@@ -20,7 +20,7 @@ cset vctrl vss 5.3p
 * bias, vtoi and the ring master as its load
 * vsense only reads ictl for the sweep. It is a bench ammeter and never part of the chain.
 xbias vdd vss ref_clk vdd vrail ivtoi icpref bias
-xvtoi vdd vss vctrl ivtoi ictl_v vtoi
+xvtoi vdd vss vctrl ivtoi ictl_v vdd vtoi
 vsense ictl ictl_v 0
 xring vdd vss ictl vss vss vss ring_out vrail ring
 xpump icpref icpref vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -1,6 +1,6 @@
 * poptile charge pump
 
-.subckt cp vdd vss up upb dn dnb cp_en icpref i0 i1 i2 i3 i4 i5 i6 out
+.subckt cp vdd vss up upb dn dnb cp_en icpref i0 i1 i2 i3 i4 i5 i6 out pll_en
 
 * unit current input
 xnref icpref icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8  $ eight 0.75 uA units take the 6 uA of icpref, long so the diode sits at 0.4 to 0.48 V
@@ -63,6 +63,14 @@ xnsw_dum dummy ndum dcom vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd
 * enable
 xpen cp_enb cp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives four gate inputs, 55 ps into 20 fF (tables/inverter_typ.tsv, L 0.13 wn 1 wp 2)
 xnen cp_enb cp_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* power-down
+* With the bias off, xnf's leakage lifts ngate to about 0.13 V at typical, and xnbq then draws
+* 0.3 uA through xpbd, so both mirror gates are held off while pll_en is low.
+xppen pll_enb pll_en vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum size, static
+xnpen pll_enb pll_en vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum size, static
+xpdpg pgate pll_en vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, turns off every pmos mirror
+xndng ngate pll_enb vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, turns off every nmos mirror and xnbq
 
 * up gating
 xpua1 upoff up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ each drives one latch input, about 15 fF, 55 ps into 20 fF (tables/inverter_typ.tsv, L 0.13 wn 1 wp 2)
@@ -144,5 +152,6 @@ cw_upoff upoff vss 2f
 cw_dnon dnon vss 2f
 cw_dnoff dnoff vss 2f
 cw_cp_enb cp_enb vss 3f
+cw_pll_enb pll_enb vss 2f
 
 .ends cp

@@ -5,7 +5,7 @@
 
 * oscillator chain
 xbias vdd vss ref_clk pll_en vrail ivtoi icpref bias
-xvtoi vdd vss vctrl ivtoi ictl vtoi
+xvtoi vdd vss vctrl ivtoi ictl pll_en vtoi
 xring vdd vss ictl band0 band1 band2 ring_out vrail ring
 xbuffer vdd vss ring_out pll_en clk_en clk_out clk_pre clk_ret buffer
 
@@ -16,7 +16,7 @@ xretime vdd vss clk_ret dout clk_div retime
 
 * phase detector, pump and filter
 xpfd vdd vss ref_clk clk_div cp_en up upb dn dnb pfd
-xcp vdd vss up upb dn dnb cp_en icpref icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl cp
+xcp vdd vss up upb dn dnb cp_en icpref icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl pll_en cp
 xfilter vdd vss vctrl force_mid filter
 
 * wire loads between blocks

@@ -563,7 +563,7 @@ void write_settle(const Setting& setting, const Search& search, const Probe& pro
          << held("pll_en", true) << held("cp_en", true) << held("force_mid", false) << code("icp", search.icp_code, 7) << "\n"
          << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias\n"
          << "xpfd vdd 0 ref_clk clk_div cp_en up upb dn dnb pfd\n"
-         << "xcp vdd 0 up upb dn dnb cp_en icpref icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl cp\n"
+         << "xcp vdd 0 up upb dn dnb cp_en icpref icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl pll_en cp\n"
          << "xfilter vdd 0 vctrl force_mid filter\n"
          << "xclk_div_load clk_div_load clk_div vbench 0 sg13g2_buf_1\n"
          << "* the vtoi's input diode and the gates that share it\n"

@@ -250,9 +250,9 @@ std::string pump_circuit(const Setting& setting, double vmid, double rail)
          << held("pll_en", true) << held("force_mid", false)
          << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias\n"
          << "vsense icpref icpref_pump 0\n"
-         << "xvtoi vdd 0 vctrl ivtoi ictl vtoi\n"
+         << "xvtoi vdd 0 vctrl ivtoi ictl pll_en vtoi\n"
          << "xmaster ictl ictl vdd vdd sg13_lv_pmos w=20u l=0.26u ng=4 ad=3.8p as=5.44p pd=20.76u ps=27.44u\n"
-         << "xcp vdd 0 up upb dn dnb cp_en icpref_pump icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl cp\n"
+         << "xcp vdd 0 up upb dn dnb cp_en icpref_pump icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl pll_en cp\n"
          << "xfilter vdd 0 vctrl force_mid filter\n";
     for (const char* net : {"icpref", "ivtoi", "ictl", "up", "upb", "dn", "dnb", "ref_clk"})
         text << "cw_" << net << " " << net << " 0 " << wire_load(setting, net) << "\n";
@@ -357,8 +357,8 @@ PumpReading measure_pump(const Setting& setting, double vmid, double rail, doubl
          << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
          << "iref vdd icpref_pump " << result.icpref << "\n"
          << "vhold vctrl 0 dc " << fixed(vmid, 5) << "\n"
-         << held("force_mid", false) << held("cp_en", true) << bench::code("icp", 0, 7) << pump_commands(setting, false, false)
-         << "xcp vdd 0 up upb dn dnb cp_en icpref_pump icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl cp\n"
+         << held("pll_en", true) << held("force_mid", false) << held("cp_en", true) << bench::code("icp", 0, 7) << pump_commands(setting, false, false)
+         << "xcp vdd 0 up upb dn dnb cp_en icpref_pump icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl pll_en cp\n"
          << "xfilter vdd 0 vctrl force_mid filter\n"
          << "cw_icpref icpref_pump 0 " << wire_load(setting, "icpref") << "\n\n"
          << ".control\n"

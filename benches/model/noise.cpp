@@ -442,7 +442,7 @@ Measurement measure(const Setting& setting, const Point& point)
          << hold("n3", "xring.n3", means[2])
          << held("cp_en", true) << held("up", true) << held("upb", false) << held("dn", true) << held("dnb", false)
          << bench::code("icp", point.pump_code, 7)
-         << "xcp vdd 0 up upb dn dnb cp_en icpref icp0 icp1 icp2 icp3 icp4 icp5 icp6 pump_out cp\n"
+         << "xcp vdd 0 up upb dn dnb cp_en icpref icp0 icp1 icp2 icp3 icp4 icp5 icp6 pump_out pll_en cp\n"
          << hold("pump", "pump_out", point.vctrl) << "\n.control\n"
          << "noise v(pump_out,hold_pump) vvctrl " << sweep << "\nsetplot noise1\nwrdata noise_pump_both.txt onoise_spectrum\ndestroy all\n"
          << "alter vdn dc=0\nalter vdnb dc=" << vdd << "\n"
