@@ -4,7 +4,9 @@
 
 * power-down
 * With pll_en low every mirror gate is held off and gp at vdd. The pmos pair would then conduct from
-* gp through tp into xmkd, so xmpa reaches gp through xmspa, which opens.
+* gp through tp into xmkd, so each side of the pair reaches tp through its own switch, which opens.
+* The switches sit in the sources because tp follows vctrl, not the supply. A switch between xmpa
+* and gp tied gp to the quiet pll_enb through its gate and raised the supply bench's jitter by 4%.
 xmien pll_enb pll_en vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum size, static
 xmnen pll_enb pll_en vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum size, static
 xmdpb pb pll_en vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, turns off the pmos tail, the clamp reference and xmb3
@@ -35,9 +37,10 @@ xmlo gp dn vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.6
 * The pair is narrow and its tail is 20 uA so that its common source stays above gp at the
 * window bottom at fast. An 8 um pair left x 20 mV above vctrl there.
 xmpt tp pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ gm/ID 8 at L = 1 um, 2.2 uA/um at the window bottom (tables/gmid_pmos_typ.tsv)
-xmpa ga vctrl tp tp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ gm/ID 4 at L = 0.5 um, 9.3 uA/um at the window bottom (tables/gmid_pmos_typ.tsv)
-xmpb dp x tp tp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmspa gp pll_enb ga vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u  $ series switch, about 10 mV at the pair's 10 uA and gp 0.7 V, small beside xmpa's drain headroom
+xmpa gp vctrl sa tp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ gm/ID 4 at L = 0.5 um, 9.3 uA/um at the window bottom (tables/gmid_pmos_typ.tsv)
+xmpb dp x sb tp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmssa sa pll_enb tp tp sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ series switch with its body at tp, about 1 kohm, a thirtieth of the pair's 1/gm at the window bottom
+xmssb sb pll_enb tp tp sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ matches xmssa
 xmkd dp dp vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ narrow and long to lift its diode toward gp
 xmko gp dp vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
@@ -82,7 +85,8 @@ cw_ibf ibf vss 2f
 cw_sd sd vss 1f
 cw_so so vss 1f
 cw_s3 s3 vss 1f
-cw_ga ga vss 1f
+cw_sa sa vss 1f
+cw_sb sb vss 1f
 cw_enb pll_enb vss 2f
 
 .ends vtoi
