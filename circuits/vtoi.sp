@@ -39,7 +39,7 @@ xmlo gp dn vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.6
 xmpt tp pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ gm/ID 8 at L = 1 um, 2.2 uA/um at the window bottom (tables/gmid_pmos_typ.tsv)
 xmpa gp vctrl sa tp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ gm/ID 4 at L = 0.5 um, 9.3 uA/um at the window bottom (tables/gmid_pmos_typ.tsv)
 xmpb dp x sb tp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmssa sa pll_enb tp tp sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ series switch with its body at tp, about 1 kohm, a thirtieth of the pair's 1/gm at the window bottom
+xmssa sa pll_enb tp tp sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ series switch with its body at tp, 0.6 kohm at the window bottom, a thirtieth of xmpa's 1/gm
 xmssb sb pll_enb tp tp sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ matches xmssa
 xmkd dp dp vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ narrow and long to lift its diode toward gp
 xmko gp dp vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -87,6 +87,6 @@ cw_so so vss 1f
 cw_s3 s3 vss 1f
 cw_sa sa vss 1f
 cw_sb sb vss 1f
-cw_enb pll_enb vss 2f
+cw_pll_enb pll_enb vss 2f
 
 .ends vtoi

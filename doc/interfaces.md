@@ -8,7 +8,7 @@ Every analog leaf is one subcircuit in circuits/, named as its file. The top sub
 |---|---|---|
 | vdd, vss | supply | 1.2 V +-5% |
 | ref_clk | input, clock | 40 MHz reference |
-| pll_en | input | high enables the bias and the buffer's level shifter, low holds the divider in reset with clk_pre and clk_ret low |
+| pll_en | input | high enables the bias, the vtoi, the pump's mirrors and the buffer's level shifter, low holds the divider in reset with clk_pre and clk_ret low |
 | cp_en | input | low holds the PFD in reset and steers both pump branches to the dummy |
 | force_mid | input | high forces the C1 node and vctrl to vmid |
 | band0 band1 band2 | input | ring capacitor bank code, band0 the LSB, 0 is the fastest band |
@@ -24,14 +24,14 @@ Every analog leaf is one subcircuit in circuits/, named as its file. The top sub
 | Subcircuit | Ports |
 |---|---|
 | bias | vdd vss ref_clk pll_en vrail ivtoi icpref |
-| vtoi | vdd vss vctrl ibias ictl |
+| vtoi | vdd vss vctrl ibias ictl pll_en |
 | ring | vdd vss ictl b0 b1 b2 out vrail |
 | buffer | vdd vss in pll_en clk_en clk_out clk_pre clk_ret |
 | prescaler | vdd vss clk mc rstb pout |
 | counters | vdd vss pclk p0 p1 p2 p3 s0 s1 rstb mc dout |
 | retime | vdd vss clk d q |
 | pfd | vdd vss ref div cp_en up upb dn dnb |
-| cp | vdd vss up upb dn dnb cp_en icpref i0 i1 i2 i3 i4 i5 i6 out |
+| cp | vdd vss up upb dn dnb cp_en icpref i0 i1 i2 i3 i4 i5 i6 out pll_en |
 | filter | vdd vss vctrl force_mid |
 
 ## Signals between leaves
