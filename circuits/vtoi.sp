@@ -1,6 +1,17 @@
 * poptile V-to-I converter
 
-.subckt vtoi vdd vss vctrl ibias ictl
+.subckt vtoi vdd vss vctrl ibias ictl pll_en
+
+* power-down
+* With pll_en low every mirror gate is held off and gp at vdd. The pmos pair would then conduct from
+* gp through tp into xmkd, so each side of the pair reaches tp through its own switch, which opens.
+* The switches sit in the sources because tp follows vctrl, not the supply. A switch between xmpa
+* and gp tied gp to the quiet pll_enb through its gate and raised the supply bench's jitter by 4%.
+xmien pll_enb pll_en vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum size, static
+xmnen pll_enb pll_en vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum size, static
+xmdpb pb pll_en vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, turns off the pmos tail, the clamp reference and xmb3
+xmdgp gp pll_en vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, turns off xm1, xm2 and xmk
+xmdbf ibf pll_enb vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, turns off every nmos mirror
 
 * bias from ibias
 xmb0 ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 10 uA reference diode, gm/ID 10 at L = 1 um, 5.3 uA/um (tables/gmid_nmos_typ.tsv)
@@ -26,8 +37,10 @@ xmlo gp dn vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.6
 * The pair is narrow and its tail is 20 uA so that its common source stays above gp at the
 * window bottom at fast. An 8 um pair left x 20 mV above vctrl there.
 xmpt tp pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ gm/ID 8 at L = 1 um, 2.2 uA/um at the window bottom (tables/gmid_pmos_typ.tsv)
-xmpa gp vctrl tp tp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ gm/ID 4 at L = 0.5 um, 9.3 uA/um at the window bottom (tables/gmid_pmos_typ.tsv)
-xmpb dp x tp tp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmpa gp vctrl sa tp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ gm/ID 4 at L = 0.5 um, 9.3 uA/um at the window bottom (tables/gmid_pmos_typ.tsv)
+xmpb dp x sb tp sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmssa sa pll_enb tp tp sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ series switch with its body at tp, 0.6 kohm at the window bottom, a thirtieth of xmpa's 1/gm
+xmssb sb pll_enb tp tp sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ matches xmssa
 xmkd dp dp vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ narrow and long to lift its diode toward gp
 xmko gp dp vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
@@ -72,5 +85,8 @@ cw_ibf ibf vss 2f
 cw_sd sd vss 1f
 cw_so so vss 1f
 cw_s3 s3 vss 1f
+cw_sa sa vss 1f
+cw_sb sb vss 1f
+cw_pll_enb pll_enb vss 2f
 
 .ends vtoi
