@@ -54,11 +54,11 @@ $(for bit in 0 1 2 3 4 5 6; do level=$(( (code >> bit) & 1 )); [ $level = 1 ] &&
 
 * analog chain
 xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias
-xvtoi vdd 0 vctrl ivtoi ictl vtoi
+xvtoi vdd 0 vctrl ivtoi ictl pll_en vtoi
 xring vdd 0 ictl band0 band1 band2 ring_out vrail ring
 xbuffer vdd 0 ring_out pll_en clk_en clk_out clk_pre clk_ret buffer
 xpfd vdd 0 ref_clk clk_div cp_en up upb dn dnb pfd
-xcp vdd 0 up upb dn dnb cp_en icpref icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl cp
+xcp vdd 0 up upb dn dnb cp_en icpref icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl pll_en cp
 xfilter vdd 0 vctrl force_mid filter
 cload clk_out 0 100f
 xload_ret ret_load clk_ret vdd 0 sg13g2_inv_1
