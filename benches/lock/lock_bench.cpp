@@ -74,6 +74,7 @@ constexpr double charge_high = 1.5;
 
 // settling run
 constexpr double divider_source = 100;
+constexpr double clock_delay = 300e-12;
 const std::vector<double> hold_times{5e-9, 5.37e-9};
 constexpr double edge_spread_limit = 2e-12;
 constexpr double comb_wide_time = 1.5e-6;
@@ -510,15 +511,18 @@ struct Settle {
 };
 
 // Breakpoints about each reference edge: every 50 ps where divider edges and pump pulses fall in
-// lock, every 200 ps on the flanks, and over a wider window while the initial error is pulled in
-std::string comb(double first, double until)
+// lock, every 200 ps on the flanks, and over a wider window while the initial error is pulled in.
+// The late flank runs past the end of the hold after the latest divider edge of the window, because
+// an end of the hold reached by a long time step has stopped ngspice with a time step too small.
+std::string comb(double first, double until, double hold_time)
 {
     std::ostringstream text;
     text << "vcomb comb 0 pwl(0 0";
     int level = 0;
     for (double reference = first; reference < until; reference += tref) {
         bool wide = reference < first + comb_wide_time;
-        double t = reference - (wide ? 3.4e-9 : 1.4e-9), stop = reference + (wide ? 3.0e-9 : 2.1e-9);
+        double latest = wide ? 3.0e-9 : 1.3e-9, hold_end = latest + clock_delay + hold_time + 0.1e-9;
+        double t = reference - (wide ? 3.4e-9 : 1.4e-9), stop = reference + std::max(wide ? 3.0e-9 : 2.1e-9, hold_end);
         while (t < stop) {
             if (t > 0 && t < until) {
                 level = 1 - level;
@@ -595,7 +599,7 @@ void write_settle(const Setting& setting, const Search& search, const Probe& pro
          << "))) * (1 - v(hold)))\n"
          << "rdivider divider_source clk_div " << divider_source << "\n\n"
          << "* modulator and count end\n"
-         << ".model clock_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=300p fall_delay=20p\n"
+         << ".model clock_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=" << sci(clock_delay) << " fall_delay=20p\n"
          << ".model count_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p\n"
          << ".model hold_out dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=10p t_fall=40p\n"
          << ".model hold_delay d_buffer rise_delay=" << sci(hold_time) << " fall_delay=" << sci(hold_time) << "\n"
@@ -615,7 +619,7 @@ void write_settle(const Setting& setting, const Search& search, const Probe& pro
          << "vreset rst_n 0 pwl(0 0 10n 0 10.08n {vdd})\n\n"
          << "* Time-step comb. Its corners are breakpoints, so every divider edge and pump pulse near a\n"
          << "* reference edge is resolved by the time step. It drives nothing but its own load.\n"
-         << comb(first_reference, run_time) << "\n"
+         << comb(first_reference, run_time, hold_time) << "\n"
          << ".options method=trap xtrtol=7\n"
          << ".ic v(xfilter.c1)=" << fixed(start_vctrl, 6) << " v(vctrl)=" << fixed(start_vctrl, 6) << " v(deviation)=0\n\n"
          << ".control\n"

@@ -12,4 +12,22 @@ At fast one settling run stopped at 858 ns with a time step too small of 2.5e-21
 
 Two more trials were made at fast on a copy of the settling deck of a whole sign-off run, outside the bench. ngspice named cp_en as the troubled node, so a 10 fF wire load was put on it, and the run then stopped at 2.31 us instead of 1.38 us, again with a time step of 2.5e-21 s. With 10 ps instead of 1 ps on the hold's inverter and AND gate as well, it stopped at 1.31 us. Neither change is in the bench, and the settling run at fast has no figure yet.
 
-A further lock bench run at fast stopped in both settling runs, with the hold at 5 ns and at 5.37 ns, the second at 1.38263 us with a time step of 2.5e-21 s, again naming cp_en. The chain, band search (band 3 at 0.66511 V, Kv 681 MHz/V, pump code 37) and probe (divider delay 291.4 ps) ran as before. The time step is the least step (1e-11 of the 2 ns maximum step) cut once by 8 after a failed Newton iteration, so a step near the least step did not converge. In the ngspice transient loop as published, XSPICE backs a step up to a hybrid's breakpoint with no lower bound on the step, which would give such a step when a breakpoint falls within the minimum breakpoint spacing (5e-5 of the maximum step) after the last accepted time point. This is a reading of the source only, not confirmed by a step trace of the deck, and no change to the deck has been tried on that account yet.
+A further lock bench run at fast (commit 2087d4c) stopped in both settling runs, with the hold at 5 ns and at 5.37 ns, the second at 1.38263 us with a time step of 2.5e-21 s, again naming cp_en. The chain, band search (band 3 at 0.66511 V, Kv 681 MHz/V, pump code 37) and probe (divider delay 291.4 ps) ran as before. The time step is the least step (1e-11 of the 2 ns maximum step) cut once by 8 after a failed Newton iteration. In an XSPICE build of ngspice the minimum breakpoint spacing defaults to 10 times the least step (2e-19 s here), not to 5e-5 of the maximum step as first read from the source.
+
+## Trials on the settling decks of that run
+
+The settling decks of that run were copied and run at fast outside the bench, each to its stop or to 10 us.
+
+| Change to the copied deck | Hold | Result |
+|---|---|---|
+| none (the bench's own second run) | 5.37 ns | stopped at 1.38263 us, time step 2.5e-21 s, node cp_en |
+| `.options minbreak=1e-13` | 5 ns | stopped at 2.80755 us, time step 2.5e-21 s, cause unrecorded |
+| hold made by the d_cosim output delay (5.392 ns) in place of the XSPICE delays, the hold's dac_bridge removed, the divider output from the phase alone | 5.392 ns | stopped at 0.508 us, time step 2.5e-21 s, node cp_en |
+| comb's late flank extended to 7.0 ns after each reference edge | 5.37 ns | ran to 10 us, locked, edge spread 0.519 ps |
+| comb's late flank extended to 7.0 ns after each reference edge | 5 ns | ran to 10 us, locked, edge spread 0.523 ps |
+
+In each of the three stops the last accepted time point is exactly the XSPICE event that starts a dac_bridge ramp (the end of the hold, and in the third trial the count end moving), computed from the clk_div crossing in the saved record. That time point was reached by a step of 1.47 to 1.92 ns in the gap between two comb windows, and the next step then failed at every size down to the least step. Most ends of the hold are reached by long steps without trouble (77 of the 112 in the minbreak trial came after a step longer than 0.5 ns), so the stop is rare, and why Newton fails after such an event is not traced. Inside the comb the step before an event is at most 200 ps, and no stop has been seen there.
+
+## Fix
+
+The comb's late flank now runs every 200 ps past the end of the hold that follows the latest divider edge of its window: the window's latest edge (1.3 ns after the reference edge in lock, 3.0 ns in the wide windows of the first 1.5 us), plus the 300 ps delay of the clock bridge, plus the hold, plus 0.1 ns. With the 5 ns hold it ends 6.7 ns after each reference edge. Every end of the hold in the judged windows is therefore reached from a time point at most 200 ps before it. The repeat with the 5.37 ns hold is kept.
