@@ -907,9 +907,9 @@ double run_model_bench(const Setting& setting, const std::string& dir)
 }
 
 // sequence-period means of the phase error from the first reference edge after the step
-std::vector<double> step_means(const std::vector<double>& reference, const std::vector<double>& error, std::size_t blocks)
+std::vector<double> step_means(const std::vector<double>& reference, const std::vector<double>& error, double step, std::size_t blocks)
 {
-    std::size_t first = std::size_t(std::lower_bound(reference.begin(), reference.end(), step_time) - reference.begin());
+    std::size_t first = std::size_t(std::lower_bound(reference.begin(), reference.end(), step) - reference.begin());
     if (first + blocks * agreement_block > error.size())
         throw Error("a step record holds fewer than " + std::to_string(blocks) + " sequence periods after the step");
     std::vector<double> after(error.begin() + long(first), error.begin() + long(first + blocks * agreement_block));
@@ -940,13 +940,22 @@ Agreement model_agreement(const Setting& setting, const Search& search, const Se
     step.frac_before = std::uint16_t(frac);
     step.int_after = integer;
     step.frac_after = std::uint16_t(frac_step);
-    step.step_time = step_time;
-    step.end_time = run_time;
+
+    // The model's first reference edge comes one period after its start, and the run's comes later.
+    // The model runs on the run's time less that difference, so that its step falls at the same place
+    // in the reference period and in the modulator's sequence, and both records are read from there.
+    if (settle.phase.reference.empty())
+        throw Error("the run has no reference edge");
+    double shift = settle.phase.reference.front() - tref;
+    if (shift < 0 || shift >= tref)
+        throw Error("the run's first reference edge at " + fixed(settle.phase.reference.front() * 1e9, 3) + " ns is not in its second period");
+    step.step_time = step_time - shift;
+    step.end_time = run_time - shift;
     model::PhaseErrors modelled = model::frac_step(parameters, step);
 
     std::size_t blocks = std::size_t((run_time - step_time) / tref) / agreement_block - 1;
-    std::vector<double> measured = step_means(settle.phase.reference, settle.phase.error, blocks);
-    std::vector<double> predicted = step_means(modelled.reference, modelled.error, blocks);
+    std::vector<double> measured = step_means(settle.phase.reference, settle.phase.error, step_time, blocks);
+    std::vector<double> predicted = step_means(modelled.reference, modelled.error, step_time - shift, blocks);
     std::ostringstream record;
     for (std::size_t b = 0; b < blocks; ++b)
         record << b << " " << sci(measured[b]) << " " << sci(predicted[b]) << "\n";
