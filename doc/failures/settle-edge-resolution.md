@@ -31,3 +31,19 @@ In each of the three stops the last accepted time point is exactly the XSPICE ev
 ## Fix
 
 The comb's late flank now runs every 200 ps past the end of the hold that follows the latest divider edge of its window: the window's latest edge (1.3 ns after the reference edge in lock, 3.0 ns in the wide windows of the first 1.5 us), plus the 300 ps delay of the clock bridge, plus the hold, plus 0.1 ns. With the 5 ns hold it ends 6.7 ns after each reference edge. Every end of the hold in the judged windows is therefore reached from a time point at most 200 ps before it. The repeat with the 5.37 ns hold is kept.
+
+## Runs with the fix
+
+The lock bench was run at each corner at commit 36d973f. At fast the settling run ran to 10 us on its first attempt, and the bench locked there for the first time. The same deck with the comb of the earlier commit was run by hand at typ and at slow to give the figures before.
+
+| Figure | fast | typ, before | typ | slow, before | slow |
+|---|---|---|---|---|---|
+| 16-cycle span before the step / at the end (ps) | 9.66 / 0.21 | 2.49 / 0.70 | 2.62 / 0.06 | 4.22 / 2.36 | 1.62 / 0.77 |
+| static phase offset (ps) | 286.2 | 256.1 | 256.1 | 147.6 | 148.4 |
+| settle_edge_spread_ps | 0.526 | 0.308 | 0.299 | 0.168 | 0.151 |
+| time points of the settling run | 169395 | 121117 | 160657 | 120556 | 159749 |
+| settling run, CPU minutes | 10.19 | 8.9 | 9.69 | 9.0 | 10.16 |
+| ten-cycle run: wrong counts, charge share | 0, 0.776 | | 0, 0.823 | | 0, 1.007 |
+| locked | 1 | 1 | 1 | 1 | 1 |
+
+The before figures at typ and slow match those of the whole sign-off run, and their CPU minutes are that run's. At typ the divider edges of the two runs differ by at most 2.9 ps (0.6 ps rms). At slow they differ by up to 56 ps (13.7 ps rms), and the 8-cycle means of the step response by up to 49 ps, although each run places its edges within 0.17 ps of its own behavioural phase. The loop's phase itself therefore depends on the time points in the gaps between comb windows at slow.
