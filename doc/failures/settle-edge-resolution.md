@@ -26,7 +26,7 @@ The settling decks of that run were copied and run at fast outside the bench, ea
 | comb's late flank extended to 7.0 ns after each reference edge | 5.37 ns | ran to 10 us, locked, edge spread 0.519 ps |
 | comb's late flank extended to 7.0 ns after each reference edge | 5 ns | ran to 10 us, locked, edge spread 0.523 ps |
 
-In each of the three stops the last accepted time point is exactly the XSPICE event that starts a dac_bridge ramp (the end of the hold, and in the third trial the count end moving), computed from the clk_div crossing in the saved record. That time point was reached by a step of 1.47 to 1.92 ns in the gap between two comb windows, and the next step then failed at every size down to the least step. Most ends of the hold are reached by long steps without trouble (77 of the 112 in the minbreak trial came after a step longer than 0.5 ns), so the stop is rare, and why Newton fails after such an event is not traced. Inside the comb the step before an event is at most 200 ps, and no stop has been seen there.
+In each of the three stops the last accepted time point is exactly the XSPICE event that starts a dac_bridge ramp (the end of the hold, and in the third trial the count end moving), computed from the clk_div crossing in the saved record. That time point was reached by a step of 1.47 to 1.92 ns in the gap between two comb windows, and ngspice stopped on the step after it. Most ends of the hold are reached by long steps without trouble (77 of the 112 in the minbreak trial came after a step longer than 0.5 ns), so the stop is rare, and why the step after such an event fails is not traced (ngspice here has no step trace). Inside the comb the step before an event is at most 200 ps, and no stop has been seen there.
 
 ## Fix
 
@@ -46,4 +46,4 @@ The lock bench was run at each corner at commit 36d973f. At fast the settling ru
 | ten-cycle run: wrong counts, charge share | 0, 0.776 | | 0, 0.823 | | 0, 1.007 |
 | locked | 1 | 1 | 1 | 1 | 1 |
 
-The before figures at typ and slow match those of the whole sign-off run, and their CPU minutes are that run's. At typ the divider edges of the two runs differ by at most 2.9 ps (0.6 ps rms). At slow they differ by up to 56 ps (13.7 ps rms), and the 8-cycle means of the step response by up to 49 ps, although each run places its edges within 0.17 ps of its own behavioural phase. The loop's phase itself therefore depends on the time points in the gaps between comb windows at slow.
+The before figures at typ and slow match those of the whole sign-off run, and their CPU minutes are that run's. At typ the divider edges of the two runs differ by at most 2.9 ps (0.6 ps rms). At slow they differ by up to 56 ps (13.7 ps rms), and the 8-cycle means of the step response by up to 49 ps, although each run places its edges within 0.17 ps of its own behavioural phase. The loop's phase itself therefore depends on the time points at slow. A third run of the slow deck, with the new comb and a 0.25 ns maximum step (177177 time points), differs from each of the two by up to 54 to 56 ps (10 ps rms) in its divider edges, and its step-response means follow those of the earlier comb (227, 578, 511 and 307 ps for the first four, against 233, 575, 510 and 307 with the earlier comb and 232, 555, 461 and 290 with the new one). Neither comb is nearer the denser run in its edges, so the spread is the run's own sensitivity at slow and not a loss of resolution from the comb. It locks in all three (spans 1.93 / 4.28 ps, offset 148.1 ps, edge spread 0.177 ps in the denser run).
