@@ -51,6 +51,10 @@ xlogic clk_div_n clk_div vdrive vss sg13g2_inv_1
 * tap and the shifter's input are held for the transient's operating point: the clock then rests low,
 * as it does right after pll_en rises. The operating point with pll_en low uses no hold.
 .ic v(xpll.ring_out)=0 v(xpll.xbuffer.a)={vdd}
+* At fast, once the vtoi had its power-down switches and the ring its two-unit master, gmin and source
+* stepping found no operating point with the tap held, so the rail is given a starting guess near its
+* running level. It holds nothing.
+.nodeset v(xpll.vrail)=0.8
 
 .control
 * pll_en high, reference stopped
