@@ -85,7 +85,7 @@ Every figure below comes from one whole `signoff run signoff/poptile.toml` in a 
 | bias_supply_rejection | at most 0.05% | 0.043 | 0.035 | 0.067 | bias | schematic | open |
 | force_settle | at most 1 us | 0.510 | 0.634 | 0.409 | filter | schematic | met |
 | temperature_hold | at least 30 mV, slow and fast |  | 77.2 | 123 | temperature | schematic | met |
-| standby_current | at most 820 nA | 44.2 | 637 | 25.9 | standby, run on its own at commit e163a5a (25457, 6111 and 22225 in the whole run) | schematic | met |
+| standby_current | at most 820 nA | 45.7 | 670 | 27.0 | standby, run on its own at commit 59104b0 (25457, 6111 and 22225 in the whole run, before the power-down) | schematic | met |
 
 The rows of the spur bench (ref_spur) and of the OpenROAD flow (route_violations, setup_slack, hold_slack, logic_power) have no bench yet and are open, and so is the goal on total power, which waits for the flow's logic power. The prescaler's own configuration (signoff/prescaler.toml) holds the row prescaler_fmax of the drawn cell, which is open until the layout exists; on the schematic the prescaler divides by 3 and 4 alternately up to 2.40, 1.65 and 3.40 GHz at typ, slow and fast (prescaler bench).
 
