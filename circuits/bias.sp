@@ -67,15 +67,17 @@ xmnfbs fb gns vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 
 * replica ota
 * vrail is sensed on a gate only. The switched capacitor must never see the ring rail.
-xmpot ot gps vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ about 0.9 uA tail, sets the loop bandwidth with xcint, gm/ID 14 at L = 1 um, 0.60 uA/um (tables/gmid_pmos_typ.tsv)
+* The tail is mirrored from the ptat core so that the weak-inversion pair's gm, and with it the
+* loop's crossover, changes less from -40 to 125 C.
+xmpot ot gp vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ about 0.9 uA ptat tail, sets the loop bandwidth with xcint, gm/ID 14 at L = 1 um, 0.60 uA/um (tables/gmid_pmos_typ.tsv)
 xmppa la fa ot vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ weak inversion pair, gm/ID 25 at L = 1 um, 0.096 uA/um (tables/gmid_pmos_typ.tsv)
 xmppb vint fb ot vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ weak inversion pair
 xmnla la la vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ long mirror load
 xmnlb vint la vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ long mirror load
 
 * trim replica
-* xcint is referenced to a copy of the trim device, so vint starts at its working level when the
-* bias comes up and the integrator does not slew from zero.
+* While pll_en is low, xmdint holds vint at vrep, which is near vss with the core off, so the trim
+* device starts from off.
 xmprep vrep gps vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1.1 uA, gm/ID 14 at L = 1 um, 0.63 uA/um (tables/gmid_pmos_typ.tsv)
 xmnrep vrep vrep vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ copy of xmntr
 xmpvs vncs gps vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1.1 uA, gm/ID 14 at L = 1 um, 0.63 uA/um (tables/gmid_pmos_typ.tsv)
@@ -108,8 +110,12 @@ xi5 n2b n2 vdd vss sg13g2_inv_1
 xi6 ph2 n2b vdd vss sg13g2_inv_1
 
 * filtering and decoupling
-xcf x vss cap_cmim w=40.82u l=40.82u  $ 2.5 pF, keeps the x pole above the loop crossover
-xcint vint vrep cap_cmim w=54.16u l=54.16u  $ 4.4 pF integrator
+xcf x vss cap_cmim w=40.82u l=40.82u  $ 2.5 pF, holds the 40 MHz steps on x near 50 mV and puts its pole near 0.44 MHz, where xrz places the zero
+* The integrator goes to vss, the trim device's source. Referenced to vrep, it would carry vrep's
+* slow settling after start-up straight onto vint.
+xcint vint cz cap_cmim w=76.6u l=76.6u  $ 8.8 pF integrator, crossover 0.37 MHz at fast and 0.16 MHz at slow
+xrz cz vss vss rppd w=0.5u l=75u b=0  $ 39 kohm, zero at 0.46 MHz on the pole of x (fref x Csc / Cx), 56 deg margin at fast
+xcp vint vss cap_cmim w=18.26u l=18.26u  $ 0.5 pF, shunts the 40 MHz ripple that xrz lets through, pole near 6 MHz
 xcrep vrep vss cap_cmim w=36.51u l=36.51u  $ 2 pF, vrep settles in about 0.2 us
 xcgps gps vdd cap_cmim w=25.82u l=25.82u  $ 1 pF, decoupling
 xcvncs vncs vss cap_cmim w=25.82u l=25.82u  $ 1 pF, decoupling
@@ -152,6 +158,7 @@ cw_cn cn vss 1f
 cw_vncs vncs vss 2f
 cw_gps gps vss 2f
 cw_vint vint vss 2f
+cw_cz cz vss 2f
 cw_pgsc pgsc vss 3f
 cw_sx sx vss 1f
 cw_x x vss 2f
