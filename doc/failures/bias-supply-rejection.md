@@ -16,4 +16,39 @@ A transient of the bias bench's deck, extended to 24 us with the same sources, s
 | 12 to 13 us | 5.4318 uA | 0.041% | 0.044% |
 | 16 to 24 us | 5.4315 uA | 0.037% | 0.044% |
 
-The fix is a replica loop that settles to well under 0.01% within 8.5 us of the ramp at fast, with more phase margin or a faster dominant pole, without raising icpref's noise. No circuit change has been made or simulated yet, so no attempt is counted against the bound. A first AC loop-gain probe, a voltage source in series with the gate of xmntr, returned a low-frequency gain of only 0.013, which cannot be right for an integrating loop, so that probe is not yet trusted and its crossover and margin figures are not used.
+The fix is a replica loop that settles to well under 0.01% within 8.5 us of the ramp at fast, with more phase margin or a faster dominant pole, without raising icpref's noise. A first AC loop-gain probe, a voltage source in series with the gate of xmntr, returned a low-frequency gain of only 0.013, which cannot be right for an integrating loop, so its crossover and margin figures are not used.
+
+## Replica loop compensated
+
+The loop gain is now read with the loop broken at the gate of xmntr by a 1 GH inductor, which keeps the operating point, and driven through 1 F from an AC source on the gate side, so that the gain is minus v(vint) over v(gate). The switched capacitor is replaced by its equivalent resistance 1/(Csc x fref), from Csc read by an AC run at each corner (183.6 fF typical, 201.8 fF slow, 165.4 fF fast, so 136, 124 and 151 kohm), and its switches and top plate are removed. The gain at 1 kHz reads 38, 36 and 32 dB at fast, typical and slow, the OTA's own finite gain with its pole near 12 kHz. The first probe's 0.013 was not traced further.
+
+On the circuit before the change the crossover sat at 0.71, 0.56 and 0.34 MHz at fast, typical and slow with 21, 30 and 52 deg of phase margin, against the pole of x (fref x Csc over Cx, near 0.44 MHz at every corner, since both are cap_cmim) and the pole of pgsc near 1.6 MHz. A transient of one copy of the bench's quiet half at fast showed why the start is slow: the OTA winds vint up to 0.87 V while x is still near vss, icpref reaches 29 uA, x clips at 1.2 V, and the loop then rings at about 0.57 MHz, losing a factor of about 2.6 in amplitude a period.
+
+The change has four parts. The integrator goes from vrep to vss, 8.8 pF (xcint) in series with 39 kohm of rppd (xrz), whose zero at 0.46 MHz sits on the pole of x, and 0.5 pF (xcp) across both to shunt the 40 MHz steps that the resistor passes. The OTA's tail is mirrored from gp, the ptat core, so that the pair's gm spreads less over temperature, which narrows the ratio of the fast to the slow crossover from 3.0 to 2.4. Referencing the integrator to vrep, as before, was tried with the same zero: vrep settles with the core over several microseconds and that drift reached vint directly, so at fast icpref was still 0.08% low at 8.5 us and at slow the run had not settled by 12 us. A delayed release of the integrator (an rhigh and cap_cmim delay of about 1 us holding vint at vrep and the OTA's tail off) was also tried, and gave icpref within 0.0002% of the same figure 8.5 us after the ramp at fast and no better one at slow (0.23% low against 0.22%), so it was left out. An 80 kohm zero resistor (zero at 0.23 MHz) raised the crossover at fast to 0.51 MHz but added a slow closed-loop pole near the zero, and settled worse at both ends (0.010% low at fast and 0.47% low at slow at 8.5 us).
+
+| Corner | Crossover, before | Margin, before | Crossover, after | Margin, after |
+|---|---|---|---|---|
+| typical | 0.558 MHz | 29.6 deg | 0.278 MHz | 64.5 deg |
+| slow | 0.341 MHz | 52.0 deg | 0.157 MHz | 76.6 deg |
+| fast | 0.714 MHz | 20.8 deg | 0.372 MHz | 56.2 deg |
+
+The bias bench on the netlist of commit 3985305 (schematic) reads the following, against 0.0426%, 0.0353% and 0.0670% at typical, slow and fast on commit 2087d4c. At fast icpref now moves 0.038% and ivtoi, which the loop does not touch, sets the figure.
+
+| Corner | ivtoi | icpref | Row figure |
+|---|---|---|---|
+| typical | 0.0371% | 0.0341% | 0.0371% |
+| slow | 0.0356% | 0.0341% | 0.0356% |
+| fast | 0.0445% | 0.0377% | 0.0445% |
+
+The settling below comes from the same one-copy transient of the bench's quiet half (1 us ramp of vdd and pll_en, the bench's sources, loads and step limit), with each figure a 100 ns mean (four reference cycles) starting the given time after the ramp ends, against the mean of the run's last microsecond (20 us runs, 13 us at fast after the change).
+
+| Corner | icpref at 4 us | at 5 us | at 8.5 us | ivtoi at 4 us | at 5 us | at 8.5 us |
+|---|---|---|---|---|---|---|
+| typical | -4.11% | -0.48% | -0.046% | +2.50% | +1.12% | +0.071% |
+| slow | -7.86% | -4.40% | -0.30% | +3.60% | +1.71% | +0.147% |
+| fast | +0.72% | -0.20% | -0.0048% | +0.91% | +0.33% | +0.0097% |
+| fast, before the change | -3.87% | +2.64% | -0.011% | +0.91% | +0.33% | +0.010% |
+
+At fast icpref is within 0.005% 8.5 us after the ramp and moves 0.003% across the bench's window, against 0.27% in the same transient before the change (whose ringing differs in phase and size from the two-copy bench deck's 0.025%), and the remaining error is of the order of the core's own, which ivtoi shows. The loop cannot correct the core faster than its crossover allows, and at slow the core (gp and gc on 20 pF each) is still 1.7% high 5 us after the ramp, which pulls icpref through xmnnom and the loop's finite gain at 0.1 to 0.2 MHz. Five microseconds after the ramp, the 1% that the sequencer's wait assumes is met at fast, missed by ivtoi at typical (1.12%), and missed by both outputs at slow. At slow icpref is now 4.4% low at 5 us, where a 12 us run of the circuit before the change read 1.6% low against its own last microsecond, which had not quite settled, so the change trades settling at slow for margin at fast. ivtoi comes from the core alone and reads the same before and after.
+
+Output noise of icpref from .noise with the switched capacitor as its equivalent resistance, taken as noiseless, (an estimate, since ngspice has no periodic noise analysis) falls from 4.77 to 3.59 nA rms over 30 kHz to 2 MHz at typical, from 4.20 to 3.57 nA at slow and from 5.26 to 3.60 nA at fast. The peak near the old crossover is gone, while the density from 100 to 300 kHz rises by up to 9% (3.55 to 3.86 pA/rtHz at 300 kHz, typical). The ring bench and the vtoi bench at typical (schematic, the same netlist) read the figures of the results table: range 0.419 to 1.49 GHz, band overlap 54.0%, duty 48.3 to 49.7%, clamp 1.61 GHz and Kv flatness 5.47%.
