@@ -22,7 +22,7 @@ The bench then measures the blocks at the corner (the model bench's measurements
 | slow | 10.6 | -162.2 |
 | fast | 13.2 | -276.1 |
 
-Against the whole transistor deck the model agrees within the 20% of model_agreement at every corner. Its offset is the static phase offset of the transistor loop that the model leaves out (R23).
+Against the whole transistor deck the model agrees within the 20% of model_agreement at every corner. These comparisons were made before the model was run on the run's own time (commit f788121), which moved the settling run's agreement at typ from 10.0 to 3.0%. The whole runs have not been measured again, and their circuits predate the two-unit ring master, the vtoi's power-down and the bias's replica loop change. Its offset is the static phase offset of the transistor loop that the model leaves out (R23).
 
 The runs of the first loop (6 us, FRAC step to 0.650 at 3 us, a decision with a loop model) are in the README of that version: typ locked at commit 6e29d9f in 77.1 CPU minutes, slow missed the step window's rule, and fast had no operating point.
 
