@@ -46,50 +46,50 @@ Jitter and phase noise are estimates from simulated sensitivities and device noi
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/poptile.toml` in a clean clone of commit bcc2110 with ngspice 45 and the kit's corner models: typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). Later commits changed documents, the unit tests' shared header, the filter fault's patch context and the open-item texts, made the loop model pair its divider edges with the measurement library's phase_error (the same rule as its former copy), and moved the oscillator chain's deck lines into one writer that three benches share (the chain and model bench decks it writes were compared with the earlier ones and are the same to the letter, and the model bench at typ, run again on the final commit in a clean clone, gave the whole run's figures); the circuits and the logic are those of that run. Source says whether a figure comes from the schematic (no block is laid out yet) or from the loop model fitted to schematic block runs at the same corner. Rows marked open stand in signoff/pending with their reason.
+Every figure below comes from one whole `signoff run signoff/poptile.toml` in a clean clone of commit 34a32fc with ngspice 45 and the kit's corner models: typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), except where the row says otherwise. The commits after it changed only documents and the open-item list, so the circuits, benches and logic are those of that run. Source says whether a figure comes from the schematic (no block is laid out yet) or from the loop model fitted to schematic block runs at the same corner. Rows marked open stand in signoff/pending with their reason.
 
 | Row | Limit | typ | slow | fast | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
 | range_low | at most 0.55 GHz | 0.419 | 0.342 | 0.508 | ring | schematic | met |
 | range_high | at least 1.0 GHz | 1.49 | 1.21 | 1.76 | ring | schematic | met |
-| band_overlap | at least 15% | 54.0 | 31.9 | 66.3 | ring | schematic | met |
+| band_overlap | at least 15% | 54.0 | 31.7 | 66.2 | ring | schematic | met |
 | search_coverage | 0 misses | 0 | 0 | 0 | model | model | met |
 | division | 0 wrong counts | 0 | 0 | 0 | divider | schematic | met |
 | division_cases | at least 60 cases | 60 | 60 | 60 | divider | schematic | met |
-| bandwidth_low | at least 0.7 MHz | 0.886 | 0.746 | 0.926 | model | model | met |
-| bandwidth_high | at most 1.3 MHz | 0.931 | 0.965 | 0.986 | model | model | met |
+| bandwidth_low | at least 0.7 MHz | 0.888 | 0.741 | 0.925 | model | model | met |
+| bandwidth_high | at most 1.3 MHz | 0.933 | 0.956 | 0.983 | model | model | met |
 | phase_margin | at least 50 deg | 60.1 | 60.5 | 58.4 | model | model | met |
-| hop_in_band | at most 6 us | 3.83 | 4.75 | 3.55 | model | model | met |
-| hop_cross_band | at most 12 us (stretch) | 10.6 | 11.2 | 10.3 | model | model | met (stretch) |
-| jitter | at most 35 ps rms, slow |  | 37.3 |  | model | model, estimated from device noise | open |
-| jitter_stretch | at most 25 ps rms, slow (stretch) |  | 37.3 |  | model | model, estimated from device noise | missed (stretch) |
-| supply_jitter | at most 5 ps pk-pk, slow |  | 5.88 |  | supply | schematic | open |
-| supply_jitter_every_corner | at most 5 ps pk-pk (stretch) | 4.26 | 5.88 | 3.21 | supply | schematic | missed (stretch) |
-| power | at most 50 mW, typ | 1.36 |  |  | lock, ten-cycle run | schematic | met |
+| hop_in_band | at most 6 us | 3.85 | 4.78 | 3.55 | model | model | met |
+| hop_cross_band | at most 12 us (stretch) | 10.5 | 11.2 | 10.3 | model | model | met (stretch) |
+| jitter | at most 35 ps rms, slow |  | 33.2 |  | model | model, estimated from device noise | met |
+| jitter_stretch | at most 25 ps rms, slow (stretch) |  | 33.2 |  | model | model, estimated from device noise | missed (stretch) |
+| supply_jitter | at most 5 ps pk-pk, slow |  | 5.79 |  | supply | schematic | open |
+| supply_jitter_every_corner | at most 5 ps pk-pk (stretch) | 4.08 | 5.79 | 2.98 | supply | schematic | missed (stretch) |
+| power | at most 50 mW, typ | 1.57 |  |  | lock, ten-cycle run | schematic | met |
 | lock_typ | locked at typ | 1 |  |  | lock, both runs | schematic | met |
-| lock_corners | locked at every corner | 1 | 1 | no figure | lock, both runs | schematic | open |
-| model_agreement | at most 20% | 10.0 | 24.7 | no figure | lock, settling run and model | schematic and model | open |
+| lock_corners | locked at every corner | 1 | 1 | 0 | lock, both runs | schematic | open |
+| model_agreement | at most 20% | 4.0 | 10.8 | 6.2 | lock, settling run and model | schematic and model | met |
 | logic_bench | 0 failed checks | 2 |  |  | logic | model | open |
 | logic_cases | at least 8 cases | 17 |  |  | logic | model | met |
 | reset_unknowns | 0 unknown outputs | 0 |  |  | logic | RTL in Icarus | met |
-| loop_gain_product | within 10% of the design product | 0.0 | 9.25 | 1.49 | model | model | met |
-| vtoi_kv_flatness | Kv within 15% of its mean | 5.47 | 9.85 | 8.63 | vtoi | schematic | met |
+| loop_gain_product | within 10% of the design product | 0.17 | 8.48 | 1.70 | model | model | met |
+| vtoi_kv_flatness | Kv within 15% of its mean | 5.45 | 9.34 | 8.57 | vtoi | schematic | met |
 | ring_duty_low | at least 45% | 48.3 | 48.4 | 48.5 | ring | schematic | met |
-| ring_duty_high | at most 55% | 49.7 | 49.8 | 49.5 | ring | schematic | met |
+| ring_duty_high | at most 55% | 49.6 | 49.8 | 49.5 | ring | schematic | met |
 | ring_clamp | at most 1.25 GHz | 1.61 | 1.28 | 1.92 | ring | schematic | open |
 | pump_mismatch | at most 3% | 1.28 | 1.72 | 1.40 | pump | schematic | met |
 | pump_leakage | at most 10 nA | 0.060 | 2.36 | 0.052 | pump | schematic | met |
 | pfd_reset_low | at least 150 ps | 207 | 265 | 172 | pump | schematic | met |
 | pfd_reset_high | at most 300 ps | 207 | 265 | 172 | pump | schematic | met |
 | retime_margin | at least 100 ps | 193 | 243 | 140 | divider | schematic | met |
-| bias_supply_rejection | at most 0.05% | 0.043 | 0.035 | 0.067 | bias | schematic | open |
+| bias_supply_rejection | at most 0.05% | 0.037 | 0.036 | 0.044 | bias | schematic | met |
 | force_settle | at most 1 us | 0.510 | 0.634 | 0.409 | filter | schematic | met |
-| temperature_hold | at least 30 mV, slow and fast |  | 77.2 | 123 | temperature | schematic | met |
-| standby_current | at most 820 nA | 45.7 | 670 | 27.0 | standby, run on its own at commit 59104b0 (25457, 6111 and 22225 in the whole run, before the power-down) | schematic | met |
+| temperature_hold | at least 30 mV, slow and fast |  | 77.0 | 124 | temperature | schematic | met |
+| standby_current | at most 820 nA | 46.8 | 667 | 26.1 | standby | schematic | met |
 
 The rows of the spur bench (ref_spur) and of the OpenROAD flow (route_violations, setup_slack, hold_slack, logic_power) have no bench yet and are open, and so is the goal on total power, which waits for the flow's logic power. The prescaler's own configuration (signoff/prescaler.toml) holds the row prescaler_fmax of the drawn cell, which is open until the layout exists; on the schematic the prescaler divides by 3 and 4 alternately up to 2.40, 1.65 and 3.40 GHz at typ, slow and fast (prescaler bench).
 
-The jitter at slow is 37.3 ps rms against 35 ps: 29.5 ps of it comes from the noise of the ring's current feed (bias and vtoi referred to vctrl), 21.7 ps from the modulator's quantization and 6.6 ps from the ring (model bench at slow, estimated from simulated sensitivities and device noise). The phase noise by source is in doc/plots/phase_noise.png.
+The jitter at slow is 33.2 ps rms against 35 ps: 22.5 ps of it comes from the noise of the ring's current feed (bias and vtoi referred to vctrl), 23.5 ps from the modulator's quantization and 6.4 ps from the ring (model bench at slow, estimated from simulated sensitivities and device noise). The quantization alone is near the 25 ps stretch goal, so that goal is missed. The phase noise by source is in doc/plots/phase_noise.png, drawn from that run's table.
 
 ## Lock run
 
@@ -104,16 +104,16 @@ Locked means that the settling run has no slip, every phase error within 2.5 VCO
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | searched band, pump code from the table | 1, 28 | 0, 24 | 3, 37 |
-| vctrl at 985 MHz (V) | 0.492 | 0.438 | 0.665 |
-| 16-cycle span before the step / at the end (ps) | 2.49 / 0.70 | 4.22 / 2.36 | no figure |
-| static phase offset in the settling run (ps) | 256 | 148 | |
-| ten-cycle run: wrong counts, charge share of Icp x 2.4 ns | 0, 0.82 | 0, 1.01 | |
-| locked | 1 | 1 | no figure |
-| power (mW) | 1.357 | 1.144 | |
-| model_error_pct | 10.0 | 24.7 | |
-| CPU minutes: chain, probe, settling, ten-cycle, model measurements, whole bench | 2.4, 0.9, 8.9, 3.7, 8.2, 24.1 | 2.7, 0.8, 9.0, 3.4, 7.5, 23.4 | |
+| vctrl at 985 MHz (V) | 0.492 | 0.437 | 0.665 |
+| 16-cycle span before the step / at the end (ps) | 10.31 / 0.01 | 2.61 / 0.18 | 22.37 / 0.90 |
+| static phase offset in the settling run (ps) | 264 | 147 | 295 |
+| ten-cycle run: wrong counts, charge share of Icp x 2.4 ns | 0, 0.82 | 0, 1.01 | 0, 0.78 |
+| locked | 1 | 1 | 0 |
+| power (mW) | 1.567 | 1.312 | 1.980 |
+| model_error_pct | 4.0 | 10.8 | 6.2 |
+| CPU minutes: chain, probe, settling, ten-cycle, model measurements, whole bench | 2.2, 0.8, 10.4, 2.8, 7.9, 24.2 | 2.4, 0.9, 10.1, 2.7, 7.1, 23.2 | 2.4, 1.0, 10.6, 3.0, 9.1, 26.2 |
 
-At fast the settling run stops with a time step too small at an XSPICE event of the behavioural divider (doc/failures/settle-edge-resolution.md), so lock_corners and model_agreement are open there. The model misses the transistor loop's static phase offset, which comes from the pump's unequal UP and DN drive (R23), and model_agreement compares each run's step response with its own final value. doc/plots/agreement.png shows both at typ. The whole transistor run stays as `make lock-full CORNER=...`; at commit 50c7ada it locked at typ, slow and fast (115, 107 and 121 CPU minutes of whole deck), and the model agreed with it within 10.2, 10.6 and 13.2% (doc/results/lock-full.md).
+At fast the settling run now runs to its end (its comb of breakpoints reaches past the end of the divider's hold, doc/failures/settle-edge-resolution.md) with no slip and a span of 0.90 ps at the end, but its four 16-cycle means before the FRAC step span 22.37 ps against 20 ps, so lock_corners is open there. The run starts the bias from its operating point together with the loop, and the bias's replica loop, changed for supply rejection, now settles more slowly, so the static offset still drifts when the window is read (doc/failures/settle-bias-start.md). The model runs on the settling run's own time, so that its FRAC step falls at the same point of the reference period. The model misses the transistor loop's static phase offset, which comes from the pump's unequal UP and DN drive (R23), and model_agreement compares each run's step response with its own final value. doc/plots/agreement.png shows both at typ. The whole transistor run stays as `make lock-full CORNER=...`; at commit 50c7ada, with the earlier ring feed, vtoi and bias, it locked at typ, slow and fast (115, 107 and 121 CPU minutes of whole deck), and the model agreed with it within 10.2, 10.6 and 13.2% before the model was set on the run's time (doc/results/lock-full.md).
 
 ## Sign-off and tests
 
@@ -132,7 +132,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make tables` | the gm/ID and inverter-delay tables in tables/, regenerated from ngspice |
 | `make plots`, `make phase-noise-plot` | the plots in doc/plots/ |
 
-The whole CI run (`.ci/run` in a clean clone of commit bcc2110 with an empty HOME) took 54 minutes on 8 cores, of which 44 minutes were the spec check, while three whole transistor lock runs shared the machine for its first 40 minutes. That is over the 30 minutes aimed at. Its verdict was SIGNOFF FAIL on the faults check alone: the filter fault's patch no longer applied after the filter's capacitors changed, and its context has been renewed since. Every missed row of that run stands in signoff/pending, and the prescaler configuration ended SIGNOFF OPEN. The renewed fault was then run on its own (the model bench with the patch at every corner): the least bandwidth fell to 0.61, 0.51 and 0.66 MHz at typ, slow and fast, below the 0.7 MHz limit. The faults check of that partial run was stopped before it finished, so the renewed fault has not been judged by a whole run yet. The logic fault is now judged by its own case of the logic bench run as a test (`make logic-case CASE=reference_stopped`), which passes on a clean copy and misses in the patched one, because the whole bench also counts the R25 case; no whole run has judged that entry yet. The longest benches a corner are the lock bench (23 to 24 CPU minutes), the temperature bench (12 to 15 CPU minutes at slow and fast) and the model bench (11 to 14 CPU minutes); the filter fault reruns the model bench at every corner.
+The whole CI run (`.ci/run` in a clean clone of commit 34a32fc with an empty HOME) took 60 minutes on 8 cores, over the 30 minutes aimed at: 38 minutes for the spec check, 12 for the faults check and 6 for the prescaler configuration. Both faults were caught: the filter fault (the model bench at every corner with the filter resistor halved) and the logic fault (`make logic-case CASE=reference_stopped` on the patched copy). Its verdict was SIGNOFF FAIL on two rows of the open-item list: lock_corners, met at fast by a lock bench run before the bias's replica loop changed and missed in this run, and model_agreement, met at every corner in this run; the list has been corrected since. The longest benches a corner are the lock bench (23 to 26 CPU minutes), the temperature bench and the model bench; the filter fault reruns the model bench at every corner.
 
 Other tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (the MASH runs inside ngspice through d_cosim), Verilator 5 (the logic inside the loop model), Yosys for a synthesis check of the logic, g++ 12, gnuplot for the plots, and the IHP SG13G2 PDK under PDK_ROOT. tools/setup.sh installs what is missing from Debian's packages.
 
