@@ -52,3 +52,5 @@ The settling below comes from the same one-copy transient of the bench's quiet h
 At fast icpref is within 0.005% 8.5 us after the ramp and moves 0.003% across the bench's window, against 0.27% in the same transient before the change (whose ringing differs in phase and size from the two-copy bench deck's 0.025%), and the remaining error is of the order of the core's own, which ivtoi shows. The loop cannot correct the core faster than its crossover allows, and at slow the core (gp and gc on 20 pF each) is still 1.7% high 5 us after the ramp, which pulls icpref through xmnnom and the loop's finite gain at 0.1 to 0.2 MHz. Five microseconds after the ramp, the 1% that the sequencer's wait assumes is met at fast, missed by ivtoi at typical (1.12%), and missed by both outputs at slow. At slow icpref is now 4.4% low at 5 us, where a 12 us run of the circuit before the change read 1.6% low against its own last microsecond, which had not quite settled, so the change trades settling at slow for margin at fast. ivtoi comes from the core alone and reads the same before and after.
 
 Output noise of icpref from .noise with the switched capacitor as its equivalent resistance, taken as noiseless, (an estimate, since ngspice has no periodic noise analysis) falls from 4.77 to 3.59 nA rms over 30 kHz to 2 MHz at typical, from 4.20 to 3.57 nA at slow and from 5.26 to 3.60 nA at fast. The peak near the old crossover is gone, while the density from 100 to 300 kHz rises by up to 9% (3.55 to 3.86 pA/rtHz at 300 kHz, typical). The ring bench and the vtoi bench at typical (schematic, the same netlist) read the figures of the results table: range 0.419 to 1.49 GHz, band overlap 54.0%, duty 48.3 to 49.7%, clamp 1.61 GHz and Kv flatness 5.47%.
+
+The slower start from the operating point also reaches the lock bench's settling run, which starts the bias together with the loop: at fast its phase offset still drifts when the window before the FRAC step is read (Settling run started with the bias).
