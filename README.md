@@ -132,7 +132,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make tables` | the gm/ID and inverter-delay tables in tables/, regenerated from ngspice |
 | `make plots`, `make phase-noise-plot` | the plots in doc/plots/ |
 
-The whole CI run (`.ci/run` in a clean clone of commit 34a32fc with an empty HOME) took 60 minutes on 8 cores, over the 30 minutes aimed at: 38 minutes for the spec check, 12 for the faults check and 6 for the prescaler configuration. Both faults were caught: the filter fault (the model bench at every corner with the filter resistor halved) and the logic fault (`make logic-case CASE=reference_stopped` on the patched copy). Its verdict was SIGNOFF FAIL on two rows of the open-item list: lock_corners, met at fast by a lock bench run before the bias's replica loop changed and missed in this run, and model_agreement, met at every corner in this run; the list has been corrected since. The longest benches a corner are the lock bench (23 to 26 CPU minutes), the temperature bench and the model bench; the filter fault reruns the model bench at every corner.
+The whole CI run (`.ci/run` in a clean clone of commit 34a32fc with an empty HOME) took 60 minutes on 8 cores, over the 30 minutes aimed at: 38 minutes for the spec check, 12 for the faults check and 6 for the prescaler configuration. Both faults were caught: the filter fault (the model bench at every corner with the filter resistor halved) and the logic fault (`make logic-case CASE=reference_stopped` on the patched copy). Its verdict was SIGNOFF FAIL on two rows of the open-item list: lock_corners, met at fast by a lock bench run before the bias's replica loop changed and missed in this run, and model_agreement, met at every corner in this run; the list was corrected at commit a9e6855, whose whole CI run in a clean clone ended SIGNOFF OPEN for both configurations and passed in 62 minutes with the same figures and both faults caught. The longest benches a corner are the lock bench (23 to 26 CPU minutes), the temperature bench and the model bench; the filter fault reruns the model bench at every corner.
 
 Other tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (the MASH runs inside ngspice through d_cosim), Verilator 5 (the logic inside the loop model), Yosys for a synthesis check of the logic, g++ 12, gnuplot for the plots, and the IHP SG13G2 PDK under PDK_ROOT. tools/setup.sh installs what is missing from Debian's packages.
 
