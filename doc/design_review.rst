@@ -103,7 +103,7 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - serious
      - The whole transistor lock run takes 70 to 77 CPU minutes a corner, so one CI run took about 90 minutes on 8 cores.
      - Two runs at each corner: a settling run with bias, PFD, pump and filter on transistors and a phase-domain oscillator and divider fitted in the same bench, and ten reference cycles of the whole deck started in lock. The whole run stays as make lock-full.
-     - Rows lock_typ and lock_corners. The whole run at each corner is recorded in doc/results/lock-full.md. The bench takes about 22 CPU minutes a corner against the 15 aimed at (pending as lock_cpu).
+     - Rows lock_typ and lock_corners in the whole sign-off run of commit 34a32fc (schematic): locked at typ and slow; at fast the settling run reaches its end but spans 22.37 ps before the step against 20 ps, because it starts the bias together with the loop (pending, doc/failures/settle-bias-start.md). The whole run at each corner is recorded in doc/results/lock-full.md. The bench takes 23 to 26 CPU minutes a corner against the 15 aimed at (pending as lock_cpu).
    * - R19
      - serious
      - The lock decision subtracted a loop model built from typical values, so at slow it judged the model, and 8-cycle means move in perfect lock at FRAC 0.625.
@@ -113,7 +113,7 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - serious
      - TSPC flop outputs float while the clock is low and the level shifter sits at its trip point, so the whole deck had no operating point at fast and would draw crowbar current with pll_en low.
      - A keeper on every TSPC flop output, active while the clock is low, and a level shifter whose input is held at vdd while pll_en is low.
-     - Divider bench from its operating point at every corner. Standby bench: the whole deck's operating point with pll_en low and high at every corner, and the row standby_current, which misses (the vtoi's bias floats, pending). A clock stopped high or mid-rail is still undefined (pending as tspc_clock_high).
+     - Divider bench from its operating point at every corner. Standby bench: the whole deck's operating point with pll_en low and high at every corner, and the row standby_current, met at 46.8, 667 and 26.1 nA at typ, slow and fast in the whole sign-off run of commit 34a32fc (schematic) after the vtoi and the pump were given a power-down from pll_en. A clock stopped high or mid-rail is still undefined (pending as tspc_clock_high).
    * - R21
      - serious
      - Supply jitter 10.4 ps at slow, with the ring's rail source out of saturation.
@@ -163,4 +163,4 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - moderate
      - The ring's current is 12 to 19% high 2 us after pll_en, when the first plan started the search (doc/failures/feed-start-up.md).
      - The sequencer waits 5 us for the bias.
-     - Scratch transient of bias and vtoi only; no bench starts the loop from pll_en on transistors yet (pending as bias_start_up).
+     - Scratch transients of bias and vtoi only: after the bias's replica loop change, ivtoi is 1.1% high at typ and 1.7% at slow 5 us after pll_en, and icpref 4.4% low at slow; no bench starts the loop from pll_en on transistors yet (pending as bias_start_up).

@@ -25,3 +25,5 @@ Before is commit 2087d4c and after is commit e163a5a, each bench run on its own 
 Start-up from pll_en is not slowed. In a scratch transient of the vtoi deck at typical with vctrl at 0.6 V and pll_en rising at 1 us through two kit inverters, ictl was 3.51% above its final value at 5 us and 1.50% at 6 us both before and after, because the bias's own settling sets the pace, and with pll_en low ictl fell from 4.9 nA to 1.3 nA.
 
 Of the 637 nA left at slow, a scratch copy with an ammeter in each block (647 nA in all against the bench's 637 nA, so the ammeters move the operating point slightly) puts 332 nA in the pump, 117 nA in the bias, 102 nA in the ring, 34 nA in the counters, 33 nA in the vtoi and 30 nA in the rest, every device off. The pump's share is the leakage of its wide mirrors and follower at 125 C with their gates held off (xnf alone leaks 88 nA).
+
+Once the power-down and the two-unit ring master were in the same netlist, the standby bench's transient operating point with pll_en high failed at fast (time step too small after gmin and source stepping), although each change alone had converged. A .nodeset of 0.8 V on the ring rail lets Newton find it. It forces no node, and the supply current it gives at fast (1131.7 uA) is the one the two-unit master alone gave.
