@@ -145,6 +145,22 @@ int main(int argc, char** argv)
     throws("wrdata ragged row", [&] { read_wrdata(cases + "/wrdata_ragged.txt"); });
     throws("wrdata time backwards", [&] { read_wrdata(cases + "/wrdata_backwards.txt"); });
 
+    // ascii raw files
+    guarded("raw two points", [&] {
+        Raw raw = read_raw(cases + "/raw_two.txt");
+        check("raw names", raw.names.size() == 3 && raw.names[1] == "v(xbias.gp)" && raw.names[2] == "i(vicpref)");
+        check("raw point count", raw.points.size() == 2);
+        near("raw time", raw.points[1][raw.index("time")], 4.5e-7, 1e-20);
+        near("raw first point", raw.points[0][raw.index("v(xbias.gp)")], 0.843649, 1e-12);
+        near("raw signed current", raw.points[1][raw.index("i(vicpref)")], -5.02468e-6, 1e-18);
+    });
+    throws("raw missing variable", [&] { read_raw(cases + "/raw_two.txt").index("v(gp)"); });
+    throws("raw missing file", [&] { read_raw(cases + "/absent.raw"); });
+    throws("raw fewer points than its header", [&] { read_raw(cases + "/raw_short.txt"); });
+    throws("raw garbled value", [&] { read_raw(cases + "/raw_garbled.txt"); });
+    throws("raw points out of order", [&] { read_raw(cases + "/raw_order.txt"); });
+    throws("raw wrdata file", [&] { read_raw(cases + "/wrdata_two.txt"); });
+
     // crossings, slow rise and fast fall
     guarded("crossings", [] {
         Trace ramp = pwl({0, 4e-9, 5e-9, 10e-9}, {0, 1, 0, 0});

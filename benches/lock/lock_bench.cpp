@@ -79,6 +79,13 @@ const std::vector<double> hold_times{5e-9, 5.37e-9};
 constexpr double edge_spread_limit = 2e-12;
 constexpr double comb_wide_time = 1.5e-6;
 
+// bias start: the reference runs 360 periods, and the run ends 2 ns after a falling edge, with
+// its state sampled every 18 periods
+constexpr double bias_start_time = 9e-6;
+constexpr double bias_start_delay = 10.5e-9;
+constexpr int bias_start_samples = 20;
+constexpr double bias_start_drift_limit = 1e-3;
+
 // model agreement, in sequence periods at FRAC 0.75
 constexpr std::size_t agreement_block = 8;
 constexpr std::size_t agreement_final_blocks = 4;
@@ -377,6 +384,110 @@ std::string enable_before(double time)
     return "vcp_en cp_en_level 0 pwl(0 0 " + sci(time) + " 0 " + sci(time + 0.1e-9) + " {vdd})\nrcp_en cp_en_level cp_en 1k\n";
 }
 
+// the ring rail against vctrl, a straight line through the chain's points; the rail is sensed on a gate only
+std::pair<double, double> rail_line(const Search& search)
+{
+    double n = double(search.points.size()), sx = 0, sy = 0, sxx = 0, sxy = 0;
+    for (std::size_t i = 0; i < search.points.size(); ++i) {
+        sx += search.points[i];
+        sy += search.rails[i];
+        sxx += search.points[i] * search.points[i];
+        sxy += search.points[i] * search.rails[i];
+    }
+    double slope = (n * sxy - sx * sy) / (n * sxx - sx * sx);
+    return {(sy - slope * sx) / n, slope};
+}
+
+// The bias and the pump as the sequencer leaves them when cp_en rises: 9 us with the reference
+// running, the pump idle at its code and vctrl held. From its operating point with the clock at
+// rest the switched-capacitor bias takes about 5 us to reach its running state, so every loop run
+// starts from the state this run ends in.
+struct BiasStart {
+    std::vector<std::pair<std::string, double>> nodes;
+    double icpref;
+    double drift;
+    double cpu;
+};
+
+BiasStart run_bias_start(const Setting& setting, const Search& search)
+{
+    auto [rail_offset, rail_slope] = rail_line(search);
+    std::ostringstream deck;
+    deck << "poptile bias and pump before the loop closes, at the " << setting.corner << " corner, pump code " << search.icp_code << "\n"
+         << includes(setting, false) << "\n"
+         << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
+         << bench::reference_source(bias_start_delay, fref) << "\n"
+         << held("pll_en", true) << held("cp_en", true) << code("icp", search.icp_code, 7) << "\n"
+         << "* the pfd in reset\n"
+         << held("up", false) << held("upb", true) << held("dn", false) << held("dnb", true) << "\n"
+         << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref_bias bias\n"
+         << "vicpref icpref_bias icpref 0\n"
+         << "xcp vdd 0 up upb dn dnb cp_en icpref icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl pll_en cp\n"
+         << "vvctrl vctrl 0 " << fixed(search.vctrl, 5) << "\n"
+         << "vrail rail_source 0 " << sci(rail_offset + rail_slope * search.vctrl) << "\nrrail rail_source vrail 1k\n"
+         << "* the vtoi's input diode and the gates that share it\n"
+         << "xvtoi_input ivtoi ivtoi 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n"
+         << "xvtoi_gates 0 ivtoi 0 0 sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u\n\n"
+         << "* wire loads of the top level\n"
+         << "cw_icpref icpref 0 40f\ncw_ivtoi ivtoi 0 10f\ncw_vrail_sense vrail 0 5f\ncw_ref_clk ref_clk 0 20f\n\n"
+         << ".options method=trap\n"
+         << ".control\n"
+         << "tran " << sci(bias_start_time / bias_start_samples) << " " << sci(bias_start_time) << " 0 1n\n"
+         << "linearize\n"
+         << "set filetype=ascii\n"
+         << "write bias_start.raw\n"
+         << ".endc\n.end\n";
+    write_text(setting.dir + "/bias_start.sp", deck.str());
+
+    BiasStart start{};
+    start.cpu = run_ngspice(setting, "bias_start");
+    measure::Raw raw = measure::read_raw(setting.dir + "/bias_start.raw");
+    if (raw.points.size() != std::size_t(bias_start_samples + 1))
+        throw Error("the bias start run holds " + std::to_string(raw.points.size()) + " points, not " + std::to_string(bias_start_samples + 1));
+    const std::vector<double>&last = raw.points.back(), &before = raw.points[raw.points.size() - 2];
+    if (std::fabs(last[raw.index("time")] - bias_start_time) > 1e-12)
+        throw Error("the bias start run ends at " + fixed(last[raw.index("time")] * 1e6, 4) + " us");
+
+    // ngspice's sign: into the meter's plus node, which the bias drives
+    std::size_t meter = raw.index("i(vicpref)");
+    start.icpref = last[meter];
+    start.drift = (before[meter] - last[meter]) / last[meter];
+    if (!(start.icpref > 0))
+        throw Error("the bias gives the pump no current");
+    if (std::fabs(start.drift) > bias_start_drift_limit)
+        throw Error("icpref still moves " + fixed(start.drift * 1e6, 0) + " ppm in the last 18 reference periods of the bias start run");
+
+    // circuit nodes of the bias and the pump, and the nets they drive; devices' internal nodes are named with #
+    for (std::size_t k = 0; k < raw.names.size(); ++k) {
+        const std::string& name = raw.names[k];
+        if (name.size() < 4 || name.rfind("v(", 0) != 0 || name.find('#') != std::string::npos)
+            continue;
+        std::string node = name.substr(2, name.size() - 3);
+        if (node.rfind("xbias.", 0) == 0 || node.rfind("xcp.", 0) == 0 || node == "icpref" || node == "ivtoi")
+            start.nodes.push_back({node, last[k]});
+    }
+    if (start.nodes.size() < 50)
+        throw Error("the bias start run names only " + std::to_string(start.nodes.size()) + " nodes of the bias and the pump");
+    return start;
+}
+
+// the bias start's final state as initial conditions, with the nets' names prefixed for the top subcircuit
+std::string bias_state(const BiasStart& start, const std::string& prefix)
+{
+    std::ostringstream text;
+    text << "* bias and pump in their running state, from the bias start run\n.ic";
+    int column = 0;
+    for (const auto& [node, value] : start.nodes) {
+        if (column == 4) {
+            text << "\n+";
+            column = 0;
+        }
+        text << " v(" << prefix << node << ")=" << sci(value);
+        ++column;
+    }
+    return text.str() + "\n";
+}
+
 struct WholeDeck {
     std::string name;
     std::string title;
@@ -387,6 +498,7 @@ struct WholeDeck {
     double end = 0;
     std::string saves;
     std::string written;
+    std::string bias;
 };
 
 void write_whole_deck(const Setting& setting, const Search& search, const WholeDeck& run)
@@ -410,7 +522,8 @@ void write_whole_deck(const Setting& setting, const Search& search, const WholeD
          << "* because the counters' TSPC flops leave their outputs floating while their clock is low and at\n"
          << "* the fast corner the deck then has no operating point. The probe and the ten-cycle run start alike.\n"
          << ".ic v(xpll.xfilter.c1)=" << fixed(search.vctrl, 5) << " v(xpll.vctrl)=" << fixed(search.vctrl, 5)
-         << " v(xpll.ring_out)=0 v(xpll.pout)={vdd}\n\n"
+         << " v(xpll.ring_out)=0 v(xpll.pout)={vdd}\n"
+         << run.bias << "\n"
          << ".control\n"
          << "save " << run.saves << "\n"
          << "tran 20p " << sci(run.end) << " 0 " << sci(1 / target / 50) << "\n"
@@ -437,7 +550,7 @@ struct Probe {
     double cpu;
 };
 
-Probe run_probe(const Setting& setting, const Search& search)
+Probe run_probe(const Setting& setting, const Search& search, const BiasStart& bias)
 {
     const double reference_start = 5e-9;
     WholeDeck run;
@@ -448,6 +561,7 @@ Probe run_probe(const Setting& setting, const Search& search)
     run.end = probe_time;
     run.saves = "v(ref_clk) v(clk_div) v(xpll.clk_pre)";
     run.written = "wrdata probe.txt v(ref_clk) v(clk_div) v(xpll.clk_pre)\n";
+    run.bias = bias_state(bias, "xpll.");
     write_whole_deck(setting, search, run);
 
     Probe probe{};
@@ -538,19 +652,11 @@ std::string comb(double first, double until, double hold_time)
 
 Settle measure_settle(const std::string& dir, double vdd);
 
-void write_settle(const Setting& setting, const Search& search, const Probe& probe, double hold_time, double& start_vctrl)
+void write_settle(const Setting& setting, const Search& search, const Probe& probe, const BiasStart& bias, double hold_time,
+                  double& start_vctrl)
 {
     Spline tuning(search.points, search.frequencies);
-
-    // the rail is sensed on a gate only, so a straight line fitted to the chain's points serves
-    double n = double(search.points.size()), sx = 0, sy = 0, sxx = 0, sxy = 0;
-    for (std::size_t i = 0; i < search.points.size(); ++i) {
-        sx += search.points[i];
-        sy += search.rails[i];
-        sxx += search.points[i] * search.points[i];
-        sxy += search.points[i] * search.rails[i];
-    }
-    double rail_slope = (n * sxy - sx * sy) / (n * sxx - sx * sx), rail_offset = (sy - rail_slope * sx) / n;
+    auto [rail_offset, rail_slope] = rail_line(search);
     double low = window_edge, high = setting.vdd - window_edge;
     start_vctrl = tuning.solve(nmean_before * fref, low, high);
     double f0 = nmean_before * fref, f1 = nmean_after * fref;
@@ -621,7 +727,8 @@ void write_settle(const Setting& setting, const Search& search, const Probe& pro
          << "* reference edge is resolved by the time step. It drives nothing but its own load.\n"
          << comb(first_reference, run_time, hold_time) << "\n"
          << ".options method=trap xtrtol=7\n"
-         << ".ic v(xfilter.c1)=" << fixed(start_vctrl, 6) << " v(vctrl)=" << fixed(start_vctrl, 6) << " v(deviation)=0\n\n"
+         << ".ic v(xfilter.c1)=" << fixed(start_vctrl, 6) << " v(vctrl)=" << fixed(start_vctrl, 6) << " v(deviation)=0\n"
+         << bias_state(bias, "") << "\n"
          << ".control\n"
          << "save v(ref_clk) v(clk_div) v(past) v(n0) v(n1) v(n2) v(n3) v(n4) v(vctrl)\n"
          << "tran 20p " << sci(run_time) << " 0 2n\n"
@@ -631,7 +738,7 @@ void write_settle(const Setting& setting, const Search& search, const Probe& pro
     write_text(setting.dir + "/settle.sp", deck.str());
 }
 
-Settle run_settle(const Setting& setting, const Search& search, const Probe& probe)
+Settle run_settle(const Setting& setting, const Search& search, const Probe& probe, const BiasStart& bias)
 {
     double start_vctrl = 0, cpu = 0;
     link_compiled(setting, "mash_phase.vvp");
@@ -640,7 +747,7 @@ Settle run_settle(const Setting& setting, const Search& search, const Probe& pro
     // too small, which has been seen once in a whole run. The run is then repeated once with
     // another hold time, which moves every event that the hold makes.
     for (std::size_t attempt = 0;; ++attempt) {
-        write_settle(setting, search, probe, hold_times[attempt], start_vctrl);
+        write_settle(setting, search, probe, bias, hold_times[attempt], start_vctrl);
         try {
             cpu += run_ngspice(setting, "settle");
             break;
@@ -766,7 +873,7 @@ TenPlan plan_ten_cycles(double first_edge, double offset)
 
 TenCycles measure_ten_cycles(const std::string& dir, double vdd, int icp_code, const TenPlan& plan);
 
-TenCycles run_ten_cycles(const Setting& setting, const Search& search, const Probe& probe, double offset)
+TenCycles run_ten_cycles(const Setting& setting, const Search& search, const Probe& probe, const BiasStart& bias, double offset)
 {
     TenPlan plan = plan_ten_cycles(probe.first_edge, offset);
     double end = plan.end;
@@ -783,6 +890,7 @@ TenCycles run_ten_cycles(const Setting& setting, const Search& search, const Pro
     run.written = "let ratio = (v(n0) + 2 * v(n1) + 4 * v(n2) + 8 * v(n3) + 16 * v(n4)) / v(vdd)\n"
                   "let ifilter = " + filter_current() + "\n"
                   "wrdata tran10.txt v(ref_clk) v(clk_div) v(xpll.clk_pre) ratio ifilter v(vdd) i(vsupply)\n";
+    run.bias = bias_state(bias, "xpll.");
     write_whole_deck(setting, search, run);
 
     double cpu = run_ngspice(setting, "tran10");
@@ -989,7 +1097,7 @@ Full measure_full(const std::string& dir, double vdd)
     return full;
 }
 
-Full run_full(const Setting& setting, const Search& search, const Probe& probe)
+Full run_full(const Setting& setting, const Search& search, const Probe& probe, const BiasStart& bias)
 {
     // as the settling run: the pump and modulator released before the probe's divider edge, and
     // the reference 2 ns behind it
@@ -1004,6 +1112,7 @@ Full run_full(const Setting& setting, const Search& search, const Probe& probe)
     run.end = run_time;
     run.saves = "v(ref_clk) v(clk_div) v(vdd) i(vsupply)";
     run.written = "wrdata full.txt v(ref_clk) v(clk_div) v(vdd) i(vsupply)\n";
+    run.bias = bias_state(bias, "xpll.");
     write_whole_deck(setting, search, run);
 
     double cpu = run_ngspice(setting, "full");
@@ -1152,8 +1261,16 @@ int main(int argc, char** argv)
         print("chain_cpu_minutes", chain.cpu_seconds() / 60, 2);
         double cpu = chain.cpu_seconds();
 
+        BiasStart bias = run_bias_start(setting, search);
+        note("bias start: icpref " + fixed(bias.icpref * 1e6, 4) + " uA, moving " + fixed(bias.drift * 1e6, 1)
+             + " ppm in its last 18 reference periods; " + std::to_string(bias.nodes.size()) + " nodes carried into the loop runs");
+        print("bias_start_icpref_ua", bias.icpref * 1e6, 4);
+        print("bias_start_drift_ppm", bias.drift * 1e6, 1);
+        print("bias_start_cpu_minutes", bias.cpu / 60, 2);
+        cpu += bias.cpu;
+
         link_compiled(setting, "mash_cosim.vvp");
-        Probe probe = run_probe(setting, search);
+        Probe probe = run_probe(setting, search, bias);
         note("first divider edge at " + fixed(probe.first_edge * 1e9, 4) + " ns, " + fixed(probe.divider_delay * 1e12, 1)
              + " ps after its ring edge, rising in " + fixed(probe.rise * 1e12, 1) + " ps; reference path " + fixed(probe.reference_delay * 1e12, 1)
              + " ps");
@@ -1162,7 +1279,7 @@ int main(int argc, char** argv)
         cpu += probe.cpu;
 
         if (full) {
-            Full result = run_full(setting, search, probe);
+            Full result = run_full(setting, search, probe, bias);
             print_window("full", result.lock);
             print("full_cpu_minutes", result.cpu / 60, 2);
             print("locked", result.lock.locked ? 1 : 0, 0);
@@ -1178,7 +1295,7 @@ int main(int argc, char** argv)
             return 0;
         }
 
-        Settle settle = run_settle(setting, search, probe);
+        Settle settle = run_settle(setting, search, probe, bias);
         record(setting.dir, {{"vdd", setting.vdd},
                              {"band", search.band},
                              {"icp_code", search.icp_code},
@@ -1189,7 +1306,7 @@ int main(int argc, char** argv)
         print("settle_cpu_minutes", settle.cpu / 60, 2);
         cpu += settle.cpu;
 
-        TenCycles ten = run_ten_cycles(setting, search, probe, settle.offset);
+        TenCycles ten = run_ten_cycles(setting, search, probe, bias, settle.offset);
         bool ten_holds = print_ten_cycles(ten);
         print("tran10_cpu_minutes", ten.cpu / 60, 2);
         cpu += ten.cpu;

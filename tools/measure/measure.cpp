@@ -96,6 +96,88 @@ std::vector<Trace> read_wrdata(const std::string& path)
     return traces;
 }
 
+std::size_t Raw::index(const std::string& name) const
+{
+    auto found = std::find(names.begin(), names.end(), name);
+    if (found == names.end())
+        throw Error("raw file: no variable " + name);
+    return std::size_t(found - names.begin());
+}
+
+Raw read_raw(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw Error(path + ": cannot open");
+
+    // header lines up to the variable list
+    Raw raw;
+    std::string text;
+    int line = 0;
+    long variables = -1, points = -1;
+    auto count = [&](const std::string& field) {
+        std::string value = text.substr(text.find(':') + 1);
+        long number = long(parse_field(value.substr(value.find_first_not_of(" \t")), path, line));
+        if (number < 1)
+            throw Error(path + ":" + std::to_string(line) + ": " + field + " is " + std::to_string(number));
+        return number;
+    };
+    while (std::getline(file, text)) {
+        ++line;
+        if (text.rfind("Flags:", 0) == 0 && text.find("real") == std::string::npos)
+            throw Error(path + ":" + std::to_string(line) + ": only real ascii data is read");
+        if (text.rfind("No. Variables:", 0) == 0)
+            variables = count("the variable count");
+        else if (text.rfind("No. Points:", 0) == 0)
+            points = count("the point count");
+        else if (text == "Variables:")
+            break;
+        else if (text.rfind("Binary:", 0) == 0)
+            throw Error(path + ": a binary raw file");
+    }
+    if (variables < 0 || points < 0)
+        throw Error(path + ": no variable list or point count");
+
+    for (long k = 0; k < variables; ++k) {
+        if (!std::getline(file, text))
+            throw Error(path + ": the variable list ends early");
+        ++line;
+        std::istringstream words(text);
+        long number = -1;
+        std::string name, type;
+        if (!(words >> number >> name >> type) || number != k)
+            throw Error(path + ":" + std::to_string(line) + ": not variable " + std::to_string(k));
+        raw.names.push_back(name);
+    }
+    if (!std::getline(file, text) || text != "Values:")
+        throw Error(path + ": no Values: line after the variables");
+    ++line;
+
+    // each point is its index and the first value, then one value a line
+    std::vector<double> values;
+    while (std::getline(file, text)) {
+        ++line;
+        std::istringstream words(text);
+        std::vector<std::string> fields;
+        std::string field;
+        while (words >> field)
+            fields.push_back(field);
+        if (fields.empty())
+            continue;
+        bool first = values.size() % std::size_t(variables) == 0;
+        if (fields.size() != (first ? 2u : 1u))
+            throw Error(path + ":" + std::to_string(line) + ": " + std::to_string(fields.size()) + " fields");
+        if (first && parse_field(fields[0], path, line) != double(values.size() / std::size_t(variables)))
+            throw Error(path + ":" + std::to_string(line) + ": point " + fields[0] + " out of order");
+        values.push_back(parse_field(fields.back(), path, line));
+    }
+    if (values.size() != std::size_t(variables * points))
+        throw Error(path + ": " + std::to_string(values.size()) + " values, expected " + std::to_string(variables * points));
+    for (long p = 0; p < points; ++p)
+        raw.points.emplace_back(values.begin() + p * variables, values.begin() + (p + 1) * variables);
+    return raw;
+}
+
 std::vector<double> crossings(const Trace& trace, double threshold, Edge edge)
 {
     std::vector<double> times;

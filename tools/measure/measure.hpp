@@ -20,6 +20,16 @@ struct Trace {
 // ngspice wrdata ascii, one time and value column pair a vector
 std::vector<Trace> read_wrdata(const std::string& path);
 
+// one plot of an ngspice ascii raw file, its variables named as written there (v(node), i(source))
+struct Raw {
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> points;
+
+    std::size_t index(const std::string& name) const;
+};
+
+Raw read_raw(const std::string& path);
+
 enum class Edge { rising, falling };
 
 std::vector<double> crossings(const Trace& trace, double threshold, Edge edge);
