@@ -28,6 +28,14 @@ void throws(const std::string& name, const std::function<void()>& action)
     unit::throws_as<Error>(name, action);
 }
 
+std::string replace_first(std::string text, const std::string& from, const std::string& to)
+{
+    auto at = text.find(from);
+    if (at == std::string::npos)
+        throw std::logic_error("test text lacks " + from);
+    return text.replace(at, from.size(), to);
+}
+
 Parameters parse(const std::string& text)
 {
     std::istringstream stream(text);
@@ -96,6 +104,31 @@ void parameter_file()
         near("no rails, no scale", pump_scale(parse(text), 3, 0.6), 1.0, 0);
         near("operating point carries the scale", operating_point(p, 2, 40, 24, 0.6).icp, 30e-6 * 0.78 / 0.75, 1e-12);
     });
+    // a swept charge at band 2, code 40, 0.6 V: 30 uA a ns of lag with 6 fC more at zero lag
+    std::string swept = "pump_charge 2 40 0.6 -3e-9 -8.4e-14 -2e-9 -5.4e-14 -1e-9 -2.4e-14 0 6e-15 1e-9 3.6e-14 2e-9 6.6e-14 3e-9 9.6e-14\n";
+    guarded("swept charge", [&] {
+        Parameters p = parse(text + swept);
+        check("swept charge code and points", p.charge_code == 40 && p.pump_charge.size() == 7);
+        near("swept charge at a swept lag", cycle_charge(p, 40, 2, 0.6, 1e-9), 36e-15, 1e-22);
+        near("swept charge between lags", cycle_charge(p, 40, 2, 0.6, -0.5e-9), -9e-15, 1e-22);
+        near("swept charge beyond the last lag", cycle_charge(p, 40, 2, 0.6, 5e-9), 156e-15, 1e-21);
+        near("swept charge at half the code's current", cycle_charge(p, 8, 2, 0.6, 1e-9), 36e-15 * 6e-6 / 30e-6, 1e-22);
+        Parameters railed = parse(text + rails + swept);
+        near("swept charge at another rail", cycle_charge(railed, 40, 2, 0.725, 1e-9), 36e-15 * 0.80 / 0.78, 1e-22);
+        Parameters dc = parse(text);
+        near("charge without a sweep", cycle_charge(dc, 40, 2, 0.6, 1e-9), 30e-6 * (1e-9 + dc.pfd_reset) - 30e-6 * dc.pfd_reset, 1e-22);
+    });
+    throws("swept charge twice", [&] { parse(text + swept + swept); });
+    throws("swept charge falling", [&] {
+        parse(text + "pump_charge 2 40 0.6 -3e-9 8.4e-14 -2e-9 5.4e-14 -1e-9 2.4e-14 0 -6e-15 1e-9 -3.6e-14 2e-9 -6.6e-14 3e-9 -9.6e-14\n");
+    });
+    throws("swept charge without zero lag", [&] {
+        parse(text + "pump_charge 2 40 0.6 -3e-9 -8.4e-14 -2e-9 -5.4e-14 -1e-9 -2.4e-14 0.5e-9 6e-15 1e-9 3.6e-14 2e-9 6.6e-14 3e-9 9.6e-14\n");
+    });
+    throws("swept charge with two early lags", [&] {
+        parse(text + "pump_charge 2 40 0.6 -2e-9 -5.4e-14 -1e-9 -2.4e-14 0 6e-15 1e-9 3.6e-14 2e-9 6.6e-14 3e-9 9.6e-14 4e-9 1.26e-13\n");
+    });
+    throws("swept charge with a garbled number", [&] { parse(text + replace_first(swept, "6.6e-14", "6.6f")); });
     throws("rails without pump_rail", [&] { parse(text + rails.substr(rails.find('\n') + 1)); });
     throws("pump_rail without rails", [&] { parse(text + "pump_rail 0.75\n"); });
     throws("rails for seven bands", [&] { parse(text + rails.substr(0, rails.rfind("rail 7"))); });
@@ -312,6 +345,20 @@ void pfd_and_pump()
     near("leakage alone with cp_en low", moved, 2e-9 * 1e-6, 1e-19);
 
     near("pump interpolated", pump_current(p, 20).up, 15e-6, 1e-12);
+
+    // with a swept charge the cycle gives the sweep's charge at its lag, a late and an early divider
+    p.pump_leak = 0;
+    p.charge_band = 0;
+    p.charge_code = 40;
+    p.charge_vctrl = 0.6;
+    p.pump_charge = {{-3e-9, -90e-15}, {-2e-9, -60e-15}, {-1e-9, -30e-15}, {0, -5e-15}, {1e-9, 40e-15}, {2e-9, 70e-15}, {3e-9, 100e-15}};
+    for (double lag : {1e-9, -1e-9, 0.5e-9}) {
+        Loop swept(p, digital);
+        swept.preset_divider((swept.reference_period() + lag - p.divider_delay) * 960e6);
+        swept.run_for(swept.reference_period() * 1.5);
+        near("swept charge of one cycle at " + std::to_string(lag * 1e9) + " ns",
+             (swept.filter().c1 * p.filter_c1 + swept.filter().vctrl * p.filter_c2) - p.vmid * total, cycle_charge(p, 40, 0, 0.6, lag), 1e-19);
+    }
 }
 
 // figures known in closed form: a continuous third-order loop, approached with a fast reference
@@ -459,6 +506,20 @@ void step_response()
     for (std::size_t i = errors.error.size() - 32; i < errors.error.size(); ++i)
         late += errors.error[i] / 32;
     check("phase error settles near zero", std::fabs(late) < 100e-12);
+
+    // a swept charge that crosses zero 150 ps late: the loop settles with the divider 150 ps late
+    double icp = pump_current(p, code).up;
+    p.charge_band = band;
+    p.charge_code = code;
+    p.charge_vctrl = v;
+    p.pump_charge.clear();
+    for (double lag : {-3e-9, -2e-9, -1e-9, 0.0, 1e-9, 2e-9, 3e-9})
+        p.pump_charge.push_back({lag, icp * (lag - 150e-12)});
+    PhaseErrors offset = frac_step(p, step);
+    double shifted = 0;
+    for (std::size_t i = offset.error.size() - 32; i < offset.error.size(); ++i)
+        shifted += offset.error[i] / 32;
+    near("static offset from the swept charge", shifted - late, 150e-12, 10e-12);
 }
 
 void measurements()

@@ -305,6 +305,8 @@ Parameters sample()
     p.force_tau = 1.09e-6;
     p.pfd_reset = 2.07e-10;
     p.divider_delay = 5.5e-10;
+    p.charge = pump_charge(1, 28, 0.49, {{0, -5e-15}, {1e-9, 15e-15}, {-1e-9, -25e-15}, {2e-9, 35e-15}, {-2e-9, -45e-15}, {3e-9, 55e-15},
+                                         {-3e-9, -65e-15}});
     return p;
 }
 
@@ -343,6 +345,9 @@ void test_parameter_file()
         near("round trip leak sign", back.pump_leak, -1.7e-11, 1e-15);
         near("round trip R", back.filter.r, 9.4e3, 1e-6);
         near("round trip divider delay", back.divider_delay, 5.5e-10, 1e-16);
+        check("round trip swept band and code", back.charge.band == 1 && back.charge.code == 28);
+        check("round trip swept points in lag order", back.charge.points.size() == 7 && back.charge.points.front().lag == -3e-9);
+        near("round trip swept charge", back.charge.points[3].charge, -5e-15, 1e-21);
         check("window line", text.find("window 0.35 0.85\n") != std::string::npos);
     });
     guarded("file with noise lines", [&] { near("noise lines skipped", parse(text + "noise_carrier 9.85e8\nnoise_point 1 0.48 31\n", "x").vmid, 0.586, 1e-9); });
@@ -372,6 +377,53 @@ void test_parameter_file()
     throws("file without rail lines", [&] { parse(without(text, "rail"), "x"); });
     throws("file with a rail line off the tune points", [&] { parse(replaced(text, "rail 4 0.35", "rail 4 0.36"), "x"); });
     throws("empty file", [] { parse("", "x"); });
+    throws("file without pump_charge", [&] { parse(without(text, "pump_charge"), "x"); });
+    throws("file as before the sweep", [&] { parse(format_before_sweep(sample()), "x"); });
+    throws("file with a pump_charge line cut short", [&] { parse(replaced(text, "pump_charge 1 28 0.49 -3e-09 -6.5e-14", "pump_charge 1 28 0.49"), "x"); });
+    throws("file with a garbled swept charge", [&] { parse(replaced(text, "5.5e-14", "5.5f"), "x"); });
+}
+
+void test_pump_sweep()
+{
+    // 20 uA a ns of lag, 6 fC below zero in phase, given out of order
+    const std::vector<SweepPoint> points = {{0, -6e-15},     {0.5e-9, 4e-15},  {-0.5e-9, -16e-15}, {1e-9, 14e-15}, {-1e-9, -26e-15},
+                                            {3e-9, 54e-15}, {-3e-9, -66e-15}};
+    guarded("pump sweep", [&] {
+        PumpCharge charge = pump_charge(0, 24, 0.44, points);
+        check("sweep sorted by lag", charge.points.front().lag == -3e-9 && charge.points.back().lag == 3e-9);
+        near("sweep charge kept", charge.points[3].charge, -6e-15, 1e-21);
+        check("sweep band and code", charge.band == 0 && charge.code == 24);
+    });
+    throws("sweep UP and DN swapped", [&] {
+        std::vector<SweepPoint> swapped = points;
+        for (SweepPoint& point : swapped)
+            point.charge = -point.charge;
+        pump_charge(0, 24, 0.44, swapped);
+    });
+    throws("sweep with a dead side", [&] {
+        std::vector<SweepPoint> dead = points;
+        for (SweepPoint& point : dead)
+            if (point.lag > 0)
+                point.charge = -6e-15;
+        pump_charge(0, 24, 0.44, dead);
+    });
+    throws("sweep without a zero lag", [&] { pump_charge(0, 24, 0.44, {points.begin() + 1, points.end()}); });
+    throws("sweep with two early lags", [&] {
+        std::vector<SweepPoint> short_side = points;
+        short_side.pop_back();
+        pump_charge(0, 24, 0.44, short_side);
+    });
+    throws("sweep with a value that is not a number", [&] {
+        std::vector<SweepPoint> garbled = points;
+        garbled[3].charge = std::nan("");
+        pump_charge(0, 24, 0.44, garbled);
+    });
+    throws("sweep with a lag twice", [&] {
+        std::vector<SweepPoint> twice = points;
+        twice.push_back({1e-9, 15e-15});
+        pump_charge(0, 24, 0.44, twice);
+    });
+    throws("sweep at code 0", [&] { pump_charge(0, 0, 0.44, points); });
 }
 
 }
@@ -386,6 +438,7 @@ int main()
     test_chain_delay();
     test_pump_points();
     test_parameter_file();
+    test_pump_sweep();
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }

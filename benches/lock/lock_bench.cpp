@@ -85,6 +85,11 @@ constexpr double bias_start_time = 9e-6;
 constexpr double bias_start_delay = 10.5e-9;
 constexpr int bias_start_samples = 20;
 constexpr double bias_start_drift_limit = 1e-3;
+// then UP held on for 0.45 us and DN for 0.45 us against the held vctrl, each read over its last ten
+// reference periods: the pump's current at its code with the bias in its running state
+constexpr double bias_pump_hold = 0.45e-6;
+constexpr double bias_pump_window = 10 / fref;
+constexpr double bias_pump_end = bias_start_time + 2 * bias_pump_hold;
 
 // model agreement, in sequence periods at FRAC 0.75
 constexpr std::size_t agreement_block = 8;
@@ -100,6 +105,48 @@ std::string sci(double value)
     std::ostringstream text;
     text << std::setprecision(10) << value;
     return text.str();
+}
+
+// a logic level held at rest, on from one time to another (or off, for an inverted line), through
+// the same 1 kohm as a held level, with 100 ps edges
+std::string hold_pulse(const std::string& node, double on, double off, double vdd, bool inverted)
+{
+    double rest = inverted ? vdd : 0, active = inverted ? 0 : vdd;
+    std::ostringstream text;
+    text << "v" << node << " " << node << "_level 0 pwl(0 " << rest << " " << sci(on) << " " << rest << " " << sci(on + 100e-12) << " "
+         << active << " " << sci(off) << " " << active << " " << sci(off + 100e-12) << " " << rest << ")\n"
+         << "r" << node << " " << node << "_level " << node << " 1k\n";
+    return text.str();
+}
+
+// lines of a name and one number each, every wanted name once
+std::map<std::string, double> read_named(const std::string& path, const std::vector<std::string>& wanted)
+{
+    std::istringstream text(read_text(path));
+    std::map<std::string, double> values;
+    std::string line;
+    int number = 0;
+    while (std::getline(text, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::string name, value, rest;
+        if (!(words >> name >> value) || (words >> rest))
+            throw Error(path + ":" + std::to_string(number) + ": not a name and a number: " + line);
+        std::size_t used = 0;
+        double parsed = 0;
+        try {
+            parsed = std::stod(value, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used != value.size() || !std::isfinite(parsed) || values.count(name))
+            throw Error(path + ":" + std::to_string(number) + ": a garbled or repeated value: " + line);
+        values[name] = parsed;
+    }
+    for (const std::string& name : wanted)
+        if (!values.count(name))
+            throw Error(path + ": no " + name);
+    return values;
 }
 
 // mash 1-1 with dither off, as rtl/mash.sv, from reset
@@ -405,6 +452,8 @@ std::pair<double, double> rail_line(const Search& search)
 struct BiasStart {
     std::vector<std::pair<std::string, double>> nodes;
     double icpref;
+    double icp_up;
+    double icp_dn;
     double drift;
     double cpu;
 };
@@ -418,8 +467,11 @@ BiasStart run_bias_start(const Setting& setting, const Search& search)
          << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
          << bench::reference_source(bias_start_delay, fref) << "\n"
          << held("pll_en", true) << held("cp_en", true) << code("icp", search.icp_code, 7) << "\n"
-         << "* the pfd in reset\n"
-         << held("up", false) << held("upb", true) << held("dn", false) << held("dnb", true) << "\n"
+         << "* the pfd in reset to the end of the bias start, then UP held on, then DN\n"
+         << hold_pulse("up", bias_start_time, bias_start_time + bias_pump_hold, setting.vdd, false)
+         << hold_pulse("upb", bias_start_time, bias_start_time + bias_pump_hold, setting.vdd, true)
+         << hold_pulse("dn", bias_start_time + bias_pump_hold, bias_pump_end, setting.vdd, false)
+         << hold_pulse("dnb", bias_start_time + bias_pump_hold, bias_pump_end, setting.vdd, true) << "\n"
          << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref_bias bias\n"
          << "vicpref icpref_bias icpref 0\n"
          << "xcp vdd 0 up upb dn dnb cp_en icpref icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl pll_en cp\n"
@@ -432,7 +484,12 @@ BiasStart run_bias_start(const Setting& setting, const Search& search)
          << "cw_icpref icpref 0 40f\ncw_ivtoi ivtoi 0 10f\ncw_vrail_sense vrail 0 5f\ncw_ref_clk ref_clk 0 20f\n\n"
          << ".options method=trap\n"
          << ".control\n"
-         << "tran " << sci(bias_start_time / bias_start_samples) << " " << sci(bias_start_time) << " 0 1n\n"
+         << "tran " << sci(bias_start_time / bias_start_samples) << " " << sci(bias_pump_end) << " 0 1n\n"
+         << "meas tran i_idle avg i(vvctrl) from=" << sci(bias_start_time - bias_pump_window) << " to=" << sci(bias_start_time) << "\n"
+         << "meas tran i_up avg i(vvctrl) from=" << sci(bias_start_time + bias_pump_hold - bias_pump_window) << " to="
+         << sci(bias_start_time + bias_pump_hold) << "\n"
+         << "meas tran i_dn avg i(vvctrl) from=" << sci(bias_pump_end - bias_pump_window) << " to=" << sci(bias_pump_end) << "\n"
+         << "echo \"idle $&i_idle\" > bias_pump.txt\necho \"up $&i_up\" >> bias_pump.txt\necho \"dn $&i_dn\" >> bias_pump.txt\n"
          << "linearize\n"
          << "set filetype=ascii\n"
          << "write bias_start.raw\n"
@@ -442,9 +499,10 @@ BiasStart run_bias_start(const Setting& setting, const Search& search)
     BiasStart start{};
     start.cpu = run_ngspice(setting, "bias_start");
     measure::Raw raw = measure::read_raw(setting.dir + "/bias_start.raw");
-    if (raw.points.size() != std::size_t(bias_start_samples + 1))
-        throw Error("the bias start run holds " + std::to_string(raw.points.size()) + " points, not " + std::to_string(bias_start_samples + 1));
-    const std::vector<double>&last = raw.points.back(), &before = raw.points[raw.points.size() - 2];
+    std::size_t samples = std::size_t(bias_start_samples) * 11 / 10 + 1;
+    if (raw.points.size() != samples)
+        throw Error("the bias start run holds " + std::to_string(raw.points.size()) + " points, not " + std::to_string(samples));
+    const std::vector<double>&last = raw.points[std::size_t(bias_start_samples)], &before = raw.points[std::size_t(bias_start_samples) - 1];
     if (std::fabs(last[raw.index("time")] - bias_start_time) > 1e-12)
         throw Error("the bias start run ends at " + fixed(last[raw.index("time")] * 1e6, 4) + " us");
 
@@ -468,6 +526,14 @@ BiasStart run_bias_start(const Setting& setting, const Search& search)
     }
     if (start.nodes.size() < 50)
         throw Error("the bias start run names only " + std::to_string(start.nodes.size()) + " nodes of the bias and the pump");
+
+    // into vctrl's source with UP on, out of it with DN on, each less the idle leakage
+    std::map<std::string, double> currents = read_named(setting.dir + "/bias_pump.txt", {"idle", "up", "dn"});
+    start.icp_up = currents["up"] - currents["idle"];
+    start.icp_dn = currents["idle"] - currents["dn"];
+    if (!(start.icp_up > 0) || !(start.icp_dn > 0))
+        throw Error("the pump at code " + std::to_string(search.icp_code) + " gives " + fixed(start.icp_up * 1e6, 3) + " uA up and "
+                    + fixed(start.icp_dn * 1e6, 3) + " uA down");
     return start;
 }
 
@@ -871,7 +937,7 @@ TenPlan plan_ten_cycles(double first_edge, double offset)
     return plan;
 }
 
-TenCycles measure_ten_cycles(const std::string& dir, double vdd, int icp_code, const TenPlan& plan);
+TenCycles measure_ten_cycles(const std::string& dir, double vdd, double icp, const TenPlan& plan);
 
 TenCycles run_ten_cycles(const Setting& setting, const Search& search, const Probe& probe, const BiasStart& bias, double offset)
 {
@@ -894,12 +960,12 @@ TenCycles run_ten_cycles(const Setting& setting, const Search& search, const Pro
     write_whole_deck(setting, search, run);
 
     double cpu = run_ngspice(setting, "tran10");
-    TenCycles result = measure_ten_cycles(setting.dir, setting.vdd, search.icp_code, plan);
+    TenCycles result = measure_ten_cycles(setting.dir, setting.vdd, 0.5 * (bias.icp_up + bias.icp_dn), plan);
     result.cpu = cpu;
     return result;
 }
 
-TenCycles measure_ten_cycles(const std::string& dir, double vdd, int icp_code, const TenPlan& plan)
+TenCycles measure_ten_cycles(const std::string& dir, double vdd, double icp, const TenPlan& plan)
 {
     const std::vector<double>&quantization = plan.quantization, &planned = plan.planned, &crossings = plan.crossings;
     double mean = plan.mean, end = plan.end;
@@ -957,8 +1023,9 @@ TenCycles measure_ten_cycles(const std::string& dir, double vdd, int icp_code, c
     if (periods.size() < std::size_t(cycles))
         throw Error("the ten-cycle run shows " + std::to_string(periods.size()) + " divider edges");
 
-    // late less early, with the modulator's own phase error taken out
-    double icp = icp_code * icp_unit, early = 0, late = 0;
+    // late less early, with the modulator's own phase error taken out; icp is the mean of the pump's UP
+    // and DN currents at its code with the bias in its running state
+    double early = 0, late = 0;
     for (int k = dropped_cycles; k < cycles; ++k) {
         double own = icp * (quantization[std::size_t(k)] - mean);
         (k < dropped_cycles + moved_cycles ? early : late) += charge[std::size_t(k)] - own;
@@ -1233,7 +1300,9 @@ int main(int argc, char** argv)
                 settle = measure_settle(dir, values["vdd"]);
                 bool settle_holds = print_settle(settle);
                 TenPlan plan = plan_ten_cycles(values["first_edge"], values["offset"]);
-                bool ten_holds = print_ten_cycles(measure_ten_cycles(dir, values["vdd"], int(values["icp_code"]), plan));
+                if (!values.count("icp"))
+                    throw Error(dir + "/record.txt: no pump current of the bias start run");
+                bool ten_holds = print_ten_cycles(measure_ten_cycles(dir, values["vdd"], values["icp"], plan));
                 print("locked", settle_holds && ten_holds ? 1 : 0, 0);
             }
 
@@ -1266,6 +1335,8 @@ int main(int argc, char** argv)
              + " ppm in its last 18 reference periods; " + std::to_string(bias.nodes.size()) + " nodes carried into the loop runs");
         print("bias_start_icpref_ua", bias.icpref * 1e6, 4);
         print("bias_start_drift_ppm", bias.drift * 1e6, 1);
+        print("bias_start_icp_up_ua", bias.icp_up * 1e6, 3);
+        print("bias_start_icp_dn_ua", bias.icp_dn * 1e6, 3);
         print("bias_start_cpu_minutes", bias.cpu / 60, 2);
         cpu += bias.cpu;
 
@@ -1301,6 +1372,7 @@ int main(int argc, char** argv)
                              {"icp_code", search.icp_code},
                              {"first_edge", probe.first_edge},
                              {"offset", settle.offset},
+                             {"icp", 0.5 * (bias.icp_up + bias.icp_dn)},
                              {"start_vctrl", settle.start_vctrl}});
         bool settle_holds = print_settle(settle);
         print("settle_cpu_minutes", settle.cpu / 60, 2);

@@ -12,6 +12,7 @@
 #include <cstdio>
 #include <iomanip>
 #include <iostream>
+#include <iterator>
 #include <regex>
 #include <sstream>
 #include <string>
@@ -56,6 +57,10 @@ constexpr int measured_cycles = 4;
 constexpr int pump_codes[] = {8, 16, 32, 64, 127};
 constexpr int check_code = 32;
 constexpr double icpref_settle_tolerance = 5e-3;
+// pump sweep: the divider's lag behind the reference, each held for three reference periods after
+// the bias has settled at zero lag; the first period of each is dropped
+constexpr double sweep_lags[] = {0.5e-9, -0.5e-9, 1e-9, -1e-9, 2e-9, -2e-9, 3e-9, -3e-9};
+constexpr int sweep_hold = 3;
 constexpr double rail_resistance = 2e3;
 constexpr double pfd_time = 60e-9;
 constexpr double pfd_from = 20e-9;
@@ -399,6 +404,71 @@ PumpReading measure_pump(const Setting& setting, double vmid, double rail, doubl
     return result;
 }
 
+// pump charge against the divider's lag, with the bias, PFD and pump at the code and vctrl of the
+// noise point
+
+std::vector<readings::SweepPoint> measure_pump_sweep(const Setting& setting, const noise::Point& point, double rail, double& cpu,
+                                                     bool run)
+{
+    double period = 1 / fref;
+    std::vector<double> lags(std::size_t(settle_cycles), 0.0);
+    for (double lag : sweep_lags)
+        lags.insert(lags.end(), std::size_t(sweep_hold), lag);
+    double stop = clock_delay + (double(lags.size()) - 0.5) * period;
+
+    // the divider's clock: a rising edge lag after each reference edge, high for half a period
+    std::ostringstream divider;
+    divider << "vdivider divider_source 0 pwl(0 0";
+    for (std::size_t k = 0; k < lags.size(); ++k) {
+        double rise = clock_delay + double(k) * period + lags[k], fall = rise + period / 2;
+        divider << "\n+ " << rise << " 0 " << rise + clock_edge << " {vdd} " << fall << " {vdd} " << fall + clock_edge << " 0";
+    }
+    divider << ")\n";
+
+    std::ostringstream deck;
+    deck << "poptile pump charge against the divider's lag at the " << setting.corner << " corner, pump code " << point.pump_code
+         << ", vctrl " << fixed(point.vctrl, 4) << " V\n"
+         << includes(setting, false) << "\n"
+         << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
+         << bench::reference_source(clock_delay, fref) << divider.str()
+         << "rdivider divider_source divider_gate 100\nxdivider clk_div divider_gate vbench 0 sg13g2_buf_1\n"
+         << "cw_clk_div clk_div 0 " << wire_load(setting, "clk_div") << "\n\n"
+         << held("cp_en", true) << bench::code("icp", point.pump_code, 7)
+         << "xpfd vdd 0 ref_clk clk_div cp_en up upb dn dnb pfd\n"
+         << pump_circuit(setting, point.vctrl, rail) << "\n"
+         << ".control\nsave i(vhold)\n"
+         << "tran 1n " << stop << " 0 1n\n"
+         << "wrdata pump_sweep.txt i(vhold)\n"
+         << ".endc\n.end\n";
+    write_text(setting.dir + "/pump_sweep.sp", deck.str());
+    if (!run)
+        return {};
+    cpu += run_ngspice(setting, "pump_sweep");
+
+    std::vector<Trace> traces = measure::read_wrdata(setting.dir + "/pump_sweep.txt");
+    if (traces.size() != 1)
+        throw Error(setting.dir + "/pump_sweep.txt: " + std::to_string(traces.size()) + " vectors, expected 1");
+    // ngspice's current into vhold's plus node is the current that charges vctrl; each period is read
+    // from half a period before its reference edge to half a period after
+    auto charge = [&](std::size_t k) {
+        double centre = clock_delay + double(k) * period;
+        return measure::mean(traces[0], centre - period / 2, centre + period / 2) * period;
+    };
+    std::size_t settled = std::size_t(settle_cycles);
+    std::vector<readings::SweepPoint> points{{0.0, 0.5 * (charge(settled - 2) + charge(settled - 1))}};
+    for (std::size_t i = 0; i < std::size(sweep_lags); ++i) {
+        double sum = 0;
+        for (int k = 1; k < sweep_hold; ++k)
+            sum += charge(settled + i * sweep_hold + std::size_t(k));
+        points.push_back({sweep_lags[i], sum / (sweep_hold - 1)});
+    }
+    std::string text;
+    for (const readings::SweepPoint& p : points)
+        text += " " + fixed(p.lag * 1e9, 1) + ": " + fixed(p.charge * 1e15, 2);
+    note("pump charge in fC against the divider's lag in ns at code " + std::to_string(point.pump_code) + ":" + text);
+    return points;
+}
+
 // divider delay from the ring edge that ends a count to clk_div
 
 double measure_divider(const Setting& setting, double rail, double& cpu, bool run)
@@ -532,7 +602,8 @@ void write_decks(const Setting& setting)
     measure_pfd(setting, vmid, rail, cpu, false);
     measure_pump(setting, vmid, rail, cpu, false);
     measure_divider(setting, rail, cpu, false);
-    note("wrote filter.sp, tune.sp, pfd.sp, icpref.sp, pump.sp and divider.sp in " + setting.dir);
+    measure_pump_sweep(setting, noise::Point{0, vmid, check_code}, rail, cpu, false);
+    note("wrote filter.sp, tune.sp, pfd.sp, icpref.sp, pump.sp, divider.sp and pump_sweep.sp in " + setting.dir);
 }
 
 // band and pump code that the logic picks for the jitter row's code, from a cold start
@@ -584,7 +655,24 @@ int main(int argc, char** argv)
         }
         double cpu = 0;
         readings::Parameters blocks = measure_blocks(setting, cpu);
-        std::string text = readings::format(blocks), path = setting.dir + "/model.params";
+
+        // The logic's search at 985 MHz reads only the tuning curves, so it runs on the DC figures;
+        // the pump is then swept at the band's vctrl and the code that the logic picks.
+        std::string path = setting.dir + "/model.params";
+        write_text(path, readings::format_before_sweep(blocks));
+        model::Parameters before = model::read_parameters(path);
+        noise::Point point = noise_point(before);
+        std::vector<readings::SweepPoint> sweep = measure_pump_sweep(setting, point, readings::rail_at(blocks.tune, point.vctrl), cpu, true);
+        blocks.charge = readings::pump_charge(point.band, point.pump_code, point.vctrl, sweep);
+        model::PumpCurrent dc = model::pump_current(before, point.pump_code);
+        double scale = model::pump_scale(before, point.band, point.vctrl), charge_at_zero = 0;
+        for (const readings::SweepPoint& swept : sweep)
+            if (swept.lag == 0)
+                charge_at_zero = swept.charge;
+        note("pump charge at zero lag " + fixed(charge_at_zero * 1e15, 2) + " fC, the DC currents there " + fixed(dc.up * scale * 1e6, 3) + " uA up and "
+             + fixed(dc.down * scale * 1e6, 3) + " uA down");
+
+        std::string text = readings::format(blocks);
         readings::parse(text, "model.params");
         write_text(path, text);
         note("wrote " + path + " after " + fixed(cpu / 60, 2) + " CPU minutes of ngspice");
@@ -592,7 +680,7 @@ int main(int argc, char** argv)
             return 0;
 
         // noise at the point that the logic picks, then the whole file back through the model's reader
-        noise::Measurement noise = noise::measure(setting, noise_point(model::read_parameters(path)));
+        noise::Measurement noise = noise::measure(setting, point);
         cpu += noise.cpu_seconds;
         text += noise::parameter_lines(noise);
         readings::parse(text, "model.params");

@@ -262,6 +262,30 @@ std::vector<PumpPoint> read_pump_points(const std::string& text, const std::stri
     return points;
 }
 
+PumpCharge pump_charge(int band, int code, double vctrl, std::vector<SweepPoint> points)
+{
+    if (band < 0 || band > 7 || code < 1 || code > 127)
+        throw Error("pump sweep: band " + std::to_string(band) + ", code " + std::to_string(code));
+    int early = 0, late = 0, zero = 0;
+    for (const SweepPoint& point : points) {
+        if (!std::isfinite(point.lag) || !std::isfinite(point.charge))
+            throw Error("pump sweep: a point that is not a number");
+        (point.lag < 0 ? early : point.lag > 0 ? late : zero)++;
+    }
+    if (early < 3 || late < 3 || zero != 1)
+        throw Error("pump sweep: " + std::to_string(early) + " early lags, " + std::to_string(late) + " late and " + std::to_string(zero)
+                    + " at zero, where three on each side and one at zero are needed");
+    std::sort(points.begin(), points.end(), [](const SweepPoint& a, const SweepPoint& b) { return a.lag < b.lag; });
+    for (std::size_t i = 1; i < points.size(); ++i) {
+        if (!(points[i].lag > points[i - 1].lag))
+            throw Error("pump sweep: lag " + number(points[i].lag) + " twice");
+        if (!(points[i].charge > points[i - 1].charge))
+            throw Error("pump sweep: the charge falls from " + number(points[i - 1].charge) + " C at " + number(points[i - 1].lag) + " s to "
+                        + number(points[i].charge) + " C at " + number(points[i].lag) + " s, so UP and DN are swapped or a side is dead");
+    }
+    return PumpCharge{band, code, vctrl, points};
+}
+
 PumpTable pump_table(const std::vector<PumpPoint>& points, const std::vector<int>& codes)
 {
     auto find = [&](const std::string& state, int code) {
@@ -294,7 +318,7 @@ PumpTable pump_table(const std::vector<PumpPoint>& points, const std::vector<int
     return table;
 }
 
-std::string format(const Parameters& p)
+std::string format_before_sweep(const Parameters& p)
 {
     std::ostringstream text;
     text << std::setprecision(7);
@@ -328,6 +352,16 @@ std::string format(const Parameters& p)
          << "force_tau " << p.force_tau << "\n"
          << "pfd_reset " << p.pfd_reset << "\n"
          << "divider_delay " << p.divider_delay << "\n";
+    return text.str();
+}
+
+std::string format(const Parameters& p)
+{
+    std::ostringstream text;
+    text << std::setprecision(7) << format_before_sweep(p) << "pump_charge " << p.charge.band << " " << p.charge.code << " " << p.charge.vctrl;
+    for (const SweepPoint& point : p.charge.points)
+        text << " " << point.lag << " " << point.charge;
+    text << "\n";
     return text.str();
 }
 
@@ -431,13 +465,29 @@ Parameters parse(const std::string& text, const std::string& name)
             single(p.pfd_reset);
         } else if (key == "divider_delay") {
             single(p.divider_delay);
+        } else if (key == "pump_charge") {
+            if (seen[key]++)
+                throw Error(where + ": pump_charge is given twice");
+            if (fields.size() < 3 || fields.size() % 2 != 1)
+                throw Error(where + ": pump_charge takes a band, a code, vctrl and lag and charge pairs");
+            std::vector<double> all = values(fields.size());
+            std::vector<SweepPoint> points;
+            for (std::size_t i = 3; i + 1 < all.size(); i += 2)
+                points.push_back({all[i], all[i + 1]});
+            if (all[0] != int(all[0]) || all[1] != int(all[1]))
+                throw Error(where + ": pump_charge band or code " + fields[0] + " " + fields[1]);
+            try {
+                p.charge = pump_charge(int(all[0]), int(all[1]), all[2], points);
+            } catch (const Error& error) {
+                throw Error(where + ": " + error.what());
+            }
         } else {
             throw Error(where + ": unknown key " + key);
         }
     }
 
     for (const char* needed : {"corner", "vdd", "temp", "fref", "window", "vmid", "pump_rail", "pump_leak", "filter_r", "filter_c1",
-                               "filter_c2", "force_tau", "pfd_reset", "divider_delay"})
+                               "filter_c2", "force_tau", "pfd_reset", "divider_delay", "pump_charge"})
         if (!seen.count(needed))
             throw Error(name + ": no " + needed);
     if (tune.size() != 8 || rail.size() != 8)

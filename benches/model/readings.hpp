@@ -87,6 +87,26 @@ struct PumpTable {
 };
 PumpTable pump_table(const std::vector<PumpPoint>& points, const std::vector<int>& codes);
 
+// The pump's charge into vctrl in one reference period against the divider edge's lag behind the
+// reference, from one transient with the bias, PFD and pump at one band's vctrl and one code. The
+// model takes the charge of each PFD cycle from it (tools/model, cycle_charge).
+struct SweepPoint {
+    double lag;
+    double charge;
+};
+
+struct PumpCharge {
+    int band = 0;
+    int code = 0;
+    double vctrl = 0;
+    std::vector<SweepPoint> points;  // lags ascending
+};
+
+// sorts the points by lag; three lags or more on each side of zero and one at zero, every value a
+// number, and a charge that rises with the lag (a pump whose UP and DN are swapped gives one that
+// falls), or it fails
+PumpCharge pump_charge(int band, int code, double vctrl, std::vector<SweepPoint> points);
+
 struct Parameters {
     std::vector<std::string> header;
     std::string corner;
@@ -104,12 +124,16 @@ struct Parameters {
     double force_tau = 0;
     double pfd_reset = 0;
     double divider_delay = 0;
+    PumpCharge charge{};
 };
 
 // the model parameter file; header lines are written as comments
 std::string format(const Parameters& parameters);
 
-// reads it back; a missing key, a repeated key or a line that does not parse fails
+// the file without its pump_charge line, as the bench reads it before the sweep
+std::string format_before_sweep(const Parameters& parameters);
+
+// reads it back; a missing key (pump_charge included), a repeated key or a line that does not parse fails
 Parameters parse(const std::string& text, const std::string& name);
 
 }

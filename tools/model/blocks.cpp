@@ -152,6 +152,25 @@ double pump_scale(const Parameters& parameters, int band, double vctrl)
     return rail / parameters.pump_rail;
 }
 
+double cycle_charge(const Parameters& parameters, int code, int band, double vctrl, double lag)
+{
+    PumpCurrent pump = pump_current(parameters, code);
+    double scale = pump_scale(parameters, band, vctrl);
+    const auto& swept = parameters.pump_charge;
+    if (swept.empty())
+        return scale * (pump.up * (std::max(lag, 0.0) + parameters.pfd_reset) - pump.down * (std::max(-lag, 0.0) + parameters.pfd_reset));
+
+    PumpCurrent at_sweep = pump_current(parameters, parameters.charge_code);
+    double ratio = scale * (pump.up + pump.down)
+                   / (pump_scale(parameters, parameters.charge_band, parameters.charge_vctrl) * (at_sweep.up + at_sweep.down));
+    std::size_t above = 1;
+    while (above + 1 < swept.size() && swept[above].lag < lag)
+        ++above;
+    const ChargePoint& a = swept[above - 1];
+    const ChargePoint& b = swept[above];
+    return ratio * (a.charge + (b.charge - a.charge) * (lag - a.lag) / (b.lag - a.lag));
+}
+
 FilterSegment::FilterSegment(const Parameters& parameters, FilterState start, double current, bool forced)
     : vmid(parameters.vmid), c1(parameters.filter_c1), c2(parameters.filter_c2)
 {

@@ -83,14 +83,22 @@ Probe Loop::probe() const
     return {now, state.vctrl, state.c1, ring_frequency_now(), frequency_c1(), controls_};
 }
 
+// the pump's current without its leakage: the DC current of the side that leads, then from the
+// second edge to the reset the rest of the cycle's charge spread over the reset width
+double Loop::pump_part() const
+{
+    if (!controls_.cp_en || !(up || down))
+        return 0;
+    if (up && down && !parameters_.pump_charge.empty())
+        return overlap_current;
+    PumpCurrent pump = pump_current(parameters_, controls_.icp);
+    double scale = pump_scale(parameters_, controls_.band, state.vctrl);
+    return scale * ((up ? pump.up : 0) - (down ? pump.down : 0));
+}
+
 double Loop::current() const
 {
-    double current = parameters_.pump_leak;
-    if (controls_.cp_en && (up || down)) {
-        PumpCurrent pump = pump_current(parameters_, controls_.icp);
-        double scale = pump_scale(parameters_, controls_.band, state.vctrl);
-        current += scale * ((up ? pump.up : 0) - (down ? pump.down : 0));
-    }
+    double current = parameters_.pump_leak + pump_part();
 
     // the pump has no headroom beyond the rails
     if ((state.vctrl >= parameters_.vdd && current > 0) || (state.vctrl <= 0 && current < 0))
@@ -128,12 +136,19 @@ void Loop::pfd_edge(bool reference_side)
 {
     if (!controls_.cp_en)
         return;
+    if (!up && !down) {
+        first_edge = now;
+        lead_charge = 0;
+    }
     if (reference_side)
         up = true;
     else
         down = true;
-    if (up && down && reset_time == never)
+    if (up && down && reset_time == never) {
         reset_time = now + parameters_.pfd_reset;
+        double lag = reference_side ? first_edge - now : now - first_edge;
+        overlap_current = (cycle_charge(parameters_, controls_.icp, controls_.band, state.vctrl, lag) - lead_charge) / parameters_.pfd_reset;
+    }
 }
 
 Loop::Event Loop::step(double limit)
@@ -143,6 +158,7 @@ Loop::Event Loop::step(double limit)
     double span = next - now;
 
     FilterSegment segment(parameters_, state, current(), controls_.force_mid);
+    double pump_now = pump_part();
     Event event = Event::limit;
     if (next == edge)
         event = Event::reference;
@@ -166,6 +182,8 @@ Loop::Event Loop::step(double limit)
         cycles = event == Event::count_end ? left : ring_phase(parameters_, controls_.band, segment, span);
     }
 
+    if (up != down)
+        lead_charge += pump_now * span;
     state = segment.at(span);
     state.vctrl = std::clamp(state.vctrl, 0.0, parameters_.vdd);
     state.c1 = std::clamp(state.c1, 0.0, parameters_.vdd);

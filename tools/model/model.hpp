@@ -40,6 +40,12 @@ struct PumpPoint {
     double down;
 };
 
+// charge into vctrl in one PFD cycle at a lag of the divider's edge behind the reference's
+struct ChargePoint {
+    double lag;
+    double charge;
+};
+
 struct Parameters {
     std::string source;
     std::string corner;
@@ -62,6 +68,14 @@ struct Parameters {
     // ring rail over vctrl per band, and the rail of the pump lines; both or neither
     std::array<std::vector<RailPoint>, 8> rail;
     double pump_rail = 0;
+
+    // The pump's charge in one PFD cycle against the divider's lag, swept at one band, code and vctrl
+    // with the bias, PFD and pump in the deck, lags ascending; empty where a file holds no
+    // pump_charge line, and the pump then gives its DC currents for the lead and the reset width.
+    int charge_band = 0;
+    int charge_code = 0;
+    double charge_vctrl = 0;
+    std::vector<ChargePoint> pump_charge;
 
     // noise_ keys in file order, each line's values as written
     std::multimap<std::string, std::vector<std::string>> noise;
@@ -93,6 +107,12 @@ PumpCurrent pump_current(const Parameters& parameters, int code);
 // the pump's unit current follows the ring rail: rail at the band and vctrl over the rail of the
 // pump lines, 1 where the file gives no rails
 double pump_scale(const Parameters& parameters, int band, double vctrl);
+
+// Charge of one PFD cycle at a code, band and vctrl against the divider's lag behind the reference.
+// With a sweep: the swept charge, linear between its lags and extended along its end segments, times
+// the mean of the DC UP and DN currents at the code and rail over that mean at the sweep's. Without:
+// the DC currents for the lead and the reset width, Iup (lag+ + reset) - Idn (lag- + reset).
+double cycle_charge(const Parameters& parameters, int code, int band, double vctrl, double lag);
 
 // filter: R from vctrl to the C1 node, C1 and C2 to ground, constant current into vctrl.
 // With force_mid both nodes relax towards vmid with force_tau.
@@ -213,6 +233,11 @@ private:
     // pfd
     bool up = false, down = false;
     double reset_time = never;
+    // from the first PFD edge of a cycle: its time and the pump's charge until the second edge; from
+    // the second edge to the reset the pump gives the rest of the cycle's swept charge
+    double first_edge = 0;
+    double lead_charge = 0;
+    double overlap_current = 0;
 
     // divider: ring cycles counted since the last end of count
     double phase = 0;
@@ -230,6 +255,7 @@ private:
     static constexpr double never = std::numeric_limits<double>::infinity();
 
     double current() const;
+    double pump_part() const;
     double reference_edge_time() const;
     void take_controls();
     void pfd_edge(bool reference_side);

@@ -171,6 +171,29 @@ Parameters parse_parameters(std::istream& text, const std::string& name)
             if (point.up <= 0 || point.down <= 0)
                 line.fail("currents must be positive magnitudes");
             parameters.pump.push_back(point);
+        } else if (line.key == "pump_charge") {
+            if (!seen.insert(line.key).second)
+                line.fail("given twice");
+            if (line.values.size() < 17 || line.values.size() % 2 != 1)
+                line.fail("expected a band, a code, vctrl and at least seven lag and charge pairs");
+            parameters.charge_band = line.integer_at(0);
+            parameters.charge_code = line.integer_at(1);
+            parameters.charge_vctrl = line.number_at(2);
+            if (parameters.charge_band < 0 || parameters.charge_band > 7 || parameters.charge_code < 1 || parameters.charge_code > 127)
+                line.fail("band or code out of range");
+            for (std::size_t i = 3; i < line.values.size(); i += 2)
+                parameters.pump_charge.push_back({line.number_at(i), line.number_at(i + 1)});
+            const auto& swept = parameters.pump_charge;
+            int early = 0, late = 0, zero = 0;
+            for (std::size_t i = 0; i < swept.size(); ++i) {
+                (swept[i].lag < 0 ? early : swept[i].lag > 0 ? late : zero)++;
+                if (i > 0 && !(swept[i].lag > swept[i - 1].lag))
+                    line.fail("lags not ascending");
+                if (i > 0 && !(swept[i].charge > swept[i - 1].charge))
+                    line.fail("charge does not rise with the divider's lag");
+            }
+            if (early < 3 || late < 3 || zero != 1)
+                line.fail("expected three lags or more on each side and one at zero");
         } else if (line.key == "pump_leak") {
             parameters.pump_leak = line.single();
         } else if (line.key == "filter_r") {

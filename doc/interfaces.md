@@ -214,6 +214,7 @@ The model bench measures the blocks at its corner and writes one text file, whic
 | filter_r, filter_c1, filter_c2 | ohm, F, F | the filter's passives at the corner and temperature |
 | force_tau | s | time constant of C1 towards vmid while force_mid is high |
 | pfd_reset | s | width of the UP and DN overlap with reference and divider in phase |
+| pump_charge | band code vctrl, then lag and charge pairs | the pump's charge into vctrl in one reference period (C) against the divider edge's lag behind the reference (s), lags ascending, at least three on each side and one at zero, the charge rising with the lag; from the model bench's sweep at the noise point's band, vctrl and code, with the bias, PFD and pump in the deck. The model bench always writes it; the model takes the DC currents from a file without it |
 | divider_delay | s | from the ring edge that ends a count to the clk_div rising edge |
 | noise keys | | written by the noise measurement and described with it |
 

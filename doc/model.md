@@ -9,7 +9,7 @@ Time advances from event to event. The events are the rising and falling edges o
 | Block | Model |
 |---|---|
 | PFD | tri-state. UP is set by a reference rising edge and DN by a clk_div rising edge. Once both are set, both clear pfd_reset later. While cp_en is low the PFD is held in reset. |
-| Pump | UP sources i_up and DN sinks i_dn of the selected code, interpolated linearly between the measured codes and extended from the nearest two beyond them. The pump's unit current is charged from the ring rail, so where the file gives rail lines the currents are scaled by the rail of the band at vctrl over pump_rail. pump_leak flows at all times. The pump delivers nothing beyond the rails. |
+| Pump | UP sources i_up and DN sinks i_dn of the selected code, interpolated linearly between the measured codes and extended from the nearest two beyond them. The pump's unit current is charged from the ring rail, so where the file gives rail lines the currents are scaled by the rail of the band at vctrl over pump_rail. Where the file gives a pump_charge line (the model bench's sweep), each PFD cycle delivers the swept charge at its lag (cycle_charge): the leading side gives its DC current until the second edge, and from there to the reset the pump gives the rest of the swept charge spread over the reset width. The swept charge is linear between its lags, extended along its end segments, and scaled to another code and rail by the mean of the DC UP and DN currents there over that mean at the sweep. This carries the pump's nonlinearity near zero lag and the UP/DN width difference that sets the static phase offset. pump_leak flows at all times. The pump delivers nothing beyond the rails. |
 | Filter | R from vctrl to the C1 node, C1 and C2 to ground, solved exactly for a constant current. With force_mid high each node also relaxes to vmid with force_tau. |
 | Ring | frequency of the selected band, linear in vctrl between the measured points and held at the window ends, as the vtoi clamps. Stopped while pll_en is low. |
 | Divider | ends a count when the ring phase integrated since the last end of count reaches N = 4P - S, and raises clk_div divider_delay later. clk_div stays high for four ring cycles. P and S are read at the end of count, so a ratio presented after a clk_div edge sets the period after the next one. Held in reset while pll_en is low. |
@@ -32,7 +32,7 @@ On each linear piece of the tuning curve, f = f_k + K_k (vctrl - v_k), so the ri
 
 ## Sampled loop
 
-Bandwidth and phase margin are read from the event-driven loop linearised at its operating point: the band and the pump code, the vctrl at which the band runs at N fref, the ring gain of the tuning curve's piece there, and the mean of i_up and i_dn. A phase error e at reference edge 0 delivers the charge Icp e, and moves divider edge k by g(kT - divider_delay), with
+Bandwidth and phase margin are read from the event-driven loop linearised at its operating point: the band and the pump code, the vctrl at which the band runs at N fref, the ring gain of the tuning curve's piece there, and the mean of i_up and i_dn (the DC currents: the swept charge of a pump_charge line does not enter the sampled loop, nor the jitter loop built on it). A phase error e at reference edge 0 delivers the charge Icp e, and moves divider edge k by g(kT - divider_delay), with
 
     g(t) = K (t + a - a exp(-t / tau_p)),   K = Icp Kv / (N fref (C1 + C2)),   tau_z = R C1,   tau_p = R Cs,   a = tau_z - tau_p
 
