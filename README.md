@@ -95,9 +95,11 @@ The jitter at slow is 33.2 ps rms against 35 ps: 22.5 ps of it comes from the no
 
 Lock is shown at each corner by the two runs that the specification allows, because the whole transistor loop costs about 125 CPU minutes for 10 us.
 
+Before either run the bench runs the bias and the pump alone for 9 us with the reference running, cp_en high, the pump idle at its code and vctrl held at the searched voltage, as the sequencer leaves them when the loop closes (5 us of bias settling and the search). The bias's unit current comes from a switched capacitor charged at the reference rate, so its operating point with the clock at rest is not its running state: at fast icpref starts 21% low and settles within 0.1% after about 6 us. The run checks that icpref moves less than 0.1% over its last 18 reference periods and carries the voltage of every node of the bias and the pump into the settling, ten-cycle and whole runs as initial conditions. It ends with UP held on for 0.45 us and then DN, and the mean of the two currents into the held vctrl is the Icp against which the ten-cycle run's charge is judged.
+
 The settling run has the bias, PFD, pump and filter on transistors, a behavioural oscillator (the tuning curve of the searched band, from short runs of the transistor chain of bias, vtoi, ring and buffer at that corner) and a phase-domain divider (the divider delay measured in a probe run of the whole deck), with the MASH in d_cosim. The ring's phase is integrated as its deviation from the nominal phase, so the divider edges are placed to a fraction of a picosecond, and a comb of breakpoints around each reference edge makes the time step resolve them. The run starts from the searched band, the table's pump code, the C1 and vctrl voltage of 985 MHz and a 2 ns phase error, steps FRAC from 0.625 to 0.75 at 5 us and ends at 10 us.
 
-The ten-cycle run is the whole transistor deck at 985 MHz started in lock: C1 and vctrl at the voltage where the chain runs at 985 MHz, the modulator released at a boundary of its 16-cycle sequence and the reference placed on the divider edge that the probe run found. After two dropped cycles the reference moves 0.3 ns early for four cycles and 0.3 ns late for four. Every divider period must count the modulator's ratio, and the late-less-early pump charge, with the modulator's own phase error taken out, must have the sign that corrects the error and lie strictly between 0.5 and 1.5 times Icp x 2.4 ns. Power is read from this run.
+The ten-cycle run is the whole transistor deck at 985 MHz started in lock: C1 and vctrl at the voltage where the chain runs at 985 MHz, the modulator released at a boundary of its 16-cycle sequence and the reference placed on the divider edge that the probe run found. After two dropped cycles the reference moves 0.3 ns early for four cycles and 0.3 ns late for four. Every divider period must count the modulator's ratio, and the late-less-early pump charge, with the modulator's own phase error taken out, must have the sign that corrects the error and lie strictly between 0.5 and 1.5 times Icp x 2.4 ns, Icp being the pump's current at its code measured at the end of the bias start. Power is read from this run.
 
 Locked means that the settling run has no slip, every phase error within 2.5 VCO periods, and four consecutive 16-cycle means spanning less than 20 ps just before the step and at the end, with no loop model in the decision, and that the ten-cycle run holds.
 
