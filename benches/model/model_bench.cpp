@@ -436,8 +436,9 @@ std::vector<readings::SweepPoint> measure_pump_sweep(const Setting& setting, con
          << held("cp_en", true) << bench::code("icp", point.pump_code, 7)
          << "xpfd vdd 0 ref_clk clk_div cp_en up upb dn dnb pfd\n"
          << pump_circuit(setting, point.vctrl, rail) << "\n"
-         << "* trap integration stopped with a time step too small on the reference buffer's input at fast\n"
-         << ".options method=gear\n"
+         << "* trap integration stopped with a time step too small on the reference buffer's input at fast;\n"
+         << "* at slow the default reltol read the charge at 1 ns of lag 36% high (doc/failures/model-pump-charge.md)\n"
+         << ".options method=gear reltol=1e-4\n"
          << ".control\nsave i(vhold)\n"
          << "tran 1n " << stop << " 0 1n\n"
          << "wrdata pump_sweep.txt i(vhold)\n"

@@ -16,7 +16,7 @@ The runs go in the order below, because the pump and divider decks take the rail
 | icpref.sp | bias, vtoi, pump, filter | bias output | 280 reference cycles with the pump at code 32 and UP held, the mean current into the pump's input over the last four cycles |
 | pump.sp | pump, filter | pump, pump_leak | operating points with that mean current into the pump's input and vctrl held at vmid, UP and then DN held at codes 8, 16, 32, 64 and 127, then cp_en low |
 | divider.sp | buffer, prescaler, counters, retime, pfd clock input | divider_delay | a ring-like sine from 0 V to the rail through 1 kohm at 985 MHz, N = 24, the delay from the falling tap edge that ends a count, through clk_ret and the retime flop's own clock, to the clk_div rising edge |
-| pump_sweep.sp | bias, pfd, pump, vtoi, filter | pump_charge | at the noise point's pump code, with vctrl held at the noise point's vctrl and the rail there: 280 reference cycles in phase for the bias to settle, then the divider's clock lagging the reference by 0.5, -0.5, 1, -1, 2, -2, 3 and -3 ns for three cycles each, both clocks through 100 ohm and kit buffers. The charge into vctrl in each reference period (from half a period before the reference edge to half a period after) is read over the last two periods of each lag and the last two in phase; it must rise with the lag (readings::pump_charge) |
+| pump_sweep.sp | bias, pfd, pump, vtoi, filter | pump_charge | at the noise point's pump code, with vctrl held at the noise point's vctrl and the rail there: 280 reference cycles in phase for the bias to settle, then the divider's clock lagging the reference by 0.5, -0.5, 1, -1, 2, -2, 3 and -3 ns for three cycles each, both clocks through 100 ohm and kit buffers, integrated by gear with reltol 1e-4 (doc/failures/model-pump-charge.md). The charge into vctrl in each reference period (from half a period before the reference edge to half a period after) is read over the last two periods of each lag and the last two in phase; it must rise with the lag (readings::pump_charge) |
 
 The tuning step is a fortieth of the period of the run before it, so slow bands take longer steps, and trap integration at that step reads the period about 0.05% long. 14 ns after the start the chain is still within 0.1 to 0.2% of its settled period at the slow corner, so the curves read that much slow. A run whose mean period over the first and second half of its cycles differs by more than 0.5% fails the bench.
 

@@ -1,7 +1,30 @@
-# Model pump with its DC current only
+# Model pump with its DC current only, and a pump sweep that read its tolerance
+
+## The DC pump
 
 The model drove the pump with its DC currents from operating points of the pump (with the bias's settled output as an ideal current into its input), for the lead of each PFD cycle and the reset width. Once the lock bench's settling run started the bias in its running state (doc/failures/settle-bias-start.md), model_agreement at slow rose from 10.8% to 24.9% in a scratch lock bench at commit 2b7070f, over the 20% limit, while typ and fast read 3.2% and 7.3%. The transistor loop settled faster than the model at slow. Rerunning the model on the same record with every pump current scaled gave the least error at 1.2 times the DC current at slow (6.5%), and at 1.0 at typ and fast. The ten-cycle run at slow read a charge slope of 23.95 uA against phase error, where the DC current at code 24 and that rail is 19.7 uA.
 
-A sweep of the pump at slow, code 24, vctrl 0.439 V, with the bias, PFD and pump on transistors and the bias settled for 280 reference cycles, gave the charge per reference period against the divider's lag (fC at ns): -66.5 at -3, -47.2 at -2, -27.9 at -1, -17.3 at -0.5, -6.8 at 0, 11.8 at 0.5, 14.1 at 1, 32.2 at 2 and 49.8 at 3. Away from zero the slope is 18 to 19 uA, near the DC current, but between -0.5 and 0.5 ns it is 29 uA, and in phase DN delivers 6.8 fC more than UP. The loop sits in that steep part (static offset 148 ps, the modulator's swing about +-1 ns), so its gain there is above the DC current. Each value held within 1% over the two periods read after the first at each lag, so the sweep is settled and not the pump's reference loop ringing from one cycle to the next.
+The model bench now runs a sweep of the pump at the noise point's band, vctrl and code (pump_sweep.sp: bias, PFD and pump on transistors, 280 reference cycles for the bias to settle, then the divider lagging by +-0.5, +-1, +-2 and +-3 ns) and writes the charge per reference period against lag as the pump_charge line of the parameter file. The model gives each PFD cycle the swept charge at its lag, scaled to other codes and rails by the DC currents, with the leading side's DC current up to the second edge and the rest spread over the reset width (doc/model.md).
 
-The model bench now runs this sweep at the noise point's band, vctrl and code (pump_sweep.sp) and writes it as the pump_charge line of the parameter file. The model gives each PFD cycle the swept charge at its lag, scaled to other codes and rails by the DC currents, with the leading side's DC current up to the second edge and the rest spread over the reset width (doc/model.md). With the sweep, the same settling record at slow gives model_error_pct 10.8%, and the model's static phase offset now lies 12.9 ps from the transistor run's, where the DC pump left it 158 ps away (lock_bench --measure on the scratch run at slow). The sampled loop behind bandwidth, phase margin and jitter still takes the DC currents, and the committed parameter files tests/cases/model_typ.params and model_slow.params predate the sweep, so the logic bench's loops still run on the DC pump.
+## The sweep's tolerance
+
+The sweep first integrated by trap, which stopped at fast with a time step too small, and then by gear, both with ngspice's default reltol of 1e-3 and a largest step of 1 ns. The whole sign-off run of commit 4448d78 read model_agreement 12.0% at slow with that gear sweep. Scratch runs of that run's slow deck (code 24, vctrl 0.439 V) with other settings gave, in fC at the lag in ns:
+
+| Integration | -3 | -2 | -1 | -0.5 | 0 | 0.5 | 1 | 2 | 3 |
+|---|---|---|---|---|---|---|---|---|---|
+| trap, 1 ns | -66.5 | -47.2 | -27.9 | -17.3 | -6.8 | 11.8 | 14.1 | 32.2 | 49.8 |
+| trap, 0.1 ns | -65.6 | -46.5 | -27.2 | -17.8 | -6.1 | 11.2 | 14.0 | 40.0 | 58.3 |
+| gear, 1 ns (the sign-off run) | -65.5 | -46.3 | -27.4 | -17.7 | -1.5 | 11.8 | 22.2 | 42.1 | 61.4 |
+| gear, 0.1 ns | -65.5 | -46.3 | -27.2 | -17.7 | -6.4 | 11.8 | 22.3 | 42.2 | 61.7 |
+| gear, 1 ns, reltol 1e-4 | -65.5 | -46.3 | -27.2 | -17.7 | -5.9 | 8.9 | 16.3 | 33.7 | 51.2 |
+| gear, 0.1 ns, reltol 1e-4 | -65.5 | -46.3 | -27.2 | -17.6 | -5.9 | 8.7 | 16.2 | 33.7 | 51.2 |
+| trap, 1 ns, reltol 1e-4 | -65.5 | -46.3 | -27.2 | -17.6 | -5.6 | 8.7 | 16.0 | 34.3 | 51.8 |
+| trap, 0.1 ns, reltol 1e-4 | -65.5 | -46.3 | -27.2 | -17.5 | -5.4 | 8.7 | 16.0 | 34.3 | 51.8 |
+
+The DN side (negative lag) holds to 1 fC in every run. The UP side moves with the method and the step at the default reltol, by up to 8 fC, and settles within 0.7 fC of one value at reltol 1e-4 for both methods and both steps. At default reltol the gear sweep read the charge at 1 ns 36% high and the slope near zero lag 29 uA, where the converged sweep gives 26 uA between -0.5 and 0.5 ns, 15 uA from 0.5 to 1 ns and 17 to 18 uA beyond, against a DC current of 19.5 uA up. At typ and fast the gear sweep at reltol 1e-4 moved less than 1 fC from the sign-off run's at every lag.
+
+The lock bench's comparison was rerun on the sign-off run's slow record with the parameter file's pump_charge line replaced (a scratch copy of the bench that reuses the parameter file instead of measuring it again): with the converged sweep model_error_pct reads 8.3% and the model's static offset lies 39.9 ps from the transistor run's, against 12.0% and -81.8 ps. The settling and ten-cycle runs at slow were also run again with reltol 1e-4 (trap, as the bench runs them): the loop still locks, the spans before the step and at the end read 0.53 and 1.14 ps, the static offset 158.3 ps against 148.4, and the ten-cycle share 1.463 against 1.448. Against that record the default sweep gives model_error_pct 20.4%, over the limit, and the converged sweep 6.5%. So the 12.0% of the sign-off run rested on two tolerance errors that partly cancelled.
+
+The sweep now integrates by gear with reltol 1e-4. It took 507 CPU seconds at slow in the scratch run, where the default trap run took 220, both on a loaded machine. The settling and ten-cycle runs keep ngspice's default reltol, which moved their figures by the amounts above at slow; they were not rerun at typ or fast.
+
+The sampled loop behind bandwidth, phase margin and jitter still takes the DC currents, and the committed parameter files tests/cases/model_typ.params and model_slow.params predate the sweep, so the logic bench's loops still run on the DC pump (pending as model_sampled_pump).
