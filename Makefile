@@ -209,13 +209,13 @@ model-params: tools
 plots-setup:
 	command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox fonts-dejavu-core; }
 
-AGREEMENT_RUN ?= build/signoff/poptile/spec/lock/typ
+AGREEMENT_RUN ?= build/signoff/poptile/spec/lock/slow
 
 plots: plots-setup
 	-signoff sim signoff/poptile.toml ring --corner typ,slow,fast -j 3 --out build/plots/ring
 	mkdir -p doc/plots
 	tools/plots/tuning.sh doc/plots/tuning.png build/plots/ring/spec/ring/typ build/plots/ring/spec/ring/slow build/plots/ring/spec/ring/fast
-	tools/plots/agreement.sh doc/plots/agreement.png $(AGREEMENT_RUN) typ
+	tools/plots/agreement.sh doc/plots/agreement.png $(AGREEMENT_RUN) slow
 
 # phase noise by source at slow, from the table that the model bench writes in its run folder
 PHASE_NOISE_RUN ?= build/plots/model/spec/model/slow

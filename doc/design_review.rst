@@ -103,7 +103,7 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - serious
      - The whole transistor lock run takes 70 to 77 CPU minutes a corner, so one CI run took about 90 minutes on 8 cores.
      - Two runs at each corner: a settling run with bias, PFD, pump and filter on transistors and a phase-domain oscillator and divider fitted in the same bench, and ten reference cycles of the whole deck started in lock. The whole run stays as make lock-full.
-     - Rows lock_typ and lock_corners in the whole sign-off run of commit 34a32fc (schematic): locked at typ and slow; at fast the settling run reaches its end but spans 22.37 ps before the step against 20 ps, because it starts the bias together with the loop (pending, doc/failures/settle-bias-start.md). The whole run at each corner is recorded in doc/results/lock-full.md. The bench takes 23 to 26 CPU minutes a corner against the 15 aimed at (pending as lock_cpu).
+     - Rows lock_typ and lock_corners in the whole sign-off run of commit c8de8b7 (schematic): locked at typ, slow and fast, once both runs start the bias and pump from their running state (doc/failures/settle-bias-start.md) and the ten-cycle run is judged against the pump's measured current (doc/failures/ten-cycle-pump-current.md). The whole run locked at every corner at commit 4448d78 in 131 to 146 CPU minutes of whole deck (doc/results/lock-full.md). The bench takes 36 to 39 CPU minutes a corner on a loaded machine against the 15 aimed at (pending as lock_cpu), and its settling and ten-cycle runs keep ngspice's default reltol (pending as lock_tolerance).
    * - R19
      - serious
      - The lock decision subtracted a loop model built from typical values, so at slow it judged the model, and 8-cycle means move in perfect lock at FRAC 0.625.
@@ -128,7 +128,7 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - moderate
      - UP and DN reach their switches through unequal stages, giving a static phase offset near 250 ps.
      - Balanced drive, pump bench at the switch gates with mismatch samples.
-     - Later work. The settling run prints the static offset (settle_offset_ps), 258 ps at typ on the first filter.
+     - Later work. The settling run prints the static offset (settle_offset_ps), 255.6, 148.4 and 288.8 ps at typ, slow and fast in the whole sign-off run of commit c8de8b7. The model now takes the pump's swept charge against lag, so it carries the offset, and its offset lies -22.7, 39.9 and -2.4 ps from the settling run's (lock bench, model_offset_ps; doc/failures/model-pump-charge.md).
    * - R24
      - moderate
      - vctrl for a fixed frequency drifts with temperature, so a band searched hot can need a vctrl past the window when the die cools.

@@ -46,7 +46,7 @@ Jitter and phase noise are estimates from simulated sensitivities and device noi
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/poptile.toml` in a clean clone of commit 34a32fc with ngspice 45 and the kit's corner models: typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), except where the row says otherwise. The commits after it changed only documents and the open-item list, so the circuits, benches and logic are those of that run. Source says whether a figure comes from the schematic (no block is laid out yet) or from the loop model fitted to schematic block runs at the same corner. Rows marked open stand in signoff/pending with their reason.
+Every figure below comes from one whole `signoff run signoff/poptile.toml` in the CI run of a clean clone of commit c8de8b7 with ngspice 45 and the kit's corner models: typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), except where the row says otherwise. The commits after it changed only documents and the open-item list, so the circuits, benches and logic are those of that run. Source says whether a figure comes from the schematic (no block is laid out yet) or from the loop model fitted to schematic block runs at the same corner. Rows marked open stand in signoff/pending with their reason.
 
 | Row | Limit | typ | slow | fast | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,16 +59,16 @@ Every figure below comes from one whole `signoff run signoff/poptile.toml` in a 
 | bandwidth_low | at least 0.7 MHz | 0.888 | 0.741 | 0.925 | model | model | met |
 | bandwidth_high | at most 1.3 MHz | 0.933 | 0.956 | 0.983 | model | model | met |
 | phase_margin | at least 50 deg | 60.1 | 60.5 | 58.4 | model | model | met |
-| hop_in_band | at most 6 us | 3.85 | 4.78 | 3.55 | model | model | met |
-| hop_cross_band | at most 12 us (stretch) | 10.5 | 11.2 | 10.3 | model | model | met (stretch) |
+| hop_in_band | at most 6 us | 3.90 | 5.08 | 3.53 | model | model | met |
+| hop_cross_band | at most 12 us (stretch) | 10.6 | 11.3 | 10.4 | model | model | met (stretch) |
 | jitter | at most 35 ps rms, slow |  | 33.2 |  | model | model, estimated from device noise | met |
 | jitter_stretch | at most 25 ps rms, slow (stretch) |  | 33.2 |  | model | model, estimated from device noise | missed (stretch) |
 | supply_jitter | at most 5 ps pk-pk, slow |  | 5.79 |  | supply | schematic | open |
 | supply_jitter_every_corner | at most 5 ps pk-pk (stretch) | 4.08 | 5.79 | 2.98 | supply | schematic | missed (stretch) |
-| power | at most 50 mW, typ | 1.57 |  |  | lock, ten-cycle run | schematic | met |
+| power | at most 50 mW, typ | 1.60 |  |  | lock, ten-cycle run | schematic | met |
 | lock_typ | locked at typ | 1 |  |  | lock, both runs | schematic | met |
-| lock_corners | locked at every corner | 1 | 1 | 0 | lock, both runs | schematic | open |
-| model_agreement | at most 20% | 4.0 | 10.8 | 6.2 | lock, settling run and model | schematic and model | met |
+| lock_corners | locked at every corner | 1 | 1 | 1 | lock, both runs | schematic | met |
+| model_agreement | at most 20% | 3.4 | 8.3 | 5.4 | lock, settling run and model | schematic and model | met |
 | logic_bench | 0 failed checks | 2 |  |  | logic | model | open |
 | logic_cases | at least 8 cases | 17 |  |  | logic | model | met |
 | reset_unknowns | 0 unknown outputs | 0 |  |  | logic | RTL in Icarus | met |
@@ -93,7 +93,7 @@ The jitter at slow is 33.2 ps rms against 35 ps: 22.5 ps of it comes from the no
 
 ## Lock run
 
-Lock is shown at each corner by the two runs that the specification allows, because the whole transistor loop costs about 125 CPU minutes for 10 us.
+Lock is shown at each corner by the two runs that the specification allows, because the whole transistor loop costs 130 to 146 CPU minutes for 10 us (doc/results/lock-full.md).
 
 Before either run the bench runs the bias and the pump alone for 9 us with the reference running, cp_en high, the pump idle at its code and vctrl held at the searched voltage, as the sequencer leaves them when the loop closes (5 us of bias settling and the search). The bias's unit current comes from a switched capacitor charged at the reference rate, so its operating point with the clock at rest is not its running state: at fast icpref starts 21% low and settles within 0.1% after about 6 us. The run checks that icpref moves less than 0.1% over its last 18 reference periods and carries the voltage of every node of the bias and the pump into the settling, ten-cycle and whole runs as initial conditions. It ends with UP held on for 0.45 us and then DN, and the mean of the two currents into the held vctrl is the Icp against which the ten-cycle run's charge is judged.
 
@@ -107,15 +107,19 @@ Locked means that the settling run has no slip, every phase error within 2.5 VCO
 |---|---|---|---|
 | searched band, pump code from the table | 1, 28 | 0, 24 | 3, 37 |
 | vctrl at 985 MHz (V) | 0.492 | 0.437 | 0.665 |
-| 16-cycle span before the step / at the end (ps) | 10.31 / 0.01 | 2.61 / 0.18 | 22.37 / 0.90 |
-| static phase offset in the settling run (ps) | 264 | 147 | 295 |
-| ten-cycle run: wrong counts, charge share of Icp x 2.4 ns | 0, 0.82 | 0, 1.01 | 0, 0.78 |
-| locked | 1 | 1 | 0 |
-| power (mW) | 1.567 | 1.312 | 1.980 |
-| model_error_pct | 4.0 | 10.8 | 6.2 |
-| CPU minutes: chain, probe, settling, ten-cycle, model measurements, whole bench | 2.2, 0.8, 10.4, 2.8, 7.9, 24.2 | 2.4, 0.9, 10.1, 2.7, 7.1, 23.2 | 2.4, 1.0, 10.6, 3.0, 9.1, 26.2 |
+| pump current at the end of the bias start, UP / DN (uA) | 20.62 / 20.75 | 19.59 / 19.85 | 25.05 / 25.00 |
+| 16-cycle span before the step / at the end (ps) | 0.71 / 0.03 | 2.83 / 0.56 | 1.05 / 0.65 |
+| static phase offset in the settling run (ps) | 255.6 | 148.4 | 288.8 |
+| ten-cycle run: wrong counts, charge share of Icp x 2.4 ns | 0, 1.173 | 0, 1.448 | 0, 1.070 |
+| locked | 1 | 1 | 1 |
+| power (mW) | 1.602 | 1.354 | 2.007 |
+| model_error_pct | 3.4 | 8.3 | 5.4 |
+| model's static offset less the settling run's (ps) | -22.7 | 39.9 | -2.4 |
+| CPU minutes: chain, bias start, probe, settling, ten-cycle, model measurements, whole bench | 2.5, 1.6, 1.5, 11.7, 3.5, 16.3, 37.1 | 3.1, 1.8, 1.3, 11.1, 3.3, 15.5, 36.2 | 3.0, 1.8, 1.4, 11.5, 3.5, 17.9, 39.1 |
 
-At fast the settling run now runs to its end (its comb of breakpoints reaches past the end of the divider's hold, doc/failures/settle-edge-resolution.md) with no slip and a span of 0.90 ps at the end, but its four 16-cycle means before the FRAC step span 22.37 ps against 20 ps, so lock_corners is open there. The run starts the bias from its operating point together with the loop, and the bias's replica loop, changed for supply rejection, now settles more slowly, so the static offset still drifts when the window is read (doc/failures/settle-bias-start.md). The model runs on the settling run's own time, so that its FRAC step falls at the same point of the reference period. The model misses the transistor loop's static phase offset, which comes from the pump's unequal UP and DN drive (R23), and model_agreement compares each run's step response with its own final value. doc/plots/agreement.png shows both at typ. The whole transistor run stays as `make lock-full CORNER=...`; at commit 50c7ada, with the earlier ring feed, vtoi and bias, it locked at typ, slow and fast (115, 107 and 121 CPU minutes of whole deck), and the model agreed with it within 10.2, 10.6 and 13.2% before the model was set on the run's time (doc/results/lock-full.md).
+Every corner now locks by both runs. The settling run starts the bias and pump from their running state (doc/failures/settle-bias-start.md), and the ten-cycle run is judged against the pump's current measured in that state (doc/failures/ten-cycle-pump-current.md). The ten-cycle share at slow, 1.448 against the 1.5 bound, is high because the pump's charge rises faster than its DC current within half a nanosecond of zero lag, where the loop sits. The model takes that charge from a sweep of the pump against the divider's lag (doc/failures/model-pump-charge.md), so it carries the loop's static phase offset, which comes from the pump's unequal UP and DN drive (R23). model_agreement still compares each run's step response with its own final value; the bench prints the model's final offset less the settling run's beside it (model_offset_ps), with no limit of its own yet. The sweep integrates with reltol 1e-4, because the default read the UP charge at slow up to 36% high; the settling and ten-cycle runs keep the default, which a scratch rerun at slow with reltol 1e-4 showed moves their offset by 10 ps (pending as lock_tolerance). doc/plots/agreement.png shows the model against the settling run at slow. The CPU minutes above are those of a machine that ran three whole runs beside CI; the bench takes 36 to 39 against the 15 aimed at (pending as lock_cpu).
+
+The whole transistor run stays as `make lock-full CORNER=...`. At commit 4448d78 it locked at typ, slow and fast in 140, 131 and 146 CPU minutes of whole deck, and with the pump sweep of commit c8de8b7 the model agreed with it within 3.8, 16.2 and 6.2% at typ, slow and fast (doc/results/lock-full.md).
 
 ## Sign-off and tests
 
@@ -125,7 +129,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | `make test` | what CI runs: set-up, the unit tests, the MASH testbench and the logic's reset test in Icarus, and `signoff run` on each configuration in signoff/ |
 | `make lock` | the lock bench (settling run and ten-cycle run) at one corner (`CORNER=typ` by default) |
-| `make lock-full CORNER=slow` | the whole transistor lock run at one corner, about 125 CPU minutes |
+| `make lock-full CORNER=slow` | the whole transistor lock run at one corner, 130 to 146 CPU minutes of whole deck |
 | `make sim BENCH=model CORNER=slow` | one bench at one corner |
 | `make model-params` | the committed typical and slow model parameter files, measured again |
 | `make pump-table` | rtl/pump_table.svh from the typical parameter file |
@@ -134,7 +138,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make tables` | the gm/ID and inverter-delay tables in tables/, regenerated from ngspice |
 | `make plots`, `make phase-noise-plot` | the plots in doc/plots/ |
 
-The whole CI run (`.ci/run` in a clean clone of commit 34a32fc with an empty HOME) took 60 minutes on 8 cores, over the 30 minutes aimed at: 38 minutes for the spec check, 12 for the faults check and 6 for the prescaler configuration. Both faults were caught: the filter fault (the model bench at every corner with the filter resistor halved) and the logic fault (`make logic-case CASE=reference_stopped` on the patched copy). Its verdict was SIGNOFF FAIL on two rows of the open-item list: lock_corners, met at fast by a lock bench run before the bias's replica loop changed and missed in this run, and model_agreement, met at every corner in this run; the list was corrected at commit a9e6855, whose whole CI run in a clean clone ended SIGNOFF OPEN for both configurations and passed in 62 minutes with the same figures and both faults caught. The longest benches a corner are the lock bench (23 to 26 CPU minutes), the temperature bench and the model bench; the filter fault reruns the model bench at every corner.
+The whole CI run (`.ci/run` in a clean clone of commit c8de8b7 with an empty HOME) passed in 95 minutes on 8 cores and 391 CPU minutes (user and system time of `.ci/run` and everything it ran, from /usr/bin/time), far over the 30 minutes aimed at and the 180 CPU minutes that a two-core machine allows: 65 minutes for the spec check, 20 for the faults check and 6 for the prescaler configuration. Three whole transistor lock runs and scratch simulations ran on the same machine beside it, so its CPU minutes are those of a loaded machine; the same CI run of commit 4448d78 took 93 minutes and 368 CPU minutes beside the same load. Both faults were caught: the filter fault (the model bench at every corner with the filter resistor halved) and the logic fault (`make logic-case CASE=reference_stopped` on the patched copy). The verdict was SIGNOFF OPEN for both configurations, every miss on the open-item list. The longest benches a corner are the lock bench (36 to 39 CPU minutes), the model bench (21 to 24) and the temperature bench (12 and 16 at fast and slow); the lock bench reruns the model bench's measurements, and the filter fault reruns the model bench at every corner (pending as ci_time).
 
 Other tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (the MASH runs inside ngspice through d_cosim), Verilator 5 (the logic inside the loop model), Yosys for a synthesis check of the logic, g++ 12, gnuplot for the plots, and the IHP SG13G2 PDK under PDK_ROOT. tools/setup.sh installs what is missing from Debian's packages.
 
