@@ -46,7 +46,7 @@ Jitter and phase noise are estimates from simulated sensitivities and device noi
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/poptile.toml` in the CI run of a clean clone of commit c8de8b7 with ngspice 45 and the kit's corner models: typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), except where the row says otherwise. The commits after it changed only documents and the open-item list, so the circuits, benches and logic are those of that run. Source says whether a figure comes from the schematic (no block is laid out yet) or from the loop model fitted to schematic block runs at the same corner. Rows marked open stand in signoff/pending with their reason.
+Every figure below comes from one whole `signoff run signoff/poptile.toml` in the CI run of a clean clone of commit c8de8b7 with ngspice 45 and the kit's corner models: typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), except where the row says otherwise. The commits after it changed only documents, the open-item list and the default corner of the agreement plot in the Makefile, so the circuits, benches and logic are those of that run. Source says whether a figure comes from the schematic (no block is laid out yet) or from the loop model fitted to schematic block runs at the same corner. Rows marked open stand in signoff/pending with their reason.
 
 | Row | Limit | typ | slow | fast | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
