@@ -215,7 +215,7 @@ plots: plots-setup
 	-signoff sim signoff/poptile.toml ring --corner typ,slow,fast -j 3 --out build/plots/ring
 	mkdir -p doc/plots
 	tools/plots/tuning.sh doc/plots/tuning.png build/plots/ring/spec/ring/typ build/plots/ring/spec/ring/slow build/plots/ring/spec/ring/fast
-	tools/plots/agreement.sh doc/plots/agreement.png $(AGREEMENT_RUN) slow
+	tools/plots/agreement.sh doc/plots/agreement.png $(AGREEMENT_RUN)
 
 # phase noise by source at slow, from the table that the model bench writes in its run folder
 PHASE_NOISE_RUN ?= build/plots/model/spec/model/slow
