@@ -1,6 +1,6 @@
 CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
-JOBS ?= 8
+JOBS ?= $(shell nproc)
 CORNER ?= typ
 BENCH ?= ring
 
