@@ -118,6 +118,68 @@ Lock judge(const Loop& loop)
     return lock_decision(phase_error(loop.reference, loop.divider, end_time), step_time, nmean_before, nmean_after);
 }
 
+// Phase error of the third-order loop with wz and wp symmetric about the unity-gain frequency, integrated
+// from its open loop. The ramp starts at edge ramp_start, one after the edge that takes the code at
+// step_time. The pattern after it can be given another sign over the settling than in the tail.
+struct StepRecord {
+    std::vector<double> reference;
+    std::vector<double> error;
+};
+
+constexpr double pi = 3.14159265358979323846;
+constexpr std::size_t ramp_start = 200, settling_cycles = 100;
+const double ramp_rate = 0.125 / 24.625, loop_offset = 35e-12;
+const std::vector<double> pattern_before{-530e-12, -120e-12, 290e-12, 670e-12, -10e-12, -670e-12, -260e-12, 150e-12,
+                                         540e-12,  -120e-12, 250e-12, 620e-12, 50e-12,  -560e-12, -210e-12, 190e-12};
+const std::vector<double> pattern_after{390e-12, -120e-12, -400e-12, 140e-12, 260e-12, -380e-12, -20e-12, 130e-12};
+
+StepRecord loop_step(double unity_gain, double margin, double rate = ramp_rate, double settling_sign = 1, double tail_sign = 1)
+{
+    double crossover = 2 * pi * unity_gain, root = std::tan(pi / 4 + margin * pi / 360);
+    double gain = crossover * crossover / root, pole = crossover * root;
+
+    // e -> K/s -> (1 + s/wz) / (1 + s/wp) -> 1/s, with wp / wz = root^2
+    auto slope = [&](double t, const std::vector<double>& x) {
+        double error = rate * t - x[2];
+        return std::vector<double>{gain * error, pole * (x[0] - x[1]), x[1] + root * root * (x[0] - x[1])};
+    };
+
+    StepRecord record;
+    std::vector<double> state{0, 0, 0};
+    const int substeps = 50;
+    const double h = tref / substeps;
+    for (std::size_t i = 0; i < 400; ++i) {
+        record.reference.push_back(first_edge + double(i) * tref);
+        if (i <= ramp_start) {
+            record.error.push_back(loop_offset + pattern_before[i % 16]);
+            continue;
+        }
+        for (int k = 0; k < substeps; ++k) {
+            double t = double(i - ramp_start - 1) * tref + k * h;
+            std::vector<double> k1 = slope(t, state), middle = state, k2, k3, k4;
+            for (int j = 0; j < 3; ++j)
+                middle[j] = state[j] + h / 2 * k1[j];
+            k2 = slope(t + h / 2, middle);
+            for (int j = 0; j < 3; ++j)
+                middle[j] = state[j] + h / 2 * k2[j];
+            k3 = slope(t + h / 2, middle);
+            for (int j = 0; j < 3; ++j)
+                middle[j] = state[j] + h * k3[j];
+            k4 = slope(t + h, middle);
+            for (int j = 0; j < 3; ++j)
+                state[j] += h / 6 * (k1[j] + 2 * k2[j] + 2 * k3[j] + k4[j]);
+        }
+        double sign = i <= ramp_start + settling_cycles ? settling_sign : tail_sign;
+        record.error.push_back(loop_offset + sign * pattern_after[i % 8] + rate * double(i - ramp_start) * tref - state[2]);
+    }
+    return record;
+}
+
+LoopFit fit(const StepRecord& record, double rate = ramp_rate, const LoopFitRule& rule = {})
+{
+    return fit_loop(record.reference, record.error, step_time, rate, rule);
+}
+
 std::string picoseconds(double seconds)
 {
     std::ostringstream text;
@@ -334,6 +396,75 @@ int main(int argc, char** argv)
     throws("agreement too short", [] { agreement_error({1, 2}, {1, 2}, 1); });
     throws("agreement flat record", [] { agreement_error({1, 1, 1, 1, 1}, {1, 2, 1, 1, 1}, 2); });
     throws("agreement garbled", [] { agreement_error({1, std::nan(""), 3, 4, 5}, {1, 2, 3, 4, 5}, 2); });
+
+    // loop fit to a step of the divider ratio
+    guarded("loop fit", [] {
+        LoopFit loop = fit(loop_step(0.9e6, 60));
+        near("loop fit unity gain", loop.unity_gain, 0.9e6, 0.018e6);
+        near("loop fit phase margin", loop.phase_margin, 60, 0.5);
+        near("loop fit offset", loop.offset, loop_offset, 1e-12);
+        near("loop fit start", loop.start, first_edge + double(ramp_start) * tref, 1e-15);
+        check("loop fit points", loop.points == 199, std::to_string(loop.points));
+        check("loop fit residual", loop.residual < 0.5e-12, picoseconds(loop.residual));
+    });
+    guarded("loop fit with the pair's damping halved", [] {
+        // at 60 deg the pair's damping (sqrt(b) - 1) / 2 is 1.366; 0.683 puts sqrt(b) at 2.366
+        double margin = (2 * std::atan(2.366) - pi / 2) * 180 / pi;
+        LoopFit loop = fit(loop_step(0.9e6, margin));
+        near("loop fit halved damping unity gain", loop.unity_gain, 0.9e6, 0.018e6);
+        near("loop fit halved damping phase margin", loop.phase_margin, margin, 0.5);
+        check("loop fit halved damping reads apart", loop.phase_margin < 50, std::to_string(loop.phase_margin));
+    });
+    guarded("loop fit pattern of either sign", [] {
+        LoopFit loop = fit(loop_step(0.9e6, 60, ramp_rate, -1, -1));
+        near("loop fit negated pattern unity gain", loop.unity_gain, 0.9e6, 0.018e6);
+        near("loop fit negated pattern phase margin", loop.phase_margin, 60, 0.5);
+    });
+    guarded("loop fit skipped cycles", [] {
+        LoopFitRule rule;
+        rule.skipped = 8;
+        LoopFit loop = fit(loop_step(0.9e6, 60), ramp_rate, rule);
+        near("loop fit skipped unity gain", loop.unity_gain, 0.9e6, 0.018e6);
+        check("loop fit skipped points", loop.points == 191, std::to_string(loop.points));
+    });
+    throws("loop fit pattern reversed while settling", [] { fit(loop_step(0.9e6, 60, ramp_rate, -1, 1)); });
+    throws("loop fit ramp reversed", [] { fit(loop_step(0.9e6, 60, -ramp_rate)); });
+    throws("loop fit rate of the other sign", [] { fit(loop_step(0.9e6, 60), -ramp_rate); });
+    throws("loop fit flat record", [] { fit(loop_step(0.9e6, 60, 0)); });
+    throws("loop fit faster than the search", [] { fit(loop_step(8e6, 60)); });
+    throws("loop fit unsettled", [] { fit(loop_step(0.5e6, 78)); });
+    throws("loop fit short record", [] {
+        StepRecord record = loop_step(0.9e6, 60);
+        record.reference.resize(ramp_start + 120);
+        record.error.resize(ramp_start + 120);
+        fit(record);
+    });
+    throws("loop fit tail of too few periods", [] {
+        LoopFitRule rule;
+        rule.period = 16;
+        rule.tail_periods = 4;
+        fit(loop_step(0.9e6, 60), ramp_rate, rule);
+    });
+    throws("loop fit garbled error", [] {
+        StepRecord record = loop_step(0.9e6, 60);
+        record.error[250] = std::nan("");
+        fit(record);
+    });
+    throws("loop fit garbled time", [] {
+        StepRecord record = loop_step(0.9e6, 60);
+        record.reference[300] = std::nan("");
+        fit(record);
+    });
+    throws("loop fit unsorted time", [] {
+        StepRecord record = loop_step(0.9e6, 60);
+        std::swap(record.reference[300], record.reference[301]);
+        fit(record);
+    });
+    throws("loop fit columns differ", [] {
+        StepRecord record = loop_step(0.9e6, 60);
+        record.error.pop_back();
+        fit(record);
+    });
 
     // supply power and window mean
     guarded("power", [] {

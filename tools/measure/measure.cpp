@@ -51,6 +51,65 @@ double mean_of(const std::vector<double>& values, std::size_t first, std::size_t
     return sum / double(last - first);
 }
 
+constexpr double pi = 3.14159265358979323846;
+
+// With wz and wp symmetric about wc the error splits into a real pole at -wc and a pair,
+// rate (s + wp) / ((s + wc)(s^2 + 2 d wc s + wc^2)) with d = (sqrt(b) - 1) / 2 and b = wp / wz.
+// The result is wc times the response to a unit ramp, at tau = wc t.
+double symmetric_ramp(double tau, double margin)
+{
+    if (tau <= 0)
+        return 0;
+    double damping = (std::tan(pi / 4 + margin / 2) - 1) / 2, decay = std::exp(-damping * tau), q = damping * damping - 1;
+
+    // e^(-d tau) sin(w tau) / w and e^(-d tau) (1 - cos(w tau)) / w^2, hyperbolic above d = 1
+    double sine, versine;
+    if (q < 0) {
+        double w = std::sqrt(-q), half = std::sin(w * tau / 2) / w;
+        sine = decay * std::sin(w * tau) / w;
+        versine = decay * 2 * half * half;
+    } else {
+        double w = std::sqrt(q);
+        if (w * tau < 1) {
+            double half = w > 0 ? std::sinh(w * tau / 2) / w : tau / 2;
+            sine = decay * (w > 0 ? std::sinh(w * tau) / w : tau);
+            versine = decay * 2 * half * half;
+        } else {
+            // exponents combined, since sinh alone overflows for a well damped pair late in the record
+            double rising = std::exp((w - damping) * tau), falling = std::exp(-(w + damping) * tau);
+            sine = (rising - falling) / (2 * w);
+            versine = ((rising + falling) / 2 - decay) / (w * w);
+        }
+    }
+
+    // (e^-tau - e^(-d tau) cos(w tau)) / (1 - d), written so that it holds through d = 1
+    double gap = 1 - damping;
+    double lag = gap != 0 ? std::expm1(-gap * tau) / gap : -tau;
+    return (1 + damping) * sine + damping * (decay * lag + versine * (1 + damping));
+}
+
+// residual with the offset solved for, at one unity-gain frequency and phase margin
+struct Projection {
+    double offset;
+    std::vector<double> residual;
+    double cost;
+};
+
+Projection project(const std::vector<double>& time, const std::vector<double>& error, double rate, double crossover, double margin)
+{
+    std::size_t n = time.size();
+    Projection fit{0, std::vector<double>(n), 0};
+    for (std::size_t i = 0; i < n; ++i) {
+        fit.residual[i] = error[i] - rate * symmetric_ramp(crossover * time[i], margin) / crossover;
+        fit.offset += fit.residual[i] / double(n);
+    }
+    for (double& value : fit.residual) {
+        value -= fit.offset;
+        fit.cost += value * value;
+    }
+    return fit;
+}
+
 }
 
 std::vector<Trace> read_wrdata(const std::string& path)
@@ -432,6 +491,144 @@ double agreement_error(const std::vector<double>& measured, const std::vector<do
     if (!(deviation > 0))
         throw Error("agreement_error: the measured record does not move, so the share is undefined");
     return std::sqrt(difference / deviation);
+}
+
+LoopFit fit_loop(const std::vector<double>& reference, const std::vector<double>& error, double step, double rate, const LoopFitRule& rule)
+{
+    std::size_t n = reference.size();
+    if (error.size() != n)
+        throw Error("fit_loop: " + std::to_string(n) + " reference edges and " + std::to_string(error.size()) + " errors");
+    if (!std::isfinite(step) || !std::isfinite(rate) || rate == 0)
+        throw Error("fit_loop: the step time and a nonzero rate must be numbers");
+    if (rule.period == 0 || rule.tail_periods == 0)
+        throw Error("fit_loop: the pattern's period and the tail's periods must be positive");
+    for (std::size_t i = 0; i < n; ++i) {
+        if (!std::isfinite(reference[i]) || !std::isfinite(error[i]))
+            throw Error("fit_loop: a reference edge or phase error is not a number");
+        if (i > 0 && !(reference[i] > reference[i - 1]))
+            throw Error("fit_loop: reference edges out of order");
+    }
+
+    // the ramp starts latency divider edges after the one that takes the new code
+    std::size_t taken = 0;
+    while (taken < n && !(reference[taken] + error[taken] > step))
+        ++taken;
+    std::size_t origin = taken + rule.latency, after = origin < n ? n - origin : 0;
+    if (after < rule.least_cycles + rule.skipped)
+        throw Error("fit_loop: " + std::to_string(after) + " reference cycles after the step, fewer than "
+                    + std::to_string(rule.least_cycles + rule.skipped));
+    std::size_t tail = after / 4 / rule.period * rule.period;
+    if (tail < rule.tail_periods * rule.period)
+        throw Error("fit_loop: the last quarter of the record holds fewer than " + std::to_string(rule.tail_periods) + " periods of "
+                    + std::to_string(rule.period) + " cycles");
+
+    // the pattern's phases as deviations from the tail's mean
+    std::vector<double> pattern(rule.period, 0.0);
+    double tail_mean = mean_of(error, n - tail, n);
+    for (std::size_t i = n - tail; i < n; ++i)
+        pattern[(i - origin) % rule.period] += (error[i] - tail_mean) / double(tail / rule.period);
+
+    // the origin's own divider edge still comes from the old sequence
+    std::vector<double> time, settling;
+    for (std::size_t i = origin + 1 + rule.skipped; i < n; ++i) {
+        time.push_back(reference[i] - reference[origin]);
+        settling.push_back(error[i] - pattern[(i - origin) % rule.period]);
+    }
+
+    // The record must hold two periods of the unity-gain frequency, and the loop is taken as continuous,
+    // which holds only well below the reference frequency.
+    double span = reference[n - 1] - reference[origin], cycle = span / double(after - 1);
+    const double low[2] = {std::log(2 * pi * 2 / span), 10 * pi / 180};
+    const double high[2] = {std::log(2 * pi / (10 * cycle)), 80 * pi / 180};
+    if (!(high[0] > low[0]))
+        throw Error("fit_loop: the record is too short for its reference period");
+    auto cost = [&](const double* point) { return project(time, settling, rate, std::exp(point[0]), point[1]).cost; };
+
+    // grid over the search range
+    const int grid[2] = {40, 35};
+    double best[2] = {low[0], low[1]}, best_cost = cost(best);
+    for (int i = 0; i <= grid[0]; ++i)
+        for (int j = 0; j <= grid[1]; ++j) {
+            double point[2] = {low[0] + (high[0] - low[0]) * i / grid[0], low[1] + (high[1] - low[1]) * j / grid[1]};
+            double value = cost(point);
+            if (value < best_cost) {
+                best_cost = value;
+                best[0] = point[0];
+                best[1] = point[1];
+            }
+        }
+
+    // Levenberg-Marquardt on the log of the unity-gain frequency and the margin
+    const double delta = 1e-6;
+    double lambda = 1e-3;
+    bool converged = false, clamped = false;
+    for (int iteration = 0; iteration < 100 && !converged && !clamped; ++iteration) {
+        std::vector<double> residual = project(time, settling, rate, std::exp(best[0]), best[1]).residual;
+        std::vector<double> column[2];
+        for (int k = 0; k < 2; ++k) {
+            double up[2] = {best[0], best[1]}, down[2] = {best[0], best[1]};
+            up[k] += delta;
+            down[k] -= delta;
+            std::vector<double> above = project(time, settling, rate, std::exp(up[0]), up[1]).residual;
+            std::vector<double> below = project(time, settling, rate, std::exp(down[0]), down[1]).residual;
+            for (std::size_t i = 0; i < time.size(); ++i)
+                column[k].push_back((above[i] - below[i]) / (2 * delta));
+        }
+        double normal[2][2] = {{0, 0}, {0, 0}}, gradient[2] = {0, 0};
+        for (std::size_t i = 0; i < time.size(); ++i)
+            for (int k = 0; k < 2; ++k) {
+                gradient[k] += column[k][i] * residual[i];
+                for (int l = 0; l < 2; ++l)
+                    normal[k][l] += column[k][i] * column[l][i];
+            }
+
+        // Raise lambda until a step lowers the cost, and none at any lambda is a minimum. A step cut at
+        // the range's edge ends the search, since it creeps along the edge otherwise; it fails below.
+        converged = true;
+        while (lambda < 1e12) {
+            double a = normal[0][0] * (1 + lambda), d = normal[1][1] * (1 + lambda), determinant = a * d - normal[0][1] * normal[1][0];
+            double wanted[2] = {best[0] - (d * gradient[0] - normal[0][1] * gradient[1]) / determinant,
+                                best[1] - (a * gradient[1] - normal[1][0] * gradient[0]) / determinant};
+            double trial[2] = {std::clamp(wanted[0], low[0], high[0]), std::clamp(wanted[1], low[1], high[1])};
+            double value = cost(trial);
+            if (std::isfinite(value) && value < best_cost) {
+                bool still = std::fabs(trial[0] - best[0]) < 1e-9 && std::fabs(trial[1] - best[1]) < 1e-9;
+                converged = still || best_cost - value < 1e-12 * best_cost;
+                clamped = trial[0] != wanted[0] || trial[1] != wanted[1];
+                best[0] = trial[0];
+                best[1] = trial[1];
+                best_cost = value;
+                lambda = std::max(lambda / 10, 1e-9);
+                break;
+            }
+            lambda *= 10;
+        }
+    }
+    // a fit within 1% of the range's edge would have gone on past it
+    for (int k = 0; k < 2; ++k)
+        if (best[k] - low[k] < 0.01 * (high[k] - low[k]) || high[k] - best[k] < 0.01 * (high[k] - low[k]))
+            throw Error("fit_loop: the fit lands at the bound of its " + std::string(k == 0 ? "unity-gain frequency" : "phase margin"));
+    if (!converged)
+        throw Error("fit_loop: the fit did not converge in 100 steps");
+
+    double crossover = std::exp(best[0]), margin = best[1];
+    Projection fit = project(time, settling, rate, crossover, margin);
+    LoopFit result{crossover / (2 * pi), margin * 180 / pi, fit.offset, reference[origin], time.size(),
+                   std::sqrt(fit.cost / double(time.size()))};
+
+    double peak = 0, left = 0;
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        double response = std::fabs(rate * symmetric_ramp(crossover * time[i], margin) / crossover);
+        peak = std::max(peak, response);
+        if (i + tail >= time.size())
+            left = std::max(left, response);
+    }
+    if (result.residual > rule.residual_share * peak)
+        throw Error("fit_loop: the rms residual of " + std::to_string(result.residual * 1e12) + " ps is over "
+                    + std::to_string(rule.residual_share * 100) + "% of the response's peak of " + std::to_string(peak * 1e12) + " ps");
+    if (left > rule.settled_share * peak)
+        throw Error("fit_loop: the response has not settled by the last quarter of the record");
+    return result;
 }
 
 double supply_power(const Trace& voltage, const Trace& current, double from, double to)

@@ -106,6 +106,49 @@ Lock lock_decision(const PhaseError& phase, double step, double nmean_before, do
 // measured one over the settling, as a share of the root mean square of the measured response.
 double agreement_error(const std::vector<double>& measured, const std::vector<double>& model, std::size_t final_blocks);
 
+struct LoopFitRule {
+    // modulator's sequence after the step, in reference cycles
+    std::size_t period = 8;
+
+    // divider periods from the edge that takes the new code to the first period counted with it
+    std::size_t latency = 1;
+
+    // cycles after the ramp's start left out of the fit
+    std::size_t skipped = 0;
+
+    // enough cycles after the ramp's start for the settling and the tail
+    std::size_t least_cycles = 128;
+
+    // each phase of the sequence is a mean over at least this many periods
+    std::size_t tail_periods = 4;
+
+    // rms residual against the response's peak, above which the record is not this loop
+    double residual_share = 0.05;
+
+    // response left in the tail against its peak, above which the pattern estimate holds some of it
+    double settled_share = 0.02;
+};
+
+struct LoopFit {
+    double unity_gain;
+    double phase_margin;
+    double offset;
+    double start;
+    std::size_t points;
+    double residual;
+};
+
+// Fits a type-II loop of third order, G = K (1 + s/wz) / (s^2 (1 + s/wp)) with wz and wp placed
+// symmetrically about the unity-gain frequency, to the phase error after a step of the divider ratio at
+// the time step. rate is dN/N, the rate at which the divider's edge would fall behind the reference if
+// the loop did nothing, so the error first rises for a positive rate. The ramp starts at the reference
+// edge of the first divider period counted with the new code (start). The modulator's pattern is taken
+// from the last quarter of the record and removed, and the errors after start are fitted as the offset
+// (the static phase offset) plus the loop's error response to the ramp. unity_gain is in Hz,
+// phase_margin in degrees, offset, start and the rms residual in seconds.
+LoopFit fit_loop(const std::vector<double>& reference, const std::vector<double>& error, double step, double rate,
+                 const LoopFitRule& rule = {});
+
 // power delivered by a supply source, with ngspice's current sign (positive into the plus node)
 double supply_power(const Trace& voltage, const Trace& current, double from, double to);
 
