@@ -132,6 +132,56 @@ void parameter_file()
     throws("rails without pump_rail", [&] { parse(text + rails.substr(rails.find('\n') + 1)); });
     throws("pump_rail without rails", [&] { parse(text + "pump_rail 0.75\n"); });
     throws("rails for seven bands", [&] { parse(text + rails.substr(0, rails.rfind("rail 7"))); });
+    guarded("one band measured", [&] {
+        std::string one = "bands 3\n";
+        std::istringstream lines(text);
+        for (std::string line; std::getline(lines, line);)
+            if (line.rfind("tune ", 0) != 0 || line.rfind("tune 3 ", 0) == 0)
+                one += line + "\n";
+        Parameters p = parse(one);
+        check("one band kept", p.measured[3] && !p.measured[2] && p.tune[3].size() == 5);
+        near("one band's curve", ring_frequency(p, 3, 0.6), ring_frequency(parse(text), 3, 0.6), 0);
+        throws("a band not measured", [&] { ring_frequency(p, 2, 0.6); });
+        throws("a curve the bands line leaves out", [&] { parse(one + "tune 5 0.35 1e9 0.475 1.1e9 0.6 1.2e9 0.725 1.3e9 0.85 1.4e9\n"); });
+        throws("a band missing from the bands line's list", [&] { parse(replace_first(one, "bands 3", "bands 3 4")); });
+        throws("bands twice", [&] { parse(one + "bands 3\n"); });
+        throws("band 8", [&] { parse(replace_first(one, "bands 3", "bands 8")); });
+    });
+    guarded("parameter drift", [&] {
+        std::string point = "noise_point 2 0.6 40\n";
+        Parameters a = parse(text + rails + swept + point);
+        Drift none = parameter_drift(a, a);
+        near("no drift", none.largest, 0, 0);
+
+        // 2% on one tuning point, 0.5% on C2: the tuning point is the worst, in both orders
+        Parameters b = a;
+        b.tune[4][2].frequency *= 1.02;
+        b.filter_c2 *= 1.005;
+        Drift forward = parameter_drift(b, a), backward = parameter_drift(a, b);
+        near("drift of one tuning point", forward.largest, 0.02 / 1.02, 1e-12);
+        near("drift either way", backward.largest, forward.largest, 1e-15);
+        check("drift names the point", forward.where.find("tune band 4") == 0, forward.where);
+        b.filter_c2 = a.filter_c2 * 1.03;
+        check("drift names C2 when it is the worst", parameter_drift(b, a).where == "filter_c2", parameter_drift(b, a).where);
+
+        // the swept charge against its largest, so the point near zero lag does not blow up
+        Parameters c = a;
+        c.pump_charge[3].charge += 0.96e-15;
+        near("swept charge against the sweep's span", parameter_drift(c, a).largest, 0.96e-15 / 9.6e-14, 1e-12);
+        Parameters leak = a;
+        leak.pump_leak = a.pump_leak + 6e-9;
+        near("leakage against the smallest pump current", parameter_drift(leak, a).largest, 6e-9 / a.pump.front().up, 1e-9);
+
+        throws("drift at another noise point", [&] { parameter_drift(parse(text + rails + swept + "noise_point 2 0.6 41\n"), a); });
+        throws("drift without a noise point", [&] { parameter_drift(parse(text + rails + swept), a); });
+        throws("drift at another sweep code", [&] { parameter_drift(parse(text + rails + replace_first(swept, "2 40 0.6", "2 41 0.6") + point), a); });
+        Parameters missing = a;
+        missing.pump.pop_back();
+        throws("drift with a pump line missing", [&] { parameter_drift(missing, a); });
+        Parameters broken = a;
+        broken.filter_r = std::nan("");
+        throws("drift on a value that is not a number", [&] { parameter_drift(broken, a); });
+    });
     guarded("noise keys kept", [&] {
         Parameters p = parse(text + "noise_ring_isf 0.1 0.2 0.3\nnoise_ring_isf 0.4\n");
         check("noise lines kept", p.noise.count("noise_ring_isf") == 2);

@@ -1054,8 +1054,9 @@ TenCycles measure_ten_cycles(const std::string& dir, double vdd, double icp, con
     return result;
 }
 
-// the model bench's block measurements at this corner, in a folder of their own
-double run_model_bench(const Setting& setting, const std::string& dir)
+// the model bench's block measurements at this corner, in a folder of their own, with only the searched
+// band's tuning curve and the pump swept at its code and vctrl
+double run_model_bench(const Setting& setting, const Search& search, const std::string& dir)
 {
     mkdir(dir.c_str(), 0755);
     std::string log = dir + "/model_bench.log", program = setting.root + "/build/bin/model_bench";
@@ -1069,7 +1070,9 @@ double run_model_bench(const Setting& setting, const std::string& dir)
         setenv("SIGNOFF_DIR", dir.c_str(), 1);
         setenv("SIGNOFF_HEADER", setting.header.c_str(), 1);
         setenv("SIGNOFF_NETLIST", setting.netlist.c_str(), 1);
-        execl(program.c_str(), program.c_str(), "--measure-only", static_cast<char*>(nullptr));
+        std::string band = std::to_string(search.band), code = std::to_string(search.icp_code), vctrl = sci(search.vctrl);
+        execl(program.c_str(), program.c_str(), "--measure-only", "--lock", band.c_str(), code.c_str(), vctrl.c_str(),
+              static_cast<char*>(nullptr));
         _exit(127);
     }
     int status = 0;
@@ -1095,13 +1098,16 @@ struct Agreement {
     double error;
     double offset;
     double cpu;
+    std::optional<measure::LoopFit> run_fit;
+    std::optional<measure::LoopFit> model_fit;
+    std::string fit_failure;
 };
 
 Agreement model_agreement(const Setting& setting, const Search& search, const Settle& settle)
 {
     Agreement agreement{};
     std::string dir = setting.dir + "/model";
-    agreement.cpu = run_model_bench(setting, dir);
+    agreement.cpu = run_model_bench(setting, search, dir);
     model::Parameters parameters = model::read_parameters(dir + "/model.params");
 
     // the settling run's start: C1 and vctrl preset, the first divider edge 2 ns ahead of the reference
@@ -1142,6 +1148,15 @@ Agreement model_agreement(const Setting& setting, const Search& search, const Se
         return std::accumulate(means.end() - long(agreement_final_blocks), means.end(), 0.0) / double(agreement_final_blocks);
     };
     agreement.offset = final_value(predicted) - final_value(measured);
+
+    // unity-gain frequency, phase margin and static offset fitted to each record by one method
+    double rate = (nmean_after - nmean_before) / nmean_before;
+    try {
+        agreement.run_fit = measure::fit_loop(settle.phase.reference, settle.phase.error, step_time, rate);
+        agreement.model_fit = measure::fit_loop(modelled.reference, modelled.error, step_time - shift, rate);
+    } catch (const measure::Error& error) {
+        agreement.fit_failure = error.what();
+    }
     return agreement;
 }
 
@@ -1259,6 +1274,22 @@ double print_agreement(const Setting& setting, const Search& search, const Settl
         Agreement agreement = model_agreement(setting, search, settle);
         print("model_error_pct", agreement.error * 100, 1);
         print("model_offset_ps", agreement.offset * 1e12, 1);
+        if (agreement.run_fit && agreement.model_fit) {
+            const measure::LoopFit &run = *agreement.run_fit, &model = *agreement.model_fit;
+            for (auto [name, fit] : {std::make_pair("run", run), std::make_pair("model", model)}) {
+                note(std::string(name) + " fit: unity gain " + fixed(fit.unity_gain / 1e6, 4) + " MHz, phase margin " + fixed(fit.phase_margin, 2)
+                     + " deg, static offset " + fixed(fit.offset * 1e12, 1) + " ps, " + std::to_string(fit.points) + " cycles, residual "
+                     + fixed(fit.residual * 1e12, 2) + " ps rms");
+                print(std::string("fit_") + name + "_unity_mhz", fit.unity_gain / 1e6, 4);
+                print(std::string("fit_") + name + "_pm_deg", fit.phase_margin, 2);
+                print(std::string("fit_") + name + "_offset_ps", fit.offset * 1e12, 1);
+            }
+            print("model_bw_error_pct", std::fabs(model.unity_gain / run.unity_gain - 1) * 100, 2);
+            print("model_pm_error_deg", std::fabs(model.phase_margin - run.phase_margin), 2);
+            print("model_offset_error_ps", std::fabs(model.offset - run.offset) * 1e12, 1);
+        } else {
+            note("no loop fit: " + agreement.fit_failure);
+        }
         print("model_cpu_minutes", agreement.cpu / 60, 2);
         return agreement.cpu;
     } catch (const std::exception& error) {
@@ -1312,6 +1343,7 @@ int main(int argc, char** argv)
                 Search search;
                 search.band = int(values["band"]);
                 search.icp_code = int(values["icp_code"]);
+                search.vctrl = values["start_vctrl"];
                 settle.start_vctrl = values["start_vctrl"];
                 print_agreement(setting, search, settle);
             }

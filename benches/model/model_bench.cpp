@@ -34,7 +34,8 @@ constexpr double fref = 40e6;
 constexpr double window_edge = 0.35;
 constexpr double operating_frequency = 985e6;
 
-// noise point, as the logic searches it for the jitter row's code
+// the jitter row's corner, and its noise point as the logic searches it
+constexpr const char* jitter_corner = "slow";
 constexpr int noise_integer = 24;
 constexpr int noise_frac = 40960;
 constexpr long search_cycles = 4000;
@@ -58,9 +59,13 @@ constexpr int pump_codes[] = {8, 16, 32, 64, 127};
 constexpr int check_code = 32;
 constexpr double icpref_settle_tolerance = 5e-3;
 // pump sweep: the divider's lag behind the reference, each held for three reference periods after
-// the bias has settled at zero lag; the first period of each is dropped
-constexpr double sweep_lags[] = {0.5e-9, -0.5e-9, 1e-9, -1e-9, 2e-9, -2e-9, 3e-9, -3e-9};
+// the pump has settled at zero lag from the bias's settled state; the first period of each is dropped.
+// The UP charge bends within half a nanosecond of zero lag, where the loop sits, so the lags are
+// closer there.
+constexpr double sweep_lags[] = {0.125e-9, -0.125e-9, 0.25e-9, -0.25e-9, 0.5e-9, -0.5e-9, 0.75e-9, -0.75e-9,
+                                 1e-9,     -1e-9,     2e-9,     -2e-9,     3e-9,  -3e-9};
 constexpr int sweep_hold = 3;
+constexpr int sweep_settle = 12;
 constexpr double rail_resistance = 2e3;
 constexpr double pfd_time = 60e-9;
 constexpr double pfd_from = 20e-9;
@@ -184,7 +189,7 @@ FilterReading measure_filter(const Setting& setting, double& cpu, bool run)
 
 // tuning curves through the whole oscillator chain, in one ngspice run
 
-std::vector<readings::Band> measure_tuning(const Setting& setting, double& cpu, bool run)
+std::vector<readings::Band> measure_tuning(const Setting& setting, const std::vector<int>& bands_measured, double& cpu, bool run)
 {
     std::ostringstream deck;
     deck << "poptile tuning curves at the " << setting.corner << " corner\n"
@@ -202,7 +207,7 @@ std::vector<readings::Band> measure_tuning(const Setting& setting, double& cpu, 
          << "* Each run's step is a fortieth of the period of the run before it, the band's point below\n"
          << "* or, at the window bottom, the faster band's. Its own measures only set the step.\n"
          << "setplot const\nlet step = " << tune_first_step << "\nlet band_step = step\nlet ta = 0\nlet tb = 0\n";
-    for (int band = 0; band < 8; ++band)
+    for (int band : bands_measured)
         for (int point = 0; point < tune_points; ++point) {
             if (point == 0)
                 deck << "let step = band_step\n";
@@ -221,13 +226,13 @@ std::vector<readings::Band> measure_tuning(const Setting& setting, double& cpu, 
     write_text(setting.dir + "/tune.sp", deck.str());
     if (!run)
         return {};
-    for (int band = 0; band < 8; ++band)
+    for (int band : bands_measured)
         for (int point = 0; point < tune_points; ++point)
             std::remove((setting.dir + "/" + tune_name(band, point)).c_str());
     cpu += run_ngspice(setting, "tune");
 
     std::vector<readings::Band> bands;
-    for (int band = 0; band < 8; ++band) {
+    for (int band : bands_measured) {
         readings::Band curve{band, {}};
         for (int point = 0; point < tune_points; ++point) {
             std::vector<Trace> traces = measure::read_wrdata(setting.dir + "/" + tune_name(band, point));
@@ -312,55 +317,70 @@ readings::Overlap measure_pfd(const Setting& setting, double vmid, double rail, 
 // operating points with that mean current into its input, because a held command in a transient
 // wanders by several percent from cycle to cycle and the leakage is far below the ripple.
 
+struct BiasState {
+    double icpref = 0;
+    std::string nodes;
+};
+
 struct PumpReading {
-    double icpref;
+    BiasState bias;
     std::vector<readings::PumpLine> lines;
     double leak;
 };
 
-double measure_icpref(const Setting& setting, double vmid, double rail, double& cpu, bool run)
+// The run's end state of the bias is kept for the pump sweep, which starts from it: the switched
+// capacitors' voltages and the bias's output nets, the rest of the circuit from its operating point.
+BiasState measure_icpref(const Setting& setting, const std::string& name, double vctrl, double rail, int pump_code, double& cpu, bool run)
 {
     double period = 1 / fref, stop = clock_delay + settle_cycles * period - period / 4;
     std::ostringstream deck;
-    deck << "poptile bias output into the pump at the " << setting.corner << " corner, settled at pump code " << check_code << " with UP held\n"
+    deck << "poptile bias output into the pump at the " << setting.corner << " corner, settled at pump code " << pump_code << " with UP held, vctrl "
+         << fixed(vctrl, 4) << " V\n"
          << includes(setting, false) << "\n"
          << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
          << bench::reference_source(clock_delay, fref) << "\n"
-         << held("cp_en", true) << bench::code("icp", check_code, 7) << pump_commands(setting, true, false) << "\n"
-         << pump_circuit(setting, vmid, rail) << "\n"
-         << ".control\nsave i(vsense)\n"
-         << "tran 1n " << stop << " 0 1n\n"
-         << "wrdata icpref.txt i(vsense)\n"
+         << held("cp_en", true) << bench::code("icp", pump_code, 7) << pump_commands(setting, true, false) << "\n"
+         << pump_circuit(setting, vctrl, rail) << "\n"
+         << ".control\n"
+         << "tran " << stop / settle_cycles << " " << stop << " 0 1n\n"
+         << "wrdata " << name << ".txt i(vsense)\n"
+         << "linearize\nset filetype=ascii\nwrite " << name << ".raw\n"
          << ".endc\n.end\n";
-    write_text(setting.dir + "/icpref.sp", deck.str());
+    write_text(setting.dir + "/" + name + ".sp", deck.str());
     if (!run)
-        return 0;
-    cpu += run_ngspice(setting, "icpref");
+        return BiasState{};
+    cpu += run_ngspice(setting, name);
 
-    std::vector<Trace> traces = measure::read_wrdata(setting.dir + "/icpref.txt");
+    std::vector<Trace> traces = measure::read_wrdata(setting.dir + "/" + name + ".txt");
     if (traces.size() != 1)
-        throw Error(setting.dir + "/icpref.txt: " + std::to_string(traces.size()) + " vectors, expected 1");
+        throw Error(setting.dir + "/" + name + ".txt: " + std::to_string(traces.size()) + " vectors, expected 1");
     double late = measure::mean(traces[0], stop - measured_cycles * period, stop);
     double early = measure::mean(traces[0], stop - 2 * measured_cycles * period, stop - measured_cycles * period);
     if (!(late > 0) || std::fabs(early / late - 1) > icpref_settle_tolerance)
         throw Error("the bias output into the pump moved from " + fixed(early * 1e6, 4) + " to " + fixed(late * 1e6, 4) + " uA at the end of the settling run");
     note("bias output into the pump " + fixed(late * 1e6, 4) + " uA after " + std::to_string(settle_cycles) + " reference cycles");
-    return late;
+
+    std::string raw = setting.dir + "/" + name + ".raw";
+    std::vector<std::pair<std::string, double>> nodes = bench::final_nodes(raw, {"xbias.", "icpref", "ivtoi"});
+    if (nodes.size() < 20)
+        throw Error(raw + ": only " + std::to_string(nodes.size()) + " nodes of the bias");
+    std::remove(raw.c_str());
+    return BiasState{late, "* the bias in its running state, from the end of the " + name + " run\n" + bench::initial_conditions(nodes)};
 }
 
-PumpReading measure_pump(const Setting& setting, double vmid, double rail, double& cpu, bool run)
+PumpReading measure_pump(const Setting& setting, double vmid, double rail, int settle_code, double& cpu, bool run)
 {
     PumpReading result{};
-    result.icpref = measure_icpref(setting, vmid, rail, cpu, run);
+    result.bias = measure_icpref(setting, "icpref", vmid, rail, settle_code, cpu, run);
     if (!run)
-        result.icpref = 6e-6;
+        result.bias.icpref = 6e-6;
 
     std::string vdd = fixed(setting.vdd, 4);
     std::ostringstream deck;
     deck << "poptile pump currents at the " << setting.corner << " corner, with the bias's settled output into its input\n"
          << includes(setting, false) << "\n"
          << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
-         << "iref vdd icpref_pump " << result.icpref << "\n"
+         << "iref vdd icpref_pump " << result.bias.icpref << "\n"
          << "vhold vctrl 0 dc " << fixed(vmid, 5) << "\n"
          << held("pll_en", true) << held("force_mid", false) << held("cp_en", true) << bench::code("icp", 0, 7) << pump_commands(setting, false, false)
          << "xcp vdd 0 up upb dn dnb cp_en icpref_pump icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl pll_en cp\n"
@@ -407,11 +427,11 @@ PumpReading measure_pump(const Setting& setting, double vmid, double rail, doubl
 // pump charge against the divider's lag, with the bias, PFD and pump at the code and vctrl of the
 // noise point
 
-std::vector<readings::SweepPoint> measure_pump_sweep(const Setting& setting, const noise::Point& point, double rail, double& cpu,
-                                                     bool run)
+std::vector<readings::SweepPoint> measure_pump_sweep(const Setting& setting, const noise::Point& point, double rail, const BiasState& bias,
+                                                     double& cpu, bool run)
 {
     double period = 1 / fref;
-    std::vector<double> lags(std::size_t(settle_cycles), 0.0);
+    std::vector<double> lags(std::size_t(sweep_settle), 0.0);
     for (double lag : sweep_lags)
         lags.insert(lags.end(), std::size_t(sweep_hold), lag);
     double stop = clock_delay + (double(lags.size()) - 0.5) * period;
@@ -435,7 +455,7 @@ std::vector<readings::SweepPoint> measure_pump_sweep(const Setting& setting, con
          << "cw_clk_div clk_div 0 " << wire_load(setting, "clk_div") << "\n\n"
          << held("cp_en", true) << bench::code("icp", point.pump_code, 7)
          << "xpfd vdd 0 ref_clk clk_div cp_en up upb dn dnb pfd\n"
-         << pump_circuit(setting, point.vctrl, rail) << "\n"
+         << pump_circuit(setting, point.vctrl, rail) << bias.nodes << "\n"
          << "* trap integration stopped with a time step too small on the reference buffer's input at fast;\n"
          << "* at slow the default reltol read the charge at 1 ns of lag 36% high (doc/failures/model-pump-charge.md)\n"
          << ".options method=gear reltol=1e-4\n"
@@ -457,7 +477,7 @@ std::vector<readings::SweepPoint> measure_pump_sweep(const Setting& setting, con
         double centre = clock_delay + double(k) * period;
         return measure::mean(traces[0], centre - period / 2, centre + period / 2) * period;
     };
-    std::size_t settled = std::size_t(settle_cycles);
+    std::size_t settled = std::size_t(sweep_settle);
     std::vector<readings::SweepPoint> points{{0.0, 0.5 * (charge(settled - 2) + charge(settled - 1))}};
     for (std::size_t i = 0; i < std::size(sweep_lags); ++i) {
         double sum = 0;
@@ -559,19 +579,27 @@ std::string commit(const Setting& setting)
     return changes.empty() ? text : text + " with uncommitted changes";
 }
 
-readings::Parameters measure_blocks(const Setting& setting, double& cpu)
+struct Blocks {
+    readings::Parameters parameters;
+    BiasState bias;
+};
+
+// every band, or only the lock bench's band with the bias and pump at its vctrl and code
+Blocks measure_blocks(const Setting& setting, const std::vector<int>& bands_measured, const noise::Point* lock, double& cpu)
 {
     std::string source = commit(setting);
     FilterReading filter = measure_filter(setting, cpu, true);
-    std::vector<readings::Band> bands = measure_tuning(setting, cpu, true);
+    std::vector<readings::Band> bands = measure_tuning(setting, bands_measured, cpu, true);
 
     // The pump's unit current follows the rail, which follows vctrl, so the pump is measured at the
     // rail of the window's middle, which is nearly the same in every band.
-    double rail = readings::rail_at(bands, filter.vmid);
-    note("ring rail " + fixed(rail, 4) + " V at vmid");
+    double held_vctrl = lock ? lock->vctrl : filter.vmid;
+    int settle_code = lock ? lock->pump_code : check_code;
+    double rail = readings::rail_at(bands, held_vctrl);
+    note("ring rail " + fixed(rail, 4) + " V at " + (lock ? "the lock point" : "vmid"));
 
-    readings::Overlap overlap = measure_pfd(setting, filter.vmid, rail, cpu, true);
-    PumpReading pump = measure_pump(setting, filter.vmid, rail, cpu, true);
+    readings::Overlap overlap = measure_pfd(setting, held_vctrl, rail, cpu, true);
+    PumpReading pump = measure_pump(setting, held_vctrl, rail, settle_code, cpu, true);
     double delay = measure_divider(setting, rail, cpu, true);
 
     readings::Parameters p;
@@ -593,7 +621,7 @@ readings::Parameters measure_blocks(const Setting& setting, double& cpu)
     p.force_tau = filter.force_tau;
     p.pfd_reset = overlap.overlap;
     p.divider_delay = delay;
-    return p;
+    return Blocks{p, pump.bias};
 }
 
 // every deck with a rail and vmid that only stand in, for running by hand
@@ -601,11 +629,11 @@ void write_decks(const Setting& setting)
 {
     double cpu = 0, vmid = setting.vdd / 2, rail = 0.65 * setting.vdd;
     measure_filter(setting, cpu, false);
-    measure_tuning(setting, cpu, false);
+    measure_tuning(setting, {0, 1, 2, 3, 4, 5, 6, 7}, cpu, false);
     measure_pfd(setting, vmid, rail, cpu, false);
-    measure_pump(setting, vmid, rail, cpu, false);
+    measure_pump(setting, vmid, rail, check_code, cpu, false);
     measure_divider(setting, rail, cpu, false);
-    measure_pump_sweep(setting, noise::Point{0, vmid, check_code}, rail, cpu, false);
+    measure_pump_sweep(setting, noise::Point{0, vmid, check_code}, rail, BiasState{}, cpu, false);
     note("wrote filter.sp, tune.sp, pfd.sp, icpref.sp, pump.sp, divider.sp and pump_sweep.sp in " + setting.dir);
 }
 
@@ -636,7 +664,7 @@ double own_cpu_seconds()
 
 int usage()
 {
-    std::cerr << "usage: model_bench [--measure-only | --deck-only]\n";
+    std::cerr << "usage: model_bench [--deck-only | --measure-only [--lock BAND CODE VCTRL]]\n";
     return 2;
 }
 
@@ -645,10 +673,30 @@ int usage()
 int main(int argc, char** argv)
 {
     std::vector<std::string> arguments(argv + 1, argv + argc);
-    bool measure_only = arguments.size() == 1 && arguments[0] == "--measure-only";
+    bool measure_only = !arguments.empty() && arguments[0] == "--measure-only";
     bool deck_only = arguments.size() == 1 && arguments[0] == "--deck-only";
-    if (!arguments.empty() && !measure_only && !deck_only)
+    bool lock = measure_only && arguments.size() == 5 && arguments[1] == "--lock";
+    if (!arguments.empty() && !deck_only && !(measure_only && (arguments.size() == 1 || lock)))
         return usage();
+
+    // the lock bench's band, pump code and vctrl, where only they are measured
+    noise::Point lock_point{};
+    if (lock) {
+        try {
+            std::size_t used = 0;
+            lock_point.band = std::stoi(arguments[2], &used);
+            bool whole = used == arguments[2].size();
+            lock_point.pump_code = std::stoi(arguments[3], &used);
+            whole = whole && used == arguments[3].size();
+            lock_point.vctrl = std::stod(arguments[4], &used);
+            whole = whole && used == arguments[4].size();
+            if (!whole || lock_point.band < 0 || lock_point.band > 7 || lock_point.pump_code < 1 || lock_point.pump_code > 127
+                || !(lock_point.vctrl > 0))
+                return usage();
+        } catch (const std::exception&) {
+            return usage();
+        }
+    }
 
     try {
         Setting setting = bench::read_setting();
@@ -657,15 +705,25 @@ int main(int argc, char** argv)
             return 0;
         }
         double cpu = 0;
-        readings::Parameters blocks = measure_blocks(setting, cpu);
+        std::vector<int> bands{0, 1, 2, 3, 4, 5, 6, 7};
+        if (lock)
+            bands = {lock_point.band};
+        Blocks measured = measure_blocks(setting, bands, lock ? &lock_point : nullptr, cpu);
+        readings::Parameters& blocks = measured.parameters;
 
         // The logic's search at 985 MHz reads only the tuning curves, so it runs on the DC figures;
         // the pump is then swept at the band's vctrl and the code that the logic picks.
         std::string path = setting.dir + "/model.params";
         write_text(path, readings::format_before_sweep(blocks));
         model::Parameters before = model::read_parameters(path);
-        noise::Point point = noise_point(before);
-        std::vector<readings::SweepPoint> sweep = measure_pump_sweep(setting, point, readings::rail_at(blocks.tune, point.vctrl), cpu, true);
+        noise::Point point = lock ? lock_point : noise_point(before);
+        if (lock)
+            note("lock point: band " + std::to_string(point.band) + ", vctrl " + fixed(point.vctrl, 4) + " V, pump code "
+                 + std::to_string(point.pump_code) + " from the lock bench's search");
+        // the sweep starts from the bias settled at its own vctrl, rail and code
+        double sweep_rail = readings::rail_at(blocks.tune, point.vctrl);
+        BiasState sweep_bias = lock ? measured.bias : measure_icpref(setting, "sweep_bias", point.vctrl, sweep_rail, point.pump_code, cpu, true);
+        std::vector<readings::SweepPoint> sweep = measure_pump_sweep(setting, point, sweep_rail, sweep_bias, cpu, true);
         blocks.charge = readings::pump_charge(point.band, point.pump_code, point.vctrl, sweep);
         model::PumpCurrent dc = model::pump_current(before, point.pump_code);
         double scale = model::pump_scale(before, point.band, point.vctrl), charge_at_zero = 0;
@@ -682,20 +740,42 @@ int main(int argc, char** argv)
         if (measure_only)
             return 0;
 
-        // noise at the point that the logic picks, then the whole file back through the model's reader
-        noise::Measurement noise = noise::measure(setting, point);
-        cpu += noise.cpu_seconds;
-        text += noise::parameter_lines(noise);
+        // noise at the point that the logic picks where the jitter row is judged, then the whole file
+        // back through the model's reader
+        bool noise_corner = setting.corner == jitter_corner;
+        if (noise_corner) {
+            noise::Measurement noise = noise::measure(setting, point);
+            cpu += noise.cpu_seconds;
+            text += noise::parameter_lines(noise);
+        } else {
+            std::ostringstream line;
+            line << std::setprecision(9) << "# the noise is measured at the " << jitter_corner << " corner only, where the jitter row is judged\n"
+                 << "noise_point " << point.band << " " << point.vctrl << " " << point.pump_code << "\n";
+            text += line.str();
+        }
         readings::parse(text, "model.params");
         write_text(path, text);
         model::Parameters parameters = model::read_parameters(path);
+
+        // the committed typical file, from which the logic's pump table is designed, must follow the circuits
+        if (setting.corner == "typ") {
+            std::string committed = setting.root + "/tests/cases/model_typ.params";
+            try {
+                model::Drift drift = model::parameter_drift(parameters, model::read_parameters(committed));
+                note("largest difference from " + committed + ": " + fixed(drift.largest * 100, 3) + "% in " + drift.where);
+                std::cout << "params_drift_pct = " << fixed(drift.largest * 100, 3) << "\n";
+            } catch (const std::exception& error) {
+                note("no comparison with the committed file: " + std::string(error.what()));
+            }
+        }
 
         model::Evaluation evaluation = model::evaluate(parameters);
         for (const std::string& line : evaluation.log)
             note(line);
         for (const model::Figure& figure : evaluation.figures())
             std::cout << figure.name << " = " << figure.value << "\n";
-        jitter::report(parameters, setting.dir, std::cout);
+        if (noise_corner)
+            jitter::report(parameters, setting.dir, std::cout);
         std::cout << "ngspice_minutes = " << fixed(cpu / 60, 2) << "\n"
                   << "cpu_minutes = " << fixed((cpu + own_cpu_seconds()) / 60, 2) << "\n";
         return 0;

@@ -330,6 +330,12 @@ std::string format_before_sweep(const Parameters& p)
          << "fref " << p.fref << "\n"
          << "window " << p.window_low << " " << p.window_high << "\n"
          << "vmid " << p.vmid << "\n";
+    if (p.tune.size() < 8) {
+        text << "bands";
+        for (const Band& band : p.tune)
+            text << " " << band.band;
+        text << "\n";
+    }
     for (const Band& band : p.tune) {
         text << "tune " << band.band;
         for (const TunePoint& point : band.points)
@@ -371,7 +377,7 @@ Parameters parse(const std::string& text, const std::string& name)
     Parameters p;
     std::map<std::string, int> seen;
     std::map<int, Band> tune, rail;
-    std::set<int> pump_codes;
+    std::set<int> pump_codes, bands{0, 1, 2, 3, 4, 5, 6, 7};
     std::istringstream lines(text);
     std::string line;
     int number_of_line = 0;
@@ -428,6 +434,13 @@ Parameters parse(const std::string& text, const std::string& name)
             p.window_high = pair[1];
         } else if (key == "vmid") {
             single(p.vmid);
+        } else if (key == "bands") {
+            if (seen[key]++ || fields.empty())
+                throw Error(where + ": bands takes the bands measured, once");
+            bands.clear();
+            for (double value : values(fields.size()))
+                if (value != int(value) || value < 0 || value > 7 || !bands.insert(int(value)).second)
+                    throw Error(where + ": band " + number(value));
         } else if (key == "tune" || key == "rail") {
             if (fields.size() < 3 || fields.size() % 2 != 1)
                 throw Error(where + ": " + key + " takes a band and vctrl value pairs");
@@ -490,8 +503,13 @@ Parameters parse(const std::string& text, const std::string& name)
                                "filter_c2", "force_tau", "pfd_reset", "divider_delay", "pump_charge"})
         if (!seen.count(needed))
             throw Error(name + ": no " + needed);
-    if (tune.size() != 8 || rail.size() != 8)
-        throw Error(name + ": " + std::to_string(tune.size()) + " tune and " + std::to_string(rail.size()) + " rail lines, expected 8 each");
+    for (const std::map<int, Band>* table : {&tune, &rail})
+        for (const auto& entry : *table)
+            if (!bands.count(entry.first))
+                throw Error(name + ": a curve for band " + std::to_string(entry.first) + ", which the bands line leaves out");
+    if (tune.size() != bands.size() || rail.size() != bands.size())
+        throw Error(name + ": " + std::to_string(tune.size()) + " tune and " + std::to_string(rail.size()) + " rail lines, expected "
+                    + std::to_string(bands.size()) + " each");
     if (p.pump.empty())
         throw Error(name + ": no pump line");
 

@@ -117,6 +117,43 @@ double run_ngspice(const Setting& setting, const std::string& name)
     return cpu;
 }
 
+std::vector<std::pair<std::string, double>> final_nodes(const std::string& path, const std::vector<std::string>& prefixes)
+{
+    measure::Raw raw = measure::read_raw(path);
+    if (raw.points.empty())
+        throw Error(path + ": no points");
+    const std::vector<double>& last = raw.points.back();
+    std::vector<std::pair<std::string, double>> nodes;
+    for (std::size_t k = 0; k < raw.names.size(); ++k) {
+        const std::string& name = raw.names[k];
+        if (name.size() < 4 || name.rfind("v(", 0) != 0 || name.back() != ')' || name.find('#') != std::string::npos)
+            continue;
+        std::string node = name.substr(2, name.size() - 3);
+        for (const std::string& prefix : prefixes)
+            if (node.rfind(prefix, 0) == 0) {
+                nodes.push_back({node, last[k]});
+                break;
+            }
+    }
+    return nodes;
+}
+
+std::string initial_conditions(const std::vector<std::pair<std::string, double>>& nodes)
+{
+    std::ostringstream text;
+    text << std::setprecision(9) << ".ic";
+    int column = 0;
+    for (const auto& [node, value] : nodes) {
+        if (column == 4) {
+            text << "\n+";
+            column = 0;
+        }
+        text << " v(" << node << ")=" << value;
+        ++column;
+    }
+    return text.str() + "\n";
+}
+
 std::string includes(const Setting& setting, bool top)
 {
     std::string text = ".include \"" + setting.header + "\"\n.include \"" + setting.netlist + "\"\n";

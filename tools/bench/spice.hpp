@@ -5,6 +5,7 @@
 #include <map>
 #include <string>
 #include <utility>
+#include <vector>
 
 namespace bench {
 
@@ -32,6 +33,13 @@ void write_text(const std::string& path, const std::string& text);
 // runs ngspice -b NAME.sp in the run folder, fails on a bad exit or a fault in its log,
 // and returns the CPU seconds it took
 double run_ngspice(const Setting& setting, const std::string& name);
+
+// node voltages at the last point of an ascii raw file, for the nodes whose names begin with one of the
+// prefixes (or equal it); devices' internal nodes, named with #, are left out
+std::vector<std::pair<std::string, double>> final_nodes(const std::string& path, const std::vector<std::string>& prefixes);
+
+// those voltages as one .ic card
+std::string initial_conditions(const std::vector<std::pair<std::string, double>>& nodes);
 
 // header, netlist, the top subcircuit where asked, and the kit cells
 std::string includes(const Setting& setting, bool top);

@@ -12,6 +12,8 @@ const std::vector<TunePoint>& curve_of(const Parameters& parameters, int band)
 {
     if (band < 0 || band > 7)
         throw Error("band " + std::to_string(band) + " outside 0 to 7");
+    if (!parameters.measured[band])
+        throw Error("band " + std::to_string(band) + " is not measured in " + parameters.source);
     return parameters.tune[band];
 }
 
@@ -142,6 +144,8 @@ double pump_scale(const Parameters& parameters, int band, double vctrl)
     if (parameters.pump_rail <= 0)
         return 1;
     const auto& curve = parameters.rail.at(band);
+    if (!parameters.measured[band])
+        throw Error("band " + std::to_string(band) + " is not measured in " + parameters.source);
     double v = std::clamp(vctrl, parameters.window_low, parameters.window_high);
     std::size_t above = 1;
     while (above + 1 < curve.size() && curve[above].vctrl < v)

@@ -56,6 +56,8 @@ struct Parameters {
     double window_high = 0;
     double vmid = 0;
     std::array<std::vector<TunePoint>, 8> tune;
+    // A file of the lock bench names the one band it measured; every other band's curve is then empty.
+    std::array<bool, 8> measured{true, true, true, true, true, true, true, true};
     std::vector<PumpPoint> pump;
     double pump_leak = 0;
     double filter_r = 0;
@@ -83,6 +85,18 @@ struct Parameters {
 
 Parameters read_parameters(const std::string& path);
 Parameters parse_parameters(std::istream& text, const std::string& name);
+
+// Largest relative difference between two files of the same corner, and where it lies. Every tuning
+// and rail point, pump current, filter value, delay and the pump's swept charge are compared, each
+// against its own size; the swept charge against the sweep's largest charge, because it passes
+// through zero, and the leakage against the smallest pump current. The noise point's band and code
+// must be the same. The noise lines are left out, since their entries pass through zero.
+struct Drift {
+    double largest = 0;
+    std::string where;
+};
+
+Drift parameter_drift(const Parameters& fresh, const Parameters& committed);
 
 // fitted blocks
 

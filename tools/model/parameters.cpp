@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <limits>
 #include <set>
 #include <sstream>
 
@@ -119,6 +120,20 @@ Parameters parse_parameters(std::istream& text, const std::string& name)
                 line.fail("low end not below high end");
         } else if (line.key == "vmid") {
             parameters.vmid = line.positive();
+        } else if (line.key == "bands") {
+            if (!seen.insert(line.key).second)
+                line.fail("given twice");
+            if (line.values.empty())
+                line.fail("expected the bands measured");
+            parameters.measured.fill(false);
+            for (std::size_t i = 0; i < line.values.size(); ++i) {
+                int band = line.integer_at(i);
+                if (band < 0 || band > 7)
+                    line.fail("band outside 0 to 7");
+                if (parameters.measured[band])
+                    line.fail("band " + std::to_string(band) + " given twice");
+                parameters.measured[band] = true;
+            }
         } else if (line.key == "tune") {
             if (line.values.size() < 11 || line.values.size() % 2 != 1)
                 line.fail("expected a band and at least five vctrl and frequency pairs");
@@ -219,6 +234,11 @@ Parameters parse_parameters(std::istream& text, const std::string& name)
         if (!seen.count(key))
             throw Error(name + ": missing key " + key);
     for (int band = 0; band < 8; ++band) {
+        if (!parameters.measured[band]) {
+            if (tuned[band] || railed[band])
+                throw Error(name + ": a curve for band " + std::to_string(band) + ", which the bands line leaves out");
+            continue;
+        }
         if (!tuned[band])
             throw Error(name + ": missing tune line for band " + std::to_string(band));
         const auto& curve = parameters.tune[band];
@@ -229,11 +249,14 @@ Parameters parse_parameters(std::istream& text, const std::string& name)
             throw Error(name + ": tune band " + std::to_string(band) + " does not rise over the window");
     }
     int rails = int(std::count(railed.begin(), railed.end(), true));
-    if (rails != 0 && rails != 8)
-        throw Error(name + ": rail lines for " + std::to_string(rails) + " of the eight bands");
-    if ((rails == 8) != seen.count("pump_rail"))
+    int bands = int(std::count(parameters.measured.begin(), parameters.measured.end(), true));
+    if (rails != 0 && rails != bands)
+        throw Error(name + ": rail lines for " + std::to_string(rails) + " of the " + std::to_string(bands) + " bands");
+    if ((rails == bands) != seen.count("pump_rail"))
         throw Error(name + ": rail lines and pump_rail must come together");
-    for (int band = 0; band < 8 && rails == 8; ++band) {
+    for (int band = 0; band < 8 && rails == bands; ++band) {
+        if (!parameters.measured[band])
+            continue;
         const auto& curve = parameters.rail[band];
         double slack = 1e-6;
         if (curve.front().vctrl > parameters.window_low + slack || curve.back().vctrl < parameters.window_high - slack)
@@ -247,6 +270,80 @@ Parameters parse_parameters(std::istream& text, const std::string& name)
     if (parameters.divider_delay >= 1 / parameters.fref / 2)
         throw Error(name + ": divider_delay not below half a reference period");
     return parameters;
+}
+
+Drift parameter_drift(const Parameters& fresh, const Parameters& committed)
+{
+    Drift drift;
+    auto compare = [&](const std::string& where, double a, double b, double scale) {
+        if (!std::isfinite(a) || !std::isfinite(b) || !(scale > 0))
+            throw Error("parameter drift: " + where + " is not a finite value");
+        double difference = std::fabs(a - b) / scale;
+        if (drift.where.empty() || difference > drift.largest)
+            drift = {difference, where};
+    };
+    auto relative = [&](const std::string& where, double a, double b) { compare(where, a, b, std::max(std::fabs(a), std::fabs(b))); };
+    auto same = [&](const std::string& what, bool equal) {
+        if (!equal)
+            throw Error("parameter drift: " + committed.source + " and " + fresh.source + " differ in " + what);
+    };
+
+    same("corner", fresh.corner == committed.corner);
+    relative("vdd", fresh.vdd, committed.vdd);
+    same("window", fresh.window_low == committed.window_low && fresh.window_high == committed.window_high);
+    same("bands measured", fresh.measured == committed.measured);
+    relative("vmid", fresh.vmid, committed.vmid);
+    for (int band = 0; band < 8; ++band) {
+        const auto &a = fresh.tune[band], &b = committed.tune[band];
+        same("tune points of band " + std::to_string(band), a.size() == b.size());
+        for (std::size_t i = 0; i < a.size(); ++i) {
+            same("tune vctrl of band " + std::to_string(band), a[i].vctrl == b[i].vctrl);
+            relative("tune band " + std::to_string(band) + " at " + std::to_string(a[i].vctrl) + " V", a[i].frequency, b[i].frequency);
+        }
+        const auto &ra = fresh.rail[band], &rb = committed.rail[band];
+        same("rail points of band " + std::to_string(band), ra.size() == rb.size());
+        for (std::size_t i = 0; i < ra.size(); ++i)
+            relative("rail band " + std::to_string(band) + " at " + std::to_string(ra[i].vctrl) + " V", ra[i].rail, rb[i].rail);
+    }
+    same("pump codes", fresh.pump.size() == committed.pump.size());
+    double smallest = std::numeric_limits<double>::infinity();
+    for (std::size_t i = 0; i < fresh.pump.size(); ++i) {
+        same("pump codes", fresh.pump[i].code == committed.pump[i].code);
+        relative("pump up at code " + std::to_string(fresh.pump[i].code), fresh.pump[i].up, committed.pump[i].up);
+        relative("pump down at code " + std::to_string(fresh.pump[i].code), fresh.pump[i].down, committed.pump[i].down);
+        smallest = std::min({smallest, fresh.pump[i].up, fresh.pump[i].down});
+    }
+    relative("pump_rail", fresh.pump_rail, committed.pump_rail);
+    compare("pump_leak", fresh.pump_leak, committed.pump_leak, smallest);
+    relative("filter_r", fresh.filter_r, committed.filter_r);
+    relative("filter_c1", fresh.filter_c1, committed.filter_c1);
+    relative("filter_c2", fresh.filter_c2, committed.filter_c2);
+    relative("force_tau", fresh.force_tau, committed.force_tau);
+    relative("pfd_reset", fresh.pfd_reset, committed.pfd_reset);
+    relative("divider_delay", fresh.divider_delay, committed.divider_delay);
+
+    same("pump_charge band and code", fresh.charge_band == committed.charge_band && fresh.charge_code == committed.charge_code);
+    same("pump_charge lags", fresh.pump_charge.size() == committed.pump_charge.size());
+    relative("pump_charge vctrl", fresh.charge_vctrl, committed.charge_vctrl);
+    double span = 0;
+    for (const ChargePoint& point : committed.pump_charge)
+        span = std::max(span, std::fabs(point.charge));
+    for (std::size_t i = 0; i < fresh.pump_charge.size(); ++i) {
+        same("pump_charge lags", fresh.pump_charge[i].lag == committed.pump_charge[i].lag);
+        compare("pump_charge at " + std::to_string(fresh.pump_charge[i].lag * 1e9) + " ns", fresh.pump_charge[i].charge,
+                committed.pump_charge[i].charge, span);
+    }
+
+    auto point = [](const Parameters& parameters) {
+        auto line = parameters.noise.find("noise_point");
+        if (line == parameters.noise.end() || line->second.size() != 3)
+            throw Error("parameter drift: " + parameters.source + " has no noise_point line of three values");
+        return line->second;
+    };
+    std::vector<std::string> a = point(fresh), b = point(committed);
+    same("noise point band and code", a[0] == b[0] && a[2] == b[2]);
+    relative("noise point vctrl", std::stod(a[1]), std::stod(b[1]));
+    return drift;
 }
 
 Parameters read_parameters(const std::string& path)
