@@ -83,28 +83,50 @@ void test_solve()
 {
     guarded("solve", [] {
         hold::Tuning line = [](double v) { return 1e9 * (0.5 + v); };
-        hold::Solution straight = hold::solve_vctrl(line, 1.1e9, 0.2, 1.0, 1e-4, 8);
-        check("solve on a line finds it", straight.found);
-        near("solve on a line", straight.vctrl, 0.6, 1e-4);
-        near("solve on a line, frequency", straight.frequency, 1.1e9, 1e5);
+        hold::Curve straight(line, 0.2, 1.0, 0.5e9);
+        straight.frequency(0.5);
+        hold::Solution on_line = straight.solve(1.1e9, 1e-4, 8);
+        check("solve on a line finds it", on_line.found);
+        near("solve on a line", on_line.vctrl, 0.6, 1e-4);
+        near("solve on a line, frequency", on_line.frequency, 1.1e9, 1e5);
 
-        hold::Tuning curve = [](double v) { return 0.3e9 + 1e9 * v * v; };
-        hold::Solution bent = hold::solve_vctrl(curve, 0.7e9, 0.2, 1.0, 1e-4, 12);
-        check("solve on a curve finds it", bent.found);
-        near("solve on a curve", bent.vctrl, std::sqrt(0.4), 1e-4);
+        hold::Curve bent([](double v) { return 0.3e9 + 1e9 * v * v; }, 0.2, 1.0, 0.5e9);
+        bent.frequency(0.9);
+        hold::Solution on_curve = bent.solve(0.7e9, 1e-5, 12);
+        check("solve on a curve finds it", on_curve.found);
+        near("solve on a curve", on_curve.vctrl, std::sqrt(0.4), 1e-4);
+        hold::Solution nearby = bent.solve(0.72e9, 1e-5, 12);
+        near("solve near a kept point", nearby.vctrl, std::sqrt(0.42), 1e-4);
+        check("solve near a kept point takes fewer runs", nearby.runs < on_curve.runs,
+              std::to_string(nearby.runs) + " runs against " + std::to_string(on_curve.runs));
 
-        hold::Solution above = hold::solve_vctrl(line, 1.8e9, 0.2, 1.0, 1e-4, 8);
+        hold::Curve steep(line, 0.2, 1.0, 5e9);
+        steep.frequency(0.25);
+        near("solve on a poor slope guess", steep.solve(1.2e9, 1e-4, 8).vctrl, 0.7, 1e-4);
+
+        hold::Curve over(line, 0.2, 1.0, 0.5e9);
+        over.frequency(0.6);
+        hold::Solution above = over.solve(1.8e9, 1e-4, 8);
         check("solve above the bracket", !above.found);
         near("solve above the bracket gives its top", above.vctrl, 1.0, 1e-12);
-        hold::Solution below = hold::solve_vctrl(line, 0.6e9, 0.2, 1.0, 1e-4, 8);
+        hold::Solution below = over.solve(0.6e9, 1e-4, 8);
         check("solve below the bracket", !below.found);
         near("solve below the bracket gives its bottom", below.vctrl, 0.2, 1e-12);
     });
 
-    throws("solve on a falling line", [] { hold::solve_vctrl([](double v) { return 1e9 * (1.5 - v); }, 1.0e9, 0.2, 1.0, 1e-4, 8); });
-    throws("solve with no frequency", [] { hold::solve_vctrl([](double) { return std::numeric_limits<double>::quiet_NaN(); }, 1.0e9, 0.2, 1.0, 1e-4, 8); });
-    throws("solve within too few iterations", [] { hold::solve_vctrl([](double v) { return 0.3e9 + 1e9 * v * v * v * v; }, 0.7e9, 0.2, 1.0, 1e-6, 1); });
-    throws("solve over an empty bracket", [] { hold::solve_vctrl([](double v) { return 1e9 * v; }, 0.5e9, 1.0, 0.2, 1e-4, 8); });
+    throws("solve on a falling line", [] {
+        hold::Curve falling([](double v) { return 1e9 * (1.5 - v); }, 0.2, 1.0, 0.5e9);
+        falling.frequency(0.5);
+        falling.solve(0.9e9, 1e-4, 8);
+    });
+    throws("solve with no frequency", [] { hold::Curve([](double) { return std::numeric_limits<double>::quiet_NaN(); }, 0.2, 1.0, 0.5e9).frequency(0.5); });
+    throws("solve within too few iterations", [] {
+        hold::Curve quartic([](double v) { return 0.3e9 + 1e9 * v * v * v * v; }, 0.2, 1.0, 0.5e9);
+        quartic.frequency(0.2);
+        quartic.solve(0.7e9, 1e-6, 1);
+    });
+    throws("solve with no point run first", [] { hold::Curve([](double v) { return 1e9 * v; }, 0.2, 1.0, 0.5e9).solve(0.5e9, 1e-4, 8); });
+    throws("solve over an empty bracket", [] { hold::Curve([](double v) { return 1e9 * v; }, 1.0, 0.2, 0.5e9); });
 }
 
 void test_margin()

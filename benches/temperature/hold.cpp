@@ -4,6 +4,7 @@
 #include <cmath>
 #include <sstream>
 #include <stdexcept>
+#include <utility>
 
 namespace hold {
 
@@ -69,60 +70,81 @@ Reach reach(const BandFrequency& frequency, int band, double inward)
     return result;
 }
 
-Solution solve_vctrl(const Tuning& tuning, double target, double low, double high, double tolerance_v, int iterations)
+Curve::Curve(Tuning tuning, double low, double high, double slope_guess)
+    : tuning_(std::move(tuning)), low_(low), high_(high), slope_guess_(slope_guess)
 {
-    if (!(low < high) || !(tolerance_v > 0) || iterations < 1)
-        throw std::invalid_argument("solve_vctrl needs low < high, a positive tolerance and at least one iteration");
+    if (!(low < high) || !(slope_guess > 0))
+        throw std::invalid_argument("a curve needs low < high and a positive slope guess");
+}
 
+double Curve::frequency(double vctrl)
+{
+    if (auto kept = points_.find(vctrl); kept != points_.end())
+        return kept->second;
+    double f = tuning_(vctrl);
+    if (!std::isfinite(f) || f <= 0)
+        throw std::runtime_error("no ring frequency at vctrl " + std::to_string(vctrl));
+    points_[vctrl] = f;
+    return f;
+}
+
+Solution Curve::solve(double target, double tolerance_v, int iterations)
+{
+    if (!std::isfinite(target) || target <= 0 || !(tolerance_v > 0) || iterations < 1)
+        throw std::invalid_argument("solve needs a positive target and tolerance and at least one iteration");
+    if (points_.empty())
+        throw std::logic_error("solve needs one point run first");
+
+    using Point = std::pair<const double, double>;
     Solution result;
-    auto run = [&](double vctrl) {
-        ++result.runs;
-        double f = tuning(vctrl);
-        if (!std::isfinite(f) || f <= 0)
-            throw std::runtime_error("no ring frequency at vctrl " + std::to_string(vctrl));
-        return f;
-    };
-
-    double f_low = run(low), f_high = run(high);
-    if (f_high <= f_low)
-        throw std::runtime_error("the ring's frequency does not rise with vctrl over the bracket");
-    if (target < f_low || target > f_high) {
-        bool below = target < f_low;
-        result.vctrl = below ? low : high;
-        result.frequency = below ? f_low : f_high;
-        return result;
-    }
-
-    // Illinois steps keep the bracket shrinking from both sides on a curved tuning line
-    double g_low = f_low - target, g_high = f_high - target;
-    int kept_side = 0;
-    for (int i = 0; i < iterations; ++i) {
-        double vctrl = std::clamp((low * g_high - high * g_low) / (g_high - g_low), low, high);
-        double f = run(vctrl);
-        double slope = (f_high - f_low) / (high - low);
-        if (f < target) {
-            low = vctrl;
-            f_low = f;
-            g_low = f - target;
-            if (kept_side == -1)
-                g_high *= 0.5;
-            kept_side = -1;
-        } else {
-            high = vctrl;
-            f_high = f;
-            g_high = f - target;
-            if (kept_side == 1)
-                g_low *= 0.5;
-            kept_side = 1;
+    for (int step = 0;; ++step) {
+        const Point* below = nullptr;
+        const Point* above = nullptr;
+        const Point* previous = nullptr;
+        std::vector<const Point*> nearest;
+        for (const Point& point : points_) {
+            if (previous && point.second <= previous->second)
+                throw std::runtime_error("the ring's frequency does not rise with vctrl from " + std::to_string(previous->first) + " V to " +
+                                         std::to_string(point.first) + " V");
+            if (point.second < target)
+                below = &point;
+            else if (!above)
+                above = &point;
+            previous = &point;
+            nearest.push_back(&point);
         }
-        if (std::fabs(f - target) <= slope * tolerance_v || high - low <= tolerance_v) {
-            result.found = true;
-            result.vctrl = vctrl;
-            result.frequency = f;
+
+        // target beyond an end already run
+        if ((!above && points_.count(high_)) || (!below && points_.count(low_) && points_.at(low_) > target)) {
+            result.vctrl = above ? low_ : high_;
+            result.frequency = points_.at(result.vctrl);
             return result;
         }
+
+        // secant through the two points nearest the target
+        std::sort(nearest.begin(), nearest.end(),
+                  [&](const Point* x, const Point* y) { return std::fabs(x->second - target) < std::fabs(y->second - target); });
+        const Point& first = *nearest[0];
+        double slope = nearest.size() > 1 ? (nearest[1]->second - first.second) / (nearest[1]->first - first.first) : slope_guess_;
+        double next = first.first + (target - first.second) / slope;
+        bool bracketed = below && above;
+        if (std::fabs(next - first.first) <= tolerance_v || (bracketed && above->first - below->first <= tolerance_v)) {
+            result.found = true;
+            result.vctrl = first.first;
+            result.frequency = first.second;
+            return result;
+        }
+
+        double lower = below ? below->first : low_, upper = above ? above->first : high_;
+        if (bracketed && !(next > lower && next < upper))
+            next = 0.5 * (lower + upper);
+        next = std::clamp(next, lower, upper);
+
+        if (step == iterations)
+            throw std::runtime_error("vctrl not found to " + std::to_string(tolerance_v) + " V within the iteration count");
+        frequency(next);
+        ++result.runs;
     }
-    throw std::runtime_error("vctrl not found to " + std::to_string(tolerance_v) + " V within the iteration count");
 }
 
 std::size_t worst(const std::vector<double>& margins)

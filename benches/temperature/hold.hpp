@@ -2,6 +2,7 @@
 
 #include <cstddef>
 #include <functional>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -31,16 +32,33 @@ struct Reach {
 };
 Reach reach(const BandFrequency& frequency, int band, double inward);
 
-// vctrl where the band runs at the target, by regula falsi from a bracket [low, high] over which the
-// frequency rises. found is false when the target lies outside the bracket, and vctrl is then
-// the bracket end nearer the target.
 struct Solution {
     bool found = false;
     double vctrl = 0;
     double frequency = 0;
     int runs = 0;
 };
-Solution solve_vctrl(const Tuning& tuning, double target, double low, double high, double tolerance_v, int iterations);
+
+// One band's tuning at one temperature over [low, high], each vctrl run once and kept.
+class Curve {
+public:
+    Curve(Tuning tuning, double low, double high, double slope_guess);
+
+    double frequency(double vctrl);
+
+    // vctrl where the band runs at the target, by secant steps through the two kept points nearest the
+    // target (the first on slope_guess), held inside the bracket the kept points make and bisected where
+    // a step leaves it. At least one point must be kept first. found is false when the target lies beyond
+    // an end of [low, high], and vctrl is then that end.
+    Solution solve(double target, double tolerance_v, int iterations);
+
+private:
+    Tuning tuning_;
+    double low_;
+    double high_;
+    double slope_guess_;
+    std::map<double, double> points_;
+};
 
 // index of the least margin; an empty list or a margin that is not a number fails
 std::size_t worst(const std::vector<double>& margins);

@@ -8,15 +8,13 @@
 #include <cerrno>
 #include <cmath>
 #include <iostream>
-#include <limits>
-#include <memory>
+#include <map>
 #include <sstream>
 #include <string>
 #include <vector>
 
 namespace {
 
-using bench::Chain;
 using bench::Setting;
 using bench::fixed;
 using measure::Error;
@@ -34,9 +32,15 @@ constexpr double window_edge = 0.35;
 constexpr double beyond = 0.15;
 constexpr double tolerance_v = 1e-3;
 constexpr int iterations = 8;
+constexpr double kv_guess = 500e6;
 
 // reach targets sit this share of the band spacing inside the midpoint to the neighbour
 constexpr double inward = 0.02;
+
+// From 25 ns on the ring runs within 0.03% of its frequency over 40 to 100 ns at slow and fast and at
+// either extreme, so one reference period from there is counted.
+constexpr double chain_settle = 25e-9;
+constexpr double chain_end = 50e-9;
 
 void note(const std::string& text)
 {
@@ -48,17 +52,57 @@ std::string celsius(double temp)
     return fixed(temp, 0) + " C";
 }
 
-// a ring chain at one temperature, run in its own folder
+// the ring chain at one temperature, run in its own folder, with the points run kept by band
 struct Temperature {
     Setting setting;
-    Chain chain;
+    double low;
+    double high;
+    double cpu_seconds = 0;
+    std::map<int, hold::Curve> curves;
 
-    Temperature(const Setting& base, double temp, const std::string& folder) : setting(base), chain(setting)
+    Temperature(const Setting& base, double temp, const std::string& folder, double low, double high) : setting(base), low(low), high(high)
     {
         setting.temp = temp;
         setting.dir = base.dir + "/" + folder;
         if (mkdir(setting.dir.c_str(), 0755) != 0 && errno != EEXIST)
             throw Error("cannot make " + setting.dir);
+    }
+    Temperature(const Temperature&) = delete;
+    Temperature& operator=(const Temperature&) = delete;
+
+    hold::Curve& curve(int band)
+    {
+        auto kept = curves.find(band);
+        if (kept == curves.end())
+            kept = curves.emplace(band, hold::Curve([this, band](double vctrl) { return run(band, vctrl); }, low, high, kv_guess)).first;
+        return kept->second;
+    }
+
+    // bias, vtoi, ring and buffer with vctrl held, loaded by their next stages
+    double run(int band, double vctrl)
+    {
+        std::string name = bench::Chain::name(band, vctrl);
+        std::ostringstream deck;
+        deck << "poptile ring chain at the " << setting.corner << " corner and " << fixed(setting.temp, 0) << " C, band " << band << " at vctrl "
+             << fixed(vctrl, 4) << " V\n"
+             << bench::includes(setting, false) << ".temp " << fixed(setting.temp, 1) << "\n\n"
+             << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
+             << bench::reference_source(5e-9, 40e6) << "\n"
+             << bench::held("pll_en", true) << bench::held("clk_en", true) << bench::code("band", band, 3) << "\n"
+             << "vvctrl vctrl_level 0 dc " << fixed(vctrl, 5) << "\nrvctrl vctrl_level vctrl 10k\n\n"
+             << bench::chain_blocks(setting, true)
+             << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
+             << ".ic v(ring_out)=0\n\n"
+             << ".control\nsave v(clk_out)\n"
+             << "tran 10p " << chain_end << " 0 20p\n"
+             << "wrdata " << name << ".txt v(clk_out)\n.endc\n.end\n";
+        bench::write_text(setting.dir + "/" + name + ".sp", deck.str());
+        cpu_seconds += bench::run_ngspice(setting, name);
+
+        measure::Trace clk_out = measure::read_wrdata(setting.dir + "/" + name + ".txt").at(0);
+        double f = 1 / measure::clock(clk_out, setting.vdd / 2, chain_settle, clk_out.time.back()).period;
+        bench::note("chain", "band " + std::to_string(band) + " at " + fixed(vctrl, 4) + " V runs at " + fixed(f / 1e6, 2) + " MHz");
+        return f;
     }
 };
 
@@ -81,6 +125,13 @@ double measure_vmid(const Setting& setting)
     return vmid;
 }
 
+struct Search {
+    Temperature* temperature;
+    double vmid;
+    int band;
+    std::vector<double> targets;
+};
+
 struct Case {
     double search_temp;
     double run_temp;
@@ -96,49 +147,61 @@ int main()
 {
     try {
         Setting base = bench::read_setting();
-        Temperature cold_run(base, cold, "cold"), hot_run(base, hot, "hot");
         double window_low = window_edge, window_high = base.vdd - window_edge;
+        Temperature cold_run(base, cold, "cold", window_low - beyond, window_high + beyond);
+        Temperature hot_run(base, hot, "hot", window_low - beyond, window_high + beyond);
 
-        std::vector<Case> cases;
-        double drift = std::numeric_limits<double>::quiet_NaN();
-        for (Temperature* search : {&cold_run, &hot_run}) {
-            Temperature* run = search == &cold_run ? &hot_run : &cold_run;
-            double vmid = measure_vmid(search->setting);
-            note("vmid " + fixed(vmid, 4) + " V at " + celsius(search->setting.temp));
-            hold::BandFrequency at_vmid = [&](int band) { return search->chain.frequency(band, vmid); };
-            int band = hold::search_band(at_vmid, lock_target);
+        // band search at both extremes
+        std::vector<Search> searches;
+        for (Temperature* temperature : {&cold_run, &hot_run}) {
+            Search search{temperature, measure_vmid(temperature->setting), 0, {}};
+            note("vmid " + fixed(search.vmid, 4) + " V at " + celsius(temperature->setting.temp));
+            hold::BandFrequency at_vmid = [&](int band) { return temperature->curve(band).frequency(search.vmid); };
+            search.band = hold::search_band(at_vmid, lock_target);
 
             // 985 MHz and the two ends of its band's reach, held to the specified range
-            hold::Reach ends = hold::reach(at_vmid, band, inward);
-            std::vector<double> targets{lock_target, ends.has_low ? std::max(ends.low, range_low) : range_low,
-                                        ends.has_high ? std::min(ends.high, range_high) : range_high};
+            hold::Reach ends = hold::reach(at_vmid, search.band, inward);
+            search.targets = {lock_target, ends.has_low ? std::max(ends.low, range_low) : range_low,
+                              ends.has_high ? std::min(ends.high, range_high) : range_high};
+            for (double target : search.targets)
+                if (hold::search_band(at_vmid, target) != search.band)
+                    throw Error("the search at " + celsius(temperature->setting.temp) + " leaves band " + std::to_string(search.band) + " for " +
+                                fixed(target / 1e6, 1) + " MHz");
+            searches.push_back(search);
+        }
 
-            for (double target : targets) {
-                if (hold::search_band(at_vmid, target) != band)
-                    throw Error("the search at " + celsius(search->setting.temp) + " leaves band " + std::to_string(band) + " for " + fixed(target / 1e6, 1) + " MHz");
-                hold::Tuning tuning = [&](double vctrl) { return run->chain.frequency(band, vctrl); };
-                hold::Solution solution = hold::solve_vctrl(tuning, target, window_low - beyond, window_high + beyond, tolerance_v, iterations);
+        // each band run at the other extreme, solved from that extreme's vmid
+        std::vector<Case> cases;
+        for (std::size_t i = 0; i < searches.size(); ++i) {
+            const Search& search = searches[i];
+            const Search& other = searches[1 - i];
+            Temperature& run = *other.temperature;
+            hold::Curve& curve = run.curve(search.band);
+            curve.frequency(other.vmid);
+            for (double target : search.targets) {
+                hold::Solution solution = curve.solve(target, tolerance_v, iterations);
                 if (!solution.found)
-                    note(fixed(target / 1e6, 1) + " MHz lies outside band " + std::to_string(band) + " even " + fixed(beyond * 1e3, 0) +
+                    note(fixed(target / 1e6, 1) + " MHz lies outside band " + std::to_string(search.band) + " even " + fixed(beyond * 1e3, 0) +
                          " mV past the window, so its margin is a bound");
                 double margin = hold::margin(solution.vctrl, window_low, window_high);
-                cases.push_back(Case{search->setting.temp, run->setting.temp, target, band, solution.vctrl, margin});
-                note("searched at " + celsius(search->setting.temp) + ", run at " + celsius(run->setting.temp) + ": " + fixed(target / 1e6, 1) +
-                     " MHz in band " + std::to_string(band) + " at " + fixed(solution.vctrl, 4) + " V, margin " + fixed(margin * 1e3, 1) + " mV");
-            }
-
-            // vctrl for 985 MHz in the band searched hot, at both temperatures
-            if (search == &hot_run) {
-                hold::Tuning tuning = [&](double vctrl) { return hot_run.chain.frequency(band, vctrl); };
-                hold::Solution solution = hold::solve_vctrl(tuning, lock_target, window_low - beyond, window_high + beyond, tolerance_v, iterations);
-                if (!solution.found)
-                    throw Error("985 MHz lies outside band " + std::to_string(band) + " at " + celsius(hot));
-                double cold_vctrl = cases[cases.size() - targets.size()].vctrl;
-                drift = cold_vctrl - solution.vctrl;
-                note("985 MHz in band " + std::to_string(band) + ": " + fixed(cold_vctrl, 4) + " V at " + celsius(cold) + ", " + fixed(solution.vctrl, 4) +
-                     " V at " + celsius(hot));
+                cases.push_back(Case{search.temperature->setting.temp, run.setting.temp, target, search.band, solution.vctrl, margin});
+                note("searched at " + celsius(search.temperature->setting.temp) + ", run at " + celsius(run.setting.temp) + ": " +
+                     fixed(target / 1e6, 1) + " MHz in band " + std::to_string(search.band) + " at " + fixed(solution.vctrl, 4) + " V, margin " +
+                     fixed(margin * 1e3, 1) + " mV");
             }
         }
+
+        // vctrl for 985 MHz in the band searched hot, at both temperatures
+        const Search& hot_search = searches[1];
+        hold::Curve& hot_curve = hot_run.curve(hot_search.band);
+        hot_curve.frequency(hot_search.vmid);
+        hold::Solution hot_solution = hot_curve.solve(lock_target, tolerance_v, iterations);
+        if (!hot_solution.found)
+            throw Error("985 MHz lies outside band " + std::to_string(hot_search.band) + " at " + celsius(hot));
+        double cold_vctrl = cases[searches[0].targets.size()].vctrl;
+        double drift = cold_vctrl - hot_solution.vctrl;
+        note("985 MHz in band " + std::to_string(hot_search.band) + ": " + fixed(cold_vctrl, 4) + " V at " + celsius(cold) + ", " +
+             fixed(hot_solution.vctrl, 4) + " V at " + celsius(hot));
 
         std::vector<double> margins;
         for (const Case& one : cases)
@@ -148,7 +211,7 @@ int main()
                   << "worst_target_mhz = " << fixed(worst->target / 1e6, 1) << "\n"
                   << "worst_search_temp = " << fixed(worst->search_temp, 0) << "\n"
                   << "drift_mv = " << fixed(drift * 1e3, 1) << "\n"
-                  << "cpu_minutes = " << fixed((cold_run.chain.cpu_seconds() + hot_run.chain.cpu_seconds()) / 60, 2) << "\n";
+                  << "cpu_minutes = " << fixed((cold_run.cpu_seconds + hot_run.cpu_seconds) / 60, 2) << "\n";
         return 0;
     } catch (const std::exception& error) {
         note(error.what());
