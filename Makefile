@@ -49,7 +49,8 @@ VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
 VERILATED := build/verilator
 VERILATOR_FLAGS := --cc --build -j 1 -O3 -Wno-fatal -MAKEFLAGS CXX=$(CXX) -CFLAGS "-std=c++17 -O2"
 MODEL_INCLUDES = -Itools/model -Itools/measure -isystem $(VERILATED)/logic -isystem $(VERILATED)/mash -isystem $(VERILATOR_ROOT_DIR)/include
-MODEL_LIBS := $(VERILATED)/logic/libVpoptile_logic.a $(VERILATED)/mash/libVmash.a $(VERILATED)/mash/libverilated.a
+MASH_LIBS := $(VERILATED)/mash/libVmash.a $(VERILATED)/mash/libverilated.a
+MODEL_LIBS := $(VERILATED)/logic/libVpoptile_logic.a $(MASH_LIBS)
 
 model: $(BIN)/test_model $(BIN)/pump_table $(BIN)/model_evaluate
 
@@ -82,8 +83,8 @@ JITTER := tools/model/jitter.cpp tools/model/jitter_loop.cpp tools/model/jitter.
 $(BIN)/test_noise: tests/test_noise.cpp tests/check.hpp $(NOISE) $(MEASURE) $(SPICE) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/measure -Itools/bench -Ibenches/model -o $@ tests/test_noise.cpp benches/model/noise.cpp tools/measure/measure.cpp tools/bench/spice.cpp
 
-$(BIN)/test_jitter: tests/test_jitter.cpp tests/check.hpp $(JITTER) $(MODEL_CORE) $(MODEL_HEADER) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/model -Itools/measure -o $@ tests/test_jitter.cpp tools/model/jitter.cpp tools/model/jitter_loop.cpp $(MODEL_CORE)
+$(BIN)/test_jitter: tests/test_jitter.cpp tests/check.hpp $(JITTER) $(MODEL_CORE) $(MODEL_MASH) $(MODEL_HEADER) $(MASH_LIBS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -o $@ tests/test_jitter.cpp tools/model/jitter.cpp tools/model/jitter_loop.cpp $(MODEL_CORE) $(MODEL_MASH) $(MASH_LIBS) -pthread -latomic
 
 # model bench: block measurements at the corner, noise, and the loop model
 MODEL_BENCH := benches/model/readings.cpp benches/model/readings.hpp

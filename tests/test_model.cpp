@@ -312,6 +312,7 @@ void divider()
         return;
     double ring_period = 1 / 960e6;
     near("first edge", edges[0], 24 * ring_period + p.divider_delay, 1e-15);
+    near("ring cycles since the start", loop.ring_cycles(), loop.time() * 960e6, 1e-6);
     near("second edge", edges[1], 48 * ring_period + p.divider_delay, 1e-15);
 
     // the ratio presented after edge k sets the period from edge k + 1 to edge k + 2
@@ -509,6 +510,50 @@ void linearisation()
     near("step response settles", errors.error.back(), 0, 0.01 * delta);
 }
 
+void pump_linearised()
+{
+    // a straight swept charge of 30 uA a ns crossing zero 150 ps late, and 3 nA of leakage
+    Parameters p = read_parameters("tests/cases/model_unit.params");
+    double ratio = 24.625, vco_period = 1 / (ratio * p.fref);
+    p.pump_leak = 3e-9;
+    p.charge_band = 2;
+    p.charge_code = 40;
+    p.charge_vctrl = 0.6;
+    for (double lag : {-3e-9, -2e-9, -1e-9, 0.0, 1e-9, 2e-9, 3e-9})
+        p.pump_charge.push_back({lag, 30e-6 * (lag - 150e-12)});
+    PumpGain line = pump_gain(p, 40, 2, 0.6, ratio);
+    near("gain of a straight charge", line.gain, 30e-6, 1e-12);
+    near("offset of a straight charge against the leakage", line.offset, 150e-12 - 3e-9 / p.fref / 30e-6, 1e-15);
+    check("spread widened a little by the loop", line.spread > vco_period && line.spread < 1.1 * vco_period);
+    near("operating point takes the pump gain", operating_point(p, 2, 40, ratio, 0.6).icp, 30e-6, 1e-12);
+
+    // a ring that does not tune leaves the modulator's triangle as it is
+    Parameters flat = p;
+    for (auto& point : flat.tune[2])
+        point.frequency = ratio * p.fref;
+    near("spread of an open loop", pump_gain(flat, 40, 2, 0.6, ratio).spread, vco_period, 1e-18);
+
+    // 20 uA a ns before zero lag and 40 after: offset and slope against a plain sum over the triangle
+    Parameters kink = flat;
+    kink.pump_leak = 0;
+    for (auto& point : kink.pump_charge)
+        point.charge = (point.lag < 0 ? 20e-6 : 40e-6) * point.lag;
+    PumpGain bent = pump_gain(kink, 40, 2, 0.6, ratio);
+    auto mean = [&](double offset) {
+        double sum = 0, weights = 0;
+        for (int i = -20000; i <= 20000; ++i) {
+            double x = i / 20000.0 * vco_period, weight = vco_period - std::fabs(x);
+            sum += weight * cycle_charge(kink, 40, 2, 0.6, offset + x);
+            weights += weight;
+        }
+        return sum / weights;
+    };
+    near("bent charge balances at its offset", mean(bent.offset), 0, 1e-19);
+    double step = 1e-12;
+    near("bent charge's slope at its offset", bent.gain, (mean(bent.offset + step) - mean(bent.offset - step)) / (2 * step), 0.002 * bent.gain);
+    check("bent charge's gain between its slopes", bent.gain > 20e-6 && bent.gain < 40e-6 && bent.offset < 0);
+}
+
 void pump_table()
 {
     Parameters p = read_parameters("tests/cases/model_unit.params");
@@ -663,6 +708,7 @@ int main()
     guarded("pfd and pump", pfd_and_pump);
     guarded("sampled loop", sampled);
     guarded("linearisation", linearisation);
+    guarded("pump linearised", pump_linearised);
     guarded("pump table", pump_table);
     guarded("frac step", step_response);
     guarded("measurements", measurements);

@@ -48,6 +48,25 @@ complex laplace(double f)
     return complex(0, 2 * pi * f);
 }
 
+// Welch bins drawn at the offsets, each the mean of the bins around it, or interpolated where none falls
+std::vector<double> drawn(const Spectrum& bins, const std::vector<double>& offsets)
+{
+    std::vector<double> density;
+    for (std::size_t i = 0; i < offsets.size(); ++i) {
+        double f = offsets[i];
+        double low = i > 0 ? std::sqrt(f * offsets[i - 1]) : f, high = i + 1 < offsets.size() ? std::sqrt(f * offsets[i + 1]) : f;
+        double sum = 0;
+        int count = 0;
+        for (std::size_t k = 0; k < bins.frequency.size(); ++k)
+            if (bins.frequency[k] >= low && bins.frequency[k] < high) {
+                sum += bins.density[k];
+                ++count;
+            }
+        density.push_back(count > 0 ? sum / count : bins.at(f));
+    }
+    return density;
+}
+
 void fft(std::vector<complex>& data)
 {
     std::size_t n = data.size();
@@ -186,6 +205,19 @@ complex open_loop(const Loop& loop, double f)
     return loop.icp * filter_impedance(loop, f) * loop.kv / (laplace(f) * loop.n);
 }
 
+Crossing crossing(const Loop& loop)
+{
+    double low = 1, high = 1e10;
+    if (std::abs(open_loop(loop, low)) < 1 || std::abs(open_loop(loop, high)) > 1)
+        throw Error("crossing: no unity gain between 1 Hz and 10 GHz");
+    for (int i = 0; i < 200 && high / low > 1 + 1e-12; ++i) {
+        double middle = std::sqrt(low * high);
+        (std::abs(open_loop(loop, middle)) > 1 ? low : high) = middle;
+    }
+    double unity = std::sqrt(low * high);
+    return {unity, 180 + std::arg(open_loop(loop, unity)) * 180 / pi};
+}
+
 double ring_transfer(const Loop& loop, double f)
 {
     return std::norm(1.0 / (1.0 + open_loop(loop, f)));
@@ -278,6 +310,56 @@ Spectrum welch(const std::vector<double>& samples, double rate, int segment)
     return spectrum;
 }
 
+double band_power(const Spectrum& bins, double from, double to)
+{
+    const auto& f = bins.frequency;
+    if (f.size() < 2 || f.size() != bins.density.size())
+        throw Error("band_power: fewer than two bins or unequal columns");
+    double bin = f[1] - f[0];
+    if (!(bin > 0) || std::fabs(f.back() - f.front() - bin * double(f.size() - 1)) > 1e-6 * bin)
+        throw Error("band_power: bins not evenly spaced");
+    double power = 0;
+    for (std::size_t k = 0; k < f.size(); ++k)
+        if (f[k] >= from && f[k] <= to)
+            power += bins.density[k] * bin;
+    return power;
+}
+
+long shortest_record(double rate, double from)
+{
+    if (!(rate > 0 && from > 0))
+        throw Error("shortest_record: a rate and a resolution expected");
+    long segment = 16;
+    while (double(rate) / double(segment) > from)
+        segment *= 2;
+    return 4 * segment;
+}
+
+Spectrum phase_spectrum(const std::vector<double>& phase, double rate, double from)
+{
+    long needed = shortest_record(rate, from);
+    if (long(phase.size()) < needed) {
+        std::ostringstream text;
+        text << "phase_spectrum: " << phase.size() << " samples cannot resolve " << from << " Hz, " << needed << " needed";
+        throw Error(text.str());
+    }
+
+    // carrier offset and start phase
+    double n = double(phase.size()), sum_x = 0, sum_y = 0, sum_xx = 0, sum_xy = 0;
+    for (std::size_t i = 0; i < phase.size(); ++i) {
+        double x = double(i);
+        sum_x += x;
+        sum_y += phase[i];
+        sum_xx += x * x;
+        sum_xy += x * phase[i];
+    }
+    double slope = (n * sum_xy - sum_x * sum_y) / (n * sum_xx - sum_x * sum_x), start = (sum_y - slope * sum_x) / n;
+    std::vector<double> residual;
+    for (std::size_t i = 0; i < phase.size(); ++i)
+        residual.push_back(phase[i] - start - slope * double(i));
+    return welch(residual, rate, int(needed / 4));
+}
+
 double rms_jitter(const Spectrum& phase, double carrier, double from, double to)
 {
     if (!(from > 0 && to > from && carrier > 0))
@@ -301,7 +383,7 @@ double rms_jitter(const Spectrum& phase, double carrier, double from, double to)
     return std::sqrt(area) / (2 * pi * carrier);
 }
 
-Result integrate(const Noise& noise, const Loop& loop, const std::vector<int>& ratios, const Band& band)
+Result integrate(const Noise& noise, const Loop& loop, const std::vector<int>& ratios, const Spectrum& event_quantization, const Band& band)
 {
     if (band.points < 2 || !(band.from > 0 && band.to > band.from))
         throw Error("integrate: no band");
@@ -323,60 +405,46 @@ Result integrate(const Noise& noise, const Loop& loop, const std::vector<int>& r
 
     // A pump branch gated for a share d of each cycle passes its flicker with d^2 and its white
     // floor with d, the rest of the floor folding down from the reference harmonics.
-    if (!(noise.pump_current > 0))
+    if (!(noise.pump_current > 0 && loop.current > 0))
         throw Error("integrate: no pump current for the pump's noise");
-    double scale = loop.icp / noise.pump_current;
+    double scale = loop.current / noise.pump_current;
     auto gated = [&](const Spectrum& on, double d, double f) {
         return scale * (d * d * on.at(f) + (d - d * d) * on.density.back());
     };
     auto pump = [&](double f) { return gated(noise.pump, both, f) + gated(noise.pump_single, single, f); };
 
-    // The modulator's spectrum holds spurs one Welch bin wide, so it is shaped and summed bin by
-    // bin, and drawn as the mean density of the bins around each plotted offset.
+    // The modulator's spectra hold spurs one Welch bin wide, so they are summed bin by bin and
+    // drawn as the mean density of the bins around each plotted offset.
     Spectrum shaped_quantization;
-    double quantization_power = 0, bin = quantization.frequency[1] - quantization.frequency[0];
     for (std::size_t k = 0; k < quantization.frequency.size(); ++k) {
         double f = quantization.frequency[k];
-        double s = std::pow(2 * pi * loop.fref, 2) * quantization.density[k] * divider_transfer(loop, f);
         shaped_quantization.frequency.push_back(f);
-        shaped_quantization.density.push_back(s);
-        if (f >= band.from && f <= band.to)
-            quantization_power += s * bin;
+        shaped_quantization.density.push_back(std::pow(2 * pi * loop.fref, 2) * quantization.density[k] * divider_transfer(loop, f));
     }
+    auto quantization_rms = [&](const Spectrum& bins) { return std::sqrt(band_power(bins, band.from, band.to)) / (2 * pi * f0); };
 
-    std::vector<std::pair<std::string, std::vector<double>>> shaped = {
-        {"ring", {}}, {"quantization", {}}, {"pump", {}}, {"filter_r", {}}, {"vctrl", {}}};
-    for (std::size_t i = 0; i < offsets.size(); ++i) {
-        double f = offsets[i];
-        double low = i > 0 ? std::sqrt(f * offsets[i - 1]) : f, high = i + 1 < offsets.size() ? std::sqrt(f * offsets[i + 1]) : f;
-        double sum = 0;
-        int count = 0;
-        for (std::size_t k = 0; k < shaped_quantization.frequency.size(); ++k)
-            if (shaped_quantization.frequency[k] >= low && shaped_quantization.frequency[k] < high) {
-                sum += shaped_quantization.density[k];
-                ++count;
-            }
-        double s_ring = noise.ring.at(f) * ring_transfer(loop, f);
-        double s_quantization = count > 0 ? sum / count : shaped_quantization.at(f);
-        double s_pump = pump(f) * pump_transfer(loop, f);
-        double s_resistor = noise.filter_r.at(f) * resistor_transfer(loop, f);
-        double s_vctrl = noise.vctrl_referred.at(f) * vctrl_transfer(loop, f);
-        shaped[0].second.push_back(s_ring);
-        shaped[1].second.push_back(s_quantization);
-        shaped[2].second.push_back(s_pump);
-        shaped[3].second.push_back(s_resistor);
-        shaped[4].second.push_back(s_vctrl);
+    std::vector<double> ring, device_pump, resistor, vctrl;
+    for (double f : offsets) {
+        ring.push_back(noise.ring.at(f) * ring_transfer(loop, f));
+        device_pump.push_back(pump(f) * pump_transfer(loop, f));
+        resistor.push_back(noise.filter_r.at(f) * resistor_transfer(loop, f));
+        vctrl.push_back(noise.vctrl_referred.at(f) * vctrl_transfer(loop, f));
     }
+    auto source = [&](const std::string& name, const std::vector<double>& density) {
+        Source result{name, Spectrum{offsets, density}, 0};
+        result.rms = rms_jitter(result.phase, f0, band.from, band.to);
+        return result;
+    };
 
     Result result;
+    result.sources = {source("ring", ring),
+                      Source{"quantization_event", Spectrum{offsets, drawn(event_quantization, offsets)}, quantization_rms(event_quantization)},
+                      source("pump", device_pump), source("filter_r", resistor), source("vctrl", vctrl)};
+    result.linear_quantization = Source{"quantization_linear", Spectrum{offsets, drawn(shaped_quantization, offsets)},
+                                        quantization_rms(shaped_quantization)};
     double total = 0;
-    for (auto& [name, density] : shaped) {
-        Source source{name, Spectrum{offsets, density}, 0};
-        source.rms = name == "quantization" ? std::sqrt(quantization_power) / (2 * pi * f0)
-                                            : rms_jitter(source.phase, f0, band.from, band.to);
-        total += source.rms * source.rms;
-        result.sources.push_back(source);
-    }
+    for (const auto& term : result.sources)
+        total += term.rms * term.rms;
     result.total_rms = std::sqrt(total);
     return result;
 }
@@ -407,8 +475,11 @@ std::string phase_noise_table(const Result& result, const std::string& corner, c
 std::vector<std::pair<std::string, double>> figures(const Result& result)
 {
     std::vector<std::pair<std::string, double>> list{{"jitter_rms_ps", result.total_rms * 1e12}};
-    for (const auto& source : result.sources)
+    for (const auto& source : result.sources) {
         list.emplace_back("jitter_" + source.name + "_ps", source.rms * 1e12);
+        if (source.name == "quantization_event" && !result.linear_quantization.name.empty())
+            list.emplace_back("jitter_" + result.linear_quantization.name + "_ps", result.linear_quantization.rms * 1e12);
+    }
     return list;
 }
 

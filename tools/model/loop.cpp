@@ -122,6 +122,7 @@ void Loop::take_controls()
     }
     if (next.pll_en && !controls_.pll_en) {
         divider_running = true;
+        counted_cycles += phase;
         phase = 0;
         count_ratio = next.ratio;
     }
@@ -220,6 +221,7 @@ Loop::Event Loop::step(double limit)
         reset_time = never;
         break;
     case Event::count_end: {
+        counted_cycles += phase;
         phase = 0;
         bool dropped = false;
         if (drop_count > 0) {

@@ -227,6 +227,9 @@ public:
 
     long reference_cycles() const { return reference_count; }
 
+    // ring cycles since the start, the divider's preset included
+    double ring_cycles() const { return counted_cycles + phase; }
+
 private:
     enum class Event { reference, reset, count_end, divider_rise, divider_fall, limit };
 
@@ -253,8 +256,9 @@ private:
     double lead_charge = 0;
     double overlap_current = 0;
 
-    // divider: ring cycles counted since the last end of count
+    // divider: ring cycles counted since the last end of count, and in the counts before it
     double phase = 0;
+    double counted_cycles = 0;
     int count_ratio = 24;
     bool divider_running = false;
     double divider_rise = never, divider_fall = never;
@@ -395,7 +399,8 @@ struct OperatingPoint {
     double icp;
 };
 
-// at the vctrl where the band runs at ratio x fref, clamped to the window, or at a given vctrl
+// at the vctrl where the band runs at ratio x fref, clamped to the window, or at a given vctrl,
+// with the pump gain there as icp
 OperatingPoint operating_point(const Parameters& parameters, int band, int code, double ratio);
 OperatingPoint operating_point(const Parameters& parameters, int band, int code, double ratio, double vctrl);
 
@@ -409,6 +414,19 @@ struct Margins {
 };
 
 Margins margins(const Parameters& parameters, const OperatingPoint& point);
+
+// The pump's gain in lock in A, the charge per cycle per second of the divider's lag, that every
+// linear loop takes: the slope at the static offset of cycle_charge averaged over the spread of
+// lags in lock. The spread is a triangle, the dithered MASH 1-1's timing error of one VCO period
+// either side, widened in proportion to the rms of the lag that the loop's response to that error
+// leaves. The offset is the lag at which the averaged charge balances the leakage.
+struct PumpGain {
+    double gain;
+    double offset;
+    double spread;
+};
+
+PumpGain pump_gain(const Parameters& parameters, int code, int band, double vctrl, double ratio);
 
 // product of pump current, filter resistance and ring gain
 double loop_gain_product(const Parameters& parameters, const OperatingPoint& point);

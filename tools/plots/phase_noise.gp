@@ -13,7 +13,7 @@ set yrange [-170:-60]
 
 plot file using 1:2 with lines lw 2.5 lc rgb "#000000" title "total", \
      file using 1:3 with lines lw 1.5 lc rgb "#1f4e9c" title "ring", \
-     file using 1:4 with lines lw 1.5 lc rgb "#c0392b" title "modulator quantization", \
+     file using 1:4 with lines lw 1.5 lc rgb "#c0392b" title "modulator quantization (event-driven loop)", \
      file using 1:5 with lines lw 1.5 lc rgb "#1e8449" title "pump", \
      file using 1:6 with lines lw 1.5 lc rgb "#8e44ad" title "filter resistor", \
      file using 1:7 with lines lw 1.5 lc rgb "#d68910" title "bias, vtoi and ring current source"

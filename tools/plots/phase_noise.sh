@@ -12,7 +12,7 @@ work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
 number='^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$'
-expected="# offset_hz total ring quantization pump filter_r vctrl"
+expected="# offset_hz total ring quantization_event pump filter_r vctrl"
 
 [ -s "$table" ] || { echo "$0: $table is missing or empty" >&2; exit 1; }
 [ "$(head -n 1 "$table")" = "$expected" ] || { echo "$0: $table does not start with '$expected'" >&2; exit 1; }

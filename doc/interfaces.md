@@ -236,4 +236,4 @@ The ring's phase noise is free-running. Its impulse sensitivity function comes f
 | noise_vctrl | f S pairs | bias, vtoi and the ring's current source referred to vctrl (V^2/Hz) |
 | noise_isf | node, then phase shift pairs | lasting timing shift of the ring's edges per charge kicked into that ring node (s/C, positive late), phase 0 to 1 from a rising mid-swing crossing of n2; one line a node, for the record |
 
-The loop model shapes each source by its transfer to the output: the ring's phase noise high-passed by the loop, the pump current low-passed, the resistor and vctrl noise through the filter and the ring's gain. The modulator's quantization noise is taken from the MASH's own ratio sequence, with dither as the chip runs it. The pump is taken to carry its both-on noise for the PFD reset width and its single-branch noise for the mean quantization phase error each reference cycle. The noise deck holds ref_clk still, so the bias's switched-capacitor trim does not act and the pump runs at about three quarters of its current in the loop. Its densities are therefore scaled in proportion to the pump current that the model takes at the code.
+The loop model shapes each device source by its transfer to the output: the ring's phase noise high-passed by the loop, the pump current low-passed, the resistor and vctrl noise through the filter and the ring's gain. This linear loop takes the sampled loop's pump gain (doc/model.md, Pump gain). The modulator's quantization comes from the event-driven loop itself, with the Verilated MASH and dither as the chip runs them and no device noise. The loop is preset at the 985 MHz vctrl with the divider at the static offset and settles for 4000 reference cycles. Its output phase is then recorded for 40,000 cycles (1 ms), sampled half a reference period after each rising edge, where the pump is idle. The record's Welch spectrum (Hann segments of 4096 cycles, 9.8 kHz bins) is summed bin by bin from 10 kHz to 20 MHz. Because the pump's charge is nonlinear and offset in the lag, this term includes the modulator's high-frequency noise folded into the band, which a linear loop leaves out. A record in which a reference cycle holds no divider edge, or more than one, or the divider strays more than 2.5 VCO periods from the reference, fails the estimate. The quantization of the linear loop, from the MASH's own ratio sequence, is printed beside it and is not in the total. The run takes about 0.1 CPU seconds. The pump is taken to carry its both-on noise for the PFD reset width and its single-branch noise for the mean quantization phase error each reference cycle. The noise deck holds ref_clk still, so the bias's switched-capacitor trim does not act and the pump runs at about three quarters of its current in the loop. Its densities are therefore scaled in proportion to the pump current that the model takes at the code.

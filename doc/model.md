@@ -32,11 +32,17 @@ On each linear piece of the tuning curve, f = f_k + K_k (vctrl - v_k), so the ri
 
 ## Sampled loop
 
-Bandwidth and phase margin are read from the event-driven loop linearised at its operating point: the band and the pump code, the vctrl at which the band runs at N fref, the ring gain of the tuning curve's piece there, and the mean of i_up and i_dn (the DC currents: the swept charge of a pump_charge line does not enter the sampled loop, nor the jitter loop built on it). A phase error e at reference edge 0 delivers the charge Icp e, and moves divider edge k by g(kT - divider_delay), with
+Bandwidth and phase margin are read from the event-driven loop linearised at its operating point: the band and the pump code, the vctrl at which the band runs at N fref, the ring gain of the tuning curve's piece there, and the pump gain Icp below. A phase error e at reference edge 0 delivers the charge Icp e, and moves divider edge k by g(kT - divider_delay), with
 
     g(t) = K (t + a - a exp(-t / tau_p)),   K = Icp Kv / (N fref (C1 + C2)),   tau_z = R C1,   tau_p = R Cs,   a = tau_z - tau_p
 
 The open-loop gain is L(z) = sum over k >= 1 of g(kT - divider_delay) z^-k, in closed form, on the unit circle. The unity-gain frequency is where |L| = 1, and the phase margin is 180 deg plus the phase of L there. The unit tests hold this against the continuous loop with a fast reference, against the model's own filter and ring summed term by term, and against the event-driven loop's response to a 5 ps reference step (within 0.2% of the step).
+
+### Pump gain
+
+The sampled loop and the jitter loop take the same pump gain (pump_gain), the one that the event-driven loop applies in lock. With dither the MASH 1-1 moves the divider edge by the first difference of its second accumulator's error, so the lag spreads over a triangle of one VCO period either side of the static offset. The loop's response to its own charge kicks widens that spread, so the triangle is scaled by the rms lag over the rms modulator error, which the sampled loop's sensitivity 1 / (1 + L) sets from the error's first-difference spectrum (about 1.04 at 985 MHz). The static offset is the lag at which cycle_charge, averaged over the spread, balances pump_leak. The gain is the slope of that average at the offset. For a triangle of half-width W this is the mean charge over the W above the offset less the mean over the W below it, divided by W.
+
+A slow phase error moves every lag together, so the loop's dynamics see this mean slope. The least-squares slope over the same spread weighs the outer lags more. On the slow corner's sweep of the model bench at commit 49c50d3, the event-driven loop's gain, read from its response to a 5 ps reference phase swing between 0.8 and 1.33 MHz, was 23.41 uA. The mean slope gives 23.57 uA, the least-squares slope over the unwidened triangle 24.21 uA, and the DC currents scaled by the rail 19.59 uA. A unit test holds the unity-gain frequencies of the sampled and the jitter loop within 1% of the event-driven loop's, on a sweep of that shape. Without a pump_charge line the charge is that of the DC currents, and the gain is close to the mean of i_up and i_dn scaled by the rail.
 
 ## Pump table
 
@@ -70,6 +76,7 @@ A hop is settled from its CTRL write until the frequency that the C1 voltage set
 | frac_step | FRAC step from a given band, pump code, C1, vctrl and phase error around the Verilated MASH alone, dither off, returning the phase error at every reference edge |
 | phase_errors | nearest divider edge less each reference edge, with the divider edges counted in each reference cycle |
 | margins, open_loop, operating_point | the sampled loop |
+| pump_gain | the pump gain, static offset and lag spread in lock |
 | evaluate | the analyses above |
 
 `make model` builds the unit tests, the pump-table generator and build/bin/model_evaluate, which prints the log and every figure of one parameter file. The pump table path defaults to rtl/pump_table.svh relative to the working directory, which must be the repository root unless EvaluationOptions names another path.

@@ -31,7 +31,8 @@ The noise point is the band and pump code that the logic itself picks in the mod
 | Figure | Source |
 |---|---|
 | search_misses, search_targets, bw_min_mhz, bw_max_mhz, pm_min_deg, hop_settle_us, hop_peak_pct, crossband_hop_us, hop_span_min_pct, loop_gain_error_pct, cycles_per_second | the loop model on the file |
-| jitter_rms_ps and one jitter figure a source | the jitter estimate on the file, from device noise and the modulator |
+| jitter_rms_ps and one jitter figure a source (ring, quantization_event, pump, filter_r, vctrl) | the jitter estimate on the file, the root-sum-square of the device terms and the event-driven loop's quantization |
+| jitter_quantization_linear_ps | the linear loop's quantization, printed beside the event-driven term and left out of the total |
 | ngspice_minutes | CPU time of every ngspice run of the bench |
 | cpu_minutes | that and the bench's own CPU time, the model's included |
 
