@@ -1,0 +1,28 @@
+# Loop fit of the model against the settling run
+
+The lock bench fits one loop to each FRAC step response, the settling run's and the model's, by `measure::fit_loop`: a third-order type-II loop with its zero and pole placed symmetrically about the unity-gain frequency, fitted in unity-gain frequency and phase margin to the per-cycle phase error after the step, with the modulator's eight-cycle pattern estimated from the record's last quarter and taken out, and the static offset solved as the fit's final value. The rows model_bandwidth_agreement (10%), model_phase_margin_agreement (3 deg) and model_offset_agreement (30 ps) compare the model's fit with the run's. All figures here are from the schematic.
+
+## The settling runs of the last CI run, measured again
+
+The settling and ten-cycle records of the CI run of commit 49c50d3 were measured again with `lock_bench --measure` on copies of the run folders, with the bench of commit eda43d6 (the model's blocks measured again in lock mode, the model rerun, the transistor runs not rerun). The circuits are the same in both commits.
+
+| Corner | Run's fit: unity gain (MHz), phase margin (deg), offset (ps) | Model's fit | Unity-gain error (%) | Phase-margin error (deg) | Offset error (ps) | model_error_pct |
+|---|---|---|---|---|---|---|
+| typ | 0.9248, 55.77, 253.7 | 0.9303, 56.13, 238.8 | 0.59 | 0.36 | 14.8 | 0.8 |
+| slow | 1.1001, 62.87, 156.5 | 1.0554, 61.12, 162.3 | 4.06 | 1.75 | 5.8 | 6.3 |
+| fast | 0.9022, 51.51, 279.3 | 0.9277, 52.14, 264.8 | 2.83 | 0.64 | 14.5 | 4.0 |
+
+With the pump swept only at 0, +-0.5, +-1, +-2 and +-3 ns of lag, the model's static offset at slow lay 43.6 ps from the run's, because the UP charge rises steeply within 0.2 ns of zero lag and the sweep did not resolve it. The sweep now adds +-0.125, +-0.25 and +-0.75 ns, which gives the figures above.
+
+## A model with C2 doubled
+
+tests/faults/model_c2_double.patch is a deliberate test bug: the lock bench's model runs with its C2 doubled while the settling run is unchanged. It was applied to a copy of commit eda43d6, and the patched bench measured the slow record above again (`lock_bench --measure`).
+
+| Figure | Patched model | Row |
+|---|---|---|
+| model_pm_error_deg | 10.22 | 3, missed |
+| model_bw_error_pct | 18.98 | 10, missed |
+| model_offset_error_ps | 8.1 | 30 |
+| model_error_pct | 25.6 | 20, missed |
+
+The model's fit read 0.8913 MHz and 52.65 deg against the run's 1.1001 MHz and 62.87 deg, so a model whose phase margin is 10 deg off now fails the phase-margin row at slow. The patch is not part of CI, because it needs a rerun of the lock bench's model at a corner.
