@@ -25,7 +25,7 @@ xen clk_en clk_en_n vdd vss sg13g2_inv_1
 * control voltage
 vset vset 0 {vc}
 rset vset vctrl 9.4k
-cset vctrl vss 5.3p
+cset vctrl vss 3.7p
 
 * oscillator chain
 xbias vdd vss ref_clk vdd vrail ivtoi icpref bias
