@@ -1,7 +1,8 @@
 poptile ring range bench
 
-.param vc={vdd/2} bit0=0 bit1=0 bit2=0
-.options method=trap
+* The operating point goes straight to source stepping, which reaches the same point as gmin
+* stepping in about a fifth of the iterations.
+.options method=trap noopiter gminsteps=0
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -13,9 +14,9 @@ rref ref_src ref_in 100
 xrefdrv ref_clk ref_in vdd vss sg13g2_inv_1
 
 * static logic levels
-vb0 b0_n 0 {vdd*(1-bit0)}
-vb1 b1_n 0 {vdd*(1-bit1)}
-vb2 b2_n 0 {vdd*(1-bit2)}
+vb0 b0_n 0 {vdd}
+vb1 b1_n 0 {vdd}
+vb2 b2_n 0 {vdd}
 ven clk_en_n 0 0
 xb0 b0 b0_n vdd vss sg13g2_inv_1
 xb1 b1 b1_n vdd vss sg13g2_inv_1
@@ -23,7 +24,7 @@ xb2 b2 b2_n vdd vss sg13g2_inv_1
 xen clk_en clk_en_n vdd vss sg13g2_inv_1
 
 * control voltage
-vset vset 0 {vc}
+vset vset 0 {vdd/2}
 rset vset vctrl 9.4k
 cset vctrl vss 3.7p
 
@@ -61,86 +62,115 @@ let vddv = 0
 let half = 0
 let low = 0.35
 let high = 0
+let vmid = 0
 let fmin = vector(8)
+let fmid = vector(8)
 let fmax = vector(8)
 let kv = vector(8)
 let duty = vector(8)
 let band = 0
-let side = 0
+let point = 0
 let bit0 = 0
 let bit1 = 0
 let bit2 = 0
+let level = 0
 let vtry = 0
 let ta = -1
 let tb = -1
 let tf = -1
 let f = 0
+let fend = 0
 let overlap = 0
 let narrow = 0
 let overlap_min_pct = 1e3
 let f_clamp_ghz = 0
+
+* measurement window
+* Frequency is taken over three periods after 15 ns, which leaves the start-up out, and duty from
+* the first of them. The middle point feeds only tuning.txt, so it is read from 10 ns. Each run
+* stops just after its last period, sized from the run before, whose period is never shorter
+* because a band is run from its slow end. A band's first run allows 1.3 times the slow end of
+* the band before.
+let settle = 15n
+let start = 0
+let periods = 3
+let last = periods + 1
+let expected = 2n
+let tstop = 0
 
 * supply and control window
 op
 let vddv = v(vdd)
 let half = vddv / 2
 let high = vddv - 0.35
+let vmid = (low + high) / 2
 
-* every band at both ends of the window
-* Frequency is taken over eight periods after 15 ns, which leaves the start-up out. Duty is read
-* at the window top from the first period in that span.
+* every band at both ends and the middle of the window
 while band < 8
   let bit0 = band - 2 * floor(band / 2)
   let bit1 = floor(band / 2) - 2 * floor(band / 4)
   let bit2 = floor(band / 4)
-  alterparam bit0 = $&bit0
-  alterparam bit1 = $&bit1
-  alterparam bit2 = $&bit2
-  let side = 0
-  while side < 2
-    let vtry = low + side * (high - low)
-    alterparam vc = $&vtry
-    reset
-    tran 10p 48n 0 10p
+  let level = vddv * (1 - bit0)
+  alter vb0 dc = $&level
+  let level = vddv * (1 - bit1)
+  alter vb1 dc = $&level
+  let level = vddv * (1 - bit2)
+  alter vb2 dc = $&level
+  let point = 0
+  while point < 3
+    let vtry = low + point * (vmid - low)
+    alter vset dc = $&vtry
+    let start = settle
+    if point = 1
+      let start = settle - 5n
+    end
+    let tstop = start + (periods + 1.2) * expected
+    tran 20p $&tstop 0 20p
     let ta = -1
     let tb = -1
     let tf = -1
-    meas tran ta when v(clk_out)=$&half rise=1 td=15n
-    meas tran tb when v(clk_out)=$&half rise=9 td=15n
-    meas tran tf when v(clk_out)=$&half fall=1 td=$&ta
+    meas tran ta when v(clk_out)=$&half rise=1 td=$&start > /dev/null
+    meas tran tb when v(clk_out)=$&half rise=$&last td=$&start > /dev/null
+    meas tran tf when v(clk_out)=$&half fall=1 td=$&ta > /dev/null
     if ta < 0 or tb < 0 or tf < 0
       echo error: no clock at band $&band vctrl $&vtry
       quit 1
     end
-    let f = 8 / (tb - ta)
-    if side = 0
+    let expected = (tb - ta) / periods
+    let f = 1 / expected
+    if point = 0
       let fmin[band] = f
-    else
+    end
+    if point = 1
+      let fmid[band] = f
+    end
+    if point = 2
       let fmax[band] = f
       let duty[band] = 100 * (tf - ta) * f
     end
-    let side = side + 1
+    let point = point + 1
   end
   let kv[band] = (fmax[band] - fmin[band]) / (high - low)
+  let expected = 1.3 / fmin[band]
   let band = band + 1
 end
 
 * clamp, fastest band with vctrl at vdd
-alterparam bit0 = 0
-alterparam bit1 = 0
-alterparam bit2 = 0
-alterparam vc = $&vddv
-reset
-tran 10p 48n 0 10p
+alter vb0 dc = $&vddv
+alter vb1 dc = $&vddv
+alter vb2 dc = $&vddv
+alter vset dc = $&vddv
+let tstop = settle + (periods + 1.2) / fmax[0]
+tran 20p $&tstop 0 20p
 let ta = -1
 let tb = -1
-meas tran ta when v(clk_out)=$&half rise=1 td=15n
-meas tran tb when v(clk_out)=$&half rise=9 td=15n
+meas tran ta when v(clk_out)=$&half rise=1 td=$&settle > /dev/null
+meas tran tb when v(clk_out)=$&half rise=$&last td=$&settle > /dev/null
 if ta < 0 or tb < 0
   echo error: no clock at the clamp
   quit 1
 end
-let f_clamp_ghz = 8 / (tb - ta) / 1e9
+let f_clamp_ghz = periods / (tb - ta) / 1e9
 
 * overlap of adjacent bands
 let band = 0
@@ -161,44 +191,15 @@ while band < 7
 end
 
 * tuning curves for the plots
-* Inner points use shorter, coarser runs and feed only tuning.txt, never a figure. Their measures
-* go to /dev/null to keep them off the figure lines.
-setplot const
-let points = 3
-let point = 0
-let fend = 0
-let vend = low + (high - low)
 echo "# band vctrl_v f_hz" > tuning.txt
 let band = 0
 while band < 8
-  let bit0 = band - 2 * floor(band / 2)
-  let bit1 = floor(band / 2) - 2 * floor(band / 4)
-  let bit2 = floor(band / 4)
-  alterparam bit0 = $&bit0
-  alterparam bit1 = $&bit1
-  alterparam bit2 = $&bit2
   let fend = fmin[band]
   echo $&band $&low $&fend >> tuning.txt
-  let point = 1
-  while point < points - 1
-    let vtry = low + point / (points - 1) * (high - low)
-    alterparam vc = $&vtry
-    reset
-    tran 20p 32n 0 20p
-    let ta = -1
-    let tb = -1
-    meas tran ta when v(clk_out)=$&half rise=1 td=15n > /dev/null
-    meas tran tb when v(clk_out)=$&half rise=5 td=15n > /dev/null
-    if ta < 0 or tb < 0
-      echo error: no clock at band $&band vctrl $&vtry
-      quit 1
-    end
-    let f = 4 / (tb - ta)
-    echo $&band $&vtry $&f >> tuning.txt
-    let point = point + 1
-  end
+  let fend = fmid[band]
+  echo $&band $&vmid $&fend >> tuning.txt
   let fend = fmax[band]
-  echo $&band $&vend $&fend >> tuning.txt
+  echo $&band $&high $&fend >> tuning.txt
   let band = band + 1
 end
 
