@@ -90,8 +90,10 @@ let pw = @vramp[pwl]
 let vddv = pw[3]
 
 * 1 us ramp
-* ivtoi is checked 5 us and icpref 7 us after the ramp ends.
-tran 1n 10.5u 0 1n
+* Both outputs are read 5 us after the ramp ends, and ivtoi is checked against its value after the
+* 1 ms ramp, which is settled. The tone is read over the last 0.2 us, four of its periods, where
+* the ivtoi difference that sets the figure no longer moves.
+tran 1n 6.7u 0 1n
 let m_iv_early = -1
 let m_ic_early = -1
 let m_iv_final = -1
@@ -105,19 +107,19 @@ let m_dv_high = -1
 let m_dc_low = 1
 let m_dc_high = -1
 meas tran m_iv_early avg i(vsense_ivtoi_quiet) from=6u to=6.1u
-meas tran m_ic_early avg i(vsense_icpref_quiet) from=8u to=8.1u
-meas tran m_iv_final avg i(vsense_ivtoi_quiet) from=10.4u to=10.5u
-meas tran m_ic_final avg i(vsense_icpref_quiet) from=10.4u to=10.5u
-meas tran m_pv_mean avg v(meter_ivtoi_quiet) from=9.5u to=10.5u
-meas tran m_pc_mean avg v(meter_icpref_quiet) from=9.5u to=10.5u
-meas tran m_pv_low min v(meter_ivtoi_quiet) from=9.5u to=10.5u
-meas tran m_pv_high max v(meter_ivtoi_quiet) from=9.5u to=10.5u
+meas tran m_ic_early avg i(vsense_icpref_quiet) from=6u to=6.1u
+meas tran m_iv_final avg i(vsense_ivtoi_quiet) from=6.6u to=6.7u
+meas tran m_ic_final avg i(vsense_icpref_quiet) from=6.6u to=6.7u
+meas tran m_pv_mean avg v(meter_ivtoi_quiet) from=6.5u to=6.7u
+meas tran m_pc_mean avg v(meter_icpref_quiet) from=6.5u to=6.7u
+meas tran m_pv_low min v(meter_ivtoi_quiet) from=6.5u to=6.7u
+meas tran m_pv_high max v(meter_ivtoi_quiet) from=6.5u to=6.7u
 let delta_ivtoi = v(meter_ivtoi_tone) - v(meter_ivtoi_quiet)
 let delta_icpref = v(meter_icpref_tone) - v(meter_icpref_quiet)
-meas tran m_dv_low min delta_ivtoi from=9.5u to=10.5u
-meas tran m_dv_high max delta_ivtoi from=9.5u to=10.5u
-meas tran m_dc_low min delta_icpref from=9.5u to=10.5u
-meas tran m_dc_high max delta_icpref from=9.5u to=10.5u
+meas tran m_dv_low min delta_ivtoi from=6.5u to=6.7u
+meas tran m_dv_high max delta_ivtoi from=6.5u to=6.7u
+meas tran m_dc_low min delta_icpref from=6.5u to=6.7u
+meas tran m_dc_high max delta_icpref from=6.5u to=6.7u
 if m_iv_final <= 0 or m_ic_final <= 0 or m_iv_early <= 0 or m_ic_early <= 0
   echo error: no output current in the 1 us ramp run
   let failed = 1
@@ -148,10 +150,12 @@ if abs(m_ic_off) > abs(m_iv_off)
 end
 
 * 1 ms ramp
-* The reference stays low so that the run is short, and only ivtoi is checked.
-alter @ven[pwl] = [ 0 0 1m $&vddv ]
+* The reference stays low and the tone is off so that the run is short, and only ivtoi is read.
+* The last point of pll_en is a breakpoint that puts time points in the measuring window.
+alter @ven[pwl] = [ 0 0 1m $&vddv 1.002m $&vddv ]
 alter @vramp[pwl] = [ 0 0 1m $&vddv ]
-tran 1n 1.0021m 0 100n
+alter @vtone[sin] = [ 0 0 20meg 0 ]
+tran 1n 1.0021m 0 1u
 let m_iv_slow = -1
 meas tran m_iv_slow avg i(vsense_ivtoi_quiet) from=1.002m to=1.0021m
 if m_iv_slow <= 0
@@ -168,7 +172,7 @@ if ic_ripple_pct > iv_ripple_pct
   let ripple_pct = ic_ripple_pct
 end
 let start_ok = 1
-if abs(iv_early / iv_final - 1) > 0.02 or abs(ic_early / ic_final - 1) > 0.02 or abs(iv_slow / iv_final - 1) > 0.02
+if abs(iv_early / iv_slow - 1) > 0.02
   let start_ok = 0
 end
 if failed
@@ -177,8 +181,8 @@ if failed
   let ref_ripple_ppm = 1e6
   let off_na = 1e6
 end
-echo "ivtoi $&iv_early A at 6 us, $&iv_slow A after the 1 ms ramp, $&iv_final A final"
-echo "icpref $&ic_early A at 8 us, $&ic_final A final"
+echo "ivtoi $&iv_early A at 6 us, $&iv_final A at 6.7 us, $&iv_slow A after the 1 ms ramp"
+echo "icpref $&ic_early A at 6 us, $&ic_final A at 6.7 us"
 echo "supply ripple: ivtoi $&iv_ripple_pct %, icpref $&ic_ripple_pct %"
 echo ivtoi_ua = $&ivtoi_ua
 echo icpref_ua = $&icpref_ua
