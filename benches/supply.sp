@@ -28,7 +28,7 @@ xen clk_en clk_en_n vdd vss sg13g2_inv_1
 * the vtoi input pair is not shorted by a stiff source.
 vset vset 0 {vc}
 rset vset vctrl 9.4k
-cset vctrl vss 5.3p
+cset vctrl vss 3.7p
 
 * oscillator chain
 xbias vdd vss ref_clk vdd vrail ivtoi icpref bias
