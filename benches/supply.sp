@@ -71,7 +71,11 @@ let band = 0
 let chosen = -1
 let fprev = 0
 let fmid = 0
+let fchosen = 0
 let ftry = 0
+let fold = 0
+let vold = 0
+let slope = 0
 let ta = -1
 let tb = -1
 let bit0 = 0
@@ -81,7 +85,6 @@ let step = 0
 let vlow = 0
 let vhigh = 0
 let vtry = 0
-let vbest = 0
 let vctrl_v = 0
 let tstep = 0
 let edges = 0
@@ -96,15 +99,15 @@ let f_ghz = 0
 let period_jitter_pp_ps = 0
 
 * supply and control window
-op
-let vddv = v(vdd)
+let vddv = @vsupply[dc]
 let half = vddv / 2
 let high = vddv - 0.35
 let mid = (low + high) / 2
 
 * band choice
 * Bands run from fast (0) to slow (7). The first band whose window centre is below the target and
-* the band before it are the candidates, and the one whose centre is nearer wins.
+* the band before it are the candidates, and the one whose centre is nearer wins. Each run of 28 ns
+* holds the nine rises after 15 ns of start-up down to 0.69 GHz.
 alterparam vc = $&mid
 while band < 8
   let bit0 = band - 2 * floor(band / 2)
@@ -114,7 +117,7 @@ while band < 8
   alterparam bit1 = $&bit1
   alterparam bit2 = $&bit2
   reset
-  tran 20p 40n 0 20p
+  tran 20p 28n 0 20p
   let ta = -1
   let tb = -1
   meas tran ta when v(clk_out)=$&half rise=1 td=15n > /dev/null
@@ -126,9 +129,11 @@ while band < 8
   let fmid = 8 / (tb - ta)
   if fmid < target
     let chosen = band
+    let fchosen = fmid
     if band > 0
       if fprev - target < target - fmid
         let chosen = band - 1
+        let fchosen = fprev
       end
     end
     break
@@ -147,50 +152,66 @@ alterparam bit0 = $&bit0
 alterparam bit1 = $&bit1
 alterparam bit2 = $&bit2
 
-* control voltage bisection
+* control voltage search
+* The band runs already give the frequency at the window centre. Secant steps go on from there,
+* bisecting instead whenever a step would leave the bracket, until the clock is within 0.5 MHz.
 let vlow = low
 let vhigh = high
-let vbest = mid
+let vtry = mid
+let ftry = fchosen
+let slope = 700e6
 while step < 9
-  let vtry = (vlow + vhigh) / 2
-  alterparam vc = $&vtry
-  reset
-  tran 20p 40n 0 20p
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(clk_out)=$&half rise=1 td=15n > /dev/null
-  meas tran tb when v(clk_out)=$&half rise=9 td=15n > /dev/null
-  if ta < 0 or tb < 0
-    echo error: no clock in bisection
-    quit 1
-  end
-  let ftry = 8 / (tb - ta)
   if ftry < target
     let vlow = vtry
   else
     let vhigh = vtry
   end
-  let vbest = vtry
+  if abs(ftry - target) < 0.5e6
+    break
+  end
+  let vold = vtry
+  let fold = ftry
+  let vtry = vtry + (target - ftry) / slope
+  if vtry <= vlow or vtry >= vhigh
+    let vtry = (vlow + vhigh) / 2
+  end
+  alterparam vc = $&vtry
+  reset
+  tran 20p 28n 0 20p
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(clk_out)=$&half rise=1 td=15n > /dev/null
+  meas tran tb when v(clk_out)=$&half rise=9 td=15n > /dev/null
+  if ta < 0 or tb < 0
+    echo error: no clock in the control voltage search
+    quit 1
+  end
+  let ftry = 8 / (tb - ta)
+  let slope = (ftry - fold) / (vtry - vold)
+  if slope <= 0
+    let slope = 700e6
+  end
   let step = step + 1
 end
-let vctrl_v = vbest
+let vctrl_v = vtry
 
 * ripple run
-alterparam vc = $&vbest
+alterparam vc = $&vtry
 alterparam ripple = 10m
 reset
-let tstep = 1 / (ftry * 200)
-tran $&tstep 228n 0 $&tstep
+* A step of a 150th of the period reads the figure within 0.03 ps of a 400th.
+let tstep = 1 / (ftry * 150)
+tran $&tstep 138n 0 $&tstep
 
-* periods over two ripple cycles after 120 ns of settling
-* Each period is measured from trig to targ because a crossing time near 200 ns keeps only 0.1 ps
+* periods over two ripple cycles after 30 ns of settling
+* Each period is measured from trig to targ because a crossing time past 100 ns keeps only 0.1 ps
 * in the printed form that meas stores.
 let edges = floor(104e-9 * ftry)
 while count < edges
   let period = -1
   let k = count + 1
   let k1 = count + 2
-  meas tran period trig v(clk_out) val=$&half td=120n rise=$&k targ v(clk_out) val=$&half td=120n rise=$&k1 > /dev/null
+  meas tran period trig v(clk_out) val=$&half td=30n rise=$&k targ v(clk_out) val=$&half td=30n rise=$&k1 > /dev/null
   if period < 0
     echo error: clock stopped in the ripple run
     quit 1
