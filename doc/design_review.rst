@@ -3,7 +3,7 @@ Design review
 
 The plan was broken on paper before any circuit was drawn. Each finding below is a concrete failing case worked through the plan at its worst corner, with the fix that the architecture now carries and the test or run that covers it. A finding whose test belongs to a part not built yet stands in signoff/pending until that part lands. No limit was eased for any finding.
 
-A second reading of the plan added R14 to R17. Each of those was first run as the shortest simulation that shows it, where the part exists, and its outcome is given in the last column. R18 to R27 come from a review of the first transistor loop, and R28 to R30 were found in the runs of the model bench and the noise measurement and were not given to a reviewer. The figures named in the last column are those of the whole sign-off run recorded in the README unless another run is named.
+A second reading of the plan added R14 to R17. Each of those was first run as the shortest simulation that shows it, where the part exists, and its outcome is given in the last column. R18 to R27 come from a review of the first transistor loop, and R28 to R30 were found in the runs of the model bench and the noise measurement and were not given to a reviewer. R31 to R45 come from a review of the logic, the model and the two-run lock; R36 to R38 and R41 are covered here, and the rest are taken with the logic, the analog second cut and the spur bench. The figures named in the last column are those of the whole sign-off run recorded in the README unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -164,3 +164,23 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - The ring's current is 12 to 19% high 2 us after pll_en, when the first plan started the search (doc/failures/feed-start-up.md).
      - The sequencer waits 5 us for the bias.
      - Scratch transients of bias and vtoi only: after the bias's replica loop change, ivtoi is 1.1% high at typ and 1.7% at slow 5 us after pll_en, and icpref 4.4% low at slow; no bench starts the loop from pll_en on transistors yet (pending as bias_start_up).
+   * - R36
+     - serious
+     - model_agreement passed a model with C2 doubled (about 10 deg less phase margin), a pump 20% strong and a 20% UP/DN imbalance, because it compares each record with its own final value.
+     - The lock bench fits a third-order type-II loop in unity-gain frequency and phase margin to the settling run's and the model's per-cycle response to the FRAC step, with the modulator's pattern taken out, and compares the static offsets. The model's pump takes its charge from a sweep at the lock's band, code and vctrl with the bias settled, lags from -3 to 3 ns and closer near zero (doc/results/model-fit.md).
+     - Project rows model_bandwidth_agreement, model_phase_margin_agreement and model_offset_agreement on the lock bench at every corner. On the CI records of commit 49c50d3 measured again they read 0.59, 4.06 and 2.83%, 0.36, 1.75 and 0.64 deg, 14.8, 5.8 and 14.5 ps at typ, slow and fast. The C2-doubled patch (tests/faults/model_c2_double.patch) read 10.22 deg at slow and failed its row.
+   * - R37
+     - moderate
+     - The committed slow file's noise point was not the logic's, and the jitter loop left out the pump's rail scaling.
+     - Every loop of the model takes one pump gain, the mean slope of the swept charge over the lags the dithered modulator occupies. The committed files and the pump table were regenerated. The model bench compares its fresh typical file with the committed one.
+     - Project row parameter_drift at typical (at most 1%). A unit test holds the sampled and the jitter loop's unity-gain frequencies within 1% of the event-driven loop's measured one (1.0062 and 1.0035).
+   * - R38
+     - serious
+     - The jitter figure treated the pump as linear and left out folding by its offset and bend.
+     - The quantization part of the jitter row comes from the event-driven loop at 985 MHz with dither on and no device noise, 1 ms of reference cycles, averaged spectra, 10 kHz to 20 MHz; the linear term is printed beside it.
+     - Row jitter at slow: 38.08 ps against 35 ps, pending with three attempts (doc/failures/jitter-event-driven.md). The shared pump gain also shows the loop gain at slow 31% above the table's design (row loop_gain_product, pending).
+   * - R41
+     - serious
+     - CI took 294 CPU minutes on an idle machine and ran signoff with 8 jobs whatever the machine.
+     - signoff's job count comes from nproc and `.ci/run` prints its CPU minutes. The ring, bias, supply and temperature benches were trimmed to 1.8, 2.3 to 2.5, 1.7 to 2.4 and 3.8 to 4.7 CPU minutes a corner. The lock bench measures only the searched band for its model, and the model bench measures noise at slow only and starts its pump sweep from a settled bias.
+     - The CPU minutes printed by `.ci/run`, given in the README with each bench's minutes at each corner.
