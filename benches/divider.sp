@@ -2,8 +2,8 @@ poptile divider bench: every ratio from 12 to 31 at 0.45, 0.85 and 1.25 GHz
 
 .param tin=0.8n
 
-* The sequencer's XSPICE devices would lower trtol to 1. The step is held to a fiftieth of the ring
-* period anyway, so the analog default is kept.
+* The sequencer's XSPICE devices would lower trtol to 1. The step is held to at most 44 ps anyway,
+* so the analog default is kept.
 .option xtrtol=7
 
 vdd vdd 0 {vdd}
@@ -66,7 +66,8 @@ xbs1 s1 a_s1 vdd vss sg13g2_buf_1
 
 .control
 * each period is checked against 4P - S read from the ratio inputs in the period before it,
-* since the counters load P and S at the edge that starts it
+* since the counters load P and S at the edge that starts it. The first period is read against the
+* inputs held since reset, so one pass of the ratio file covers all 20 ratios.
 set periods = ( 2.2222222e-9 1.1764706e-9 0.8e-9 )
 let seen = vector(60) * 0
 let bad = vector(60) * 0
@@ -80,8 +81,15 @@ foreach period $periods
   alterparam tin = $period
   reset
   let tin = $period
+  * step and stop
+  * The step is a fiftieth of the input period but no finer than 32 ps, which still places the divider
+  * and retime edges to about 2 ps. The run stops about 7 cycles after the 21st clk_div edge, past the
+  * dout fall that follows it.
   let tstep = tin / 50
-  let tstop = 10n + 455 * tin
+  if tstep lt 32p
+    let tstep = 32p
+  end
+  let tstop = 10n + 440 * tin
   tran $&tstep $&tstop 0 $&tstep
   let half = mean(v(vdd)) / 2
 
@@ -90,13 +98,16 @@ foreach period $periods
   let count = length(above)
   let steps = above[1, count - 1] - above[0, count - 2]
   let rising = steps gt 0.5
-  let edges = mean(rising) * length(rising)
+  let edges = floor(mean(rising) * length(rising) + 0.5)
 
   * period check
-  let k = 2
+  let k = 1
   while k < edges
     let kp = k - 1
-    meas tran t_prev when v(clk_div)=$&half rise=$&kp
+    let t_prev = 10n
+    if k gt 1
+      meas tran t_prev when v(clk_div)=$&half rise=$&kp
+    end
     meas tran t_start when v(clk_div)=$&half rise=$&k
     let kn = k + 1
     meas tran t_end when v(clk_div)=$&half rise=$&kn
@@ -125,7 +136,7 @@ foreach period $periods
 
   * retime margin from every dout edge to the sampling clock
   let j = 2
-  while j < edges
+  while j le edges
     meas tran t_rise when v(dout)=$&half rise=$&j
     meas tran t_fall when v(dout)=$&half fall=$&j
     meas tran t_after_rise when v(xretime.ck)=$&half rise=1 from=$&t_rise
@@ -153,7 +164,7 @@ while i < 60
   let good = good + seen[i] * (1 - bad[i])
   let i = i + 1
 end
-let cases = mean(seen) * 60
+let cases = floor(mean(seen) * 60 + 0.5)
 let wrong_counts = 60 - good + unmapped
 let retime_margin_ps = 0
 if margin gt 0
