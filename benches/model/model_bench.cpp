@@ -191,15 +191,17 @@ FilterReading measure_filter(const Setting& setting, double& cpu, bool run)
 
 std::vector<readings::Band> measure_tuning(const Setting& setting, const std::vector<int>& bands_measured, double& cpu, bool run)
 {
+    // The operating point keeps gmin stepping. Going straight to source stepping, as the ring bench
+    // does, saves about 1.4 s a run, but its point moves single edges of the slowest bands at slow by
+    // up to 10 ps, and over the five or six periods read that shifts a frequency by up to 0.08%.
     std::ostringstream deck;
     deck << "poptile tuning curves at the " << setting.corner << " corner\n"
          << includes(setting, false) << "\n"
-         << ".param bit0=0 bit1=0 bit2=0 vc={vdd/2}\n"
          << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
          << bench::reference_source(clock_delay, fref) << "\n"
          << held("pll_en", true) << held("clk_en", true)
-         << driven("band0", "dc {vdd*bit0}") << driven("band1", "dc {vdd*bit1}") << driven("band2", "dc {vdd*bit2}") << "\n"
-         << "vvctrl vctrl_level 0 dc {vc}\nrvctrl vctrl_level vctrl 10k\n\n"
+         << driven("band0", "dc 0") << driven("band1", "dc 0") << driven("band2", "dc 0") << "\n"
+         << "vvctrl vctrl_level 0 dc {vdd/2}\nrvctrl vctrl_level vctrl 10k\n\n"
          << bench::chain_blocks(setting, true)
          << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
          << ".ic v(ring_out)=0\n\n"
@@ -209,10 +211,12 @@ std::vector<readings::Band> measure_tuning(const Setting& setting, const std::ve
          << "setplot const\nlet step = " << tune_first_step << "\nlet band_step = step\nlet ta = 0\nlet tb = 0\n";
     for (int band : bands_measured)
         for (int point = 0; point < tune_points; ++point) {
-            if (point == 0)
+            if (point == 0) {
                 deck << "let step = band_step\n";
-            deck << "alterparam bit0=" << (band & 1) << "\nalterparam bit1=" << ((band >> 1) & 1) << "\nalterparam bit2=" << ((band >> 2) & 1)
-                 << "\nalterparam vc=" << fixed(tune_vctrl(setting, point), 5) << "\nreset\n"
+                for (int bit = 0; bit < 3; ++bit)
+                    deck << "alter vband" << bit << " dc = " << ((band >> bit) & 1 ? fixed(setting.vdd, 4) : "0") << "\n";
+            }
+            deck << "alter vvctrl dc = " << fixed(tune_vctrl(setting, point), 5) << "\n"
                  << "tran 10p " << tune_time << " 0 $&step\n"
                  << "wrdata " << tune_name(band, point) << " v(clk_out) v(vrail)\n"
                  << "meas tran ta when v(clk_out)=" << fixed(setting.vdd / 2, 4) << " rise=1 td=" << tune_settle << " > /dev/null\n"
