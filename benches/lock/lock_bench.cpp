@@ -458,6 +458,8 @@ struct BiasStart {
     double cpu;
 };
 
+BiasStart read_bias_start(const std::string& dir, int icp_code);
+
 BiasStart run_bias_start(const Setting& setting, const Search& search)
 {
     auto [rail_offset, rail_slope] = rail_line(search);
@@ -495,10 +497,16 @@ BiasStart run_bias_start(const Setting& setting, const Search& search)
          << "write bias_start.raw\n"
          << ".endc\n.end\n";
     write_text(setting.dir + "/bias_start.sp", deck.str());
+    double cpu = run_ngspice(setting, "bias_start");
+    BiasStart start = read_bias_start(setting.dir, search.icp_code);
+    start.cpu = cpu;
+    return start;
+}
 
+BiasStart read_bias_start(const std::string& dir, int icp_code)
+{
     BiasStart start{};
-    start.cpu = run_ngspice(setting, "bias_start");
-    measure::Raw raw = measure::read_raw(setting.dir + "/bias_start.raw");
+    measure::Raw raw = measure::read_raw(dir + "/bias_start.raw");
     std::size_t samples = std::size_t(bias_start_samples) * 11 / 10 + 1;
     if (raw.points.size() != samples)
         throw Error("the bias start run holds " + std::to_string(raw.points.size()) + " points, not " + std::to_string(samples));
@@ -528,11 +536,11 @@ BiasStart run_bias_start(const Setting& setting, const Search& search)
         throw Error("the bias start run names only " + std::to_string(start.nodes.size()) + " nodes of the bias and the pump");
 
     // into vctrl's source with UP on, out of it with DN on, each less the idle leakage
-    std::map<std::string, double> currents = read_named(setting.dir + "/bias_pump.txt", {"idle", "up", "dn"});
+    std::map<std::string, double> currents = read_named(dir + "/bias_pump.txt", {"idle", "up", "dn"});
     start.icp_up = currents["up"] - currents["idle"];
     start.icp_dn = currents["idle"] - currents["dn"];
     if (!(start.icp_up > 0) || !(start.icp_dn > 0))
-        throw Error("the pump at code " + std::to_string(search.icp_code) + " gives " + fixed(start.icp_up * 1e6, 3) + " uA up and "
+        throw Error("the pump at code " + std::to_string(icp_code) + " gives " + fixed(start.icp_up * 1e6, 3) + " uA up and "
                     + fixed(start.icp_dn * 1e6, 3) + " uA down");
     return start;
 }
@@ -1056,9 +1064,19 @@ TenCycles measure_ten_cycles(const std::string& dir, double vdd, double icp, con
 
 // the model bench's block measurements at this corner, in a folder of their own, with only the searched
 // band's tuning curve and the pump swept at its code and vctrl
-double run_model_bench(const Setting& setting, const Search& search, const std::string& dir)
+double run_model_bench(const Setting& setting, const Search& search, const BiasStart& bias, const std::string& dir)
 {
     mkdir(dir.c_str(), 0755);
+
+    // the bias start's state and output, so that the model bench need not settle the bias again
+    std::ostringstream state;
+    state << std::setprecision(10) << "icpref " << bias.icpref << "\n";
+    for (const auto& [node, value] : bias.nodes)
+        if (node.rfind("xbias.", 0) == 0 || node == "icpref" || node == "ivtoi")
+            state << node << " " << value << "\n";
+    std::string state_path = dir + "/bias_state.txt";
+    write_text(state_path, state.str());
+
     std::string log = dir + "/model_bench.log", program = setting.root + "/build/bin/model_bench";
     pid_t child = fork();
     if (child < 0)
@@ -1071,8 +1089,8 @@ double run_model_bench(const Setting& setting, const Search& search, const std::
         setenv("SIGNOFF_HEADER", setting.header.c_str(), 1);
         setenv("SIGNOFF_NETLIST", setting.netlist.c_str(), 1);
         std::string band = std::to_string(search.band), code = std::to_string(search.icp_code), vctrl = sci(search.vctrl);
-        execl(program.c_str(), program.c_str(), "--measure-only", "--lock", band.c_str(), code.c_str(), vctrl.c_str(),
-              static_cast<char*>(nullptr));
+        execl(program.c_str(), program.c_str(), "--measure-only", "--lock", band.c_str(), code.c_str(), vctrl.c_str(), "--bias",
+              state_path.c_str(), static_cast<char*>(nullptr));
         _exit(127);
     }
     int status = 0;
@@ -1103,11 +1121,11 @@ struct Agreement {
     std::string fit_failure;
 };
 
-Agreement model_agreement(const Setting& setting, const Search& search, const Settle& settle)
+Agreement model_agreement(const Setting& setting, const Search& search, const BiasStart& bias, const Settle& settle)
 {
     Agreement agreement{};
     std::string dir = setting.dir + "/model";
-    agreement.cpu = run_model_bench(setting, search, dir);
+    agreement.cpu = run_model_bench(setting, search, bias, dir);
     model::Parameters parameters = model::read_parameters(dir + "/model.params");
 
     // the settling run's start: C1 and vctrl preset, the first divider edge 2 ns ahead of the reference
@@ -1268,10 +1286,10 @@ bool print_ten_cycles(const TenCycles& ten)
 }
 
 // A model that cannot run leaves model_error_pct unprinted, so its row fails on its own.
-double print_agreement(const Setting& setting, const Search& search, const Settle& settle)
+double print_agreement(const Setting& setting, const Search& search, const BiasStart& bias, const Settle& settle)
 {
     try {
-        Agreement agreement = model_agreement(setting, search, settle);
+        Agreement agreement = model_agreement(setting, search, bias, settle);
         print("model_error_pct", agreement.error * 100, 1);
         print("model_offset_ps", agreement.offset * 1e12, 1);
         if (agreement.run_fit && agreement.model_fit) {
@@ -1345,7 +1363,7 @@ int main(int argc, char** argv)
                 search.icp_code = int(values["icp_code"]);
                 search.vctrl = values["start_vctrl"];
                 settle.start_vctrl = values["start_vctrl"];
-                print_agreement(setting, search, settle);
+                print_agreement(setting, search, read_bias_start(dir, search.icp_code), settle);
             }
             return 0;
         }
@@ -1393,7 +1411,7 @@ int main(int argc, char** argv)
             Settle start{};
             start.phase = result.phase;
             start.start_vctrl = search.vctrl;
-            cpu += result.cpu + print_agreement(setting, search, start);
+            cpu += result.cpu + print_agreement(setting, search, bias, start);
             print("cpu_minutes", cpu / 60, 2);
             return 0;
         }
@@ -1418,7 +1436,7 @@ int main(int argc, char** argv)
         print("locked", settle_holds && ten_holds ? 1 : 0, 0);
         print("power_mw", ten.power * 1e3, 3);
 
-        cpu += print_agreement(setting, search, settle);
+        cpu += print_agreement(setting, search, bias, settle);
         print("cpu_minutes", cpu / 60, 2);
         return 0;
     } catch (const std::exception& error) {

@@ -13,6 +13,7 @@
 #include <iomanip>
 #include <iostream>
 #include <iterator>
+#include <optional>
 #include <regex>
 #include <sstream>
 #include <string>
@@ -372,10 +373,30 @@ BiasState measure_icpref(const Setting& setting, const std::string& name, double
     return BiasState{late, "* the bias in its running state, from the end of the " + name + " run\n" + bench::initial_conditions(nodes)};
 }
 
-PumpReading measure_pump(const Setting& setting, double vmid, double rail, int settle_code, double& cpu, bool run)
+// the lock bench's bias start: its output into the pump, then one node and its voltage a line
+BiasState read_bias_state(const std::string& path)
+{
+    std::istringstream lines(read_text(path));
+    std::string key;
+    BiasState state;
+    if (!(lines >> key >> state.icpref) || key != "icpref" || !(state.icpref > 0))
+        throw Error(path + ": no bias output current on its first line");
+    std::vector<std::pair<std::string, double>> nodes;
+    std::string node;
+    double value = 0;
+    while (lines >> node >> value)
+        nodes.push_back({node, value});
+    if (!lines.eof() || nodes.size() < 20)
+        throw Error(path + ": " + std::to_string(nodes.size()) + " nodes read, not a whole bias state");
+    note("bias output into the pump " + fixed(state.icpref * 1e6, 4) + " uA from the lock bench's bias start");
+    state.nodes = "* the bias in its running state, from the lock bench's bias start\n" + bench::initial_conditions(nodes);
+    return state;
+}
+
+PumpReading measure_pump(const Setting& setting, double vmid, double rail, int settle_code, const BiasState* given, double& cpu, bool run)
 {
     PumpReading result{};
-    result.bias = measure_icpref(setting, "icpref", vmid, rail, settle_code, cpu, run);
+    result.bias = given ? *given : measure_icpref(setting, "icpref", vmid, rail, settle_code, cpu, run);
     if (!run)
         result.bias.icpref = 6e-6;
 
@@ -589,7 +610,8 @@ struct Blocks {
 };
 
 // every band, or only the lock bench's band with the bias and pump at its vctrl and code
-Blocks measure_blocks(const Setting& setting, const std::vector<int>& bands_measured, const noise::Point* lock, double& cpu)
+Blocks measure_blocks(const Setting& setting, const std::vector<int>& bands_measured, const noise::Point* lock, const BiasState* given,
+                      double& cpu)
 {
     std::string source = commit(setting);
     FilterReading filter = measure_filter(setting, cpu, true);
@@ -603,7 +625,7 @@ Blocks measure_blocks(const Setting& setting, const std::vector<int>& bands_meas
     note("ring rail " + fixed(rail, 4) + " V at " + (lock ? "the lock point" : "vmid"));
 
     readings::Overlap overlap = measure_pfd(setting, held_vctrl, rail, cpu, true);
-    PumpReading pump = measure_pump(setting, held_vctrl, rail, settle_code, cpu, true);
+    PumpReading pump = measure_pump(setting, held_vctrl, rail, settle_code, given, cpu, true);
     double delay = measure_divider(setting, rail, cpu, true);
 
     readings::Parameters p;
@@ -635,7 +657,7 @@ void write_decks(const Setting& setting)
     measure_filter(setting, cpu, false);
     measure_tuning(setting, {0, 1, 2, 3, 4, 5, 6, 7}, cpu, false);
     measure_pfd(setting, vmid, rail, cpu, false);
-    measure_pump(setting, vmid, rail, check_code, cpu, false);
+    measure_pump(setting, vmid, rail, check_code, nullptr, cpu, false);
     measure_divider(setting, rail, cpu, false);
     measure_pump_sweep(setting, noise::Point{0, vmid, check_code}, rail, BiasState{}, cpu, false);
     note("wrote filter.sp, tune.sp, pfd.sp, icpref.sp, pump.sp, divider.sp and pump_sweep.sp in " + setting.dir);
@@ -668,7 +690,7 @@ double own_cpu_seconds()
 
 int usage()
 {
-    std::cerr << "usage: model_bench [--deck-only | --measure-only [--lock BAND CODE VCTRL]]\n";
+    std::cerr << "usage: model_bench [--deck-only | --measure-only [--lock BAND CODE VCTRL [--bias STATE]]]\n";
     return 2;
 }
 
@@ -679,7 +701,10 @@ int main(int argc, char** argv)
     std::vector<std::string> arguments(argv + 1, argv + argc);
     bool measure_only = !arguments.empty() && arguments[0] == "--measure-only";
     bool deck_only = arguments.size() == 1 && arguments[0] == "--deck-only";
-    bool lock = measure_only && arguments.size() == 5 && arguments[1] == "--lock";
+    bool lock = measure_only && (arguments.size() == 5 || arguments.size() == 7) && arguments[1] == "--lock";
+    bool given_bias = lock && arguments.size() == 7;
+    if (given_bias && arguments[5] != "--bias")
+        return usage();
     if (!arguments.empty() && !deck_only && !(measure_only && (arguments.size() == 1 || lock)))
         return usage();
 
@@ -712,7 +737,10 @@ int main(int argc, char** argv)
         std::vector<int> bands{0, 1, 2, 3, 4, 5, 6, 7};
         if (lock)
             bands = {lock_point.band};
-        Blocks measured = measure_blocks(setting, bands, lock ? &lock_point : nullptr, cpu);
+        std::optional<BiasState> bias_given;
+        if (given_bias)
+            bias_given = read_bias_state(arguments[6]);
+        Blocks measured = measure_blocks(setting, bands, lock ? &lock_point : nullptr, bias_given ? &*bias_given : nullptr, cpu);
         readings::Parameters& blocks = measured.parameters;
 
         // The logic's search at 985 MHz reads only the tuning curves, so it runs on the DC figures;

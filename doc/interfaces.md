@@ -206,7 +206,8 @@ The model bench measures the blocks at its corner and writes one text file, whic
 | fref | Hz | reference frequency |
 | window | low high | vctrl window (V) |
 | vmid | V | level that the force network holds, measured |
-| tune | band, then vctrl f pairs | tuning curve of one band, ascending vctrl, at least five points spanning the window; one line a band, eight lines |
+| bands | band numbers | optional: the bands measured, where a file holds fewer than eight (the lock bench's file names its searched band alone); tune and rail lines are then given for those bands only, and the model refuses the others |
+| tune | band, then vctrl f pairs | tuning curve of one band, ascending vctrl, at least five points spanning the window; one line a band, eight lines unless a bands line names fewer |
 | pump | code i_up i_dn | pump output current magnitudes at one code with the bias in the deck, at vmid; several lines |
 | rail | band, then vctrl and rail pairs | ring rail of one band over the window, ascending vctrl, at least five points spanning it; one line a band, eight lines, together with pump_rail or not at all |
 | pump_rail | V | ring rail at which the pump lines were measured; the pump's unit current is scaled by the rail over this |

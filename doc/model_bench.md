@@ -11,12 +11,13 @@ The runs go in the order below, because the pump and divider decks take the rail
 | filter.sp | filter | filter_r, filter_c1, filter_c2 | AC admittance of vctrl with the force off, 1 kHz to 100 MHz at vmid. 1/G is linear in 1/w^2 with intercept R and slope 1/(R C1^2), fitted from 10 kHz to 10 MHz; C2 is the susceptance left above 3 MHz. The fit must hold within 2%. |
 | filter.sp | filter | vmid | operating point with force_mid high |
 | filter.sp | filter | force_tau | two copies forced from vdd and from 0 V, the slower of the times between 1/e and 1/e^2 of the starting deviation of C1 |
-| tune.sp | bias, vtoi, ring, buffer, prescaler and retime as loads | tune | one ngspice process, every band at five vctrl points evenly over the window, each a 30 ns transient from its own operating point, the frequency read from clk_out over the last 16 ns |
+| tune.sp | bias, vtoi, ring, buffer, prescaler and retime as loads | tune | one ngspice process, every band at five vctrl points evenly over the window, each a 38 ns transient from its own operating point with the band and vctrl set by alter, the frequency read from clk_out from 20 ns to the end |
 | pfd.sp | pfd driving the pump, bias, filter | pfd_reset | reference and divider in phase through 100 ohm and kit buffers, the mean time that UP and DN are both high over two pulses |
-| icpref.sp | bias, vtoi, pump, filter | bias output | 280 reference cycles with the pump at code 32 and UP held, the mean current into the pump's input over the last four cycles |
+| icpref.sp | bias, vtoi, pump, filter | bias output | 280 reference cycles with the pump at code 32 and UP held, the mean current into the pump's input over the last four cycles; the voltages of the bias's nodes at the end are kept |
 | pump.sp | pump, filter | pump, pump_leak | operating points with that mean current into the pump's input and vctrl held at vmid, UP and then DN held at codes 8, 16, 32, 64 and 127, then cp_en low |
 | divider.sp | buffer, prescaler, counters, retime, pfd clock input | divider_delay | a ring-like sine from 0 V to the rail through 1 kohm at 985 MHz, N = 24, the delay from the falling tap edge that ends a count, through clk_ret and the retime flop's own clock, to the clk_div rising edge |
-| pump_sweep.sp | bias, pfd, pump, vtoi, filter | pump_charge | at the noise point's pump code, with vctrl held at the noise point's vctrl and the rail there: 280 reference cycles in phase for the bias to settle, then the divider's clock lagging the reference by 0.5, -0.5, 1, -1, 2, -2, 3 and -3 ns for three cycles each, both clocks through 100 ohm and kit buffers, integrated by gear with reltol 1e-4 (doc/failures/model-pump-charge.md). The charge into vctrl in each reference period (from half a period before the reference edge to half a period after) is read over the last two periods of each lag and the last two in phase; it must rise with the lag (readings::pump_charge) |
+| sweep_bias.sp | bias, vtoi, pump, filter | bias state | as icpref.sp, at the noise point's pump code, vctrl and rail |
+| pump_sweep.sp | bias, pfd, pump, vtoi, filter | pump_charge | at the noise point's pump code, with vctrl held at the noise point's vctrl and the rail there, started from the bias state of sweep_bias.sp: 12 reference cycles in phase, then the divider's clock lagging the reference by +-0.125, +-0.25, +-0.5, +-0.75, +-1, +-2 and +-3 ns for three cycles each (closer near zero, where the UP charge bends within 0.2 ns), both clocks through 100 ohm and kit buffers, integrated by gear with reltol 1e-4 (doc/failures/model-pump-charge.md). The charge into vctrl in each reference period (from half a period before the reference edge to half a period after) is read over the last two periods of each lag and the last two in phase; it must rise with the lag (readings::pump_charge) |
 
 The tuning step is a fortieth of the period of the run before it, so slow bands take longer steps, and trap integration at that step reads the period about 0.05% long. 14 ns after the start the chain is still within 0.1 to 0.2% of its settled period at the slow corner, so the curves read that much slow. A run whose mean period over the first and second half of its cycles differs by more than 0.5% fails the bench.
 
@@ -24,7 +25,13 @@ The pump and divider decks replace the ring by its rail at vmid, the mean over t
 
 ## Noise and model
 
-The noise point is the band and pump code that the logic itself picks in the model for INT 24 and FRAC 40960, from a cold start, and the vctrl at which that band runs at 985 MHz. The search reads only the tuning curves and the force, so it runs on the file before the pump sweep; the sweep then runs at that point and its pump_charge line completes the file, which the lock bench's comparison (`model_bench --measure-only`) reads too. The noise measurement then runs at that point, its lines are added to the file, and the file is read back through the model's own reader before the analyses. The phase noise by source is written to phase_noise.txt in the run folder.
+The noise point is the band and pump code that the logic itself picks in the model for INT 24 and FRAC 40960, from a cold start, and the vctrl at which that band runs at 985 MHz. The search reads only the tuning curves and the force, so it runs on the file before the pump sweep; the sweep then runs at that point and its pump_charge line completes the file. The noise measurement runs at that point at the slow corner only, where the jitter row is judged, its lines are added to the file, and the file is read back through the model's own reader before the analyses; at the other corners the file holds the noise_point line alone. The phase noise by source is written to phase_noise.txt in the run folder at slow.
+
+At the typical corner the bench compares its fresh file with the committed tests/cases/model_typ.params (model::parameter_drift): every tuning and rail point, pump current, filter value, delay and swept charge, each against its own size (the swept charge against the sweep's largest charge, the leakage against the smallest pump current), with the noise point's band and code required to be the same. The largest difference is printed as params_drift_pct, the project row parameter_drift (at most 1%).
+
+## Lock mode
+
+The lock bench runs `model_bench --measure-only --lock BAND CODE VCTRL --bias STATE` for its comparison. Only the searched band is tuned (the file's bands line names it), the phase detector and the pump are measured at the lock's vctrl and rail, the bias is started from the lock bench's own bias start (STATE, its output current and node voltages) with no settling run, and the pump is swept at the lock's band, code and vctrl. The model's reader then refuses any other band.
 
 ## Figures
 
@@ -38,6 +45,6 @@ The noise point is the band and pump code that the logic itself picks in the mod
 
 ## Run time
 
-A whole run took 9.4 CPU minutes at typical, 8.7 at slow and 11.0 at fast, one ngspice thread, with other simulations sharing the machine. Of that, the tuning runs take about 4.5 minutes, the bias settling 1.3, the divider 0.5, the phase detector 0.3 and the noise measurement about 3. The loop model and the jitter estimate take a few seconds. This is over the 8 minutes a corner aimed at, and a planted fault reruns the whole bench at every corner.
+In `make model-params` at commit 68013f1 a whole run took 12.1 CPU minutes of ngspice at typical and 14.4 at slow, one ngspice thread, with other simulations sharing the machine. Of that, the tuning runs take about 6 to 7 minutes, each bias settling (icpref.sp and sweep_bias.sp) 1.3, the pump sweep 1.5, the divider 0.5, the phase detector 0.4 and the noise measurement at slow about 3.2. The loop model, the event-driven quantization run and the jitter estimate take a few seconds. This is over the 6 minutes a corner aimed at, and the filter fault reruns the whole bench at every corner.
 
 The parameter files of the typical and slow corners are committed as test inputs (tests/cases/model_typ.params and tests/cases/model_slow.params) and are regenerated by `make model-params`.
