@@ -158,7 +158,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | ring | 2.4 | 2.3 | 2.6 |
 | pump, filter, standby and vtoi together | 0.7 | 0.8 | 0.6 |
 
-The lock bench's and the command benches' figures are those they print; the deck benches' are the wall time of their run folders, each a single ngspice process on its own core. With eight benches at once on eight cores every bench ran about a quarter slower than alone (the lock bench's settling run took 12.3 to 12.7 CPU minutes here against 9.7 to 10.0 in the run of commit 49c50d3, which ran with the same load). Alone on a core the trimmed benches measured: ring 1.8, bias 2.3 to 2.5, supply 1.7 to 2.4, temperature 3.8 to 4.7 and divider 5.8 to 6.6 CPU minutes a corner. The lock bench (12 aimed at), the model bench (6 aimed at) and the divider (4 aimed at) are over their budgets.
+The lock bench's and the command benches' figures are those they print; the deck benches' are the wall time of their run folders, each a single ngspice process on its own core. CPU minutes on this machine vary by about a quarter with what runs beside a bench: the lock bench's settling run, unchanged since, took 9.7 to 10.0 CPU minutes in the CI run of commit 49c50d3 and 12.3 to 12.7 here. One at a time beside other work, the trimmed benches measured: ring 1.8, bias 2.3 to 2.5, supply 1.7 to 2.4, temperature 3.8 to 4.7 and divider 5.8 to 6.6 CPU minutes a corner. The lock bench (12 aimed at), the model bench (6 aimed at) and the divider (4 aimed at) are over their budgets.
 
 Other tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (the MASH runs inside ngspice through d_cosim), Verilator 5 (the logic inside the loop model), Yosys for a synthesis check of the logic, g++ 12, gnuplot for the plots, and the IHP SG13G2 PDK under PDK_ROOT. tools/setup.sh installs what is missing from Debian's packages.
 
