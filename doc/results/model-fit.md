@@ -26,3 +26,7 @@ tests/faults/model_c2_double.patch is a deliberate test bug: the lock bench's mo
 | model_error_pct | 25.6 | 20, missed |
 
 The model's fit read 0.8913 MHz and 52.65 deg against the run's 1.1001 MHz and 62.87 deg, so a model whose phase margin is 10 deg off now fails the phase-margin row at slow. The patch is not part of CI, because it needs a rerun of the lock bench's model at a corner.
+
+## The CI run of commit de8c8ae
+
+With the pump table regenerated from the swept charge (slow band 0 at code 23 where it was 24), the whole sign-off run of the CI run of commit de8c8ae read a unity-gain error of 1.27, 7.63 and 3.92%, a phase-margin error of 0.42, 3.14 and 1.04 deg and an offset error of 14.8, 6.2 and 13.1 ps at typ, slow and fast. At slow the run's fit read 1.0915 MHz and 63.36 deg and the model's 1.0082 MHz and 60.22 deg, so model_phase_margin_agreement misses at slow by 0.14 deg and stands pending. The cause has not been traced yet.
