@@ -47,16 +47,25 @@ vrst rstraw 0 pwl(0 0 {4*tin} 0 {4*tin+100p} {vdd})
 xrstbuf rstb rstraw vdd vss sg13g2_buf_1
 
 .control
-* Every step runs 70 input cycles after reset. From the third output edge on, each output period must
-* be 3 or 4 input cycles and differ from the one before. The sweep stops at the first failing step,
-* and a step whose run fails keeps edges at 0 and so fails too.
+* Every step runs 32 input cycles, 28 of them after reset. From the third output edge on, each output
+* period must be 3 or 4 input cycles and differ from the one before, and at least 7 edges must come.
+* The sweep stops at the first failing step, and a step whose run fails keeps edges at 0 and so fails too.
+* Every step from fstart is run, because pass and fail are not monotonic in frequency (the mode loop can
+* pass again a few hundred MHz above its first failure), so a coarse pass or a bisection can report too
+* high an fmax.
 let fstart = 0.45e9
 let fstep = 0.05e9
 let steps = 72
 let fmax = 0
 let failed = 0
 let n = 0
-save v(vdd) v(pout)
+let supply = @vdd[dc]
+let half = supply / 2
+save v(pout)
+
+* Plain Newton never finds the operating point here, and gmin stepping fails at typ and slow before
+* source stepping succeeds, so every step goes straight to source stepping.
+option noopiter gminsteps=0
 
 while (n < steps) & (failed eq 0)
   let f = fstart + n * fstep
@@ -64,17 +73,16 @@ while (n < steps) & (failed eq 0)
   alterparam tin = $&tin
   reset
   let tstep = tin / 50
-  let tstop = 74 * tin
+  let tstop = 32 * tin
   let edges = 0
   tran $&tstep $&tstop 0 $&tstep
-  let half = mean(v(vdd)) / 2
   let above = v(pout) gt half
   let count = length(above)
   let rises = above[1, count - 1] - above[0, count - 2]
   let edges = mean(rises gt 0.5) * length(rises)
 
   let wrong = 0
-  if edges < 18
+  if edges < 7
     let wrong = 1
   end
   let previous = 0

@@ -281,6 +281,23 @@ void test_pump_points()
     throws("pump point twice", [&] { pump_table(read_pump_points("up 8 6.3e-6\nup 8 6.3e-6\ndown 8 -6.4e-6\nleak 8 0\n", "x"), {8}); });
 }
 
+void test_bias_start()
+{
+    const std::string text = "icpref 6.3605e-06\nxbias.cd 0.42\nxbias.cg 0.17\nicpref 0.49\n";
+    guarded("bias start", [&] {
+        BiasStart start = read_bias_start(text, "bias_state.txt", 3);
+        near("bias start current", start.icpref, 6.3605e-6, 1e-12);
+        check("bias start nodes in order", start.nodes.size() == 3 && start.nodes[0].first == "xbias.cd" && start.nodes[2].first == "icpref");
+        near("bias start node voltage", start.nodes[1].second, 0.17, 1e-12);
+    });
+    throws("bias start too few nodes", [&] { read_bias_start(text, "x", 4); });
+    throws("bias start without its current", [] { read_bias_start("xbias.cd 0.42\nxbias.cg 0.17\n", "x", 1); });
+    throws("bias start negative current", [] { read_bias_start("icpref -6e-6\nxbias.cd 0.42\n", "x", 1); });
+    throws("bias start garbled voltage", [] { read_bias_start("icpref 6e-6\nxbias.cd 0.42V\nxbias.cg 0.17\n", "x", 1); });
+    throws("bias start node without voltage", [] { read_bias_start("icpref 6e-6\nxbias.cd 0.42\nxbias.cg\n", "x", 1); });
+    throws("bias start empty", [] { read_bias_start("", "x", 1); });
+}
+
 Parameters sample()
 {
     Parameters p;
@@ -437,6 +454,7 @@ int main()
     test_overlap();
     test_chain_delay();
     test_pump_points();
+    test_bias_start();
     test_parameter_file();
     test_pump_sweep();
     std::cout << passed << " passed, " << failed << " failed\n";

@@ -44,8 +44,10 @@ constexpr int integer = 24;
 constexpr int frac = 40960;
 constexpr int frac_step = 49152;
 constexpr int reset_ratio = 24;
-constexpr double step_time = 5e-6;
-constexpr double run_time = 10e-6;
+// the 64 judged cycles before the step start 2.4 us after the run's start, where the 16-cycle means
+// of the phase error have settled to within 4 ps at slow
+constexpr double step_time = 4e-6;
+constexpr double run_time = 9e-6;
 constexpr double phase_offset = 2e-9;
 constexpr double nmean_before = integer + frac / 65536.0;
 constexpr double nmean_after = integer + frac_step / 65536.0;
@@ -548,18 +550,10 @@ BiasStart read_bias_start(const std::string& dir, int icp_code)
 // the bias start's final state as initial conditions, with the nets' names prefixed for the top subcircuit
 std::string bias_state(const BiasStart& start, const std::string& prefix)
 {
-    std::ostringstream text;
-    text << "* bias and pump in their running state, from the bias start run\n.ic";
-    int column = 0;
-    for (const auto& [node, value] : start.nodes) {
-        if (column == 4) {
-            text << "\n+";
-            column = 0;
-        }
-        text << " v(" << prefix << node << ")=" << sci(value);
-        ++column;
-    }
-    return text.str() + "\n";
+    std::vector<std::pair<std::string, double>> nodes;
+    for (const auto& [node, value] : start.nodes)
+        nodes.push_back({prefix + node, value});
+    return "* bias and pump in their running state, from the bias start run\n" + bench::initial_conditions(nodes);
 }
 
 struct WholeDeck {

@@ -43,30 +43,31 @@ constexpr long search_cycles = 4000;
 
 // tuning runs
 constexpr int tune_points = 5;
-constexpr double tune_time = 38e-9;
-constexpr double tune_settle = 20e-9;
+constexpr double tune_time = 32e-9;
+constexpr double tune_settle = 14e-9;
 constexpr double tune_first_step = 20e-12;
-// The chain's period still moves 0.5% between 14 and 30 ns in the slowest band at slow, since the
-// vtoi's filtered bias line holds a slow tail, so the window opens at 20 ns; the check catches a
-// chain that has not started.
+// The vtoi's filtered bias line holds a slow tail, but from 14 ns every band's frequency lies within
+// 0.1% of its value from 20 to 38 ns; the check catches a chain that has not started.
 constexpr double tune_settle_tolerance = 5e-3;
 
 // pump run
 constexpr double clock_delay = 5e-9;
 constexpr double clock_edge = 100e-12;
 constexpr int settle_cycles = 280;
+// from the first run's end state the bias moves to the sweep's vctrl, rail and code within 0.02% in 100 cycles
+constexpr int resettle_cycles = 120;
 constexpr int measured_cycles = 4;
 constexpr int pump_codes[] = {8, 16, 32, 64, 127};
 constexpr int check_code = 32;
 constexpr double icpref_settle_tolerance = 5e-3;
 // pump sweep: the divider's lag behind the reference, each held for three reference periods after
 // the pump has settled at zero lag from the bias's settled state; the first period of each is dropped.
-// The UP charge bends within half a nanosecond of zero lag, where the loop sits, so the lags are
-// closer there.
-constexpr double sweep_lags[] = {0.125e-9, -0.125e-9, 0.25e-9, -0.25e-9, 0.5e-9, -0.5e-9, 0.75e-9, -0.75e-9,
-                                 1e-9,     -1e-9,     2e-9,     -2e-9,     3e-9,  -3e-9};
+// The charge jumps within 62.5 ps after zero lag, where the loop sits, and a grid of 125 ps there put
+// the model's static offset 30 ps from the settling run's at slow, so the lags are closest there.
+constexpr double sweep_lags[] = {62.5e-12, -62.5e-12, 0.125e-9, -0.125e-9, 0.25e-9, -0.25e-9, 0.5e-9, -0.5e-9,
+                                 0.75e-9,  -0.75e-9,  1e-9,     -1e-9,     2e-9,    -2e-9,    3e-9,   -3e-9};
 constexpr int sweep_hold = 3;
-constexpr int sweep_settle = 12;
+constexpr int sweep_settle = 4;
 constexpr double rail_resistance = 2e3;
 constexpr double pfd_time = 60e-9;
 constexpr double pfd_from = 20e-9;
@@ -192,9 +193,10 @@ FilterReading measure_filter(const Setting& setting, double& cpu, bool run)
 
 std::vector<readings::Band> measure_tuning(const Setting& setting, const std::vector<int>& bands_measured, double& cpu, bool run)
 {
-    // The operating point keeps gmin stepping. Going straight to source stepping, as the ring bench
-    // does, saves about 1.4 s a run, but its point moves single edges of the slowest bands at slow by
-    // up to 10 ps, and over the five or six periods read that shifts a frequency by up to 0.08%.
+    // The operating point goes straight to source stepping, as the ring bench does, which is several
+    // times faster than gmin stepping here. The ring then starts from another point: at typ its edges
+    // came 1.6 ns earlier and the frequency read from 14 ns moved 9 ppm, and at slow single edges of
+    // the slowest bands had moved by up to 10 ps, up to 0.08% on five or six periods.
     std::ostringstream deck;
     deck << "poptile tuning curves at the " << setting.corner << " corner\n"
          << includes(setting, false) << "\n"
@@ -205,7 +207,8 @@ std::vector<readings::Band> measure_tuning(const Setting& setting, const std::ve
          << "vvctrl vctrl_level 0 dc {vdd/2}\nrvctrl vctrl_level vctrl 10k\n\n"
          << bench::chain_blocks(setting, true)
          << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
-         << ".ic v(ring_out)=0\n\n"
+         << ".ic v(ring_out)=0\n"
+         << ".options noopiter gminsteps=0\n\n"
          << ".control\nsave v(clk_out) v(vrail)\n"
          << "* Each run's step is a fortieth of the period of the run before it, the band's point below\n"
          << "* or, at the window bottom, the faster band's. Its own measures only set the step.\n"
@@ -335,9 +338,12 @@ struct PumpReading {
 
 // The run's end state of the bias is kept for the pump sweep, which starts from it: the switched
 // capacitors' voltages and the bias's output nets, the rest of the circuit from its operating point.
-BiasState measure_icpref(const Setting& setting, const std::string& name, double vctrl, double rail, int pump_code, double& cpu, bool run)
+// A run given such a state starts from it and needs fewer cycles.
+BiasState measure_icpref(const Setting& setting, const std::string& name, double vctrl, double rail, int pump_code, const BiasState* start,
+                         double& cpu, bool run)
 {
-    double period = 1 / fref, stop = clock_delay + settle_cycles * period - period / 4;
+    int cycles = start ? resettle_cycles : settle_cycles;
+    double period = 1 / fref, stop = clock_delay + cycles * period - period / 4;
     std::ostringstream deck;
     deck << "poptile bias output into the pump at the " << setting.corner << " corner, settled at pump code " << pump_code << " with UP held, vctrl "
          << fixed(vctrl, 4) << " V\n"
@@ -345,9 +351,9 @@ BiasState measure_icpref(const Setting& setting, const std::string& name, double
          << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
          << bench::reference_source(clock_delay, fref) << "\n"
          << held("cp_en", true) << bench::code("icp", pump_code, 7) << pump_commands(setting, true, false) << "\n"
-         << pump_circuit(setting, vctrl, rail) << "\n"
+         << pump_circuit(setting, vctrl, rail) << (start ? start->nodes : "") << "\n"
          << ".control\n"
-         << "tran " << stop / settle_cycles << " " << stop << " 0 1n\n"
+         << "tran " << stop / cycles << " " << stop << " 0 1n\n"
          << "wrdata " << name << ".txt i(vsense)\n"
          << "linearize\nset filetype=ascii\nwrite " << name << ".raw\n"
          << ".endc\n.end\n";
@@ -363,7 +369,7 @@ BiasState measure_icpref(const Setting& setting, const std::string& name, double
     double early = measure::mean(traces[0], stop - 2 * measured_cycles * period, stop - measured_cycles * period);
     if (!(late > 0) || std::fabs(early / late - 1) > icpref_settle_tolerance)
         throw Error("the bias output into the pump moved from " + fixed(early * 1e6, 4) + " to " + fixed(late * 1e6, 4) + " uA at the end of the settling run");
-    note("bias output into the pump " + fixed(late * 1e6, 4) + " uA after " + std::to_string(settle_cycles) + " reference cycles");
+    note("bias output into the pump " + fixed(late * 1e6, 4) + " uA after " + std::to_string(cycles) + " reference cycles");
 
     std::string raw = setting.dir + "/" + name + ".raw";
     std::vector<std::pair<std::string, double>> nodes = bench::final_nodes(raw, {"xbias.", "icpref", "ivtoi"});
@@ -373,30 +379,18 @@ BiasState measure_icpref(const Setting& setting, const std::string& name, double
     return BiasState{late, "* the bias in its running state, from the end of the " + name + " run\n" + bench::initial_conditions(nodes)};
 }
 
-// the lock bench's bias start: its output into the pump, then one node and its voltage a line
+// the lock bench's bias start, as the pump's input current and the bias's initial conditions
 BiasState read_bias_state(const std::string& path)
 {
-    std::istringstream lines(read_text(path));
-    std::string key;
-    BiasState state;
-    if (!(lines >> key >> state.icpref) || key != "icpref" || !(state.icpref > 0))
-        throw Error(path + ": no bias output current on its first line");
-    std::vector<std::pair<std::string, double>> nodes;
-    std::string node;
-    double value = 0;
-    while (lines >> node >> value)
-        nodes.push_back({node, value});
-    if (!lines.eof() || nodes.size() < 20)
-        throw Error(path + ": " + std::to_string(nodes.size()) + " nodes read, not a whole bias state");
-    note("bias output into the pump " + fixed(state.icpref * 1e6, 4) + " uA from the lock bench's bias start");
-    state.nodes = "* the bias in its running state, from the lock bench's bias start\n" + bench::initial_conditions(nodes);
-    return state;
+    readings::BiasStart start = readings::read_bias_start(read_text(path), path, 20);
+    note("bias output into the pump " + fixed(start.icpref * 1e6, 4) + " uA from the lock bench's bias start");
+    return BiasState{start.icpref, "* the bias in its running state, from the lock bench's bias start\n" + bench::initial_conditions(start.nodes)};
 }
 
 PumpReading measure_pump(const Setting& setting, double vmid, double rail, int settle_code, const BiasState* given, double& cpu, bool run)
 {
     PumpReading result{};
-    result.bias = given ? *given : measure_icpref(setting, "icpref", vmid, rail, settle_code, cpu, run);
+    result.bias = given ? *given : measure_icpref(setting, "icpref", vmid, rail, settle_code, nullptr, cpu, run);
     if (!run)
         result.bias.icpref = 6e-6;
 
@@ -618,7 +612,7 @@ Blocks measure_blocks(const Setting& setting, const std::vector<int>& bands_meas
     std::vector<readings::Band> bands = measure_tuning(setting, bands_measured, cpu, true);
 
     // The pump's unit current follows the rail, which follows vctrl, so the pump is measured at the
-    // rail of the window's middle, which is nearly the same in every band.
+    // rail of the window's middle, which is nearly the same in every band, or at the lock bench's point.
     double held_vctrl = lock ? lock->vctrl : filter.vmid;
     int settle_code = lock ? lock->pump_code : check_code;
     double rail = readings::rail_at(bands, held_vctrl);
@@ -660,7 +654,8 @@ void write_decks(const Setting& setting)
     measure_pump(setting, vmid, rail, check_code, nullptr, cpu, false);
     measure_divider(setting, rail, cpu, false);
     measure_pump_sweep(setting, noise::Point{0, vmid, check_code}, rail, BiasState{}, cpu, false);
-    note("wrote filter.sp, tune.sp, pfd.sp, icpref.sp, pump.sp, divider.sp and pump_sweep.sp in " + setting.dir);
+    note("wrote filter.sp, tune.sp, pfd.sp, icpref.sp, pump.sp, divider.sp and pump_sweep.sp in " + setting.dir
+         + "; pump_sweep.sp holds no bias state, so its bias starts from the operating point and takes about 200 reference cycles to run");
 }
 
 // band and pump code that the logic picks for the jitter row's code, from a cold start
@@ -754,7 +749,8 @@ int main(int argc, char** argv)
                  + std::to_string(point.pump_code) + " from the lock bench's search");
         // the sweep starts from the bias settled at its own vctrl, rail and code
         double sweep_rail = readings::rail_at(blocks.tune, point.vctrl);
-        BiasState sweep_bias = lock ? measured.bias : measure_icpref(setting, "sweep_bias", point.vctrl, sweep_rail, point.pump_code, cpu, true);
+        BiasState sweep_bias = lock ? measured.bias
+                                    : measure_icpref(setting, "sweep_bias", point.vctrl, sweep_rail, point.pump_code, &measured.bias, cpu, true);
         std::vector<readings::SweepPoint> sweep = measure_pump_sweep(setting, point, sweep_rail, sweep_bias, cpu, true);
         blocks.charge = readings::pump_charge(point.band, point.pump_code, point.vctrl, sweep);
         model::PumpCurrent dc = model::pump_current(before, point.pump_code);

@@ -286,6 +286,34 @@ PumpCharge pump_charge(int band, int code, double vctrl, std::vector<SweepPoint>
     return PumpCharge{band, code, vctrl, points};
 }
 
+BiasStart read_bias_start(const std::string& text, const std::string& name, std::size_t least_nodes)
+{
+    std::istringstream lines(text);
+    std::string line;
+    BiasStart start{};
+    bool first = true;
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line);
+        std::string key, rest;
+        double value = 0;
+        if (!(fields >> key >> value) || (fields >> rest) || !std::isfinite(value))
+            throw Error(name + ": '" + line + "' is not a name and a voltage");
+        if (first) {
+            if (key != "icpref" || !finite_positive(value))
+                throw Error(name + ": no bias output current on its first line");
+            start.icpref = value;
+            first = false;
+        } else {
+            start.nodes.push_back({key, value});
+        }
+    }
+    if (first)
+        throw Error(name + ": no bias output current on its first line");
+    if (start.nodes.size() < least_nodes)
+        throw Error(name + ": " + std::to_string(start.nodes.size()) + " nodes read, not a whole bias state");
+    return start;
+}
+
 PumpTable pump_table(const std::vector<PumpPoint>& points, const std::vector<int>& codes)
 {
     auto find = [&](const std::string& state, int code) {

@@ -3,6 +3,7 @@
 #include "measure.hpp"
 
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace readings {
@@ -79,6 +80,13 @@ struct PumpPoint {
     double current;
 };
 std::vector<PumpPoint> read_pump_points(const std::string& text, const std::string& name);
+
+// the lock bench's bias start: its output into the pump, then one node and its voltage a line
+struct BiasStart {
+    double icpref;
+    std::vector<std::pair<std::string, double>> nodes;
+};
+BiasStart read_bias_start(const std::string& text, const std::string& name, std::size_t least_nodes);
 
 // up and down magnitudes at each code and the leakage, checked for sign
 struct PumpTable {

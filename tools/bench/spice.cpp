@@ -114,6 +114,7 @@ double run_ngspice(const Setting& setting, const std::string& name)
     while (std::getline(lines, line))
         if (std::regex_search(line, fault))
             throw Error(log + ": " + line);
+    note("ngspice", deck + " took " + fixed(cpu, 1) + " CPU seconds");
     return cpu;
 }
 

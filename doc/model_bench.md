@@ -11,15 +11,15 @@ The runs go in the order below, because the pump and divider decks take the rail
 | filter.sp | filter | filter_r, filter_c1, filter_c2 | AC admittance of vctrl with the force off, 1 kHz to 100 MHz at vmid. 1/G is linear in 1/w^2 with intercept R and slope 1/(R C1^2), fitted from 10 kHz to 10 MHz; C2 is the susceptance left above 3 MHz. The fit must hold within 2%. |
 | filter.sp | filter | vmid | operating point with force_mid high |
 | filter.sp | filter | force_tau | two copies forced from vdd and from 0 V, the slower of the times between 1/e and 1/e^2 of the starting deviation of C1 |
-| tune.sp | bias, vtoi, ring, buffer, prescaler and retime as loads | tune | one ngspice process, every band at five vctrl points evenly over the window, each a 38 ns transient from its own operating point with the band and vctrl set by alter, the frequency read from clk_out from 20 ns to the end |
+| tune.sp | bias, vtoi, ring, buffer, prescaler and retime as loads | tune | one ngspice process, every band at five vctrl points evenly over the window, each a 32 ns transient from its own operating point (found by source stepping) with the band and vctrl set by alter, the frequency read from clk_out from 14 ns to the end |
 | pfd.sp | pfd driving the pump, bias, filter | pfd_reset | reference and divider in phase through 100 ohm and kit buffers, the mean time that UP and DN are both high over two pulses |
 | icpref.sp | bias, vtoi, pump, filter | bias output | 280 reference cycles with the pump at code 32 and UP held, the mean current into the pump's input over the last four cycles; the voltages of the bias's nodes at the end are kept |
 | pump.sp | pump, filter | pump, pump_leak | operating points with that mean current into the pump's input and vctrl held at vmid, UP and then DN held at codes 8, 16, 32, 64 and 127, then cp_en low |
 | divider.sp | buffer, prescaler, counters, retime, pfd clock input | divider_delay | a ring-like sine from 0 V to the rail through 1 kohm at 985 MHz, N = 24, the delay from the falling tap edge that ends a count, through clk_ret and the retime flop's own clock, to the clk_div rising edge |
-| sweep_bias.sp | bias, vtoi, pump, filter | bias state | as icpref.sp, at the noise point's pump code, vctrl and rail |
-| pump_sweep.sp | bias, pfd, pump, vtoi, filter | pump_charge | at the noise point's pump code, with vctrl held at the noise point's vctrl and the rail there, started from the bias state of sweep_bias.sp: 12 reference cycles in phase, then the divider's clock lagging the reference by +-0.125, +-0.25, +-0.5, +-0.75, +-1, +-2 and +-3 ns for three cycles each (closer near zero, where the UP charge bends within 0.2 ns), both clocks through 100 ohm and kit buffers, integrated by gear with reltol 1e-4 (doc/failures/model-pump-charge.md). The charge into vctrl in each reference period (from half a period before the reference edge to half a period after) is read over the last two periods of each lag and the last two in phase; it must rise with the lag (readings::pump_charge) |
+| sweep_bias.sp | bias, vtoi, pump, filter | bias state | as icpref.sp, at the noise point's pump code, vctrl and rail, started from the bias state at the end of icpref.sp and run for 120 reference cycles |
+| pump_sweep.sp | bias, pfd, pump, vtoi, filter | pump_charge | at the noise point's pump code, with vctrl held at the noise point's vctrl and the rail there, started from the bias state of sweep_bias.sp: 4 reference cycles in phase, then the divider's clock lagging the reference by +-0.0625, +-0.125, +-0.25, +-0.5, +-0.75, +-1, +-2 and +-3 ns for three cycles each (closest near zero, where the charge jumps within 62.5 ps after zero lag, doc/failures/model-pump-kink.md), both clocks through 100 ohm and kit buffers, integrated by gear with reltol 1e-4 (doc/failures/model-pump-charge.md). The charge into vctrl in each reference period (from half a period before the reference edge to half a period after) is read over the last two periods of each lag and the last two in phase; it must rise with the lag (readings::pump_charge) |
 
-The tuning step is a fortieth of the period of the run before it, so slow bands take longer steps, and trap integration at that step reads the period about 0.05% long. 14 ns after the start the chain is still within 0.1 to 0.2% of its settled period at the slow corner, so the curves read that much slow. A run whose mean period over the first and second half of its cycles differs by more than 0.5% fails the bench.
+The tuning step is a fortieth of the period of the run before it, so slow bands take longer steps, and trap integration at that step reads the period about 0.05% long. From 14 ns on, every band's frequency at typical lies within 0.1% of the one read from 20 to 38 ns, and at slow the chain is still within 0.1 to 0.2% of its settled period, so the curves read that much slow. Source stepping starts the ring from another point than gmin stepping, about 1.6 ns earlier at typical, and moved a frequency by 9 ppm there. A run whose mean period over the first and second half of its cycles differs by more than 0.5% fails the bench.
 
 The pump and divider decks replace the ring by its rail at vmid, the mean over the bands of the tuning runs' rail interpolated there, through 2 kohm (about the inverse gm of the ring's stages). The pump's unit current is Csc x V(vrail) x fref, so its currents follow the rail, which moves from about 0.73 to 0.82 V over the window at typical and is nearly the same in every band at one vctrl. The file gives the rail at each tuning point (rail lines) and the rail at which the pump lines were measured (pump_rail), and the model scales the pump current by their ratio.
 
@@ -45,6 +45,6 @@ The lock bench runs `model_bench --measure-only --lock BAND CODE VCTRL --bias ST
 
 ## Run time
 
-In `make model-params` at commit 68013f1 a whole run took 12.1 CPU minutes of ngspice at typical and 14.4 at slow, one ngspice thread, with other simulations sharing the machine. Of that, the tuning runs take about 6 to 7 minutes, each bias settling (icpref.sp and sweep_bias.sp) 1.3, the pump sweep 1.5, the divider 0.5, the phase detector 0.4 and the noise measurement at slow about 3.2. The loop model, the event-driven quantization run and the jitter estimate take a few seconds. This is over the 6 minutes a corner aimed at, and the filter fault reruns the whole bench at every corner.
+In `make model-params` of the change that shortened the tuning runs (typical and slow side by side, with other simulations sharing the machine, one ngspice thread each) a whole run took 10.1 CPU minutes at typical and 12.5 at slow. At typical the tuning runs took 4.7 minutes, icpref.sp 1.6, sweep_bias.sp 0.7, the pump sweep 2.1, the divider 0.5 and the phase detector 0.4; the noise measurement at slow took 3.4. The loop model, the event-driven quantization run and the jitter estimate take a few seconds. This is over the 6 minutes a corner aimed at. The filter fault reruns the bench at typical only, because the row that it must fail, parameter_drift, is judged there.
 
 The parameter files of the typical and slow corners are committed as test inputs (tests/cases/model_typ.params and tests/cases/model_slow.params) and are regenerated by `make model-params`.
