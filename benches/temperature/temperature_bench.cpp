@@ -32,15 +32,17 @@ constexpr double window_edge = 0.35;
 constexpr double beyond = 0.15;
 constexpr double tolerance_v = 1e-3;
 constexpr int iterations = 8;
-constexpr double kv_guess = 500e6;
+// near the chain's slope at 985 MHz, 590 to 830 MHz/V at slow and fast and either extreme
+constexpr double kv_guess = 700e6;
 
 // reach targets sit this share of the band spacing inside the midpoint to the neighbour
 constexpr double inward = 0.02;
 
-// From 25 ns on the ring runs within 0.03% of its frequency over 40 to 100 ns at slow and fast and at
-// either extreme, so one reference period from there is counted.
-constexpr double chain_settle = 25e-9;
-constexpr double chain_end = 50e-9;
+// The ring still speeds up through this window at slow and 125 C, where it reads up to 0.05% under
+// 40 to 100 ns. That moves vctrl by about 0.5 mV, under the solve's tolerance. The window is shorter
+// than a reference period, which moved the reading by no more than 0.002% elsewhere.
+constexpr double chain_settle = 14e-9;
+constexpr double chain_end = 32e-9;
 
 void note(const std::string& text)
 {
@@ -52,6 +54,35 @@ std::string celsius(double temp)
     return fixed(temp, 0) + " C";
 }
 
+// Each run after the first at a temperature gives Newton the operating point of the run before as
+// .nodeset, which saves 0.7 to 2 s of gmin stepping a run. Source stepping alone fails at slow and
+// -40 C. The buffer's synchroniser may start in its other state, as it already did between runs.
+std::string nodeset(const std::string& log)
+{
+    std::istringstream lines(log);
+    std::string line;
+    while (std::getline(lines, line) && line.rfind("Initial Transient Solution", 0) != 0) {
+    }
+    while (std::getline(lines, line) && line.rfind("Node", 0) != 0) {
+    }
+    std::getline(lines, line);
+
+    std::vector<std::pair<std::string, double>> nodes;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string node, rest;
+        double value = 0;
+        if (!(words >> node >> value) || words >> rest)
+            break;
+        if (node.find('#') == std::string::npos && node != "ring_out")
+            nodes.push_back({node, value});
+    }
+    if (nodes.empty())
+        return "";
+    std::string card = bench::initial_conditions(nodes);
+    return "* the operating point of the run before\n.nodeset" + card.substr(3);
+}
+
 // the ring chain at one temperature, run in its own folder, with the points run kept by band
 struct Temperature {
     Setting setting;
@@ -59,6 +90,7 @@ struct Temperature {
     double high;
     double cpu_seconds = 0;
     std::map<int, hold::Curve> curves;
+    std::string start;
 
     Temperature(const Setting& base, double temp, const std::string& folder, double low, double high) : setting(base), low(low), high(high)
     {
@@ -92,12 +124,14 @@ struct Temperature {
              << "vvctrl vctrl_level 0 dc " << fixed(vctrl, 5) << "\nrvctrl vctrl_level vctrl 10k\n\n"
              << bench::chain_blocks(setting, true)
              << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
-             << ".ic v(ring_out)=0\n\n"
+             << ".ic v(ring_out)=0\n"
+             << start << "\n"
              << ".control\nsave v(clk_out)\n"
              << "tran 10p " << chain_end << " 0 20p\n"
              << "wrdata " << name << ".txt v(clk_out)\n.endc\n.end\n";
         bench::write_text(setting.dir + "/" + name + ".sp", deck.str());
         cpu_seconds += bench::run_ngspice(setting, name);
+        start = nodeset(bench::read_text(setting.dir + "/" + name + ".log"));
 
         measure::Trace clk_out = measure::read_wrdata(setting.dir + "/" + name + ".txt").at(0);
         double f = 1 / measure::clock(clk_out, setting.vdd / 2, chain_settle, clk_out.time.back()).period;
