@@ -187,7 +187,7 @@ lock: setup
 	$(MAKE) tools cosim
 	signoff sim signoff/poptile.toml lock --corner $(CORNER)
 
-# whole transistor loop for 10 us at one corner, about two CPU hours, judged by the same lock rows
+# whole transistor loop for 9 us at one corner, about two CPU hours, judged by the same lock rows
 lock-full: setup
 	$(MAKE) tools cosim
 	signoff sim benches/lock/full.toml lock --corner $(CORNER)

@@ -1,10 +1,16 @@
 poptile divider bench: every ratio from 12 to 31 at 0.45, 0.85 and 1.25 GHz
 
 .param tin=0.8n
+.param release=6.4n
 
 * The sequencer's XSPICE devices would lower trtol to 1. The step is held to at most 44 ps anyway,
 * so the analog default is kept.
 .option xtrtol=7
+
+* newton tolerances and solver
+* reltol 5e-3 and a 3 mV vntol take about a fifth of the Newton iterations off the run, and the
+* retime gaps stay as close to a run at 16 ps as with the defaults.
+.option reltol=5e-3 vntol=3m klu
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -39,10 +45,13 @@ cw_clk_div clk_div vss 20f
 
 * enable and reset
 * The operating point is taken with the buffer disabled and the divider in reset, the state in which
-* pll_en low holds them. The reset is released after the buffer's input bias has settled.
+* pll_en low holds them. The reset is released on the first whole input period after 6 ns, so rstb
+* rises 0.3 to 0.5 of a period after a rising clk_pre edge. Released at 10 ns it rose 5 to 180 ps
+* before a rising edge, and the first count moved by a cycle with the time step. The buffer's input
+* bias is by then within 30 mV of its final level, and the retime gaps are read from the second count on.
 ven enraw 0 pwl(0 0 1n 0 1.1n {vdd})
 xenbuf pll_en enraw vdd vss sg13g2_buf_1
-vrst rstraw 0 pwl(0 0 10n 0 10.1n {vdd})
+vrst rstraw 0 pwl(0 0 {release} 0 {release + 0.1n} {vdd})
 xrstbuf rstb rstraw vdd vss sg13g2_buf_1
 
 * ratio sequencer
@@ -75,21 +84,26 @@ let unmapped = 0
 let margin = -1
 let band = 0
 
-save v(vdd) v(clk_div) v(dout) v(xretime.ck) v(p0) v(p1) v(p2) v(p3) v(s0) v(s1)
-
 foreach period $periods
-  alterparam tin = $period
-  reset
   let tin = $period
+  let release = tin * ceil(6n / tin)
+  alterparam tin = $period
+  alterparam release = $&release
+  reset
+
+  * reset drops the save list, so it is given again for each run
+  save v(vdd) v(clk_div) v(dout) v(xretime.ck) v(p0) v(p1) v(p2) v(p3) v(s0) v(s1)
+
   * step and stop
-  * The step is a fiftieth of the input period but no finer than 32 ps, which still places the divider
-  * and retime edges to about 2 ps. The run stops about 7 cycles after the 21st clk_div edge, past the
-  * dout fall that follows it.
+  * The step is a fiftieth of the input period but no finer than 32 ps. Against a run at 16 ps the
+  * retime gaps then agree to 2 ps at 0.85 and 1.25 GHz and to 5 ps at 0.45 GHz. The run stops at
+  * least 1.6 cycles past the sampling clock edge that follows the 21st dout fall, the last edge a
+  * check reads.
   let tstep = tin / 50
   if tstep lt 32p
     let tstep = 32p
   end
-  let tstop = 10n + 440 * tin
+  let tstop = release + 438 * tin
   tran $&tstep $&tstop 0 $&tstep
   let half = mean(v(vdd)) / 2
 
@@ -104,7 +118,7 @@ foreach period $periods
   let k = 1
   while k < edges
     let kp = k - 1
-    let t_prev = 10n
+    let t_prev = release
     if k gt 1
       meas tran t_prev when v(clk_div)=$&half rise=$&kp
     end

@@ -101,7 +101,7 @@ Lock is shown at each corner by the two runs that the specification allows, beca
 
 Before either run the bench runs the bias and the pump alone for 9 us with the reference running, cp_en high, the pump idle at its code and vctrl held at the searched voltage, as the sequencer leaves them when the loop closes (5 us of bias settling and the search). The bias's unit current comes from a switched capacitor charged at the reference rate, so its operating point with the clock at rest is not its running state: at fast icpref starts 21% low and settles within 0.1% after about 6 us. The run checks that icpref moves less than 0.1% over its last 18 reference periods and carries the voltage of every node of the bias and the pump into the settling, ten-cycle and whole runs as initial conditions. It ends with UP held on for 0.45 us and then DN, and the mean of the two currents into the held vctrl is the Icp against which the ten-cycle run's charge is judged.
 
-The settling run has the bias, PFD, pump and filter on transistors, a behavioural oscillator (the tuning curve of the searched band, from short runs of the transistor chain of bias, vtoi, ring and buffer at that corner) and a phase-domain divider (the divider delay measured in a probe run of the whole deck), with the MASH in d_cosim. The ring's phase is integrated as its deviation from the nominal phase, so the divider edges are placed to a fraction of a picosecond, and a comb of breakpoints around each reference edge makes the time step resolve them. The run starts from the searched band, the table's pump code, the C1 and vctrl voltage of 985 MHz and a 2 ns phase error, steps FRAC from 0.625 to 0.75 at 5 us and ends at 10 us.
+The settling run has the bias, PFD, pump and filter on transistors, a behavioural oscillator (the tuning curve of the searched band, from short runs of the transistor chain of bias, vtoi, ring and buffer at that corner) and a phase-domain divider (the divider delay measured in a probe run of the whole deck), with the MASH in d_cosim. The ring's phase is integrated as its deviation from the nominal phase, so the divider edges are placed to a fraction of a picosecond, and a comb of breakpoints around each reference edge makes the time step resolve them. The run starts from the searched band, the table's pump code, the C1 and vctrl voltage of 985 MHz and a 2 ns phase error, steps FRAC from 0.625 to 0.75 at 4 us and ends at 9 us. The 64 cycles judged before the step start at 2.4 us, where the 16-cycle means at slow have settled to within 5 ps.
 
 The ten-cycle run is the whole transistor deck at 985 MHz started in lock: C1 and vctrl at the voltage where the chain runs at 985 MHz, the modulator released at a boundary of its 16-cycle sequence and the reference placed on the divider edge that the probe run found. After two dropped cycles the reference moves 0.3 ns early for four cycles and 0.3 ns late for four. Every divider period must count the modulator's ratio, and the late-less-early pump charge, with the modulator's own phase error taken out, must have the sign that corrects the error and lie strictly between 0.5 and 1.5 times Icp x 2.4 ns, Icp being the pump's current at its code measured at the end of the bias start. Power is read from this run.
 
@@ -124,7 +124,7 @@ Locked means that the settling run has no slip, every phase error within 2.5 VCO
 
 Every corner locks by both runs. The settling run starts the bias and pump from their running state (doc/failures/settle-bias-start.md), and the ten-cycle run is judged against the pump's current measured in that state (doc/failures/ten-cycle-pump-current.md). The ten-cycle share at slow is high because the pump's UP charge rises steeply within 0.2 ns of zero lag, where the loop sits.
 
-For the model comparison the bench runs the model bench's measurements in lock mode: the searched band's tuning curve alone, the phase detector and the pump at the lock's vctrl and rail, the bias started from the bench's own bias start, and the pump swept against the divider's lag at the lock's code from -3 to 3 ns, closer near zero (doc/model_bench.md). The model then runs the same FRAC step from the same preset. model_agreement compares each record's 16-cycle means with its own final value, as before. Beside it the bench fits one loop to each record by `measure::fit_loop` (a third-order type-II loop in unity-gain frequency and phase margin, with the modulator's pattern taken out, the static offset its final value) and prints the model's differences from the run as the project rows model_bandwidth_agreement, model_phase_margin_agreement and model_offset_agreement. A model with C2 doubled fails the phase-margin row at slow (doc/results/model-fit.md). The settling and ten-cycle runs keep ngspice's default reltol, which a scratch rerun at slow with reltol 1e-4 showed moves their offset by 10 ps (pending as lock_tolerance). doc/plots/agreement.png shows the model against the settling run at slow.
+For the model comparison the bench runs the model bench's measurements in lock mode: the searched band's tuning curve alone, the phase detector and the pump at the lock's vctrl and rail, the bias started from the bench's own bias start, and the pump swept against the divider's lag at the lock's code from -3 to 3 ns, down to 62.5 ps apart near zero, where the charge jumps (doc/model_bench.md, doc/failures/model-pump-kink.md). The model then runs the same FRAC step from the same preset. model_agreement compares each record's 16-cycle means with its own final value, as before. Beside it the bench fits one loop to each record by `measure::fit_loop` (a third-order type-II loop in unity-gain frequency and phase margin, with the modulator's pattern taken out, the static offset its final value) and prints the model's differences from the run as the project rows model_bandwidth_agreement, model_phase_margin_agreement and model_offset_agreement. A model with C2 doubled fails the phase-margin row at slow (doc/results/model-fit.md). The settling and ten-cycle runs keep ngspice's default reltol, which a scratch rerun at slow with reltol 1e-4 showed moves their offset by 10 ps (pending as lock_tolerance). doc/plots/agreement.png shows the model against the settling run at slow.
 
 The whole transistor run stays as `make lock-full CORNER=...`. At commit 4448d78 it locked at typ, slow and fast in 140, 131 and 146 CPU minutes of whole deck, and with the pump sweep of commit c8de8b7 the model agreed with it within 3.8, 16.2 and 6.2% at typ, slow and fast (doc/results/lock-full.md).
 

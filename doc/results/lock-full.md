@@ -1,6 +1,6 @@
 # Whole transistor lock runs
 
-`make lock-full CORNER=...` runs the whole transistor deck of poptile (every analog block on transistors, the MASH in d_cosim) with the settling run's schedule: band and pump code from the logic's table, C1 and vctrl preset to the voltage at which a short run of the oscillator chain gives 985 MHz, a 2 ns phase error, FRAC stepped from 0.625 to 0.75 at 5 us, 10 us in all. Since commit 2b7070f it starts, like the two-run bench, from the bias's running state, read from a 9 us run of the bias and the pump with the reference running. It is judged by the same lock decision as the two-run bench (no slip, every error within 2.5 VCO periods, four 16-cycle means spanning less than 20 ps before the step and at the end). It is longer than the 6 us whole run of the first loop, so that its step and windows match the settling run's.
+`make lock-full CORNER=...` runs the whole transistor deck of poptile (every analog block on transistors, the MASH in d_cosim) with the settling run's schedule: band and pump code from the logic's table, C1 and vctrl preset to the voltage at which a short run of the oscillator chain gives 985 MHz, a 2 ns phase error, FRAC stepped from 0.625 to 0.75 at 5 us, 10 us in all. Since commit 2b7070f it starts, like the two-run bench, from the bias's running state, read from a 9 us run of the bias and the pump with the reference running. It is judged by the same lock decision as the two-run bench (no slip, every error within 2.5 VCO periods, four 16-cycle means spanning less than 20 ps before the step and at the end). It is longer than the 6 us whole run of the first loop, so that its step and windows match the settling run's. The runs recorded here used that 5 us and 10 us schedule; since the settling run was shortened to a step at 4 us and an end at 9 us, `make lock-full` runs that schedule too, and it has not been run on it yet.
 
 ## Runs at commit 4448d78
 
