@@ -8,8 +8,8 @@ poptile divider bench: every ratio from 12 to 31 at 0.45, 0.85 and 1.25 GHz
 .option xtrtol=7
 
 * newton tolerances and solver
-* reltol 5e-3 and a 3 mV vntol take about a fifth of the Newton iterations off the run, and the
-* retime gaps stay as close to a run at 16 ps as with the defaults.
+* reltol 5e-3 and a 3 mV vntol take a fifth to a quarter of the Newton iterations off the run,
+* and the retime gaps stay as close to a run at 16 ps as with the defaults.
 .option reltol=5e-3 vntol=3m klu
 
 vdd vdd 0 {vdd}
@@ -45,10 +45,10 @@ cw_clk_div clk_div vss 20f
 
 * enable and reset
 * The operating point is taken with the buffer disabled and the divider in reset, the state in which
-* pll_en low holds them. The reset is released on the first whole input period after 6 ns, so rstb
-* rises 0.3 to 0.5 of a period after a rising clk_pre edge. Released at 10 ns it rose 5 to 180 ps
-* before a rising edge, and the first count moved by a cycle with the time step. The buffer's input
-* bias is by then within 30 mV of its final level, and the retime gaps are read from the second count on.
+* pll_en low holds them. The buffer's input bias settles within 5 ns of the enable. The reset is then
+* released on the first whole input period after 6 ns, so rstb rises 0.3 to 0.5 of a period after a
+* rising clk_pre edge. Released at 10 ns it rose 5 to 180 ps before a rising edge, and the first count
+* moved by a cycle with the time step.
 ven enraw 0 pwl(0 0 1n 0 1.1n {vdd})
 xenbuf pll_en enraw vdd vss sg13g2_buf_1
 vrst rstraw 0 pwl(0 0 {release} 0 {release + 0.1n} {vdd})
@@ -96,9 +96,8 @@ foreach period $periods
 
   * step and stop
   * The step is a fiftieth of the input period but no finer than 32 ps. Against a run at 16 ps the
-  * retime gaps then agree to 2 ps at 0.85 and 1.25 GHz and to 5 ps at 0.45 GHz. The run stops at
-  * least 1.6 cycles past the sampling clock edge that follows the 21st dout fall, the last edge a
-  * check reads.
+  * retime gaps then agree to 2 ps at 0.85 and 1.25 GHz and to 5 ps at 0.45 GHz. The run stops about
+  * 1.6 cycles after the sampling clock edge that follows the 21st dout fall, the last edge a check reads.
   let tstep = tin / 50
   if tstep lt 32p
     let tstep = 32p

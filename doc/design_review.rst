@@ -167,8 +167,8 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
    * - R36
      - serious
      - model_agreement passed a model with C2 doubled (about 10 deg less phase margin), a pump 20% strong and a 20% UP/DN imbalance, because it compares each record with its own final value.
-     - The lock bench fits a third-order type-II loop in unity-gain frequency and phase margin to the settling run's and the model's per-cycle response to the FRAC step, with the modulator's pattern taken out, and compares the static offsets. The model's pump takes its charge from a sweep at the lock's band, code and vctrl with the bias settled, lags from -3 to 3 ns and closer near zero (doc/results/model-fit.md).
-     - Project rows model_bandwidth_agreement, model_phase_margin_agreement and model_offset_agreement on the lock bench at every corner. On the CI records of commit 49c50d3 measured again they read 0.59, 4.06 and 2.83%, 0.36, 1.75 and 0.64 deg, 14.8, 5.8 and 14.5 ps at typ, slow and fast. The C2-doubled patch (tests/faults/model_c2_double.patch) read 10.22 deg at slow and failed its row.
+     - The lock bench fits a third-order type-II loop in unity-gain frequency and phase margin to the settling run's and the model's per-cycle response to the FRAC step, with the modulator's pattern taken out, and compares the static offsets. The model's pump takes its charge from a sweep at the lock's band, code and vctrl with the bias settled, lags from -3 to 3 ns and 62.5 ps apart near zero, where the charge jumps (doc/results/model-fit.md, doc/failures/model-pump-kink.md).
+     - Project rows model_bandwidth_agreement, model_phase_margin_agreement and model_offset_agreement on the lock bench at every corner. In the CI run of commit 7eff23f they read 0.90, 0.61 and 3.91%, 0.08, 0.15 and 1.26 deg, 11.4, 16.8 and 13.6 ps at typ, slow and fast. The C2-doubled patch (tests/faults/model_c2_double.patch) read 10.22 deg at slow on an earlier record and failed its row.
    * - R37
      - moderate
      - The committed slow file's noise point was not the logic's, and the jitter loop left out the pump's rail scaling.
@@ -178,9 +178,9 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - serious
      - The jitter figure treated the pump as linear and left out folding by its offset and bend.
      - The quantization part of the jitter row comes from the event-driven loop at 985 MHz with dither on and no device noise, 1 ms of reference cycles, averaged spectra, 10 kHz to 20 MHz; the linear term is printed beside it.
-     - Row jitter at slow: 38.08 ps against 35 ps, pending with three attempts (doc/failures/jitter-event-driven.md). The shared pump gain also shows the loop gain at slow 31% above the table's design (row loop_gain_product, pending).
+     - Row jitter at slow: 37.72 ps against 35 ps in the CI run of commit 7eff23f, pending with three attempts (doc/failures/jitter-event-driven.md). The shared pump gain also shows the loop gain at slow 32% above the table's design (row loop_gain_product, pending).
    * - R41
      - serious
      - CI took 294 CPU minutes on an idle machine and ran signoff with 8 jobs whatever the machine.
-     - signoff's job count comes from nproc and `.ci/run` prints its CPU minutes. The ring, bias, supply and temperature benches were trimmed to 1.8, 2.3 to 2.5, 1.7 to 2.4 and 3.8 to 4.7 CPU minutes a corner. The lock bench measures only the searched band for its model, and the model bench measures noise at slow only and starts its pump sweep from a settled bias.
-     - The CPU minutes printed by `.ci/run`, given in the README with each bench's minutes at each corner.
+     - signoff's job count comes from nproc and `.ci/run` prints its CPU minutes. The ring, bias, supply, temperature, divider and prescaler benches were trimmed. The lock bench measures only the searched band for its model and steps FRAC at 4 us, the model bench measures noise at slow only, reads short tuning runs and starts its pump sweep from a settled bias, and the filter fault is judged by parameter_drift at typical, so that it reruns one corner.
+     - The CPU minutes printed by `.ci/run`, given in the README with each bench's minutes at each corner: 189.4 in the CI run of commit 7eff23f, still over 180 (pending as ci_time), where the run of commit de8c8ae printed 244.6.

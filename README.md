@@ -46,7 +46,7 @@ Jitter and phase noise are estimates from simulated sensitivities and device noi
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/poptile.toml` in the CI run of a clean clone of commit de8c8ae with ngspice 45 and the kit's corner models: typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), except where the row says otherwise. Source says whether a figure comes from the schematic (no block is laid out yet) or from the loop model fitted to schematic block runs at the same corner. Rows marked open stand in signoff/pending with their reason.
+Every figure below comes from one whole `signoff run signoff/poptile.toml` in the CI run of a clean clone of commit 7eff23f with ngspice 45 and the kit's corner models: typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), except where the row says otherwise. Source says whether a figure comes from the schematic (no block is laid out yet) or from the loop model fitted to schematic block runs at the same corner. Rows marked open stand in signoff/pending with their reason.
 
 | Row | Limit | typ | slow | fast | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,27 +56,27 @@ Every figure below comes from one whole `signoff run signoff/poptile.toml` in th
 | search_coverage | 0 misses | 0 | 0 | 0 | model | model | met |
 | division | 0 wrong counts | 0 | 0 | 0 | divider | schematic | met |
 | division_cases | at least 60 cases | 60 | 60 | 60 | divider | schematic | met |
-| bandwidth_low | at least 0.7 MHz | 0.888 | 0.852 | 0.895 | model | model | met |
-| bandwidth_high | at most 1.3 MHz | 0.927 | 1.121 | 0.953 | model | model | met |
+| bandwidth_low | at least 0.7 MHz | 0.886 | 0.830 | 0.895 | model | model | met |
+| bandwidth_high | at most 1.3 MHz | 0.929 | 1.123 | 0.947 | model | model | met |
 | phase_margin | at least 50 deg | 60.1 | 60.9 | 58.0 | model | model | met |
-| hop_in_band | at most 6 us | 4.08 | 5.10 | 3.53 | model | model | met |
-| hop_cross_band | at most 12 us (stretch) | 10.7 | 11.4 | 10.4 | model | model | met (stretch) |
-| jitter | at most 35 ps rms, slow |  | 38.1 |  | model | model, estimated from device noise | open |
-| jitter_stretch | at most 25 ps rms, slow (stretch) |  | 38.1 |  | model | model, estimated from device noise | missed (stretch) |
+| hop_in_band | at most 6 us | 4.10 | 5.35 | 3.52 | model | model | met |
+| hop_cross_band | at most 12 us (stretch) | 10.7 | 11.5 | 10.4 | model | model | met (stretch) |
+| jitter | at most 35 ps rms, slow |  | 37.7 |  | model | model, estimated from device noise | open |
+| jitter_stretch | at most 25 ps rms, slow (stretch) |  | 37.7 |  | model | model, estimated from device noise | missed (stretch) |
 | supply_jitter | at most 5 ps pk-pk, slow |  | 5.88 |  | supply | schematic | open |
 | supply_jitter_every_corner | at most 5 ps pk-pk (stretch) | 4.04 | 5.88 | 2.98 | supply | schematic | missed (stretch) |
 | power | at most 50 mW, typ | 1.60 |  |  | lock, ten-cycle run | schematic | met |
 | lock_typ | locked at typ | 1 |  |  | lock, both runs | schematic | met |
 | lock_corners | locked at every corner | 1 | 1 | 1 | lock, both runs | schematic | met |
-| model_agreement | at most 20% | 1.6 | 10.4 | 5.5 | lock, settling run and model | schematic and model | met |
-| logic_bench | 0 failed checks | 2 |  |  | logic | model | open |
+| model_agreement | at most 20% | 1.5 | 3.8 | 5.9 | lock, settling run and model | schematic and model | met |
+| logic_bench | 0 failed checks | 3 |  |  | logic | model | open |
 | logic_cases | at least 8 cases | 17 |  |  | logic | model | met |
 | reset_unknowns | 0 unknown outputs | 0 |  |  | logic | RTL in Icarus | met |
-| loop_gain_product | within 10% of the design product | 1.69 | 32.0 | 1.88 | model | model | open |
+| loop_gain_product | within 10% of the design product | 1.68 | 31.8 | 2.06 | model | model | open |
 | parameter_drift | at most 1%, typ | 0.000 |  |  | model | schematic | met |
-| model_bandwidth_agreement | at most 10% | 1.27 | 7.63 | 3.92 | lock, settling run and model | schematic and model | met |
-| model_phase_margin_agreement | at most 3 deg | 0.42 | 3.14 | 1.04 | lock, settling run and model | schematic and model | open |
-| model_offset_agreement | at most 30 ps | 14.8 | 6.2 | 13.1 | lock, settling run and model | schematic and model | met |
+| model_bandwidth_agreement | at most 10% | 0.90 | 0.61 | 3.91 | lock, settling run and model | schematic and model | met |
+| model_phase_margin_agreement | at most 3 deg | 0.08 | 0.15 | 1.26 | lock, settling run and model | schematic and model | met |
+| model_offset_agreement | at most 30 ps | 11.4 | 16.8 | 13.6 | lock, settling run and model | schematic and model | met |
 | vtoi_kv_flatness | Kv within 15% of its mean | 5.45 | 9.34 | 8.57 | vtoi | schematic | met |
 | ring_duty_low | at least 45% | 48.3 | 48.3 | 48.5 | ring | schematic | met |
 | ring_duty_high | at most 55% | 49.6 | 49.8 | 49.5 | ring | schematic | met |
@@ -85,15 +85,15 @@ Every figure below comes from one whole `signoff run signoff/poptile.toml` in th
 | pump_leakage | at most 10 nA | 0.060 | 2.36 | 0.052 | pump | schematic | met |
 | pfd_reset_low | at least 150 ps | 207 | 265 | 172 | pump | schematic | met |
 | pfd_reset_high | at most 300 ps | 207 | 265 | 172 | pump | schematic | met |
-| retime_margin | at least 100 ps | 194 | 243 | 139 | divider | schematic | met |
+| retime_margin | at least 100 ps | 192 | 242 | 139 | divider | schematic | met |
 | bias_supply_rejection | at most 0.05% | 0.037 | 0.036 | 0.045 | bias | schematic | met |
 | force_settle | at most 1 us | 0.510 | 0.634 | 0.409 | filter | schematic | met |
-| temperature_hold | at least 30 mV, slow and fast |  | 76.9 | 123 | temperature | schematic | met |
+| temperature_hold | at least 30 mV, slow and fast |  | 76.8 | 123 | temperature | schematic | met |
 | standby_current | at most 820 nA | 46.8 | 667 | 26.1 | standby | schematic | met |
 
 The rows of the spur bench (ref_spur) and of the OpenROAD flow (route_violations, setup_slack, hold_slack, logic_power) have no bench yet and are open, and so is the goal on total power, which waits for the flow's logic power. The prescaler's own configuration (signoff/prescaler.toml) holds the row prescaler_fmax of the drawn cell, which is open until the layout exists; on the schematic the prescaler divides by 3 and 4 alternately up to 2.40, 1.65 and 3.40 GHz at typ, slow and fast (prescaler bench).
 
-The jitter at slow is 38.08 ps rms against 35 ps, so the row is open (model bench at slow, estimated from simulated sensitivities and device noise). Its quantization part now comes from the event-driven loop running the dithered modulator for 1 ms of reference cycles with no device noise, which folds the modulator's noise through the pump's bend and offset: 31.43 ps, where the linear loop at the same pump gain gives 27.02 ps. The ring's current feed (bias and vtoi, referred to vctrl) adds 20.51 ps, the ring 5.97 ps, the filter resistor 2.13 ps and the pump 1.40 ps. The loop's unity-gain frequency at slow is 1.12 MHz, above the 0.9 MHz the table aims at, because the slow pump's effective gain is 1.19 times its DC current (row loop_gain_product, open). Three attempts are recorded in doc/failures/jitter-event-driven.md; in the model, the feed at twice its current with band 0's codes lowered gives 32.5 ps, and that change belongs to the analog second cut. The phase noise by source is in doc/plots/phase_noise.png, drawn from the table of `make model-params` at commit 68013f1, whose slow figures equal the CI run's.
+The jitter at slow is 37.72 ps rms against 35 ps, so the row is open (model bench at slow, estimated from simulated sensitivities and device noise). Its quantization part now comes from the event-driven loop running the dithered modulator for 1 ms of reference cycles with no device noise, which folds the modulator's noise through the pump's bend and offset: 30.98 ps, where the linear loop at the same pump gain gives 27.00 ps. The ring's current feed (bias and vtoi, referred to vctrl) adds 20.51 ps, the ring 5.97 ps, the filter resistor 2.13 ps and the pump 1.40 ps. The loop's unity-gain frequency at slow is 1.12 MHz, above the 0.9 MHz the table aims at, because the slow pump's effective gain is about 1.19 times its DC current (row loop_gain_product, open). Three attempts are recorded in doc/failures/jitter-event-driven.md; in the model, the feed at twice its current with band 0's codes lowered gives 32.5 ps, and that change belongs to the analog second cut. The phase noise by source is in doc/plots/phase_noise.png, drawn from the table of `make model-params` at commit 68013f1, whose slow figures were those of the CI run of commit de8c8ae (38.08 ps); the finer pump sweep since moved the event-driven term from 31.43 to 30.98 ps and left the device terms unchanged.
 
 ## Lock run
 
@@ -112,17 +112,17 @@ Locked means that the settling run has no slip, every phase error within 2.5 VCO
 | searched band, pump code from the table | 1, 27 | 0, 23 | 3, 36 |
 | vctrl at 985 MHz (V) | 0.492 | 0.437 | 0.665 |
 | pump current at the end of the bias start, UP / DN (uA) | 19.88 / 19.99 | 18.78 / 19.02 | 24.37 / 24.30 |
-| 16-cycle span before the step / at the end (ps) | 0.26 / 0.01 | 1.46 / 0.58 | 0.08 / 0.00 |
-| static phase offset in the settling run (ps) | 257.3 | 149.2 | 293.5 |
-| ten-cycle run: wrong counts, charge share of Icp x 2.4 ns | 0, 1.171 | 0, 1.451 | 0, 1.071 |
+| 16-cycle span before the step / at the end (ps) | 0.49 / 0.36 | 4.51 / 0.01 | 0.71 / 0.64 |
+| static phase offset in the settling run (ps) | 257.1 | 150.4 | 293.6 |
+| ten-cycle run: wrong counts, charge share of Icp x 2.4 ns | 0, 1.171 | 0, 1.450 | 0, 1.071 |
 | locked | 1 | 1 | 1 |
 | power (mW) | 1.599 | 1.351 | 2.004 |
-| model_error_pct | 1.6 | 10.4 | 5.5 |
-| loop fit of the settling run: unity gain (MHz), phase margin (deg), offset (ps) | 0.892, 55.1, 255.1 | 1.092, 63.4, 156.0 | 0.875, 50.7, 281.0 |
-| loop fit of the model | 0.904, 55.6, 240.3 | 1.008, 60.2, 162.3 | 0.910, 51.7, 267.9 |
-| CPU minutes: chain, bias start, probe, settling, ten-cycle, model measurements, whole bench | 3.0, 1.9, 1.1, 12.5, 4.0, 4.3, 26.8 | 3.0, 1.6, 1.2, 12.3, 4.1, 3.9, 26.2 | 2.7, 1.7, 1.2, 12.7, 4.4, 4.2, 26.8 |
+| model_error_pct | 1.5 | 3.8 | 5.9 |
+| loop fit of the settling run: unity gain (MHz), phase margin (deg), offset (ps) | 0.903, 57.1, 255.1 | 0.966, 62.7, 135.1 | 0.887, 52.0, 283.6 |
+| loop fit of the model | 0.912, 57.2, 243.7 | 0.971, 62.6, 151.9 | 0.921, 53.3, 270.0 |
+| CPU minutes: chain, bias start, probe, settling, ten-cycle, model measurements, whole bench | 2.9, 1.9, 1.3, 12.0, 5.3, 5.0, 28.4 | 2.8, 1.8, 1.4, 11.2, 5.9, 4.9, 28.0 | 2.7, 1.8, 1.4, 12.3, 5.7, 4.9, 28.8 |
 
-Every corner locks by both runs. The settling run starts the bias and pump from their running state (doc/failures/settle-bias-start.md), and the ten-cycle run is judged against the pump's current measured in that state (doc/failures/ten-cycle-pump-current.md). The ten-cycle share at slow is high because the pump's UP charge rises steeply within 0.2 ns of zero lag, where the loop sits.
+Every corner locks by both runs. The settling run starts the bias and pump from their running state (doc/failures/settle-bias-start.md), and the ten-cycle run is judged against the pump's current measured in that state (doc/failures/ten-cycle-pump-current.md). The ten-cycle share at slow is high because the pump's charge jumps within 62.5 ps after zero lag, where the loop sits.
 
 For the model comparison the bench runs the model bench's measurements in lock mode: the searched band's tuning curve alone, the phase detector and the pump at the lock's vctrl and rail, the bias started from the bench's own bias start, and the pump swept against the divider's lag at the lock's code from -3 to 3 ns, down to 62.5 ps apart near zero, where the charge jumps (doc/model_bench.md, doc/failures/model-pump-kink.md). The model then runs the same FRAC step from the same preset. model_agreement compares each record's 16-cycle means with its own final value, as before. Beside it the bench fits one loop to each record by `measure::fit_loop` (a third-order type-II loop in unity-gain frequency and phase margin, with the modulator's pattern taken out, the static offset its final value) and prints the model's differences from the run as the project rows model_bandwidth_agreement, model_phase_margin_agreement and model_offset_agreement. A model with C2 doubled fails the phase-margin row at slow (doc/results/model-fit.md). The settling and ten-cycle runs keep ngspice's default reltol, which a scratch rerun at slow with reltol 1e-4 showed moves their offset by 10 ps (pending as lock_tolerance). doc/plots/agreement.png shows the model against the settling run at slow.
 
@@ -145,20 +145,22 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make tables` | the gm/ID and inverter-delay tables in tables/, regenerated from ngspice |
 | `make plots`, `make phase-noise-plot` | the plots in doc/plots/ |
 
-`.ci/run` prints its own CPU minutes at the end (user and system time of the script and everything it waited for), and signoff's job count comes from `nproc`. The CI run of commit de8c8ae (a clean clone, an empty HOME, 8 cores, nothing else running) passed in 60 minutes and printed 244.6 CPU minutes, against the 180 that a two-core machine allows (pending as ci_time): 35 minutes of wall time for the spec check, 15 for the faults check and 6 for the prescaler configuration. Both faults were caught: the filter fault (the model bench at every corner with the filter resistor halved) and the logic fault (`make logic-case CASE=reference_stopped` on the patched copy). The verdict was SIGNOFF OPEN for both configurations, every miss on the open-item list. The CI run before these trims, of commit 49c50d3, took 80 minutes and about 370 CPU minutes.
+`.ci/run` prints its own CPU minutes at the end (user and system time of the script and everything it waited for), and signoff's job count comes from `nproc`. The CI run of commit 7eff23f (a clean clone, an empty HOME, 8 cores, nothing else running) passed in 52 minutes and printed 189.4 CPU minutes, against the 180 that a two-core machine allows (pending as ci_time): 34 minutes of wall time for the spec check, 11 for the faults check and 3 for the prescaler configuration. Both faults were caught: the filter fault (the model bench at typical with the filter resistor halved, params_drift_pct 49.8 against 1) and the logic fault (`make logic-case CASE=reference_stopped` on the patched copy). The filter fault is judged by parameter_drift, a row of the model bench judged at typical alone, so that it reruns the model bench once; the CI runs up to commit de8c8ae judged it by bandwidth_low and reran the bench at every corner. The verdict was SIGNOFF OPEN for both configurations, every miss on the open-item list. The CI run of commit de8c8ae took 60 minutes and 244.6 CPU minutes, and that of commit 49c50d3 80 minutes and about 370.
 
 | Bench, CPU minutes a corner in that run | typ | slow | fast |
 |---|---|---|---|
-| lock | 26.8 | 26.2 | 26.8 |
-| model (rerun at every corner by the filter fault) | 13.2 | 16.1 | 15.3 |
-| divider | 8.8 | 8.0 | 8.8 |
-| temperature |  | 4.9 | 4.5 |
-| bias | 2.8 | 2.7 | 3.0 |
-| supply | 2.8 | 2.2 | 3.5 |
-| ring | 2.4 | 2.3 | 2.6 |
-| pump, filter, standby and vtoi together | 0.7 | 0.8 | 0.6 |
+| lock | 28.4 | 28.0 | 28.8 |
+| model | 10.0 | 12.8 | 11.1 |
+| model, rerun by the filter fault | 11.1 |  |  |
+| divider | 5.4 | 5.0 | 6.4 |
+| temperature |  | 2.6 | 3.0 |
+| bias | 3.2 | 2.9 | 3.0 |
+| supply | 2.6 | 2.1 | 2.9 |
+| ring | 2.2 | 2.2 | 2.4 |
+| prescaler (its own configuration) | 2.4 | 1.5 | 3.1 |
+| pump, filter, standby and vtoi together | 0.8 | 0.6 | 0.6 |
 
-The lock bench's and the command benches' figures are those they print; the deck benches' are the wall time of their run folders, each a single ngspice process on its own core. CPU minutes on this machine vary by about a quarter with what runs beside a bench: the lock bench's settling run, unchanged since, took 9.7 to 10.0 CPU minutes in the CI run of commit 49c50d3 and 12.3 to 12.7 here. One at a time beside other work, the trimmed benches measured: ring 1.8, bias 2.3 to 2.5, supply 1.7 to 2.4, temperature 3.8 to 4.7 and divider 5.8 to 6.6 CPU minutes a corner. The lock bench (12 aimed at), the model bench (6 aimed at) and the divider (4 aimed at) are over their budgets.
+The lock bench's and the command benches' figures are those they print; the deck benches' are the wall time of their run folders, each a single ngspice process on its own core. The build, the unit and RTL tests and the logic fault took the remaining 4.4 CPU minutes. CPU minutes on this machine vary by about a quarter with what runs beside a bench: in this run the lock bench's ten-cycle run took 5.3 to 5.9 CPU minutes and its model measurements 4.9 to 5.0, where the same runs took 3.5 to 4.0 and 3.4 to 4.1 with fewer jobs beside them. Against the budgets of the plan, the lock bench (12 aimed at), the model bench (6), the divider (4, doc/failures/divider-bench-iteration-floor.md) and the bias bench at typ (3) are over. The trims of this run: the settling run steps at 4 us and ends at 9 us, the model bench's tuning runs read from 14 to 32 ns from a source-stepped operating point and its second bias settling starts from the first's end state, the temperature bench's chain runs are as short and start from the operating point of the run before, the divider and prescaler decks stop after the last edge a check reads, and the filter fault reruns one corner.
 
 Other tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (the MASH runs inside ngspice through d_cosim), Verilator 5 (the logic inside the loop model), Yosys for a synthesis check of the logic, g++ 12, gnuplot for the plots, and the IHP SG13G2 PDK under PDK_ROOT. tools/setup.sh installs what is missing from Debian's packages.
 
