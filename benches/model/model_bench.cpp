@@ -46,8 +46,8 @@ constexpr int tune_points = 5;
 constexpr double tune_time = 32e-9;
 constexpr double tune_settle = 14e-9;
 constexpr double tune_first_step = 20e-12;
-// The vtoi's filtered bias line holds a slow tail, but from 14 ns every band's frequency lies within
-// 0.1% of its value from 20 to 38 ns; the check catches a chain that has not started.
+// The vtoi's filtered bias line holds a slow tail, but from 14 ns every band's frequency at typ lies
+// within 0.1% of its value from 20 to 38 ns; the check catches a chain that has not started.
 constexpr double tune_settle_tolerance = 5e-3;
 
 // pump run
