@@ -124,7 +124,7 @@ Locked means that the settling run has no slip, every phase error within 2.5 VCO
 
 Every corner locks by both runs. The settling run starts the bias and pump from their running state (doc/failures/settle-bias-start.md), and the ten-cycle run is judged against the pump's current measured in that state (doc/failures/ten-cycle-pump-current.md). The ten-cycle share at slow is high because the pump's charge jumps within 62.5 ps after zero lag, where the loop sits.
 
-For the model comparison the bench runs the model bench's measurements in lock mode: the searched band's tuning curve alone, the phase detector and the pump at the lock's vctrl and rail, the bias started from the bench's own bias start, and the pump swept against the divider's lag at the lock's code from -3 to 3 ns, down to 62.5 ps apart near zero, where the charge jumps (doc/model_bench.md, doc/failures/model-pump-kink.md). The model then runs the same FRAC step from the same preset. model_agreement compares each record's 16-cycle means with its own final value, as before. Beside it the bench fits one loop to each record by `measure::fit_loop` (a third-order type-II loop in unity-gain frequency and phase margin, with the modulator's pattern taken out, the static offset its final value) and prints the model's differences from the run as the project rows model_bandwidth_agreement, model_phase_margin_agreement and model_offset_agreement. A model with C2 doubled fails the phase-margin row at slow (doc/results/model-fit.md). The settling and ten-cycle runs keep ngspice's default reltol, which a scratch rerun at slow with reltol 1e-4 showed moves their offset by 10 ps (pending as lock_tolerance). doc/plots/agreement.png shows the model against the settling run at slow.
+For the model comparison the bench runs the model bench's measurements in lock mode: the searched band's tuning curve alone, the phase detector and the pump at the lock's vctrl and rail, the bias started from the bench's own bias start, and the pump swept against the divider's lag at the lock's code from -3 to 3 ns, down to 62.5 ps apart near zero, where the charge jumps (doc/model_bench.md, doc/failures/model-pump-kink.md). The model then runs the same FRAC step from the same preset. model_agreement compares each record's 16-cycle means with its own final value, as before. Beside it the bench fits one loop to each record by `measure::fit_loop` (a third-order type-II loop in unity-gain frequency and phase margin, with the modulator's pattern taken out, the static offset its final value) and prints the model's differences from the run as the project rows model_bandwidth_agreement, model_phase_margin_agreement and model_offset_agreement. A model with C2 doubled fails the phase-margin row at slow (doc/results/model-fit.md). The settling and ten-cycle runs keep ngspice's default reltol, which a scratch rerun at slow with reltol 1e-4 showed moves their offset by 10 ps (pending as lock_tolerance). doc/plots/agreement.png shows the model against the settling run at slow, drawn from the CI run of commit 7eff23f.
 
 The whole transistor run stays as `make lock-full CORNER=...`. At commit 4448d78 it locked at typ, slow and fast in 140, 131 and 146 CPU minutes of whole deck, and with the pump sweep of commit c8de8b7 the model agreed with it within 3.8, 16.2 and 6.2% at typ, slow and fast (doc/results/lock-full.md).
 
