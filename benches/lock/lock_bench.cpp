@@ -45,7 +45,7 @@ constexpr int frac = 40960;
 constexpr int frac_step = 49152;
 constexpr int reset_ratio = 24;
 // the 64 judged cycles before the step start 2.4 us after the run's start, where the 16-cycle means
-// of the phase error have settled to within 4 ps at slow
+// of the phase error have settled to within 5 ps at slow
 constexpr double step_time = 4e-6;
 constexpr double run_time = 9e-6;
 constexpr double phase_offset = 2e-9;
