@@ -79,8 +79,7 @@ std::string nodeset(const std::string& log)
     }
     if (nodes.empty())
         return "";
-    std::string card = bench::initial_conditions(nodes);
-    return "* the operating point of the run before\n.nodeset" + card.substr(3);
+    return "* the operating point of the run before\n" + bench::initial_conditions(nodes, ".nodeset");
 }
 
 // the ring chain at one temperature, run in its own folder, with the points run kept by band

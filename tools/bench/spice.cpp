@@ -139,10 +139,10 @@ std::vector<std::pair<std::string, double>> final_nodes(const std::string& path,
     return nodes;
 }
 
-std::string initial_conditions(const std::vector<std::pair<std::string, double>>& nodes)
+std::string initial_conditions(const std::vector<std::pair<std::string, double>>& nodes, const std::string& card)
 {
     std::ostringstream text;
-    text << std::setprecision(9) << ".ic";
+    text << std::setprecision(9) << card;
     int column = 0;
     for (const auto& [node, value] : nodes) {
         if (column == 4) {

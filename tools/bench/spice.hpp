@@ -38,8 +38,8 @@ double run_ngspice(const Setting& setting, const std::string& name);
 // prefixes (or equal it); devices' internal nodes, named with #, are left out
 std::vector<std::pair<std::string, double>> final_nodes(const std::string& path, const std::vector<std::string>& prefixes);
 
-// those voltages as one .ic card
-std::string initial_conditions(const std::vector<std::pair<std::string, double>>& nodes);
+// those voltages as one .ic card, or as another card of the same form such as .nodeset
+std::string initial_conditions(const std::vector<std::pair<std::string, double>>& nodes, const std::string& card = ".ic");
 
 // header, netlist, the top subcircuit where asked, and the kit cells
 std::string includes(const Setting& setting, bool top);
