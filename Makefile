@@ -148,7 +148,8 @@ unit: $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_temperature $(BIN)/test_
 	$(BIN)/test_noise
 	$(BIN)/test_jitter
 	$(BIN)/test_model_bench
-	tests/prescaler_check.sh
+	tests/deck_check.sh benches/prescaler.sp 1 fmax_ghz tests/cases/prescaler_check
+	tests/deck_check.sh benches/filter.sp 2 zero_error_pct tests/cases/filter_zero
 
 rtl-test:
 	mkdir -p build/rtl

@@ -1,4 +1,4 @@
-filter bench: force to vmid from either rail
+filter bench: force to vmid from either rail, and the loop zero
 
 * supply, the filters on their own source so that their current is read alone
 vdd vdd 0 {vdd}
@@ -37,6 +37,12 @@ cw_low low vss 40f
 cw_low_icpref low_icpref vss 40f
 cw_low_ibias low_ibias vss 10f
 cw_low_ictl low_ictl vss 5f
+
+* filter with the force off, driven at vctrl for its admittance
+xzero vdd vss zero vss filter
+vzero zero_src 0 dc {vdd/2} ac 1
+rzero zero_src zero 1m
+cw_zero zero vss 40f
 
 .ic v(high)={vdd} v(xhigh.c1)={vdd} v(low)=0 v(xlow.c1)=0
 
@@ -84,6 +90,35 @@ echo force_tau_us = $&force_tau_us
 echo force_current_ua = $&force_current_ua
 echo idle_current_na = $&idle_current_na
 echo vmid_v = $&vmid_high
+.endc
+
+* loop zero
+.control
+* R and C1 from the conductance at two frequencies either side of the zero, where
+* 1/G = R + 1/(w^2 R C1^2) holds whatever C2 and the wire loads are
+ac lin 30 100k 3meg
+let top = length(frequency) - 1
+let w_low = 2*pi*real(frequency[0])
+let w_high = 2*pi*real(frequency[top])
+let g_low = -real(i(vzero)[0])
+let g_high = -real(i(vzero)[top])
+let k = (1/g_low - 1/g_high)/(1/w_low^2 - 1/w_high^2)
+let r = 1/g_high - k/w_high^2
+let c1 = 1/sqrt(k*r)
+let zero_mhz = 1e-6/(2*pi*r*c1)
+let zero_r_kohm = 1e-3*r
+let zero_c1_pf = 1e12*c1
+* the design zero: 9.4 kohm and 56 pF
+let zero_error_pct = 100*abs(zero_mhz/(1e-6/(2*pi*9.4e3*56e-12)) - 1)
+echo zero_r_kohm = $&zero_r_kohm
+echo zero_c1_pf = $&zero_c1_pf
+echo zero_mhz = $&zero_mhz
+* the fit is posed only for a zero between the two frequencies
+if zero_mhz > 0.1
+  if zero_mhz < 3
+    echo zero_error_pct = $&zero_error_pct
+  end
+end
 .endc
 
 .end

@@ -80,6 +80,10 @@ constexpr double clock_delay = 300e-12;
 const std::vector<double> hold_times{5e-9, 5.37e-9};
 constexpr double edge_spread_limit = 2e-12;
 constexpr double comb_wide_time = 1.5e-6;
+constexpr double comb_core = 50e-12;
+constexpr double comb_flank = 400e-12;
+constexpr double comb_core_before = 0.8e-9;
+constexpr double comb_core_after = 1.3e-9;
 
 // bias start: the reference runs 360 periods, and the run ends 2 ns after a falling edge, with
 // its state sampled every 18 periods
@@ -693,25 +697,40 @@ struct Settle {
 };
 
 // Breakpoints about each reference edge: every 50 ps where divider edges and pump pulses fall in
-// lock, every 200 ps on the flanks, and over a wider window while the initial error is pulled in.
+// lock, every 400 ps on the flanks, and over a wider window while the initial error is pulled in.
 // The late flank runs past the end of the hold after the latest divider edge of the window, because
 // an end of the hold reached by a long time step has stopped ngspice with a time step too small.
+// ngspice restarts at a tenth of the gap after each corner and at most doubles its step, so no
+// step between two flank corners exceeds 0.4 of their spacing, 160 ps.
 std::string comb(double first, double until, double hold_time)
 {
     std::ostringstream text;
     text << "vcomb comb 0 pwl(0 0";
     int level = 0;
+    auto corner = [&](double t) {
+        if (t > 0 && t < until) {
+            level = 1 - level;
+            text << " " << sci(t) << " " << level;
+        }
+    };
     for (double reference = first; reference < until; reference += tref) {
         bool wide = reference < first + comb_wide_time;
         double latest = wide ? 3.0e-9 : 1.3e-9, hold_end = latest + clock_delay + hold_time + 0.1e-9;
-        double t = reference - (wide ? 3.4e-9 : 1.4e-9), stop = reference + std::max(wide ? 3.0e-9 : 2.1e-9, hold_end);
-        while (t < stop) {
-            if (t > 0 && t < until) {
-                level = 1 - level;
-                text << " " << sci(t) << " " << level;
-            }
-            bool core = t >= reference - 0.8e-9 - 1e-13 && t < reference + 1.3e-9 - 1e-13;
-            t += core ? 50e-12 : 200e-12;
+        double before = wide ? 3.4e-9 : 1.4e-9, stop = reference + std::max(wide ? 3.0e-9 : 2.1e-9, hold_end);
+        double core_start = reference - comb_core_before, core_end = reference + comb_core_after;
+
+        // early flank on a grid that meets the core's start
+        int early = int(std::ceil((before - comb_core_before) / comb_flank - 1e-6));
+        for (int k = early; k > 0; --k)
+            corner(core_start - k * comb_flank);
+        for (double t = core_start; t < core_end - 1e-13; t += comb_core)
+            corner(t);
+
+        // late flank up to the first corner at or past the hold's end
+        for (double t = core_end;; t += comb_flank) {
+            corner(t);
+            if (t >= stop)
+                break;
         }
     }
     text << ")\nrcomb comb 0 1meg\n";
