@@ -5,8 +5,7 @@ CORNER ?= typ
 BENCH ?= ring
 
 BIN := build/bin
-MEASURE := tools/measure/measure.cpp tools/measure/measure.hpp
-SPICE := tools/bench/spice.cpp tools/bench/spice.hpp
+OBJ := build/obj
 
 .PHONY: all setup tools tables cosim model model-eval pump-table logic-bench logic-case logic-lint unit rtl-test signoff test lock lock-full sim model-params plots plots-setup clean mash-sequence phase-noise-plot
 
@@ -15,43 +14,65 @@ all: tools cosim
 setup:
 	tools/setup.sh
 
-# programs
-tools: $(BIN)/sweep $(BIN)/lock_bench $(BIN)/temperature_bench $(BIN)/test_measure $(BIN)/test_sweep $(BIN)/test_temperature $(BIN)/test_model $(BIN)/logic_bench $(BIN)/test_logic_bench $(BIN)/test_noise $(BIN)/test_jitter $(BIN)/model_bench $(BIN)/test_model_bench
+# programs, each source compiled once
+PROGRAMS := sweep lock_bench temperature_bench logic_bench model_bench pump_table model_evaluate
+TESTS := test_measure test_sweep test_temperature test_model test_logic_bench test_noise test_jitter test_model_bench
+tools: $(addprefix $(BIN)/,$(filter-out pump_table model_evaluate,$(PROGRAMS)) $(TESTS))
 
-$(BIN)/sweep: tools/sweep/sweep.cpp tools/sweep/sweep.hpp | $(BIN)
-	$(CXX) $(CXXFLAGS) -o $@ tools/sweep/sweep.cpp
-
-$(BIN)/test_sweep: tests/test_sweep.cpp tools/sweep/sweep.hpp | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/sweep -o $@ tests/test_sweep.cpp
-
-
-HOLD := benches/temperature/hold.cpp benches/temperature/hold.hpp
-
-$(BIN)/temperature_bench: benches/temperature/temperature_bench.cpp $(HOLD) $(MEASURE) $(SPICE) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/measure -Itools/bench -o $@ benches/temperature/temperature_bench.cpp benches/temperature/hold.cpp tools/measure/measure.cpp tools/bench/spice.cpp
-
-$(BIN)/test_temperature: tests/test_temperature.cpp tests/check.hpp $(HOLD) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Ibenches/temperature -o $@ tests/test_temperature.cpp benches/temperature/hold.cpp
-
-$(BIN)/test_measure: tests/test_measure.cpp tests/check.hpp $(MEASURE) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/measure -o $@ tests/test_measure.cpp tools/measure/measure.cpp
-
-$(BIN):
-	mkdir -p $@
-
-# loop model around the Verilated logic
-MODEL_HEADER := tools/model/model.hpp tools/measure/measure.hpp
-MODEL_CORE := tools/model/parameters.cpp tools/model/blocks.cpp tools/model/loop.cpp tools/model/sampled.cpp tools/model/pump_table.cpp
-MODEL_MASH := tools/model/modulator.cpp tools/model/step.cpp tools/measure/measure.cpp
-MODEL_LOGIC := tools/model/logic.cpp tools/model/simulator.cpp tools/model/analysis.cpp
-LOGIC_RTL := rtl/poptile_logic.sv rtl/div_domain.sv rtl/lock_detect.sv rtl/pump_table.sv rtl/reset_sync.sv rtl/sync_bit.sv rtl/mash.sv
 VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
 VERILATED := build/verilator
 VERILATOR_FLAGS := --cc --build -j 1 -O3 -Wno-fatal -MAKEFLAGS CXX=$(CXX) -CFLAGS "-std=c++17 -O2"
-MODEL_INCLUDES = -Itools/model -Itools/measure -isystem $(VERILATED)/logic -isystem $(VERILATED)/mash -isystem $(VERILATOR_ROOT_DIR)/include
 MASH_LIBS := $(VERILATED)/mash/libVmash.a $(VERILATED)/mash/libverilated.a
 MODEL_LIBS := $(VERILATED)/logic/libVpoptile_logic.a $(MASH_LIBS)
+LOGIC_RTL := rtl/poptile_logic.sv rtl/div_domain.sv rtl/lock_detect.sv rtl/pump_table.sv rtl/reset_sync.sv rtl/sync_bit.sv rtl/mash.sv
 
+INCLUDES = -Itools/model -Itools/measure -Itools/bench -Itools/sweep -Ibenches/model -Ibenches/logic -Ibenches/temperature \
+           -isystem $(VERILATED)/logic -isystem $(VERILATED)/mash -isystem $(VERILATOR_ROOT_DIR)/include
+
+# Sources that include the Verilated headers see them as system headers, which -MMD leaves out of
+# the dependencies, so every object follows the Verilated libraries.
+$(OBJ)/%.o: %.cpp $(MODEL_LIBS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(INCLUDES) -MMD -MP -c -o $@ $<
+
+-include $(shell find $(OBJ) -name '*.d' 2>/dev/null)
+
+objects = $(patsubst %.cpp,$(OBJ)/%.o,$(1))
+
+MEASURE := tools/measure/measure.cpp
+SPICE := tools/bench/spice.cpp
+HOLD := benches/temperature/hold.cpp
+MODEL_CORE := tools/model/parameters.cpp tools/model/blocks.cpp tools/model/loop.cpp tools/model/sampled.cpp tools/model/pump_table.cpp
+MODEL_MASH := tools/model/modulator.cpp tools/model/step.cpp $(MEASURE)
+MODEL_LOGIC := tools/model/logic.cpp tools/model/simulator.cpp tools/model/analysis.cpp
+NOISE := benches/model/noise.cpp
+JITTER := tools/model/jitter.cpp tools/model/jitter_loop.cpp
+MODEL_BENCH := benches/model/readings.cpp
+LOGIC_CHECKS := benches/logic/checks.cpp
+
+SOURCES_sweep := tools/sweep/sweep.cpp
+SOURCES_test_sweep := tests/test_sweep.cpp
+SOURCES_temperature_bench := benches/temperature/temperature_bench.cpp $(HOLD) $(MEASURE) $(SPICE)
+SOURCES_test_temperature := tests/test_temperature.cpp $(HOLD)
+SOURCES_test_measure := tests/test_measure.cpp $(MEASURE)
+SOURCES_lock_bench := benches/lock/lock_bench.cpp $(SPICE) $(MODEL_CORE) $(MODEL_MASH)
+SOURCES_pump_table := tools/model/pump_table_main.cpp $(MODEL_CORE)
+SOURCES_test_model := tests/test_model.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC)
+SOURCES_model_evaluate := tools/model/evaluate_main.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC)
+SOURCES_test_noise := tests/test_noise.cpp $(NOISE) $(MEASURE) $(SPICE)
+SOURCES_test_jitter := tests/test_jitter.cpp $(JITTER) $(MODEL_CORE) $(MODEL_MASH)
+SOURCES_model_bench := benches/model/model_bench.cpp $(MODEL_BENCH) $(NOISE) $(JITTER) $(SPICE) $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC)
+SOURCES_test_model_bench := tests/test_model_bench.cpp $(MODEL_BENCH) $(MEASURE)
+SOURCES_logic_bench := benches/logic/logic_bench.cpp $(LOGIC_CHECKS) $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC)
+SOURCES_test_logic_bench := tests/test_logic_bench.cpp $(LOGIC_CHECKS)
+
+# every program is linked against the Verilated libraries, from which the linker takes only what is used
+.SECONDEXPANSION:
+$(addprefix $(BIN)/,$(PROGRAMS) $(TESTS)): $(BIN)/%: $$(call objects,$$(SOURCES_%)) $(MODEL_LIBS)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $(call objects,$(SOURCES_$*)) $(MODEL_LIBS) -pthread -latomic
+
+# loop model around the Verilated logic
 model: $(BIN)/test_model $(BIN)/pump_table $(BIN)/model_evaluate
 
 $(VERILATED)/logic/libVpoptile_logic.a: $(LOGIC_RTL) rtl/pump_table.svh
@@ -62,55 +83,12 @@ $(VERILATED)/mash/libVmash.a $(VERILATED)/mash/libverilated.a &: rtl/mash.sv
 	rm -rf $(VERILATED)/mash && mkdir -p $(VERILATED)/mash
 	verilator $(VERILATOR_FLAGS) --Mdir $(VERILATED)/mash --prefix Vmash --top-module mash rtl/mash.sv
 
-# the lock bench runs the model on the settling run's frequency step
-$(BIN)/lock_bench: benches/lock/lock_bench.cpp $(MEASURE) $(SPICE) $(MODEL_CORE) $(MODEL_MASH) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
-	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Itools/measure -Itools/bench -o $@ benches/lock/lock_bench.cpp \
-	    tools/bench/spice.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LIBS) -pthread -latomic
-
-$(BIN)/pump_table: tools/model/pump_table_main.cpp $(MODEL_CORE) $(MODEL_HEADER) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/model -Itools/measure -o $@ tools/model/pump_table_main.cpp $(MODEL_CORE)
-
-$(BIN)/test_model: tests/test_model.cpp tests/check.hpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
-	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -o $@ tests/test_model.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
-
-$(BIN)/model_evaluate: tools/model/evaluate_main.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
-	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -o $@ tools/model/evaluate_main.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
-
-# noise measurement and jitter integration
-NOISE := benches/model/noise.cpp benches/model/noise.hpp
-JITTER := tools/model/jitter.cpp tools/model/jitter_loop.cpp tools/model/jitter.hpp
-
-$(BIN)/test_noise: tests/test_noise.cpp tests/check.hpp $(NOISE) $(MEASURE) $(SPICE) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/measure -Itools/bench -Ibenches/model -o $@ tests/test_noise.cpp benches/model/noise.cpp tools/measure/measure.cpp tools/bench/spice.cpp
-
-$(BIN)/test_jitter: tests/test_jitter.cpp tests/check.hpp $(JITTER) $(MODEL_CORE) $(MODEL_MASH) $(MODEL_HEADER) $(MASH_LIBS) | $(BIN)
-	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -o $@ tests/test_jitter.cpp tools/model/jitter.cpp tools/model/jitter_loop.cpp $(MODEL_CORE) $(MODEL_MASH) $(MASH_LIBS) -pthread -latomic
-
-# model bench: block measurements at the corner, noise, and the loop model
-MODEL_BENCH := benches/model/readings.cpp benches/model/readings.hpp
-
-$(BIN)/model_bench: benches/model/model_bench.cpp $(MODEL_BENCH) $(NOISE) $(JITTER) $(MEASURE) $(SPICE) $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
-	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Itools/measure -Itools/bench -Ibenches/model -o $@ benches/model/model_bench.cpp benches/model/readings.cpp \
-	    benches/model/noise.cpp tools/model/jitter.cpp tools/model/jitter_loop.cpp tools/bench/spice.cpp \
-	    $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
-
-$(BIN)/test_model_bench: tests/test_model_bench.cpp tests/check.hpp $(MODEL_BENCH) $(MEASURE) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/measure -Ibenches/model -o $@ tests/test_model_bench.cpp benches/model/readings.cpp tools/measure/measure.cpp
-
 # logic bench around the loop model
 logic-bench: $(BIN)/logic_bench
 
 # one case of the logic bench as a test, on the committed parameter files
 logic-case: $(BIN)/logic_bench
 	$(BIN)/logic_bench tests/cases/model_typ.params tests/cases/model_slow.params $(CASE)
-
-LOGIC_CHECKS := benches/logic/checks.cpp benches/logic/checks.hpp
-
-$(BIN)/logic_bench: benches/logic/logic_bench.cpp $(LOGIC_CHECKS) $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_HEADER) $(MODEL_LIBS) | $(BIN)
-	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Ibenches/logic -o $@ benches/logic/logic_bench.cpp benches/logic/checks.cpp $(MODEL_CORE) $(MODEL_MASH) $(MODEL_LOGIC) $(MODEL_LIBS) -pthread -latomic
-
-$(BIN)/test_logic_bench: tests/test_logic_bench.cpp $(LOGIC_CHECKS) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Ibenches/logic -o $@ tests/test_logic_bench.cpp benches/logic/checks.cpp
 
 # the model's analyses on the committed parameter files, while designing
 model-eval: $(BIN)/model_evaluate

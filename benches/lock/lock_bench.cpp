@@ -80,10 +80,13 @@ constexpr double clock_delay = 300e-12;
 const std::vector<double> hold_times{5e-9, 5.37e-9};
 constexpr double edge_spread_limit = 2e-12;
 constexpr double comb_wide_time = 1.5e-6;
-constexpr double comb_core = 50e-12;
-constexpr double comb_flank = 400e-12;
+constexpr double comb_core = 70e-12;
+constexpr double comb_flank = 200e-12;
+constexpr double comb_hold = 400e-12;
 constexpr double comb_core_before = 0.8e-9;
 constexpr double comb_core_after = 1.3e-9;
+// the latest divider edge in lock, in the step's response
+constexpr double comb_latest = 1.7e-9;
 
 // bias start: the reference runs 360 periods, and the run ends 2 ns after a falling edge, with
 // its state sampled every 18 periods
@@ -589,7 +592,8 @@ void write_whole_deck(const Setting& setting, const Search& search, const WholeD
          << code("icp", search.icp_code, 7) << "\n"
          << modulator(run.step, run.release) << "\n"
          << "* xspice devices otherwise cut the truncation tolerance to 1 and add time points\n"
-         << ".options method=trap xtrtol=7\n"
+         << "* KLU takes 7 to 12% off the whole deck's run and moves none of its edges by a femtosecond\n"
+         << ".options method=trap xtrtol=7 klu\n"
          << "* The ring starts from its tap held low. The prescaler output is held high in the operating point,\n"
          << "* because the counters' TSPC flops leave their outputs floating while their clock is low and at\n"
          << "* the fast corner the deck then has no operating point. The probe and the ten-cycle run start alike.\n"
@@ -696,40 +700,49 @@ struct Settle {
     double cpu;
 };
 
-// Breakpoints about each reference edge: every 50 ps where divider edges and pump pulses fall in
-// lock, every 400 ps on the flanks, and over a wider window while the initial error is pulled in.
-// The late flank runs past the end of the hold after the latest divider edge of the window, because
-// an end of the hold reached by a long time step has stopped ngspice with a time step too small.
-// ngspice restarts at a tenth of the gap after each corner and at most doubles its step, so no
-// step between two flank corners exceeds 0.4 of their spacing, 160 ps.
+// Breakpoints about each reference edge: in lock every 70 ps where divider edges and pump pulses
+// fall, every 200 ps on the flanks where late divider edges, the hold's start and the count's change
+// fall, and every 400 ps where the hold ends. While the initial error is pulled in, which no figure
+// reads, the window is wider and has corners every 200 ps up to the hold's ends. The divider's hold ends 5.3 ns
+// after its edge, and an end of the hold reached by a long time step has stopped ngspice with a time
+// step too small. ngspice restarts at a tenth of the gap after each corner and at most doubles its
+// step, so no step between two corners 400 ps apart exceeds 160 ps.
 std::string comb(double first, double until, double hold_time)
 {
     std::ostringstream text;
     text << "vcomb comb 0 pwl(0 0";
     int level = 0;
+    double last = 0;
     auto corner = [&](double t) {
-        if (t > 0 && t < until) {
+        if (t > last + 1e-13 && t < until) {
             level = 1 - level;
             text << " " << sci(t) << " " << level;
+            last = t;
         }
     };
     for (double reference = first; reference < until; reference += tref) {
         bool wide = reference < first + comb_wide_time;
-        double latest = wide ? 3.0e-9 : 1.3e-9, hold_end = latest + clock_delay + hold_time + 0.1e-9;
-        double before = wide ? 3.4e-9 : 1.4e-9, stop = reference + std::max(wide ? 3.0e-9 : 2.1e-9, hold_end);
+        double earliest = wide ? -3.4e-9 : -comb_core_before, latest = wide ? 3.0e-9 : comb_latest, reach = wide ? 3.4e-9 : 1.4e-9;
         double core_start = reference - comb_core_before, core_end = reference + comb_core_after;
+        double flank_end = reference + latest + clock_delay + 0.5e-9;
+        double hold_start = reference + earliest + clock_delay + hold_time - 0.4e-9;
+        double hold_end = reference + latest + clock_delay + hold_time + 0.1e-9;
 
         // early flank on a grid that meets the core's start
-        int early = int(std::ceil((before - comb_core_before) / comb_flank - 1e-6));
+        double early_step = wide ? comb_flank : comb_hold;
+        int early = int(std::ceil((reach - comb_core_before) / early_step - 1e-6));
         for (int k = early; k > 0; --k)
-            corner(core_start - k * comb_flank);
-        for (double t = core_start; t < core_end - 1e-13; t += comb_core)
+            corner(core_start - k * early_step);
+        double t = core_start;
+        for (; t < core_end - 1e-13; t += wide ? comb_flank : comb_core)
             corner(t);
 
-        // late flank up to the first corner at or past the hold's end
-        for (double t = core_end;; t += comb_flank) {
+        // late flank, then the ends of the hold up to the first corner past the latest
+        for (; t < flank_end - 1e-13; t += comb_flank)
             corner(t);
-            if (t >= stop)
+        for (t = std::max(t, hold_start);; t += comb_hold) {
+            corner(t);
+            if (t >= hold_end)
                 break;
         }
     }
