@@ -3,7 +3,7 @@ Design review
 
 The plan was broken on paper before any circuit was drawn. Each finding below is a concrete failing case worked through the plan at its worst corner, with the fix that the architecture now carries and the test or run that covers it. A finding whose test belongs to a part not built yet stands in signoff/pending until that part lands. No limit was eased for any finding.
 
-A second reading of the plan added R14 to R17. Each of those was first run as the shortest simulation that shows it, where the part exists, and its outcome is given in the last column. R18 to R27 come from a review of the first transistor loop, and R28 to R30 were found in the runs of the model bench and the noise measurement and were not given to a reviewer. R31 to R45 come from a review of the logic, the model and the two-run lock; R36 to R38 and R41 are covered here, and the rest are taken with the logic, the analog second cut and the spur bench. The figures named in the last column are those of the whole sign-off run recorded in the README unless another run is named.
+A second reading of the plan added R14 to R17. Each of those was first run as the shortest simulation that shows it, where the part exists, and its outcome is given in the last column. R18 to R27 come from a review of the first transistor loop, and R28 to R30 were found in the runs of the model bench and the noise measurement and were not given to a reviewer. R31 to R45 come from a review of the logic, the model and the two-run lock; R36 to R38 and R41 are covered here, and the rest are taken with the logic, the analog second cut and the spur bench. R46 to R58 come from a review of the agreement fit, the pump and the ring feed; of them only the filter fault's half of R52 is covered here. The figures named in the last column are those of the whole sign-off run recorded in the README unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +168,7 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - serious
      - model_agreement passed a model with C2 doubled (about 10 deg less phase margin), a pump 20% strong and a 20% UP/DN imbalance, because it compares each record with its own final value.
      - The lock bench fits a third-order type-II loop in unity-gain frequency and phase margin to the settling run's and the model's per-cycle response to the FRAC step, with the modulator's pattern taken out, and compares the static offsets. The model's pump takes its charge from a sweep at the lock's band, code and vctrl with the bias settled, lags from -3 to 3 ns and 62.5 ps apart near zero, where the charge jumps (doc/results/model-fit.md, doc/failures/model-pump-kink.md).
-     - Project rows model_bandwidth_agreement, model_phase_margin_agreement and model_offset_agreement on the lock bench at every corner. In the CI run of commit 7eff23f they read 0.90, 0.61 and 3.91%, 0.08, 0.15 and 1.26 deg, 11.4, 16.8 and 13.6 ps at typ, slow and fast. The C2-doubled patch (tests/faults/model_c2_double.patch) read 10.22 deg at slow on an earlier record and failed its row.
+     - Project rows model_bandwidth_agreement, model_phase_margin_agreement and model_offset_agreement on the lock bench at every corner. In the CI run of commit 988cc84 they read 1.59, 3.30 and 4.62%, 0.30, 0.90 and 1.37 deg, 7.9, 12.0 and 15.8 ps at typ, slow and fast. The C2-doubled patch (tests/faults/model_c2_double.patch) read 8.13 deg at slow on the slow record of that run, measured again, and failed its row.
    * - R37
      - moderate
      - The committed slow file's noise point was not the logic's, and the jitter loop left out the pump's rail scaling.
@@ -182,5 +182,10 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
    * - R41
      - serious
      - CI took 294 CPU minutes on an idle machine and ran signoff with 8 jobs whatever the machine.
-     - signoff's job count comes from nproc and `.ci/run` prints its CPU minutes. The ring, bias, supply, temperature, divider and prescaler benches were trimmed. The lock bench measures only the searched band for its model and steps FRAC at 4 us, the model bench measures noise at slow only, reads short tuning runs and starts its pump sweep from a settled bias, and the filter fault is judged by parameter_drift at typical, so that it reruns one corner.
-     - The CPU minutes printed by `.ci/run`, given in the README with each bench's minutes at each corner: 189.4 in the CI run of commit 7eff23f, still over 180 (pending as ci_time), where the run of commit de8c8ae printed 244.6.
+     - signoff's job count comes from nproc and `.ci/run` prints its CPU minutes. The ring, bias, supply, temperature, divider and prescaler benches were trimmed. The lock bench measures only the searched band for its model and steps FRAC at 4 us, the model bench measures noise at slow only, reads short tuning runs and starts its pump sweep from a settled bias. The filter fault reruns the filter bench (R52), the settling run's breakpoint comb is thinned to a 70 ps core and sparser flanks, the whole deck's runs use KLU, and each source is compiled once (doc/failures/ci-cpu-budget.md).
+     - The CPU minutes printed by `.ci/run`, given in the README with each bench's minutes at each corner: 159.0 in the CI run of commit 988cc84, where the runs of commits ede7ba2, 7eff23f and de8c8ae printed 183.5, 189.4 and 244.6.
+   * - R52
+     - moderate
+     - The circuit fault filter_resistor_half was caught only by parameter_drift, a comparison of the fresh typical file with the committed one, and its rerun of the model bench cost 11 CPU minutes.
+     - The filter bench fits R and C1 to the filter's admittance with the force off and prints the loop zero against the design's 0.30 MHz as the project row filter_zero (at most 30%; the passive corners alone move it by up to 25%). The fault names that row. The second circuit fault, which must move a row of the model, is not planted yet (pending as fault_circuit).
+     - signoff run: the halved resistor reads 100.3, 62.3 and 149.2% at typ, slow and fast in the CI run of commit 988cc84 and is caught. tests/deck_check.sh runs the zero's measurement on known networks.

@@ -46,7 +46,7 @@ Jitter and phase noise are estimates from simulated sensitivities and device noi
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/poptile.toml` in the CI run of a clean clone of commit 7eff23f with ngspice 45 and the kit's corner models: typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), except where the row says otherwise. Source says whether a figure comes from the schematic (no block is laid out yet) or from the loop model fitted to schematic block runs at the same corner. Rows marked open stand in signoff/pending with their reason.
+Every figure below comes from one whole `signoff run signoff/poptile.toml` in the CI run of a clean clone of commit 988cc84 with ngspice 45 and the kit's corner models: typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives), except where the row says otherwise. Source says whether a figure comes from the schematic (no block is laid out yet) or from the loop model fitted to schematic block runs at the same corner. Rows marked open stand in signoff/pending with their reason.
 
 | Row | Limit | typ | slow | fast | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,15 +68,15 @@ Every figure below comes from one whole `signoff run signoff/poptile.toml` in th
 | power | at most 50 mW, typ | 1.60 |  |  | lock, ten-cycle run | schematic | met |
 | lock_typ | locked at typ | 1 |  |  | lock, both runs | schematic | met |
 | lock_corners | locked at every corner | 1 | 1 | 1 | lock, both runs | schematic | met |
-| model_agreement | at most 20% | 1.5 | 3.8 | 5.9 | lock, settling run and model | schematic and model | met |
+| model_agreement | at most 20% | 2.2 | 5.9 | 5.8 | lock, settling run and model | schematic and model | met |
 | logic_bench | 0 failed checks | 3 |  |  | logic | model | open |
 | logic_cases | at least 8 cases | 17 |  |  | logic | model | met |
 | reset_unknowns | 0 unknown outputs | 0 |  |  | logic | RTL in Icarus | met |
 | loop_gain_product | within 10% of the design product | 1.68 | 31.8 | 2.06 | model | model | open |
 | parameter_drift | at most 1%, typ | 0.000 |  |  | model | schematic | met |
-| model_bandwidth_agreement | at most 10% | 0.90 | 0.61 | 3.91 | lock, settling run and model | schematic and model | met |
-| model_phase_margin_agreement | at most 3 deg | 0.08 | 0.15 | 1.26 | lock, settling run and model | schematic and model | met |
-| model_offset_agreement | at most 30 ps | 11.4 | 16.8 | 13.6 | lock, settling run and model | schematic and model | met |
+| model_bandwidth_agreement | at most 10% | 1.59 | 3.30 | 4.62 | lock, settling run and model | schematic and model | met |
+| model_phase_margin_agreement | at most 3 deg | 0.30 | 0.90 | 1.37 | lock, settling run and model | schematic and model | met |
+| model_offset_agreement | at most 30 ps | 7.9 | 12.0 | 15.8 | lock, settling run and model | schematic and model | met |
 | vtoi_kv_flatness | Kv within 15% of its mean | 5.45 | 9.34 | 8.57 | vtoi | schematic | met |
 | ring_duty_low | at least 45% | 48.3 | 48.3 | 48.5 | ring | schematic | met |
 | ring_duty_high | at most 55% | 49.6 | 49.8 | 49.5 | ring | schematic | met |
@@ -88,6 +88,7 @@ Every figure below comes from one whole `signoff run signoff/poptile.toml` in th
 | retime_margin | at least 100 ps | 192 | 242 | 139 | divider | schematic | met |
 | bias_supply_rejection | at most 0.05% | 0.037 | 0.036 | 0.045 | bias | schematic | met |
 | force_settle | at most 1 us | 0.510 | 0.634 | 0.409 | filter | schematic | met |
+| filter_zero | loop zero within 30% of the design's 0.30 MHz | 0.50 | 18.6 | 25.1 | filter | schematic | met |
 | temperature_hold | at least 30 mV, slow and fast |  | 76.8 | 123 | temperature | schematic | met |
 | standby_current | at most 820 nA | 46.8 | 667 | 26.1 | standby | schematic | met |
 
@@ -101,7 +102,7 @@ Lock is shown at each corner by the two runs that the specification allows, beca
 
 Before either run the bench runs the bias and the pump alone for 9 us with the reference running, cp_en high, the pump idle at its code and vctrl held at the searched voltage, as the sequencer leaves them when the loop closes (5 us of bias settling and the search). The bias's unit current comes from a switched capacitor charged at the reference rate, so its operating point with the clock at rest is not its running state: at fast icpref starts 21% low and settles within 0.1% after about 6 us. The run checks that icpref moves less than 0.1% over its last 18 reference periods and carries the voltage of every node of the bias and the pump into the settling, ten-cycle and whole runs as initial conditions. It ends with UP held on for 0.45 us and then DN, and the mean of the two currents into the held vctrl is the Icp against which the ten-cycle run's charge is judged.
 
-The settling run has the bias, PFD, pump and filter on transistors, a behavioural oscillator (the tuning curve of the searched band, from short runs of the transistor chain of bias, vtoi, ring and buffer at that corner) and a phase-domain divider (the divider delay measured in a probe run of the whole deck), with the MASH in d_cosim. The ring's phase is integrated as its deviation from the nominal phase, so the divider edges are placed to a fraction of a picosecond, and a comb of breakpoints around each reference edge makes the time step resolve them. The run starts from the searched band, the table's pump code, the C1 and vctrl voltage of 985 MHz and a 2 ns phase error, steps FRAC from 0.625 to 0.75 at 4 us and ends at 9 us. The 64 cycles judged before the step start at 2.4 us, where the 16-cycle means at slow have settled to within 5 ps.
+The settling run has the bias, PFD, pump and filter on transistors, a behavioural oscillator (the tuning curve of the searched band, from short runs of the transistor chain of bias, vtoi, ring and buffer at that corner) and a phase-domain divider (the divider delay measured in a probe run of the whole deck), with the MASH in d_cosim. The ring's phase is integrated as its deviation from the nominal phase, so the divider edges are placed to a fraction of a picosecond, and a comb of breakpoints around each reference edge makes the time step resolve them (corners every 70 ps where divider edges and pump pulses fall in lock, thinner on the flanks and while the initial error is pulled in, doc/failures/ci-cpu-budget.md). The run starts from the searched band, the table's pump code, the C1 and vctrl voltage of 985 MHz and a 2 ns phase error, steps FRAC from 0.625 to 0.75 at 4 us and ends at 9 us. The 64 cycles judged before the step start at 2.4 us, where the four 16-cycle means spanned 1.3, 7.0 and 7.1 ps at typ, slow and fast in the CI run.
 
 The ten-cycle run is the whole transistor deck at 985 MHz started in lock: C1 and vctrl at the voltage where the chain runs at 985 MHz, the modulator released at a boundary of its 16-cycle sequence and the reference placed on the divider edge that the probe run found. After two dropped cycles the reference moves 0.3 ns early for four cycles and 0.3 ns late for four. Every divider period must count the modulator's ratio, and the late-less-early pump charge, with the modulator's own phase error taken out, must have the sign that corrects the error and lie strictly between 0.5 and 1.5 times Icp x 2.4 ns, Icp being the pump's current at its code measured at the end of the bias start. Power is read from this run.
 
@@ -112,19 +113,20 @@ Locked means that the settling run has no slip, every phase error within 2.5 VCO
 | searched band, pump code from the table | 1, 27 | 0, 23 | 3, 36 |
 | vctrl at 985 MHz (V) | 0.492 | 0.437 | 0.665 |
 | pump current at the end of the bias start, UP / DN (uA) | 19.88 / 19.99 | 18.78 / 19.02 | 24.37 / 24.30 |
-| 16-cycle span before the step / at the end (ps) | 0.49 / 0.36 | 4.51 / 0.01 | 0.71 / 0.64 |
-| static phase offset in the settling run (ps) | 257.1 | 150.4 | 293.6 |
-| ten-cycle run: wrong counts, charge share of Icp x 2.4 ns | 0, 1.171 | 0, 1.450 | 0, 1.071 |
+| 16-cycle span before the step / at the end (ps) | 1.26 / 0.98 | 7.03 / 2.93 | 7.09 / 1.11 |
+| static phase offset in the settling run (ps) | 254.3 | 152.8 | 298.4 |
+| spread of the divider edges' delay from the behavioural phase (ps) | 0.82 | 0.44 | 0.82 |
+| ten-cycle run: wrong counts, charge share of Icp x 2.4 ns | 0, 1.169 | 0, 1.453 | 0, 1.072 |
 | locked | 1 | 1 | 1 |
 | power (mW) | 1.599 | 1.351 | 2.004 |
-| model_error_pct | 1.5 | 3.8 | 5.9 |
-| loop fit of the settling run: unity gain (MHz), phase margin (deg), offset (ps) | 0.903, 57.1, 255.1 | 0.966, 62.7, 135.1 | 0.887, 52.0, 283.6 |
+| model_error_pct | 2.2 | 5.9 | 5.8 |
+| loop fit of the settling run: unity gain (MHz), phase margin (deg), offset (ps) | 0.897, 56.9, 251.5 | 1.005, 63.4, 139.8 | 0.881, 51.9, 285.8 |
 | loop fit of the model | 0.912, 57.2, 243.7 | 0.971, 62.6, 151.9 | 0.921, 53.3, 270.0 |
-| CPU minutes: chain, bias start, probe, settling, ten-cycle, model measurements, whole bench | 2.9, 1.9, 1.3, 12.0, 5.3, 5.0, 28.4 | 2.8, 1.8, 1.4, 11.2, 5.9, 4.9, 28.0 | 2.7, 1.8, 1.4, 12.3, 5.7, 4.9, 28.8 |
+| CPU minutes: chain, bias start, probe, settling, ten-cycle, model measurements, whole bench | 2.6, 1.8, 1.1, 8.7, 3.8, 3.9, 21.9 | 2.7, 1.8, 1.1, 8.6, 4.2, 3.6, 22.0 | 2.6, 1.9, 1.0, 8.8, 4.6, 3.9, 22.8 |
 
 Every corner locks by both runs. The settling run starts the bias and pump from their running state (doc/failures/settle-bias-start.md), and the ten-cycle run is judged against the pump's current measured in that state (doc/failures/ten-cycle-pump-current.md). The ten-cycle share at slow is high because the pump's charge jumps within 62.5 ps after zero lag, where the loop sits.
 
-For the model comparison the bench runs the model bench's measurements in lock mode: the searched band's tuning curve alone, the phase detector and the pump at the lock's vctrl and rail, the bias started from the bench's own bias start, and the pump swept against the divider's lag at the lock's code from -3 to 3 ns, down to 62.5 ps apart near zero, where the charge jumps (doc/model_bench.md, doc/failures/model-pump-kink.md). The model then runs the same FRAC step from the same preset. model_agreement compares each record's 16-cycle means with its own final value, as before. Beside it the bench fits one loop to each record by `measure::fit_loop` (a third-order type-II loop in unity-gain frequency and phase margin, with the modulator's pattern taken out, the static offset its final value) and prints the model's differences from the run as the project rows model_bandwidth_agreement, model_phase_margin_agreement and model_offset_agreement. A model with C2 doubled fails the phase-margin row at slow (doc/results/model-fit.md). The settling and ten-cycle runs keep ngspice's default reltol, which a scratch rerun at slow with reltol 1e-4 showed moves their offset by 10 ps (pending as lock_tolerance). doc/plots/agreement.png shows the model against the settling run at slow, drawn from the CI run of commit 7eff23f.
+For the model comparison the bench runs the model bench's measurements in lock mode: the searched band's tuning curve alone, the phase detector and the pump at the lock's vctrl and rail, the bias started from the bench's own bias start, and the pump swept against the divider's lag at the lock's code from -3 to 3 ns, down to 62.5 ps apart near zero, where the charge jumps (doc/model_bench.md, doc/failures/model-pump-kink.md). The model then runs the same FRAC step from the same preset. model_agreement compares each record's 16-cycle means with its own final value, as before. Beside it the bench fits one loop to each record by `measure::fit_loop` (a third-order type-II loop in unity-gain frequency and phase margin, with the modulator's pattern taken out, the static offset its final value) and prints the model's differences from the run as the project rows model_bandwidth_agreement, model_phase_margin_agreement and model_offset_agreement. A model with C2 doubled fails the phase-margin row at slow, 8.13 deg on the slow record of the CI run of commit 988cc84 measured again (doc/results/model-fit.md). The settling and ten-cycle runs keep ngspice's default reltol, which a scratch rerun at slow with reltol 1e-4 showed moves their offset by 10 ps (pending as lock_tolerance). doc/plots/agreement.png shows the model against the settling run at slow, drawn from the CI run of commit 988cc84.
 
 The whole transistor run stays as `make lock-full CORNER=...`. At commit 4448d78 it locked at typ, slow and fast in 140, 131 and 146 CPU minutes of whole deck, and with the pump sweep of commit c8de8b7 the model agreed with it within 3.8, 16.2 and 6.2% at typ, slow and fast (doc/results/lock-full.md).
 
@@ -145,22 +147,21 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make tables` | the gm/ID and inverter-delay tables in tables/, regenerated from ngspice |
 | `make plots`, `make phase-noise-plot` | the plots in doc/plots/ |
 
-`.ci/run` prints its own CPU minutes at the end (user and system time of the script and everything it waited for), and signoff's job count comes from `nproc`. The CI run of commit 7eff23f (a clean clone, an empty HOME, 8 cores, nothing else running) passed in 52 minutes and printed 189.4 CPU minutes, against the 180 that a two-core machine allows (pending as ci_time): 34 minutes of wall time for the spec check, 11 for the faults check and 3 for the prescaler configuration. Both faults were caught: the filter fault (the model bench at typical with the filter resistor halved, params_drift_pct 49.8 against 1) and the logic fault (`make logic-case CASE=reference_stopped` on the patched copy). The filter fault is judged by parameter_drift, a row of the model bench judged at typical alone, so that it reruns the model bench once; the CI runs up to commit de8c8ae judged it by bandwidth_low and reran the bench at every corner. The verdict was SIGNOFF OPEN for both configurations, every miss on the open-item list. The CI run of commit de8c8ae took 60 minutes and 244.6 CPU minutes, and that of commit 49c50d3 80 minutes and about 370.
+`.ci/run` prints its own CPU minutes at the end (user and system time of the script and everything it waited for), and signoff's job count comes from `nproc`. The CI run of commit 988cc84 (a clean clone, an empty HOME, 8 cores, nothing else running) passed in 35 minutes and printed 159.0 CPU minutes, within the 180 that a two-core machine allows: 29 minutes of wall time for the spec check, under a minute for the faults check and 3 for the prescaler configuration. Both faults were caught: the filter fault (the filter bench with the filter resistor halved, filter_zero at 100.3, 62.3 and 149.2% against 30 at typ, slow and fast) and the logic fault (`make logic-case CASE=reference_stopped` on the patched copy). The verdict was SIGNOFF OPEN for both configurations, every miss on the open-item list. The CI run of commit ede7ba2, with the filter fault already on the filter bench but the settling run's first thinned comb, printed 183.5 CPU minutes; those of commits 7eff23f, de8c8ae and 49c50d3 printed 189.4, 244.6 and about 370.
 
 | Bench, CPU minutes a corner in that run | typ | slow | fast |
 |---|---|---|---|
-| lock | 28.4 | 28.0 | 28.8 |
-| model | 10.0 | 12.8 | 11.1 |
-| model, rerun by the filter fault | 11.1 |  |  |
-| divider | 5.4 | 5.0 | 6.4 |
-| temperature |  | 2.6 | 3.0 |
-| bias | 3.2 | 2.9 | 3.0 |
-| supply | 2.6 | 2.1 | 2.9 |
-| ring | 2.2 | 2.2 | 2.4 |
-| prescaler (its own configuration) | 2.4 | 1.5 | 3.1 |
-| pump, filter, standby and vtoi together | 0.8 | 0.6 | 0.6 |
+| lock | 21.9 | 22.0 | 22.8 |
+| model | 9.9 | 12.6 | 11.0 |
+| divider | 5.8 | 5.5 | 5.7 |
+| temperature |  | 2.9 | 3.0 |
+| bias | 2.8 | 2.8 | 3.2 |
+| supply | 2.6 | 2.1 | 2.7 |
+| ring | 2.2 | 2.3 | 2.6 |
+| prescaler (its own configuration) | 2.3 | 1.6 | 3.0 |
+| pump, filter, standby and vtoi together | 0.6 | 0.6 | 0.6 |
 
-The lock bench's and the command benches' figures are those they print; the deck benches' are the wall time of their run folders, each a single ngspice process on its own core. The build, the unit and RTL tests and the logic fault took the remaining 4.4 CPU minutes. CPU minutes on this machine vary by about a quarter with what runs beside a bench: in this run the lock bench's ten-cycle run took 5.3 to 5.9 CPU minutes and its model measurements 4.9 to 5.0, where the same runs took 3.5 to 4.0 and 3.4 to 4.1 with fewer jobs beside them. Against the budgets of the plan, the lock bench (12 aimed at), the model bench (6), the divider (4, doc/failures/divider-bench-iteration-floor.md) and the bias bench at typ (3) are over. The trims of this run: the settling run steps at 4 us and ends at 9 us, the model bench's tuning runs read from 14 to 32 ns from a source-stepped operating point and its second bias settling starts from the first's end state, the temperature bench's chain runs are as short and start from the operating point of the run before, the divider and prescaler decks stop after the last edge a check reads, and the filter fault reruns one corner.
+The lock bench's and the command benches' figures are those they print; the deck benches' are the wall time of their run folders, each a single ngspice process on its own core. The build, the unit and RTL tests and both faults took the remaining 3.8 CPU minutes. CPU minutes on this machine vary with what runs beside a bench: the settling runs of the comb of commit ede7ba2 took 11.8 to 13.2 CPU minutes in its CI run and 10.4 to 11.2 with three lock benches on the machine. Against the per-corner budgets of the plan, the lock bench (16), the model bench (8), the divider (3, doc/failures/divider-bench-iteration-floor.md), the bias, ring and supply benches (2) and the temperature bench (2) are over; the spur bench, the flow, the drawn prescaler and two more faults are still to come within the 180. The trims since the CI run of commit 7eff23f: the filter fault reruns the filter bench instead of the model bench, the settling run's comb is thinned, the probe and ten-cycle runs use KLU, and each source is compiled once (doc/failures/ci-cpu-budget.md).
 
 Other tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (the MASH runs inside ngspice through d_cosim), Verilator 5 (the logic inside the loop model), Yosys for a synthesis check of the logic, g++ 12, gnuplot for the plots, and the IHP SG13G2 PDK under PDK_ROOT. tools/setup.sh installs what is missing from Debian's packages.
 

@@ -47,3 +47,7 @@ The lock bench was run at each corner at commit 36d973f. At fast the settling ru
 | locked | 1 | 1 | 1 | 1 | 1 |
 
 The before figures at typ and slow match those of the whole sign-off run, and their CPU minutes are that run's. At typ the divider edges of the two runs differ by at most 2.9 ps (0.6 ps rms). At slow they differ by up to 56 ps (13.7 ps rms), and the 8-cycle means of the step response by up to 49 ps, although each run places its edges within 0.17 ps of its own behavioural phase. The loop's phase itself therefore depends on the time points at slow. A third run of the slow deck, with the new comb and a 0.25 ns maximum step (177177 time points), differs from each of the two by up to 54 to 56 ps (10 ps rms) in its divider edges, and its step-response means follow those of the earlier comb (227, 578, 511 and 307 ps for the first four, against 233, 575, 510 and 307 with the earlier comb and 232, 555, 461 and 290 with the new one). Neither comb is nearer the denser run in its edges, so the spread is the run's own sensitivity at slow and not a loss of resolution from the comb. It locks in all three (spans 1.93 / 4.28 ps, offset 148.1 ps, edge spread 0.177 ps in the denser run).
+
+## Later comb
+
+The comb was later thinned to bring CI within its CPU budget: a 70 ps core in lock, 200 ps corners on to 2.3 ns after each reference edge, where the step's response puts late divider edges, 400 ps corners only where the hold ends, and 200 ps corners throughout while the initial error is pulled in. The trials and their figures are in doc/failures/ci-cpu-budget.md.

@@ -27,6 +27,17 @@ tests/faults/model_c2_double.patch is a deliberate test bug: the lock bench's mo
 
 The model's fit read 0.8913 MHz and 52.65 deg against the run's 1.1001 MHz and 62.87 deg, so a model whose phase margin is 10 deg off now fails the phase-margin row at slow. The patch is not part of CI, because it needs a rerun of the lock bench's model at a corner.
 
+With the settling run's thinner comb, the patch (its context brought to the bench of commit 988cc84) was applied to a copy of that commit, and the patched bench measured the slow record of the CI run of commit 988cc84 again (`lock_bench --measure` on a copy of the run folder, the model's blocks measured again in lock mode, 3.3 CPU minutes).
+
+| Figure | Patched model | Row |
+|---|---|---|
+| model_pm_error_deg | 8.13 | 3, missed |
+| model_bw_error_pct | 14.29 | 10, missed |
+| model_offset_error_ps | 19.2 | 30 |
+| model_error_pct | 19.5 | 20 |
+
+The model's fit read 0.8609 MHz and 55.31 deg against the run's 1.0045 MHz and 63.44 deg, so the phase-margin row still catches the doubled C2 at slow. model_agreement alone would have passed it.
+
 ## The CI run of commit de8c8ae
 
 With the pump table regenerated from the swept charge (slow band 0 at code 23 where it was 24), the whole sign-off run of the CI run of commit de8c8ae read a unity-gain error of 1.27, 7.63 and 3.92%, a phase-margin error of 0.42, 3.14 and 1.04 deg and an offset error of 14.8, 6.2 and 13.1 ps at typ, slow and fast. At slow the run's fit read 1.0915 MHz and 63.36 deg and the model's 1.0082 MHz and 60.22 deg, so model_phase_margin_agreement misses at slow by 0.14 deg and stands pending. The cause has not been traced yet.
