@@ -703,10 +703,10 @@ struct Settle {
 // Breakpoints about each reference edge: in lock every 70 ps where divider edges and pump pulses
 // fall, every 200 ps on the flanks where late divider edges, the hold's start and the count's change
 // fall, and every 400 ps where the hold ends. While the initial error is pulled in, which no figure
-// reads, the window is wider and has corners every 200 ps up to the hold's ends. The divider's hold ends 5.3 ns
-// after its edge, and an end of the hold reached by a long time step has stopped ngspice with a time
-// step too small. ngspice restarts at a tenth of the gap after each corner and at most doubles its
-// step, so no step between two corners 400 ps apart exceeds 160 ps.
+// reads, the window is wider and every 200 ps up to the latest hold's start. The divider's hold ends
+// 5.3 ns after its edge, and an end of the hold reached by a long time step has stopped ngspice with
+// a time step too small. ngspice restarts at a tenth of the gap after each corner and at most doubles
+// its step, so no step between two corners 400 ps apart exceeds 160 ps.
 std::string comb(double first, double until, double hold_time)
 {
     std::ostringstream text;
