@@ -24,7 +24,7 @@ cw_div div vss 20f
 iref vdd icpref 6u
 xpfd vdd vss ref div cp_en up upb dn dnb pfd
 xcp vdd vss up upb dn dnb cp_en icpref vss vss vss hi vss hi vss vctrl vdd cp
-xfilter vdd vss vctrl force_mid filter
+xfilter vdd vss vctrl force_mid force_mid force_mid filter
 cw_up up vss 5f
 cw_upb upb vss 5f
 cw_dn dn vss 5f
@@ -50,7 +50,7 @@ vhb4 hb4 0 0
 vhb5 hb5 0 0
 vhb6 hb6 0 0
 xheld vdd vss hup hupb hdn hdnb hen hicpref hb0 hb1 hb2 hb3 hb4 hb5 hb6 hout vdd cp
-xhfilter vdd vss hout force_mid filter
+xhfilter vdd vss hout force_mid force_mid force_mid filter
 vsweep sweep 0 0
 rsweep sweep vss 1meg
 eforce fspan 0 sweep 0 {vdd-0.7}

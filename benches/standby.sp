@@ -15,13 +15,17 @@ rref ref_src ref_in 100
 xrefdrv ref_clk ref_in vdrive vss sg13g2_inv_1
 
 * controls and codes through kit buffers
-* pll_en from the parameter enable, cp_en, force_mid and clk_en low, band 2, pump code 31, P = 6, S = 0
+* pll_en and div_en from the parameter enable, cp_en, force_mid, force_low, force_high and clk_en low,
+* band 2, pump code 31, P = 6, S = 0
 vpll pll_src 0 {vdd*enable}
 vlow low 0 0
 vhigh high 0 {vdd}
 xdpll pll_en pll_src vdrive vss sg13g2_buf_1
+xddiv div_en pll_src vdrive vss sg13g2_buf_1
 xdcp cp_en low vdrive vss sg13g2_buf_1
 xdforce force_mid low vdrive vss sg13g2_buf_1
+xdforce_low force_low low vdrive vss sg13g2_buf_1
+xdforce_high force_high low vdrive vss sg13g2_buf_1
 xdclk clk_en low vdrive vss sg13g2_buf_1
 xdb0 band0 low vdrive vss sg13g2_buf_1
 xdb1 band1 high vdrive vss sg13g2_buf_1
@@ -42,9 +46,11 @@ xds1 s1 low vdrive vss sg13g2_buf_1
 
 * poptile and its loads
 xpll vdd vss ref_clk pll_en cp_en force_mid band0 band1 band2 icp0 icp1 icp2 icp3 icp4 icp5 icp6 clk_en
-+ p0 p1 p2 p3 s0 s1 clk_out clk_div poptile
++ p0 p1 p2 p3 s0 s1 clk_out clk_div div_en force_low force_high vctrl_high vctrl_low poptile
 cload clk_out vss 100f
 xlogic clk_div_n clk_div vdrive vss sg13g2_inv_1
+xlogic_high vctrl_high_n vctrl_high vdrive vss sg13g2_inv_1
+xlogic_low vctrl_low_n vctrl_low vdrive vss sg13g2_inv_1
 
 * clock stopped low with pll_en high
 * A ring has no stopped state of its own and the level shifter's dc point is its trip point, so the

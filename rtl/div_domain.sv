@@ -4,6 +4,7 @@ module div_domain #(
 ) (
   input  logic        clk_div,
   input  logic        rst_n,
+  input  logic        hold,
   input  logic        load_req,
   input  logic [20:0] load_code,
   input  logic [15:0] load_step,
@@ -12,7 +13,7 @@ module div_domain #(
   input  logic        ref_toggle,
   input  logic        watch_arm,
   output logic        watchdog,
-  output logic [7:0]  edge_gray,
+  output logic [9:0]  edge_gray,
   output logic [3:0]  ratio_p,
   output logic [1:0]  ratio_s
 );
@@ -22,9 +23,12 @@ module div_domain #(
   logic [20:0] code, target;
   logic [20:0] step;
   logic [5:0]  ramp_left;
-  logic [7:0]  edges, edges_next;
+  logic [9:0]  edges, edges_next;
   logic [2:0]  edges_alone;
   logic [4:0]  ratio_unused;
+  logic        mash_rst_n, fresh;
+  logic [3:0]  mash_p, first_p;
+  logic [1:0]  mash_s, first_s;
 
   sync_bit req_sync    (.clk(clk_div), .rst_n(rst_n), .d(load_req),   .q(req_seen));
   sync_bit dither_sync (.clk(clk_div), .rst_n(rst_n), .d(dither),     .q(dither_seen));
@@ -66,19 +70,37 @@ module div_domain #(
     end
   end
 
+  // While the logic holds the divider for a count, clk_div is stopped and the modulator is
+  // cleared. The hold comes from a ref_clk flop and falls with no clk_div edge near it, since the
+  // divider is released by the same level, so it serves as an asynchronous clear. Until the first
+  // edge after the release the divider loads INT, the ratio a cleared modulator gives first.
+  assign mash_rst_n = rst_n & ~hold;
+
+  always_ff @(posedge clk_div or negedge mash_rst_n) begin
+    if (!mash_rst_n)
+      fresh <= 1'b1;
+    else
+      fresh <= 1'b0;
+  end
+
   mash modulator (
     .clk_div (clk_div),
-    .rst_n   (rst_n),
+    .rst_n   (mash_rst_n),
     .int_code(code[20:16]),
     .frac    (code[15:0]),
     .dither  (dither_seen),
     .ratio   (ratio_unused),
-    .ratio_p (ratio_p),
-    .ratio_s (ratio_s)
+    .ratio_p (mash_p),
+    .ratio_s (mash_s)
   );
 
+  assign first_p = 4'(({1'b0, code[20:16]} + 6'd3) >> 2);
+  assign first_s = 2'(-code[20:16]);
+  assign ratio_p = fresh ? first_p : mash_p;
+  assign ratio_s = fresh ? first_s : mash_s;
+
   // edge count for the lock detector, crossing as gray code
-  assign edges_next = edges + 8'd1;
+  assign edges_next = edges + 10'd1;
 
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin

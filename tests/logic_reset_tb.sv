@@ -2,15 +2,16 @@
 
 module logic_reset_tb;
 
-  localparam int OUTPUT_BITS = 40;
+  localparam int OUTPUT_BITS = 43;
 
   logic        ref_clk, clk_div, rst_n;
   logic [2:0]  reg_addr;
   logic [15:0] reg_wdata;
   logic        reg_we;
+  logic        vctrl_high, vctrl_low;
   logic [15:0] reg_rdata;
   logic        locked, busy, cal_fail, lol;
-  logic        pll_en, cp_en, force_mid, clk_en;
+  logic        pll_en, div_en, cp_en, force_mid, force_low, force_high, clk_en;
   logic [2:0]  band;
   logic [6:0]  icp;
   logic [3:0]  ratio_p;
@@ -41,6 +42,8 @@ module logic_reset_tb;
     for (int i = 0; i < 16; i++)
       reg_wdata[i] = any_level($urandom);
     reg_we = any_level($urandom);
+    vctrl_high = any_level($urandom);
+    vctrl_low = any_level($urandom);
   endtask
 
   // each output bit alone, because icarus 13 reports some concatenations as unknown
@@ -53,8 +56,11 @@ module logic_reset_tb;
     ever_unknown[k++] |= $isunknown(cal_fail);
     ever_unknown[k++] |= $isunknown(lol);
     ever_unknown[k++] |= $isunknown(pll_en);
+    ever_unknown[k++] |= $isunknown(div_en);
     ever_unknown[k++] |= $isunknown(cp_en);
     ever_unknown[k++] |= $isunknown(force_mid);
+    ever_unknown[k++] |= $isunknown(force_low);
+    ever_unknown[k++] |= $isunknown(force_high);
     ever_unknown[k++] |= $isunknown(clk_en);
     for (int i = 0; i < 3; i++) ever_unknown[k++] |= $isunknown(band[i]);
     for (int i = 0; i < 7; i++) ever_unknown[k++] |= $isunknown(icp[i]);

@@ -104,6 +104,17 @@ int main()
     });
     throws("code over 127", [&] { highest(table({{0, 14, 0, 200}})); });
 
+    // one entry by band, INT and FRAC[15:14], with neighbours that differ in each index
+    {
+        std::istringstream text(table({{2, 24, 2, 31}, {2, 24, 1, 33}, {2, 16, 2, 35}, {1, 24, 2, 37}}));
+        PumpTable entries = read_pump_table(text, "table");
+        check("entry by its three indices", entries.code(2, 24, 2) == 31);
+        check("entry with FRAC[15:14] one lower", entries.code(2, 24, 1) == 33);
+        check("entry with INT 16", entries.code(2, 16, 2) == 35);
+        check("entry in band 1", entries.code(1, 24, 2) == 37);
+        throws("entry outside the table", [&] { entries.code(2, 26, 0); });
+    }
+
     // force distance, counted once force_mid has been high for the wait
     std::vector<ForceSample> samples;
     for (int i = 0; i < 10; ++i)

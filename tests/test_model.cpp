@@ -61,7 +61,10 @@ public:
     std::vector<int> ratio_after_edge;
     std::function<int(int)> next_ratio;
 
+    std::vector<std::pair<bool, bool>> windows;
+
     void reference(bool) override {}
+    void window(bool high, bool low) override { windows.push_back({high, low}); }
     void divider(bool level) override
     {
         if (level && next_ratio) {
@@ -361,6 +364,93 @@ void divider()
     if (reference.size() == 6)
         near("reference resumes on its grid", reference[2], 7 * stopped.reference_period(), 1e-15);
     check("observer at every reference edge", observed == int(reference.size()));
+}
+
+// the divider held by div_en, released on a reference edge, and the ring drifted
+void divider_hold()
+{
+    Parameters p = linear_loop(960e6, 0);
+    p.pump_leak = 0;
+    double ring_period = 1 / 960e6;
+    Fixed held;
+    held.set.pll_en = true;
+    held.set.div_en = false;
+    held.set.ratio = 12;
+    Loop loop(p, held);
+    loop.run_cycles(2);
+    check("no divider edge while held", loop.divider_edges().empty());
+
+    // these controls are taken at the next reference edge of either sense, here the falling one
+    // half a period after the run stopped on a rising edge
+    double release = loop.time() + loop.reference_period() / 2;
+    held.set.div_en = true;
+    loop.run_cycles(2);
+    check("released and counted", !loop.divider_edges().empty());
+    if (!loop.divider_edges().empty())
+        near("first edge 12 ring cycles after the release", loop.divider_edges().front(), release + 12 * ring_period + p.divider_delay, 1e-15);
+    std::size_t before = loop.divider_edges().size();
+    held.set.div_en = false;
+    loop.run_cycles(3);
+    check("no edge after the hold", loop.divider_edges().size() <= before + 2);
+    std::size_t after_hold = loop.divider_edges().size();
+    loop.run_cycles(3);
+    check("none while held again", loop.divider_edges().size() == after_hold);
+
+    // 64 reference cycles at 960 MHz hold 1536 ring cycles, 118.2 counts of 13
+    Fixed counted;
+    counted.set.pll_en = true;
+    counted.set.ratio = 13;
+    Loop counting(p, counted);
+    counting.run_cycles(64);
+    check("a released divider counts floor(64 f / 13 fref)", counting.divider_edges().size() == 118);
+    Fixed drifted_digital;
+    drifted_digital.set.pll_en = true;
+    drifted_digital.set.ratio = 13;
+    Loop drifted(p, drifted_digital);
+    drifted.drift_ring(0.5);
+    drifted.run_cycles(64);
+    check("a ring drifted by half counts half", drifted.divider_edges().size() == 59);
+    near("drifted frequency", drifted.ring_frequency_now(), 480e6, 1);
+
+    // the window comparator sees vctrl at each reference edge, both sides apart
+    for (double level : {0.9, 0.3, 0.6}) {
+        Fixed watched;
+        watched.set.pll_en = true;
+        Loop window_loop(p, watched);
+        window_loop.preset(level, level);
+        window_loop.run_cycles(2);
+        bool high = level > p.window_high, low = level < p.window_low;
+        check("window at " + std::to_string(level) + " V", !watched.windows.empty() && watched.windows.back() == std::make_pair(high, low));
+    }
+}
+
+// force levels, and the codes that a band keeps in band
+void force_levels()
+{
+    Parameters p = read_parameters("tests/cases/model_unit.params");
+    Force low = force_of(p, ForceSetting::low), high = force_of(p, ForceSetting::high), mid = force_of(p, ForceSetting::mid);
+    near("low level at m = 0.5", low.level, 0.4, 1e-12);
+    near("high level at m = 0.5", high.level, 0.8, 1e-12);
+    near("mid level", mid.level, 0.6, 1e-12);
+    near("low time constant", low.tau, 0.2e-6 / 1.5, 1e-18);
+    Parameters off = p;
+    off.vmid = 0.54;
+    near("low level at m = 0.45", force_of(off, ForceSetting::low).level, 1.2 * 0.45 / 1.55, 1e-12);
+    near("high level at m = 0.45", force_of(off, ForceSetting::high).level, 2.4 * 0.45 / 1.45, 1e-12);
+    near("high time constant at m = 0.45", force_of(off, ForceSetting::high).tau, 0.2e-6 / 1.45, 1e-18);
+
+    FilterSegment to_low(p, {1.2, 1.2}, 0, &low);
+    near("C1 settles at the low level", to_low.at(20e-6).c1, 0.4, 1e-9);
+    FilterSegment to_high(p, {0.0, 0.0}, 0, &high);
+    near("vctrl settles at the high level", to_high.at(20e-6).vctrl, 0.8, 1e-9);
+
+    // band 2 of the unit file runs 816 to 1104 MHz across the window, 576 MHz/V
+    auto [low2, high2] = band_codes(p, 2);
+    near("band 2 codes from the low level plus a count", low2, 816e6 + 576e6 * 0.05 + 3.75e6, 1e3);
+    near("band 2 codes up to the range's end", high2, 1000e6, 1e3);
+    auto [low4, high4] = band_codes(p, 4);
+    near("band 4 codes from the low level plus a count", low4, 663e6 + 468e6 * 0.05 + 3.75e6, 1e3);
+    near("band 4 codes to the high level less a count", high4, 663e6 + 468e6 * 0.45 - 3.75e6, 1e3);
 }
 
 void pfd_and_pump()
@@ -671,7 +761,8 @@ void cold_start()
     Simulator simulator(p);
     simulator.loop().preset(0, 0);
     simulator.start(24, 40960);
-    bool locked = simulator.loop().run_until([&](const Loop&) { return simulator.status().locked; }, 2000);
+    // 200 cycles of bias wait and about 2430 of reach calibration come first
+    bool locked = simulator.loop().run_until([&](const Loop&) { return simulator.status().locked; }, 4000);
     check("cold start locks at 985 MHz", locked);
     Probe probe = simulator.loop().probe();
     check("searched band reaches 985 MHz", band_reach(p, probe.controls.band).first < 985e6 && band_reach(p, probe.controls.band).second > 985e6);
@@ -687,7 +778,15 @@ void evaluation()
     // the unit loop runs through the typical table, so only the counts and the shape are known
     Parameters p = read_parameters("tests/cases/model_unit.params");
     Evaluation result = evaluate(p);
-    check("every search target run from both starts", result.search_targets == 2 * (91 + 16));
+    // the 5 MHz grid, and each band's vmid frequency less 5 MHz, reach ends and code ends inside the range
+    int extras = 0;
+    for (int band = 0; band < 8; ++band) {
+        auto reach = band_reach(p, band);
+        auto codes = band_codes(p, band);
+        for (double extra : {ring_frequency(p, band, p.vmid) - 5e6, reach.first, reach.second, codes.first, codes.second})
+            extras += extra >= 13.75 * p.fref && extra <= 25 * p.fref;
+    }
+    check("every search target run from both starts", result.search_targets == 2 * (91 + extras));
     check("no search miss in the unit loop", result.search_misses == 0);
     for (const auto& figure : result.figures())
         check("figure " + figure.name + " finite", std::isfinite(figure.value));
@@ -705,6 +804,8 @@ int main()
     guarded("filter", filter);
     guarded("phase", phase);
     guarded("divider", divider);
+    guarded("divider hold", divider_hold);
+    guarded("force levels", force_levels);
     guarded("pfd and pump", pfd_and_pump);
     guarded("sampled loop", sampled);
     guarded("linearisation", linearisation);

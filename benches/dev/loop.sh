@@ -49,6 +49,8 @@ rpll high_source pll_en 1k
 rcp high_source cp_en 1k
 rclk high_source clk_en 1k
 rforce force_mid 0 1k
+rforce_low force_low 0 1k
+rforce_high force_high 0 1k
 $(for bit in 0 1 2; do level=$(( (band >> bit) & 1 )); [ $level = 1 ] && echo "rband$bit high_source band$bit 1k" || echo "rband$bit band$bit 0 1k"; done)
 $(for bit in 0 1 2 3 4 5 6; do level=$(( (code >> bit) & 1 )); [ $level = 1 ] && echo "ricp$bit high_source icp$bit 1k" || echo "ricp$bit icp$bit 0 1k"; done)
 
@@ -59,7 +61,7 @@ xring vdd 0 ictl band0 band1 band2 ring_out vrail ring
 xbuffer vdd 0 ring_out pll_en clk_en clk_out clk_pre clk_ret buffer
 xpfd vdd 0 ref_clk clk_div cp_en up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb cp_en icpref icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl pll_en cp
-xfilter vdd 0 vctrl force_mid filter
+xfilter vdd 0 vctrl force_mid force_low force_high filter
 cload clk_out 0 100f
 xload_ret ret_load clk_ret vdd 0 sg13g2_inv_1
 

@@ -32,12 +32,11 @@ int reset_unknown_outputs(const std::string& output, int least_checks)
     return counted(output, "reset_unknown_outputs");
 }
 
-TableEntry highest_table_code(std::istream& table, const std::string& name)
+PumpTable read_pump_table(std::istream& table, const std::string& name)
 {
     std::regex entry(R"(^\s*\{3'd(\d+), 5'd(\d+), 2'd(\d+)\}: code = 7'd(\d+);\s*$)");
-    TableEntry best;
+    PumpTable result;
     std::vector<bool> seen(8 * 32 * 4, false);
-    int entries = 0;
     std::string line;
     while (std::getline(table, line)) {
         if (line.find("}: code") == std::string::npos)
@@ -53,15 +52,36 @@ TableEntry highest_table_code(std::istream& table, const std::string& name)
         if (seen[index])
             throw Error(name + ": table entry given twice '" + line + "'");
         seen[index] = true;
-        ++entries;
+        result.all.push_back(candidate);
+    }
+    if (result.all.size() != 8 * 13 * 4)
+        throw Error(name + ": " + std::to_string(result.all.size()) + " table entries, not 416");
+    return result;
+}
 
+int PumpTable::code(int band, int int_code, int frac_top) const
+{
+    for (const auto& entry : all)
+        if (entry.band == band && entry.int_code == int_code && entry.frac_top == frac_top)
+            return entry.code;
+    throw Error("no pump table entry for band " + std::to_string(band) + ", INT " + std::to_string(int_code) + ", FRAC[15:14] "
+                + std::to_string(frac_top));
+}
+
+TableEntry highest_table_code(const PumpTable& table)
+{
+    TableEntry best;
+    for (const auto& candidate : table.entries()) {
         double ratio = candidate.int_code + candidate.frac_top / 4.0 + 0.125;
         if (ratio >= 13.75 && ratio <= 25 && candidate.code > best.code)
             best = candidate;
     }
-    if (entries != 8 * 13 * 4)
-        throw Error(name + ": " + std::to_string(entries) + " table entries, not 416");
     return best;
+}
+
+TableEntry highest_table_code(std::istream& table, const std::string& name)
+{
+    return highest_table_code(read_pump_table(table, name));
 }
 
 double forced_distance(const std::vector<ForceSample>& samples, double vmid, long wait)

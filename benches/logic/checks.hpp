@@ -22,7 +22,21 @@ struct TableEntry {
     int code = 0;
 };
 
-// the highest code of the pump table at a ratio from 13.75 to 25, read from the generated body
+// every entry of the generated pump table body, 8 bands x INT 13 to 25 x FRAC[15:14]
+class PumpTable {
+public:
+    int code(int band, int int_code, int frac_top) const;
+    const std::vector<TableEntry>& entries() const { return all; }
+
+private:
+    friend PumpTable read_pump_table(std::istream& table, const std::string& name);
+    std::vector<TableEntry> all;
+};
+
+PumpTable read_pump_table(std::istream& table, const std::string& name);
+
+// the highest code of the pump table at a ratio from 13.75 to 25
+TableEntry highest_table_code(const PumpTable& table);
 TableEntry highest_table_code(std::istream& table, const std::string& name);
 
 struct ForceSample {

@@ -29,16 +29,19 @@ namespace reg = model::reg;
 // sequencer times of the logic, in reference cycles
 constexpr long hop_min_busy = 240;
 constexpr long force_wait = 48;
+constexpr long level_wait = 32;
 constexpr int reset_checks = 2800;
 
 // the model's own limits of the checks
 constexpr double settled_ppm = 100;
 constexpr double release_to_lock = 10e-6;
+
+// 5 us of bias wait and about 61 us of reach calibration come before the search
+constexpr double start_time = 120e-6;
 constexpr double quiet_run = 200e-6;
 constexpr double overshoot_limit = 0.005;
 constexpr double force_tolerance = 5e-3;
 constexpr double lol_after_stop = 1e-6;
-constexpr double restore_time = 30e-6;
 constexpr double relock_time = 60e-6;
 constexpr double hop_timeout = 12e-6;
 
@@ -86,7 +89,6 @@ std::string fixed(double value, int digits)
     return text.str();
 }
 
-double ratio_of(int int_code, int frac) { return int_code + frac / 65536.0; }
 
 // one line a reference edge, kept while a case runs
 struct Sample {
@@ -159,7 +161,30 @@ public:
     double frequency_c1() const { return simulator.loop().frequency_c1(); }
 };
 
+
+
+// the generated pump table, read once, which the checks take as the expected pump code
+const logic_checks::PumpTable& pump_table()
+{
+    static const logic_checks::PumpTable table = [] {
+        std::ifstream file("rtl/pump_table.svh");
+        if (!file)
+            throw std::runtime_error("cannot read rtl/pump_table.svh");
+        return logic_checks::read_pump_table(file, "rtl/pump_table.svh");
+    }();
+    return table;
+}
+
+int table_code(int band, long code)
+{
+    return pump_table().code(band, int(code >> 16), int((code >> 14) & 3));
+}
+
 long code_of(double ratio) { return std::lround(ratio * 65536); }
+
+long code_at(const Parameters& parameters, double frequency) { return code_of(frequency / parameters.fref); }
+
+double frequency_of(const Parameters& parameters, long code) { return code / 65536.0 * parameters.fref; }
 
 double ppm(double frequency, double target) { return (frequency / target - 1) * 1e6; }
 
@@ -178,17 +203,23 @@ std::vector<std::uint16_t> registers(Run& run)
     return values;
 }
 
+bool locked_idle(Run& run) { return run.status().locked && !run.status().busy; }
+
+void start_code(Run& run, long code, std::uint16_t bits) { run.start(int(code >> 16), int(code & 0xffff), bits); }
+
+void hop_code(Run& run, long code) { run.simulator.hop(int(code >> 16), std::uint16_t(code & 0xffff)); }
+
 // cold start, lock within 10 us of the loop's release and none lost over 200 us
 int cold_start(Tally& tally, const Parameters& parameters, const std::string& name, int int_code, int frac,
                std::uint16_t bits)
 {
     tally.begin(name);
     Run run(parameters);
-    double target = ratio_of(int_code, frac) * parameters.fref;
+    long code = (long(int_code) << 16) + frac;
+    double target = frequency_of(parameters, code);
 
     run.start(int_code, frac, bits);
-    bool locked = run.run_until_locked(60e-6);
-    tally.check(locked, "locked within 60 us of the start");
+    tally.check(run.run_until_locked(start_time), "locked within 120 us of the start");
     long release = run.find(0, [](const Sample& s) { return s.controls.cp_en && !s.controls.force_mid; });
     long lock = run.find(0, [](const Sample& s) { return s.status.locked; });
     if (release >= 0 && lock >= 0) {
@@ -210,8 +241,45 @@ int cold_start(Tally& tally, const Parameters& parameters, const std::string& na
     int band = run.samples.back().controls.band;
     tally.check(band_reaches(parameters, band, target), "band " + std::to_string(band) + " reaches the target");
     tally.check(run.read(reg::band) == band, "BAND reads the band in use");
-    tally.check(run.read(reg::icp) == run.samples.back().controls.icp, "ICP reads the pump code in use");
+    int expected = table_code(band, code);
+    tally.check(run.samples.back().controls.icp == expected && run.read(reg::icp) == expected,
+                "pump code and ICP are the table's " + std::to_string(expected) + " for band " + std::to_string(band));
     return band;
+}
+
+// stored reaches read back against the tuning curves at the two calibration levels
+void startup_reaches(Tally& tally, const Parameters& parameters, const std::string& name)
+{
+    tally.begin(name);
+    Run run(parameters);
+    run.start(24, 40960, 0);
+    tally.check(run.run_until_locked(start_time), "locked within 120 us of the start");
+
+    int worst = 0;
+    for (int band = 0; band < 8; ++band)
+        for (int end = 0; end < 2; ++end) {
+            run.write(reg::reach_select, std::uint16_t(2 * band + end));
+            int count = run.read(reg::reach);
+            auto level = model::force_of(parameters, end ? model::ForceSetting::high : model::ForceSetting::low).level;
+            double frequency = model::ring_frequency(parameters, band, level);
+            int expected = int(std::floor(model::reach_cycles * frequency / (model::reach_ratio * parameters.fref)));
+            worst = std::max(worst, std::abs(count - expected));
+            if (std::abs(count - expected) > 1)
+                tally.note("band " + std::to_string(band) + (end ? " high" : " low") + ": count " + std::to_string(count) +
+                           " against " + std::to_string(expected));
+        }
+    tally.check(worst <= 1, "every stored count within one of floor(128 f / (12 fref)) at its level, worst " + std::to_string(worst));
+
+    // C1 and vctrl at each calibration level once the level wait has passed
+    std::vector<logic_checks::ForceSample> low, high;
+    for (const auto& s : run.samples) {
+        low.push_back({s.controls.force_mid && s.controls.force_low, s.probe.vctrl, s.probe.c1});
+        high.push_back({s.controls.force_mid && s.controls.force_high, s.probe.vctrl, s.probe.c1});
+    }
+    double off_low = logic_checks::forced_distance(low, model::force_of(parameters, model::ForceSetting::low).level, level_wait);
+    double off_high = logic_checks::forced_distance(high, model::force_of(parameters, model::ForceSetting::high).level, level_wait);
+    tally.check(std::max(off_low, off_high) <= force_tolerance,
+                "C1 and vctrl within " + fixed(std::max(off_low, off_high) * 1e3, 2) + " mV of each level while counting, at most 5");
 }
 
 // from lock at band 2's frequency at vmid, a hop of a few percent that stays in the band
@@ -219,28 +287,22 @@ void in_band_hop(Tally& tally, const Parameters& parameters, const std::string& 
 {
     tally.begin(name);
     int band = 2;
-    double before = model::ring_frequency(parameters, band, parameters.vmid);
-    long start_code = code_of(before / parameters.fref);
-    long hop_code = code_of(before * (1 + step) / parameters.fref);
-    int int_code = int(hop_code >> 16), frac = int(hop_code & 0xffff);
-    before = start_code / 65536.0 * parameters.fref;
-    double target = hop_code / 65536.0 * parameters.fref;
+    long start = code_at(parameters, model::ring_frequency(parameters, band, parameters.vmid));
+    long hop = code_at(parameters, frequency_of(parameters, start) * (1 + step));
+    double before = frequency_of(parameters, start), target = frequency_of(parameters, hop);
 
     Run run(parameters);
-    run.start(int(start_code >> 16), int(start_code & 0xffff), 0);
-    if (!tally.check(run.run_until_locked(60e-6), "locked at band 2's vmid frequency before the hop"))
-        return;
+    start_code(run, start, 0);
+    tally.check(run.run_until_locked(start_time), "locked at band 2's vmid frequency before the hop");
     tally.check(run.samples.back().controls.band == band, "search picked band 2");
     run.run_for(10e-6);
     tally.note("hop from " + fixed(before / 1e6, 2) + " to " + fixed(target / 1e6, 2) + " MHz");
 
     std::size_t from = run.samples.size();
-    run.simulator.hop(int_code, std::uint16_t(frac));
-    long hop = long(from);
-    bool settled = run.run_until([&] { return !run.status().busy; }, 40e-6);
-    tally.check(settled, "busy falls within 40 us");
+    hop_code(run, hop);
+    tally.check(run.run_until([&] { return !run.status().busy; }, 40e-6), "busy falls within 40 us");
     long accepted = run.find(from, [](const Sample& s) { return s.status.busy; });
-    tally.check(accepted >= 0 && !run.samples[accepted].status.locked, "locked cleared as the hop is taken");
+    tally.check(accepted >= 0 && !run.samples[std::size_t(std::max(accepted, 0L))].status.locked, "locked cleared as the hop is taken");
     long done = long(run.samples.size()) - 1;
     if (accepted >= 0) {
         long busy_cycles = done - accepted;
@@ -249,10 +311,13 @@ void in_band_hop(Tally& tally, const Parameters& parameters, const std::string& 
     tally.check(run.status().locked, "locked as busy falls");
     double error = ppm(run.frequency_c1(), target);
     tally.check(std::fabs(error) <= settled_ppm, "settled " + fixed(error, 1) + " ppm from target as busy falls");
-    tally.check(run.all(std::size_t(hop), run.samples.size(), [&](const Sample& s) {
+    tally.check(run.all(from, run.samples.size(), [&](const Sample& s) {
                     return s.controls.clk_en && s.controls.cp_en && !s.controls.force_mid && s.controls.band == band;
                 }),
                 "output running and band kept through the hop");
+    int expected = table_code(band, hop);
+    tally.check(run.samples.back().controls.icp == expected && run.read(reg::icp) == expected,
+                "pump code and ICP are the table's " + std::to_string(expected) + " for the new ratio");
 
     if (target > before) {
         double peak = 0;
@@ -263,13 +328,80 @@ void in_band_hop(Tally& tally, const Parameters& parameters, const std::string& 
     }
 }
 
-// largest distance of C1 or vctrl from vmid from the end of each force wait until release
+// the band with the widest span of codes, and a start code that the search keeps in it
+struct WideBand {
+    int band = -1;
+    long lowest = 0, highest = 0, start = 0;
+};
+
+WideBand widest_band(const Parameters& parameters)
+{
+    WideBand wide;
+    double best = 0;
+    for (int band = 0; band < 8; ++band) {
+        auto [low, high] = model::band_codes(parameters, band);
+        double vmid = model::ring_frequency(parameters, band, parameters.vmid);
+        if (high > low && high / low > best && vmid >= low && vmid <= high) {
+            best = high / low;
+            wide.band = band;
+            wide.lowest = long(std::ceil(low / parameters.fref * 65536));
+            wide.highest = long(std::floor(high / parameters.fref * 65536));
+            wide.start = code_at(parameters, vmid);
+        }
+    }
+    return wide;
+}
+
+// from one end of the widest band's codes to the other, in band
+void longest_in_band_hop(Tally& tally, const Parameters& parameters, const std::string& name, bool upward)
+{
+    tally.begin(name);
+    WideBand wide = widest_band(parameters);
+    if (!tally.check(wide.band >= 0, "a band whose codes hold its vmid frequency"))
+        return;
+    long from_code = upward ? wide.lowest : wide.highest, to_code = upward ? wide.highest : wide.lowest;
+    double target = frequency_of(parameters, to_code);
+    tally.note("band " + std::to_string(wide.band) + ", hop from " + fixed(frequency_of(parameters, from_code) / 1e6, 2) + " to " +
+               fixed(target / 1e6, 2) + " MHz");
+
+    Run run(parameters);
+    start_code(run, wide.start, 0);
+    tally.check(run.run_until_locked(start_time), "locked at the band's vmid frequency");
+    tally.check(run.samples.back().controls.band == wide.band, "search picked band " + std::to_string(wide.band));
+    hop_code(run, from_code);
+    tally.check(run.run_until([&] { return locked_idle(run); }, 40e-6), "locked at the band's other end");
+    run.run_for(5e-6);
+
+    std::size_t from = run.samples.size();
+    double hop_time = run.now();
+    hop_code(run, to_code);
+    tally.check(run.run_until([&] { return !run.status().busy; }, 40e-6), "busy falls within 40 us");
+    tally.check(run.all(from, run.samples.size(), [&](const Sample& s) {
+                    return s.controls.clk_en && !s.controls.force_mid && s.controls.band == wide.band;
+                }),
+                "no search: output running and band kept");
+    tally.check(!run.status().cal_fail, "no cal_fail");
+    double taken = run.now() - hop_time;
+    tally.check(taken <= hop_timeout, "busy for " + fixed(taken * 1e6, 2) + " us, inside the 12 us time-out");
+    double error = ppm(run.frequency_c1(), target);
+    tally.check(run.status().locked && std::fabs(error) <= settled_ppm, "settled " + fixed(error, 1) + " ppm from target as busy falls");
+    if (upward) {
+        double peak = 0;
+        for (std::size_t i = from; i < run.samples.size(); ++i)
+            peak = std::max(peak, run.samples[i].probe.frequency_c1);
+        double over = peak / target - 1;
+        tally.check(over <= overshoot_limit, "peak " + fixed(over * 100, 3) + "% above target, at most 0.5%");
+    }
+}
+
+// largest distance of C1 or vctrl from vmid from the end of each force wait to vmid until release
 double forced_distance(const Parameters& parameters, const Run& run, std::size_t from)
 {
     std::vector<logic_checks::ForceSample> samples;
     for (std::size_t i = from; i < run.samples.size(); ++i) {
         const Sample& s = run.samples[i];
-        samples.push_back({s.controls.force_mid, s.probe.vctrl, s.probe.c1});
+        bool to_vmid = s.controls.force_mid && !s.controls.force_low && !s.controls.force_high;
+        samples.push_back({to_vmid, s.probe.vctrl, s.probe.c1});
     }
     return logic_checks::forced_distance(samples, parameters.vmid, force_wait);
 }
@@ -285,15 +417,13 @@ void cross_band_hop(Tally& tally, const Parameters& parameters, int cold_band)
     tally.begin("cross_band_hop");
     Run run(parameters);
     run.start(24, 40960, 0);
-    if (!tally.check(run.run_until_locked(60e-6), "locked at 985 MHz before the hop"))
-        return;
+    tally.check(run.run_until_locked(start_time), "locked at 985 MHz before the hop");
     int band_before = run.samples.back().controls.band;
-    double target = ratio_of(16, 0) * parameters.fref;
+    double target = frequency_of(parameters, 16L << 16);
 
     std::size_t from = run.samples.size();
     run.simulator.hop(16, 0);
-    bool done = run.run_until([&] { return !run.status().busy; }, 60e-6);
-    tally.check(done, "busy falls within 60 us");
+    tally.check(run.run_until([&] { return !run.status().busy; }, 60e-6), "busy falls within 60 us");
     long taken = hop_taken(run, from);
     if (!tally.check(taken >= 0, "hop taken"))
         return;
@@ -316,6 +446,8 @@ void cross_band_hop(Tally& tally, const Parameters& parameters, int cold_band)
     tally.check(run.status().locked, "locked as busy falls");
     double error = ppm(run.frequency_c1(), target);
     tally.check(std::fabs(error) <= settled_ppm, "settled " + fixed(error, 1) + " ppm from target as busy falls");
+    int expected = table_code(band, 16L << 16);
+    tally.check(run.samples.back().controls.icp == expected, "pump code is the table's " + std::to_string(expected));
     if (lock >= 0)
         tally.note("locked " + fixed((run.samples[lock].time - run.samples[taken].time) * 1e6, 2) + " us after the hop");
 }
@@ -325,23 +457,36 @@ void refused_while_busy(Tally& tally, const Parameters& parameters)
     tally.begin("hop_refused_while_busy");
     Run run(parameters);
     run.start(24, 40960, 0);
-    if (!tally.check(run.run_until_locked(60e-6), "locked at 985 MHz"))
-        return;
+    tally.check(run.run_until_locked(start_time), "locked at 985 MHz");
     run.simulator.hop(24, 0);
     run.loop().run_cycles(10);
     tally.check(run.status().busy, "busy after the first hop");
     std::uint16_t ctrl = run.read(reg::ctrl);
     run.write(reg::int_code, 23);
     run.write(reg::frac, 0);
-    run.write(reg::ctrl, reg::enable | reg::hop | ctrl);
+
+    // the refused write also carries dither, which CTRL must not take
+    run.write(reg::ctrl, reg::enable | reg::hop | reg::dither | ctrl);
     tally.check((run.read(reg::status) & (1 << 4)) != 0, "bad_code set by the refused hop");
-    tally.check(run.read(reg::ctrl) == ctrl, "CTRL unchanged");
+    tally.check(run.read(reg::ctrl) == ctrl, "CTRL unchanged, dither still clear");
     run.run_until([&] { return !run.status().busy; }, 40e-6);
     run.run_for(5e-6);
-    double target = ratio_of(24, 0) * parameters.fref;
+    double target = frequency_of(parameters, 24L << 16);
     double error = ppm(run.frequency_c1(), target);
     tally.check(run.status().locked && std::fabs(error) <= settled_ppm,
                 "locked at the first hop's 960 MHz, " + fixed(error, 1) + " ppm");
+}
+
+// a refused write sets bad_code and leaves every other register as it read before
+void expect_refused(Tally& tally, Run& run, const std::string& what, const std::function<void()>& write)
+{
+    std::vector<std::uint16_t> before = registers(run);
+    write();
+    std::vector<std::uint16_t> after = registers(run);
+    tally.check((after[reg::status] & (1 << 4)) != 0, what + ": bad_code set");
+    after[reg::status] &= std::uint16_t(~(1 << 4));
+    before[reg::status] &= std::uint16_t(~(1 << 4));
+    tally.check(after == before, what + ": every register reads as before");
 }
 
 void bad_codes(Tally& tally, const Parameters& parameters)
@@ -349,31 +494,21 @@ void bad_codes(Tally& tally, const Parameters& parameters)
     tally.begin("bad_code");
     Run run(parameters);
     run.start(24, 40960, 0);
-    if (!tally.check(run.run_until_locked(60e-6), "locked at 985 MHz"))
-        return;
-    double target = ratio_of(24, 40960) * parameters.fref;
+    tally.check(run.run_until_locked(start_time), "locked at 985 MHz");
+    double target = frequency_of(parameters, (24L << 16) + 40960);
 
-    auto expect_refused = [&](const std::string& what, const std::function<void()>& write) {
-        std::vector<std::uint16_t> before = registers(run);
-        write();
-        std::vector<std::uint16_t> after = registers(run);
-        tally.check((after[reg::status] & (1 << 4)) != 0, what + ": bad_code set");
-        after[reg::status] &= std::uint16_t(~(1 << 4));
-        before[reg::status] &= std::uint16_t(~(1 << 4));
-        tally.check(after == before, what + ": every register reads as before");
-    };
-    expect_refused("INT 26", [&] { run.write(reg::int_code, 26); });
-    expect_refused("INT 12", [&] { run.write(reg::int_code, 12); });
-    expect_refused("INT 0x8018", [&] { run.write(reg::int_code, 0x8018); });
+    expect_refused(tally, run, "INT 26", [&] { run.write(reg::int_code, 26); });
+    expect_refused(tally, run, "INT 12", [&] { run.write(reg::int_code, 12); });
+    expect_refused(tally, run, "INT 0x8018", [&] { run.write(reg::int_code, 0x8018); });
 
     // a hop to 13.5 is refused although INT 13 is legal alone
     run.write(reg::int_code, 13);
     run.write(reg::frac, 32768);
     std::uint16_t ctrl = run.read(reg::ctrl);
-    expect_refused("hop to N 13.5", [&] { run.write(reg::ctrl, ctrl | reg::hop); });
+    expect_refused(tally, run, "hop to N 13.5", [&] { run.write(reg::ctrl, ctrl | reg::hop); });
     run.write(reg::int_code, 25);
     run.write(reg::frac, 1);
-    expect_refused("hop to N 25 + 1/65536", [&] { run.write(reg::ctrl, ctrl | reg::hop); });
+    expect_refused(tally, run, "hop to N 25 + 1/65536", [&] { run.write(reg::ctrl, ctrl | reg::hop); });
 
     run.run_for(5e-6);
     double error = ppm(run.frequency_c1(), target);
@@ -384,58 +519,201 @@ void bad_codes(Tally& tally, const Parameters& parameters)
     run.write(reg::ctrl, 0);
     run.write(reg::int_code, 13);
     run.write(reg::frac, 0);
-    expect_refused("start at N 13", [&] { run.write(reg::ctrl, reg::enable); });
+    expect_refused(tally, run, "start at N 13", [&] { run.write(reg::ctrl, reg::enable); });
     run.loop().run_cycles(100);
     tally.check(!run.samples.back().controls.pll_en, "pll_en stays low");
 }
 
-// a ring too slow for 1 GHz in every band, so a hop there cannot calibrate
-Parameters slowed_ring(const Parameters& parameters, double scale)
+// band and override writes while locked change neither the registers nor the output
+void writes_while_locked(Tally& tally, const Parameters& parameters)
+{
+    tally.begin("band_writes_while_locked");
+    double target = frequency_of(parameters, (24L << 16) + 40960);
+    for (bool overridden : {false, true}) {
+        Run run(parameters);
+        std::uint16_t bits = 0;
+        if (overridden) {
+            Run probe(parameters);
+            probe.start(24, 40960, 0);
+            probe.run_until_locked(start_time);
+            run.write(reg::band, std::uint16_t(probe.samples.back().controls.band));
+            bits = reg::band_override;
+        }
+        run.start(24, 40960, bits);
+        std::string how = overridden ? "with band_override" : "searched";
+        tally.check(run.run_until_locked(start_time), how + ": locked at 985 MHz");
+        const Sample locked = run.samples.back();
+        std::uint16_t ctrl = run.read(reg::ctrl);
+        int other = (locked.controls.band + 3) % 8;
+
+        std::size_t from = run.samples.size();
+        if (overridden) {
+            expect_refused(tally, run, how + ", BAND " + std::to_string(other), [&] { run.write(reg::band, std::uint16_t(other)); });
+            expect_refused(tally, run, how + ", CTRL clearing band_override",
+                           [&] { run.write(reg::ctrl, std::uint16_t(ctrl & ~reg::band_override)); });
+        } else {
+            run.write(reg::band, std::uint16_t(other));
+            expect_refused(tally, run, how + ", CTRL setting band_override",
+                           [&] { run.write(reg::ctrl, std::uint16_t(ctrl | reg::band_override)); });
+        }
+        run.write(reg::icp, 5);
+        expect_refused(tally, run, how + ", CTRL setting icp_override", [&] { run.write(reg::ctrl, std::uint16_t(ctrl | reg::icp_override)); });
+        run.run_for(5e-6);
+
+        tally.check(run.all(from, run.samples.size(), [&](const Sample& s) {
+                        return s.controls.band == locked.controls.band && s.controls.icp == locked.controls.icp && s.controls.clk_en &&
+                               s.status.locked;
+                    }),
+                    how + ": band, pump code and lock kept after every write");
+        double error = ppm(run.frequency_c1(), target);
+        tally.check(std::fabs(error) <= settled_ppm, how + ": still at 985 MHz, " + fixed(error, 1) + " ppm");
+    }
+}
+
+// INT and FRAC written for the next hop leave the running pump code alone
+void staged_write(Tally& tally, const Parameters& parameters)
+{
+    tally.begin("staged_write_keeps_pump");
+    Run run(parameters);
+    long code = (24L << 16) + 40960;
+    run.start(24, 40960, 0);
+    tally.check(run.run_until_locked(start_time), "locked at 985 MHz");
+    int band = run.samples.back().controls.band;
+    std::size_t from = run.samples.size();
+    run.write(reg::int_code, 16);
+    run.write(reg::frac, 0);
+    run.run_for(5e-6);
+    int expected = table_code(band, code);
+    tally.check(run.all(from, run.samples.size(), [&](const Sample& s) { return s.controls.icp == expected; }),
+                "pump code stays the table's " + std::to_string(expected) + " for the running 24.625");
+    tally.check(run.read(reg::icp) == expected, "ICP reads " + std::to_string(run.read(reg::icp)) + ", the table's " + std::to_string(expected));
+    double error = ppm(run.frequency_c1(), frequency_of(parameters, code));
+    tally.check(run.status().locked && std::fabs(error) <= settled_ppm, "still locked at 985 MHz, " + fixed(error, 1) + " ppm");
+}
+
+// a ring scaled so that band 0 tops out at a frequency
+Parameters topped_ring(const Parameters& parameters, double top)
 {
     Parameters slowed = parameters;
+    double scale = top / model::band_reach(parameters, 0).second;
     for (auto& band : slowed.tune)
         for (auto& point : band)
             point.frequency *= scale;
     return slowed;
 }
 
-void unreachable(Tally& tally, const Parameters& typical)
+// a hop to a target just above every band's reach: cal_fail, the old ratio restored and locked
+void unreachable_hop(Tally& tally, const Parameters& base, const std::string& name, double top, double before, double after)
 {
-    tally.begin("cal_fail");
-    double vmid0 = model::ring_frequency(typical, 0, typical.vmid);
-    Parameters parameters = slowed_ring(typical, 0.75e9 / vmid0);
-    auto [low0, high0] = model::band_reach(parameters, 0);
-    tally.note("band 0 reaches " + fixed(low0 / 1e6, 1) + " to " + fixed(high0 / 1e6, 1) + " MHz");
+    tally.begin(name);
+    Parameters parameters = topped_ring(base, top);
+    tally.note("band 0 reaches " + fixed(model::band_reach(parameters, 0).first / 1e6, 1) + " to " +
+               fixed(model::band_reach(parameters, 0).second / 1e6, 1) + " MHz, hop from " + fixed(before / 1e6, 1) + " to " +
+               fixed(after / 1e6, 1) + " MHz");
+    long old_code = code_at(parameters, before);
 
     Run run(parameters);
-    run.start(15, 0, 0);
-    if (!tally.check(run.run_until_locked(60e-6), "locked at 600 MHz"))
-        return;
+    start_code(run, old_code, 0);
+    tally.check(run.run_until_locked(start_time), "locked at " + fixed(before / 1e6, 1) + " MHz");
     int band_before = run.samples.back().controls.band;
-    double before = ratio_of(15, 0) * parameters.fref;
+    int icp_before = run.samples.back().controls.icp;
 
     std::size_t from = run.samples.size();
-    run.simulator.hop(25, 0);
-    bool done = run.run_until([&] { return !run.status().busy; }, 80e-6);
-    tally.check(done, "busy falls within 80 us");
+    hop_code(run, code_at(parameters, after));
+    tally.check(run.run_until([&] { return !run.status().busy; }, 80e-6), "busy falls within 80 us");
+    run.run_for(10e-6);
     tally.check(run.status().cal_fail, "cal_fail set");
-    tally.check(run.read(reg::int_code) == 15 && run.read(reg::frac) == 0, "INT and FRAC read the old 15.0");
-    tally.check(run.samples.back().controls.band == band_before, "old band restored");
-    long taken = hop_taken(run, from);
-    if (!tally.check(taken >= 0, "hop taken"))
-        return;
-    long gated = run.find(std::size_t(taken), [](const Sample& s) { return !s.controls.clk_en; });
-    long lock = run.find(std::size_t(taken), [](const Sample& s) { return s.status.locked; });
-    tally.check(gated >= 0 && lock > gated &&
-                    run.all(std::size_t(gated), std::size_t(lock), [](const Sample& s) { return !s.controls.clk_en; }),
-                "output gated until relock");
-    if (lock >= 0) {
-        double back = run.samples[lock].time - run.samples[taken].time;
-        tally.check(back <= restore_time, "old frequency locked " + fixed(back * 1e6, 2) + " us after the hop, at most 30");
-    }
+    tally.check(run.read(reg::int_code) == (old_code >> 16) && run.read(reg::frac) == (old_code & 0xffff), "INT and FRAC read the old ratio");
+    tally.check(run.samples.back().controls.band == band_before && run.samples.back().controls.icp == icp_before,
+                "old band and pump code in use");
     double error = ppm(run.frequency_c1(), before);
     tally.check(run.status().locked && std::fabs(error) <= settled_ppm,
-                "locked at 600 MHz again, " + fixed(error, 1) + " ppm");
+                "locked at " + fixed(before / 1e6, 1) + " MHz again, " + fixed(error, 1) + " ppm");
+    tally.check(run.all(from, run.samples.size(), [](const Sample& s) { return s.controls.clk_en; }),
+                "output kept running, since no band's stored reach holds the target");
+}
+
+// a start whose target no band reaches stops the loop with cal_fail
+void unreachable_start(Tally& tally, const Parameters& base)
+{
+    tally.begin("cold_start_unreachable");
+    Parameters parameters = topped_ring(base, 860e6);
+    Run run(parameters);
+    run.start(25, 0, 0);
+    run.run_for(start_time);
+    tally.check(run.status().cal_fail, "cal_fail set");
+    tally.check(!run.status().busy && !run.status().locked, "busy and locked low");
+    tally.check(!run.samples.back().controls.pll_en && !run.samples.back().controls.clk_en, "pll_en and clk_en low");
+    tally.check((run.read(reg::ctrl) & reg::enable) == 0, "CTRL.enable cleared");
+}
+
+// the written band tops out just under the target: the loop is pinned and never reads locked
+void pinned(Tally& tally, const Parameters& parameters, const std::string& name, double short_by)
+{
+    tally.begin(name);
+
+    // the fastest band whose top lies inside the range with room for the offset
+    int band = -1;
+    for (int b = 7; b >= 0; --b) {
+        double top = model::band_reach(parameters, b).second * (1 + short_by);
+        if (top >= 13.75 * parameters.fref && top <= 25 * parameters.fref)
+            band = b;
+    }
+    if (!tally.check(band >= 0, "a band whose top lies inside the range"))
+        return;
+    double top = model::band_reach(parameters, band).second;
+    long code = code_at(parameters, top * (1 + short_by));
+    tally.note("band " + std::to_string(band) + " tops out at " + fixed(top / 1e6, 3) + " MHz, target " +
+               fixed(frequency_of(parameters, code) / 1e6, 3) + " MHz");
+
+    Run run(parameters);
+    run.write(reg::band, std::uint16_t(band));
+    start_code(run, code, reg::band_override);
+    run.run_for(start_time + quiet_run);
+    tally.check(run.all(0, run.samples.size(), [](const Sample& s) { return !s.status.locked && !s.controls.clk_en; }),
+                "never locked, output gated, over " + fixed((start_time + quiet_run) * 1e6, 0) + " us");
+    double highest = 0, fastest = 0;
+    for (const auto& s : run.samples)
+        if (s.controls.cp_en) {
+            highest = std::max(highest, s.probe.c1);
+            fastest = std::max(fastest, s.probe.frequency);
+        }
+    tally.check(highest > parameters.window_high, "C1 reached " + fixed(highest, 3) + " V while pumping, above the window");
+    tally.note("ring at most " + fixed(ppm(fastest, frequency_of(parameters, code)), 0) + " ppm from the target; cal_fail " +
+               std::to_string(run.status().cal_fail) + " after the start's searches");
+}
+
+// an in-band hop that cannot lock, with auto_relock off: the time-out restores the old ratio
+void hop_without_lock(Tally& tally, const Parameters& parameters)
+{
+    tally.begin("hop_time_out_falls_back");
+    WideBand wide = widest_band(parameters);
+    long old_code = wide.start;
+    double before = frequency_of(parameters, old_code);
+
+    Run run(parameters);
+    start_code(run, old_code, 0);
+    tally.check(run.run_until_locked(start_time), "locked at band " + std::to_string(wide.band) + "'s vmid frequency");
+
+    // the ring slows 3% after calibration, so the band's top code is out of its reach
+    run.loop().drift_ring(0.97);
+    tally.check(run.run_until([&] { return locked_idle(run) && std::fabs(ppm(run.frequency_c1(), before)) < settled_ppm; }, 40e-6),
+                "relocked after the ring slowed");
+    run.run_for(5e-6);
+    std::size_t from = run.samples.size();
+    hop_code(run, wide.highest);
+    tally.check(run.run_until([&] { return !run.status().busy; }, 60e-6), "busy falls within 60 us");
+    long taken = hop_taken(run, from);
+    long gated = taken >= 0 ? run.find(std::size_t(taken), [](const Sample& s) { return !s.controls.clk_en; }) : -1;
+    tally.check(gated >= 0, "output gated for the fallback");
+    if (taken >= 0 && gated >= 0)
+        tally.note("gated " + fixed((run.samples[gated].time - run.samples[taken].time) * 1e6, 2) + " us after the hop");
+    run.run_for(5e-6);
+    tally.check(run.status().cal_fail && run.status().lol, "cal_fail and lol set");
+    tally.check(run.read(reg::int_code) == (old_code >> 16) && run.read(reg::frac) == (old_code & 0xffff), "INT and FRAC read the old ratio");
+    double error = ppm(run.frequency_c1(), before);
+    tally.check(run.status().locked && run.samples.back().controls.clk_en && std::fabs(error) <= settled_ppm,
+                "locked at the old frequency, " + fixed(error, 1) + " ppm, output running");
 }
 
 void reference_stop(Tally& tally, const Parameters& parameters)
@@ -443,9 +721,8 @@ void reference_stop(Tally& tally, const Parameters& parameters)
     tally.begin("reference_stopped");
     Run run(parameters);
     run.start(24, 40960, reg::auto_relock);
-    if (!tally.check(run.run_until_locked(60e-6), "locked at 985 MHz"))
-        return;
-    double target = ratio_of(24, 40960) * parameters.fref;
+    tally.check(run.run_until_locked(start_time), "locked at 985 MHz");
+    double target = frequency_of(parameters, (24L << 16) + 40960);
 
     // the status is polled between reference edges, since none come while stopped
     double stop = run.now();
@@ -478,62 +755,46 @@ void divider_drops(Tally& tally, const Parameters& parameters)
     tally.begin("divider_drops_edges");
     Run run(parameters);
     run.start(24, 40960, reg::auto_relock);
-    if (!tally.check(run.run_until_locked(60e-6), "locked at 985 MHz"))
-        return;
-    double target = ratio_of(24, 40960) * parameters.fref;
+    tally.check(run.run_until_locked(start_time), "locked at 985 MHz");
+    double target = frequency_of(parameters, (24L << 16) + 40960);
     std::size_t from = run.samples.size();
 
     // a divider that fails 8% above the target reads slow once a disturbance takes the ring
     // past that, and drives vctrl to the rail
     run.loop().limit_divider(1.08 * target);
     run.loop().drop_divider_edges(60);
-    bool lost = run.run_until([&] { return run.status().lol; }, 20e-6);
-    tally.check(lost, "lol set");
+    tally.check(run.run_until([&] { return run.status().lol; }, 20e-6), "lol set");
     double peak = 0;
     for (std::size_t i = from; i < run.samples.size(); ++i)
         peak = std::max(peak, run.samples[i].probe.frequency);
     tally.note("ring reached " + fixed(peak / 1e6, 1) + " MHz before lol");
-    bool searched = run.run_until([&] { return run.samples.back().controls.force_mid; }, 20e-6);
-    tally.check(searched, "band searched again");
+    tally.check(run.run_until([&] { return run.samples.back().controls.force_mid; }, 20e-6), "band searched again");
     long search = run.find(from, [](const Sample& s) { return s.controls.force_mid; });
-    tally.check(search >= 0 && !run.samples[std::size_t(search)].controls.clk_en, "output gated for the search");
-    bool relocked = run.run_until_locked(relock_time);
-    tally.check(relocked, "locked again");
+    tally.check(search >= 0 && !run.samples[std::size_t(std::max(search, 0L))].controls.clk_en, "output gated for the search");
+    tally.check(run.run_until_locked(relock_time), "locked again");
     run.run_for(5e-6);
     double error = ppm(run.frequency_c1(), target);
     tally.check(std::fabs(error) <= settled_ppm, "back at 985 MHz, " + fixed(error, 1) + " ppm");
 }
 
-// with the pump off and vctrl moved 0.5% off the target, the count moves by two within 400
+// with the pump stopped and vctrl moved 0.5% off the target, the count moves by two within 400
 // cycles, which the lock detector must report
 void off_frequency(Tally& tally, const Parameters& parameters)
 {
     tally.begin("off_frequency_sets_lol");
     Run run(parameters);
     run.start(24, 40960, 0);
-    if (!tally.check(run.run_until_locked(60e-6), "locked at 985 MHz"))
-        return;
-    double target = ratio_of(24, 40960) * parameters.fref;
+    tally.check(run.run_until_locked(start_time), "locked at 985 MHz");
+    double target = frequency_of(parameters, (24L << 16) + 40960);
     int band = run.samples.back().controls.band;
-    std::uint16_t ctrl = run.read(reg::ctrl);
-    run.write(reg::icp, 0);
-    run.write(reg::ctrl, ctrl | reg::icp_override);
+    run.loop().stop_pump();
     double vctrl = model::vctrl_for(parameters, band, 1.005 * target);
     run.loop().preset(vctrl, vctrl);
     double moved = run.now();
-    tally.check(run.samples.back().controls.icp == 0, "pump code 0");
     bool lost = run.run_until([&] { return run.status().lol; }, 30e-6);
     tally.check(lost && !run.status().locked, "lol set and locked cleared, " +
                 (lost ? fixed((run.now() - moved) * 1e6, 2) + " us" : std::string("never")) + " after the move");
     tally.note("ring at " + fixed((run.loop().ring_frequency_now() / target - 1) * 100, 3) + "% from the target");
-}
-
-logic_checks::TableEntry highest_table_code(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file)
-        throw std::runtime_error("cannot read " + path);
-    return logic_checks::highest_table_code(file, path);
 }
 
 // bands 15% apart with band centred on the frequency, each reaching only 4% either side of vmid
@@ -549,35 +810,34 @@ Parameters narrow_bands(const Parameters& parameters, int band, double frequency
     return narrow;
 }
 
-// a hop that the logic takes as in-band but the band cannot reach slips on every few cycles
+// an in-band hop at the table's highest code: the pump is tripled and held at the top code
 void boost_saturates(Tally& tally, const Parameters& typical)
 {
     tally.begin("boost_saturates");
-    logic_checks::TableEntry high = highest_table_code("rtl/pump_table.svh");
+    logic_checks::TableEntry high = highest_table_code(pump_table());
     double ratio = high.int_code + high.frac_top / 4.0 + 0.125;
-    long start_code = std::lround(ratio * 65536);
-    long hop_code = std::lround(0.93 * ratio * 65536);
+    long start_code_value = code_of(ratio);
+    long hop = code_of(0.975 * ratio);
     Parameters parameters = narrow_bands(typical, high.band, ratio * typical.fref);
     tally.note("highest table code " + std::to_string(high.code) + " in band " + std::to_string(high.band) + " at N " +
-               fixed(ratio, 3) + ", hop 7% down into a band that reaches 4%");
+               fixed(ratio, 3) + ", hop 2.5% down inside a band that reaches about 3% either side at the calibration levels");
 
     Run run(parameters);
-    std::vector<int> register_codes;
-    run.loop().on_reference_edge([&](const Loop&) { register_codes.push_back(run.read(reg::icp)); });
-    run.start(int(start_code >> 16), int(start_code & 0xffff), 0);
-    if (!tally.check(run.run_until_locked(60e-6), "locked before the hop"))
-        return;
+    start_code(run, start_code_value, 0);
+    tally.check(run.run_until_locked(start_time), "locked before the hop");
     tally.check(run.samples.back().controls.band == high.band, "search picked band " + std::to_string(high.band));
     tally.check(run.read(reg::icp) == high.code, "ICP reads the table's " + std::to_string(high.code));
 
     std::size_t from = run.samples.size();
-    run.simulator.hop(int(hop_code >> 16), std::uint16_t(hop_code & 0xffff));
+    hop_code(run, hop);
     run.run_for(10e-6);
     int highest = 0, boosted = 0;
     bool saturated_only = true;
+    long taken = hop_taken(run, from);
+    tally.check(taken >= 0, "hop taken");
     for (std::size_t i = from; i < run.samples.size(); ++i) {
         int code = run.samples[i].controls.icp;
-        int table = register_codes[i];
+        int table = table_code(run.samples[i].controls.band, taken >= 0 && long(i) >= taken ? hop : start_code_value);
         highest = std::max(highest, code);
         if (code != table) {
             ++boosted;
@@ -585,7 +845,7 @@ void boost_saturates(Tally& tally, const Parameters& typical)
                 saturated_only = false;
         }
     }
-    tally.check(run.samples.back().controls.clk_en && !run.samples.back().controls.force_mid,
+    tally.check(run.all(from, run.samples.size(), [](const Sample& s) { return s.controls.clk_en && !s.controls.force_mid; }),
                 "taken as an in-band hop");
     tally.check(3 * run.read(reg::icp) > 127, "table code " + std::to_string(run.read(reg::icp)) + " after the hop, over 42");
     tally.check(boosted > 0, "pump boosted on " + std::to_string(boosted) + " cycles");
@@ -618,25 +878,19 @@ void large_down_hop(Tally& tally, const Parameters& parameters)
                " MHz, hop from " + fixed(start / 1e6, 1) + " to " + fixed(end / 1e6, 1) + " MHz");
     tally.check(start <= high && end >= low, "the band holds both ends of the hop");
 
-    auto code = [&](double frequency) { return long(std::lround(frequency / parameters.fref * 65536)); };
-    long mid_code = code(vmid), start_code = code(start), end_code = code(end);
-
     Run run(parameters);
-    run.start(int(mid_code >> 16), int(mid_code & 0xffff), reg::auto_relock);
-    if (!tally.check(run.run_until_locked(60e-6), "locked at the band's vmid frequency"))
-        return;
+    start_code(run, code_at(parameters, vmid), reg::auto_relock);
+    tally.check(run.run_until_locked(start_time), "locked at the band's vmid frequency");
     tally.check(run.samples.back().controls.band == band, "search picked band " + std::to_string(band));
-    run.simulator.hop(int(start_code >> 16), std::uint16_t(start_code & 0xffff));
+    hop_code(run, code_at(parameters, start));
     run.run_until([&] { return !run.status().busy; }, 40e-6);
-    if (!tally.check(run.status().locked && run.samples.back().controls.band == band, "locked near the band's top"))
-        return;
+    tally.check(run.status().locked && run.samples.back().controls.band == band, "locked near the band's top");
     run.run_for(5e-6);
 
     std::size_t from = run.samples.size();
     double hop_time = run.now();
-    run.simulator.hop(int(end_code >> 16), std::uint16_t(end_code & 0xffff));
-    bool done = run.run_until([&] { return !run.status().busy; }, 40e-6);
-    tally.check(done, "busy falls within 40 us");
+    hop_code(run, code_at(parameters, end));
+    tally.check(run.run_until([&] { return !run.status().busy; }, 40e-6), "busy falls within 40 us");
     tally.check(run.all(from, run.samples.size(), [&](const Sample& s) {
                     return s.controls.clk_en && !s.controls.force_mid && s.controls.band == band;
                 }),
@@ -654,11 +908,11 @@ void large_down_hop(Tally& tally, const Parameters& parameters)
 int searched_band(const Parameters& parameters, double level, double& forced, bool& locked)
 {
     // the target is band 2's frequency at vmid, so that no near tie between two bands decides
-    long code = code_of(model::ring_frequency(parameters, 2, parameters.vmid) / parameters.fref);
+    long code = code_at(parameters, model::ring_frequency(parameters, 2, parameters.vmid));
     Run run(parameters);
     run.loop().preset(level, level);
-    run.start(int(code >> 16), int(code & 0xffff), 0);
-    locked = run.run_until_locked(60e-6);
+    start_code(run, code, 0);
+    locked = run.run_until_locked(start_time);
     forced = forced_distance(parameters, run, 0);
     return run.samples.back().controls.band;
 }
@@ -730,18 +984,40 @@ int main_bench(int argc, char** argv)
         cold_start(tally, typical, "cold_start_n25", 25, 0, 0);
     if (wanted("cold_start_640") || wanted("cross_band"))
         band_640 = cold_start(tally, typical, "cold_start_640", 16, 0, 0);
+    if (wanted("startup_reaches_typ"))
+        startup_reaches(tally, typical, "startup_reaches_typ");
+    if (wanted("startup_reaches_slow"))
+        startup_reaches(tally, slow, "startup_reaches_slow");
     if (wanted("in_band_hop_up"))
         in_band_hop(tally, typical, "in_band_hop_up", 0.04);
     if (wanted("in_band_hop_down"))
         in_band_hop(tally, typical, "in_band_hop_down", -0.04);
+    if (wanted("longest_in_band_hop_slow_up"))
+        longest_in_band_hop(tally, slow, "longest_in_band_hop_slow_up", true);
+    if (wanted("longest_in_band_hop_slow_down"))
+        longest_in_band_hop(tally, slow, "longest_in_band_hop_slow_down", false);
     if (wanted("cross_band_hop"))
         cross_band_hop(tally, typical, band_640);
     if (wanted("hop_refused_while_busy"))
         refused_while_busy(tally, typical);
     if (wanted("bad_code"))
         bad_codes(tally, typical);
-    if (wanted("cal_fail"))
-        unreachable(tally, typical);
+    if (wanted("band_writes_while_locked"))
+        writes_while_locked(tally, typical);
+    if (wanted("staged_write_keeps_pump"))
+        staged_write(tally, typical);
+    if (wanted("cal_fail_880_narrowed"))
+        unreachable_hop(tally, typical, "cal_fail_880_narrowed", 873.9e6, 750e6, 880e6);
+    if (wanted("cal_fail_1ghz_slow"))
+        unreachable_hop(tally, slow, "cal_fail_1ghz_slow", 860e6, 600e6, 1000e6);
+    if (wanted("cold_start_unreachable"))
+        unreachable_start(tally, typical);
+    if (wanted("pinned_0p2pct"))
+        pinned(tally, typical, "pinned_0p2pct", 0.002);
+    if (wanted("pinned_0p05pct"))
+        pinned(tally, typical, "pinned_0p05pct", 0.0005);
+    if (wanted("hop_time_out_falls_back"))
+        hop_without_lock(tally, typical);
     if (wanted("off_frequency_sets_lol"))
         off_frequency(tally, typical);
     if (wanted("reference_stopped"))

@@ -138,14 +138,14 @@ FilterReading measure_filter(const Setting& setting, double& cpu, bool run)
          << "vsupply vdd 0 {vdd}\n\n"
          << "* admittance with the force off\n"
          << "vac vctrl_ac 0 dc {vdd/2} ac 1\n"
-         << "xac vdd 0 vctrl_ac force_off filter\n"
+         << "xac vdd 0 vctrl_ac force_off force_off force_off filter\n"
          << held("force_off", false) << "cw_vctrl_ac vctrl_ac 0 " << vctrl_load << "\n\n"
          << "* forced level\n"
-         << "xmid vdd 0 vctrl_mid force_on filter\n"
+         << "xmid vdd 0 vctrl_mid force_on force_off force_off filter\n"
          << held("force_on", true) << "cw_vctrl_mid vctrl_mid 0 " << vctrl_load << "\n\n"
          << "* settling from either rail\n"
-         << "xdown vdd 0 vctrl_down force_on filter\ncw_vctrl_down vctrl_down 0 " << vctrl_load << "\n"
-         << "xup vdd 0 vctrl_up force_on filter\ncw_vctrl_up vctrl_up 0 " << vctrl_load << "\n"
+         << "xdown vdd 0 vctrl_down force_on force_off force_off filter\ncw_vctrl_down vctrl_down 0 " << vctrl_load << "\n"
+         << "xup vdd 0 vctrl_up force_on force_off force_off filter\ncw_vctrl_up vctrl_up 0 " << vctrl_load << "\n"
          << ".ic v(vctrl_down)=" << vdd << " v(xdown.c1)=" << vdd << " v(vctrl_up)=0 v(xup.c1)=0\n\n"
          << ".control\n"
          << "op\n"
@@ -265,13 +265,13 @@ std::string pump_circuit(const Setting& setting, double vmid, double rail)
     text << "* the ring's rail at vmid from the tuning runs, through about the inverse gm of its stages\n"
          << "vrail_level rail_level 0 dc " << fixed(rail, 5) << "\nrrail rail_level vrail " << fixed(rail_resistance, 0) << "\n"
          << "vhold vctrl 0 dc " << fixed(vmid, 5) << "\n\n"
-         << held("pll_en", true) << held("force_mid", false)
+         << held("pll_en", true) << held("force_mid", false) << held("force_low", false) << held("force_high", false)
          << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias\n"
          << "vsense icpref icpref_pump 0\n"
          << "xvtoi vdd 0 vctrl ivtoi ictl pll_en vtoi\n"
          << "xmaster ictl ictl vdd vdd sg13_lv_pmos w=20u l=0.26u ng=4 ad=3.8p as=5.44p pd=20.76u ps=27.44u\n"
          << "xcp vdd 0 up upb dn dnb cp_en icpref_pump icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl pll_en cp\n"
-         << "xfilter vdd 0 vctrl force_mid filter\n";
+         << "xfilter vdd 0 vctrl force_mid force_low force_high filter\n";
     for (const char* net : {"icpref", "ivtoi", "ictl", "up", "upb", "dn", "dnb", "ref_clk"})
         text << "cw_" << net << " " << net << " 0 " << wire_load(setting, net) << "\n";
     text << ".ic v(xfilter.c1)=" << fixed(vmid, 5) << "\n";
@@ -401,9 +401,10 @@ PumpReading measure_pump(const Setting& setting, double vmid, double rail, int s
          << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
          << "iref vdd icpref_pump " << result.bias.icpref << "\n"
          << "vhold vctrl 0 dc " << fixed(vmid, 5) << "\n"
-         << held("pll_en", true) << held("force_mid", false) << held("cp_en", true) << bench::code("icp", 0, 7) << pump_commands(setting, false, false)
+         << held("pll_en", true) << held("force_mid", false) << held("force_low", false) << held("force_high", false) << held("cp_en", true)
+         << bench::code("icp", 0, 7) << pump_commands(setting, false, false)
          << "xcp vdd 0 up upb dn dnb cp_en icpref_pump icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl pll_en cp\n"
-         << "xfilter vdd 0 vctrl force_mid filter\n"
+         << "xfilter vdd 0 vctrl force_mid force_low force_high filter\n"
          << "cw_icpref icpref_pump 0 " << wire_load(setting, "icpref") << "\n\n"
          << ".control\n"
          << "echo \"# state code current\" > pump.txt\n";

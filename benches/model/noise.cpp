@@ -475,8 +475,8 @@ Measurement measure(const Setting& setting, const Point& point)
     // filter resistor: c1 and vctrl held, 1 mV apart, so the sense reads the resistor's current
     deck.str("");
     deck << "poptile filter resistor noise at the " << setting.corner << " corner\n"
-         << includes(setting, false) << "\nvsupply vdd 0 {vdd}\n" << held("force_mid", false)
-         << "xfilter vdd 0 filter_v force_mid filter\n"
+         << includes(setting, false) << "\nvsupply vdd 0 {vdd}\n" << held("force_mid", false) << held("force_low", false)
+         << held("force_high", false) << "xfilter vdd 0 filter_v force_mid force_low force_high filter\n"
          << hold("v", "filter_v", point.vctrl + resistor_offset)
          << "vhold_c1 hold_c1 0 dc " << number(point.vctrl) << " ac 1\nrsense_c1 xfilter.c1 hold_c1 1 noisy=0\n\n.control\n"
          << "noise v(filter_v,hold_v) vhold_c1 " << sweep << "\nsetplot noise1\n"

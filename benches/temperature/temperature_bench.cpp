@@ -146,8 +146,8 @@ double measure_vmid(const Setting& setting)
     deck << "poptile force level at the " << setting.corner << " corner and " << fixed(setting.temp, 0) << " C\n"
          << bench::includes(setting, false) << ".temp " << fixed(setting.temp, 1) << "\n\n"
          << "vsupply vdd 0 {vdd}\n"
-         << bench::held("force_mid", true)
-         << "xfilter vdd 0 vctrl force_mid filter\n\n"
+         << bench::held("force_mid", true) << bench::held("force_low", false) << bench::held("force_high", false)
+         << "xfilter vdd 0 vctrl force_mid force_low force_high filter\n\n"
          << ".control\nop\nlet vmid = v(vctrl)\necho vmid_level $&vmid\n.endc\n.end\n";
     bench::write_text(setting.dir + "/vmid.sp", deck.str());
     bench::run_ngspice(setting, "vmid");

@@ -208,9 +208,9 @@ std::string chain_blocks(const Setting& setting, bool pump_input)
          << "xring vdd 0 ictl band0 band1 band2 ring_out vrail ring\n"
          << "xbuffer vdd 0 ring_out pll_en clk_en clk_out clk_pre clk_ret buffer\n\n"
          << "* next stages\n"
-         << "xprescaler vdd 0 clk_pre mc pll_en pout prescaler\n"
+         << "xprescaler vdd 0 clk_pre mc div_en pout prescaler\n"
          << "xretime vdd 0 clk_ret dout clk_div retime\n"
-         << held("mc", false) << held("dout", false)
+         << held("div_en", true) << held("mc", false) << held("dout", false)
          << (pump_input ? "xpump_input icpref icpref 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n" : "")
          << "cload clk_out 0 100f\n"
          << chain_wire_loads(setting) << "\n";

@@ -10,10 +10,12 @@ namespace model {
 
 namespace {
 
-constexpr double first_ratio = 13.75;
-constexpr double last_ratio = 25;
-constexpr long search_cycles = 2000;
-constexpr long lock_cycles = 2000;
+constexpr double first_ratio = first_code_ratio;
+constexpr double last_ratio = last_code_ratio;
+
+// start-up holds 200 cycles of bias wait and about 2430 of reach calibration
+constexpr long search_cycles = 4000;
+constexpr long lock_cycles = 4000;
 constexpr long hop_cycles = 1000;
 constexpr long speed_cycles = 200000;
 
@@ -182,16 +184,15 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
     std::vector<double> targets;
     for (int step = 0; step <= 90; ++step)
         targets.push_back(550e6 + 5e6 * step);
-    std::size_t grid = targets.size();
     for (int band = 0; band < 8; ++band) {
         auto reach = band_reach(parameters, band);
-        for (double extra : {ring_frequency(parameters, band, parameters.vmid) - 5e6, reach.first, reach.second})
+        auto codes = band_codes(parameters, band);
+        for (double extra : {ring_frequency(parameters, band, parameters.vmid) - 5e6, reach.first, reach.second, codes.first, codes.second})
             if (extra >= first_ratio * parameters.fref && extra <= last_ratio * parameters.fref)
                 targets.push_back(extra);
     }
 
     // from discharged capacitors, and from both at vdd as after a runaway
-    std::vector<int> grid_band(grid, -1);
     for (std::size_t i = 0; i < targets.size(); ++i)
         for (double level : {0.0, parameters.vdd}) {
             Simulator simulator(parameters);
@@ -199,8 +200,6 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
             Search search = cold_search(simulator, code, level);
             double frequency = code.ratio() * parameters.fref;
             bool miss = !search.done || search.cal_fail || !reaches(parameters, search.band, frequency);
-            if (i < grid && level == 0 && !miss)
-                grid_band[i] = search.band;
             ++result.search_targets;
             if (miss) {
                 ++result.search_misses;
@@ -228,9 +227,9 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
     result.bw_max_mhz = bandwidth.high;
     result.pm_min_deg = margin.low;
 
-    // Hops from the middle of the codes that each band keeps to every 5 MHz code that the band
-    // reaches. Those the logic takes in band (output running, band kept) give the band's lowest
-    // and highest in-band codes, between which the remaining hops run; the others re-search.
+    // Hops between the lowest, middle and highest codes of every band, both ways. The loop is
+    // locked in the band first, at a code that the search keeps there, then hops to the first
+    // code in band. A hop that the logic does not take in band counts as unsettled.
     Range in_band, peaks, cross_band, span;
     // locked at from, reached through the codes of via, then the hop to to
     auto hop = [&](const Code& from, const std::vector<Code>& via, const Code& to, const std::string& name) {
@@ -254,62 +253,55 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
         return settling.settled ? settling.time * 1e6 : hop_cycles / parameters.fref * 1e6;
     };
     auto megahertz = [&](const Code& code) { return format(code.ratio() * parameters.fref / 1e6); };
+    auto searched_into = [&](const Code& code) {
+        Simulator simulator(parameters);
+        Search search = cold_search(simulator, code, parameters.vmid);
+        return search.done && !search.cal_fail ? search.band : -1;
+    };
 
     std::vector<Code> middles;
     std::vector<int> middle_bands;
     for (int band = 0; band < 8; ++band) {
-        std::vector<double> own;
-        for (std::size_t i = 0; i < grid; ++i)
-            if (grid_band[i] == band)
-                own.push_back(targets[i]);
-        if (own.empty())
+        auto [low, high] = band_codes(parameters, band);
+        if (!(high > low)) {
+            log.push_back("band " + std::to_string(band) + ": no code inside the range and the margins");
             continue;
-        Code middle = code_for(own[own.size() / 2] / parameters.fref);
+        }
+        Code lowest = code_for(std::ceil(low / parameters.fref * 65536) / 65536);
+        Code highest = code_for(std::floor(high / parameters.fref * 65536) / 65536);
+        Code middle = code_for(std::round((low + high) / 2 / parameters.fref * 65536) / 65536);
+
+        // a start that the search keeps in this band
+        std::vector<Code> starts{middle, code_for(ring_frequency(parameters, band, parameters.vmid) / parameters.fref), lowest, highest};
+        const Code* start = nullptr;
+        for (const auto& code : starts)
+            if (code.ratio() >= first_ratio && code.ratio() <= last_ratio && searched_into(code) == band) {
+                start = &code;
+                break;
+            }
+        if (!start) {
+            log.push_back("band " + std::to_string(band) + ": codes " + megahertz(lowest) + " to " + megahertz(highest)
+                          + " MHz, never kept by the search, so no hop runs in it");
+            continue;
+        }
         middles.push_back(middle);
         middle_bands.push_back(band);
-
-        std::vector<Code> reached;
-        for (std::size_t i = 0; i < grid; ++i)
-            if (reaches(parameters, band, targets[i]))
-                reached.push_back(code_for(targets[i] / parameters.fref));
-        std::size_t centre = 0;
-        while (centre < reached.size() && reached[centre].ratio() != middle.ratio())
-            ++centre;
-        if (centre == reached.size())
-            throw Error("evaluate: band " + std::to_string(band) + " does not reach its own middle code");
-
-        Code lowest = middle, highest = middle;
-        for (int direction : {-1, 1}) {
-            bool inside = true;
-            for (long i = long(centre) + direction; i >= 0 && i < long(reached.size()); i += direction) {
-                const Code& to = reached[i];
-                Settling settling = hop(middle, {}, to, "hop in band " + std::to_string(band) + ": " + megahertz(middle) + " to " + megahertz(to) + " MHz, ");
-                bool taken_in_band = settling.unlocked || (!settling.output_gated && !settling.refused && settling.band == band);
-                inside = inside && taken_in_band && !settling.unlocked;
-                if (taken_in_band) {
-                    in_band.add(settle_us(settling));
-                    if (direction > 0)
-                        peaks.add(settling.peak_pct);
-                } else {
-                    cross_band.add(settle_us(settling));
-                }
-                if (inside)
-                    (direction < 0 ? lowest : highest) = to;
-            }
-        }
-        auto reach = band_reach(parameters, band);
         span.add((highest.ratio() / lowest.ratio() - 1) * 100);
+        auto reach = band_reach(parameters, band);
         log.push_back("band " + std::to_string(band) + ": reaches " + format(reach.first / 1e6) + " to " + format(reach.second / 1e6)
-                      + " MHz, hops in band from " + megahertz(lowest) + " to " + megahertz(highest) + " MHz");
+                      + " MHz, codes " + megahertz(lowest) + " to " + megahertz(highest) + " MHz");
 
-        // the ends are reached from the middle code, in band, before the hop
-        std::vector<std::pair<Code, Code>> ends{{lowest, middle}, {highest, middle}, {lowest, highest}, {highest, lowest}};
-        for (const auto& [from, to] : ends) {
-            if (from.ratio() == to.ratio())
-                continue;
-            Settling settling = hop(middle, {from}, to, "hop in band " + std::to_string(band) + ": " + megahertz(from) + " to " + megahertz(to) + " MHz, ");
-            bool taken_in_band = settling.unlocked || (!settling.output_gated && !settling.refused && settling.band == band);
-            (taken_in_band ? in_band : cross_band).add(settle_us(settling));
+        std::vector<std::pair<Code, Code>> pairs{{lowest, middle}, {middle, lowest}, {middle, highest},
+                                                 {highest, middle}, {lowest, highest}, {highest, lowest}};
+        for (const auto& [from, to] : pairs) {
+            std::vector<Code> via;
+            if (from.ratio() != start->ratio())
+                via.push_back(from);
+            Settling settling = hop(*start, via, to, "hop in band " + std::to_string(band) + ": " + megahertz(from) + " to " + megahertz(to) + " MHz, ");
+            bool taken_in_band = !settling.unlocked && !settling.output_gated && !settling.refused && settling.band == band;
+            in_band.add(taken_in_band ? settle_us(settling) : hop_cycles / parameters.fref * 1e6);
+            if (!taken_in_band)
+                log.push_back("  not taken in band, counted as unsettled");
             if (taken_in_band && to.ratio() > from.ratio())
                 peaks.add(settling.peak_pct);
         }

@@ -175,15 +175,48 @@ double cycle_charge(const Parameters& parameters, int code, int band, double vct
     return ratio * (a.charge + (b.charge - a.charge) * (lag - a.lag) / (b.lag - a.lag));
 }
 
-FilterSegment::FilterSegment(const Parameters& parameters, FilterState start, double current, bool forced)
-    : vmid(parameters.vmid), c1(parameters.filter_c1), c2(parameters.filter_c2)
+std::pair<double, double> band_codes(const Parameters& parameters, int band)
 {
+    double unit = reach_ratio * parameters.fref / reach_cycles;
+    double low = std::max({ring_frequency(parameters, band, parameters.window_low + hold_margin),
+                           ring_frequency(parameters, band, force_of(parameters, ForceSetting::low).level) + unit,
+                           first_code_ratio * parameters.fref});
+    double high = std::min({ring_frequency(parameters, band, parameters.window_high - hold_margin),
+                            ring_frequency(parameters, band, force_of(parameters, ForceSetting::high).level) - unit,
+                            last_code_ratio * parameters.fref});
+    return {low, high};
+}
+
+Force force_of(const Parameters& parameters, ForceSetting setting)
+{
+    double m = parameters.vmid / parameters.vdd;
+    switch (setting) {
+    case ForceSetting::low:
+        return {parameters.vdd * m / (2 - m), parameters.force_tau / (2 - m)};
+    case ForceSetting::high:
+        return {2 * parameters.vdd * m / (1 + m), parameters.force_tau / (1 + m)};
+    default:
+        return {parameters.vmid, parameters.force_tau};
+    }
+}
+
+FilterSegment::FilterSegment(const Parameters& parameters, FilterState start, double current, bool forced)
+{
+    Force mid = force_of(parameters, ForceSetting::mid);
+    *this = FilterSegment(parameters, start, current, forced ? &mid : nullptr);
+}
+
+// the charge is counted from the forced level, or from vmid with no force
+FilterSegment::FilterSegment(const Parameters& parameters, FilterState start, double current, const Force* force)
+    : origin(force ? force->level : parameters.vmid), c1(parameters.filter_c1), c2(parameters.filter_c2)
+{
+    bool forced = force != nullptr;
     double series = c1 * c2 / (c1 + c2);
-    double charge0 = c1 * (start.c1 - vmid) + c2 * (start.vctrl - vmid);
+    double charge0 = c1 * (start.c1 - origin) + c2 * (start.vctrl - origin);
     double difference0 = start.vctrl - start.c1;
 
     if (forced) {
-        double tau = parameters.force_tau;
+        double tau = force->tau;
         charge_final = current * tau;
         slope = 0;
         charge_tau = tau;
@@ -204,7 +237,7 @@ FilterState FilterSegment::at(double t) const
 {
     double charge = charge_final + slope * t + (charge_amplitude != 0 ? charge_amplitude * std::exp(-t / charge_tau) : 0);
     double difference = difference_final + difference_amplitude * std::exp(-t / difference_tau);
-    double c1_node = vmid + (charge - c2 * difference) / (c1 + c2);
+    double c1_node = origin + (charge - c2 * difference) / (c1 + c2);
     return {c1_node, c1_node + difference};
 }
 
@@ -212,7 +245,7 @@ double FilterSegment::vctrl(double t) const
 {
     double charge = charge_final + slope * t + (charge_amplitude != 0 ? charge_amplitude * std::exp(-t / charge_tau) : 0);
     double difference = difference_final + difference_amplitude * std::exp(-t / difference_tau);
-    return vmid + (charge + c1 * difference) / (c1 + c2);
+    return origin + (charge + c1 * difference) / (c1 + c2);
 }
 
 double FilterSegment::vctrl_slope(double t) const
@@ -228,7 +261,7 @@ double FilterSegment::vctrl_integral(double t) const
     if (charge_amplitude != 0)
         charge += charge_amplitude * charge_tau * -std::expm1(-t / charge_tau);
     double difference = difference_final * t + difference_amplitude * difference_tau * -std::expm1(-t / difference_tau);
-    return vmid * t + (charge + c1 * difference) / (c1 + c2);
+    return origin * t + (charge + c1 * difference) / (c1 + c2);
 }
 
 double FilterSegment::turning_point(double horizon) const

@@ -16,6 +16,8 @@ Logic::Logic() : verilated(std::make_unique<Model>())
     top.reg_addr = 0;
     top.reg_wdata = 0;
     top.reg_we = 0;
+    top.vctrl_high = 0;
+    top.vctrl_low = 0;
     top.rst_n = 1;
     top.eval();
 
@@ -55,13 +57,22 @@ Controls Logic::controls() const
     const auto& top = verilated->top;
     Controls controls;
     controls.pll_en = top.pll_en;
+    controls.div_en = top.div_en;
     controls.cp_en = top.cp_en;
     controls.force_mid = top.force_mid;
+    controls.force_low = top.force_low;
+    controls.force_high = top.force_high;
     controls.clk_en = top.clk_en;
     controls.band = top.band;
     controls.icp = top.icp;
     controls.ratio = 4 * top.ratio_p - top.ratio_s;
     return controls;
+}
+
+void Logic::window(bool high, bool low)
+{
+    verilated->top.vctrl_high = high;
+    verilated->top.vctrl_low = low;
 }
 
 void Logic::reset(bool asserted)

@@ -18,7 +18,7 @@ Loop::Loop(const Parameters& parameters, Digital& digital)
 {
     controls_ = digital.controls();
     count_ratio = controls_.ratio;
-    divider_running = controls_.pll_en;
+    divider_running = controls_.pll_en && controls_.div_en;
 }
 
 void Loop::preset(double c1, double vctrl)
@@ -52,6 +52,16 @@ void Loop::limit_divider(double frequency)
     divider_limit = frequency;
 }
 
+void Loop::drift_ring(double scale)
+{
+    ring_scale = scale;
+}
+
+void Loop::stop_pump()
+{
+    pump_stopped = true;
+}
+
 void Loop::keep_edges(bool keep_them)
 {
     keep = keep_them;
@@ -70,12 +80,12 @@ void Loop::on_reference_edge(std::function<void(const Loop&)> observer)
 
 double Loop::ring_frequency_now() const
 {
-    return controls_.pll_en ? ring_frequency(parameters_, controls_.band, state.vctrl) : 0;
+    return controls_.pll_en ? ring_scale * ring_frequency(parameters_, controls_.band, state.vctrl) : 0;
 }
 
 double Loop::frequency_c1() const
 {
-    return ring_frequency(parameters_, controls_.band, state.c1);
+    return ring_scale * ring_frequency(parameters_, controls_.band, state.c1);
 }
 
 Probe Loop::probe() const
@@ -87,7 +97,7 @@ Probe Loop::probe() const
 // second edge to the reset the rest of the cycle's charge spread over the reset width
 double Loop::pump_part() const
 {
-    if (!controls_.cp_en || !(up || down))
+    if (!controls_.cp_en || !(up || down) || pump_stopped)
         return 0;
     if (up && down && !parameters_.pump_charge.empty())
         return overlap_current;
@@ -120,13 +130,16 @@ void Loop::take_controls()
         up = down = false;
         reset_time = never;
     }
-    if (next.pll_en && !controls_.pll_en) {
+    // the divider starts its count afresh when released and drops an edge still in the retime
+    // flop when held
+    bool running = next.pll_en && next.div_en;
+    if (running && !divider_running) {
         divider_running = true;
         counted_cycles += phase;
         phase = 0;
         count_ratio = next.ratio;
     }
-    if (!next.pll_en && controls_.pll_en) {
+    if (!running && divider_running) {
         divider_running = false;
         divider_rise = never;
     }
@@ -158,7 +171,10 @@ Loop::Event Loop::step(double limit)
     double next = std::min({edge, reset_time, divider_rise, divider_fall, limit, now + period});
     double span = next - now;
 
-    FilterSegment segment(parameters_, state, current(), controls_.force_mid);
+    Force force{};
+    if (controls_.force_mid)
+        force = force_of(parameters_, controls_.force_low ? ForceSetting::low : controls_.force_high ? ForceSetting::high : ForceSetting::mid);
+    FilterSegment segment(parameters_, state, current(), controls_.force_mid ? &force : nullptr);
     double pump_now = pump_part();
     Event event = Event::limit;
     if (next == edge)
@@ -174,13 +190,13 @@ Loop::Event Loop::step(double limit)
     if (controls_.pll_en) {
         double left = count_ratio - phase;
         if (divider_running) {
-            double crossing = ring_phase_crossing(parameters_, controls_.band, segment, left, span);
+            double crossing = ring_phase_crossing(parameters_, controls_.band, segment, left / ring_scale, span);
             if (crossing >= 0) {
                 span = crossing;
                 event = Event::count_end;
             }
         }
-        cycles = event == Event::count_end ? left : ring_phase(parameters_, controls_.band, segment, span);
+        cycles = event == Event::count_end ? left : ring_scale * ring_phase(parameters_, controls_.band, segment, span);
     }
 
     if (up != down)
@@ -201,6 +217,8 @@ Loop::Event Loop::step(double limit)
             if (stopped)
                 break;
             pfd_edge(true);
+            digital.window(controls_.pll_en && state.vctrl > parameters_.window_high,
+                           controls_.pll_en && state.vctrl < parameters_.window_low);
             digital.reference(true);
             take_controls();
             ++reference_count;

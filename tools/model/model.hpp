@@ -110,6 +110,18 @@ std::pair<double, double> band_reach(const Parameters& parameters, int band);
 // vctrl at which a band runs at the frequency, clamped to the window
 double vctrl_for(const Parameters& parameters, int band, double frequency);
 
+// The logic counts each band at the two calibration levels at ratio 12 over 128 reference cycles,
+// one count per 12 fref / 128, and keeps a code in band when it lies inside those counts rounded
+// inwards. The codes of a band are the frequencies that its reach holds for certain and whose vctrl
+// lies at least the temperature-hold margin inside the window, within the specified range.
+constexpr double reach_cycles = 128;
+constexpr double reach_ratio = 12;
+constexpr double hold_margin = 0.03;
+constexpr double first_code_ratio = 13.75;
+constexpr double last_code_ratio = 25;
+
+std::pair<double, double> band_codes(const Parameters& parameters, int band);
+
 struct PumpCurrent {
     double up;
     double down;
@@ -135,9 +147,22 @@ struct FilterState {
     double vctrl;
 };
 
+// Level and time constant of the force network. force_mid alone holds vmid = vdd m. force_low adds
+// a copy of the bottom leg and force_high a copy of the top leg, which give vdd m / (2 - m) and
+// 2 vdd m / (1 + m), with time constants force_tau / (2 - m) and force_tau / (1 + m).
+enum class ForceSetting { mid, low, high };
+
+struct Force {
+    double level;
+    double tau;
+};
+
+Force force_of(const Parameters& parameters, ForceSetting setting);
+
 class FilterSegment {
 public:
     FilterSegment(const Parameters& parameters, FilterState start, double current, bool forced);
+    FilterSegment(const Parameters& parameters, FilterState start, double current, const Force* force);
 
     FilterState at(double t) const;
     double vctrl(double t) const;
@@ -148,8 +173,9 @@ public:
     double turning_point(double horizon) const;
 
 private:
-    // total charge relative to vmid and the voltage across R, each a constant, a ramp and one exponential
-    double vmid, c1, c2;
+    // total charge relative to the origin (the forced level, or vmid) and the voltage across R,
+    // each a constant, a ramp and one exponential
+    double origin, c1, c2;
     double charge_final, slope, charge_amplitude, charge_tau;
     double difference_final, difference_amplitude, difference_tau;
 };
@@ -164,8 +190,11 @@ double ring_phase_crossing(const Parameters& parameters, int band, const FilterS
 
 struct Controls {
     bool pll_en = false;
+    bool div_en = true;
     bool cp_en = false;
     bool force_mid = false;
+    bool force_low = false;
+    bool force_high = false;
     bool clk_en = false;
     int band = 0;
     int icp = 0;
@@ -179,6 +208,9 @@ public:
     virtual void reference(bool level) = 0;
     virtual void divider(bool level) = 0;
     virtual Controls controls() const = 0;
+
+    // the window comparator's outputs, taken before each reference rising edge
+    virtual void window(bool, bool) {}
 };
 
 struct Probe {
@@ -207,6 +239,12 @@ public:
     void stop_reference(double duration);
     void drop_divider_edges(int count);
     void limit_divider(double frequency);
+
+    // every band's frequency times scale from now on, as after a temperature drift
+    void drift_ring(double scale);
+
+    // the pump's switches stay open from now on, leaving its leakage
+    void stop_pump();
 
     void run_for(double duration);
     void run_cycles(long cycles);
@@ -264,6 +302,8 @@ private:
     double divider_rise = never, divider_fall = never;
     int drop_count = 0;
     double divider_limit = 0;
+    double ring_scale = 1;
+    bool pump_stopped = false;
 
     bool keep = true;
     std::vector<double> reference_times, divider_times;
@@ -301,6 +341,8 @@ public:
     void divider(bool level) override;
     Controls controls() const override;
 
+    void window(bool high, bool low) override;
+
     void reset(bool asserted);
     void set_write(int address, std::uint16_t value);
     void clear_write();
@@ -319,6 +361,8 @@ constexpr int band = 2;
 constexpr int icp = 3;
 constexpr int ctrl = 4;
 constexpr int status = 5;
+constexpr int reach_select = 6;
+constexpr int reach = 7;
 
 constexpr std::uint16_t enable = 1 << 0;
 constexpr std::uint16_t hop = 1 << 1;

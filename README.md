@@ -32,7 +32,8 @@ Each analog leaf is one subcircuit in circuits/, and the top subcircuit poptile 
 | retime | circuits/retime.sp | static master-slave flip-flop retiming the divider output on a delayed ring edge |
 | pfd | circuits/pfd.sp | tri-state PFD of kit flip-flops with a gate-delay reset, held in reset while cp_en is low |
 | cp | circuits/cp.sp | cascoded current-steering pump with an OTA-held dummy branch and a 7-bit DAC of 0.75 uA steps, whose mirror gates are held off while pll_en is low |
-| filter | circuits/filter.sp | 9.4 kohm rppd with 56 pF and 3.7 pF cap_cmim (zero at 0.30 MHz, pole-to-zero ratio 16), and a force network of 3 kohm rppd legs switched at the rails onto C1 |
+| filter | circuits/filter.sp | 9.4 kohm rppd with 56 pF and 3.7 pF cap_cmim (zero at 0.30 MHz, pole-to-zero ratio 16), and a force network of 3 kohm rppd legs switched at the rails onto C1, with a copy of either leg switched in beside it to force about vdd/3 or 2 vdd/3 |
+| window | circuits/window.sp | two comparators on vctrl against an rppd ladder at 7/24 and 17/24 of vdd (the window edges 0.35 V and vdd - 0.35 V at 1.2 V), weak-inversion pairs of 1 uA with a few mV of hysteresis, tens of ns slow so that the pump's ripple does not reach its outputs, off with pll_en low |
 
 No block is laid out yet, so every circuit figure below is from the schematic, with junction areas and estimated wire loads.
 

@@ -8,9 +8,9 @@ Every analog leaf is one subcircuit in circuits/, named as its file. The top sub
 |---|---|---|
 | vdd, vss | supply | 1.2 V +-5% |
 | ref_clk | input, clock | 40 MHz reference |
-| pll_en | input | high enables the bias, the vtoi, the pump's mirrors and the buffer's level shifter, low holds the divider in reset with clk_pre and clk_ret low |
+| pll_en | input | high enables the bias, the vtoi, the pump's mirrors, the buffer's level shifter and the window comparator, low holds clk_pre and clk_ret low |
 | cp_en | input | low holds the PFD in reset and steers both pump branches to the dummy |
-| force_mid | input | high forces the C1 node and vctrl to vmid |
+| force_mid | input | high forces the C1 node and vctrl to vmid = vdd b/(a+b), where a and b are the force network's top and bottom legs |
 | band0 band1 band2 | input | ring capacitor bank code, band0 the LSB, 0 is the fastest band |
 | icp0 ... icp6 | input | pump DAC code, 0.75 uA a step, icp0 the LSB |
 | clk_en | input | tile clock enable, latched on the ring clock |
@@ -18,6 +18,11 @@ Every analog leaf is one subcircuit in circuits/, named as its file. The top sub
 | s0 s1 | input | swallow count S (0 to 3), s0 the LSB |
 | clk_out | output | tile clock into 100 fF |
 | clk_div | output, clock | retimed divider output, N = 4P - S ring cycles a period |
+| div_en | input | low holds the prescaler and the counters in reset. It is low whenever pll_en is low and rises on a ref_clk edge, so that a count starts from that edge |
+| force_low | input | high with force_mid adds a copy of the bottom leg and forces C1 and vctrl to vdd b/(2a+b), about vdd/3. It is raised only together with force_mid |
+| force_high | input | high with force_mid adds a copy of the top leg and forces C1 and vctrl to 2 vdd b/(a+2b), about 2 vdd/3. It is raised only together with force_mid |
+| vctrl_high | output | high while vctrl is above the window top, low while pll_en is low |
+| vctrl_low | output | high while vctrl is below the window bottom, low while pll_en is low |
 
 ## Leaves
 
@@ -32,7 +37,8 @@ Every analog leaf is one subcircuit in circuits/, named as its file. The top sub
 | retime | vdd vss clk d q |
 | pfd | vdd vss ref div cp_en up upb dn dnb |
 | cp | vdd vss up upb dn dnb cp_en icpref i0 i1 i2 i3 i4 i5 i6 out pll_en |
-| filter | vdd vss vctrl force_mid |
+| filter | vdd vss vctrl force_mid force_low force_high |
+| window | vdd vss vctrl pll_en vctrl_high vctrl_low |
 
 ## Signals between leaves
 
@@ -49,7 +55,7 @@ Every analog leaf is one subcircuit in circuits/, named as its file. The top sub
 | pout | prescaler | counters pclk | prescaler output |
 | dout | counters | retime d | end of count, once every N ring cycles |
 | up, upb, dn, dnb | pfd | cp | pump commands and their complements, active high |
-| vctrl | cp out, filter | vtoi | control voltage, window 0.35 V to vdd - 0.35 V |
+| vctrl | cp out, filter | vtoi, window | control voltage, window 0.35 V to vdd - 0.35 V |
 
 ## Modulator co-simulation
 
@@ -168,9 +174,10 @@ The logic is one synthesisable SystemVerilog top, module poptile_logic in rtl/po
 | reg_addr[2:0] | input | register address |
 | reg_wdata[15:0] | input | write data, taken on the ref_clk rising edge while reg_we is high |
 | reg_we | input | write enable |
+| vctrl_high, vctrl_low | input | window comparator outputs, synchronised on ref_clk |
 | reg_rdata[15:0] | output | read data of reg_addr, combinational |
 | locked, busy, cal_fail, lol | output | status, on ref_clk |
-| pll_en, cp_en, force_mid, clk_en | output | to the analog blocks, on ref_clk |
+| pll_en, div_en, cp_en, force_mid, force_low, force_high, clk_en | output | to the analog blocks, on ref_clk; div_en low holds the divider and clears the MASH |
 | band[2:0] | output | ring band, 0 the fastest |
 | icp[6:0] | output | pump DAC code |
 | ratio_p[3:0], ratio_s[1:0] | output | P and S, on clk_div, N = 4P - S |
@@ -183,6 +190,8 @@ The logic is one synthesisable SystemVerilog top, module poptile_logic in rtl/po
 | 3 | ICP | [6:0] pump code from the table, or the written code while icp_override is set |
 | 4 | CTRL | [0] enable, [1] hop (self-clearing), [2] band_override, [3] icp_override, [4] dither, [5] auto_relock |
 | 5 | STATUS | [0] locked, [1] busy, [2] cal_fail, [3] lol, [4] bad_code (read only) |
+| 6 | REACH_SELECT | [3:1] band, [0] end (0 low, 1 high) of the stored reach that REACH reads |
+| 7 | REACH | [9:0] stored reach count of the selected band and end, one count per 3.75 MHz (read only) |
 
 A ratio presented on ratio_p and ratio_s after a clk_div rising edge is loaded by the counters at the end of the next divider period, so it sets the length of the period after that (a latency of one divider period).
 
