@@ -133,6 +133,18 @@ int main()
     check("force distance picks c1", std::fabs(forced_distance(swapped, 0.6, 3) - 0.003) < 1e-12);
     check("force distance with no forcing", forced_distance({{false, 1.2, 0.0}}, 0.6, 0) == 0);
 
+    // settled frequency: the mean of the last cycles, whatever came before
+    std::vector<double> wander{5e8, 5e8};
+    for (int i = 0; i < 32; ++i)
+        wander.push_back(1e9 + (i % 2 ? 1e5 : -1e5) + (i == 31 ? 3.2e3 : 0));
+    check("mean frequency of the last 32", std::fabs(mean_frequency(wander, 32) - (1e9 + 100)) < 1e-3);
+    check("mean frequency of the last 2", std::fabs(mean_frequency(wander, 2) - (1e9 + 1.6e3)) < 1e-3);
+    check("mean frequency reaches back", std::fabs(mean_frequency(wander, 34) - (32 * (1e9 + 100) + 1e9) / 34) < 1e-3);
+    throws("mean frequency, too few values", [&] { mean_frequency(wander, 35); });
+    throws("mean frequency, no cycles", [&] { mean_frequency(wander, 0); });
+    throws("mean frequency, no values", [] { mean_frequency({}, 1); });
+    throws("mean frequency, value not finite", [] { mean_frequency({1e9, std::nan("")}, 2); });
+
     std::cout << "test_logic_bench: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }

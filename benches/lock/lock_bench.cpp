@@ -584,14 +584,14 @@ void write_whole_deck(const Setting& setting, const Search& search, const WholeD
          << includes(setting, true) << "\n"
          << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
          << "xpll vdd 0 ref_clk pll_en cp_en force_mid band0 band1 band2 icp0 icp1 icp2 icp3 icp4 icp5 icp6 clk_en\n"
-         << "+ p0 p1 p2 p3 s0 s1 clk_out clk_div div_en force_low force_high vctrl_high vctrl_low poptile\n"
+         << "+ p0 p1 p2 p3 s0 s1 clk_out clk_div div_en force_mid force_mid vctrl_high vctrl_low poptile\n"
          << "cload clk_out 0 100f\n"
          << "xclk_div_load clk_div_load clk_div vbench 0 sg13g2_buf_1\n"
          << "xvctrl_high_load vctrl_high_load vctrl_high vbench 0 sg13g2_buf_1\n"
          << "xvctrl_low_load vctrl_low_load vctrl_low vbench 0 sg13g2_buf_1\n\n"
          << run.reference << "\n"
-         << held("pll_en", true) << held("div_en", true) << run.cp_en << held("force_mid", false) << held("force_low", false)
-         << held("force_high", false) << held("clk_en", true) << code("band", search.band, 3)
+         << held("pll_en", true) << held("div_en", true) << run.cp_en << held("force_mid", false) << held("clk_en", true)
+         << code("band", search.band, 3)
          << code("icp", search.icp_code, 7) << "\n"
          << modulator(run.step, run.release) << "\n"
          << "* xspice devices otherwise cut the truncation tolerance to 1 and add time points\n"
@@ -773,12 +773,12 @@ void write_settle(const Setting& setting, const Search& search, const Probe& pro
          << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
          << "* the first reference edge comes 2 ns after the first divider edge\n"
          << bench::reference_source(first_reference - probe.reference_delay - 50e-12, fref) << "\n"
-         << held("pll_en", true) << held("cp_en", true) << held("force_mid", false) << held("force_low", false) << held("force_high", false)
-         << code("icp", search.icp_code, 7) << "\n"
+         << held("pll_en", true) << held("cp_en", true) << held("force_mid", false) << code("icp", search.icp_code, 7) << "\n"
          << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias\n"
          << "xpfd vdd 0 ref_clk clk_div cp_en up upb dn dnb pfd\n"
          << "xcp vdd 0 up upb dn dnb cp_en icpref icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl pll_en cp\n"
-         << "xfilter vdd 0 vctrl force_mid force_low force_high filter\n"
+         << "* the two window-end legs are off with the force, so their switches share its held level\n"
+         << "xfilter vdd 0 vctrl force_mid force_mid force_mid filter\n"
          << "xclk_div_load clk_div_load clk_div vbench 0 sg13g2_buf_1\n"
          << "* the vtoi's input diode and the gates that share it\n"
          << "xvtoi_input ivtoi ivtoi 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n"

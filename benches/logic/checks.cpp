@@ -97,4 +97,17 @@ double forced_distance(const std::vector<ForceSample>& samples, double vmid, lon
     return largest;
 }
 
+double mean_frequency(const std::vector<double>& frequencies, std::size_t cycles)
+{
+    if (cycles == 0 || frequencies.size() < cycles)
+        throw Error("mean frequency over " + std::to_string(cycles) + " cycles from " + std::to_string(frequencies.size()) + " values");
+    double sum = 0;
+    for (auto value = frequencies.end() - long(cycles); value != frequencies.end(); ++value) {
+        if (!std::isfinite(*value))
+            throw Error("mean frequency: a value is not finite");
+        sum += *value;
+    }
+    return sum / double(cycles);
+}
+
 }

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cstddef>
 #include <istream>
 #include <stdexcept>
 #include <string>
@@ -47,5 +48,10 @@ struct ForceSample {
 
 // largest distance of C1 or vctrl from vmid once force_mid has been high for wait samples
 double forced_distance(const std::vector<ForceSample>& samples, double vmid, long wait);
+
+// Mean of the last `cycles` per-cycle frequencies. In lock the modulator's quantization moves the
+// C1 frequency by up to about 100 ppm from one reference cycle to the next at slow, so a settled
+// frequency is read as this mean; fewer values than cycles, or one not finite, is an error.
+double mean_frequency(const std::vector<double>& frequencies, std::size_t cycles);
 
 }

@@ -34,6 +34,8 @@ constexpr int reset_checks = 2800;
 
 // the model's own limits of the checks
 constexpr double settled_ppm = 100;
+// cycles over which a settled frequency is read, as the model's hop analysis reads it
+constexpr std::size_t settle_cycles = 32;
 constexpr double release_to_lock = 10e-6;
 
 // 5 us of bias wait and about 61 us of reach calibration come before the search
@@ -159,6 +161,14 @@ public:
     }
 
     double frequency_c1() const { return simulator.loop().frequency_c1(); }
+    // the C1 frequency over the last 32 reference cycles (logic_checks::mean_frequency)
+    double settled_frequency() const
+    {
+        std::vector<double> frequencies;
+        for (std::size_t i = samples.size() - std::min<std::size_t>(samples.size(), settle_cycles); i < samples.size(); ++i)
+            frequencies.push_back(samples[i].probe.frequency_c1);
+        return logic_checks::mean_frequency(frequencies, settle_cycles);
+    }
 };
 
 
@@ -236,7 +246,7 @@ int cold_start(Tally& tally, const Parameters& parameters, const std::string& na
     tally.check(run.all(from, run.samples.size(), [](const Sample& s) { return s.status.locked && !s.status.lol; }),
                 "locked and no lol over 200 us");
     tally.check(run.samples.back().controls.clk_en, "clk_en high");
-    double error = ppm(run.frequency_c1(), target);
+    double error = ppm(run.settled_frequency(), target);
     tally.check(std::fabs(error) <= settled_ppm, "frequency " + fixed(error, 1) + " ppm from target");
     int band = run.samples.back().controls.band;
     tally.check(band_reaches(parameters, band, target), "band " + std::to_string(band) + " reaches the target");
@@ -309,7 +319,7 @@ void in_band_hop(Tally& tally, const Parameters& parameters, const std::string& 
         tally.check(busy_cycles >= hop_min_busy, "busy for " + std::to_string(busy_cycles) + " cycles, at least 240");
     }
     tally.check(run.status().locked, "locked as busy falls");
-    double error = ppm(run.frequency_c1(), target);
+    double error = ppm(run.settled_frequency(), target);
     tally.check(std::fabs(error) <= settled_ppm, "settled " + fixed(error, 1) + " ppm from target as busy falls");
     tally.check(run.all(from, run.samples.size(), [&](const Sample& s) {
                     return s.controls.clk_en && s.controls.cp_en && !s.controls.force_mid && s.controls.band == band;
@@ -383,7 +393,7 @@ void longest_in_band_hop(Tally& tally, const Parameters& parameters, const std::
     tally.check(!run.status().cal_fail, "no cal_fail");
     double taken = run.now() - hop_time;
     tally.check(taken <= hop_timeout, "busy for " + fixed(taken * 1e6, 2) + " us, inside the 12 us time-out");
-    double error = ppm(run.frequency_c1(), target);
+    double error = ppm(run.settled_frequency(), target);
     tally.check(run.status().locked && std::fabs(error) <= settled_ppm, "settled " + fixed(error, 1) + " ppm from target as busy falls");
     if (upward) {
         double peak = 0;
@@ -444,7 +454,7 @@ void cross_band_hop(Tally& tally, const Parameters& parameters, int cold_band)
     tally.check(band != band_before, "band moved from " + std::to_string(band_before) + " to " + std::to_string(band));
     tally.check(band == cold_band, "same band as a cold search at 640 MHz (" + std::to_string(cold_band) + ")");
     tally.check(run.status().locked, "locked as busy falls");
-    double error = ppm(run.frequency_c1(), target);
+    double error = ppm(run.settled_frequency(), target);
     tally.check(std::fabs(error) <= settled_ppm, "settled " + fixed(error, 1) + " ppm from target as busy falls");
     int expected = table_code(band, 16L << 16);
     tally.check(run.samples.back().controls.icp == expected, "pump code is the table's " + std::to_string(expected));
@@ -472,7 +482,7 @@ void refused_while_busy(Tally& tally, const Parameters& parameters)
     run.run_until([&] { return !run.status().busy; }, 40e-6);
     run.run_for(5e-6);
     double target = frequency_of(parameters, 24L << 16);
-    double error = ppm(run.frequency_c1(), target);
+    double error = ppm(run.settled_frequency(), target);
     tally.check(run.status().locked && std::fabs(error) <= settled_ppm,
                 "locked at the first hop's 960 MHz, " + fixed(error, 1) + " ppm");
 }
@@ -511,7 +521,7 @@ void bad_codes(Tally& tally, const Parameters& parameters)
     expect_refused(tally, run, "hop to N 25 + 1/65536", [&] { run.write(reg::ctrl, ctrl | reg::hop); });
 
     run.run_for(5e-6);
-    double error = ppm(run.frequency_c1(), target);
+    double error = ppm(run.settled_frequency(), target);
     tally.check(run.status().locked && !run.status().busy && std::fabs(error) <= settled_ppm,
                 "still locked at 985 MHz, " + fixed(error, 1) + " ppm");
 
@@ -565,7 +575,7 @@ void writes_while_locked(Tally& tally, const Parameters& parameters)
                                s.status.locked;
                     }),
                     how + ": band, pump code and lock kept after every write");
-        double error = ppm(run.frequency_c1(), target);
+        double error = ppm(run.settled_frequency(), target);
         tally.check(std::fabs(error) <= settled_ppm, how + ": still at 985 MHz, " + fixed(error, 1) + " ppm");
     }
 }
@@ -587,7 +597,7 @@ void staged_write(Tally& tally, const Parameters& parameters)
     tally.check(run.all(from, run.samples.size(), [&](const Sample& s) { return s.controls.icp == expected; }),
                 "pump code stays the table's " + std::to_string(expected) + " for the running 24.625");
     tally.check(run.read(reg::icp) == expected, "ICP reads " + std::to_string(run.read(reg::icp)) + ", the table's " + std::to_string(expected));
-    double error = ppm(run.frequency_c1(), frequency_of(parameters, code));
+    double error = ppm(run.settled_frequency(), frequency_of(parameters, code));
     tally.check(run.status().locked && std::fabs(error) <= settled_ppm, "still locked at 985 MHz, " + fixed(error, 1) + " ppm");
 }
 
@@ -626,7 +636,7 @@ void unreachable_hop(Tally& tally, const Parameters& base, const std::string& na
     tally.check(run.read(reg::int_code) == (old_code >> 16) && run.read(reg::frac) == (old_code & 0xffff), "INT and FRAC read the old ratio");
     tally.check(run.samples.back().controls.band == band_before && run.samples.back().controls.icp == icp_before,
                 "old band and pump code in use");
-    double error = ppm(run.frequency_c1(), before);
+    double error = ppm(run.settled_frequency(), before);
     tally.check(run.status().locked && std::fabs(error) <= settled_ppm,
                 "locked at " + fixed(before / 1e6, 1) + " MHz again, " + fixed(error, 1) + " ppm");
     tally.check(run.all(from, run.samples.size(), [](const Sample& s) { return s.controls.clk_en; }),
@@ -697,7 +707,7 @@ void hop_without_lock(Tally& tally, const Parameters& parameters)
 
     // the ring slows 3% after calibration, so the band's top code is out of its reach
     run.loop().drift_ring(0.97);
-    tally.check(run.run_until([&] { return locked_idle(run) && std::fabs(ppm(run.frequency_c1(), before)) < settled_ppm; }, 40e-6),
+    tally.check(run.run_until([&] { return locked_idle(run) && std::fabs(ppm(run.settled_frequency(), before)) < settled_ppm; }, 40e-6),
                 "relocked after the ring slowed");
     run.run_for(5e-6);
     std::size_t from = run.samples.size();
@@ -711,7 +721,7 @@ void hop_without_lock(Tally& tally, const Parameters& parameters)
     run.run_for(5e-6);
     tally.check(run.status().cal_fail && run.status().lol, "cal_fail and lol set");
     tally.check(run.read(reg::int_code) == (old_code >> 16) && run.read(reg::frac) == (old_code & 0xffff), "INT and FRAC read the old ratio");
-    double error = ppm(run.frequency_c1(), before);
+    double error = ppm(run.settled_frequency(), before);
     tally.check(run.status().locked && run.samples.back().controls.clk_en && std::fabs(error) <= settled_ppm,
                 "locked at the old frequency, " + fixed(error, 1) + " ppm, output running");
 }
@@ -746,7 +756,7 @@ void reference_stop(Tally& tally, const Parameters& parameters)
     if (relocked)
         tally.note("relocked " + fixed((run.now() - restart) * 1e6, 2) + " us after the restart");
     run.run_for(5e-6);
-    double error = ppm(run.frequency_c1(), target);
+    double error = ppm(run.settled_frequency(), target);
     tally.check(std::fabs(error) <= settled_ppm, "back at 985 MHz, " + fixed(error, 1) + " ppm");
 }
 
@@ -773,7 +783,7 @@ void divider_drops(Tally& tally, const Parameters& parameters)
     tally.check(search >= 0 && !run.samples[std::size_t(std::max(search, 0L))].controls.clk_en, "output gated for the search");
     tally.check(run.run_until_locked(relock_time), "locked again");
     run.run_for(5e-6);
-    double error = ppm(run.frequency_c1(), target);
+    double error = ppm(run.settled_frequency(), target);
     tally.check(std::fabs(error) <= settled_ppm, "back at 985 MHz, " + fixed(error, 1) + " ppm");
 }
 
@@ -898,7 +908,7 @@ void large_down_hop(Tally& tally, const Parameters& parameters)
     tally.check(!run.status().cal_fail, "no cal_fail");
     double taken = run.now() - hop_time;
     tally.check(taken <= hop_timeout, "busy for " + fixed(taken * 1e6, 2) + " us, inside the 12 us time-out");
-    double error = ppm(run.frequency_c1(), end);
+    double error = ppm(run.settled_frequency(), end);
     tally.check(run.status().locked && std::fabs(error) <= settled_ppm,
                 "settled " + fixed(error, 1) + " ppm from target as busy falls");
 }

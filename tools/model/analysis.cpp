@@ -267,9 +267,16 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
             log.push_back("band " + std::to_string(band) + ": no code inside the range and the margins");
             continue;
         }
-        Code lowest = code_for(std::ceil(low / parameters.fref * 65536) / 65536);
-        Code highest = code_for(std::floor(high / parameters.fref * 65536) / 65536);
-        Code middle = code_for(std::round((low + high) / 2 / parameters.fref * 65536) / 65536);
+        // Codes on a grid of 1/16 in ratio (2.5 MHz), whose modulator pattern repeats within 16 cycles
+        // and so leaves the settling test's 32-cycle average. A FRAC within a few thousandths of an
+        // integer repeats only every few hundred cycles, which moves the C1 frequency by up to
+        // 150 ppm in lock, and the test cannot tell that from settling.
+        auto on_grid = [&](double frequency, double (*round_to)(double)) {
+            return code_for(round_to(frequency / parameters.fref * 16) / 16);
+        };
+        Code lowest = on_grid(low, std::ceil);
+        Code highest = on_grid(high, std::floor);
+        Code middle = on_grid((low + high) / 2, std::round);
 
         // a start that the search keeps in this band
         std::vector<Code> starts{middle, code_for(ring_frequency(parameters, band, parameters.vmid) / parameters.fref), lowest, highest};

@@ -116,7 +116,7 @@ A write of INT outside 13 to 25, a start or hop whose ratio lies outside 13.75 t
 
 The reset test (tests/logic_reset_tb.sv) holds rst_n low and drives every input, both clocks and the window comparator's outputs included, with random levels, x and z. It then releases rst_n with reg_we low and the address and data still random, and checks each of the 43 output bits at 2800 points. It counts the output bits that are ever unknown. `make rtl-test` runs it in Icarus, and `make logic-lint` lints the logic in Verilator and synthesises it in Yosys with a check for latches.
 
-The logic bench (benches/logic) runs the reset test and then 28 cases around the loop model, with the Verilated logic in the loop. It reads the model parameter files of the typical and slow corners from tests/cases, and prints failures (checks missed), cases and reset_unknown_outputs. A case runs to its end after a missed check and reports every miss, and a case that misses stays in and is listed at the end of its printout. The expected pump code is read from the generated table (rtl/pump_table.svh) for the band and ratio in use, registers are compared with a snapshot taken before a refused write, and frequencies come from the model.
+The logic bench (benches/logic) runs the reset test and then 28 cases around the loop model, with the Verilated logic in the loop. It reads the model parameter files of the typical and slow corners from tests/cases, and prints failures (checks missed), cases and reset_unknown_outputs. A case runs to its end after a missed check and reports every miss, and a case that misses stays in and is listed at the end of its printout. The expected pump code is read from the generated table (rtl/pump_table.svh) for the band and ratio in use, registers are compared with a snapshot taken before a refused write, and frequencies come from the model. A frequency "within 100 ppm" is the mean of the frequency that C1 sets over the last 32 reference cycles, since in lock the modulator moves it by up to about 100 ppm from cycle to cycle at slow (doc/failures/logic-bench-settled-frequency.md).
 
 | Case | Checks |
 |---|---|
@@ -142,4 +142,4 @@ The logic bench (benches/logic) runs the reset test and then 28 cases around the
 
 Run on the committed parameter files, the bench misses 4 of 200 checks, all in down_hop_25pct_slow: no slow band spans the 1.333 that the hop needs (1.331 at most, band 7 of the slow file), so the hop is searched again and misses its 12 us (doc/failures/logic-slow-band-span.md). The reset test finds no unknown output bit.
 
-With the pump table indexed by the INT and FRAC registers instead of the running target (tests/faults/pump_table_registers.patch, applied to a copy), the bench misses 7 checks: staged_write_keeps_pump (the pump code moves to 18 where the table gives 27) and boost_saturates, besides the four of the 25% case (doc/results/logic-faults.md).
+With the pump table indexed by the INT and FRAC registers instead of the running target (tests/faults/pump_table_registers.patch, applied to a copy), the bench misses 7 checks: staged_write_keeps_pump (the pump code moves to 18 where the table gives 26) and boost_saturates, besides the four of the 25% case (doc/results/logic-faults.md).

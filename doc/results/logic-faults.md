@@ -1,6 +1,6 @@
 # Logic bench against a pump table indexed by the registers
 
-The pump table must be indexed by the running target, not by the INT and FRAC registers, which the tile may write for a later hop while the loop runs on the old ratio. tests/faults/pump_table_registers.patch plants that slip. It was applied to a copy of the working tree on top of commit ff770e9, with the logic of the stored reaches not yet committed, the logic bench was built there with `make logic-bench` and run with `build/bin/logic_bench` on the committed parameter files.
+The pump table must be indexed by the running target, not by the INT and FRAC registers, which the tile may write for a later hop while the loop runs on the old ratio. tests/faults/pump_table_registers.patch plants that slip. It was applied to a copy of the tree of the commit that records this run (the stored reaches, the parameter files and pump table regenerated with them, and the settled frequency read over 32 cycles), the logic bench was built there with `make logic-bench` and run with `build/bin/logic_bench` on the committed parameter files.
 
 | Run | Checks | Missed | Cases missed |
 |---|---|---|---|
@@ -11,8 +11,8 @@ The misses that the slip adds, as printed:
 
 ```
 case staged_write_keeps_pump
-  MISS  pump code stays the table's 27 for the running 24.625
-  MISS  ICP reads 18, the table's 27
+  MISS  pump code stays the table's 26 for the running 24.625
+  MISS  ICP reads 18, the table's 26
 case boost_saturates
   MISS  every boosted code is three times the table code, held at 127
 ```
