@@ -168,22 +168,22 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - serious
      - A target that no band reaches passed the search (any count within 20% of the target's was accepted), and a loop pinned up to 1.5% off read locked, since lock asked only for a count move under two in 128 cycles.
      - At start-up every band is counted at two calibration levels, vdd/6 either side of vmid, and the reaches are stored (R43). A band is kept only if its stored reach holds the target, else the nearest band whose reach does; a hop whose target no band holds sets cal_fail and leaves the loop where it runs. Lock also needs vctrl inside the window, watched by a new comparator on vctrl (circuits/window.sp) through a synchroniser (R44). Relock searches are bounded at two, then the fallback.
-     - Logic bench cases cal_fail_880_narrowed, cal_fail_1ghz_slow, cold_start_unreachable, pinned_0p2pct and pinned_0p05pct, met in CI_LOGIC. With the comparator's output held low in the logic, both pinned cases read locked (scratch run).
+     - Logic bench cases cal_fail_880_narrowed, cal_fail_1ghz_slow, cold_start_unreachable, pinned_0p2pct and pinned_0p05pct, met in the CI run of commit 509a9e7. With the comparator's output held low in the logic, both pinned cases read locked (scratch run).
    * - R32
      - serious
      - With auto_relock off, a hop that never locks held busy for ever.
      - A busy time-out (480 cycles) takes the fallback path whatever auto_relock says: INT, FRAC, band and pump code restored, cal_fail and lol set, relocked with the output gated.
-     - Logic bench case hop_time_out_falls_back (the ring slowed 3% after calibration, a hop to the band's top code): gated 12.0 us after the hop, relocked at the old frequency, met in CI_LOGIC.
+     - Logic bench case hop_time_out_falls_back (the ring slowed 3% after calibration, a hop to the band's top code): gated 12.0 us after the hop, relocked at the old frequency, met in the CI run of commit 509a9e7.
    * - R33
      - serious
      - A CTRL write dropping band_override moved the running band with the output enabled.
      - While enabled, BAND with band_override set, ICP with icp_override set and CTRL with either override bit changed are refused with bad_code.
-     - Logic bench case band_writes_while_locked, searched and with band_override: every register, the band, the pump code and the output unchanged, met in CI_LOGIC.
+     - Logic bench case band_writes_while_locked, searched and with band_override: every register, the band, the pump code and the output unchanged, met in the CI run of commit 509a9e7.
    * - R34
      - serious
      - The logic took a hop in band only within 8.2% of the band's vmid frequency, and hop_in_band was read only on those hops.
-     - A hop is taken in band whenever the running band's stored reach holds the target. The pump is tripled for the first 1 us of an in-band hop, so that C1 follows the ramp across a whole band (at slow the whole-band hop took 5.8 us without, 5.1 us with, on the committed file). After a search the loop is released from the calibration level nearest the target.
-     - Row hop_in_band on the model bench over the six hops between every band's lowest, middle and highest codes (vctrl at least 30 mV inside the window and inside the stored reach) at every corner: CI_HOP. Logic bench cases longest_in_band_hop_slow_up and _down.
+     - A hop is taken in band whenever the running band's stored reach holds the target. The pump is tripled for the first 1 us of an in-band hop, so that C1 follows the ramp across a whole band (at slow the whole-band hop took 5.8 us without, 5.1 us with, on the committed slow file of commit d388514). After a search the loop is released from the calibration level nearest the target.
+     - Row hop_in_band on the model bench over the six hops between every band's lowest, middle and highest codes (vctrl at least 30 mV inside the window and inside the stored reach) at every corner: 4.40, 5.15 and 4.03 us at typ, slow and fast in the CI run of commit 509a9e7, codes on a 2.5 MHz grid. Logic bench cases longest_in_band_hop_slow_up and _down.
    * - R35
      - serious
      - The logic bench compared ICP and BAND with the signals they are read from, and stopped a case at its first miss.
@@ -208,22 +208,22 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - serious
      - CI took 294 CPU minutes on an idle machine and ran signoff with 8 jobs whatever the machine.
      - signoff's job count comes from nproc and `.ci/run` prints its CPU minutes. The ring, bias, supply, temperature, divider and prescaler benches were trimmed. The lock bench measures only the searched band for its model and steps FRAC at 4 us, the model bench measures noise at slow only, reads short tuning runs and starts its pump sweep from a settled bias. The filter fault reruns the filter bench (R52), the settling run's breakpoint comb is thinned to a 70 ps core and sparser flanks, the whole deck's runs use KLU, and each source is compiled once (doc/failures/ci-cpu-budget.md).
-     - The CPU minutes printed by `.ci/run`, given in the README with each bench's minutes at each corner: 159.0 in the CI run of commit 988cc84, where the runs of commits ede7ba2, 7eff23f and de8c8ae printed 183.5, 189.4 and 244.6.
+     - The CPU minutes printed by `.ci/run`, given in the README with each bench's minutes at each corner: 162.4 in the CI run of commit 509a9e7, where the runs of commits d388514 (two), 988cc84, ede7ba2, 7eff23f and de8c8ae printed 186.9 and 192.6, 159.0, 183.5, 189.4 and 244.6.
    * - R42
      - serious
      - A count against a free-running divider reads the floor or the ceiling of 64 f / f_target, a 1.56% step.
      - div_en holds the divider for every count and releases it on a reference edge, and the modulator is cleared while it is held, so a count reads floor(W f / f_ratio) to within the first prescaler cycle.
-     - Logic bench cases startup_reaches_typ and _slow: every stored count within one of floor(128 f / (12 fref)) on the model's tuning curve. search_coverage at every corner with targets at each band's reach and code ends: CI_SEARCH.
+     - Logic bench cases startup_reaches_typ and _slow: every stored count within one of floor(128 f / (12 fref)) on the model's tuning curve. search_coverage at every corner with targets at each band's reach and code ends: 0 misses at every corner in the CI run of commit 509a9e7.
    * - R43
      - moderate
      - Counting each search's band at both window ends would have added about 5 us to a cross-band hop.
      - The 16 reach counts are made once at start-up (about 61 us, 128 cycles each at ratio 12, 3.75 MHz a count) and stored.
-     - Row hop_cross_band at every corner: CI_CROSS.
+     - Row hop_cross_band at every corner: 10.4, 11.5 and 10.0 us at typ, slow and fast in the CI run of commit 509a9e7.
    * - R44
      - moderate
      - A phase-window lock detector cannot see a loop pinned 0.05% off between its wraps.
      - A window comparator on vctrl with its thresholds at the window edges, 7/24 and 17/24 of vdd, whose output restarts the lock detector and, after eight cycles in lock, clears locked.
-     - Logic bench cases pinned_0p2pct and pinned_0p05pct; the comparator's own bench and rows at every corner: CI_WINDOW.
+     - Logic bench cases pinned_0p2pct and pinned_0p05pct; the comparator's own bench and rows at every corner: window_threshold 2.75, 20.5 and 21.0 mV (at most 25), window_delay 32.4, 37.9 and 21.7 ns (at most 100), window_offset at most 5.63 mV over ten mismatch samples at typ (at most 10), in the CI run of commit 509a9e7.
    * - R52
      - moderate
      - The circuit fault filter_resistor_half was caught only by parameter_drift, a comparison of the fresh typical file with the committed one, and its rerun of the model bench cost 11 CPU minutes.
