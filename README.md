@@ -104,7 +104,7 @@ The jitter at slow is 37.39 ps rms against 35 ps, so the row is open (model benc
 
 hop_in_band is read by the model bench at every corner over six hops in each band, both ways between its lowest, middle and highest codes. A band's codes are the targets whose vctrl lies at least 30 mV (the temperature-hold margin) inside the window and inside the band's reach at the two calibration levels, taken on a 2.5 MHz grid (ratios in sixteenths), because a FRAC within a few thousandths of an integer makes the modulator's pattern so long that the frequency C1 sets moves by up to 150 ppm over the 32 cycles the settling test averages. Before each hop the loop is locked at a code that the search keeps in that band and then moved in band to the hop's first code. Over every band the CI run of commit 509a9e7 gave 4.40, 5.15 and 4.03 us at typ, slow and fast (model), the longest at slow across the whole of band 3 (702.5 to 560.0 MHz, 5.15 us), and hop_cross_band 10.4, 11.5 and 10.0 us.
 
-The logic bench (benches/logic, doc/logic.md) runs the reset test and 28 cases around the model with the Verilated logic in the loop, on the committed typical and slow parameter files: cold starts at 985, 640 MHz and the ends of the range, in-band hops of 4% and across the whole of the widest slow band both ways, a cross-band hop, refused and staged writes, band and override writes while locked, start-up reaches read against the model's tuning curves at typ and slow, targets that no band reaches (880 MHz on a narrowed typical ring, 1 GHz on a slow ring whose band 0 tops out at 860 MHz, a cold start out of reach), rings pinned 0.2% and 0.05% off their target, which never read locked, a hop that cannot lock with auto_relock off, which falls back, the reference stopped, and the boost's saturation. Expected pump codes come from the generated table, registers from a snapshot before a refused write, frequencies from the model, and a settled frequency is the mean over the last 32 reference cycles (doc/failures/logic-bench-settled-frequency.md). In the CI run of commit 509a9e7 it missed 4 of 200 checks, all in the listed 25% downward hop at slow, which no slow band spans (doc/failures/logic-slow-band-span.md). With the pump table indexed by the INT and FRAC registers (tests/faults/pump_table_registers.patch on a copy) it misses 7 (doc/results/logic-faults.md).
+The logic bench (benches/logic, doc/logic.md) runs the reset test and 28 cases around the model with the Verilated logic in the loop, on the committed typical and slow parameter files: cold starts at 985 MHz (with and without dither), 640 MHz and 1 GHz (ratio 25), in-band hops of 4% and across the whole of the widest slow band both ways, a cross-band hop, refused and staged writes, band and override writes while locked, start-up reaches read against the model's tuning curves at typ and slow, targets that no band reaches (880 MHz on a narrowed typical ring, 1 GHz on a slow ring whose band 0 tops out at 860 MHz, a cold start out of reach), rings pinned 0.2% and 0.05% off their target, which never read locked, a hop that cannot lock with auto_relock off, which falls back, the reference stopped, and the boost's saturation. Expected pump codes come from the generated table, registers from a snapshot before a refused write, frequencies from the model, and a settled frequency is the mean over the last 32 reference cycles (doc/failures/logic-bench-settled-frequency.md). In the CI run of commit 509a9e7 it missed 4 of 200 checks, all in the listed 25% downward hop at slow, which no slow band spans (doc/failures/logic-slow-band-span.md). With the pump table indexed by the INT and FRAC registers (tests/faults/pump_table_registers.patch on a copy) it misses 7 (doc/results/logic-faults.md).
 
 ## Lock run
 
