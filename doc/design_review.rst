@@ -183,7 +183,7 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - serious
      - The logic took a hop in band only within 8.2% of the band's vmid frequency, and hop_in_band was read only on those hops.
      - A hop is taken in band whenever the running band's stored reach holds the target. The pump is tripled for the first 1 us of an in-band hop, so that C1 follows the ramp across a whole band (at slow the whole-band hop took 5.8 us without, 5.1 us with, on the committed slow file of commit d388514). After a search the loop is released from the calibration level nearest the target.
-     - Row hop_in_band on the model bench over the six hops between every band's lowest, middle and highest codes (vctrl at least 30 mV inside the window and inside the stored reach) at every corner: 4.40, 5.15 and 4.03 us at typ, slow and fast in the CI run of commit 509a9e7, codes on a 2.5 MHz grid. Logic bench cases longest_in_band_hop_slow_up and _down.
+     - Row hop_in_band on the model bench over the six hops between every band's lowest, middle and highest codes (vctrl at least 30 mV inside the window and inside the stored reach) at every corner: 4.40, 5.15 and 4.03 us at typ, slow and fast in the CI run of commit 509a9e7 (model), codes on a 2.5 MHz grid; codes within a few thousandths of an integer ratio are left out (pending as hop_off_grid_codes). Logic bench cases longest_in_band_hop_slow_up and _down.
    * - R35
      - serious
      - The logic bench compared ICP and BAND with the signals they are read from, and stopped a case at its first miss.
@@ -213,17 +213,17 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - serious
      - A count against a free-running divider reads the floor or the ceiling of 64 f / f_target, a 1.56% step.
      - div_en holds the divider for every count and releases it on a reference edge, and the modulator is cleared while it is held, so a count reads floor(W f / f_ratio) to within the first prescaler cycle.
-     - Logic bench cases startup_reaches_typ and _slow: every stored count within one of floor(128 f / (12 fref)) on the model's tuning curve. search_coverage at every corner with targets at each band's reach and code ends: 0 misses at every corner in the CI run of commit 509a9e7.
+     - Logic bench cases startup_reaches_typ and _slow: every stored count within one of floor(128 f / (12 fref)) on the model's tuning curve. search_coverage at every corner with targets at each band's reach and code ends: 0 misses at every corner in the CI run of commit 509a9e7 (model).
    * - R43
      - moderate
      - Counting each search's band at both window ends would have added about 5 us to a cross-band hop.
      - The 16 reach counts are made once at start-up (about 61 us, 128 cycles each at ratio 12, 3.75 MHz a count) and stored.
-     - Row hop_cross_band at every corner: 10.4, 11.5 and 10.0 us at typ, slow and fast in the CI run of commit 509a9e7.
+     - Row hop_cross_band at every corner: 10.4, 11.5 and 10.0 us at typ, slow and fast in the CI run of commit 509a9e7 (model).
    * - R44
      - moderate
      - A phase-window lock detector cannot see a loop pinned 0.05% off between its wraps.
      - A window comparator on vctrl with its thresholds at the window edges, 7/24 and 17/24 of vdd, whose output restarts the lock detector and, after eight cycles in lock, clears locked.
-     - Logic bench cases pinned_0p2pct and pinned_0p05pct; the comparator's own bench and rows at every corner: window_threshold 2.75, 20.5 and 21.0 mV (at most 25), window_delay 32.4, 37.9 and 21.7 ns (at most 100), window_offset at most 5.63 mV over ten mismatch samples at typ (at most 10), in the CI run of commit 509a9e7.
+     - Logic bench cases pinned_0p2pct and pinned_0p05pct; the comparator's own bench and rows at every corner: window_threshold 2.75, 20.5 and 21.0 mV (at most 25), window_delay 32.4, 37.9 and 21.7 ns (at most 100), window_offset at most 5.63 mV over ten mismatch samples at typ (at most 10), in the CI run of commit 509a9e7 (schematic).
    * - R52
      - moderate
      - The circuit fault filter_resistor_half was caught only by parameter_drift, a comparison of the fresh typical file with the committed one, and its rerun of the model bench cost 11 CPU minutes.

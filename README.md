@@ -102,7 +102,7 @@ The rows of the spur bench (ref_spur) and of the OpenROAD flow (route_violations
 
 The jitter at slow is 37.39 ps rms against 35 ps, so the row is open (model bench at slow in the CI run of commit 509a9e7, estimated from simulated sensitivities and device noise). Its quantization part comes from the event-driven loop running the dithered modulator with no device noise, which folds the modulator's noise through the pump's bend and offset: 30.16 ps, where the linear loop at the same pump gain gives 25.88 ps. The ring's current feed (bias and vtoi, referred to vctrl) adds 21.08 ps, the ring 6.09 ps, the filter resistor 2.18 ps and the pump 1.42 ps. The loop's unity-gain frequency at slow reaches 1.12 MHz, above the 0.9 MHz the table aims at, because the slow pump's effective gain is well above its DC current (row loop_gain_product, 27.4% at slow, open). Three attempts are recorded in doc/failures/jitter-event-driven.md; the repair of the pump and the ring feed belongs to the analog second cut. The phase noise by source is in doc/plots/phase_noise.png, drawn from the table of `make model-params` at commit 68013f1, whose slow figures were those of the CI run of commit de8c8ae (38.08 ps); it has not been redrawn since.
 
-hop_in_band is read by the model bench at every corner over six hops in each band, both ways between its lowest, middle and highest codes. A band's codes are the targets whose vctrl lies at least 30 mV (the temperature-hold margin) inside the window and inside the band's reach at the two calibration levels, taken on a 2.5 MHz grid (ratios in sixteenths), because a FRAC within a few thousandths of an integer makes the modulator's pattern so long that the frequency C1 sets moves by up to 150 ppm over the 32 cycles the settling test averages. Before each hop the loop is locked at a code that the search keeps in that band and then moved in band to the hop's first code. Over every band the CI run of commit 509a9e7 gave 4.40, 5.15 and 4.03 us at typ, slow and fast (model), the longest at slow across the whole of band 3 (702.5 to 560.0 MHz, 5.15 us), and hop_cross_band 10.4, 11.5 and 10.0 us.
+hop_in_band is read by the model bench at every corner over six hops in each band, both ways between its lowest, middle and highest codes. A band's codes are the targets whose vctrl lies at least 30 mV (the temperature-hold margin) inside the window and inside the band's reach at the two calibration levels, taken on a 2.5 MHz grid (ratios in sixteenths), because a FRAC within a few thousandths of an integer makes the modulator's pattern so long that the frequency C1 sets moves by up to 150 ppm over the 32 cycles the settling test averages. Before each hop the loop is locked at a code that the search keeps in that band and then moved in band to the hop's first code. Over every band the CI run of commit 509a9e7 gave 4.40, 5.15 and 4.03 us at typ, slow and fast (model), the longest at slow across the whole of band 3 (702.5 to 560.0 MHz, 5.15 us), and hop_cross_band 10.4, 11.5 and 10.0 us. Codes within a few thousandths of an integer ratio are not covered: there the modulator's pattern moves the 32-cycle mean by up to 150 ppm in lock, so the settling test cannot judge them (pending as hop_off_grid_codes).
 
 The logic bench (benches/logic, doc/logic.md) runs the reset test and 28 cases around the model with the Verilated logic in the loop, on the committed typical and slow parameter files: cold starts at 985 MHz (with and without dither), 640 MHz and 1 GHz (ratio 25), in-band hops of 4% and across the whole of the widest slow band both ways, a cross-band hop, refused and staged writes, band and override writes while locked, start-up reaches read against the model's tuning curves at typ and slow, targets that no band reaches (880 MHz on a narrowed typical ring, 1 GHz on a slow ring whose band 0 tops out at 860 MHz, a cold start out of reach), rings pinned 0.2% and 0.05% off their target, which never read locked, a hop that cannot lock with auto_relock off, which falls back, the reference stopped, and the boost's saturation. Expected pump codes come from the generated table, registers from a snapshot before a refused write, frequencies from the model, and a settled frequency is the mean over the last 32 reference cycles (doc/failures/logic-bench-settled-frequency.md). In the CI run of commit 509a9e7 it missed 4 of 200 checks, all in the listed 25% downward hop at slow, which no slow band spans (doc/failures/logic-slow-band-span.md). With the pump table indexed by the INT and FRAC registers (tests/faults/pump_table_registers.patch on a copy) it misses 7 (doc/results/logic-faults.md).
 
@@ -116,7 +116,7 @@ The settling run has the bias, PFD, pump and filter on transistors, a behavioura
 
 The ten-cycle run is the whole transistor deck at 985 MHz started in lock: C1 and vctrl at the voltage where the chain runs at 985 MHz, the modulator released at a boundary of its 16-cycle sequence and the reference placed on the divider edge that the probe run found. After two dropped cycles the reference moves 0.3 ns early for four cycles and 0.3 ns late for four. Every divider period must count the modulator's ratio, and the late-less-early pump charge, with the modulator's own phase error taken out, must have the sign that corrects the error and lie strictly between 0.5 and 1.5 times Icp x 2.4 ns, Icp being the pump's current at its code measured at the end of the bias start. Power is read from this run.
 
-Locked means that the settling run has no slip, every phase error within 2.5 VCO periods, and four consecutive 16-cycle means spanning less than 20 ps just before the step and at the end, with no loop model in the decision, and that the ten-cycle run holds.
+The figures of the table below are the lock bench's in the CI run of commit 509a9e7 (schematic, and the model for its fits). Locked means that the settling run has no slip, every phase error within 2.5 VCO periods, and four consecutive 16-cycle means spanning less than 20 ps just before the step and at the end, with no loop model in the decision, and that the ten-cycle run holds.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
