@@ -95,11 +95,11 @@ model-eval: $(BIN)/model_evaluate
 	$(BIN)/model_evaluate tests/cases/model_typ.params
 	$(BIN)/model_evaluate tests/cases/model_slow.params
 
-# pump table of the logic, designed once from the typical parameter file
-PUMP_PARAMETERS ?= tests/cases/model_typ.params
+# pump table of the logic, designed once from the three corners' parameter files
+PUMP_PARAMETERS ?= tests/cases/model_typ.params tests/cases/model_slow.params tests/cases/model_fast.params
 
 pump-table: $(BIN)/pump_table
-	$(BIN)/pump_table $(PUMP_PARAMETERS) "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- tools/model $(PUMP_PARAMETERS) || echo ' with uncommitted changes')" rtl/pump_table.svh
+	$(BIN)/pump_table "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- tools/model $(PUMP_PARAMETERS) || echo ' with uncommitted changes')" rtl/pump_table.svh $(PUMP_PARAMETERS)
 
 # sizing tables, committed with their generator
 tables: $(BIN)/sweep
@@ -174,15 +174,16 @@ lock-full: setup
 sim: tools cosim
 	signoff sim signoff/poptile.toml $(BENCH) --corner $(CORNER)
 
-# model parameter files at typ and slow, committed with their generator
+# model parameter files at typ, slow and fast, committed with their generator
 # The bench stops with an error where the loop model fails, after it has written the file.
 MODEL_RUN := build/model-params/spec/model
 
 model-params: tools
 	rm -rf build/model-params
-	-signoff sim signoff/poptile.toml model --corner typ,slow -j 2 --out build/model-params
+	-signoff sim signoff/poptile.toml model --corner typ,slow,fast -j 3 --out build/model-params
 	cp $(MODEL_RUN)/typ/model.params tests/cases/model_typ.params
 	cp $(MODEL_RUN)/slow/model.params tests/cases/model_slow.params
+	cp $(MODEL_RUN)/fast/model.params tests/cases/model_fast.params
 
 # committed plots: tuning curves from the ring bench, and the model against the settling run of the last
 # whole sign-off at typ (doc/plots/lock.png is the first loop's whole transistor run, drawn by tools/plots/lock.sh)

@@ -648,13 +648,13 @@ void pump_table()
 {
     Parameters p = read_parameters("tests/cases/model_unit.params");
     double v = vctrl_for(p, 2, 985e6);
-    int code = design_code(p, 2, 24.625, v);
-    double below = margins(p, operating_point(p, 2, code - 1, 24.625)).unity;
-    double above = margins(p, operating_point(p, 2, code + 1, 24.625)).unity;
-    check("design code brackets 0.85 MHz", below < design_bandwidth && above > design_bandwidth);
+    int code = design_code({p}, 2, 24.625);
+    double below = margins(p, operating_point(p, 2, code - 1, 24.625, v)).unity;
+    double above = margins(p, operating_point(p, 2, code + 1, 24.625, v)).unity;
+    check("design code brackets 0.9 MHz", below < design_bandwidth && above > design_bandwidth);
 
-    PumpTable table = design_pump_table(p);
-    write_pump_table(table, "tests/cases/model_unit.params", "test", "build/test_pump_table.svh");
+    PumpTable table = design_pump_table({p});
+    write_pump_table(table, {"tests/cases/model_unit.params"}, "test", "build/test_pump_table.svh");
     near("design product round trip", read_design_product("build/test_pump_table.svh"), table.design_product, 1e3);
     {
         std::ofstream garbled("build/test_pump_table_garbled.svh");
@@ -662,6 +662,38 @@ void pump_table()
     }
     throws("garbled table", [] { read_design_product("build/test_pump_table_garbled.svh"); });
     throws("missing table", [] { read_design_product("build/no_such_table.svh"); });
+
+    // three corners: the same file thrice gives the one-file table
+    PumpTable same = design_pump_table({p, p, p});
+    check("three equal corners give the one-file table", same.code == table.code);
+    near("three equal corners give the one-file product", same.design_product, table.design_product, 1e-6 * table.design_product);
+
+    // One corner's pump eight times as strong doubles the geometric mean of the loop gains, so the
+    // code halves; an arithmetic mean would cut it by 3.3 and a typical-only design not at all.
+    Parameters strong = p;
+    for (PumpPoint& point : strong.pump) {
+        point.up *= 8;
+        point.down *= 8;
+    }
+    PumpTable spread = design_pump_table({p, p, strong});
+    int single = table.code[2][24 - 13][2], mixed = spread.code[2][24 - 13][2];
+    check("an eightfold pump at one corner halves the code", std::abs(2 * mixed - single) <= 2);
+    double strong_product = loop_gain_product(strong, operating_point(strong, 2, mixed, 985e6 / p.fref));
+    double plain_product = loop_gain_product(p, operating_point(p, 2, mixed, 985e6 / p.fref));
+    near("design product is the corners' geometric mean", spread.design_product, std::cbrt(plain_product * plain_product * strong_product),
+         1e-6 * spread.design_product);
+
+    Parameters searched = p;
+    searched.noise.insert({"noise_point", {"3", "0.6", "20"}});
+    PumpTable at_search = design_pump_table({searched});
+    check("design band from the file's noise point", at_search.design_band == 3);
+    near("design product in the noise point's band", at_search.design_product,
+         loop_gain_product(p, operating_point(p, 3, at_search.code[3][24 - 13][2], 985e6 / p.fref)), 1e-6 * at_search.design_product);
+
+    Parameters one_band = p;
+    one_band.measured = {false, false, true, false, false, false, false, false};
+    throws("a file of one band", [&] { design_pump_table({p, one_band}); });
+    throws("no file", [] { design_pump_table({}); });
 }
 
 void step_response()
@@ -670,7 +702,7 @@ void step_response()
     double ratio = 24.625;
     int band = 2;
     double v = vctrl_for(p, band, ratio * p.fref);
-    int code = design_code(p, band, ratio, v);
+    int code = design_code({p}, band, ratio);
     FracStep step;
     step.band = band;
     step.icp = code;

@@ -477,8 +477,7 @@ double loop_gain_product(const Parameters& parameters, const OperatingPoint& poi
 
 // pump table
 
-// above the 0.85 MHz centre because the slow corner's loop gain falls about 17% under the
-// typical table's while fast stays within 5%, so the spread is centred in 0.7 to 1.3 MHz
+// the geometric mean of the corners' unity-gain frequencies at every entry of the pump table
 constexpr double design_bandwidth = 0.9e6;
 
 struct PumpTable {
@@ -487,10 +486,16 @@ struct PumpTable {
     int design_band;
 };
 
-// code whose unity-gain frequency at the vctrl lies nearest design_bandwidth
-int design_code(const Parameters& parameters, int band, double ratio, double vctrl);
-PumpTable design_pump_table(const Parameters& parameters);
-void write_pump_table(const PumpTable& table, const std::string& parameters_path, const std::string& commit, const std::string& path);
+// Code whose geometric mean of the corners' unity-gain frequencies lies nearest design_bandwidth.
+// Each corner's loop is taken at the vctrl where the band runs at the ratio if that corner's search
+// keeps the band there, and at its vmid otherwise. Every file must hold all eight bands.
+int design_code(const std::vector<Parameters>& corners, int band, double ratio);
+
+// The design product is the geometric mean over the corners of the loop-gain product at 985 MHz,
+// each in the band of its file's noise point (the one its search keeps there), with the table's code.
+PumpTable design_pump_table(const std::vector<Parameters>& corners);
+void write_pump_table(const PumpTable& table, const std::vector<std::string>& parameter_paths, const std::string& commit,
+                      const std::string& path);
 double read_design_product(const std::string& table_path);
 
 // analyses
