@@ -424,6 +424,18 @@ void test_pump_sweep()
                 point.charge = -6e-15;
         pump_charge(0, 24, 0.44, dead);
     });
+    guarded("sweep with a flat dead zone", [&] {
+        std::vector<SweepPoint> flat = points;
+        flat.push_back({10e-12, -6.05e-15});
+        flat.push_back({20e-12, -6e-15});
+        pump_charge(0, 24, 0.44, flat);
+        ++unit::passed;
+    });
+    throws("sweep falling by more than its tolerance", [&] {
+        std::vector<SweepPoint> falling = points;
+        falling.push_back({10e-12, -6.2e-15});
+        pump_charge(0, 24, 0.44, falling);
+    });
     throws("sweep without a zero lag", [&] { pump_charge(0, 24, 0.44, {points.begin() + 1, points.end()}); });
     throws("sweep with two early lags", [&] {
         std::vector<SweepPoint> short_side = points;

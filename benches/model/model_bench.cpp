@@ -60,14 +60,20 @@ constexpr int measured_cycles = 4;
 constexpr int pump_codes[] = {8, 16, 32, 64, 127};
 constexpr int check_code = 32;
 constexpr double icpref_settle_tolerance = 5e-3;
-// pump sweep: the divider's lag behind the reference, each held for three reference periods after
-// the pump has settled at zero lag from the bias's settled state; the first period of each is dropped.
-// The charge jumps within 62.5 ps after zero lag, where the loop sits, and a grid of 125 ps there put
-// the model's static offset 30 ps from the settling run's at slow, so the lags are closest there.
-constexpr double sweep_lags[] = {62.5e-12, -62.5e-12, 0.125e-9, -0.125e-9, 0.25e-9, -0.25e-9, 0.5e-9, -0.5e-9,
-                                 0.75e-9,  -0.75e-9,  1e-9,     -1e-9,     2e-9,    -2e-9,    3e-9,   -3e-9};
-constexpr int sweep_hold = 3;
+// Pump sweeps, each started from the bias's settled state and held at zero lag while the pump
+// settles. The fine sweep climbs through zero lag, where the loop sits, each lag held for two
+// reference periods; the coarse sweep takes the lags beyond, each held for three. The first period
+// of each lag is dropped.
 constexpr int sweep_settle = 4;
+constexpr double fine_step = 10e-12;
+constexpr int fine_steps = 10;
+constexpr int fine_hold = 2;
+constexpr double coarse_lags[] = {0.25e-9, -0.25e-9, 0.5e-9, -0.5e-9, 0.75e-9, -0.75e-9, 1e-9, -1e-9, 2e-9, -2e-9, 3e-9, -3e-9};
+constexpr int coarse_hold = 3;
+// Halving the fine sweep's reltol moved no charge by 0.1 fC at slow. The coarse sweep's holds within
+// 0.7 fC, where ngspice's default of 1e-3 had read the charge at 1 ns of lag 36% high.
+constexpr double fine_reltol = 2.5e-5;
+constexpr double coarse_reltol = 1e-4;
 constexpr double rail_resistance = 2e3;
 constexpr double pfd_time = 60e-9;
 constexpr double pfd_from = 20e-9;
@@ -447,13 +453,14 @@ PumpReading measure_pump(const Setting& setting, double vmid, double rail, int s
 // pump charge against the divider's lag, with the bias, PFD and pump at the code and vctrl of the
 // noise point
 
-std::vector<readings::SweepPoint> measure_pump_sweep(const Setting& setting, const noise::Point& point, double rail, const BiasState& bias,
-                                                     double& cpu, bool run)
+std::vector<readings::SweepPoint> run_pump_sweep(const Setting& setting, const std::string& name, const noise::Point& point, double rail,
+                                                 const BiasState& bias, const std::vector<std::pair<double, int>>& held_lags, double reltol,
+                                                 double& cpu, bool run)
 {
     double period = 1 / fref;
     std::vector<double> lags(std::size_t(sweep_settle), 0.0);
-    for (double lag : sweep_lags)
-        lags.insert(lags.end(), std::size_t(sweep_hold), lag);
+    for (const auto& [lag, hold] : held_lags)
+        lags.insert(lags.end(), std::size_t(hold), lag);
     double stop = clock_delay + (double(lags.size()) - 0.5) * period;
 
     // the divider's clock: a rising edge lag after each reference edge, high for half a period
@@ -476,38 +483,57 @@ std::vector<readings::SweepPoint> measure_pump_sweep(const Setting& setting, con
          << held("cp_en", true) << bench::code("icp", point.pump_code, 7)
          << "xpfd vdd 0 ref_clk clk_div cp_en up upb dn dnb pfd\n"
          << pump_circuit(setting, point.vctrl, rail) << bias.nodes << "\n"
-         << "* trap integration stopped with a time step too small on the reference buffer's input at fast;\n"
-         << "* at slow the default reltol read the charge at 1 ns of lag 36% high (doc/failures/model-pump-charge.md)\n"
-         << ".options method=gear reltol=1e-4\n"
+         << "* trap integration stopped with a time step too small on the reference buffer's input at fast\n"
+         << ".options method=gear reltol=" << reltol << "\n"
          << ".control\nsave i(vhold)\n"
          << "tran 1n " << stop << " 0 1n\n"
-         << "wrdata pump_sweep.txt i(vhold)\n"
+         << "wrdata " << name << ".txt i(vhold)\n"
          << ".endc\n.end\n";
-    write_text(setting.dir + "/pump_sweep.sp", deck.str());
+    write_text(setting.dir + "/" + name + ".sp", deck.str());
     if (!run)
         return {};
-    cpu += run_ngspice(setting, "pump_sweep");
+    cpu += run_ngspice(setting, name);
 
-    std::vector<Trace> traces = measure::read_wrdata(setting.dir + "/pump_sweep.txt");
+    std::vector<Trace> traces = measure::read_wrdata(setting.dir + "/" + name + ".txt");
     if (traces.size() != 1)
-        throw Error(setting.dir + "/pump_sweep.txt: " + std::to_string(traces.size()) + " vectors, expected 1");
+        throw Error(setting.dir + "/" + name + ".txt: " + std::to_string(traces.size()) + " vectors, expected 1");
     // ngspice's current into vhold's plus node is the current that charges vctrl; each period is read
     // from half a period before its reference edge to half a period after
     auto charge = [&](std::size_t k) {
         double centre = clock_delay + double(k) * period;
         return measure::mean(traces[0], centre - period / 2, centre + period / 2) * period;
     };
-    std::size_t settled = std::size_t(sweep_settle);
-    std::vector<readings::SweepPoint> points{{0.0, 0.5 * (charge(settled - 2) + charge(settled - 1))}};
-    for (std::size_t i = 0; i < std::size(sweep_lags); ++i) {
+    std::vector<readings::SweepPoint> points;
+    std::size_t first = std::size_t(sweep_settle);
+    for (const auto& [lag, hold] : held_lags) {
         double sum = 0;
-        for (int k = 1; k < sweep_hold; ++k)
-            sum += charge(settled + i * sweep_hold + std::size_t(k));
-        points.push_back({sweep_lags[i], sum / (sweep_hold - 1)});
+        for (int k = 1; k < hold; ++k)
+            sum += charge(first + std::size_t(k));
+        points.push_back({lag, sum / (hold - 1)});
+        first += std::size_t(hold);
     }
+    return points;
+}
+
+std::vector<readings::SweepPoint> measure_pump_sweep(const Setting& setting, const noise::Point& point, double rail, const BiasState& bias,
+                                                     double& cpu, bool run)
+{
+    std::vector<std::pair<double, int>> fine, coarse;
+    for (int k = -fine_steps; k <= fine_steps; ++k)
+        fine.push_back({k * fine_step, fine_hold});
+    for (double lag : coarse_lags)
+        coarse.push_back({lag, coarse_hold});
+
+    std::vector<readings::SweepPoint> points = run_pump_sweep(setting, "pump_sweep_fine", point, rail, bias, fine, fine_reltol, cpu, run);
+    std::vector<readings::SweepPoint> beyond = run_pump_sweep(setting, "pump_sweep", point, rail, bias, coarse, coarse_reltol, cpu, run);
+    if (!run)
+        return {};
+    points.insert(points.end(), beyond.begin(), beyond.end());
+    std::sort(points.begin(), points.end(), [](const readings::SweepPoint& a, const readings::SweepPoint& b) { return a.lag < b.lag; });
+
     std::string text;
     for (const readings::SweepPoint& p : points)
-        text += " " + fixed(p.lag * 1e9, 1) + ": " + fixed(p.charge * 1e15, 2);
+        text += " " + fixed(p.lag * 1e9, 2) + ": " + fixed(p.charge * 1e15, 2);
     note("pump charge in fC against the divider's lag in ns at code " + std::to_string(point.pump_code) + ":" + text);
     return points;
 }

@@ -279,10 +279,13 @@ PumpCharge pump_charge(int band, int code, double vctrl, std::vector<SweepPoint>
     for (std::size_t i = 1; i < points.size(); ++i) {
         if (!(points[i].lag > points[i - 1].lag))
             throw Error("pump sweep: lag " + number(points[i].lag) + " twice");
-        if (!(points[i].charge > points[i - 1].charge))
+        if (!(points[i].charge > points[i - 1].charge - sweep_tolerance))
             throw Error("pump sweep: the charge falls from " + number(points[i - 1].charge) + " C at " + number(points[i - 1].lag) + " s to "
-                        + number(points[i].charge) + " C at " + number(points[i].lag) + " s, so UP and DN are swapped or a side is dead");
+                        + number(points[i].charge) + " C at " + number(points[i].lag) + " s, so UP and DN are swapped");
     }
+    auto at_zero = std::find_if(points.begin(), points.end(), [](const SweepPoint& point) { return point.lag == 0; });
+    if (!(at_zero->charge - points.front().charge > sweep_tolerance) || !(points.back().charge - at_zero->charge > sweep_tolerance))
+        throw Error("pump sweep: the charge does not rise on both sides of zero lag, so a side is dead");
     return PumpCharge{band, code, vctrl, points};
 }
 

@@ -110,9 +110,11 @@ struct PumpCharge {
     std::vector<SweepPoint> points;  // lags ascending
 };
 
-// sorts the points by lag; three lags or more on each side of zero and one at zero, every value a
-// number, and a charge that rises with the lag (a pump whose UP and DN are swapped gives one that
-// falls), or it fails
+// Sorts the points by lag. Three lags or more on each side of zero and one at zero, every value a
+// number, a charge that falls by no more than the sweep's tolerance from one lag to the next (a pump
+// whose UP and DN are swapped gives one that falls) and rises by more than that on each side of zero
+// (a dead side stays flat), or it fails. A pump's dead zone is flat within 10 ps steps of lag.
+constexpr double sweep_tolerance = 0.1e-15;
 PumpCharge pump_charge(int band, int code, double vctrl, std::vector<SweepPoint> points);
 
 struct Parameters {
