@@ -7,7 +7,7 @@ BENCH ?= ring
 BIN := build/bin
 OBJ := build/obj
 
-.PHONY: all setup tools tables cosim model model-eval pump-table logic-bench logic-case logic-lint unit rtl-test signoff test lock lock-full sim model-params plots plots-setup clean mash-sequence phase-noise-plot
+.PHONY: all setup tools tables cosim model model-eval pump-table logic-bench logic-case logic-lint unit rtl-test signoff test lock lock-full lock-tolerance sim model-params plots plots-setup clean mash-sequence phase-noise-plot
 
 all: tools cosim
 
@@ -170,6 +170,12 @@ lock: setup
 lock-full: setup
 	$(MAKE) tools cosim
 	signoff sim benches/lock/full.toml lock --corner $(CORNER)
+
+# the lock bench's settling and ten-cycle runs again at a tenth of ngspice's default reltol, printed
+# beside the default runs' figures with the prefix tight_; not part of CI
+lock-tolerance: setup
+	$(MAKE) tools cosim
+	signoff sim benches/lock/tolerance.toml lock --corner $(CORNER)
 
 sim: tools cosim
 	signoff sim signoff/poptile.toml $(BENCH) --corner $(CORNER)

@@ -480,6 +480,46 @@ int main(int argc, char** argv)
     throws("power window outside", [] { supply_power(pwl({0, 1e-6}, {1, 1}), pwl({0, 1e-6}, {-1, -1}), 0, 2e-6); });
     throws("power time points differ", [] { supply_power(pwl({0, 1e-6}, {1, 1}), pwl({0, 2e-6}, {-1, -1}), 0, 1e-6); });
 
+    // static offset: a MASH pattern of 16 cycles about 40 ps of offset, read over 70 entries
+    guarded("static offset", [] {
+        std::vector<double> ratios;
+        std::uint32_t acc1 = 0, acc2 = 0;
+        int last_carry = 0;
+        for (int k = 0; k < 100; ++k) {
+            std::uint32_t sum1 = acc1 + 40960, sum2 = acc2 + (sum1 & 0xffff);
+            int c1 = int(sum1 >> 16), c2 = int(sum2 >> 16);
+            ratios.push_back(24 + c1 + c2 - last_carry);
+            acc1 = sum1 & 0xffff;
+            acc2 = sum2 & 0xffff;
+            last_carry = c2;
+        }
+        std::vector<double> own = quantization_phase(ratios, 24.625, 1 / 985e6);
+        double whole = 0;
+        for (std::size_t i = 20; i < 84; ++i)
+            whole += own[i] / 64;
+        std::vector<double> error;
+        for (double phase : own)
+            error.push_back(40e-12 + phase - whole);
+        near("static offset over a partial period", static_offset(error, own, 20, 90, 16), 40e-12, 1e-15);
+        double plain = 0;
+        for (std::size_t i = 20; i < 90; ++i)
+            plain += error[i] / 70;
+        check("the pattern moves the plain mean", std::fabs(plain - 40e-12) > 5e-12);
+        near("static offset over whole periods", static_offset(error, own, 20, 84, 16), 40e-12, 1e-15);
+
+        std::vector<double> flipped;
+        for (double phase : own)
+            flipped.push_back(40e-12 - (phase - whole));
+        check("a pattern of the other sign is not taken out", std::fabs(static_offset(flipped, own, 20, 90, 16) - 40e-12) > 5e-12);
+    });
+    throws("static offset columns differ", [] { static_offset({0, 0, 0}, {0, 0}, 0, 2, 1); });
+    throws("static offset short window", [] { static_offset(std::vector<double>(20, 0), std::vector<double>(20, 0), 0, 10, 16); });
+    throws("static offset not a number", [] { static_offset({0, NAN, 0, 0}, {0, 0, 0, 0}, 0, 4, 2); });
+
+    near("spread", spread({0.95, 0.91, 1.02, 0.97}), 0.11, 1e-12);
+    throws("spread of one value", [] { spread({1}); });
+    throws("spread not a number", [] { spread({1, NAN}); });
+
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }

@@ -74,6 +74,9 @@ constexpr int moved_cycles = 4;
 constexpr double charge_low = 0.5;
 constexpr double charge_high = 1.5;
 
+// ngspice's default reltol of 1e-3 over ten
+constexpr double tight_reltol = 1e-4;
+
 // settling run
 constexpr double divider_source = 100;
 constexpr double clock_delay = 300e-12;
@@ -103,6 +106,10 @@ constexpr double bias_pump_end = bias_start_time + 2 * bias_pump_hold;
 // model agreement, in sequence periods at FRAC 0.75
 constexpr std::size_t agreement_block = 8;
 constexpr std::size_t agreement_final_blocks = 4;
+
+// the modulator's sequence at FRAC 0.625, over whose periods the static offset and the step's
+// placements are taken
+constexpr std::size_t sequence_period = 16;
 
 void note(const std::string& text)
 {
@@ -574,6 +581,7 @@ struct WholeDeck {
     std::string saves;
     std::string written;
     std::string bias;
+    std::string options;
 };
 
 void write_whole_deck(const Setting& setting, const Search& search, const WholeDeck& run)
@@ -596,7 +604,7 @@ void write_whole_deck(const Setting& setting, const Search& search, const WholeD
          << modulator(run.step, run.release) << "\n"
          << "* xspice devices otherwise cut the truncation tolerance to 1 and add time points\n"
          << "* KLU takes 7 to 12% off the whole deck's run and moves none of its edges by a femtosecond\n"
-         << ".options method=trap xtrtol=7 klu\n"
+         << ".options method=trap xtrtol=7 klu" << run.options << "\n"
          << "* The ring starts from its tap held low. The prescaler output is held high in the operating point,\n"
          << "* because the counters' TSPC flops leave their outputs floating while their clock is low and at\n"
          << "* the fast corner the deck then has no operating point. The probe and the ten-cycle run start alike.\n"
@@ -699,6 +707,7 @@ struct Settle {
     measure::PhaseError phase;
     double start_vctrl;
     double offset;
+    double static_offset;
     double edge_spread;
     double cpu;
 };
@@ -756,7 +765,7 @@ std::string comb(double first, double until, double hold_time)
 Settle measure_settle(const std::string& dir, double vdd);
 
 void write_settle(const Setting& setting, const Search& search, const Probe& probe, const BiasStart& bias, double hold_time,
-                  double& start_vctrl)
+                  const std::string& options, double& start_vctrl)
 {
     Spline tuning(search.points, search.frequencies);
     auto [rail_offset, rail_slope] = rail_line(search);
@@ -830,7 +839,7 @@ void write_settle(const Setting& setting, const Search& search, const Probe& pro
          << "* Time-step comb. Its corners are breakpoints, so every divider edge and pump pulse near a\n"
          << "* reference edge is resolved by the time step. It drives nothing but its own load.\n"
          << comb(first_reference, run_time, hold_time) << "\n"
-         << ".options method=trap xtrtol=7\n"
+         << ".options method=trap xtrtol=7" << options << "\n"
          << ".ic v(xfilter.c1)=" << fixed(start_vctrl, 6) << " v(vctrl)=" << fixed(start_vctrl, 6) << " v(deviation)=0\n"
          << bias_state(bias, "") << "\n"
          << ".control\n"
@@ -842,7 +851,7 @@ void write_settle(const Setting& setting, const Search& search, const Probe& pro
     write_text(setting.dir + "/settle.sp", deck.str());
 }
 
-Settle run_settle(const Setting& setting, const Search& search, const Probe& probe, const BiasStart& bias)
+Settle run_settle(const Setting& setting, const Search& search, const Probe& probe, const BiasStart& bias, const std::string& options = "")
 {
     double start_vctrl = 0, cpu = 0;
     link_compiled(setting, "mash_phase.vvp");
@@ -851,7 +860,7 @@ Settle run_settle(const Setting& setting, const Search& search, const Probe& pro
     // too small, which has been seen once in a whole run. The run is then repeated once with
     // another hold time, which moves every event that the hold makes.
     for (std::size_t attempt = 0;; ++attempt) {
-        write_settle(setting, search, probe, bias, hold_times[attempt], start_vctrl);
+        write_settle(setting, search, probe, bias, hold_times[attempt], options, start_vctrl);
         try {
             cpu += run_ngspice(setting, "settle");
             break;
@@ -902,12 +911,20 @@ Settle measure_settle(const std::string& dir, double vdd)
     settle.lock = measure::lock_decision(phase, step_time, nmean_before, nmean_after);
     settle.phase = phase;
 
-    // static phase offset over the window before the step
+    // mean phase error over the window before the step, and the static offset less the modulator's own phase
     const measure::Window& before = settle.lock.before_step;
     double sum = 0;
     for (std::size_t i = before.first; i < before.last; ++i)
         sum += phase.error[i];
     settle.offset = sum / double(before.last - before.first);
+    std::vector<double> own(phase.size(), 0.0);
+    for (std::size_t i = before.first; i + 1 < before.last; ++i) {
+        int edge = phase.divider_index[i];
+        if (phase.divider_index[i + 1] != edge + 1 || edge < 0 || std::size_t(edge) >= ratios.size())
+            throw Error("the settling run's divider edges before the step are not one a reference cycle");
+        own[i + 1] = own[i] + (ratios[std::size_t(edge)] - nmean_before) * before.tvco;
+    }
+    settle.static_offset = measure::static_offset(phase.error, own, before.first, before.last, sequence_period);
 
     // every judged divider edge must follow the behavioural phase by the same small delay
     std::vector<double> zero = measure::crossings(traces[2], 0, measure::Edge::rising);
@@ -977,7 +994,8 @@ TenPlan plan_ten_cycles(double first_edge, double offset)
 
 TenCycles measure_ten_cycles(const std::string& dir, double vdd, double icp, const TenPlan& plan);
 
-TenCycles run_ten_cycles(const Setting& setting, const Search& search, const Probe& probe, const BiasStart& bias, double offset)
+TenCycles run_ten_cycles(const Setting& setting, const Search& search, const Probe& probe, const BiasStart& bias, double offset,
+                         const std::string& options = "")
 {
     TenPlan plan = plan_ten_cycles(probe.first_edge, offset);
     double end = plan.end;
@@ -995,6 +1013,7 @@ TenCycles run_ten_cycles(const Setting& setting, const Search& search, const Pro
                   "let ifilter = " + filter_current() + "\n"
                   "wrdata tran10.txt v(ref_clk) v(clk_div) v(xpll.clk_pre) ratio ifilter v(vdd) i(vsupply)\n";
     run.bias = bias_state(bias, "xpll.");
+    run.options = options;
     write_whole_deck(setting, search, run);
 
     double cpu = run_ngspice(setting, "tran10");
@@ -1142,6 +1161,11 @@ std::vector<double> step_means(const std::vector<double>& reference, const std::
     return measure::block_means(after, 0, agreement_block);
 }
 
+// the model's step fitted at every placement in the modulator's sequence
+struct Placements {
+    std::vector<double> unity_gain, phase_margin, offset;
+};
+
 struct Agreement {
     double error;
     double offset;
@@ -1149,6 +1173,9 @@ struct Agreement {
     std::optional<measure::LoopFit> run_fit;
     std::optional<measure::LoopFit> model_fit;
     std::string fit_failure;
+    double small_signal_unity;
+    std::optional<Placements> placements;
+    std::string placement_failure;
 };
 
 Agreement model_agreement(const Setting& setting, const Search& search, const BiasStart& bias, const Settle& settle)
@@ -1204,6 +1231,29 @@ Agreement model_agreement(const Setting& setting, const Search& search, const Bi
         agreement.model_fit = measure::fit_loop(modelled.reference, modelled.error, step_time - shift, rate);
     } catch (const measure::Error& error) {
         agreement.fit_failure = error.what();
+    }
+
+    // the model's own small-signal loop after the step, at the run's band and code
+    agreement.small_signal_unity = model::margins(parameters, model::operating_point(parameters, search.band, search.icp_code, nmean_after)).unity;
+
+    // the step at every placement in the modulator's sequence, each followed by the same time
+    try {
+        Placements placements;
+        for (std::size_t k = 0; k < sequence_period; ++k) {
+            model::FracStep placed = step;
+            placed.step_time = step.step_time + double(k) * tref;
+            placed.end_time = placed.step_time + (run_time - step_time);
+            model::PhaseErrors record = model::frac_step(parameters, placed);
+            measure::LoopFit fit = measure::fit_loop(record.reference, record.error, placed.step_time, rate);
+            note("model fit with the step " + std::to_string(k) + " reference periods later: unity gain " + fixed(fit.unity_gain / 1e6, 4)
+                 + " MHz, phase margin " + fixed(fit.phase_margin, 2) + " deg, static offset " + fixed(fit.offset * 1e12, 1) + " ps");
+            placements.unity_gain.push_back(fit.unity_gain);
+            placements.phase_margin.push_back(fit.phase_margin);
+            placements.offset.push_back(fit.offset);
+        }
+        agreement.placements = placements;
+    } catch (const measure::Error& error) {
+        agreement.placement_failure = error.what();
     }
     return agreement;
 }
@@ -1289,29 +1339,30 @@ std::map<std::string, double> read_record(const std::string& dir)
     return values;
 }
 
-bool print_settle(const Settle& settle)
+bool print_settle(const Settle& settle, const std::string& prefix = "")
 {
-    print_window("settle", settle.lock);
-    print("settle_offset_ps", settle.offset * 1e12, 1);
-    print("settle_edge_spread_ps", settle.edge_spread * 1e12, 3);
+    print_window(prefix + "settle", settle.lock);
+    print(prefix + "settle_offset_ps", settle.offset * 1e12, 1);
+    print(prefix + "static_offset_ps", settle.static_offset * 1e12, 1);
+    print(prefix + "settle_edge_spread_ps", settle.edge_spread * 1e12, 3);
     bool holds = settle.lock.locked && settle.edge_spread < edge_spread_limit;
     if (settle.edge_spread >= edge_spread_limit)
         note("the settling run's divider edges spread " + fixed(settle.edge_spread * 1e12, 3) + " ps about the behavioural phase, so the "
              "time step did not resolve them");
-    print("settle_locked", holds ? 1 : 0, 0);
+    print(prefix + "settle_locked", holds ? 1 : 0, 0);
     return holds;
 }
 
-bool print_ten_cycles(const TenCycles& ten)
+bool print_ten_cycles(const TenCycles& ten, const std::string& prefix = "")
 {
     double share = ten.charge / ten.expected;
     bool holds = ten.wrong_counts == 0 && ten.slips == 0 && share > charge_low && share < charge_high;
-    print("tran10_wrong_counts", ten.wrong_counts, 0);
-    print("tran10_slips", ten.slips, 0);
-    print("tran10_charge_fc", ten.charge * 1e15, 2);
-    print("tran10_charge_share", share, 3);
-    print("tran10_pump_gain_ua", ten.gain * 1e6, 2);
-    print("tran10_ok", holds ? 1 : 0, 0);
+    print(prefix + "tran10_wrong_counts", ten.wrong_counts, 0);
+    print(prefix + "tran10_slips", ten.slips, 0);
+    print(prefix + "tran10_charge_fc", ten.charge * 1e15, 2);
+    print(prefix + "tran10_charge_share", share, 3);
+    print(prefix + "tran10_pump_gain_ua", ten.gain * 1e6, 2);
+    print(prefix + "tran10_ok", holds ? 1 : 0, 0);
     return holds;
 }
 
@@ -1335,8 +1386,19 @@ double print_agreement(const Setting& setting, const Search& search, const BiasS
             print("model_bw_error_pct", std::fabs(model.unity_gain / run.unity_gain - 1) * 100, 2);
             print("model_pm_error_deg", std::fabs(model.phase_margin - run.phase_margin), 2);
             print("model_offset_error_ps", std::fabs(model.offset - run.offset) * 1e12, 1);
+            print("model_small_signal_unity_mhz", agreement.small_signal_unity / 1e6, 4);
+            print("model_small_signal_error_pct", std::fabs(model.unity_gain / agreement.small_signal_unity - 1) * 100, 2);
         } else {
             note("no loop fit: " + agreement.fit_failure);
+        }
+        if (agreement.placements) {
+            const Placements& placements = *agreement.placements;
+            double mean = std::accumulate(placements.unity_gain.begin(), placements.unity_gain.end(), 0.0) / double(placements.unity_gain.size());
+            print("model_spread_unity_pct", measure::spread(placements.unity_gain) / mean * 100, 2);
+            print("model_spread_pm_deg", measure::spread(placements.phase_margin), 2);
+            print("model_spread_offset_ps", measure::spread(placements.offset) * 1e12, 1);
+        } else {
+            note("no fit over the step's placements: " + agreement.placement_failure);
         }
         print("model_cpu_minutes", agreement.cpu / 60, 2);
         return agreement.cpu;
@@ -1348,7 +1410,7 @@ double print_agreement(const Setting& setting, const Search& search, const BiasS
 
 int usage()
 {
-    std::cerr << "usage: lock_bench [--full | --measure DIR]\n";
+    std::cerr << "usage: lock_bench [--full | --tolerance | --measure DIR]\n";
     return 2;
 }
 
@@ -1358,8 +1420,9 @@ int main(int argc, char** argv)
 {
     std::vector<std::string> arguments(argv + 1, argv + argc);
     bool full = arguments.size() == 1 && arguments[0] == "--full";
+    bool tolerance = arguments.size() == 1 && arguments[0] == "--tolerance";
     bool again = arguments.size() == 2 && arguments[0] == "--measure";
-    if (!arguments.empty() && !full && !again)
+    if (!arguments.empty() && !full && !tolerance && !again)
         return usage();
 
     try {
@@ -1465,6 +1528,23 @@ int main(int argc, char** argv)
 
         print("locked", settle_holds && ten_holds ? 1 : 0, 0);
         print("power_mw", ten.power * 1e3, 3);
+
+        // both runs again in a folder of their own, at a tenth of ngspice's default reltol
+        if (tolerance) {
+            Setting tight = setting;
+            tight.dir = setting.dir + "/tight";
+            mkdir(tight.dir.c_str(), 0755);
+            link_compiled(tight, "mash_cosim.vvp");
+            Settle tight_settle = run_settle(tight, search, probe, bias, " reltol=" + sci(tight_reltol));
+            bool tight_settle_holds = print_settle(tight_settle, "tight_");
+            print("tight_settle_cpu_minutes", tight_settle.cpu / 60, 2);
+            TenCycles tight_ten = run_ten_cycles(tight, search, probe, bias, tight_settle.offset, " reltol=" + sci(tight_reltol));
+            bool tight_ten_holds = print_ten_cycles(tight_ten, "tight_");
+            print("tight_tran10_cpu_minutes", tight_ten.cpu / 60, 2);
+            print("tight_locked", tight_settle_holds && tight_ten_holds ? 1 : 0, 0);
+            print("cpu_minutes", (cpu + tight_settle.cpu + tight_ten.cpu) / 60, 2);
+            return 0;
+        }
 
         cpu += print_agreement(setting, search, bias, settle);
         print("cpu_minutes", cpu / 60, 2);

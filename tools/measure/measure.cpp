@@ -469,6 +469,35 @@ Lock lock_decision(const PhaseError& phase, double step, double nmean_before, do
     return lock;
 }
 
+double static_offset(const std::vector<double>& error, const std::vector<double>& own, std::size_t first, std::size_t last,
+                     std::size_t period)
+{
+    if (error.size() != own.size())
+        throw Error("static_offset: " + std::to_string(error.size()) + " errors and " + std::to_string(own.size()) + " modulator phases");
+    if (period == 0 || last > error.size() || last < first + period)
+        throw Error("static_offset: the window holds less than one period of the sequence");
+    for (std::size_t i = first; i < last; ++i)
+        if (!std::isfinite(error[i]) || !std::isfinite(own[i]))
+            throw Error("static_offset: a phase error or modulator phase is not a number");
+
+    std::size_t whole = (last - first) / period * period;
+    double own_mean = mean_of(own, first, first + whole), sum = 0;
+    for (std::size_t i = first; i < last; ++i)
+        sum += error[i] - (own[i] - own_mean);
+    return sum / double(last - first);
+}
+
+double spread(const std::vector<double>& values)
+{
+    if (values.size() < 2)
+        throw Error("spread: fewer than two values");
+    for (double value : values)
+        if (!std::isfinite(value))
+            throw Error("spread: a value is not a number");
+    auto [low, high] = std::minmax_element(values.begin(), values.end());
+    return *high - *low;
+}
+
 double agreement_error(const std::vector<double>& measured, const std::vector<double>& model, std::size_t final_blocks)
 {
     if (measured.size() != model.size())

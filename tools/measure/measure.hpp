@@ -101,6 +101,16 @@ struct Lock {
 Window judge_window(const PhaseError& phase, std::size_t first, std::size_t last, double nmean, const LockRule& rule);
 Lock lock_decision(const PhaseError& phase, double step, double nmean_before, double nmean_after, const LockRule& rule = {});
 
+// Static phase offset over entries [first, last): the mean phase error less the modulator's own
+// phase at each entry. own is the modulator's phase at each entry, and its part is taken about its
+// mean over the whole periods of the sequence from first, so a window that holds no whole number of
+// periods still reads the loop's own offset.
+double static_offset(const std::vector<double>& error, const std::vector<double>& own, std::size_t first, std::size_t last,
+                     std::size_t period);
+
+// largest less smallest, of at least two numbers
+double spread(const std::vector<double>& values);
+
 // Each record's response is its deviation from its own final value, the mean of its last
 // final_blocks entries. The result is the root mean square of the model's response less the
 // measured one over the settling, as a share of the root mean square of the measured response.

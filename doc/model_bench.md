@@ -33,6 +33,19 @@ At the typical corner the bench compares its fresh file with the committed tests
 
 The lock bench runs `model_bench --measure-only --lock BAND CODE VCTRL --bias STATE` for its comparison. Only the searched band is tuned (the file's bands line names it), the phase detector and the pump are measured at the lock's vctrl and rail, the bias is started from the lock bench's own bias start (STATE, its output current and node voltages) with no settling run, and the pump is swept at the lock's band, code and vctrl. The model's reader then refuses any other band.
 
+The lock bench then runs the model's FRAC step from the settling run's preset and compares it with the settling run (model_agreement and the fitted unity gain, phase margin and offset). Beside that it prints the figures below, which need no transistor run. The settling run's own static offset (static_offset_ps) is the mean phase error over the four sequence periods before the step, less the modulator's own phase at each edge, which the run's ratios give (measure::static_offset).
+
+| Figure | Definition | Row |
+|---|---|---|
+| model_small_signal_unity_mhz | unity-gain frequency of the model's sampled loop at the run's band and code, at N 24.75 after the step | |
+| model_small_signal_error_pct | the model's fitted unity gain against model_small_signal_unity_mhz | model_small_signal_agreement, at most 5% |
+| model_spread_unity_pct | largest less smallest fitted unity gain over the step's 16 placements in the modulator's sequence (one reference period apart, each followed by 5 us), as a share of their mean | model_fit_spread_bandwidth, at most 10% |
+| model_spread_pm_deg | the same for the phase margin | model_fit_spread_phase_margin, at most 3 deg |
+| model_spread_offset_ps | the same for the fitted static offset | model_fit_spread_offset, at most 30 ps |
+| static_offset_ps | the settling run's static phase offset | static_phase_offset, within +-50 ps |
+
+`make lock-tolerance CORNER=slow` runs the lock bench with the settling and ten-cycle runs repeated at reltol 1e-4, a tenth of ngspice's default, in the folder tight/ of the run folder, and prints their figures with the prefix tight_ beside the default runs'. It skips the model and is not part of CI.
+
 ## Figures
 
 | Figure | Source |
