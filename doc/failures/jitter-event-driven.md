@@ -6,22 +6,24 @@ The jitter row's quantization term came from a linear loop driven by the modulat
 
 ## Figures
 
-All figures are from the model on the schematic's parameters at slow, estimates from simulated sensitivities and device noise.
+All figures are from the model on the schematic's parameters at slow, estimates from simulated sensitivities and device noise. The first three rows are as the model bench printed them in the runs named. Their run folders were not kept, so they could not be checked again. The last two rows were read from their run folders. The later rows follow the pump sweep closest at 62.5 ps (commit b7ddf54), the reach-checked search (commit d388514) and the fine pump sweep (commit 7fc937e).
 
 | Run | Total (ps) | Quantization, event-driven | Quantization, linear | Feed (vctrl) | Ring | Filter R | Pump | Unity gain at the noise point (MHz) |
 |---|---|---|---|---|---|---|---|---|
 | Last CI run (commit 49c50d3), linear quantization, DC pump | 33.23 | | 23.49 | 22.46 | 6.38 | 2.29 | 1.56 | 0.96 |
 | One pump gain and the event-driven term, table designed on DC currents (make model-params at a79b2dd) | 38.61 | 32.43 | 28.21 | 19.96 | 5.85 | 2.09 | 1.37 | 1.17 |
 | Table redesigned on the shared gain (make model-params at 68013f1) | 38.08 | 31.43 | 27.02 | 20.51 | 5.97 | 2.13 | 1.40 | 1.12 |
+| CI run of commit 509a9e7, model bench at slow | 37.39 | 30.16 | 25.88 | 21.08 | 6.09 | 2.18 | 1.42 | 1.08 |
+| Model bench at slow with the fine pump sweep (commit 7fc937e, scratch run) | 37.22 | 29.92 | 25.79 | 21.12 | 6.10 | 2.18 | 1.42 | 1.08 |
 
 ## Attempts
 
-1. The pump table was redesigned by `make pump-table` from a typical file with the swept charge, so that it aims at 0.9 MHz on the gain that the loop sees. At typical the effective gain is only 1.03 times the DC current, so the codes moved by one at most and slow gained 0.5 ps (38.08 ps, the last row above). This is the committed state.
-2. The filter's pole against the quantization, evaluated in the model on copies of the slow file with R and C1 unchanged: C2 times 1.5, 2 and 3 gave 36.69, 36.43 and 37.25 ps with a phase margin of 54.9, 50.1 and 42.9 deg. The event-driven term falls by at most 6.6 ps, half of what the linear term promises, while the feed's term rises with the lower bandwidth.
+1. The pump table was redesigned by `make pump-table` from a typical file with the swept charge, so that it aims at 0.9 MHz on the gain that the loop sees. At typical the effective gain is only 1.03 times the DC current, so the codes moved by one at most and slow gained 0.5 ps (38.08 ps, the row of make model-params at 68013f1).
+2. The filter's pole against the quantization, evaluated in the model on copies of the slow file committed with this note (make model-params at 68013f1) with R and C1 unchanged: C2 times 1.5, 2 and 3 gave 36.69, 36.43 and 37.25 ps with a phase margin of 54.9, 50.1 and 42.9 deg. The event-driven term falls by at most 6.6 ps, half of what the linear term promises, while the feed's term rises with the lower bandwidth.
 3. The bandwidth within its row, evaluated in the model: band 0's pump codes scaled so that the noise point crosses over at 0.95, 0.86 and 0.77 MHz gave 36.42, 36.13 and 36.39 ps. Quantization falls about 2.4 ps for every 0.1 MHz, and the feed and the ring rise almost as fast. Scaling every code of the table by the same factor takes bw_min at slow below 0.7 MHz from code 17 down.
 
 The ring feed's term was evaluated beside these, as the vctrl-referred noise density divided by 2, 3, 4 and 9, which is what the bias and the vtoi at that many times their current would give if their noise current rises as the square root of their current: 35.21, 34.20, 33.69 and 32.81 ps. The smallest combination found under the limit is the feed at twice its current with band 0's codes lowered from 23 to 19: 32.53 ps, 0.95 MHz and 61.2 deg at the noise point, bandwidth 0.83 to 1.08 MHz at slow. No change evaluated reaches the 25 ps stretch, because the event-driven quantization term stays above 23 ps at every bandwidth the row allows.
 
 ## Fix
 
-Not made yet. Attempts 2 and 3 and the feed's figures are model evaluations of parameter changes, not circuit changes. The combination above needs the feed's current raised in the bias and the vtoi and the pump's UP side brought nearer the DN side at slow, which lowers the slow loop's gain without a corner-blind table; both belong to the analog second cut. The row stays pending with 38.08 ps.
+Not made yet. Attempts 2 and 3 and the feed's figures are model evaluations of parameter changes, not circuit changes. The combination above needs the feed's current raised in the bias and the vtoi and the pump's UP side brought nearer the DN side at slow, which lowers the slow loop's gain without a corner-blind table; both belong to the analog second cut. The row stays pending with 37.39 ps (CI run of commit 509a9e7).
