@@ -61,13 +61,13 @@ constexpr int pump_codes[] = {8, 16, 32, 64, 127};
 constexpr int check_code = 32;
 constexpr double icpref_settle_tolerance = 5e-3;
 // Pump sweeps, each started from the bias's settled state and held at zero lag while the pump
-// settles. The fine sweep climbs through zero lag, where the loop sits, each lag held for two
-// reference periods; the coarse sweep takes the lags beyond, each held for three. The first period
-// of each lag is dropped.
+// settles. The fine sweep climbs through zero lag, where the loop sits, one reference period a lag
+// after its first, because a 10 ps step moved the next period's charge by at most 0.03 fC. The
+// coarse sweep takes the lags beyond, each held for three periods. The first period after a jump
+// is dropped.
 constexpr int sweep_settle = 4;
 constexpr double fine_step = 10e-12;
 constexpr int fine_steps = 10;
-constexpr int fine_hold = 2;
 constexpr double coarse_lags[] = {0.25e-9, -0.25e-9, 0.5e-9, -0.5e-9, 0.75e-9, -0.75e-9, 1e-9, -1e-9, 2e-9, -2e-9, 3e-9, -3e-9};
 constexpr int coarse_hold = 3;
 // Halving the fine sweep's reltol moved no charge by 0.1 fC at slow. The coarse sweep's holds within
@@ -453,14 +453,20 @@ PumpReading measure_pump(const Setting& setting, double vmid, double rail, int s
 // pump charge against the divider's lag, with the bias, PFD and pump at the code and vctrl of the
 // noise point
 
+struct HeldLag {
+    double lag;
+    int periods;
+    int dropped;
+};
+
 std::vector<readings::SweepPoint> run_pump_sweep(const Setting& setting, const std::string& name, const noise::Point& point, double rail,
-                                                 const BiasState& bias, const std::vector<std::pair<double, int>>& held_lags, double reltol,
-                                                 double& cpu, bool run)
+                                                 const BiasState& bias, const std::vector<HeldLag>& held_lags, double reltol, double& cpu,
+                                                 bool run)
 {
     double period = 1 / fref;
     std::vector<double> lags(std::size_t(sweep_settle), 0.0);
-    for (const auto& [lag, hold] : held_lags)
-        lags.insert(lags.end(), std::size_t(hold), lag);
+    for (const HeldLag& held : held_lags)
+        lags.insert(lags.end(), std::size_t(held.periods), held.lag);
     double stop = clock_delay + (double(lags.size()) - 0.5) * period;
 
     // the divider's clock: a rising edge lag after each reference edge, high for half a period
@@ -505,12 +511,12 @@ std::vector<readings::SweepPoint> run_pump_sweep(const Setting& setting, const s
     };
     std::vector<readings::SweepPoint> points;
     std::size_t first = std::size_t(sweep_settle);
-    for (const auto& [lag, hold] : held_lags) {
+    for (const HeldLag& held : held_lags) {
         double sum = 0;
-        for (int k = 1; k < hold; ++k)
+        for (int k = held.dropped; k < held.periods; ++k)
             sum += charge(first + std::size_t(k));
-        points.push_back({lag, sum / (hold - 1)});
-        first += std::size_t(hold);
+        points.push_back({held.lag, sum / (held.periods - held.dropped)});
+        first += std::size_t(held.periods);
     }
     return points;
 }
@@ -518,11 +524,11 @@ std::vector<readings::SweepPoint> run_pump_sweep(const Setting& setting, const s
 std::vector<readings::SweepPoint> measure_pump_sweep(const Setting& setting, const noise::Point& point, double rail, const BiasState& bias,
                                                      double& cpu, bool run)
 {
-    std::vector<std::pair<double, int>> fine, coarse;
-    for (int k = -fine_steps; k <= fine_steps; ++k)
-        fine.push_back({k * fine_step, fine_hold});
+    std::vector<HeldLag> fine{{-fine_steps * fine_step, 2, 1}}, coarse;
+    for (int k = 1 - fine_steps; k <= fine_steps; ++k)
+        fine.push_back({k * fine_step, 1, 0});
     for (double lag : coarse_lags)
-        coarse.push_back({lag, coarse_hold});
+        coarse.push_back({lag, coarse_hold, 1});
 
     std::vector<readings::SweepPoint> points = run_pump_sweep(setting, "pump_sweep_fine", point, rail, bias, fine, fine_reltol, cpu, run);
     std::vector<readings::SweepPoint> beyond = run_pump_sweep(setting, "pump_sweep", point, rail, bias, coarse, coarse_reltol, cpu, run);

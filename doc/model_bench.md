@@ -17,7 +17,7 @@ The runs go in the order below, because the pump and divider decks take the rail
 | pump.sp | pump, filter | pump, pump_leak | operating points with that mean current into the pump's input and vctrl held at vmid, UP and then DN held at codes 8, 16, 32, 64 and 127, then cp_en low |
 | divider.sp | buffer, prescaler, counters, retime, pfd clock input | divider_delay | a ring-like sine from 0 V to the rail through 1 kohm at 985 MHz, N = 24, the delay from the falling tap edge that ends a count, through clk_ret and the retime flop's own clock, to the clk_div rising edge |
 | sweep_bias.sp | bias, vtoi, pump, filter | bias state | as icpref.sp, at the noise point's pump code, vctrl and rail, started from the bias state at the end of icpref.sp and run for 120 reference cycles |
-| pump_sweep_fine.sp, pump_sweep.sp | bias, pfd, pump, vtoi, filter | pump_charge | at the noise point's pump code, with vctrl held at the noise point's vctrl and the rail there, each deck started from the bias state of sweep_bias.sp and held in phase for 4 reference cycles, both clocks through 100 ohm and kit buffers, integrated by gear. The fine deck (reltol 2.5e-5) moves the divider's lag behind the reference from -100 to +100 ps in 10 ps steps, two cycles each. The coarse deck (reltol 1e-4) takes +-0.25, +-0.5, +-0.75, +-1, +-2 and +-3 ns, three cycles each. The charge into vctrl in each reference period (from half a period before the reference edge to half a period after) is read over every cycle of a lag but its first. It must rise with the lag (readings::pump_charge). The reltols are checked in doc/failures/model-pump-charge.md |
+| pump_sweep_fine.sp, pump_sweep.sp | bias, pfd, pump, vtoi, filter | pump_charge | at the noise point's pump code, with vctrl held at the noise point's vctrl and the rail there, each deck started from the bias state of sweep_bias.sp and held in phase for 4 reference cycles, both clocks through 100 ohm and kit buffers, integrated by gear. The fine deck (reltol 2.5e-5) moves the divider's lag behind the reference from -100 to +100 ps in 10 ps steps, two cycles at -100 ps and one at each lag after it. The coarse deck (reltol 1e-4) takes +-0.25, +-0.5, +-0.75, +-1, +-2 and +-3 ns, three cycles each. The charge into vctrl in each reference period (from half a period before the reference edge to half a period after) is read over every cycle of a lag but the first after a jump (the move from zero to -100 ps and every coarse lag). It must rise with the lag (readings::pump_charge). The reltols are checked in doc/failures/model-pump-charge.md |
 
 The tuning step is a fortieth of the period of the run before it, so slow bands take longer steps, and trap integration at that step reads the period about 0.05% long. From 14 ns on, every band's frequency at typical lies within 0.1% of the one read from 20 to 38 ns, and at slow the chain is still within 0.1 to 0.2% of its settled period, so the curves read that much slow. Source stepping starts the ring from another point than gmin stepping, about 1.6 ns earlier at typical, and moved a frequency by 9 ppm there. A run whose mean period over the first and second half of its cycles differs by more than 0.5% fails the bench.
 

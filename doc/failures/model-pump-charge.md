@@ -31,7 +31,7 @@ The sampled loop behind bandwidth, phase margin and jitter still takes the DC cu
 
 ## The sweep near zero lag
 
-At slow the charge jumps by about 5 fC between zero lag and 20 ps (R48 in the design review), so the model's offset and gain in lock depend on the few points there. The sweep now runs in two decks from the same settled bias state. The fine deck climbs from -100 to +100 ps of lag in 10 ps steps, each held for two reference periods with the first dropped. The coarse deck takes +-0.25, +-0.5, +-0.75, +-1, +-2 and +-3 ns at reltol 1e-4, each held for three periods as before.
+At slow the charge jumps by about 5 fC between zero lag and 20 ps (R48 in the design review), so the model's offset and gain in lock depend on the few points there. The sweep now runs in two decks from the same settled bias state. The fine deck climbs from -100 to +100 ps of lag in 10 ps steps, each read in one reference period, except the first, which is held for two with the first dropped. The coarse deck takes +-0.25, +-0.5, +-0.75, +-1, +-2 and +-3 ns at reltol 1e-4, each held for three periods as before.
 
 The fine deck's reltol was chosen on scratch copies of the slow pump sweep deck of the CI run of commit 509a9e7 (code 22, vctrl 0.439 V, schematic blocks), with the fine lags in place of the old ones. Charge in fC at each lag, read from the second period of each:
 
@@ -49,6 +49,6 @@ The fine deck's reltol was chosen on scratch copies of the slow pump sweep deck 
 | 0.08 | 0.797 | 0.722 | 0.703 | 0.690 |
 | 0.1 | 1.252 | 1.232 | 1.232 | 1.239 |
 
-Over all 21 fine lags, halving the reltol from 1e-4 moved a charge by up to 0.59 fC, from 5e-5 by up to 0.19 fC and from 2.5e-5 by up to 0.089 fC (at 10 ps, inside the jump). The fine deck therefore runs at reltol 2.5e-5. The two periods of each fine lag agreed within 0.05 fC, so one period is dropped. The coarse holds were kept at three periods, because in the CI run's sweeps the second and third periods of a coarse lag differed by up to 0.3 fC at typ and slow and 1.4 fC at fast. The 46 periods of the fine deck took 80, 96, 142 and 164 CPU seconds at the four reltols, two scratch runs side by side on a shared machine.
+Over all 21 fine lags, halving the reltol from 1e-4 moved a charge by up to 0.59 fC, from 5e-5 by up to 0.19 fC and from 2.5e-5 by up to 0.089 fC (at 10 ps, inside the jump). The fine deck therefore runs at reltol 2.5e-5. With each fine lag held for two periods, the first period after a 10 ps step read within 0.03 fC of the second at slow and within 0.01 fC at fast (model bench runs at both corners with this branch's first fine sweep, scratch), so the fine deck now reads each lag after the first in a single period, which cuts it from 46 to 26 periods. The coarse holds were kept at three periods, because in the CI run's sweeps the second and third periods of a coarse lag differed by up to 0.3 fC at typ and slow and 1.4 fC at fast. The 46 periods of the fine deck took 80, 96, 142 and 164 CPU seconds at the four reltols, two scratch runs side by side on a shared machine.
 
 Because a dead zone gives a flat charge over 10 ps steps, the sweep's check (readings::pump_charge) now lets the charge fall by at most 0.1 fC from one lag to the next, and requires it to rise by more than that from the first lag to zero and from zero to the last.
