@@ -9,7 +9,9 @@ The lock bench now fits the model's FRAC step at each of the 16 placements in th
 | model_spread_offset_ps | 7.8 | 24.7 | 9.4 | 30 |
 | model_small_signal_error_pct | 1.91 | 12.96 | 1.46 | 5 |
 
-At slow the phase-margin spread and the small-signal comparison are over their rows. The step fit there reads 0.937 MHz, where the model's own sampled loop crosses at 1.077 MHz.
+The lock bench with the fine pump sweep (commit 4cba93b, one corner a run) read 2.10, 6.77 and 2.37% for the unity-gain spread, 2.38, 4.15 and 2.41 deg for the phase-margin spread, 7.0, 44.0 and 8.7 ps for the offset spread and 1.76, 14.17 and 1.65% for the small-signal comparison at typ, slow and fast. The finer curve near zero lag widened the slow spreads, and the offset spread at slow is now over its row as well.
+
+At slow the phase-margin spread and the small-signal comparison are over their rows in both. The step fit there reads 0.937 MHz, where the model's own sampled loop crosses at 1.077 MHz.
 
 ## Cause
 
