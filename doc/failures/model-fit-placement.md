@@ -1,17 +1,15 @@
 # Model step fit moving with the step's placement at slow
 
-The lock bench now fits the model's FRAC step at each of the 16 placements in the modulator's sequence and prints the spread of each fitted figure. On the records of the CI run of commit 509a9e7, measured again with this bench (`lock_bench --measure` on a scratch copy of the run folders, with the model on the parameter file that the run's own block measurements wrote), the spreads read:
+The lock bench now fits the model's FRAC step at each of the 16 placements in the modulator's sequence and prints the spread of each fitted figure. The figures below come from two sources. The first is the records of the CI run of commit 509a9e7 measured again with this bench (`lock_bench --measure` on a scratch copy of the run folders, the model on the parameter file that the run's own block measurements wrote). The second is the lock bench with the fine pump sweep (commit 4cba93b, schematic blocks, one corner a run).
 
-| Figure | typ | slow | fast | Row |
-|---|---|---|---|---|
-| model_spread_unity_pct | 2.14 | 4.58 | 2.39 | 10 |
-| model_spread_pm_deg | 2.40 | 4.32 | 2.41 | 3 |
-| model_spread_offset_ps | 7.8 | 24.7 | 9.4 | 30 |
-| model_small_signal_error_pct | 1.91 | 12.96 | 1.46 | 5 |
+| Figure | Row | typ, CI records | slow, CI records | fast, CI records | typ, fine sweep | slow, fine sweep | fast, fine sweep |
+|---|---|---|---|---|---|---|---|
+| model_spread_unity_pct | 10 | 2.14 | 4.58 | 2.39 | 2.10 | 6.77 | 2.37 |
+| model_spread_pm_deg | 3 | 2.40 | 4.32 | 2.41 | 2.38 | 4.15 | 2.41 |
+| model_spread_offset_ps | 30 | 7.8 | 24.7 | 9.4 | 7.0 | 44.0 | 8.7 |
+| model_small_signal_error_pct | 5 | 1.91 | 12.96 | 1.46 | 1.76 | 14.17 | 1.65 |
 
-The lock bench with the fine pump sweep (commit 4cba93b, one corner a run) read 2.10, 6.77 and 2.37% for the unity-gain spread, 2.38, 4.15 and 2.41 deg for the phase-margin spread, 7.0, 44.0 and 8.7 ps for the offset spread and 1.76, 14.17 and 1.65% for the small-signal comparison at typ, slow and fast. The finer curve near zero lag widened the slow spreads, and the offset spread at slow is now over its row as well.
-
-At slow the phase-margin spread and the small-signal comparison are over their rows in both. The step fit there reads 0.937 MHz, where the model's own sampled loop crosses at 1.077 MHz.
+At slow the phase-margin spread and the small-signal comparison are over their rows in both, and with the fine sweep the offset spread is over its row as well. The step fit at slow reads 0.937 and 0.923 MHz, where the model's own sampled loop crosses at 1.077 and 1.076 MHz.
 
 ## Cause
 
