@@ -17,7 +17,7 @@ The runs go in the order below, because the pump and divider decks take the rail
 | pump.sp | pump, filter | pump, pump_leak | operating points with that mean current into the pump's input and vctrl held at vmid, UP and then DN held at codes 8, 16, 32, 64 and 127, then cp_en low |
 | divider.sp | buffer, prescaler, counters, retime, pfd clock input | divider_delay | a ring-like sine from 0 V to the rail through 1 kohm at 985 MHz, N = 24, the delay from the falling tap edge that ends a count, through clk_ret and the retime flop's own clock, to the clk_div rising edge |
 | sweep_bias.sp | bias, vtoi, pump, filter | bias state | as icpref.sp, at the noise point's pump code, vctrl and rail, started from the bias state at the end of icpref.sp and run for 120 reference cycles |
-| pump_sweep.sp | bias, pfd, pump, vtoi, filter | pump_charge | at the noise point's pump code, with vctrl held at the noise point's vctrl and the rail there, started from the bias state of sweep_bias.sp: 4 reference cycles in phase, then the divider's clock lagging the reference by +-0.0625, +-0.125, +-0.25, +-0.5, +-0.75, +-1, +-2 and +-3 ns for three cycles each (closest near zero, where the charge jumps within 62.5 ps after zero lag, doc/failures/model-pump-kink.md), both clocks through 100 ohm and kit buffers, integrated by gear with reltol 1e-4 (doc/failures/model-pump-charge.md). The charge into vctrl in each reference period (from half a period before the reference edge to half a period after) is read over the last two periods of each lag and the last two in phase; it must rise with the lag (readings::pump_charge) |
+| pump_sweep_fine.sp, pump_sweep.sp | bias, pfd, pump, vtoi, filter | pump_charge | at the noise point's pump code, with vctrl held at the noise point's vctrl and the rail there, each deck started from the bias state of sweep_bias.sp and held in phase for 4 reference cycles, both clocks through 100 ohm and kit buffers, integrated by gear. The fine deck (reltol 2.5e-5) moves the divider's lag behind the reference from -100 to +100 ps in 10 ps steps, two cycles at -100 ps and one at each lag after it. The coarse deck (reltol 1e-4) takes +-0.25, +-0.5, +-0.75, +-1, +-2 and +-3 ns, three cycles each. The charge into vctrl in each reference period (from half a period before the reference edge to half a period after) is read over every cycle of a lag but the first after a jump (the move from zero to -100 ps and every coarse lag). It must rise with the lag (readings::pump_charge). The reltols are checked in doc/failures/model-pump-charge.md |
 
 The tuning step is a fortieth of the period of the run before it, so slow bands take longer steps, and trap integration at that step reads the period about 0.05% long. From 14 ns on, every band's frequency at typical lies within 0.1% of the one read from 20 to 38 ns, and at slow the chain is still within 0.1 to 0.2% of its settled period, so the curves read that much slow. Source stepping starts the ring from another point than gmin stepping, about 1.6 ns earlier at typical, and moved a frequency by 9 ppm there. A run whose mean period over the first and second half of its cycles differs by more than 0.5% fails the bench.
 
@@ -33,6 +33,19 @@ At the typical corner the bench compares its fresh file with the committed tests
 
 The lock bench runs `model_bench --measure-only --lock BAND CODE VCTRL --bias STATE` for its comparison. Only the searched band is tuned (the file's bands line names it), the phase detector and the pump are measured at the lock's vctrl and rail, the bias is started from the lock bench's own bias start (STATE, its output current and node voltages) with no settling run, and the pump is swept at the lock's band, code and vctrl. The model's reader then refuses any other band.
 
+The lock bench then runs the model's FRAC step from the settling run's preset and compares it with the settling run (model_agreement and the fitted unity gain, phase margin and offset). Beside that it prints the figures below, which need no transistor run. The settling run's own static offset (static_offset_ps) is the mean phase error over the four sequence periods before the step, less the modulator's own phase at each edge, which the run's ratios give (measure::static_offset).
+
+| Figure | Definition | Row |
+|---|---|---|
+| model_small_signal_unity_mhz | unity-gain frequency of the model's sampled loop at the run's band and code, at N 24.75 after the step | |
+| model_small_signal_error_pct | the model's fitted unity gain against model_small_signal_unity_mhz | model_small_signal_agreement, at most 5% |
+| model_spread_unity_pct | largest less smallest fitted unity gain over the step's 16 placements in the modulator's sequence (one reference period apart, each followed by 5 us), as a share of their mean | model_fit_spread_bandwidth, at most 10% |
+| model_spread_pm_deg | the same for the phase margin | model_fit_spread_phase_margin, at most 3 deg |
+| model_spread_offset_ps | the same for the fitted static offset | model_fit_spread_offset, at most 30 ps |
+| static_offset_ps | the settling run's static phase offset | static_phase_offset, within +-50 ps |
+
+`make lock-tolerance CORNER=slow` runs the lock bench with the settling and ten-cycle runs repeated at reltol 1e-4, a tenth of ngspice's default, in the folder tight/ of the run folder, and prints their figures with the prefix tight_ beside the default runs'. It skips the model and is not part of CI.
+
 ## Figures
 
 | Figure | Source |
@@ -45,6 +58,6 @@ The lock bench runs `model_bench --measure-only --lock BAND CODE VCTRL --bias ST
 
 ## Run time
 
-In `make model-params` of the change that shortened the tuning runs (typical and slow side by side, with other simulations sharing the machine, one ngspice thread each) a whole run took 10.1 CPU minutes at typical and 12.5 at slow. At typical the tuning runs took 4.7 minutes, icpref.sp 1.6, sweep_bias.sp 0.7, the pump sweep 2.1, the divider 0.5 and the phase detector 0.4; the noise measurement at slow took 3.4. The loop model, the event-driven quantization run and the jitter estimate take a few seconds. This is over the 6 minutes a corner aimed at. The tuning runs' step was tried at a fiftieth of the period in place of an eightieth, on a copy of the typical tuning deck outside the bench: it took 29% fewer time points, but the frequencies of the 33 points compared came out up to 0.17% lower, so the step was kept. The filter fault no longer reruns this bench: it is judged by the filter bench's row filter_zero.
+In the CI run of commit 509a9e7 a whole run took 10.1 CPU minutes at typical, 13.1 at slow and 11.1 at fast. At slow the tuning runs took 4.2 minutes, icpref.sp 1.5, sweep_bias.sp 0.6, the pump sweep 1.7, the divider 0.5 and the phase detector 0.4, and the noise measurement 4.0. The loop model, the event-driven quantization run and the jitter estimate take a few seconds. The sweep near zero lag adds about a minute a corner. With each fine lag held for two periods (commit 7fc937e) the two sweep decks took 140.6 and 90.6 CPU seconds at slow and 139.0 and 122.3 at fast, and the whole bench 15.1 and 13.7 CPU minutes, against 102.0 and 127.8 seconds for the old sweep. With one period a fine lag the fine deck took 71.7 to 78.1 seconds in the lock bench's runs at typ and slow. This is over the 8 minutes a corner of the plan. The tuning runs' step was tried at a fiftieth of the period in place of an eightieth, on a copy of the typical tuning deck outside the bench: it took 29% fewer time points, but the frequencies of the 33 points compared came out up to 0.17% lower, so the step was kept. The filter fault no longer reruns this bench: it is judged by the filter bench's row filter_zero.
 
-The parameter files of the typical and slow corners are committed as test inputs (tests/cases/model_typ.params and tests/cases/model_slow.params) and are regenerated by `make model-params`.
+The parameter files of the typical, slow and fast corners are committed as test inputs (tests/cases/model_typ.params, model_slow.params and model_fast.params) and are regenerated by `make model-params`, which runs the bench at the three corners. The pump table is designed from all three, and the logic bench reads the typical and slow files.
