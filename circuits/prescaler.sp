@@ -2,11 +2,28 @@
 
 .subckt prescaler vdd vss clk mc rstb pout
 
-* reset and mode inverters
-xnr rst rstb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static inputs, smallest useful device
-xpr rst rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnm mcb mc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* mode inverter
+xnm mcb mc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static input, smallest useful device
 xpm mcb mc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* reset release
+* rstb is asserted at once but released only through a latch open while clk is high. Straight to the
+* flops, a release a few picoseconds before a rising edge gave a first count of 11 where 12 was set.
+* Released while clk is high, both flops leave reset together and y precharges over the low phase after.
+xnck clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ smallest useful, about 1 fF more on clk_pre
+xpck clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnl rl clk rstb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static data, smallest useful pass gate
+xpl rl clkb rstb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xnlb rlb rl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xplb rlb rl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnlf rlf rlb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u  $ weak keeper, regenerates a release that meets the falling edge
+xplf rlf rlb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+xnlk rl clkb rlf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+xplk rl clk rlf vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+xnr1 rst rstb rn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand of rstb and the latch, series pair at twice the single width
+xnr2 rn rl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpr1 rst rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpr2 rst rl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * state flops, d1 = q2 and d2 = q1 and not (mc and q2)
 xff1 vdd vss clk q2b rst q1b prescaler_flop
@@ -31,6 +48,11 @@ xpo pout q1b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u p
 
 * wire loads
 cw_rst rst vss 2f
+cw_clkb clkb vss 2f
+cw_rl rl vss 2f
+cw_rlb rlb vss 2f
+cw_rlf rlf vss 2f
+cw_rn rn vss 2f
 cw_mcb mcb vss 2f
 cw_q1b q1b vss 3f
 cw_q2b q2b vss 3f
