@@ -1,7 +1,10 @@
-poptile divider bench: every ratio from 12 to 31 at 0.45, 0.85 and 1.25 GHz
+poptile divider bench: every ratio from 12 to 31 at 0.45, 0.85 and 1.25 GHz and above the ring's clamped maximum, and the reset released across an input period
 
+.param chain=1
 .param tin=0.8n
 .param release=6.4n
+.param low=1n
+.param cycle=1
 
 * The sequencer's XSPICE devices would lower trtol to 1. The step is held to at most 44 ps anyway,
 * so the analog default is kept.
@@ -15,11 +18,35 @@ poptile divider bench: every ratio from 12 to 31 at 0.45, 0.85 and 1.25 GHz
 vdd vdd 0 {vdd}
 vss vss 0 0
 
+.if (chain == 1)
+
+* oscillator chain, fastest band with vctrl at vdd
+* The netlist is read again without the chain for the divider runs, so its devices cost nothing there.
+* The ring has a metastable operating point, so its tap is pulled low during the operating point.
+vref ref_src 0 pulse(0 {vdd} 1n 80p 80p 12.42n 25n)
+rref ref_src ref_in 100
+xrefdrv ref_clk ref_in vdd vss sg13g2_inv_1
+xbias vdd vss ref_clk vdd vrail ivtoi icpref bias
+xvtoi vdd vss vdd ivtoi ictl vdd vtoi
+xring vdd vss ictl vss vss vss ring_out vrail ring
+xpump icpref icpref vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cw_ivtoi ivtoi vss 10f
+cw_ictl ictl vss 5f
+cw_vrail vrail vss 5f
+cw_icpref icpref vss 40f
+cw_ref_clk ref_clk vss 20f
+.ic v(ring_out)=0
+
+.else
+
 * ring-like clock into the buffer
 * A sine from 0 to 0.7 V (about the ring rail at typical) through 1 kohm (about a starved ring stage)
 * is close to a ring tap, and unlike a pulse it sets no breakpoints, which saves about a third of the run time.
 vck ckraw 0 sin(0.35 0.35 {1/tin})
 rck ckraw ring_out 1k
+
+.endif
+
 xbuffer vdd vss ring_out pll_en vdd clk_out clk_pre clk_ret buffer
 cload clk_out vss 100f
 
@@ -45,17 +72,16 @@ cw_clk_div clk_div vss 20f
 
 * enable and reset
 * The operating point is taken with the buffer disabled and the divider in reset, the state in which
-* pll_en low holds them. The buffer's input bias settles within 5 ns of the enable. The reset is then
-* released on the first whole input period after 6 ns, so rstb rises 0.3 to 0.5 of a period after a
-* rising clk_pre edge. Released at 10 ns it rose 5 to 180 ps before a rising edge, and the first count
-* moved by a cycle with the time step.
+* pll_en low holds them. The buffer's input bias settles within 5 ns of the enable. rstb rises at
+* release and again every cycle after it, each time after a low time of low.
 ven enraw 0 pwl(0 0 1n 0 1.1n {vdd})
 xenbuf pll_en enraw vdd vss sg13g2_buf_1
-vrst rstraw 0 pwl(0 0 {release} 0 {release + 0.1n} {vdd})
+vrst rstraw 0 pulse(0 {vdd} {release} 0.1n 0.1n {cycle - low - 0.2n} {cycle})
 xrstbuf rstb rstraw vdd vss sg13g2_buf_1
 
 * ratio sequencer
-* Steps through tests/cases/divider_ratios.txt on each rising clk_div edge, as the modulator would.
+* Steps through tests/cases/divider_ratios.txt on each rising clk_div edge, as the modulator would,
+* and starts again from its first state while rstraw is low.
 aclk [clk_div rstraw] [seq_clk seq_run] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
 ainv seq_run seq_reset seq_not
@@ -74,20 +100,56 @@ xbs0 s0 a_s0 vdd vss sg13g2_buf_1
 xbs1 s1 a_s1 vdd vss sg13g2_buf_1
 
 .control
-* each period is checked against 4P - S read from the ratio inputs in the period before it,
-* since the counters load P and S at the edge that starts it. The first period is read against the
-* inputs held since reset, so one pass of the ratio file covers all 20 ratios.
-set periods = ( 2.2222222e-9 1.1764706e-9 0.8e-9 )
-let seen = vector(60) * 0
-let bad = vector(60) * 0
-let unmapped = 0
+* Vectors of the const plot outlive the plot of each run, so every value kept is made there.
+setplot const
+let f_clamp_ghz = 0
+let reach_ghz = 0
+let periods = vector(4)
+let seen = vector(80) * 0
+let bad = vector(80) * 0
+let unmapped = vector(4) * 0
 let margin = -1
 let band = 0
+let phases = 8
+let lag = vector(phases)
+let first = vector(phases)
+let reset_wrong_counts = 0
+let offset = 0
+let spacing = 1 / phases
+let jump = 0
 
-foreach period $periods
-  let tin = $period
+* clamped maximum
+* The divider is held in reset. Three clk_pre periods are read after 15 ns, when the bias has started.
+alterparam chain = 1
+alterparam release = 1
+alterparam cycle = 2
+reset
+save v(vdd) v(clk_pre)
+tran 20p 19n 0 20p
+let half = mean(v(vdd)) / 2
+meas tran t_first when v(clk_pre)=$&half rise=1 td=15n
+meas tran t_last when v(clk_pre)=$&half rise=4 td=15n
+let f_clamp_ghz = 3 / (t_last - t_first) / 1e9
+let reach_ghz = 1.05 * f_clamp_ghz
+destroy $curplot
+
+* ratio runs
+* Each period is checked against 4P - S read from the ratio inputs in the period before it,
+* since the counters load P and S at the edge that starts it. The first period is read against the
+* inputs held since reset, so one pass of the ratio file covers all 20 ratios. The fourth input is
+* 5% above the clamped maximum, and the retime margin is read at the first three alone, since the
+* ring only runs that fast with the loop out of lock.
+let periods[0] = 2.2222222e-9
+let periods[1] = 1.1764706e-9
+let periods[2] = 0.8e-9
+let periods[3] = 1e-9 / reach_ghz
+alterparam chain = 0
+alterparam cycle = 1
+
+while band < 4
+  let tin = periods[band]
   let release = tin * ceil(6n / tin)
-  alterparam tin = $period
+  alterparam tin = $&tin
   alterparam release = $&release
   reset
 
@@ -142,14 +204,14 @@ foreach period $periods
         let bad[index] = 1
       end
     else
-      let unmapped = unmapped + 1
+      let unmapped[band] = unmapped[band] + 1
     end
     let k = k + 1
   end
 
   * retime margin from every dout edge to the sampling clock
   let j = 2
-  while j le edges
+  while (j le edges) & (band lt 3)
     meas tran t_rise when v(dout)=$&half rise=$&j
     meas tran t_fall when v(dout)=$&half fall=$&j
     meas tran t_after_rise when v(xretime.ck)=$&half rise=1 from=$&t_rise
@@ -171,19 +233,79 @@ foreach period $periods
   let band = band + 1
 end
 
+* reset release
+* At the fastest input the reset is released once per cycle of 24 input periods plus a fraction, so
+* successive releases step across the clk_pre period. The first pass steps by an eighth over the whole
+* period, and the second by a sixty-fourth over the eighth in which the first clk_pre edge taken moves
+* to the next, where a release meets that edge. Each first period after a release must match the
+* ratio held in reset (12), and the delay from the release to the first clk_div edge, less the release
+* phase, must be the same whole number of input periods every time, or one more once that edge has moved.
+let tin = periods[3]
+let low = 4 * tin
+alterparam tin = $&tin
+alterparam low = $&low
+let pass = 0
+while pass < 2
+  let release = tin * (ceil(6n / tin) + offset)
+  let cycle = (24 + spacing) * tin
+  alterparam release = $&release
+  alterparam cycle = $&cycle
+  reset
+  save v(vdd) v(clk_div) v(rstb)
+  let tstop = release + phases * cycle
+  tran 32p $&tstop 0 32p
+  let half = mean(v(vdd)) / 2
+  let phase = 0
+  while phase < phases
+    let rel = phase + 1
+    meas tran t_release when v(rstb)=$&half rise=$&rel
+    meas tran t_start when v(clk_div)=$&half rise=1 from=$&t_release
+    meas tran t_end when v(clk_div)=$&half rise=2 from=$&t_release
+    let first[phase] = (t_end - t_start) / tin
+    let lag[phase] = (t_start - t_release) / tin + phase * spacing
+    let phase = phase + 1
+  end
+  print lag first
+  let whole = floor(lag - lag[0] + 0.5)
+  let wrong = (abs(first - 12) gt 0.25) | (abs(lag - lag[0] - whole) gt 0.25) | (whole lt 0) | (whole gt 1)
+  let jump = phases
+  let phase = 1
+  while phase < phases
+    if whole[phase] lt whole[phase - 1]
+      let wrong[phase] = 1
+    end
+    if (whole[phase] gt whole[phase - 1]) & (jump eq phases)
+      let jump = phase
+    end
+    let phase = phase + 1
+  end
+  let reset_wrong_counts = reset_wrong_counts + floor(mean(wrong) * phases + 0.5)
+  let offset = (jump - 1) / phases + 1 / (phases * phases)
+  let spacing = 1 / (phases * phases)
+  destroy $curplot
+  let pass = pass + 1
+end
+
+* figures
 let good = 0
+let reach_good = 0
 let i = 0
-while i < 60
-  let good = good + seen[i] * (1 - bad[i])
+while i < 80
+  if i lt 60
+    let good = good + seen[i] * (1 - bad[i])
+  else
+    let reach_good = reach_good + seen[i] * (1 - bad[i])
+  end
   let i = i + 1
 end
-let cases = floor(mean(seen) * 60 + 0.5)
-let wrong_counts = 60 - good + unmapped
+let cases = floor(mean(seen[0, 59]) * 60 + 0.5)
+let wrong_counts = 60 - good + unmapped[0] + unmapped[1] + unmapped[2]
+let reach_wrong_counts = 20 - reach_good + unmapped[3]
 let retime_margin_ps = 0
 if margin gt 0
   let retime_margin_ps = margin * 1e12
 end
-print cases wrong_counts retime_margin_ps
+print cases wrong_counts retime_margin_ps f_clamp_ghz reach_ghz reach_wrong_counts reset_wrong_counts
 quit
 .endc
 
