@@ -187,6 +187,21 @@ int main(int argc, char** argv)
         double crossing = loop.icp * loop.r * loop.kv / (2 * pi * n);
         double magnitude = std::abs(open_loop(loop, crossing));
         check("open loop near one at its crossing", magnitude > 0.8 && magnitude < 1.4);
+
+        // the feed's pole on the open loop and on the noise that enters at vctrl
+        Loop fed = loop;
+        fed.feed_tau = 15e-9;
+        double w = 2 * pi * 1e6;
+        std::complex<double> lag = open_loop(fed, 1e6) / open_loop(loop, 1e6);
+        near("feed pole's phase", std::arg(lag) * 180 / pi, -std::atan(w * 15e-9) * 180 / pi, 1e-6);
+        near("feed pole's gain", std::abs(lag), 1 / std::hypot(1, w * 15e-9), 1e-9);
+        near("vctrl noise through the feed far out", vctrl_transfer(fed, 200e6) / vctrl_transfer(loop, 200e6),
+             1 / (1 + std::pow(2 * pi * 200e6 * 15e-9, 2)), 1e-2 / (1 + std::pow(2 * pi * 200e6 * 15e-9, 2)));
+    });
+    throws("loop with a negative feed pole", [] {
+        Loop loop = design_loop();
+        loop.feed_tau = -1e-9;
+        open_loop(loop, 1e6);
     });
     throws("loop with no pump", [] {
         Loop loop = design_loop();
@@ -486,7 +501,11 @@ int main(int argc, char** argv)
         double frequency = parameters.fref / cycles;
         std::complex<double> measured = event_open_loop(parameters, noise, cycles, 400);
 
+        // the event-driven loop holds no feed pole, so neither do the loops compared with it
         model::OperatingPoint point = model::operating_point(parameters, noise.band, noise.pump_code, 24.625, noise.vctrl);
+        point.feed_tau = 0;
+        Loop linear_loop = loop_at(parameters, noise);
+        linear_loop.feed_tau = 0;
         model::OperatingPoint per_ampere = point;
         per_ampere.icp = 1;
         model::OperatingPoint event = point;
@@ -494,7 +513,7 @@ int main(int argc, char** argv)
         double unity = model::margins(parameters, event).unity;
 
         double sampled = model::margins(parameters, point).unity;
-        double linear = crossing(loop_at(parameters, noise)).unity;
+        double linear = crossing(linear_loop).unity;
         near("sampled loop's unity-gain frequency against the event-driven loop's", sampled / unity, 1, 0.01);
         near("jitter loop's unity-gain frequency against the event-driven loop's", linear / unity, 1, 0.01);
         near("event-driven loop's phase at 1 MHz against the sampled loop's", std::arg(measured) * 180 / pi,

@@ -93,6 +93,11 @@ void parameter_file()
     whole << file.rdbuf();
     std::string text = whole.str();
     throws("unknown key", [&] { parse(text + "ring_gain 5\n"); });
+    throws("no feed pole", [&] {
+        std::string cut = text;
+        cut.erase(cut.find("feed_tau"), cut.find('\n', cut.find("feed_tau")) - cut.find("feed_tau") + 1);
+        parse(cut);
+    });
     throws("key twice", [&] { parse(text + "vdd 1.2\n"); });
     throws("number with a tail", [&] { parse(text + "noise_x 1\nfilter_r 9k4\n"); });
     throws("tune with four points", [&] { parse(text + "tune 3 0.35 1e9 0.5 1.1e9 0.7 1.2e9 0.85 1.3e9\n"); });
@@ -514,7 +519,7 @@ void sampled()
     p.filter_r = 1 / (std::sqrt(b) * series * wc);
     double ratio = 24.625, kv = 500e6;
     double icp = ratio * (p.filter_c1 + p.filter_c2) * wc * wc / (kv * std::sqrt(b));
-    OperatingPoint point{0, ratio, 0.6, kv, icp};
+    OperatingPoint point{0, ratio, 0.6, kv, icp, 0};
     double pm = (std::atan(std::sqrt(b)) - std::atan(1 / std::sqrt(b))) * 180 / pi;
 
     p.fref = 40e9;
@@ -523,11 +528,24 @@ void sampled()
     near("continuous unity-gain frequency", fast.unity, fc, 2e-3 * fc);
     near("continuous phase margin", fast.phase_margin, pm, 0.1);
 
+    // the feed's pole takes atan(w tau_f) from the phase and its cosine from the gain
+    OperatingPoint fed = point;
+    fed.feed_tau = 15e-9;
+    std::complex<double> ratio_fed = open_loop(p, fed, fc) / open_loop(p, point, fc);
+    near("feed pole's phase at the crossover", std::arg(ratio_fed) * 180 / pi, -std::atan(wc * 15e-9) * 180 / pi, 0.02);
+    near("feed pole's gain at the crossover", std::abs(ratio_fed), 1 / std::hypot(1, wc * 15e-9), 1e-4);
+    fed.feed_tau = p.filter_r * series;
+    check("feed pole on the filter's own pole stays finite", std::isfinite(std::abs(open_loop(p, fed, fc))));
+
     // the 40 MHz reference and 1 ns of divider delay cost phase
     p.fref = 40e6;
     p.divider_delay = 1e-9;
     Margins slow = margins(p, point);
     check("sampled margin below continuous", slow.phase_margin < fast.phase_margin - 0.3);
+    fed.feed_tau = 15e-9;
+    std::complex<double> sampled_fed = open_loop(p, fed, fc) / open_loop(p, point, fc);
+    // sampling at 40 MHz moves the pole's phase at 1 MHz by about 0.3 deg
+    near("feed pole's phase in the sampled loop", std::arg(sampled_fed) * 180 / pi, -std::atan(wc * 15e-9) * 180 / pi, 0.5);
 
     // closed form against the model's own filter and ring, summed outside the unit circle
     Parameters ring = linear_loop(ratio * p.fref, kv);

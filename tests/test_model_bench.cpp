@@ -193,6 +193,63 @@ void test_settling()
     throws("settling empty", [] { settling_time_constant(Trace{}, 0.6); });
 }
 
+// vctrl reaching its step at step_time through a pole of vctrl_tau, and a clock whose frequency
+// follows vctrl through a further pole tau
+struct FeedRun {
+    Trace clock;
+    Trace vctrl;
+};
+
+FeedRun feed_run(double before, double after, double tau, double vctrl_tau, double step_time, double end)
+{
+    auto phase = [&](double t) {
+        if (t < step_time)
+            return before * t;
+        double since = t - step_time;
+        double lost = (tau * tau * (1 - std::exp(-since / tau)) - vctrl_tau * vctrl_tau * (1 - std::exp(-since / vctrl_tau))) / (tau - vctrl_tau);
+        return before * step_time + after * since - (after - before) * lost;
+    };
+    FeedRun run;
+    for (double t = 0; t <= end; t += 2e-12) {
+        run.clock.time.push_back(t);
+        run.clock.value.push_back(std::sin(2 * pi * phase(t)));
+    }
+    for (double t = 0; t <= end; t += 10e-12) {
+        run.vctrl.time.push_back(t);
+        run.vctrl.value.push_back(t < step_time ? 0.55 : 0.65 - 0.1 * std::exp(-(t - step_time) / vctrl_tau));
+    }
+    return run;
+}
+
+void test_feed_lag()
+{
+    guarded("feed lag", [] {
+        FeedRun rising = feed_run(1.0e9, 1.04e9, 15e-9, 1e-9, 50e-9, 200e-9);
+        FeedLag lag = feed_lag(rising.clock, rising.vctrl, 0, 50e-9, 25e-9);
+        near("feed lag time constant", lag.tau, 15e-9, 0.15e-9);
+        near("feed lag vctrl's own lag", lag.vctrl_lag, 1e-9, 0.02e-9);
+        near("feed lag frequency before", lag.frequency_before, 1.0e9, 1e5);
+        near("feed lag frequency after", lag.frequency_after, 1.04e9, 1e5);
+
+        FeedRun falling = feed_run(1.04e9, 1.0e9, 6e-9, 1e-9, 50e-9, 200e-9);
+        near("feed lag on a falling step", feed_lag(falling.clock, falling.vctrl, 0, 50e-9, 25e-9).tau, 6e-9, 0.06e-9);
+    });
+    throws("feed lag still moving", [] {
+        FeedRun slow = feed_run(1.0e9, 1.04e9, 60e-9, 1e-9, 50e-9, 200e-9);
+        feed_lag(slow.clock, slow.vctrl, 0, 50e-9, 25e-9);
+    });
+    throws("feed lag without a step", [] {
+        FeedRun none = feed_run(1.0e9, 1.0e9, 15e-9, 1e-9, 50e-9, 200e-9);
+        feed_lag(none.clock, none.vctrl, 0, 50e-9, 25e-9);
+    });
+    throws("feed lag on a short run", [] {
+        FeedRun run = feed_run(1.0e9, 1.04e9, 15e-9, 1e-9, 50e-9, 100e-9);
+        feed_lag(run.clock, run.vctrl, 0, 50e-9, 25e-9);
+    });
+    throws("feed lag with no clock", [] { feed_lag(flat(0.6, 200e-9), flat(0.6, 200e-9), 0.3, 50e-9, 25e-9); });
+    throws("feed lag empty", [] { feed_lag(Trace{}, Trace{}, 0.6, 50e-9, 25e-9); });
+}
+
 void test_overlap()
 {
     guarded("overlap", [] {
@@ -322,6 +379,7 @@ Parameters sample()
     p.force_tau = 1.09e-6;
     p.pfd_reset = 2.07e-10;
     p.divider_delay = 5.5e-10;
+    p.feed_tau = 1.5e-8;
     p.charge = pump_charge(1, 28, 0.49, {{0, -5e-15}, {1e-9, 15e-15}, {-1e-9, -25e-15}, {2e-9, 35e-15}, {-2e-9, -45e-15}, {3e-9, 55e-15},
                                          {-3e-9, -65e-15}});
     return p;
@@ -362,6 +420,7 @@ void test_parameter_file()
         near("round trip leak sign", back.pump_leak, -1.7e-11, 1e-15);
         near("round trip R", back.filter.r, 9.4e3, 1e-6);
         near("round trip divider delay", back.divider_delay, 5.5e-10, 1e-16);
+        near("round trip feed pole", back.feed_tau, 1.5e-8, 1e-15);
         check("round trip swept band and code", back.charge.band == 1 && back.charge.code == 28);
         check("round trip swept points in lag order", back.charge.points.size() == 7 && back.charge.points.front().lag == -3e-9);
         near("round trip swept charge", back.charge.points[3].charge, -5e-15, 1e-21);
@@ -391,6 +450,19 @@ void test_parameter_file()
     });
     throws("file with an odd tune line", [&] { parse(replaced(text, "tune 0 0.35", "tune 0"), "x"); });
     throws("file without pump_rail", [&] { parse(without(text, "pump_rail"), "x"); });
+    throws("file without feed_tau", [&] { parse(without(text, "feed_tau"), "x"); });
+    guarded("file of one band", [&] {
+        Parameters one = sample();
+        one.tune.resize(1);
+        std::string single = format(one);
+        check("one band's file holds no feed_tau", single.find("feed_tau") == std::string::npos);
+        near("one band's file parses", parse(single, "x").feed_tau, 0, 0);
+    });
+    throws("file of one band with feed_tau", [&] {
+        Parameters one = sample();
+        one.tune.resize(1);
+        parse(format(one) + "feed_tau 1.5e-08\n", "x");
+    });
     throws("file without rail lines", [&] { parse(without(text, "rail"), "x"); });
     throws("file with a rail line off the tune points", [&] { parse(replaced(text, "rail 4 0.35", "rail 4 0.36"), "x"); });
     throws("empty file", [] { parse("", "x"); });
@@ -463,6 +535,7 @@ int main()
     test_rail();
     test_filter_fit();
     test_settling();
+    test_feed_lag();
     test_overlap();
     test_chain_delay();
     test_pump_points();

@@ -1233,8 +1233,11 @@ Agreement model_agreement(const Setting& setting, const Search& search, const Bi
         agreement.fit_failure = error.what();
     }
 
-    // the model's own small-signal loop after the step, at the run's band and code
-    agreement.small_signal_unity = model::margins(parameters, model::operating_point(parameters, search.band, search.icp_code, nmean_after)).unity;
+    // the model's own small-signal loop after the step, at the run's band and code, without the feed's
+    // pole, which the event-driven loop does not hold
+    model::OperatingPoint small_signal = model::operating_point(parameters, search.band, search.icp_code, nmean_after);
+    small_signal.feed_tau = 0;
+    agreement.small_signal_unity = model::margins(parameters, small_signal).unity;
 
     // the step at every placement in the modulator's sequence, each followed by the same time
     try {

@@ -158,6 +158,62 @@ double settling_time_constant(const Trace& node, double final)
     return second - first;
 }
 
+FeedLag feed_lag(const Trace& clock, const Trace& vctrl, double threshold, double step_time, double window)
+{
+    if (clock.time.size() < 2 || vctrl.time.size() < 2)
+        throw Error("feed lag: a trace has fewer than two samples");
+    double end = std::min(clock.time.back(), vctrl.time.back());
+    if (!(step_time - window >= clock.time.front() && step_time + 3 * window <= end))
+        throw Error("feed lag: the run does not hold a window before the step and three after it");
+
+    std::vector<double> edges = measure::crossings(clock, threshold, measure::Edge::rising, clock.time.front(), end);
+    auto frequency = [&](double from, double to) {
+        auto first = std::lower_bound(edges.begin(), edges.end(), from);
+        auto last = std::upper_bound(edges.begin(), edges.end(), to);
+        if (last - first < 5)
+            throw Error("feed lag: fewer than five clock edges between " + number(from) + " and " + number(to) + " s");
+        return double(last - first - 1) / (*(last - 1) - *first);
+    };
+    double before = frequency(step_time - window, step_time);
+    double after = frequency(end - window, end), earlier = frequency(end - 2 * window, end - window);
+    double step = after - before;
+    if (!(std::fabs(step) > 1e-3 * std::fabs(before)))
+        throw Error("feed lag: the frequency does not step");
+    if (std::fabs(earlier - after) > 0.01 * std::fabs(step))
+        throw Error("feed lag: the frequency still moves " + number((after - earlier) / step * 100) + "% of its step in the last window");
+
+    // cycles at a time, linear between edges
+    auto cycles = [&](double t) {
+        auto next = std::lower_bound(edges.begin(), edges.end(), t);
+        if (next == edges.begin() || next == edges.end())
+            throw Error("feed lag: no clock edge on both sides of " + number(t) + " s");
+        std::size_t k = std::size_t(next - edges.begin());
+        return double(k - 1) + (t - edges[k - 1]) / (edges[k] - edges[k - 1]);
+    };
+    double last_edge = edges.back();
+    double lost = cycles(step_time) + after * (last_edge - step_time) - double(edges.size() - 1);
+
+    double v_before = measure::mean(vctrl, step_time - window, step_time), v_after = measure::mean(vctrl, end - window, end);
+    if (!(std::fabs(v_after - v_before) > 0))
+        throw Error("feed lag: vctrl does not step");
+    double area = 0;
+    for (std::size_t i = 1; i < vctrl.time.size(); ++i) {
+        double a = std::max(vctrl.time[i - 1], step_time), b = std::min(vctrl.time[i], end);
+        if (b <= a)
+            continue;
+        auto at = [&](double t) {
+            double share = (t - vctrl.time[i - 1]) / (vctrl.time[i] - vctrl.time[i - 1]);
+            return vctrl.value[i - 1] + share * (vctrl.value[i] - vctrl.value[i - 1]);
+        };
+        area += 0.5 * (b - a) * ((v_after - at(a)) + (v_after - at(b)));
+    }
+    double vctrl_lag = area / (v_after - v_before);
+    double tau = lost / step - vctrl_lag;
+    if (!(tau > 0))
+        throw Error("feed lag: the ring leads vctrl by " + number(-tau) + " s");
+    return {tau, before, after, vctrl_lag};
+}
+
 Overlap pulse_overlap(const Trace& first, const Trace& second, double threshold, double from, double to)
 {
     using measure::Edge;
@@ -389,6 +445,8 @@ std::string format_before_sweep(const Parameters& p)
          << "force_tau " << p.force_tau << "\n"
          << "pfd_reset " << p.pfd_reset << "\n"
          << "divider_delay " << p.divider_delay << "\n";
+    if (p.tune.size() == 8)
+        text << "feed_tau " << p.feed_tau << "\n";
     return text.str();
 }
 
@@ -509,6 +567,8 @@ Parameters parse(const std::string& text, const std::string& name)
             single(p.pfd_reset);
         } else if (key == "divider_delay") {
             single(p.divider_delay);
+        } else if (key == "feed_tau") {
+            single(p.feed_tau);
         } else if (key == "pump_charge") {
             if (seen[key]++)
                 throw Error(where + ": pump_charge is given twice");
@@ -534,6 +594,11 @@ Parameters parse(const std::string& text, const std::string& name)
                                "filter_c2", "force_tau", "pfd_reset", "divider_delay", "pump_charge"})
         if (!seen.count(needed))
             throw Error(name + ": no " + needed);
+    // a lock bench file, one band of eight, measures no feed
+    if (bands.size() == 8 && !seen.count("feed_tau"))
+        throw Error(name + ": no feed_tau");
+    if (bands.size() < 8 && seen.count("feed_tau"))
+        throw Error(name + ": feed_tau in a file of one band");
     for (const std::map<int, Band>* table : {&tune, &rail})
         for (const auto& entry : *table)
             if (!bands.count(entry.first))

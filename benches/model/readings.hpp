@@ -46,6 +46,20 @@ Filter fit_filter(const Trace& conductance, const Trace& susceptance, double low
 // starting deviation
 double settling_time_constant(const Trace& node, double final);
 
+// Lag of the ring's frequency behind a step of vctrl at step_time. The phase that the ring loses
+// after the step against the final frequency, over the frequency step, is the area of the feed's
+// step response, which for a single pole is its time constant. vctrl's own lag behind the bench's
+// step, its area likewise, is taken off. The frequencies before and after are read over window
+// before step_time and before the clock's end; fails unless the window before the last agrees
+// with the last within a hundredth of the step, since the ring was still moving.
+struct FeedLag {
+    double tau;
+    double frequency_before;
+    double frequency_after;
+    double vctrl_lag;
+};
+FeedLag feed_lag(const Trace& clock, const Trace& vctrl, double threshold, double step_time, double window);
+
 // mean overlap of two pulse trains, each overlap the time both are above threshold, over the
 // pulses that start inside [from, to]
 struct Overlap {
@@ -134,6 +148,7 @@ struct Parameters {
     double force_tau = 0;
     double pfd_reset = 0;
     double divider_delay = 0;
+    double feed_tau = 0;
     PumpCharge charge{};
 };
 

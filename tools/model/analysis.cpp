@@ -10,6 +10,7 @@ namespace model {
 
 namespace {
 
+const double pi = std::acos(-1.0);
 constexpr double first_ratio = first_code_ratio;
 constexpr double last_ratio = last_code_ratio;
 
@@ -163,6 +164,7 @@ std::vector<Figure> Evaluation::figures() const
         {"bw_min_mhz", bw_min_mhz},
         {"bw_max_mhz", bw_max_mhz},
         {"pm_min_deg", pm_min_deg},
+        {"feed_phase_max_deg", feed_phase_max_deg},
         {"hop_settle_us", hop_settle_us},
         {"hop_peak_pct", hop_peak_pct},
         {"crossband_hop_us", crossband_hop_us},
@@ -209,7 +211,7 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
         }
 
     // bandwidth and phase margin over every ratio, band and code from the logic
-    Range bandwidth, margin;
+    Range bandwidth, margin, feed_phase;
     for (double ratio = first_ratio; ratio <= last_ratio + 1e-9; ratio += 0.125) {
         Simulator simulator(parameters);
         Code code = code_for(ratio);
@@ -219,6 +221,7 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
         Margins loop = margins(parameters, operating_point(parameters, search.band, search.icp, code.ratio()));
         bandwidth.add(loop.unity / 1e6);
         margin.add(loop.phase_margin);
+        feed_phase.add(std::atan(2 * pi * loop.unity * parameters.feed_tau) * 180 / pi);
         log.push_back("loop: N " + format(ratio) + " band " + std::to_string(search.band) + " code " + std::to_string(search.icp)
                       + " unity " + format(loop.unity / 1e6) + " MHz, margin " + format(loop.phase_margin, 1) + " deg");
     }
@@ -226,6 +229,7 @@ Evaluation evaluate(const Parameters& parameters, const EvaluationOptions& optio
     result.bw_min_mhz = bandwidth.low;
     result.bw_max_mhz = bandwidth.high;
     result.pm_min_deg = margin.low;
+    result.feed_phase_max_deg = feed_phase.high;
 
     // Hops between the lowest, middle and highest codes of every band, both ways. The loop is
     // locked in the band first, at a code that the search keeps there, then hops to the first

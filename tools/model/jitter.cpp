@@ -197,12 +197,19 @@ complex filter_impedance(const Loop& loop, double f)
     return (1.0 + s * loop.r * loop.c1) / (s * c * (1.0 + s * loop.r * loop.c1 * loop.c2 / c));
 }
 
+complex feed(const Loop& loop, double f)
+{
+    if (loop.feed_tau < 0)
+        throw Error("loop: the feed's pole must not be negative");
+    return 1.0 / (1.0 + laplace(f) * loop.feed_tau);
+}
+
 complex open_loop(const Loop& loop, double f)
 {
     if (!(loop.icp > 0 && loop.r > 0 && loop.c1 > 0 && loop.c2 > 0 && loop.kv > 0 && loop.n > 0 && loop.fref > 0))
         throw Error("loop: every value must be positive");
-    // pump gain icp / 2 pi, ring gain 2 pi kv / s, divider 1 / n
-    return loop.icp * filter_impedance(loop, f) * loop.kv / (laplace(f) * loop.n);
+    // pump gain icp / 2 pi, ring gain 2 pi kv / s through the feed, divider 1 / n
+    return loop.icp * filter_impedance(loop, f) * loop.kv * feed(loop, f) / (laplace(f) * loop.n);
 }
 
 Crossing crossing(const Loop& loop)
@@ -231,7 +238,7 @@ double divider_transfer(const Loop& loop, double f)
 
 double vctrl_transfer(const Loop& loop, double f)
 {
-    return std::norm(2 * pi * loop.kv / (laplace(f) * (1.0 + open_loop(loop, f))));
+    return std::norm(2 * pi * loop.kv * feed(loop, f) / (laplace(f) * (1.0 + open_loop(loop, f))));
 }
 
 double pump_transfer(const Loop& loop, double f)

@@ -55,6 +55,8 @@ struct Loop {
     double c1 = 0;
     double c2 = 0;
     double kv = 0;
+    // the feed's pole between vctrl and the ring's frequency
+    double feed_tau = 0;
     double n = 0;
     double fref = 0;
     double pfd_reset = 0;

@@ -46,6 +46,7 @@ Loop loop_at(const model::Parameters& parameters, const Noise& noise)
     loop.c1 = parameters.filter_c1;
     loop.c2 = parameters.filter_c2;
     loop.kv = point.kv;
+    loop.feed_tau = parameters.feed_tau;
     loop.n = row_ratio;
     loop.fref = parameters.fref;
     loop.pfd_reset = parameters.pfd_reset;

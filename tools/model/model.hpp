@@ -66,6 +66,9 @@ struct Parameters {
     double force_tau = 0;
     double pfd_reset = 0;
     double divider_delay = 0;
+    // The ring's frequency follows vctrl through the pole of the filtered current into its master;
+    // zero in a lock bench file, which measures one band and no feed.
+    double feed_tau = 0;
 
     // ring rail over vctrl per band, and the rail of the pump lines; both or neither
     std::array<std::vector<RailPoint>, 8> rail;
@@ -441,6 +444,8 @@ struct OperatingPoint {
     double vctrl;
     double kv;
     double icp;
+    // the feed's pole, zero for the event-driven loop's own small-signal loop, which holds none
+    double feed_tau;
 };
 
 // at the vctrl where the band runs at ratio x fref, clamped to the window, or at a given vctrl,
@@ -525,6 +530,7 @@ struct Evaluation {
     double bw_min_mhz = 0;
     double bw_max_mhz = 0;
     double pm_min_deg = 0;
+    double feed_phase_max_deg = 0;
     double hop_settle_us = 0;
     double hop_peak_pct = 0;
     double crossband_hop_us = 0;

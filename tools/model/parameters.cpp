@@ -66,7 +66,7 @@ struct Line {
 
 const std::set<std::string> single_keys = {
     "corner", "vdd", "temp", "fref", "window", "vmid", "pump_leak", "filter_r", "filter_c1", "filter_c2",
-    "force_tau", "pfd_reset", "divider_delay",
+    "force_tau", "pfd_reset", "divider_delay", "feed_tau",
 };
 
 }
@@ -223,6 +223,8 @@ Parameters parse_parameters(std::istream& text, const std::string& name)
             parameters.pfd_reset = line.positive();
         } else if (line.key == "divider_delay") {
             parameters.divider_delay = line.positive();
+        } else if (line.key == "feed_tau") {
+            parameters.feed_tau = line.positive();
         } else {
             line.fail("unknown key");
         }
@@ -230,8 +232,9 @@ Parameters parse_parameters(std::istream& text, const std::string& name)
     if (text.bad())
         throw Error(name + ": read error");
 
+    // a lock bench file measures no feed, and its loops compare with the event-driven loop, which holds none
     for (const auto& key : single_keys)
-        if (!seen.count(key))
+        if (!seen.count(key) && !(key == "feed_tau" && seen.count("bands")))
             throw Error(name + ": missing key " + key);
     for (int band = 0; band < 8; ++band) {
         if (!parameters.measured[band]) {
@@ -321,6 +324,7 @@ Drift parameter_drift(const Parameters& fresh, const Parameters& committed)
     relative("force_tau", fresh.force_tau, committed.force_tau);
     relative("pfd_reset", fresh.pfd_reset, committed.pfd_reset);
     relative("divider_delay", fresh.divider_delay, committed.divider_delay);
+    relative("feed_tau", fresh.feed_tau, committed.feed_tau);
 
     same("pump_charge band and code", fresh.charge_band == committed.charge_band && fresh.charge_code == committed.charge_code);
     same("pump_charge lags", fresh.pump_charge.size() == committed.pump_charge.size());

@@ -79,7 +79,7 @@ PumpGain pump_gain(const Parameters& parameters, int code, int band, double vctr
 {
     double period = 1 / (ratio * parameters.fref);
     PumpGain pump = averaged_slope(parameters, code, band, vctrl, period);
-    OperatingPoint point{band, ratio, vctrl, ring_gain(parameters, band, vctrl), pump.gain};
+    OperatingPoint point{band, ratio, vctrl, ring_gain(parameters, band, vctrl), pump.gain, parameters.feed_tau};
     for (int pass = 0; pass < 2; ++pass) {
         point.icp = pump.gain;
         pump = averaged_slope(parameters, code, band, vctrl, period * spread_factor(parameters, point));
@@ -97,19 +97,25 @@ OperatingPoint operating_point(const Parameters& parameters, int band, int code,
     // at the window ends, the end piece's gain
     double margin = 1e-9;
     vctrl = std::clamp(vctrl, parameters.window_low + margin, parameters.window_high - margin);
-    return {band, ratio, vctrl, ring_gain(parameters, band, vctrl), pump_gain(parameters, code, band, vctrl, ratio).gain};
+    return {band, ratio, vctrl, ring_gain(parameters, band, vctrl), pump_gain(parameters, code, band, vctrl, ratio).gain, parameters.feed_tau};
 }
 
-// A charge icp x e at reference edge 0 moves the divider edge k by g(kT - divider_delay),
-// g(t) = K (t + a - a exp(-t / tau_p)) for the R, C1, C2 filter and a ring gain of kv:
-// K = icp kv / (N fref (C1 + C2)), a = tau_z - tau_p.
+// A charge icp x e at reference edge 0 moves the divider edge k by g(kT - divider_delay). For the
+// R, C1, C2 filter, a ring gain of kv and the feed's pole tau_f,
+// g(t) = K (t + b + c_p exp(-t / tau_p) + c_f exp(-t / tau_f)), K = icp kv / (N fref (C1 + C2)),
+// b = tau_z - tau_p - tau_f, c_p = tau_p (tau_p - tau_z) / (tau_p - tau_f) and
+// c_f = tau_f (tau_f - tau_z) / (tau_f - tau_p), so g(0) = 0.
 std::complex<double> open_loop(const Parameters& parameters, const OperatingPoint& point, double frequency)
 {
     using complex = std::complex<double>;
     double r = parameters.filter_r, c1 = parameters.filter_c1, c2 = parameters.filter_c2;
     double total = c1 + c2;
     double tau_z = r * c1, tau_p = r * c1 * c2 / total;
-    double a = tau_z - tau_p;
+    // a feed pole on the filter's own pole would divide by zero, and one part in a million moves nothing
+    double tau_f = std::fabs(point.feed_tau - tau_p) < 1e-6 * tau_p ? tau_p * (1 + 1e-6) : point.feed_tau;
+    double b = tau_z - tau_p - tau_f;
+    double c_p = tau_p * (tau_p - tau_z) / (tau_p - tau_f);
+    double c_f = tau_f > 0 ? tau_f * (tau_f - tau_z) / (tau_f - tau_p) : 0;
     double period = 1 / parameters.fref;
     double delay = parameters.divider_delay;
     double gain = point.icp * point.kv / (point.ratio * parameters.fref * total);
@@ -117,9 +123,13 @@ std::complex<double> open_loop(const Parameters& parameters, const OperatingPoin
     complex zi = std::exp(complex(0, -2 * pi * frequency * period));
     complex geometric = zi / (1.0 - zi);
     complex ramp = period * zi / ((1.0 - zi) * (1.0 - zi)) - delay * geometric;
-    double decay = std::exp(-period / tau_p);
-    complex exponential = std::exp(delay / tau_p) * decay * zi / (1.0 - decay * zi);
-    return gain * (ramp + a * geometric - a * exponential);
+    auto exponential = [&](double tau) {
+        if (!(tau > 0))
+            return complex(0);
+        double decay = std::exp(-period / tau);
+        return std::exp(delay / tau) * decay * zi / (1.0 - decay * zi);
+    };
+    return gain * (ramp + b * geometric + c_p * exponential(tau_p) + c_f * exponential(tau_f));
 }
 
 Margins margins(const Parameters& parameters, const OperatingPoint& point)

@@ -226,6 +226,7 @@ The model bench measures the blocks at its corner and writes one text file, whic
 | pfd_reset | s | width of the UP and DN overlap with reference and divider in phase |
 | pump_charge | band code vctrl, then lag and charge pairs | the pump's charge into vctrl in one reference period (C) against the divider edge's lag behind the reference (s), lags ascending, at least three on each side and one at zero, the charge rising with the lag; from the model bench's sweep at the noise point's band, vctrl and code, with the bias, PFD and pump in the deck. The model bench always writes it; the model takes the DC currents from a file without it |
 | divider_delay | s | from the ring edge that ends a count to the clk_div rising edge |
+| feed_tau | s | pole between vctrl and the ring's frequency, set by the filtered current into the ring's master |
 | noise keys | | written by the noise measurement and described with it |
 
 ### Noise keys

@@ -36,6 +36,12 @@ Bandwidth and phase margin are read from the event-driven loop linearised at its
 
     g(t) = K (t + a - a exp(-t / tau_p)),   K = Icp Kv / (N fref (C1 + C2)),   tau_z = R C1,   tau_p = R Cs,   a = tau_z - tau_p
 
+The current into the ring's master is filtered against supply ripple, so the ring's frequency follows vctrl through a pole feed_tau that the model bench measures. With it the step response of the ring's phase to the charge becomes
+
+    g(t) = K (t + b + c_p exp(-t / tau_p) + c_f exp(-t / tau_f)),   b = tau_z - tau_p - tau_f,   c_p = tau_p (tau_p - tau_z) / (tau_p - tau_f),   c_f = tau_f (tau_f - tau_z) / (tau_f - tau_p)
+
+which is the expression above for tau_f = 0. The sampled loop, the pump table's design and the jitter loop carry the pole, and the figure feed_phase_max_deg gives its phase at the highest unity-gain frequency. The event-driven loop and the lock bench's settling run do not hold it, so the comparisons of the sampled loop with either take tau_f = 0.
+
 The open-loop gain is L(z) = sum over k >= 1 of g(kT - divider_delay) z^-k, in closed form, on the unit circle. The unity-gain frequency is where |L| = 1, and the phase margin is 180 deg plus the phase of L there. The unit tests hold this against the continuous loop with a fast reference, against the model's own filter and ring summed term by term, and against the event-driven loop's response to a 5 ps reference step (within 0.2% of the step).
 
 ### Pump gain

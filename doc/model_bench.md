@@ -16,6 +16,7 @@ The runs go in the order below, because the pump and divider decks take the rail
 | icpref.sp | bias, vtoi, pump, filter | bias output | 280 reference cycles with the pump at code 32 and UP held, the mean current into the pump's input over the last four cycles; the voltages of the bias's nodes at the end are kept |
 | pump.sp | pump, filter | pump, pump_leak | operating points with that mean current into the pump's input and vctrl held at vmid, UP and then DN held at codes 8, 16, 32, 64 and 127, then cp_en low |
 | divider.sp | buffer, prescaler, counters, retime, pfd clock input | divider_delay | a ring-like sine from 0 V to the rail through 1 kohm at 985 MHz, N = 24, the delay from the falling tap edge that ends a count, through clk_ret and the retime flop's own clock, to the clk_div rising edge |
+| feed.sp | bias, vtoi, ring, buffer, prescaler and retime as loads | feed_tau | the chain in the band nearest 985 MHz at vmid (not in the lock bench's runs, whose files hold no feed_tau), vctrl stepped by 50 mV through 10 kohm at 40 ns and run to 160 ns with steps of at most 25 ps; the ring's lost cycles against the final frequency over the frequency step give the area of the feed's step response, less vctrl's own lag behind the source (readings::feed_lag). Fails unless the frequency over 100 to 120 ns agrees with the one over 140 to 160 ns within 1% of the step |
 | sweep_bias.sp | bias, vtoi, pump, filter | bias state | as icpref.sp, at the noise point's pump code, vctrl and rail, started from the bias state at the end of icpref.sp and run for 120 reference cycles |
 | pump_sweep_fine.sp, pump_sweep.sp | bias, pfd, pump, vtoi, filter | pump_charge | at the noise point's pump code, with vctrl held at the noise point's vctrl and the rail there, each deck started from the bias state of sweep_bias.sp and held in phase for 4 reference cycles, both clocks through 100 ohm and kit buffers, integrated by gear. The fine deck (reltol 2.5e-5) moves the divider's lag behind the reference from -100 to +100 ps in 10 ps steps, two cycles at -100 ps and one at each lag after it. The coarse deck (reltol 1e-4) takes +-0.25, +-0.5, +-0.75, +-1, +-2 and +-3 ns, three cycles each. The charge into vctrl in each reference period (from half a period before the reference edge to half a period after) is read over every cycle of a lag but the first after a jump (the move from zero to -100 ps and every coarse lag). It must rise with the lag (readings::pump_charge). The reltols are checked in doc/failures/model-pump-charge.md |
 
