@@ -46,7 +46,8 @@ xpmc nref pcas mss vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps
 * inversion with a gate below 0.25 V, too low to keep the reference cascode saturated.
 xndc nref ncas ndeg vss sg13_lv_nmos w=192u l=2u ng=8 ad=32.6p as=32.6p pd=198u ps=198u  $ wide so its drop at 95 uA fits under the 0.35 V window floor
 xnf vdd nref ngate vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u  $ weak inversion shift of about 0.12 V, gm/ID 30 at L = 0.5 um, 0.076 uA/um (tables/gmid_nmos_typ.tsv)
-xnfb ngate icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1  $ one unit, 0.75 uA, enough for the gate load of the nmos mirrors
+xnfd ngate ngate vss vss sg13_lv_nmos w=12u l=2u ng=1 ad=4.08p as=4.08p pd=24.7u ps=24.7u  $ a quarter of xnd, so the follower carries a quarter of the code current
+xcnref nref vss cap_cmim w=31.6u l=31.6u  $ 1.5 pF, the dominant pole of the reference loop
 xnd ndeg ngate vss vss sg13_lv_nmos w=48u l=2u ng=4 ad=8.16p as=8.16p pd=51u ps=51u  $ long for matching, wide to stay near weak inversion at 95 uA
 
 * dn sink
@@ -60,10 +61,6 @@ xpsw_dum dummy pdum ucom vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=2.72p p
 xnsw_out out nout dcom vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u  $ about 25 mV at 95 uA with out at the window floor
 xnsw_dum dummy ndum dcom vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u  $ matches xnsw_out
 
-* enable
-xpen cp_enb cp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives four gate inputs, 55 ps into 20 fF (tables/inverter_typ.tsv, L 0.13 wn 1 wp 2)
-xnen cp_enb cp_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
 * power-down
 * With the bias off, xnf's leakage lifts ngate to about 0.13 V at typical, and xnbq then draws
 * 0.3 uA through xpbd, so both mirror gates are held off while pll_en is low.
@@ -72,48 +69,35 @@ xnpen pll_enb pll_en vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p 
 xpdpg pgate pll_en vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, turns off every pmos mirror
 xndng ngate pll_enb vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, turns off every nmos mirror and xnbq
 
-* up gating
-xpua1 upoff up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ each drives one latch input, about 15 fF, 55 ps into 20 fF (tables/inverter_typ.tsv, L 0.13 wn 1 wp 2)
-xpua2 upoff cp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xnua1 upoff up nua vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xnua2 nua cp_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpub1 pub upb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 55 ps into 20 fF (tables/inverter_typ.tsv, L 0.13 wn 1 wp 2)
-xpub2 upon cp_enb pub vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xnub1 upon upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnub2 upon cp_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* switch drive
+* UP and DN pass the same three stages to every switch gate: a nand with cp_en, an inverter or an
+* always-on transmission gate matched to it, and a final inverter sized for the switch gate. The
+* out and dummy gates of one command then cross near mid-swing, so the source node keeps a path.
+xpua1 ua up vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ drives the splitter, about 12 fF
+xpua2 ua cp_en vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xnua1 ua up nua vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ twice the pmos width for the series pair
+xnua2 nua cp_en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpub ub ua vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ fanout of about 3 into the final inverter
+xnub ub ua vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnut uc vdd ua vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ matched to the delay of xpub and xnub
+xput uc vss ua vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpuo pout ub vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u  $ 35 fF of switch gate in about 50 ps at slow (tables/inverter_slow.tsv, L 0.13 wn 2 wp 4 at 20 fF, doubled)
+xnuo pout ub vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpud pdum uc vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u  $ copy of xpuo
+xnud pdum uc vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* up make-before-break
-* A cross-coupled nor pair drives the pmos switches, so pout and pdum are never high together and
-* the up source always has a path.
-xpuo1 puo upon vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=2.04p pd=13.4u ps=13.4u  $ series pull-up into about 30 fF of switch gate, nearest row 40 ps into 20 fF (tables/inverter_typ.tsv, L 0.13 wn 2 wp 3)
-xpuo2 pout pdum puo vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=2.04p pd=13.4u ps=13.4u
-xnuo1 pout upon vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xnuo2 pout pdum vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xpud1 pud upoff vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=2.04p pd=13.4u ps=13.4u
-xpud2 pdum pout pud vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=2.04p pd=13.4u ps=13.4u
-xnud1 pdum upoff vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xnud2 pdum pout vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-
-* dn gating
-xpda1 dnoff dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ each drives one latch input, about 15 fF, 55 ps into 20 fF (tables/inverter_typ.tsv, L 0.13 wn 1 wp 2)
-xpda2 dnoff cp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xnda1 dnoff dn nda vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xnda2 nda cp_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpdb1 pdb dnb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 55 ps into 20 fF (tables/inverter_typ.tsv, L 0.13 wn 1 wp 2)
-xpdb2 dnon cp_enb pdb vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xndb1 dnon dnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xndb2 dnon cp_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* dn make-before-break
-* A cross-coupled nand pair drives the nmos switches, so nout and ndum are never low together.
-xpdo1 nout dnoff vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ about 15 fF of switch gate, 40 ps into 20 fF (tables/inverter_typ.tsv, L 0.13 wn 2 wp 3)
-xpdo2 nout ndum vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xndo1 nout dnoff ndo vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xndo2 ndo ndum vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xpdd1 ndum dnon vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xpdd2 ndum nout vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xndd1 ndum dnon ndd vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xndd2 ndd nout vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpda1 da dn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ copy of the up stages
+xpda2 da cp_en vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xnda1 da dn nda vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnda2 nda cp_en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpdb db da vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xndb db da vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xndt dc vdd da vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpdt dc vss da vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpdo nout dc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 20 fF of switch gate in about 50 ps at slow (tables/inverter_slow.tsv, L 0.13 wn 2 wp 4)
+xndo nout dc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpdd ndum db vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ copy of xpdo
+xndd ndum db vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * follower bias
 xntn ntail icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8  $ 6 uA tails, enough to sink the up/dn mismatch at code 127
@@ -147,11 +131,12 @@ cw_pdum pdum vss 5f
 cw_nout nout vss 5f
 cw_ndum ndum vss 5f
 cw_dummy dummy vss 10f
-cw_upon upon vss 2f
-cw_upoff upoff vss 2f
-cw_dnon dnon vss 2f
-cw_dnoff dnoff vss 2f
-cw_cp_enb cp_enb vss 3f
+cw_ua ua vss 2f
+cw_ub ub vss 2f
+cw_uc uc vss 2f
+cw_da da vss 2f
+cw_db db vss 2f
+cw_dc dc vss 2f
 cw_pll_enb pll_enb vss 2f
 
 .ends cp

@@ -9,8 +9,8 @@ xffdn qd qdn div vdd rstb vdd vss sg13g2_dfrbp_1
 * The kit flop takes 190 to 370 ps from reset to output, too slow to set the pulse width by itself.
 * The pulses are therefore cut at the outputs by killx, and the flops are reset behind them.
 xkill kill qu qd vdd vss sg13g2_nand2_1
-xrdl kill killd vss rppd w=0.5u l=22u b=0
-* 11 kohm into about 5 fF sets the rest of the pulse. A large resistor on a small capacitor spread
+xrdl kill killd vss rppd w=0.5u l=17u b=0
+* 8.5 kohm into about 5 fF sets the rest of the pulse. A large resistor on a small capacitor spread
 * least over the corners.
 xcdl killd vss cap_cmim w=1u l=1u
 xsharp killx killd vdd vss sg13g2_inv_1
@@ -18,9 +18,11 @@ xsharp killx killd vdd vss sg13g2_inv_1
 xrst rstb killx cp_en vdd vss sg13g2_nor2b_1
 
 * outputs
-xup up qun killx vdd vss sg13g2_nor2_1
+* The outputs are nor2_2 because a nor2_1 into the pump's nand and the wire gave a runt UP pulse
+* at slow, 0.77 V high, which never switched the pump.
+xup up qun killx vdd vss sg13g2_nor2_2
 xupb upb up vdd vss sg13g2_inv_1
-xdn dn qdn killx vdd vss sg13g2_nor2_1
+xdn dn qdn killx vdd vss sg13g2_nor2_2
 xdnb dnb dn vdd vss sg13g2_inv_1
 
 * wire loads
