@@ -45,7 +45,7 @@ xpmc nref pcas mss vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps
 * The mirror gate is taken through a follower because at low codes the mirror runs in weak
 * inversion with a gate below 0.25 V, too low to keep the reference cascode saturated.
 xndc nref ncas ndeg vss sg13_lv_nmos w=192u l=2u ng=8 ad=32.6p as=32.6p pd=198u ps=198u  $ wide so its drop at 95 uA fits under the 0.35 V window floor
-xnf vdd nref ngate vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u  $ weak inversion shift of about 0.12 V, gm/ID 30 at L = 0.5 um, 0.076 uA/um (tables/gmid_nmos_typ.tsv)
+xnf vdd nref ngate vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u  $ shifts nref 0.15 to 0.33 V above ngate from code 8 to 127 at slow, which keeps xndc saturated
 xnfd ngate ngate vss vss sg13_lv_nmos w=12u l=2u ng=1 ad=4.08p as=4.08p pd=24.7u ps=24.7u  $ a quarter of xnd, so the follower carries a quarter of the code current
 xcnref nref vss cap_cmim w=31.6u l=31.6u  $ 1.5 pF, the dominant pole of the reference loop
 xnd ndeg ngate vss vss sg13_lv_nmos w=48u l=2u ng=4 ad=8.16p as=8.16p pd=51u ps=51u  $ long for matching, wide to stay near weak inversion at 95 uA
@@ -73,9 +73,9 @@ xndng ngate pll_enb vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p p
 * UP and DN pass the same three stages to every switch gate: a nand with cp_en, an inverter or an
 * always-on transmission gate matched to it, and a final inverter sized for the switch gate. The
 * out and dummy gates of one command then cross near mid-swing, so the source node keeps a path.
-xpua1 ua up vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ drives the splitter, about 12 fF
+xpua1 ua up vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ drives the splitter inverter and, through the transmission gate, a final inverter, about 20 fF
 xpua2 ua cp_en vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xnua1 ua up nua vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ twice the pmos width for the series pair
+xnua1 ua up nua vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ wider than the pull-ups for the series pair
 xnua2 nua cp_en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpub ub ua vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ fanout of about 3 into the final inverter
 xnub ub ua vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

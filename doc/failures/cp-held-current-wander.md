@@ -6,8 +6,10 @@ The model bench first read the pump's currents from one transient at the typical
 
 ## Cause
 
-Not traced. The wander follows code steps and DN states, so the first suspects are the dummy branch's OTA, which holds the dummy at vctrl, and the cascode bias diodes fed by a quarter copy of the DAC current, which must move with the code. In the loop the pump conducts only for the reset overlap and the phase error each cycle, so a held command is not the loop's own condition, but a slow or ringing settling after a code change would also show after a pump code change in a hop.
+The DN mirror's reference loop was close to oscillation. Its gate (ngate) is driven from the integrating node nref by the follower xnf, which was biased by one fixed unit of 0.75 uA, while nref held only its wiring and drain capacitance against 1.1 to 1.7 pF of mirror gates on ngate. The pole at ngate therefore sat near the crossover at every code. An ac current injected into nref, read with the loop closed and again with ngate shorted by a large capacitor, gave 8.7, 9.4 and 5.5 deg of phase margin at codes 8, 28 and 127 at typical, 19.7, 11.5 and 4.7 deg at slow and 7.1, 8.5 and 5.6 deg at fast, with crossovers from 11 to 40 MHz (scratch ac runs of the schematic with a 6 uA source for icpref). A loop ringing at 20 to 40 MHz is kicked every cycle by the bias's switched capacitor at 40 MHz, and the held current then depends on where each cycle falls in the ringing.
 
 ## Fix
 
-The bench now settles the bias in one transient (280 reference cycles at code 32 with UP held), takes the bias's mean output into the pump over the last four cycles, and reads the pump's currents and leakage as operating points with that current into the pump's input. At typical the settled bias output moved by less than 0.5% over its last eight cycles. The pump's settling after a code step is not yet covered by any bench.
+The fixed unit is replaced by a diode of a quarter of xnd on ngate, so the follower carries a quarter of the code current and the pole at ngate moves with the code, and nref gets 1.5 pF of cap_cmim as the dominant pole. The same scratch runs gave 62.4, 56.9 and 53.8 deg at typical, 63.4, 56.2 and 53.7 deg at slow and 61.1, 55.5 and 50.4 deg at fast. A larger capacitor (4 pF gave 60 to 76 deg) slows the loop to a crossover of 1.8 MHz at code 8 at slow, too slow for the DN current to settle to 1% within 200 ns after a code step. The pump bench now reads the margin of both mirror reference loops at codes 8, 28 and 127 and the DN current's settling after code steps from 8 to 127 and back, with icpref from the bias.
+
+The model bench still settles the bias in one transient (280 reference cycles at code 32 with UP held) and reads the pump's currents and leakage as operating points with the bias's mean output over the last four cycles into the pump's input.
