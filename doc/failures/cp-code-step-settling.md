@@ -4,8 +4,8 @@ The pump bench holds DN on, with icpref from the bias and vctrl on a 1 nF kit ca
 
 ## Cause
 
-Not traced. The DN reference loop has 51 to 64 deg of phase margin in the small-signal runs at codes 8, 28 and 127 at every corner, so the overshoot is a large-signal effect. The suspects are the slewing of nref (1.5 pF) against the cascode's source node, which holds about 2 pF of xndc's gate and moves slowly at the low code, and the two cascode bias diodes, each fed by a quarter copy of the mirror current and loaded by the gates of three or four wide cascodes. With DN held, UP's current has only the dummy follower's tails to sink it, so the dummy node and the UP source also move at each step, which the loop does not see in lock.
+Not traced. The DN reference loop has 51 to 64 deg of phase margin in the small-signal runs at codes 8, 28 and 127 at every corner, so the overshoot is a large-signal effect. The suspects are the two cascode bias diodes, each fed by a quarter copy of the mirror current and loaded by the gates of three or four wide cascodes. The follower can only pull ngate up, and its pull-down is a diode of a quarter of xnd that carries less current as ngate falls, so after a step to a low code ngate's 2 pF comes down along an exponential tail. With DN held, UP's current has only the dummy follower's tails to sink it, so the dummy node and the UP source also move at each step, which the loop does not see in lock.
 
 ## Fix
 
-None yet. The rows pump_settle_up and pump_settle_down are pending.
+None yet. In a scratch transient with a 6 uA source for icpref at typ, the NMOS cascodes xndc and xnsc shortened from 192/2 um to 48/0.5 um, at the same W/L and with xnbd scaled alike, moved the overshoot later but left the tail at 1.5% of the final current 265 ns after the step from 8 to 127, where the present pump read 0.9%, so the cascode's source node is not the cause and the change was not kept. The rows pump_settle_up and pump_settle_down are pending.

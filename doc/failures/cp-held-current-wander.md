@@ -10,6 +10,6 @@ The DN mirror's reference loop was close to oscillation. Its gate (ngate) is dri
 
 ## Fix
 
-The fixed unit is replaced by a diode of a quarter of xnd on ngate, so the follower carries a quarter of the code current and the pole at ngate moves with the code, and nref gets 1.5 pF of cap_cmim as the dominant pole. The same scratch runs gave 62.4, 56.9 and 53.8 deg at typical, 63.4, 56.2 and 53.7 deg at slow and 61.1, 55.5 and 50.4 deg at fast. A larger capacitor (4 pF gave 60 to 76 deg) slows the loop to a crossover of 1.8 MHz at code 8 at slow, too slow for the DN current to settle to 1% within 200 ns after a code step. The pump bench now reads the margin of both mirror reference loops at codes 8, 28 and 127 and the DN current's settling after code steps from 8 to 127 and back, with icpref from the bias.
+The fixed unit is replaced by a diode of a quarter of xnd on ngate, so the follower carries a quarter of the code current and the pole at ngate moves with the code, and nref gets 1.5 pF of cap_cmim as the dominant pole. The same scratch runs gave 62.4, 56.9 and 53.8 deg at typical, 63.4, 56.2 and 53.7 deg at slow and 61.1, 55.5 and 50.4 deg at fast. A larger capacitor (4 pF gave 60 to 76 deg) slows the loop to a crossover of 1.8 MHz at code 8 at slow, too slow for the DN current to settle to 1% within 200 ns after a code step. The pump bench now reads the margin of the DN mirror's reference loop at codes 8, 28 and 127 and the DN current's settling after code steps from 8 to 127 and back, with icpref from the bias.
 
 The model bench still settles the bias in one transient (280 reference cycles at code 32 with UP held) and reads the pump's currents and leakage as operating points with the bias's mean output over the last four cycles into the pump's input.
