@@ -20,6 +20,30 @@ xns3 pgate i3 db3 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68
 xns4 pgate i4 db4 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=16
 xns5 pgate i5 db5 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=32
 xns6 pgate i6 db6 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=64
+* The units of a bit that is off are steered to vdd, so every unit stays saturated and a code step
+* moves no gate charge onto icpref. Switched off at the drain, they kicked icpref by 33 mV at a step
+* from 8 to 127, and the DN current took over 300 ns to settle.
+xndump0 vdd i0b db0 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1  $ copy of xns0
+xndump1 vdd i1b db1 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=2
+xndump2 vdd i2b db2 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
+xndump3 vdd i3b db3 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8
+xndump4 vdd i4b db4 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=16
+xndump5 vdd i5b db5 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=32
+xndump6 vdd i6b db6 vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=64
+xpib0 i0b i0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum size, static
+xnib0 i0b i0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpib1 i1b i1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xnib1 i1b i1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpib2 i2b i2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xnib2 i2b i2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpib3 i3b i3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xnib3 i3b i3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpib4 i4b i4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xnib4 i4b i4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpib5 i5b i5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xnib5 i5b i5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpib6 i6b i6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xnib6 i6b i6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * pmos reference
 xpd pdeg pgate vdd vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ wide enough to stay near weak inversion at 95 uA, which leaves the cascode its headroom, gm/ID 11 at L = 1 um, 1.1 uA/um at 95 uA (tables/gmid_pmos_typ.tsv)
@@ -121,6 +145,13 @@ xcdum dummy vss cap_cmim w=30u l=30u  $ 1.35 pF, so 95 uA from one branch alone 
 
 * wire loads
 cw_pgate pgate vss 30f
+cw_i0b i0b vss 2f
+cw_i1b i1b vss 2f
+cw_i2b i2b vss 2f
+cw_i3b i3b vss 2f
+cw_i4b i4b vss 2f
+cw_i5b i5b vss 2f
+cw_i6b i6b vss 2f
 cw_pcas pcas vss 20f
 cw_ngate ngate vss 20f
 cw_ncas ncas vss 20f

@@ -8,4 +8,17 @@ Not traced. The DN reference loop has 51 to 64 deg of phase margin in the small-
 
 ## Fix
 
-None yet. In a scratch transient with a 6 uA source for icpref at typ, the NMOS cascodes xndc and xnsc shortened from 192/2 um to 48/0.5 um, at the same W/L and with xnbd scaled alike, moved the overshoot later but left the tail at 1.5% of the final current 265 ns after the step from 8 to 127, where the present pump read 0.9%, so the cascode's source node is not the cause and the change was not kept. The rows pump_settle_up and pump_settle_down are pending.
+The units of a DAC bit that is off are now steered to vdd through a copy of that bit's switch, driven by an inverter of the bit, so every unit stays saturated and a code step moves no gate charge onto icpref. Switched off at the drain, the units fell out of saturation, and their gate charge kicked icpref by 33 mV at the step from 8 to 127. The step from 8 to 127 then settled in 195 ns at typ against 270 ns before, and meets its row, while the step back took 250 ns against 280 ns and still misses. The other rows held (signoff sim of the pump bench at typ, schematic, commit 58c1379 with the steering, which is the commit that adds it).
+
+| Row | typ |
+|---|---|
+| pump_zero_lag_charge | 0.165 fC |
+| pump_slope | 4.60% |
+| pump_gate_swing | 102.7% |
+| pump_gate_hold | 175 ps |
+| pump_loop_margin | 54.5 deg (64.0, 58.2 and 54.5 deg at codes 8, 28 and 127) |
+| pump_settle_up | 195 ns |
+| pump_settle_down | 250 ns |
+| pfd_reset_low and pfd_reset_high | 214.7 ps |
+
+Earlier, in a scratch transient with a 6 uA source for icpref at typ, the NMOS cascodes xndc and xnsc shortened from 192/2 um to 48/0.5 um, at the same W/L and with xnbd scaled alike, moved the overshoot later but left the tail at 1.5% of the final current 265 ns after the step from 8 to 127, where the pump of that time read 0.9%, so the cascode's source node is not the cause and the change was not kept. The row pump_settle_down is pending.
