@@ -18,7 +18,7 @@ cw_force_mid force_mid vss 10f
 xhigh filter_vdd vss high force_mid vss vss filter
 xhigh_cp vdd vss vss vdd vss vdd vss high_icpref vss vss vss vdd vss vdd vss high vdd cp
 ihigh_cp vdd high_icpref 6u
-xhigh_vtoi vdd vss high high_ibias high_ictl vdd vtoi
+xhigh_vtoi vdd vss high high_ibias high_ictl vdd vdd vtoi
 ihigh_vtoi vdd high_ibias 10u
 xhigh_ring high_ictl high_ictl vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u
 cw_high high vss 40f
@@ -30,7 +30,7 @@ cw_high_ictl high_ictl vss 5f
 xlow filter_vdd vss low force_mid vss vss filter
 xlow_cp vdd vss vss vdd vss vdd vss low_icpref vss vss vss vdd vss vdd vss low vdd cp
 ilow_cp vdd low_icpref 6u
-xlow_vtoi vdd vss low low_ibias low_ictl vdd vtoi
+xlow_vtoi vdd vss low low_ibias low_ictl vdd vdd vtoi
 ilow_vtoi vdd low_ibias 10u
 xlow_ring low_ictl low_ictl vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u
 cw_low low vss 40f

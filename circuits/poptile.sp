@@ -6,7 +6,7 @@
 
 * oscillator chain
 xbias vdd vss ref_clk pll_en vrail ivtoi icpref bias
-xvtoi vdd vss vctrl ivtoi ictl pll_en vtoi
+xvtoi vdd vss vctrl ivtoi ictl pll_en cp_en vtoi
 xring vdd vss ictl band0 band1 band2 ring_out vrail ring
 xbuffer vdd vss ring_out pll_en clk_en clk_out clk_pre clk_ret buffer
 

@@ -1,6 +1,6 @@
 * poptile V-to-I converter
 
-.subckt vtoi vdd vss vctrl ibias ictl pll_en
+.subckt vtoi vdd vss vctrl ibias ictl pll_en cp_en
 
 * power-down
 * With pll_en low every mirror gate is held off and gp at vdd. The pmos pair would then conduct from
@@ -18,13 +18,19 @@ xmb0 ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u 
 xmb1 pb ibf vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmbp pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ pmos reference diode, gm/ID 8 at L = 1 um, 2.4 uA/um (tables/gmid_pmos_typ.tsv)
 xmb3 vcn pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmb2 vcn vcn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ weak diode, holds the output cascode source near 0.4 V
+xmb2 vcn vcn vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ weak diode, vcn near 0.84 V at slow where 0.99 V left xmcas in triode, passing the ictl node's supply ripple into the current; at 0.77 V the output mirror lost its headroom at the fast window top
 
 * bias line filter
 * ivtoi sets the 64 uA offset and bleed at six times its own size, so its noise and the diode's would
-* reach ictl above the loop bandwidth. Every mirror of the diode takes its gate from ibf instead.
-xrf ibias ibf vss rppd w=0.5u l=19u b=0  $ 10 kohm, about the diode's 1/gm, so the pole is set mostly by xcf and the resistor's own noise stays below the diode's
-xcf ibf vss cap_cmim w=141.4u l=141.4u  $ 30 pF, pole near 270 kHz, a third of the loop bandwidth; to vss, where the mirrors' sources are, and no larger, because the offset must settle with the bias at start-up
+* reach ictl inside and above the loop bandwidth. Every mirror of the diode takes its gate from ibf.
+* The pole sits near 30 kHz, where the loop still suppresses the ring's own drift, and a 5 us time
+* constant would hold the ring off its final frequency through the reach counts, so xmbyp shorts xrf
+* from pll_en until cp_en rises.
+xrf ibias ibf vss rppd w=0.5u l=320u b=0  $ 170 kohm, with xcf a pole near 30 kHz; its own noise is filtered by the same pole
+xcf ibf vss cap_cmim w=141.4u l=141.4u  $ 30 pF, to vss, where the mirrors' sources are
+xmbyp ibias cp_enb ibf vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ about 2 kohm with its source near 0.5 V at slow, so the bypassed pole is near 0.4 MHz; short, so the charge it leaves on xcf when it opens is a few fC
+xmcbp cp_enb cp_en vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum size, static
+xmcbn cp_enb cp_en vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum size, static
 
 * nmos input pair, active in the upper part of the window
 xmnt tn ibf vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 10 uA tail, gm/ID 10 at L = 1 um, 5.3 uA/um (tables/gmid_nmos_typ.tsv)
@@ -67,7 +73,7 @@ xmk gp d3 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 xmo s dd so vss sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
 xrso so vss vss rppd w=2u l=5.5u b=0  $ matches xrsd
 xmoff s ibf vss vss sg13_lv_nmos w=4.8u l=1u ng=2 ad=0.912p as=1.63p pd=5.56u ps=11.0u  $ 24 uA, with the bleed a 64 uA offset; the mirrors that were doubled keep their finger widths, because a single finger of twice the width draws 10 to 13% more per um
-xmcas ictl vcn s vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u  $ gm/ID 10 at L = 0.5 um, 9.8 uA/um (tables/gmid_nmos_typ.tsv)
+xmcas ictl vcn s vss sg13_lv_nmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u  $ gm/ID 13 at L = 0.5 um, 4.9 uA/um (tables/gmid_nmos_typ.tsv), wide for a low saturation voltage
 
 * wire loads
 cw_gp gp vss 5f
@@ -88,5 +94,6 @@ cw_s3 s3 vss 1f
 cw_sa sa vss 1f
 cw_sb sb vss 1f
 cw_pll_enb pll_enb vss 2f
+cw_cp_enb cp_enb vss 2f
 
 .ends vtoi

@@ -56,7 +56,7 @@ $(for bit in 0 1 2 3 4 5 6; do level=$(( (code >> bit) & 1 )); [ $level = 1 ] &&
 
 * analog chain
 xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias
-xvtoi vdd 0 vctrl ivtoi ictl pll_en vtoi
+xvtoi vdd 0 vctrl ivtoi ictl pll_en cp_en vtoi
 xring vdd 0 ictl band0 band1 band2 ring_out vrail ring
 xbuffer vdd 0 ring_out pll_en clk_en clk_out clk_pre clk_ret buffer
 xpfd vdd 0 ref_clk clk_div cp_en up upb dn dnb pfd

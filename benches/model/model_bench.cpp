@@ -268,7 +268,7 @@ std::string pump_circuit(const Setting& setting, double vmid, double rail)
          << held("pll_en", true) << held("force_mid", false) << held("force_low", false) << held("force_high", false)
          << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias\n"
          << "vsense icpref icpref_pump 0\n"
-         << "xvtoi vdd 0 vctrl ivtoi ictl pll_en vtoi\n"
+         << "xvtoi vdd 0 vctrl ivtoi ictl pll_en pll_en vtoi\n"
          << "xmaster ictl ictl vdd vdd sg13_lv_pmos w=20u l=0.26u ng=4 ad=3.8p as=5.44p pd=20.76u ps=27.44u\n"
          << "xcp vdd 0 up upb dn dnb cp_en icpref_pump icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl pll_en cp\n"
          << "xfilter vdd 0 vctrl force_mid force_low force_high filter\n";

@@ -204,7 +204,7 @@ std::string chain_blocks(const Setting& setting, bool pump_input)
 {
     std::ostringstream text;
     text << "xbias vdd 0 ref_clk pll_en vrail ivtoi icpref bias\n"
-         << "xvtoi vdd 0 vctrl ivtoi ictl pll_en vtoi\n"
+         << "xvtoi vdd 0 vctrl ivtoi ictl pll_en pll_en vtoi\n"
          << "xring vdd 0 ictl band0 band1 band2 ring_out vrail ring\n"
          << "xbuffer vdd 0 ring_out pll_en clk_en clk_out clk_pre clk_ret buffer\n\n"
          << "* next stages\n"
