@@ -13,7 +13,12 @@ xmmc1 dm ictl am am sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps
 xmmc2 dm ictl am am sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u
 xrb dm ictl vss rppd w=2u l=4u b=0  $ 0.55 kohm, 0.09 V at 160 uA
 xcdm dm vdd cap_cmim w=35.4u l=35.4u  $ 1.9 pF, ties the gate to vdd at the 20 MHz ripple; with this and xcict at 0.94 pF, which suited a one-unit master, the slow supply bench read 6.4 ps against 5.8
-xcict ictl vdd cap_cmim w=35.4u l=35.4u
+* The cascode gates sit on ictl, and the rail source's cascode, unlike the master's, has a quiet drain,
+* so ictl must follow vdd closely or the two currents part at 20 MHz. 7.5 pF brought the slow supply
+* jitter from 5.6 to 4.8 ps, and the pole it makes with the master's input puts 3.3 deg more lag on
+* the feed at 1 MHz. 15 pF gave 4.3 ps for 7.5 deg.
+xcict1 ictl vdd cap_cmim w=50u l=50u  $ 3.75 pF
+xcict2 ictl vdd cap_cmim w=50u l=50u  $ 3.75 pF
 
 * rail source, one and a half times the master
 xms1 as dm vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u
