@@ -26,11 +26,11 @@ xen clk_en clk_en_n vdd vss sg13g2_inv_1
 * control voltage
 vset vset 0 {vdd/2}
 rset vset vctrl 9.4k
-cset vctrl vss 3.7p
+xc2 vctrl vss cap_cmim w=49.7u l=49.7u
 
 * oscillator chain
 xbias vdd vss ref_clk vdd vrail ivtoi icpref bias
-xvtoi vdd vss vctrl ivtoi ictl vdd vtoi
+xvtoi vdd vss vctrl ivtoi ictl vdd vdd vtoi
 xring vdd vss ictl b0 b1 b2 ring_out vrail ring
 xbuffer vdd vss ring_out vdd clk_en clk_out clk_pre clk_ret buffer
 

@@ -24,15 +24,15 @@ xb2 b2 b2_n vdd vss sg13g2_inv_1
 xen clk_en clk_en_n vdd vss sg13g2_inv_1
 
 * control voltage
-* rset and cset give vctrl about the loop filter's impedance at 20 MHz, so ripple coupled in through
-* the vtoi input pair is not shorted by a stiff source.
+* rset and the filter's C2 give vctrl about the loop filter's impedance at 20 MHz, so ripple coupled
+* in through the vtoi input pair is not shorted by a stiff source.
 vset vset 0 {vc}
 rset vset vctrl 9.4k
-cset vctrl vss 3.7p
+xc2 vctrl vss cap_cmim w=49.7u l=49.7u
 
 * oscillator chain
 xbias vdd vss ref_clk vdd vrail ivtoi icpref bias
-xvtoi vdd vss vctrl ivtoi ictl vdd vtoi
+xvtoi vdd vss vctrl ivtoi ictl vdd vdd vtoi
 xring vdd vss ictl b0 b1 b2 ring_out vrail ring
 xbuffer vdd vss ring_out vdd clk_en clk_out clk_pre clk_ret buffer
 

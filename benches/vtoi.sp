@@ -15,12 +15,12 @@ xrefdrv ref_clk ref_in vdd vss sg13g2_inv_1
 * control voltage
 vset vset 0 {vc}
 rset vset vctrl 9.4k
-cset vctrl vss 5.3p
+xc2 vctrl vss cap_cmim w=49.7u l=49.7u
 
 * bias, vtoi and the ring master as its load
 * vsense only reads ictl for the sweep. It is a bench ammeter and never part of the chain.
 xbias vdd vss ref_clk vdd vrail ivtoi icpref bias
-xvtoi vdd vss vctrl ivtoi ictl_v vdd vtoi
+xvtoi vdd vss vctrl ivtoi ictl_v vdd vdd vtoi
 vsense ictl ictl_v 0
 xring vdd vss ictl vss vss vss ring_out vrail ring
 xpump icpref icpref vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
