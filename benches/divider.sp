@@ -27,7 +27,7 @@ vref ref_src 0 pulse(0 {vdd} 1n 80p 80p 12.42n 25n)
 rref ref_src ref_in 100
 xrefdrv ref_clk ref_in vdd vss sg13g2_inv_1
 xbias vdd vss ref_clk vdd vrail ivtoi icpref bias
-xvtoi vdd vss vdd ivtoi ictl vdd vtoi
+xvtoi vdd vss vdd ivtoi ictl vdd vdd vtoi
 xring vdd vss ictl vss vss vss ring_out vrail ring
 xpump icpref icpref vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 cw_ivtoi ivtoi vss 10f
