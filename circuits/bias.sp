@@ -120,9 +120,9 @@ xcrep vrep vss cap_cmim w=36.51u l=36.51u  $ 2 pF, vrep settles in about 0.2 us
 xcgps gps vdd cap_cmim w=25.82u l=25.82u  $ 1 pF, decoupling
 xcvncs vncs vss cap_cmim w=25.82u l=25.82u  $ 1 pF, decoupling
 xcpg pgsc vdd cap_cmim w=115.5u l=115.5u  $ 20 pF, holds pgsc to vdd at 20 MHz
-xcgp gp vdd cap_cmim w=115.5u l=115.5u  $ 20 pF, holds gp to vdd at 20 MHz
+xcgp gp vdd cap_cmim w=81.65u l=81.65u  $ 10 pF, holds gp to vdd at 20 MHz; at 20 pF the core's tail held ivtoi 0.1% off its final value until 9.65 us after pll_en at slow
 xcgn gn vss cap_cmim w=36.51u l=36.51u  $ 2 pF, decoupling
-xcgc gc vdd cap_cmim w=115.5u l=115.5u  $ 20 pF, holds gc to vdd at 20 MHz
+xcgc gc vdd cap_cmim w=81.65u l=81.65u  $ 10 pF, matches xcgp
 xcvpc vpc vdd cap_cmim w=25.82u l=25.82u  $ 1 pF, small so vpc settles with the core
 xcvpcs vpcs vdd cap_cmim w=36.51u l=36.51u  $ 2 pF, decoupling
 xcvpco vpco vdd cap_cmim w=25.82u l=25.82u  $ 1 pF, decoupling

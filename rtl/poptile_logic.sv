@@ -26,9 +26,9 @@ module poptile_logic (
 );
 
   // sequencer times in reference cycles
-  // the ring's current is still 3 to 4% high 4 us after pll_en (bias gate lines and the vtoi's
-  // noise filter), so the calibration waits 5 us, where it is within about 2% of its final value
-  localparam int BIAS_WAIT = 200;
+  // ivtoi and icpref stay within 0.1% of their final values from 8.4 us after pll_en at the slow
+  // corner (bias bench), so the calibration waits 10.5 us, a quarter more
+  localparam int BIAS_WAIT = 420;
   localparam int ACK_WAIT = 16;
   localparam int LOCK_QUIET = 128;
   localparam int BOOST_QUIET = 64;

@@ -793,7 +793,7 @@ void cold_start()
     Simulator simulator(p);
     simulator.loop().preset(0, 0);
     simulator.start(24, 40960);
-    // 200 cycles of bias wait and about 2430 of reach calibration come first
+    // 420 cycles of bias wait and about 2430 of reach calibration come first
     bool locked = simulator.loop().run_until([&](const Loop&) { return simulator.status().locked; }, 4000);
     check("cold start locks at 985 MHz", locked);
     Probe probe = simulator.loop().probe();

@@ -38,7 +38,7 @@ constexpr double settled_ppm = 100;
 constexpr std::size_t settle_cycles = 32;
 constexpr double release_to_lock = 10e-6;
 
-// 5 us of bias wait and about 61 us of reach calibration come before the search
+// 10.5 us of bias wait and about 61 us of reach calibration come before the search
 constexpr double start_time = 120e-6;
 constexpr double quiet_run = 200e-6;
 constexpr double overshoot_limit = 0.005;

@@ -13,7 +13,7 @@ namespace {
 constexpr double first_ratio = first_code_ratio;
 constexpr double last_ratio = last_code_ratio;
 
-// start-up holds 200 cycles of bias wait and about 2430 of reach calibration
+// start-up holds 420 cycles of bias wait and about 2430 of reach calibration
 constexpr long search_cycles = 4000;
 constexpr long lock_cycles = 4000;
 constexpr long hop_cycles = 1000;

@@ -26,7 +26,7 @@ Writing CTRL with enable set starts the loop, provided INT + FRAC/65536 lies fro
 | Step | pll_en | div_en | force | cp_en | clk_en | Length |
 |---|---|---|---|---|---|---|
 | idle | 0 | 0 | off | 0 | 0 | until enable |
-| bias | 1 | 1 | off | 0 | 0 | 200 cycles (5 us) |
+| bias | 1 | 1 | off | 0 | 0 | 420 cycles (10.5 us) |
 | reach calibration | 1 | counts | low and high levels | 0 | 0 | 16 counts of 128 cycles, about 2430 cycles (61 us) |
 | force | 1 | 0 | vmid | 0 | 0 | 48 cycles (1.2 us), the ratio sent to the modulator first |
 | search | 1 | counts | vmid | 0 | 0 | three 32-cycle and two 64-cycle counts, 4 cycles around each |
@@ -98,7 +98,7 @@ A write of INT outside 13 to 25, a start or hop whose ratio lies outside 13.75 t
 
 | Quantity | Value | Reason |
 |---|---|---|
-| bias wait | 200 cycles | 5 us for the bias and the ring's current to settle within about 2% |
+| bias wait | 420 cycles | 10.5 us, a quarter more than the 8.4 us in which ivtoi and icpref settle within 0.1% at the slow corner (bias bench) |
 | force wait | 48 cycles | the force network settles C1 from a rail to 5 mV of vmid in 4.8 time constants, 0.87 us at the slow corner's 0.18 us (filter bench) |
 | level wait | 32 cycles | a third of the supply at a source two thirds as stiff, 0.8 us |
 | reach count | 128 cycles at ratio 12 | 3.75 MHz a count, under 0.7% at 550 MHz and 10 mV of vctrl at the slow corner |
