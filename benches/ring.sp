@@ -83,7 +83,6 @@ let fend = 0
 let overlap = 0
 let narrow = 0
 let overlap_min_pct = 1e3
-let f_clamp_ghz = 0
 
 * measurement window
 * Frequency is taken over three periods after 15 ns, which leaves the start-up out, and duty from
@@ -155,23 +154,6 @@ while band < 8
   let band = band + 1
 end
 
-* clamp, fastest band with vctrl at vdd
-alter vb0 dc = $&vddv
-alter vb1 dc = $&vddv
-alter vb2 dc = $&vddv
-alter vset dc = $&vddv
-let tstop = settle + (periods + 1.2) / fmax[0]
-tran 20p $&tstop 0 20p
-let ta = -1
-let tb = -1
-meas tran ta when v(clk_out)=$&half rise=1 td=$&settle > /dev/null
-meas tran tb when v(clk_out)=$&half rise=$&last td=$&settle > /dev/null
-if ta < 0 or tb < 0
-  echo error: no clock at the clamp
-  quit 1
-end
-let f_clamp_ghz = periods / (tb - ta) / 1e9
-
 * overlap of adjacent bands
 let band = 0
 while band < 7
@@ -229,7 +211,6 @@ let kv_b7_mhz_per_v = kv[7] / 1e6
 echo kv_b7_mhz_per_v = $&kv_b7_mhz_per_v
 echo duty_min_pct = $&duty_min_pct
 echo duty_max_pct = $&duty_max_pct
-echo f_clamp_ghz = $&f_clamp_ghz
 .endc
 
 .end

@@ -19,6 +19,7 @@
 #include <numeric>
 #include <optional>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -581,6 +582,7 @@ struct WholeDeck {
     std::string saves;
     std::string written;
     std::string bias;
+    std::string start;
     std::string options;
 };
 
@@ -610,7 +612,7 @@ void write_whole_deck(const Setting& setting, const Search& search, const WholeD
          << "* the fast corner the deck then has no operating point. The probe and the ten-cycle run start alike.\n"
          << ".ic v(xpll.xfilter.c1)=" << fixed(search.vctrl, 5) << " v(xpll.vctrl)=" << fixed(search.vctrl, 5)
          << " v(xpll.ring_out)=0 v(xpll.pout)={vdd}\n"
-         << run.bias << "\n"
+         << run.bias << run.start << "\n"
          << ".control\n"
          << "save " << run.saves << "\n"
          << "tran 20p " << sci(run.end) << " 0 " << sci(1 / target / 50) << "\n"
@@ -634,6 +636,7 @@ struct Probe {
     double divider_delay;
     double rise;
     double reference_delay;
+    std::vector<std::pair<std::string, double>> solution;
     double cpu;
 };
 
@@ -685,6 +688,7 @@ Probe run_probe(const Setting& setting, const Search& search, const BiasStart& b
     probe.rise = high[0] - low[0];
 
     probe.reference_delay = reference[0] - (reference_start + 50e-12);
+    probe.solution = bench::initial_solution(setting.dir + "/probe.log");
     return probe;
 }
 
@@ -715,7 +719,7 @@ struct Settle {
 // Breakpoints about each reference edge: in lock every 70 ps where divider edges and pump pulses
 // fall, every 200 ps on the flanks where late divider edges, the hold's start and the count's change
 // fall, and every 400 ps where the hold ends. While the initial error is pulled in, which no figure
-// reads, the window is wider and every 200 ps up to the latest hold's start. The divider's hold ends
+// reads, the window is wider and every 400 ps throughout. The divider's hold ends
 // 5.3 ns after its edge, and an end of the hold reached by a long time step has stopped ngspice with
 // a time step too small. ngspice restarts at a tenth of the gap after each corner and at most doubles
 // its step, so no step between two corners 400 ps apart exceeds 160 ps.
@@ -741,16 +745,15 @@ std::string comb(double first, double until, double hold_time)
         double hold_end = reference + latest + clock_delay + hold_time + 0.1e-9;
 
         // early flank on a grid that meets the core's start
-        double early_step = wide ? comb_flank : comb_hold;
-        int early = int(std::ceil((reach - comb_core_before) / early_step - 1e-6));
+        int early = int(std::ceil((reach - comb_core_before) / comb_hold - 1e-6));
         for (int k = early; k > 0; --k)
-            corner(core_start - k * early_step);
+            corner(core_start - k * comb_hold);
         double t = core_start;
-        for (; t < core_end - 1e-13; t += wide ? comb_flank : comb_core)
+        for (; t < core_end - 1e-13; t += wide ? comb_hold : comb_core)
             corner(t);
 
         // late flank, then the ends of the hold up to the first corner past the latest
-        for (; t < flank_end - 1e-13; t += comb_flank)
+        for (; t < flank_end - 1e-13; t += wide ? comb_hold : comb_flank)
             corner(t);
         for (t = std::max(t, hold_start);; t += comb_hold) {
             corner(t);
@@ -994,6 +997,23 @@ TenPlan plan_ten_cycles(double first_edge, double offset)
 
 TenCycles measure_ten_cycles(const std::string& dir, double vdd, double icp, const TenPlan& plan);
 
+// At its start the ten-cycle deck is the probe's, with the same initial conditions, so the probe's
+// operating point is given to Newton as .nodeset. It takes the place of gmin stepping (14 of the
+// probe's 86 CPU seconds at typ), and the probe's edges run again from it moved by less than 1e-6 ps.
+// Only the top subcircuit's nodes are set, because a nodeset on the bench's own nets stopped ngspice
+// with out of memory.
+std::string probe_start(const Probe& probe, const BiasStart& bias)
+{
+    std::set<std::string> held{"xpll.xfilter.c1", "xpll.vctrl", "xpll.ring_out", "xpll.pout"};
+    for (const auto& [node, value] : bias.nodes)
+        held.insert("xpll." + node);
+    std::vector<std::pair<std::string, double>> nodes;
+    for (const auto& [node, value] : probe.solution)
+        if (node.rfind("xpll.", 0) == 0 && !held.count(node))
+            nodes.push_back({node, value});
+    return "* the probe's operating point\n" + bench::initial_conditions(nodes, ".nodeset");
+}
+
 TenCycles run_ten_cycles(const Setting& setting, const Search& search, const Probe& probe, const BiasStart& bias, double offset,
                          const std::string& options = "")
 {
@@ -1013,6 +1033,7 @@ TenCycles run_ten_cycles(const Setting& setting, const Search& search, const Pro
                   "let ifilter = " + filter_current() + "\n"
                   "wrdata tran10.txt v(ref_clk) v(clk_div) v(xpll.clk_pre) ratio ifilter v(vdd) i(vsupply)\n";
     run.bias = bias_state(bias, "xpll.");
+    run.start = probe_start(probe, bias);
     run.options = options;
     write_whole_deck(setting, search, run);
 

@@ -139,6 +139,41 @@ std::vector<std::pair<std::string, double>> final_nodes(const std::string& path,
     return nodes;
 }
 
+std::vector<std::pair<std::string, double>> initial_solution(const std::string& path)
+{
+    std::istringstream lines(read_text(path));
+    std::string line;
+    while (std::getline(lines, line) && line.rfind("Initial Transient Solution", 0) != 0) {
+    }
+    while (std::getline(lines, line) && line.rfind("Node", 0) != 0) {
+    }
+    if (!lines || !std::getline(lines, line) || line.rfind("----", 0) != 0)
+        throw Error(path + ": no initial transient solution");
+
+    // the table ends at the first line that is not a name and one number
+    std::vector<std::pair<std::string, double>> nodes;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string node, value, rest;
+        if (!(words >> node >> value) || words >> rest)
+            break;
+        std::size_t used = 0;
+        double parsed = 0;
+        try {
+            parsed = std::stod(value, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used != value.size() || !std::isfinite(parsed))
+            throw Error(path + ": a garbled value in the initial transient solution: " + line);
+        if (node.find('#') == std::string::npos)
+            nodes.push_back({node, parsed});
+    }
+    if (nodes.empty())
+        throw Error(path + ": an empty initial transient solution");
+    return nodes;
+}
+
 std::string initial_conditions(const std::vector<std::pair<std::string, double>>& nodes, const std::string& card)
 {
     std::ostringstream text;

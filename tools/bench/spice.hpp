@@ -38,6 +38,10 @@ double run_ngspice(const Setting& setting, const std::string& name);
 // prefixes (or equal it); devices' internal nodes, named with #, are left out
 std::vector<std::pair<std::string, double>> final_nodes(const std::string& path, const std::vector<std::string>& prefixes);
 
+// node voltages of the initial transient solution that ngspice prints in the log at path, devices'
+// internal nodes left out; fails where the log holds none
+std::vector<std::pair<std::string, double>> initial_solution(const std::string& path);
+
 // those voltages as one .ic card, or as another card of the same form such as .nodeset
 std::string initial_conditions(const std::vector<std::pair<std::string, double>>& nodes, const std::string& card = ".ic");
 
