@@ -9,6 +9,7 @@ module div_domain #(
   input  logic [20:0] load_code,
   input  logic [15:0] load_step,
   output logic        load_ack,
+  input  logic        load_clear,
   input  logic        dither,
   input  logic        ref_toggle,
   input  logic        watch_arm,
@@ -26,7 +27,7 @@ module div_domain #(
   logic [9:0]  edges, edges_next;
   logic [2:0]  edges_alone;
   logic [4:0]  ratio_unused;
-  logic        mash_rst_n, fresh;
+  logic        mash_rst_n, fresh, clear_q;
   logic [3:0]  mash_p, first_p;
   logic [1:0]  mash_s, first_s;
 
@@ -74,7 +75,18 @@ module div_domain #(
   // cleared. The hold comes from a ref_clk flop and falls with no clk_div edge near it, since the
   // divider is released by the same level, so it serves as an asynchronous clear. Until the first
   // edge after the release the divider loads INT, the ratio a cleared modulator gives first.
-  assign mash_rst_n = rst_n & ~hold;
+  // A code sent with load_clear (the calibration's ratio 12) also clears the modulator for the one
+  // clk_div cycle after it is taken, so that a residue left by an earlier fractional or dithered code
+  // cannot carry the ratio to 11. The clear comes from a flop on clk_div and is released on its next
+  // edge, as the divider's reset is.
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n)
+      clear_q <= 1'b0;
+    else
+      clear_q <= take & load_clear;
+  end
+
+  assign mash_rst_n = rst_n & ~hold & ~clear_q;
 
   always_ff @(posedge clk_div or negedge mash_rst_n) begin
     if (!mash_rst_n)

@@ -136,6 +136,7 @@ module poptile_logic (
   logic        load_req, load_ack, ack_seen;
   logic [20:0] load_code;
   logic [15:0] load_step, ramp_step;
+  logic        load_clear, dither_run;
   logic [31:0] ramp_product;
   logic        ref_toggle, watch_arm, watchdog, watchdog_seen, watch_live;
   logic [9:0]  edge_gray, div_edges;
@@ -162,7 +163,8 @@ module poptile_logic (
     .load_code (load_code),
     .load_step (load_step),
     .load_ack  (load_ack),
-    .dither    (dither),
+    .load_clear(load_clear),
+    .dither    (dither_run),
     .ref_toggle(ref_toggle),
     .watch_arm (watch_arm),
     .watchdog  (watchdog),
@@ -404,6 +406,15 @@ module poptile_logic (
       outside_cycles <= outside_cycles + 4'd1;
   end
 
+  // The modulator dithers only once the calibration is over: the reach counts are taken at exactly
+  // ratio 12, and a dithered second stage would carry within a count at the fastest band.
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n)
+      dither_run <= 1'b0;
+    else
+      dither_run <= dither && !calibrating && state != BIAS && state != IDLE;
+  end
+
   // stored reaches, counted once at start-up
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
@@ -452,6 +463,7 @@ module poptile_logic (
       load_req <= 1'b0;
       load_code <= CODE_RESET;
       load_step <= '0;
+      load_clear <= 1'b0;
       watch_arm <= 1'b0;
       detect_restart <= 1'b0;
     end else begin
@@ -509,6 +521,7 @@ module poptile_logic (
           load_req <= ~load_req;
           load_code <= written_code;
           load_step <= written_code > target ? ramp_step : '0;
+          load_clear <= 1'b0;
         end else begin
           state <= LOAD;
           in_band <= 1'b0;
@@ -548,6 +561,8 @@ module poptile_logic (
               load_req <= ~load_req;
               load_code <= calibrating ? CAL_CODE : target;
               load_step <= '0;
+              // the calibration ratio is loaded into a cleared modulator (doc/failures/logic-calibration-ratio.md)
+              load_clear <= calibrating;
               state <= FORCE;
               timer <= '0;
             end else if (timer >= 9'(ACK_WAIT)) begin

@@ -823,6 +823,27 @@ void cold_start()
     check("locked in STATUS", simulator.read(reg::status) & 1);
 }
 
+// The calibration runs at ratio 12, one below the modulator's reach of INT - 1 to INT + 2 from the
+// divider's lowest ratio, so a residue left by a dithered or fractional code must not reach it: a
+// ratio outside 12 to 31 stops the loop with an error.
+void dithered_restart()
+{
+    Parameters p = read_parameters("tests/cases/model_unit.params");
+    Simulator simulator(p);
+    simulator.loop().preset(0, 0);
+    simulator.start(24, 40960, reg::dither);
+    bool locked = simulator.loop().run_until([&](const Loop&) { return simulator.status().locked; }, 4000);
+    check("dithered cold start locks", locked);
+    simulator.write(reg::ctrl, 0);
+    simulator.loop().run_cycles(20);
+    check("stopped", !simulator.status().locked && !simulator.loop().probe().controls.pll_en);
+    simulator.start(17, 13107, reg::dither);
+    locked = simulator.loop().run_until([&](const Loop&) { return simulator.status().locked; }, 4000);
+    check("dithered restart from 24.625 to 17.2 locks", locked);
+    simulator.loop().run_cycles(400);
+    near("C1 at 688 MHz after the restart", simulator.loop().frequency_c1(), 17.2 * p.fref, 17.2 * p.fref * 300e-6);
+}
+
 void evaluation()
 {
     // the unit loop runs through the typical table, so only the counts and the shape are known
@@ -864,6 +885,7 @@ int main()
     guarded("frac step", step_response);
     guarded("measurements", measurements);
     guarded("cold start", cold_start);
+    guarded("dithered restart", dithered_restart);
     guarded("evaluation", evaluation);
     std::cout << "test_model: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
