@@ -7,7 +7,7 @@ BENCH ?= ring
 BIN := build/bin
 OBJ := build/obj
 
-.PHONY: all setup tools tables cosim model model-eval pump-table logic-bench logic-case logic-lint unit rtl-test signoff test lock lock-full lock-tolerance sim model-params plots plots-setup clean mash-sequence phase-noise-plot
+.PHONY: all setup tools tables cosim model model-eval pump-table logic-bench logic-case logic-lint unit rtl-test signoff test lock lock-full lock-tolerance crossing-supply sim model-params plots plots-setup clean mash-sequence phase-noise-plot
 
 all: tools cosim
 
@@ -176,6 +176,10 @@ lock-full: setup
 lock-tolerance: setup
 	$(MAKE) tools cosim
 	signoff sim benches/lock/tolerance.toml lock --corner $(CORNER)
+
+# the supply bench at the fast, hot, low-supply crossing (ff, 1.14 V, 125 C); not part of CI
+crossing-supply: setup
+	signoff sim benches/crossing/supply.toml supply --corner fast_hot_low
 
 sim: tools cosim
 	signoff sim signoff/poptile.toml $(BENCH) --corner $(CORNER)
