@@ -46,37 +46,46 @@ xpib6 i6b i6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 xnib6 i6b i6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * pmos reference
-xpd pdeg pgate vdd vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ wide enough to stay near weak inversion at 95 uA, which leaves the cascode its headroom, gm/ID 11 at L = 1 um, 1.1 uA/um at 95 uA (tables/gmid_pmos_typ.tsv)
+xpd pdeg pgate vdd vdd sg13_lv_pmos w=136u l=1.4u ng=8 ad=23.1p as=23.1p pd=141u ps=141u  $ the W/L of 96/1 um, which stays near weak inversion at 95 uA and leaves the cascode its headroom (gm/ID 11, tables/gmid_pmos_typ.tsv), at twice that area for matching
 xpdc pgate pcas pdeg vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ same size as the source it cascodes
 
 * cascode bias
 * Each cascode gate is a diode fed by a quarter copy of the dac current, so the mirror drop tracks
-* the code from 0.75 to 95 uA instead of starving the cascode at one end of the range.
-xpbd pcas pcas vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u  $ sets the pmos mirror drop to about 0.17 V at code 127 and 0.08 V at code 10, gm/ID 11 at L = 1 um, 1.2 uA/um at code 40 (tables/gmid_pmos_typ.tsv)
-xnbq pcas ngate vss vss sg13_lv_nmos w=12u l=2u ng=2 ad=2.04p as=2.04p pd=13.4u ps=13.4u  $ quarter of the nmos mirror
+* the code from 0.75 to 95 uA instead of starving the cascode at one end of the range. A fixed
+* 3 uA floor is added to each diode, because on a quarter of a low code alone the cascode gates
+* drifted for over 100 ns after a code step and pulled charge out of the mirror drains.
+xpbd pcas pcas vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u  $ sets the pmos mirror drop to about 0.17 V at code 127 and 0.12 V at code 10, gm/ID 9 at L = 1 um, 1.7 uA/um at code 40 with the floor (tables/gmid_pmos_typ.tsv)
+xnbq pcas ngate vss vss sg13_lv_nmos w=24u l=4u ng=2 ad=4.08p as=4.08p pd=25.4u ps=25.4u  $ quarter of the nmos mirror
 xnbd ncas ncas vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ sets the nmos mirror drop to 0.2 to 0.3 V at slow, from code 10 to 127
-xpbq ncas pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=2 ad=4.08p as=4.08p pd=25.4u ps=25.4u  $ quarter of the pmos mirror
+xpbq ncas pgate vdd vdd sg13_lv_pmos w=34u l=1.4u ng=2 ad=5.78p as=5.78p pd=35.4u ps=35.4u  $ quarter of the pmos mirror
+xnbf pcas icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4  $ 3 uA floor for pcas, four units of icpref
+xpbf ncas pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 3 uA floor for ncas, half of xpbb
 
 * up source
-xps uss pgate vdd vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ copy of xpd
+xps uss pgate vdd vdd sg13_lv_pmos w=136u l=1.4u ng=8 ad=23.1p as=23.1p pd=141u ps=141u  $ copy of xpd
 xpsc ucom pcas uss vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ copy of xpdc
 
 * copy into the nmos reference
-xpm mss pgate vdd vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ copy of xpd
+xpm mss pgate vdd vdd sg13_lv_pmos w=136u l=1.4u ng=8 ad=23.1p as=23.1p pd=141u ps=141u  $ copy of xpd
 xpmc nref pcas mss vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ copy of xpdc
 
 * nmos reference
 * The mirror gate is taken through a follower because at low codes the mirror runs in weak
-* inversion with a gate below 0.25 V, too low to keep the reference cascode saturated.
-xndc nref ncas ndeg vss sg13_lv_nmos w=192u l=2u ng=8 ad=32.6p as=32.6p pd=198u ps=198u  $ wide so its drop at 95 uA fits under the 0.35 V window floor
-xnf vdd nref ngate vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u  $ shifts nref 0.15 to 0.33 V above ngate from code 8 to 127 at slow, which keeps xndc saturated
-xnfd ngate ngate vss vss sg13_lv_nmos w=12u l=2u ng=1 ad=4.08p as=4.08p pd=24.7u ps=24.7u  $ a quarter of xnd, so the follower carries a quarter of the code current
-xcnref nref vss cap_cmim w=31.6u l=31.6u  $ 1.5 pF, the dominant pole of the reference loop
-xnd ndeg ngate vss vss sg13_lv_nmos w=48u l=2u ng=4 ad=8.16p as=8.16p pd=51u ps=51u  $ long for matching, wide to stay near weak inversion at 95 uA
+* inversion with a gate below 0.25 V, too low to keep the reference cascode saturated. The
+* follower can only pull ngate up, so a fixed sink under it sets how fast ngate falls.
+* The cascodes are 1.4 um long. At 2 um their gate and source capacitance left the reference loop
+* 43 deg at fast, and at 1 um the zero-lag charge at fast reached -0.61 fC.
+xndc nref ncas ndeg vss sg13_lv_nmos w=136u l=1.4u ng=8 ad=23.1p as=23.1p pd=141u ps=141u  $ wide so its drop at 95 uA fits under the 0.35 V window floor
+xnf vdd nref ngate vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u  $ shifts nref 0.27 to 0.39 V above ngate from code 8 to 127 at slow, with the fixed sink, which keeps xndc saturated
+xnfd ngate ngate vss vss sg13_lv_nmos w=24u l=4u ng=2 ad=4.08p as=4.08p pd=25.4u ps=25.4u  $ a quarter of xnd, so the follower carries a quarter of the code current
+xnfs ngate icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=32  $ 24 uA fixed sink, so ngate falls quickly after a step to a low code, where xnfd alone lets it creep
+xcnref nzero vss cap_cmim w=31.6u l=31.6u  $ 1.5 pF, the dominant pole of the reference loop
+xrnref nref nzero vss rppd w=1u l=11u b=0  $ 3 kohm, a zero near the 40 MHz crossover at code 127, which wins back the margin taken by the gate load of the larger mirror
+xnd ndeg ngate vss vss sg13_lv_nmos w=96u l=4u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ the W/L of 48/2 um, which stays near weak inversion at 95 uA, at four times that area for matching
 
 * dn sink
-xnsc dcom ncas dss vss sg13_lv_nmos w=192u l=2u ng=8 ad=32.6p as=32.6p pd=198u ps=198u  $ copy of xndc
-xnsk dss ngate vss vss sg13_lv_nmos w=48u l=2u ng=4 ad=8.16p as=8.16p pd=51u ps=51u  $ copy of xnd
+xnsc dcom ncas dss vss sg13_lv_nmos w=136u l=1.4u ng=8 ad=23.1p as=23.1p pd=141u ps=141u  $ copy of xndc
+xnsk dss ngate vss vss sg13_lv_nmos w=96u l=4u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ copy of xnd
 
 * steering switches
 * Minimum length here because their drop at 95 uA comes out of the 0.35 V headroom.
