@@ -46,7 +46,7 @@ xpib6 i6b i6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 xnib6 i6b i6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * pmos reference
-xpd pdeg pgate vdd vdd sg13_lv_pmos w=136u l=1.4u ng=8 ad=23.1p as=23.1p pd=141u ps=141u  $ the W/L of 96/1 um, which stays near weak inversion at 95 uA and leaves the cascode its headroom (gm/ID 11, tables/gmid_pmos_typ.tsv), at twice that area for matching
+xpd pdeg pgate vdd vdd sg13_lv_pmos w=166u l=1.7u ng=8 ad=28.2p as=28.2p pd=171u ps=171u  $ the W/L of 96/1 um, which stays near weak inversion at 95 uA and leaves the cascode its headroom (gm/ID 11, tables/gmid_pmos_typ.tsv), at three times that area for matching
 xpdc pgate pcas pdeg vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ same size as the source it cascodes
 
 * cascode bias
@@ -57,16 +57,16 @@ xpdc pgate pcas pdeg vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u 
 xpbd pcas pcas vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u  $ sets the pmos mirror drop to about 0.17 V at code 127 and 0.12 V at code 10, gm/ID 9 at L = 1 um, 1.7 uA/um at code 40 with the floor (tables/gmid_pmos_typ.tsv)
 xnbq pcas ngate vss vss sg13_lv_nmos w=24u l=4u ng=2 ad=4.08p as=4.08p pd=25.4u ps=25.4u  $ quarter of the nmos mirror
 xnbd ncas ncas vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ sets the nmos mirror drop to 0.2 to 0.3 V at slow, from code 10 to 127
-xpbq ncas pgate vdd vdd sg13_lv_pmos w=34u l=1.4u ng=2 ad=5.78p as=5.78p pd=35.4u ps=35.4u  $ quarter of the pmos mirror
+xpbq ncas pgate vdd vdd sg13_lv_pmos w=42u l=1.7u ng=2 ad=7.14p as=7.14p pd=43.4u ps=43.4u  $ quarter of the pmos mirror
 xnbf pcas icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4  $ 3 uA floor for pcas, four units of icpref
 xpbf ncas pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 3 uA floor for ncas, half of xpbb
 
 * up source
-xps uss pgate vdd vdd sg13_lv_pmos w=136u l=1.4u ng=8 ad=23.1p as=23.1p pd=141u ps=141u  $ copy of xpd
+xps uss pgate vdd vdd sg13_lv_pmos w=166u l=1.7u ng=8 ad=28.2p as=28.2p pd=171u ps=171u  $ copy of xpd
 xpsc ucom pcas uss vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ copy of xpdc
 
 * copy into the nmos reference
-xpm mss pgate vdd vdd sg13_lv_pmos w=136u l=1.4u ng=8 ad=23.1p as=23.1p pd=141u ps=141u  $ copy of xpd
+xpm mss pgate vdd vdd sg13_lv_pmos w=166u l=1.7u ng=8 ad=28.2p as=28.2p pd=171u ps=171u  $ copy of xpd
 xpmc nref pcas mss vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ copy of xpdc
 
 * nmos reference
