@@ -54,9 +54,9 @@ xpdc pgate pcas pdeg vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u 
 * the code from 0.75 to 95 uA instead of starving the cascode at one end of the range. A fixed
 * 3 uA floor is added to each diode, because on a quarter of a low code alone the cascode gates
 * drifted for over 100 ns after a code step and pulled charge out of the mirror drains.
-xpbd pcas pcas vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u  $ sets the pmos mirror drop to about 0.17 V at code 127 and 0.12 V at code 10, gm/ID 9 at L = 1 um, 1.7 uA/um at code 40 with the floor (tables/gmid_pmos_typ.tsv)
-xnbq pcas ngate vss vss sg13_lv_nmos w=24u l=4u ng=2 ad=4.08p as=4.08p pd=25.4u ps=25.4u  $ quarter of the nmos mirror
-xnbd ncas ncas vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ sets the nmos mirror drop to 0.2 to 0.3 V at slow, from code 10 to 127
+xpbd pcas pcas vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u  $ sets the pmos mirror drop to about 0.12 V at code 127 and 0.10 V at code 10, gm/ID 9 at L = 1 um, 1.7 uA/um at code 40 with the floor (tables/gmid_pmos_typ.tsv)
+xnbq pcas ngate vss vss sg13_lv_nmos w=12u l=2u ng=2 ad=2.04p as=2.04p pd=13.4u ps=13.4u  $ quarter of the nmos mirror by W/L, kept at 2 um because at 4 um its leakage raised the standby current at slow by 76 nA
+xnbd ncas ncas vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ sets the nmos mirror drop to 0.22 to 0.34 V at slow, from code 8 to 127
 xpbq ncas pgate vdd vdd sg13_lv_pmos w=42u l=1.7u ng=2 ad=7.14p as=7.14p pd=43.4u ps=43.4u  $ quarter of the pmos mirror
 xnbf pcas icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4  $ 3 uA floor for pcas, four units of icpref
 xpbf ncas pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 3 uA floor for ncas, half of xpbb
@@ -73,9 +73,10 @@ xpmc nref pcas mss vdd sg13_lv_pmos w=96u l=1u ng=8 ad=16.3p as=16.3p pd=101u ps
 * The mirror gate is taken through a follower because at low codes the mirror runs in weak
 * inversion with a gate below 0.25 V, too low to keep the reference cascode saturated. The
 * follower can only pull ngate up, so a fixed sink under it sets how fast ngate falls.
-* The cascodes are 1.4 um long. At 2 um their gate and source capacitance left the reference loop
-* 43 deg at fast, and at 1 um the zero-lag charge at fast reached -0.61 fC.
-xndc nref ncas ndeg vss sg13_lv_nmos w=136u l=1.4u ng=8 ad=23.1p as=23.1p pd=141u ps=141u  $ wide so its drop at 95 uA fits under the 0.35 V window floor
+* The cascodes are 1.7 um long. Shorter ones pull the zero-lag charge at fast below -0.5 fC
+* (-0.52 fC at 1.4 um), and longer ones load the reference loop with their gate and source
+* capacitance (43 deg at fast at 2 um).
+xndc nref ncas ndeg vss sg13_lv_nmos w=165u l=1.7u ng=8 ad=28.1p as=28.1p pd=170u ps=170u  $ wide so its drop at 95 uA fits under the 0.35 V window floor
 xnf vdd nref ngate vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u  $ shifts nref 0.27 to 0.39 V above ngate from code 8 to 127 at slow, with the fixed sink, which keeps xndc saturated
 xnfd ngate ngate vss vss sg13_lv_nmos w=24u l=4u ng=2 ad=4.08p as=4.08p pd=25.4u ps=25.4u  $ a quarter of xnd, so the follower carries a quarter of the code current
 xnfs ngate icpref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=32  $ 24 uA fixed sink, so ngate falls quickly after a step to a low code, where xnfd alone lets it creep
@@ -84,7 +85,7 @@ xrnref nref nzero vss rppd w=1u l=11u b=0  $ 3 kohm, a zero near the 40 MHz cros
 xnd ndeg ngate vss vss sg13_lv_nmos w=96u l=4u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ the W/L of 48/2 um, which stays near weak inversion at 95 uA, at four times that area for matching
 
 * dn sink
-xnsc dcom ncas dss vss sg13_lv_nmos w=136u l=1.4u ng=8 ad=23.1p as=23.1p pd=141u ps=141u  $ copy of xndc
+xnsc dcom ncas dss vss sg13_lv_nmos w=165u l=1.7u ng=8 ad=28.1p as=28.1p pd=170u ps=170u  $ copy of xndc
 xnsk dss ngate vss vss sg13_lv_nmos w=96u l=4u ng=8 ad=16.3p as=16.3p pd=101u ps=101u  $ copy of xnd
 
 * steering switches
