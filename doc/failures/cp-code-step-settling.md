@@ -19,22 +19,32 @@ The following changes, made together with the larger mirrors, settle both steps 
 - A fixed 24 uA sink (xnfs, 32 units of icpref) is placed under the follower, so ngate falls at a rate that does not depend on the code.
 - Each cascode bias diode takes a fixed 3 uA floor (xnbf for pcas, xpbf for ncas), so at code 8 pcas and ncas follow a step at about three times their former rate.
 - A 3 kohm rppd resistor (xrnref) is placed in series with xcnref. It puts a zero near the 40 MHz crossover at code 127, where the mirrors at four times their area with the sink had left the loop 27.2, 35.1 and 20.9 deg at typ, slow and fast (signoff sim of the pump bench, schematic, on an uncommitted variant).
-- The NMOS cascodes xndc and xnsc are 136/1.4 um instead of 192/2 um, at the same W/L, which takes their gate and source capacitance partly off the loop.
+- The NMOS cascodes xndc and xnsc are 165/1.7 um instead of 192/2 um, at the same W/L, which takes part of their gate and source capacitance off the loop. Shorter cascodes move the zero-lag charge at fast further from zero.
 
-Every pump row holds at each corner (signoff sim of the pump bench, schematic, commit f500ae9):
+Every pump row holds at each corner (signoff sim of the pump bench, schematic, commit e1a124b):
 
 | Row | typ | slow | fast |
 |---|---|---|---|
-| pump_zero_lag_charge | -0.060 fC | 0.166 fC | -0.490 fC |
-| pump_slope | 4.79% | 5.30% | 1.16% |
+| pump_zero_lag_charge | 0.082 fC | 0.325 fC | -0.454 fC |
+| pump_slope | 4.87% | 5.18% | 0.81% |
 | pump_gate_swing | 102.7% | 102.6% | 102.8% |
-| pump_gate_hold | 174 ps | 225 ps | 140 ps |
-| pump_loop_margin | 54.0 deg | 57.1 deg | 49.8 deg |
-| pump_settle_up | 110 ns | 185 ns | 95 ns |
-| pump_settle_down | 165 ns | 190 ns | 150 ns |
+| pump_gate_hold | 175 ps | 225 ps | 140 ps |
+| pump_loop_margin | 57.2 deg | 61.2 deg | 52.2 deg |
+| pump_settle_up | 170 ns | 170 ns | 155 ns |
+| pump_settle_down | 160 ns | 190 ns | 145 ns |
 | pfd_reset_low and pfd_reset_high | 214.7 ps | 281.7 ps | 171.2 ps |
 
-The loop margins at codes 8, 28 and 127 are 69.1, 54.3 and 54.0 deg at typ, 73.7, 58.8 and 57.1 deg at slow, and 63.6, 49.8 and 50.1 deg at fast. With the PMOS mirror at twice its former area (commit fc7559c) the two steps settled in 95 and 135 ns at typ, 190 and 175 ns at slow, and 85 and 115 ns at fast, so the larger PMOS area of f500ae9 costs about 30 ns on the step down. The zero-lag charge at fast is within 0.01 fC of its limit, against -0.449 fC before.
+The loop margins at codes 8, 28 and 127 are 69.4, 57.2 and 62.5 deg at typ, 74.1, 61.2 and 66.7 deg at slow, and 63.7, 52.2 and 56.5 deg at fast. The standby current reads 770 nA at slow against 820 nA (signoff sim of the standby bench, schematic, commit e1a124b).
+
+The earlier commits of this change read as follows for the two steps, in the same bench:
+
+| Commit | typ | slow | fast | Note |
+|---|---|---|---|---|
+| fc7559c | 95 and 135 ns | 190 and 175 ns | 85 and 115 ns | PMOS mirror at twice its area, 136/1.4 um cascodes, zero-lag charge -0.488 fC at fast |
+| f500ae9 | 110 and 165 ns | 185 and 190 ns | 95 and 150 ns | PMOS mirror at three times its area, zero-lag charge -0.490 fC at fast, standby current 849 nA at slow |
+| e1a124b | 170 and 160 ns | 170 and 190 ns | 155 and 145 ns | xnbq back at 12/2 um, 165/1.7 um cascodes |
+
+With xnbq back at 12/2 um, pcas sits higher at code 127, and the step up takes longer at typ and fast while the loop gains 2 to 4 deg.
 
 Before this, at commit 9d941b2, the rows read as follows (signoff sim of the pump bench, schematic):
 
@@ -60,6 +70,7 @@ These were tried and not kept. Transient figures are from the scratch transient 
 | a 36 uA sink | 200 ns for both steps at slow, against 185 and 190 ns with 24 uA |
 | a 0.5 pF capacitor on ncas | -0.60 fC at fast in the bench, no change in the zero-lag charge |
 | NMOS cascodes at 96/1 um | -0.61 fC zero-lag charge at fast in the bench |
+| NMOS cascodes at 136/1.4 um with xnbq at 12/2 um | -0.52 fC zero-lag charge at fast in the bench |
 | NMOS cascodes at 192/2 um | 43.4 deg at fast in the bench |
 | NMOS cascodes at 192/2 um with xcnref at 2 pF | 200 and 205 ns for the two steps at slow in the bench |
 | 6 uA floors on the cascode bias diodes, with the 192/2 um cascodes and 2 pF | 175 and 200 ns at slow, 5 to 10 ns faster than 3 uA, not enough to pass |

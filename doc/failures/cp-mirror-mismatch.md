@@ -18,20 +18,20 @@ The mirror devices keep their W/L, so their inversion level is unchanged, and ta
 |---|---|---|---|
 | xnd, xnsk | 48/2 um | 96/4 um | 4 times |
 | xps, xpm, xpd | 96/1 um | 166/1.7 um | 3 times |
-| xnfd, xnbq (quarter of xnd) | 12/2 um | 24/4 um | 4 times |
+| xnfd (quarter of xnd) | 12/2 um | 24/4 um | 4 times |
 | xpbq (quarter of xpd) | 24/1 um | 42/1.7 um | 3 times |
 
-The larger gates load ngate and pgate, which took the DN reference loop's margin and the code-step settling with them. The changes that restore both are in cp-code-step-settling.md and were made in the same commits. The cascode bias floors of that note raise the PMOS mirror drop at code 127 at slow from about 0.15 to 0.19 V (scratch operating point, schematic, commit fc7559c). Code 127 still works at the window top at slow, where the nominal UP current reads 95.4 uA against 96.6 uA at the window floor (nominal run of the pump_mismatch bench at slow, schematic, commit f500ae9).
+The larger gates load ngate and pgate, which took the DN reference loop's margin and the code-step settling with them. The changes that restore both are in cp-code-step-settling.md and were made in the same commits. xnbq, the quarter copy of xnd that feeds pcas, stays at 12/2 um. At 24/4 um its leakage with pll_en low raised standby_current at slow from 763 to 849 nA, against 820 nA (signoff sim of the standby bench at slow, schematic, commits 9d941b2 and f500ae9). Back at 12/2 um the standby current reads 770, 54 and 32 nA at slow, typ and fast (commit e1a124b). Code 127 still works at the window top at slow, where the nominal UP current reads 95.1 uA against 96.4 uA at the window floor (nominal run of the pump_mismatch bench at slow, schematic, commit e1a124b).
 
-The pump_mismatch deck gave the following, 30 samples at each corner (signoff sim of the pump_mismatch bench, schematic, commit f500ae9):
+The pump_mismatch deck gave the following, 30 samples at each corner (signoff sim of the pump_mismatch bench, schematic, commit e1a124b):
 
 | Corner | Worst | Sample | Over 3% | Nominal | pump_leakage |
 |---|---|---|---|---|---|
-| typ | 2.41% | 7 | 0 | 0.58% | 0.11 nA |
-| slow | 2.13% | 7 | 0 | 1.56% | 3.49 nA |
-| fast | 2.88% | 7 | 0 | 0.46% | 0.08 nA |
+| typ | 2.45% | 7 | 0 | 0.72% | 0.11 nA |
+| slow | 2.42% | 25 | 0 | 1.96% | 3.49 nA |
+| fast | 2.93% | 7 | 0 | 0.76% | 0.08 nA |
 
-Commit fc7559c, with the PMOS devices at 136/1.4 um (twice their area), read 2.60%, 2.28% and 3.11% at typ, slow and fast, all in sample 7, and fast had 1 of 30 over 3%.
+Commit fc7559c, with the PMOS devices at 136/1.4 um (twice their area), read 2.60%, 2.28% and 3.11% at typ, slow and fast, all in sample 7, and fast had 1 of 30 over 3%. Commit f500ae9, with the PMOS devices at 166/1.7 um and xnbq at 24/4 um, read 2.41%, 2.13% and 2.88%. The fast corner keeps less than 0.1% of margin in sample 7.
 
 ## Trials
 
