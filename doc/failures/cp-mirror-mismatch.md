@@ -8,7 +8,7 @@ After the DAC steering of d1885ab the same deck read 4.11% at worst (sample 25),
 
 In the worst sample the mismatch is about 4% at every code, so it comes from the mirrors and not from the switches or the DAC. UP and DN differ by four mirror devices (xps and xpm against xpd, and xnsk against xnd), each about 96 um2 and run near weak inversion so that the mirror drop at 95 uA fits under the 0.35 V window floor. At a gm/ID near 20 a threshold spread of a few tenths of a mV per device is about 0.8% of current each. The spread is largest at code 10, where every mirror is in weak inversion, and no length the headroom allows at code 127 lowers gm/ID there, so only gate area helps.
 
-The nominal devices add a systematic part at the window top. At code 10 the DN current rises about 0.65% from the window floor to the window top at typ and fast while UP falls under 0.1%, so a sample with DN above UP reads worst with the output at vdd - 0.35 V (nominal runs of the pump_mismatch bench, schematic, commit f500ae9).
+The nominal devices add a systematic part at the window top. At code 10 the DN current rises about 0.65% from the window floor to the window top at typ and fast while UP falls under 0.1%, so a sample with DN above UP reads worst with the output at vdd - 0.35 V (nominal runs of the pump_mismatch bench, schematic, commit f500ae9). The rise comes from the finite gain of the output cascode xnsc, whose source moves by 8 mV across the window at code 10 at fast, against a drain of xnd that stays put (scratch DC sweep, schematic, commit e1a124b).
 
 ## Fix
 
@@ -45,5 +45,8 @@ Every change to the instance list draws new random values in every sample, so on
 | fc7559c with xnd, xnsk at 118/4.9 um | fast | 2.85% | 0 | no |
 | fc7559c with xps, xpm, xpd at 166/1.7 um | fast | 2.88% | 0 | yes |
 | fc7559c with both | fast | 2.62% | 0 | no |
+| e1a124b with xnd, xnsk at 107/4.47 um | fast | 2.79% | 0 | no |
 
-With the PMOS devices at four times their area, pgate crept by 29 mV between 60 and 180 ns after the step to code 8 at slow, and the DN current with it (scratch transient of the pump with icpref from a 6 uA source, schematic). The last row, with both mirrors larger, left the DN reference loop 41.3, 43.1 and 37.3 deg at typ, slow and fast, and the step from 127 to 8 took 270 ns at slow (signoff sim of the pump bench, schematic, on that variant), so it was not kept.
+With the PMOS devices at four times their area, pgate crept by 29 mV between 60 and 180 ns after the step to code 8 at slow, and the DN current with it (scratch transient of the pump with icpref from a 6 uA source, schematic). The variant of fc7559c with both mirrors larger left the DN reference loop 41.3, 43.1 and 37.3 deg at typ, slow and fast, and the step from 127 to 8 took 270 ns at slow (signoff sim of the pump bench, schematic, on that variant), so it was not kept.
+
+The NMOS devices at 107/4.47 um on e1a124b traded margin in the pump rows for margin in the mismatch row. The loop margin at fast fell from 52.2 to 46.3 deg, the step down at slow took 195 ns and the step up at typ 185 ns (signoff sim of the pump bench, schematic, on that variant), so it was not kept.
