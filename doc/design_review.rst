@@ -3,7 +3,7 @@ Design review
 
 The plan was broken on paper before any circuit was drawn. Each finding below is a concrete failing case worked through the plan at its worst corner, with the fix that the architecture now carries and the test or run that covers it. A finding whose test belongs to a part not built yet stands in signoff/pending until that part lands. No limit was eased for any finding.
 
-A second reading of the plan added R14 to R17. Each of those was first run as the shortest simulation that shows it, where the part exists, and its outcome is given in the last column. R18 to R27 come from a review of the first transistor loop, and R28 to R30 were found in the runs of the model bench and the noise measurement and were not given to a reviewer. R31 to R45 come from a review of the logic, the model and the two-run lock; R31 to R38 and R41 to R44 are covered here, and the rest are taken with the analog second cut and the spur bench. R46 to R58 come from a review of the agreement fit, the pump and the ring feed; of them only the filter fault's half of R52 is covered here. The figures named in the last column are those of the whole sign-off run recorded in the README unless another run is named.
+A second reading of the plan added R14 to R17. Each of those was first run as the shortest simulation that shows it, where the part exists, and its outcome is given in the last column. R18 to R27 come from a review of the first transistor loop, and R28 to R30 were found in the runs of the model bench and the noise measurement and were not given to a reviewer. R31 to R45 come from a review of the logic, the model and the two-run lock; R40 and R45 are taken with the spur bench, and the rest are covered here. R46 to R58 come from a review of the agreement fit, the pump and the ring feed, R54 to R58 from a second reviewer's reading of the changed plan; all are covered here. The figures named in the last column are those of the whole sign-off run recorded in the README unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -117,18 +117,18 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
    * - R21
      - serious
      - Supply jitter 10.4 ps at slow, with the ring's rail source out of saturation.
-     - A rail source that stays saturated at slow and 125 C, and a lower vtoi cascode gate.
-     - Later work, with the prescaler layout. The vtoi's feed change (R29) brought supply_jitter at slow to 5.6 ps (supply bench), still open.
+     - The vtoi's cascode gate lowered from 0.99 to 0.84 V and its output cascode widened, and 7.5 pF from ictl to vdd, so the master's gate follows the supply (R50). Headroom alone did not help.
+     - Row supply_jitter at slow, 4.879 ps against 5 ps, and supply_jitter_every_corner 3.246, 4.879 and 2.731 ps at typ, slow and fast, in the CI run of commit ab7173b (schematic); 3.362 ps at the fast, hot, low-supply crossing (doc/results/crossings.md). The bias bench's ripple row, now read on the ring's rail current, misses (pending as bias_supply_rejection).
    * - R22
      - moderate
      - The clamp cannot hold the fastest band under the divider's tested 1.25 GHz at every corner.
-     - The divider is shown correct to each corner's clamped maximum, and the logic recovers a runaway.
-     - Logic bench: a divider that drops edges sets lol and the band is searched again. The per-corner divider bench is later work; ring_clamp stays pending.
+     - The divider is shown correct at each corner up to that corner's clamped ring maximum plus 5%, measured in the same bench, and the logic recovers a runaway.
+     - Project row division_reach on the divider bench at every corner, which replaces ring_clamp: every ratio from 12 to 31 counted right at 1.636, 1.341 and 1.903 GHz at typ, slow and fast in the CI run of commit ab7173b (schematic, doc/failures/ring-clamp-spread.md). Logic bench: a divider that drops edges sets lol and the band is searched again.
    * - R23
      - moderate
      - UP and DN reach their switches through unequal stages, giving a static phase offset near 250 ps.
-     - Balanced drive, pump bench at the switch gates with mismatch samples.
-     - Later work. The settling run prints the static offset (settle_offset_ps), 255.6, 148.4 and 288.8 ps at typ, slow and fast in the whole sign-off run of commit c8de8b7. The model now takes the pump's swept charge against lag, so it carries the offset, and its offset lies -22.7, 39.9 and -2.4 ps from the settling run's (lock bench, model_offset_ps; doc/failures/model-pump-charge.md).
+     - UP and DN pass the same three stages to every switch gate, each ending in an inverter sized for its gate (R48).
+     - Project row static_phase_offset on the lock bench, -0.5, -1.6 and 16.5 ps at typ, slow and fast in the CI run of commit ab7173b (schematic), against 256, 155 and 302 ps before; the pump bench's switch-gate rows (R49).
    * - R24
      - moderate
      - vctrl for a fixed frequency drifts with temperature, so a band searched hot can need a vctrl past the window when the die cools.
@@ -162,8 +162,8 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
    * - R30
      - moderate
      - The ring's current is 12 to 19% high 2 us after pll_en, when the first plan started the search (doc/failures/feed-start-up.md).
-     - The sequencer waits 5 us for the bias.
-     - Scratch transients of bias and vtoi only: after the bias's replica loop change, ivtoi is 1.1% high at typ and 1.7% at slow 5 us after pll_en, and icpref 4.4% low at slow; no bench starts the loop from pll_en on transistors yet (pending as bias_start_up).
+     - The sequencer waits 420 reference cycles (10.5 us) for the bias, a quarter more than the bias bench's start-up at slow (R57).
+     - Project row bias_start_up on the bias bench from pll_en: ivtoi and icpref within 0.1% after 6.9, 8.4 and 7.15 us at typ, slow and fast in the CI run of commit ab7173b (schematic).
    * - R31
      - serious
      - A target that no band reaches passed the search (any count within 20% of the target's was accepted), and a loop pinned up to 1.5% off read locked, since lock asked only for a count move under two in 128 cycles.
@@ -203,7 +203,12 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - serious
      - The jitter figure treated the pump as linear and left out folding by its offset and bend.
      - The quantization part of the jitter row comes from the event-driven loop at 985 MHz with dither on and no device noise, 1 ms of reference cycles, averaged spectra, 10 kHz to 20 MHz; the linear term is printed beside it.
-     - Row jitter at slow: 37.72 ps against 35 ps in the CI run of commit 7eff23f, pending with three attempts (doc/failures/jitter-event-driven.md). The shared pump gain also shows the loop gain at slow 32% above the table's design (row loop_gain_product, pending).
+     - Row jitter at slow: 32.35 ps against 35 ps in the CI run of commit ab7173b, with the event-driven quantization term 22.99 ps and the linear one 22.22 ps beside it (model, estimated from simulated sensitivities and device noise). It read 37.72 ps in the CI run of commit 7eff23f before the pump was made linear (doc/failures/jitter-event-driven.md).
+   * - R39
+     - serious
+     - The pump's DN reference loop had 10 to 13 deg of phase margin, and no bench saw the pump settle after a code step.
+     - A fixed 24 uA sink under the DN reference follower, 3 uA floors on the cascode bias diodes, a 3 kohm kit resistor in series with the reference capacitor, and the units of a DAC bit that is off steered to vdd so that they stay saturated (doc/failures/cp-held-current-wander.md, doc/failures/cp-code-step-settling.md).
+     - Project rows pump_loop_margin (least of codes 8, 28 and 127), pump_settle_up and pump_settle_down on the pump bench: 57.2, 61.2 and 52.2 deg; 170, 170 and 155 ns; 160, 190 and 145 ns at typ, slow and fast in the CI run of commit ab7173b (schematic).
    * - R41
      - serious
      - CI took 294 CPU minutes on an idle machine and ran signoff with 8 jobs whatever the machine.
@@ -224,8 +229,68 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - A phase-window lock detector cannot see a loop pinned 0.05% off between its wraps.
      - A window comparator on vctrl with its thresholds at the window edges, 7/24 and 17/24 of vdd, whose output restarts the lock detector and, after eight cycles in lock, clears locked.
      - Logic bench cases pinned_0p2pct and pinned_0p05pct; the comparator's own bench and rows at every corner: window_threshold 2.75, 20.5 and 21.0 mV (at most 25), window_delay 32.4, 37.9 and 21.7 ns (at most 100), window_offset at most 5.63 mV over ten mismatch samples at typ (at most 10), in the CI run of commit 509a9e7 (schematic).
+   * - R46
+     - serious
+     - The agreement rows read the pump's large-signal slope, so a model with a DC pump passed them while its small-signal crossing lay 18% below.
+     - The pump made linear (R48), and the model's FRAC-step fit held against its own sampled loop at the same band and code.
+     - Project row model_small_signal_agreement on the lock bench, 0.04, 2.13 and 3.6% at typ, slow and fast in the CI run of commit ab7173b (model, no transistor run).
+   * - R47
+     - moderate
+     - The fitted figures moved with where the FRAC step fell in the modulator's pattern by more than the rows' limits.
+     - The model runs the step at each of the 16 placements and the lock bench prints the spread of each fitted figure; the comparison with the settling run stays at its own placement.
+     - Project rows model_fit_spread_bandwidth, _phase_margin and _offset: 1.64, 2.5 and 1.45%; 1.4, 1.06 and 1.61 deg; 5.8, 6.6 and 4.3 ps at typ, slow and fast in the CI run of commit ab7173b (model).
+   * - R48
+     - serious
+     - The pump's UP switch never completed its swing at zero lag, which gave the 150 to 294 ps static offset, the slow pump's gain of 1.24 times its DC current and folded quantization noise.
+     - UP and DN through the same three stages, each ending in an inverter sized for its switch gate, the switches kept at the width code 127 needs (doc/failures/cp-up-switch-swing.md). The model bench's pump sweep converges near zero lag first (doc/failures/model-pump-charge.md).
+     - Project rows pump_zero_lag_charge and pump_slope on the pump bench: 0.082, 0.325 and -0.454 fC; 4.87, 5.18 and 0.81% at typ, slow and fast; static_phase_offset (R23); the event-driven quantization term at slow 22.99 ps against 30.16 before; all in the CI run of commit ab7173b.
+   * - R49
+     - moderate
+     - pfd_reset_low and pfd_reset_high read the PFD's output with an ideal icpref and could not see R48.
+     - The pump bench, with icpref from the bias, reads the pulse width and swing at the four switch gates, and pump_mismatch runs with 30 mismatch samples on a deck of its own.
+     - Project rows pump_gate_swing and pump_gate_hold, 102.7, 102.6 and 102.8%; 175, 225 and 140 ps, all at typ, slow and fast, and pump_mismatch at most 2.45% over 30 mismatch samples at typ, where the kit gives its mismatch models, in the CI run of commit ab7173b (schematic, doc/failures/cp-mirror-mismatch.md).
+   * - R50
+     - serious
+     - Two thirds of the ring's rail-current ripple at slow arrived with the current into the master, and the bias bench's vtoi was not loaded by the ring.
+     - ictl's ripple split by device in an AC run from vdd; the vtoi's cascode gate lowered and 7.5 pF from ictl to vdd (doc/failures/ring-supply-ripple.md). The bias bench loads the vtoi with the ring at the window top and reads the rail current.
+     - supply_jitter (R21). bias_supply_rejection on the ring's rail current reads 0.453, 1.327 and 0.358% against 0.05% and stays pending, because the master-to-rail ratio error remains.
+   * - R51
+     - serious
+     - The ring feed's noise (20.5 of 37.7 ps at slow) lay below the loop bandwidth.
+     - The bias-line filter moved to 30 kHz (170 kohm, 30 pF), with a switch that bypasses its resistor from pll_en until cp_en rises (doc/failures/feed-noise-bands.md).
+     - Row jitter at slow, 32.35 ps against 35 ps in the CI run of commit ab7173b (model, estimated from simulated sensitivities and device noise): feed 21.49 ps, quantization 22.99, ring 6.87. The feed term stays near 21 ps, above the 12 ps the review asked, because its noise above 1 MHz is thermal in the devices that carry the feed current.
    * - R52
      - moderate
-     - The circuit fault filter_resistor_half was caught only by parameter_drift, a comparison of the fresh typical file with the committed one, and its rerun of the model bench cost 11 CPU minutes.
-     - The filter bench fits R and C1 to the filter's admittance with the force off and prints the loop zero against the design's 0.30 MHz as the project row filter_zero (at most 30%; the passive corners alone move it by up to 25%). The fault names that row. The second circuit fault, which must move a row of the model, is not planted yet (pending as fault_circuit).
-     - signoff run: the halved resistor reads 100.3, 62.3 and 149.2% at typ, slow and fast in the CI run of commit 988cc84 and is caught. tests/deck_check.sh runs the zero's measurement on known networks.
+     - The circuit fault filter_resistor_half was caught only by parameter_drift.
+     - The filter bench fits R and C1 and prints the loop zero against the design as the project row filter_zero, which the fault names. The second circuit fault, a minimum pull-down in the UP switch's final inverter, names the jitter row at slow.
+     - signoff run in the CI run of commit ab7173b: both faults caught, the filter fault by filter_zero and the pump fault by jitter (35.31 ps in a model bench run of the patched copy, a thin catch, because the slip also raises the loop gain).
+   * - R53
+     - serious
+     - CI would not land on a two-core machine once the remaining parts are in it.
+     - The lock bench's ten-cycle run starts from the probe's operating point, its pull-in window is on a 400 ps grid, the ring bench's clamp run is gone, and the faults are aimed at single-corner rows.
+     - `.ci/run` printed 155.9 CPU minutes in the CI run of commit ab7173b, with each bench's minutes in the README; the lock and divider benches are still over their budgets (pending as lock_cpu and divider_cpu).
+   * - R54
+     - serious
+     - A linear pump on a table designed at typical alone fails bandwidth_low at slow.
+     - The pump table is designed from the typical, slow and fast files, each entry putting the geometric mean of the three corners' loop gains on the design product; the fast file is committed beside the other two.
+     - bandwidth_low 0.896, 0.819 and 0.881 MHz, loop_gain_product 0.02, 8.21 and 7.57%, hop_in_band 4.28, 5.00 and 4.08 us at typ, slow and fast in the CI run of commit ab7173b (model).
+   * - R55
+     - serious
+     - The plan's CPU budgets summed past 180 and sat below what the parts cost.
+     - Budgets from measured floors, the model-moving fault at the jitter row, the filter fault at a filter bench row.
+     - As R53.
+   * - R56
+     - serious
+     - The vtoi's mirror gates were already referred to vdd, and a filtered ictl would put a pole in the loop that no row saw.
+     - The AC split of R50 found the ring's side and the triode output cascode; the cascode was given headroom, and the pole of xcict with the master's input is measured by a vctrl step through the chain and enters the sampled loop and the jitter loop.
+     - Project row feed_phase on the model bench, 5.01, 6.90 and 3.89 deg at typ, slow and fast in the CI run of commit ab7173b (model). The event-driven loop and the settling run's oscillator do not carry the pole yet (pending as feed_pole_settling).
+   * - R57
+     - moderate
+     - A 30 kHz bias-line filter released at the end of the bias wait would hold the ring off its frequency through the reach counts.
+     - The bypass stays closed from pll_en until cp_en rises, and the sequencer waits 10.5 us, from the bias bench's start-up.
+     - As R30, and project row bias_bypass_step, 0.026, 0.020 and 0.039% at typ, slow and fast in the CI run of commit ab7173b. A residue left in the modulator could carry the calibration's ratio to 11 once the wait grew; that was repaired in the logic (doc/failures/logic-calibration-ratio.md).
+   * - R58
+     - moderate
+     - Switches sized for the lock current would starve code 127 at the slow window top.
+     - The switches keep their width and get a final inverter sized for their gates.
+     - pump_mismatch at codes 10, 40 and 127 at both window ends with 30 samples (R49).

@@ -54,3 +54,7 @@ At fast icpref is within 0.005% 8.5 us after the ramp and moves 0.003% across th
 Output noise of icpref from .noise with the switched capacitor as its equivalent resistance, taken as noiseless, (an estimate, since ngspice has no periodic noise analysis) falls from 4.77 to 3.59 nA rms over 30 kHz to 2 MHz at typical, from 4.20 to 3.57 nA at slow and from 5.26 to 3.60 nA at fast. The peak near the old crossover is gone, while the density from 100 to 300 kHz rises by up to 9% (3.55 to 3.86 pA/rtHz at 300 kHz, typical). The ring bench and the vtoi bench at typical (schematic, the same netlist) read the figures of the results table: range 0.419 to 1.49 GHz, band overlap 54.0%, duty 48.3 to 49.7%, clamp 1.61 GHz and Kv flatness 5.47%.
 
 The slower start from the operating point also reaches the lock bench's settling run, which starts the bias together with the loop: at fast its phase offset still drifts when the window before the FRAC step is read (Settling run started with the bias).
+
+## The row read on the ring's rail current
+
+The row's 0.037% was read on the bias's own outputs, with the vtoi loaded by a stand-in diode. The bias bench now loads the vtoi with the ring at the window top, on the rippled supply, and reads the ring's rail current, which is what moves the tile clock. There the row reads 0.453, 1.327 and 0.358% at typ, slow and fast (CI run of commit ab7173b, schematic) and misses. The cause and what was done about it are in doc/failures/ring-supply-ripple.md.

@@ -15,6 +15,9 @@ All figures are from the model on the schematic's parameters at slow, estimates 
 | Table redesigned on the shared gain (make model-params at 68013f1) | 38.08 | 31.43 | 27.02 | 20.51 | 5.97 | 2.13 | 1.40 | 1.12 |
 | CI run of commit 509a9e7, model bench at slow | 37.39 | 30.16 | 25.88 | 21.08 | 6.09 | 2.18 | 1.42 | 1.08 |
 | Model bench at slow with the fine pump sweep (commit 7fc937e, scratch run) | 37.22 | 29.92 | 25.79 | 21.12 | 6.10 | 2.18 | 1.42 | 1.08 |
+| Second analog cut, linear pump before its mismatch repair, old table (make model-params at 9d941b2) | 31.90 | 21.27 | 20.41 | 22.47 | 7.12 | 2.56 | 1.73 | not printed |
+| Merged pump, table of the earlier files (make model-params at 7b7f53b) | 32.35 | 22.99 | 22.22 | 21.49 | 6.87 | 2.47 | 1.68 | not printed |
+| CI run of commit ab7173b, table from the three corners' files of the merged pump | 32.35 | 22.99 | 22.22 | 21.49 | 6.87 | 2.47 | 1.68 | not printed |
 
 ## Attempts
 
@@ -26,4 +29,4 @@ The ring feed's term was evaluated beside these, as the vctrl-referred noise den
 
 ## Fix
 
-Not made yet. Attempts 2 and 3 and the feed's figures are model evaluations of parameter changes, not circuit changes. The combination above needs the feed's current raised in the bias and the vtoi and the pump's UP side brought nearer the DN side at slow, which lowers the slow loop's gain without a corner-blind table; both belong to the analog second cut. The row stays pending with 37.39 ps (CI run of commit 509a9e7).
+The pump was made linear in the analog second cut: UP and DN reach their switch gates through the same three stages, each ending in an inverter sized for its gate, so that every gate completes its swing within the reset pulse (doc/failures/cp-up-switch-swing.md). The slow pump's swept-charge gain then lies within about 5% of its DC current, the pump table is designed from all three corners' files, and the event-driven quantization term fell from 30.16 to 22.99 ps. The feed's bias-line filter moved to 30 kHz (doc/failures/feed-noise-bands.md). The row is met at 32.35 ps in the CI run of commit ab7173b (model, estimated from simulated sensitivities and device noise); the 25 ps stretch is still missed.

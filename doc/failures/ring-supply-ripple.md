@@ -26,3 +26,5 @@ A transient of the supply bench's chain, with the band and vctrl held at the ben
 The vtoi's cascode gate vcn is lowered from 0.99 to 0.84 V and xmcas widened to 32 um. At 0.77 V, ictl's ripple at the bench's point fell from 0.275 to 0.177 uA and the supply bench from 5.88 to 5.62 ps, but the output mirror then ran short of headroom at the fast window top and the vtoi bench read a Kv flatness of 21.8% there. xcict, from ictl to vdd, is raised from 0.94 to 7.5 pF, so the cascode gates follow the supply. In the held transient that took 5.64 ps to 4.76 ps (15 pF gave 4.31 ps). The capacitor makes a pole with the master's input, and an AC run of the current from ictl to the rail gives 5.5 deg of lag at 1 MHz against 2.2 deg before (15 pF gives 9.7 deg), which the loop model must carry. The supply bench at slow now reads 4.89 ps.
 
 The rail current still moves more than the bias supply rejection row allows at the window top, because the master-to-rail ratio error remains. A regulated cascode on the rail source, whose amplifier holds as at am, would remove it. It has not been built, because the 0.3 V from vrail to vdd at slow leaves the amplifier no input range without a level shift.
+
+In the CI run of commit ab7173b the supply bench read 3.246, 4.879 and 2.731 ps at typ, slow and fast (schematic), and the bias bench's rail-current ripple 0.453, 1.327 and 0.358%.
