@@ -158,7 +158,7 @@ The figures of the table below are the lock bench's in the CI run of commit ab71
 
 Every corner locks by both runs. The settling run starts the bias and pump from their running state (doc/failures/settle-bias-start.md), and the ten-cycle run is judged against the pump's current measured in that state (doc/failures/ten-cycle-pump-current.md). With the pump made linear the static offset fell from 256, 155 and 302 ps to within 17 ps, and the ten-cycle share at slow from 1.455 to 1.153; the project row ten_cycle_charge_share holds the share within 0.8 to 1.2, inside the run's own 0.5 to 1.5. The model's step fit lies within 5% of its own small-signal loop at every corner (model_small_signal_agreement), and its spread over the 16 placements of the step in the modulator's pattern is printed as the model_fit_spread rows. The ten-cycle run starts from the probe's operating point, given to Newton as .nodeset. The settling run's behavioural oscillator and the event-driven model take a static tuning curve and leave out the feed's pole, which the sampled loop carries (pending as feed_pole_settling).
 
-For the model comparison the bench runs the model bench's measurements in lock mode: the searched band's tuning curve alone, the phase detector and the pump at the lock's vctrl and rail, the bias started from the bench's own bias start, and the pump swept against the divider's lag at the lock's code, in 10 ps steps from -100 to +100 ps and coarser out to 3 ns (doc/model_bench.md, doc/failures/model-pump-charge.md). The model then runs the same FRAC step from the same preset. model_agreement compares each record's 16-cycle means with its own final value, as before. Beside it the bench fits one loop to each record by `measure::fit_loop` (a third-order type-II loop in unity-gain frequency and phase margin, with the modulator's pattern taken out, the static offset its final value) and prints the model's differences from the run as the project rows model_bandwidth_agreement, model_phase_margin_agreement and model_offset_agreement. A model with C2 doubled fails the phase-margin row at slow, 8.13 deg on the slow record of the CI run of commit 988cc84 measured again (doc/results/model-fit.md). The settling and ten-cycle runs keep ngspice's default reltol, which a scratch rerun at slow with reltol 1e-4 showed moves their offset by 10 ps (pending as lock_tolerance). doc/plots/agreement.png shows the model against the settling run at slow, drawn from the CI run of commit ab7173b.
+For the model comparison the bench runs the model bench's measurements in lock mode: the searched band's tuning curve alone, the phase detector and the pump at the lock's vctrl and rail, the bias started from the bench's own bias start, and the pump swept against the divider's lag at the lock's code, in 10 ps steps from -100 to +100 ps and coarser out to 3 ns (doc/model_bench.md, doc/failures/model-pump-charge.md). The model then runs the same FRAC step from the same preset. model_agreement compares each record's 16-cycle means with its own final value, as before. Beside it the bench fits one loop to each record by `measure::fit_loop` (a third-order type-II loop in unity-gain frequency and phase margin, with the modulator's pattern taken out, the static offset its final value) and prints the model's differences from the run as the project rows model_bandwidth_agreement, model_phase_margin_agreement and model_offset_agreement. A model with C2 doubled fails the phase-margin row at slow, 8.13 deg on the slow record of the CI run of commit 988cc84 measured again (doc/results/model-fit.md). The settling and ten-cycle runs keep ngspice's default reltol; `make lock-tolerance` reruns both at 1e-4, and at every corner they still lock, the static offset moves by at most 10.8 ps (at fast) and the charge share by at most 0.013 (doc/results/lock-tolerance.md). doc/plots/agreement.png shows the model against the settling run at slow, drawn from the CI run of commit ab7173b.
 
 The whole transistor run stays as `make lock-full CORNER=...`. At commit 4448d78 it locked at typ, slow and fast in 140, 131 and 146 CPU minutes of whole deck, and with the pump sweep of commit c8de8b7 the model agreed with it within 3.8, 16.2 and 6.2% at typ, slow and fast (doc/results/lock-full.md).
 
@@ -212,6 +212,7 @@ The lock, model and temperature benches' figures are those they print; the deck 
 | doc/results/lock-full.md | the whole transistor lock runs |
 | doc/results/model-fit.md | the loop fit of the model against the settling run, and the C2-doubled model caught |
 | doc/results/crossings.md | benches run at crossings of process, supply and temperature |
+| doc/results/lock-tolerance.md | the lock bench's settling and ten-cycle runs at a tenth of the default reltol |
 | doc/results/ci-509a9e7.md | the results of the CI run of commit 509a9e7, the last before the second analog cut |
 | doc/failures/ | one note per design failure met, with its cause and fix |
 | doc/plots/ | tuning curves, the first loop's lock transient, phase noise by source at slow, the model against the settling run |

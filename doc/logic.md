@@ -17,7 +17,7 @@ INT and FRAC reach the modulator through a request and acknowledge handshake. Th
 
 The clk_div side counts its own edges and passes the count as a 10-bit gray code. It is sampled on the falling edge of ref_clk, because in lock the divider edges land on the rising edge. The watchdog's reference toggle moves on the falling edge of ref_clk for the same reason. The dither bit, the watchdog's arm and the two outputs of the vctrl window comparator are static levels and pass through two-flop synchronisers.
 
-div_en holds the prescaler and the counters in reset while it is low. The logic lowers it for every count and raises it on a reference edge, so that each count starts with the divider and the modulator restarted on that edge. While it is low, clk_div is stopped and the modulator is cleared asynchronously. The clear falls with div_en, with no clk_div edge near it, so it needs no synchroniser. Until the first divider edge after the release the counters load INT, the ratio that a cleared modulator gives first.
+div_en holds the prescaler and the counters in reset while it is low. The logic lowers it for every count and raises it on a reference edge, so that each count starts with the divider and the modulator restarted on that edge. While it is low, clk_div is stopped and the modulator is cleared asynchronously. The clear falls with div_en, with no clk_div edge near it, so it needs no synchroniser. Until the first divider edge after the release the counters load INT, the ratio that a cleared modulator gives first. The calibration's code 12.0 is sent with load_clear, and the clk_div side then clears the modulator for one cycle after it takes the code, because a residue left by an earlier fractional or dithered code would let the modulator's INT - 1 reach ratio 11. The dither bit is passed on only outside the bias wait and the calibration (doc/failures/logic-calibration-ratio.md).
 
 ## Start-up
 
