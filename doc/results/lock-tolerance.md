@@ -1,6 +1,6 @@
 # Lock bench at a tighter tolerance
 
-The lock bench's settling and ten-cycle runs integrate with ngspice's default reltol of 1e-3. `make lock-tolerance CORNER=...` (benches/lock/tolerance.toml) runs both again at 1e-4 after the default runs, from the same bias start and probe, and prints the second set with the prefix tight_. It does not run the model comparison, so the model rows are not measured in it. The runs below were made at commit 2926a83, whose circuits are those of the CI run of commit ab7173b, at all three corners in one signoff sim (schematic).
+The lock bench's settling and ten-cycle runs integrate with ngspice's default reltol of 1e-3. `make lock-tolerance CORNER=...` (benches/lock/tolerance.toml) runs both again at 1e-4 after the default runs, from the same bias start and probe, and prints the second set with the prefix tight_. It does not run the model comparison, so the model rows are not measured in it. The runs below were made at commit ab7173b, the commit of the CI run, at all three corners in one signoff sim (schematic).
 
 | Figure | typ, default | typ, 1e-4 | slow, default | slow, 1e-4 | fast, default | fast, 1e-4 |
 |---|---|---|---|---|---|---|
