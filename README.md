@@ -121,7 +121,7 @@ The jitter at slow is 32.35 ps rms against 35 ps (model bench at slow in the CI 
 
 The rail current's supply rejection is now read where the review asked, on the ring's rail current with the ring loading the vtoi at the window top, and misses its 0.05% at every corner (0.453, 1.327 and 0.358%), while supply_jitter is met at every corner (4.88 ps at slow) and 3.36 ps at the fast, hot, low-supply crossing (doc/results/crossings.md). The remaining ripple is the master-to-rail ratio error (doc/failures/ring-supply-ripple.md, pending as bias_supply_rejection).
 
-Two circuit faults are planted as patches that the sign-off applies to a copy (tests/faults/). The filter resistor drawn at half its length reads filter_zero 100.2, 62.2 and 149.1% at typ, slow and fast against 30%, and the UP switch's final inverter with a minimum pull-down reads jitter 35.31 ps at slow against 35 ps, both caught in the CI run of commit ab7173b. The second catch is thin: the slip raises the loop gain (loop_gain_product about 33% at slow), which lowers the feed's term while the folded quantization rises to 28.75 ps; the pump bench's zero-lag and slope rows move far more (-4.77 fC and 26% at slow in a scratch run of the patched pump).
+Two circuit faults are planted as patches that the sign-off applies to a copy (tests/faults/). The filter resistor drawn at half its length reads filter_zero 100.2, 62.2 and 149.1% at typ, slow and fast against 30%, and the UP switch's final inverter with a minimum pull-down reads jitter 35.31 ps at slow against 35 ps, both caught in the CI run of commit ab7173b. The second catch is thin: the slip raises the loop gain (loop_gain_product about 33% at slow), which lowers the feed's term while the folded quantization rises to 28.75 ps; the pump bench's zero-lag and slope rows move far more (-4.77 fC and 26% at slow in a scratch pump bench run of the patch on the pump before its mismatch repair).
 
 hop_in_band is read by the model bench at every corner over six hops in each band, both ways between its lowest, middle and highest codes. A band's codes are the targets whose vctrl lies at least 30 mV (the temperature-hold margin) inside the window and inside the band's reach at the two calibration levels, taken on a 2.5 MHz grid (ratios in sixteenths), because a FRAC within a few thousandths of an integer makes the modulator's pattern so long that the frequency C1 sets moves by up to 150 ppm over the 32 cycles the settling test averages. Before each hop the loop is locked at a code that the search keeps in that band and then moved in band to the hop's first code. Over every band the CI run of commit ab7173b gave 4.28, 5.00 and 4.08 us at typ, slow and fast (model), and hop_cross_band 10.8, 11.6 and 10.0 us. Codes within a few thousandths of an integer ratio are not covered: there the modulator's pattern moves the 32-cycle mean by up to 150 ppm in lock, so the settling test cannot judge them (pending as hop_off_grid_codes).
 
