@@ -1,4 +1,5 @@
 #include "noise.hpp"
+#include "spice.hpp"
 #include "check.hpp"
 
 #include <cmath>
@@ -173,6 +174,25 @@ int main(int argc, char** argv)
     throws("noise columns missing", [&] { read_noise_columns(cases + "/absent.txt", 2); });
     throws("noise columns garbled", [&] { read_noise_columns(cases + "/noise_columns_garbled.txt", 2); });
     throws("noise columns fewer than written", [&] { read_noise_columns(cases + "/noise_columns.txt", 3); });
+
+    // the probe's operating point, as ngspice prints it in its log
+    guarded("initial solution", [&] {
+        auto nodes = bench::initial_solution(cases + "/initial_solution.log");
+        check("three nodes, the internal one left out", nodes.size() == 3);
+        check("first node", nodes.size() == 3 && nodes[0].first == "vdd" && nodes[0].second == 1.2);
+        check("vctrl", nodes.size() == 3 && nodes[1].first == "xpll.vctrl" && nodes[1].second == 0.51723);
+        check("negative value", nodes.size() == 3 && nodes[2].first == "xpll.pout" && nodes[2].second == -1.5e-3);
+    });
+    throws("initial solution missing", [&] { bench::initial_solution(cases + "/absent.log"); });
+    throws("initial solution garbled", [&] { bench::initial_solution(cases + "/initial_solution_garbled.log"); });
+    throws("no initial solution in the log", [&] { bench::initial_solution(cases + "/initial_solution_none.log"); });
+    guarded("whole numbers", [] {
+        double number = 0;
+        check("a number", bench::whole_number("-2.5e-3", number) && number == -2.5e-3);
+        check("trailing text refused", !bench::whole_number("2.5V", number));
+        check("empty refused", !bench::whole_number("", number));
+        check("not finite refused", !bench::whole_number("inf", number) && !bench::whole_number("nan", number));
+    });
 
     std::cout << "test_noise: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;

@@ -149,14 +149,8 @@ std::map<std::string, double> read_named(const std::string& path, const std::vec
         std::string name, value, rest;
         if (!(words >> name >> value) || (words >> rest))
             throw Error(path + ":" + std::to_string(number) + ": not a name and a number: " + line);
-        std::size_t used = 0;
         double parsed = 0;
-        try {
-            parsed = std::stod(value, &used);
-        } catch (const std::exception&) {
-            used = 0;
-        }
-        if (used != value.size() || !std::isfinite(parsed) || values.count(name))
+        if (!bench::whole_number(value, parsed) || values.count(name))
             throw Error(path + ":" + std::to_string(number) + ": a garbled or repeated value: " + line);
         values[name] = parsed;
     }

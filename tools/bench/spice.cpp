@@ -118,6 +118,17 @@ double run_ngspice(const Setting& setting, const std::string& name)
     return cpu;
 }
 
+bool whole_number(const std::string& text, double& number)
+{
+    std::size_t used = 0;
+    try {
+        number = std::stod(text, &used);
+    } catch (const std::exception&) {
+        return false;
+    }
+    return used == text.size() && std::isfinite(number);
+}
+
 std::vector<std::pair<std::string, double>> final_nodes(const std::string& path, const std::vector<std::string>& prefixes)
 {
     measure::Raw raw = measure::read_raw(path);
@@ -157,14 +168,8 @@ std::vector<std::pair<std::string, double>> initial_solution(const std::string& 
         std::string node, value, rest;
         if (!(words >> node >> value) || words >> rest)
             break;
-        std::size_t used = 0;
         double parsed = 0;
-        try {
-            parsed = std::stod(value, &used);
-        } catch (const std::exception&) {
-            used = 0;
-        }
-        if (used != value.size() || !std::isfinite(parsed))
+        if (!whole_number(value, parsed))
             throw Error(path + ": a garbled value in the initial transient solution: " + line);
         if (node.find('#') == std::string::npos)
             nodes.push_back({node, parsed});

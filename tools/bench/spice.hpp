@@ -28,6 +28,9 @@ Setting read_setting();
 void note(const std::string& program, const std::string& text);
 std::string fixed(double value, int digits);
 std::string read_text(const std::string& path);
+
+// text read as one finite number with nothing after it
+bool whole_number(const std::string& text, double& number);
 void write_text(const std::string& path, const std::string& text);
 
 // runs ngspice -b NAME.sp in the run folder, fails on a bad exit or a fault in its log,
