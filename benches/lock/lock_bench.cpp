@@ -992,10 +992,9 @@ TenPlan plan_ten_cycles(double first_edge, double offset)
 TenCycles measure_ten_cycles(const std::string& dir, double vdd, double icp, const TenPlan& plan);
 
 // At its start the ten-cycle deck is the probe's, with the same initial conditions, so the probe's
-// operating point is given to Newton as .nodeset. It takes the place of gmin stepping (14 of the
-// probe's 86 CPU seconds at typ), and the probe's edges run again from it moved by less than 1e-6 ps.
-// Only the top subcircuit's nodes are set, because a nodeset on the bench's own nets stopped ngspice
-// with out of memory.
+// operating point is given to Newton as .nodeset, so that the run's operating point starts from a
+// converged solution. Only the top subcircuit's nodes are set, because a nodeset on the bench's own
+// nets stopped ngspice with out of memory.
 std::string probe_start(const Probe& probe, const BiasStart& bias)
 {
     std::set<std::string> held{"xpll.xfilter.c1", "xpll.vctrl", "xpll.ring_out", "xpll.pout"};
