@@ -7,7 +7,7 @@ BENCH ?= ring
 BIN := build/bin
 OBJ := build/obj
 
-.PHONY: all setup tools tables cosim model model-eval pump-table logic-bench logic-case logic-lint unit rtl-test signoff test lock lock-full lock-tolerance crossing-supply sim model-params plots plots-setup clean mash-sequence phase-noise-plot
+.PHONY: all setup tools tables cosim model model-eval pump-table logic-bench logic-case logic-lint unit rtl-test signoff test lock lock-full lock-tolerance crossing-supply crossing-range sim model-params plots plots-setup clean mash-sequence phase-noise-plot
 
 all: tools cosim
 
@@ -180,6 +180,16 @@ lock-tolerance: setup
 # the supply bench at the fast, hot, low-supply crossing (ff, 1.14 V, 125 C); not part of CI
 crossing-supply: setup
 	signoff sim benches/crossing/supply.toml supply --corner fast_hot_low
+
+# the ring, model and temperature benches at every crossing of the supply and temperature extremes that
+# the three corners leave out (doc/results/crossings.md); about 160 CPU minutes, not part of CI
+RANGE_CROSSINGS := typ_cold_low,typ_cold_high,typ_hot_low,typ_hot_high,slow_cold_low,slow_cold_high,slow_hot_high,fast_cold_low,fast_hot_low,fast_hot_high
+RANGE_HOLDS := typ_hot_low,typ_hot_high,slow_hot_high,fast_hot_low
+
+crossing-range: setup
+	$(MAKE) tools cosim
+	-signoff sim benches/crossing/range.toml ring model --corner $(RANGE_CROSSINGS) -j $(JOBS) --out build/crossing-range/chain
+	-signoff sim benches/crossing/range.toml temperature --corner $(RANGE_HOLDS) -j $(JOBS) --out build/crossing-range/hold
 
 sim: tools cosim
 	signoff sim signoff/poptile.toml $(BENCH) --corner $(CORNER)

@@ -60,7 +60,7 @@ cw_ref_clk ref_clk vss 20f
 setplot const
 let vddv = 0
 let half = 0
-let low = 0.35
+let low = 0
 let high = 0
 let vmid = 0
 let fmin = vector(8)
@@ -97,11 +97,12 @@ let last = periods + 1
 let expected = 2n
 let tstop = 0
 
-* supply and control window
+* supply, and the control window between the window comparator's taps
 op
 let vddv = v(vdd)
 let half = vddv / 2
-let high = vddv - 0.35
+let low = vddv * 7 / 24
+let high = vddv * 17 / 24
 let vmid = (low + high) / 2
 
 * every band at both ends and the middle of the window

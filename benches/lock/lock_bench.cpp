@@ -61,7 +61,6 @@ constexpr int icp_top = 127;
 constexpr double pi = 3.14159265358979323846;
 
 // ring chain runs
-constexpr double window_edge = 0.35;
 constexpr double chain_tolerance = 3e-5;
 constexpr int refinements = 4;
 constexpr double chain_time = 70e-9;
@@ -302,7 +301,7 @@ std::optional<int> table_pump_code(const Setting& setting, int band)
 
 Search search_band(const Setting& setting, Chain& chain)
 {
-    double low = window_edge, high = setting.vdd - window_edge, middle = setting.vdd / 2;
+    double low = bench::window_low(setting.vdd), high = bench::window_high(setting.vdd), middle = setting.vdd / 2;
 
     // binary steps from the fastest band, as the logic searches
     int band = 0;
@@ -766,7 +765,7 @@ void write_settle(const Setting& setting, const Search& search, const Probe& pro
 {
     Spline tuning(search.points, search.frequencies);
     auto [rail_offset, rail_slope] = rail_line(search);
-    double low = window_edge, high = setting.vdd - window_edge;
+    double low = bench::window_low(setting.vdd), high = bench::window_high(setting.vdd);
     start_vctrl = tuning.solve(nmean_before * fref, low, high);
     double f0 = nmean_before * fref, f1 = nmean_after * fref;
     double first_divider = reset_ratio / f0 + probe.divider_delay;

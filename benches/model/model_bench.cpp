@@ -33,7 +33,6 @@ using bench::run_ngspice;
 using bench::write_text;
 
 constexpr double fref = 40e6;
-constexpr double window_edge = 0.35;
 constexpr double operating_frequency = 985e6;
 
 // the jitter row's corner, and its noise point as the logic searches it
@@ -80,8 +79,9 @@ constexpr double pfd_time = 60e-9;
 constexpr double pfd_from = 20e-9;
 
 // filter runs
-// a decade under the zero; lower down the force switches' off leakage at 125 C bends 1/G
-constexpr double ac_low = 30e3;
+// A third of a decade under the zero. Lower down the force switches' off leakage bends 1/G, which
+// departed 12.7% from the series branch at 30 kHz with fast devices at 125 C.
+constexpr double ac_low = 100e3;
 constexpr double ac_high = 10e6;
 constexpr double ac_split = 3e6;
 constexpr double fit_tolerance = 0.02;
@@ -112,7 +112,7 @@ void note(const std::string& text)
 
 double tune_vctrl(const Setting& setting, int point)
 {
-    double low = window_edge, high = setting.vdd - window_edge;
+    double low = bench::window_low(setting.vdd), high = bench::window_high(setting.vdd);
     return low + (high - low) * point / (tune_points - 1);
 }
 
@@ -725,8 +725,8 @@ Blocks measure_blocks(const Setting& setting, const std::vector<int>& bands_meas
     p.vdd = setting.vdd;
     p.temp = setting.temp;
     p.fref = fref;
-    p.window_low = window_edge;
-    p.window_high = setting.vdd - window_edge;
+    p.window_low = bench::window_low(setting.vdd);
+    p.window_high = bench::window_high(setting.vdd);
     p.vmid = filter.vmid;
     p.tune = bands;
     p.pump = pump.lines;

@@ -27,8 +27,7 @@ constexpr double lock_target = 985e6;
 constexpr double range_low = 0.55e9;
 constexpr double range_high = 1.0e9;
 
-// control window and the solve around it
-constexpr double window_edge = 0.35;
+// the solve around the control window
 constexpr double beyond = 0.15;
 constexpr double tolerance_v = 1e-3;
 constexpr int iterations = 8;
@@ -180,7 +179,7 @@ int main()
 {
     try {
         Setting base = bench::read_setting();
-        double window_low = window_edge, window_high = base.vdd - window_edge;
+        double window_low = bench::window_low(base.vdd), window_high = bench::window_high(base.vdd);
         Temperature cold_run(base, cold, "cold", window_low - beyond, window_high + beyond);
         Temperature hot_run(base, hot, "hot", window_low - beyond, window_high + beyond);
 
@@ -203,11 +202,18 @@ int main()
             searches.push_back(search);
         }
 
+        // The band that a search for the bottom of the range keeps, where no slower band lies beside
+        // it. Searched cold and run hot, since the ring at a fixed vctrl runs faster hot.
+        const Search& cold_search = searches[0];
+        hold::BandFrequency cold_at_vmid = [&](int band) { return cold_run.curve(band).frequency(cold_search.vmid); };
+        Search bottom{&cold_run, cold_search.vmid, hold::search_band(cold_at_vmid, range_low), {range_low}};
+        std::vector<Search> bottoms{bottom, searches[1]};
+
         // each band run at the other extreme, solved from that extreme's vmid
         std::vector<Case> cases;
-        for (std::size_t i = 0; i < searches.size(); ++i) {
-            const Search& search = searches[i];
-            const Search& other = searches[1 - i];
+        auto run_at_other = [&](const std::vector<Search>& kept, std::size_t i) {
+            const Search& search = kept[i];
+            const Search& other = kept[1 - i];
             Temperature& run = *other.temperature;
             hold::Curve& curve = run.curve(search.band);
             curve.frequency(other.vmid);
@@ -222,7 +228,10 @@ int main()
                      fixed(target / 1e6, 1) + " MHz in band " + std::to_string(search.band) + " at " + fixed(solution.vctrl, 4) + " V, margin " +
                      fixed(margin * 1e3, 1) + " mV");
             }
-        }
+        };
+        for (std::size_t i = 0; i < searches.size(); ++i)
+            run_at_other(searches, i);
+        run_at_other(bottoms, 0);
 
         // vctrl for 985 MHz in the band searched hot, at both temperatures
         const Search& hot_search = searches[1];

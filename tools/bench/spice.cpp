@@ -195,6 +195,16 @@ std::string initial_conditions(const std::vector<std::pair<std::string, double>>
     return text.str() + "\n";
 }
 
+double window_low(double vdd)
+{
+    return vdd * 7 / 24;
+}
+
+double window_high(double vdd)
+{
+    return vdd * 17 / 24;
+}
+
 std::string includes(const Setting& setting, bool top)
 {
     std::string text = ".include \"" + setting.header + "\"\n.include \"" + setting.netlist + "\"\n";

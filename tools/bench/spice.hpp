@@ -48,6 +48,10 @@ std::vector<std::pair<std::string, double>> initial_solution(const std::string& 
 // those voltages as one .ic card, or as another card of the same form such as .nodeset
 std::string initial_conditions(const std::vector<std::pair<std::string, double>>& nodes, const std::string& card = ".ic");
 
+// the control window, between the window comparator's ladder taps at 7/24 and 17/24 of the supply
+double window_low(double vdd);
+double window_high(double vdd);
+
 // header, netlist, the top subcircuit where asked, and the kit cells
 std::string includes(const Setting& setting, bool top);
 
