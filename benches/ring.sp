@@ -1,8 +1,8 @@
 poptile ring range bench
 
-* The operating point goes straight to source stepping, which reaches the same point as gmin
-* stepping in about a fifth of the iterations.
-.options method=trap noopiter gminsteps=0
+* The operating point goes straight to dynamic gmin stepping. Source stepping alone, 8% cheaper here,
+* finds no point with slow or typical devices at -40 C.
+.options method=trap noopiter gminsteps=1
 
 * supplies
 vsupply vdd 0 {vdd}

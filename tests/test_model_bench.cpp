@@ -172,6 +172,21 @@ void test_filter_fit()
     throws("filter empty", [] { fit_filter(Trace{}, Trace{}, 10e3, 10e6, 3e6); });
 }
 
+void test_stepping_probe()
+{
+    guarded("stepping probe", [] {
+        std::string converged = "Note: Starting source stepping\nNote: Source stepping completed\nprobe_done\n";
+        check("probe converged", !source_stepping_failed(converged, "converged"));
+        std::string failed_then_done = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+                                       "Note: Transient op finished successfully\nprobe_done\n";
+        check("probe source stepping failed", source_stepping_failed(failed_then_done, "failed"));
+        std::string failed_outright = "Warning: source stepping failed\nError: Transient op failed, timestep too small\n";
+        check("probe failed without finishing", source_stepping_failed(failed_outright, "outright"));
+    });
+    throws("probe empty log", [] { source_stepping_failed("", "empty"); });
+    throws("probe cut off", [] { source_stepping_failed("Note: Starting source stepping\nprobe_do", "cut"); });
+}
+
 Trace exponential(double start, double final, double tau, double end)
 {
     Trace trace;
@@ -534,6 +549,7 @@ int main()
     test_tune_point();
     test_rail();
     test_filter_fit();
+    test_stepping_probe();
     test_settling();
     test_feed_lag();
     test_overlap();

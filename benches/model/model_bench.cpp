@@ -207,16 +207,31 @@ FilterReading measure_filter(const Setting& setting, double& cpu, bool run)
     return FilterReading{filter, vmid, tau};
 }
 
+// Source stepping reaches the chain's operating point several times faster than gmin stepping, but
+// with slow or typical devices at -40 C it finds none, and ngspice then falls to a transient that ran
+// for minutes. An op of the same circuit, with that transient cut to 10 ns, tells which to take.
+std::string stepping(const Setting& setting, const std::string& name, const std::string& circuit, double& cpu, bool run)
+{
+    const std::string source = ".options noopiter gminsteps=0\n";
+    if (!run)
+        return source;
+    write_text(setting.dir + "/" + name + ".sp", circuit + source + "\n.control\noptran 0 0 1 1n 10n 0\nop\necho probe_done\n.endc\n.end\n");
+    cpu += run_ngspice(setting, name, false);
+    if (!readings::source_stepping_failed(read_text(setting.dir + "/" + name + ".log"), name + ".log"))
+        return source;
+    note(name + ": source stepping finds no operating point, so the run takes dynamic gmin stepping");
+    return ".options noopiter gminsteps=1\n";
+}
+
 // tuning curves through the whole oscillator chain, in one ngspice run
 
 std::vector<readings::Band> measure_tuning(const Setting& setting, const std::vector<int>& bands_measured, double& cpu, bool run)
 {
-    // The operating point goes straight to source stepping, as the ring bench does, which is several
-    // times faster than gmin stepping here. The ring then starts from another point: at typ its edges
-    // came 1.6 ns earlier and the frequency read from 14 ns moved 9 ppm, and at slow single edges of
-    // the slowest bands had moved by up to 10 ps, up to 0.08% on five or six periods.
-    std::ostringstream deck;
-    deck << "poptile tuning curves at the " << setting.corner << " corner\n"
+    // After source stepping the ring starts from another point than after gmin stepping: at typ its
+    // edges came 1.6 ns earlier and the frequency read from 14 ns moved 9 ppm, and at slow single edges
+    // of the slowest bands had moved by up to 10 ps, up to 0.08% on five or six periods.
+    std::ostringstream circuit;
+    circuit << "poptile tuning curves at the " << setting.corner << " corner\n"
          << includes(setting, false) << "\n"
          << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
          << bench::reference_source(clock_delay, fref) << "\n"
@@ -225,8 +240,9 @@ std::vector<readings::Band> measure_tuning(const Setting& setting, const std::ve
          << "vvctrl vctrl_level 0 dc {vdd/2}\nrvctrl vctrl_level vctrl 10k\n\n"
          << bench::chain_blocks(setting, true)
          << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
-         << ".ic v(ring_out)=0\n"
-         << ".options noopiter gminsteps=0\n\n"
+         << ".ic v(ring_out)=0\n";
+    std::ostringstream deck;
+    deck << circuit.str() << stepping(setting, "tune_probe", circuit.str(), cpu, run) << "\n"
          << ".control\nsave v(clk_out) v(vrail)\n"
          << "* Each run's step is a fortieth of the period of the run before it, the band's point below\n"
          << "* or, at the window bottom, the faster band's. Its own measures only set the step.\n"
@@ -280,20 +296,21 @@ std::vector<readings::Band> measure_tuning(const Setting& setting, const std::ve
 double measure_feed(const Setting& setting, int band, double vctrl, double& cpu, bool run)
 {
     double from = vctrl - feed_step / 2, to = vctrl + feed_step / 2;
-    std::ostringstream deck;
-    deck << "poptile feed step at the " << setting.corner << " corner, band " << band << " at vctrl " << fixed(vctrl, 4) << " V\n"
+    std::ostringstream circuit;
+    circuit << "poptile feed step at the " << setting.corner << " corner, band " << band << " at vctrl " << fixed(vctrl, 4) << " V\n"
          << includes(setting, false) << "\n"
          << "vsupply vdd 0 {vdd}\nvbench vbench 0 {vdd}\n\n"
          << bench::reference_source(clock_delay, fref) << "\n"
          << held("pll_en", true) << held("clk_en", true);
     for (int bit = 0; bit < 3; ++bit)
-        deck << driven("band" + std::to_string(bit), std::string("dc ") + ((band >> bit) & 1 ? fixed(setting.vdd, 4) : "0"));
-    deck << "\nvvctrl vctrl_level 0 pwl(0 " << fixed(from, 5) << " " << feed_step_time << " " << fixed(from, 5) << " "
+        circuit << driven("band" + std::to_string(bit), std::string("dc ") + ((band >> bit) & 1 ? fixed(setting.vdd, 4) : "0"));
+    circuit << "\nvvctrl vctrl_level 0 pwl(0 " << fixed(from, 5) << " " << feed_step_time << " " << fixed(from, 5) << " "
          << feed_step_time + clock_edge << " " << fixed(to, 5) << ")\nrvctrl vctrl_level vctrl 10k\n\n"
          << bench::chain_blocks(setting, true)
          << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
-         << ".ic v(ring_out)=0\n"
-         << ".options noopiter gminsteps=0\n\n"
+         << ".ic v(ring_out)=0\n";
+    std::ostringstream deck;
+    deck << circuit.str() << stepping(setting, "feed_probe", circuit.str(), cpu, run) << "\n"
          << ".control\nsave v(clk_out) v(vctrl)\n"
          << "tran " << feed_max_step << " " << feed_time << " 0 " << feed_max_step << "\n"
          << "wrdata feed.txt v(clk_out) v(vctrl)\n"

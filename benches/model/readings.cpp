@@ -137,6 +137,22 @@ Filter fit_filter(const Trace& conductance, const Trace& susceptance, double low
     return result;
 }
 
+bool source_stepping_failed(const std::string& log, const std::string& name)
+{
+    std::istringstream lines(log);
+    std::string line;
+    bool done = false;
+    while (std::getline(lines, line)) {
+        if (line.find("source stepping failed") != std::string::npos)
+            return true;
+        if (line == "probe_done")
+            done = true;
+    }
+    if (!done)
+        throw Error(name + ": the operating-point probe neither finished nor reports source stepping failed");
+    return false;
+}
+
 double settling_time_constant(const Trace& node, double final)
 {
     if (node.time.size() < 2)

@@ -42,6 +42,10 @@ struct Filter {
 };
 Filter fit_filter(const Trace& conductance, const Trace& susceptance, double low, double high, double split);
 
+// Whether the log of an operating-point probe (an op, then the line "probe_done") shows that source
+// stepping failed. A log that shows neither the failure nor the probe's end fails.
+bool source_stepping_failed(const std::string& log, const std::string& name);
+
 // time constant of a settling node towards final, from the crossings of 1/e and 1/e^2 of its
 // starting deviation
 double settling_time_constant(const Trace& node, double final);

@@ -81,7 +81,7 @@ void write_text(const std::string& path, const std::string& text)
         throw Error(path + ": cannot write");
 }
 
-double run_ngspice(const Setting& setting, const std::string& name)
+double run_ngspice(const Setting& setting, const std::string& name, bool read_faults)
 {
     std::string deck = name + ".sp", log = setting.dir + "/" + name + ".log";
     pid_t child = fork();
@@ -106,6 +106,10 @@ double run_ngspice(const Setting& setting, const std::string& name)
         throw Error("ngspice failed on " + deck + ", see " + log);
 
     // ngspice keeps going after many faults, so its log is read as well
+    if (!read_faults) {
+        note("ngspice", deck + " took " + fixed(cpu, 1) + " CPU seconds");
+        return cpu;
+    }
     static const std::regex fault(R"(^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|)"
                                   R"(Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|)"
                                   R"(Unable to open input file|^Too (few|many) parameters for subcircuit|mash_cosim: )");

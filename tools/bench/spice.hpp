@@ -33,9 +33,9 @@ std::string read_text(const std::string& path);
 bool whole_number(const std::string& text, double& number);
 void write_text(const std::string& path, const std::string& text);
 
-// runs ngspice -b NAME.sp in the run folder, fails on a bad exit or a fault in its log,
+// runs ngspice -b NAME.sp in the run folder, fails on a bad exit or, where asked, a fault in its log,
 // and returns the CPU seconds it took
-double run_ngspice(const Setting& setting, const std::string& name);
+double run_ngspice(const Setting& setting, const std::string& name, bool read_faults = true);
 
 // node voltages at the last point of an ascii raw file, for the nodes whose names begin with one of the
 // prefixes (or equal it); devices' internal nodes, named with #, are left out

@@ -55,7 +55,7 @@ Every analog leaf is one subcircuit in circuits/, named as its file. The top sub
 | pout | prescaler | counters pclk | prescaler output |
 | dout | counters | retime d | end of count, once every N ring cycles |
 | up, upb, dn, dnb | pfd | cp | pump commands and their complements, active high |
-| vctrl | cp out, filter | vtoi, window | control voltage, window 0.35 V to vdd - 0.35 V |
+| vctrl | cp out, filter | vtoi, window | control voltage, window 7/24 to 17/24 of vdd, the window comparator's taps |
 
 ## Modulator co-simulation
 

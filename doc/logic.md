@@ -56,7 +56,7 @@ With CTRL.band_override set the search is skipped, and the written band is used 
 
 The lock detector takes the difference of the clk_div and ref_clk edge counts at each restart. A move of that difference by two or more is a slip. Lock is reported when no slip has been seen for 128 reference cycles and vctrl has stayed inside the window, and the difference is taken again at that moment, because the one taken at the restart may date from the loop's settling and leave less than a count of margin. The detector restarts at each release, at each accepted hop and at every cycle in which the window comparator reports vctrl outside the window.
 
-A loop held at a window edge a fraction of a percent off its target moves the count difference by two only every few hundred cycles, and a phase window on UP or DN cannot see it between its wraps. The window comparator (circuits/window.sp) flags vctrl above vdd - 0.35 V or below 0.35 V, where the vtoi clamp acts, so such a loop never reads locked. Eight consecutive cycles outside the window while locked count as a lost lock.
+A loop held at a window edge a fraction of a percent off its target moves the count difference by two only every few hundred cycles, and a phase window on UP or DN cannot see it between its wraps. The window comparator (circuits/window.sp) flags vctrl above 17/24 or below 7/24 of vdd (vdd - 0.35 V and 0.35 V at 1.2 V), where the vtoi clamp acts, so such a loop never reads locked. Eight consecutive cycles outside the window while locked count as a lost lock.
 
 The watchdog counts clk_div edges that see no reference edge, and trips on the fifth. Its trip reaches locked and lol directly, because no ref_clk edge may come while the reference is stopped. The ref_clk side then records lol, disarms the watchdog until its trip has cleared, and rearms it.
 

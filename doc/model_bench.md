@@ -8,10 +8,10 @@ The runs go in the order below, because the pump and divider decks take the rail
 
 | Deck | Blocks | Quantity | Method |
 |---|---|---|---|
-| filter.sp | filter | filter_r, filter_c1, filter_c2 | AC admittance of vctrl with the force off, 1 kHz to 100 MHz at vmid. 1/G is linear in 1/w^2 with intercept R and slope 1/(R C1^2), fitted from 10 kHz to 10 MHz; C2 is the susceptance left above 3 MHz. The fit must hold within 2%. |
+| filter.sp | filter | filter_r, filter_c1, filter_c2 | AC admittance of vctrl with the force off, 1 kHz to 100 MHz at vmid. 1/G is linear in 1/w^2 with intercept R and slope 1/(R C1^2), fitted from 100 kHz to 10 MHz, since lower down the force switches' off leakage at 125 C bends it; C2 is the susceptance left above 3 MHz. The fit must hold within 2%. |
 | filter.sp | filter | vmid | operating point with force_mid high |
 | filter.sp | filter | force_tau | two copies forced from vdd and from 0 V, the slower of the times between 1/e and 1/e^2 of the starting deviation of C1 |
-| tune.sp | bias, vtoi, ring, buffer, prescaler and retime as loads | tune | one ngspice process, every band at five vctrl points evenly over the window, each a 32 ns transient from its own operating point (found by source stepping) with the band and vctrl set by alter, the frequency read from clk_out from 14 ns to the end |
+| tune.sp | bias, vtoi, ring, buffer, prescaler and retime as loads | tune | one ngspice process, every band at five vctrl points evenly over the window (7/24 to 17/24 of vdd, the window comparator's taps), each a 32 ns transient from its own operating point (found by source stepping, or by dynamic gmin stepping where a short probe of the same circuit shows source stepping failing, as with slow or typical devices at -40 C) with the band and vctrl set by alter, the frequency read from clk_out from 14 ns to the end |
 | pfd.sp | pfd driving the pump, bias, filter | pfd_reset | reference and divider in phase through 100 ohm and kit buffers, the mean time that UP and DN are both high over two pulses |
 | icpref.sp | bias, vtoi, pump, filter | bias output | 280 reference cycles with the pump at code 32 and UP held, the mean current into the pump's input over the last four cycles; the voltages of the bias's nodes at the end are kept |
 | pump.sp | pump, filter | pump, pump_leak | operating points with that mean current into the pump's input and vctrl held at vmid, UP and then DN held at codes 8, 16, 32, 64 and 127, then cp_en low |
