@@ -21,7 +21,7 @@ xmb3 vcn pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.
 xmb2 vcn vcn vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ weak diode, vcn near 0.84 V at slow where 0.99 V left xmcas in triode, passing the ictl node's supply ripple into the current; at 0.77 V the output mirror lost its headroom at the fast window top
 
 * bias line filter
-* ivtoi sets the 64 uA offset and bleed at six times its own size, so its noise and the diode's would
+* ivtoi sets the 50 uA offset and bleed at five times its own size, so its noise and the diode's would
 * reach ictl inside and above the loop bandwidth. Every mirror of the diode takes its gate from ibf.
 * The pole sits near 30 kHz, where the loop still suppresses the ring's own drift, and a 5 us time
 * constant would hold the ring off its final frequency through the reach counts, so xmbyp shorts xrf
@@ -72,7 +72,7 @@ xmk gp d3 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 * output
 xmo s dd so vss sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
 xrso so vss vss rppd w=2u l=5.5u b=0  $ matches xrsd
-xmoff s ibf vss vss sg13_lv_nmos w=4.8u l=1u ng=2 ad=0.912p as=1.63p pd=5.56u ps=11.0u  $ 24 uA, with the bleed a 64 uA offset; the mirrors that were doubled keep their finger widths, because a single finger of twice the width draws 10 to 13% more per um
+xmoff s ibf vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 10 uA, a copy of xmb0, with the bleed a 50 uA offset
 xmcas ictl vcn s vss sg13_lv_nmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5u ps=50.1u  $ gm/ID 13 at L = 0.5 um, 4.9 uA/um (tables/gmid_nmos_typ.tsv), wide for a low saturation voltage
 
 * wire loads
