@@ -194,6 +194,16 @@ int main(int argc, char** argv)
         check("not finite refused", !bench::whole_number("inf", number) && !bench::whole_number("nan", number));
     });
 
+    // a run with no operating point, and the options line placed for its second run
+    guarded("operating point retry", [] {
+        check("failure seen", bench::operating_point_failed("Note: Starting source stepping\nError: The operating point could not be simulated successfully.\n"));
+        check("success not taken for failure", !bench::operating_point_failed("Note: Starting source stepping\nNote: Source stepping completed\n"));
+        std::string deck = "title\nr1 a 0 1k\n.ends\n.control\nop\n.endc\n.end\n";
+        check("options before .control", bench::with_options(deck, ".options x") == "title\nr1 a 0 1k\n.ends\n.options x\n.control\nop\n.endc\n.end\n");
+        check("options before .end", bench::with_options("title\nr1 a 0 1k\n.op\n.end\n", ".options x") == "title\nr1 a 0 1k\n.op\n.options x\n.end\n");
+    });
+    throws("deck with no place for options", [] { bench::with_options("title\nr1 a 0 1k\n", ".options x"); });
+
     std::cout << "test_noise: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }

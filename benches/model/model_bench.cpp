@@ -56,6 +56,8 @@ constexpr double clock_edge = 100e-12;
 constexpr int settle_cycles = 280;
 // from the first run's end state the bias moves to the sweep's vctrl, rail and code within 0.02% in 100 cycles
 constexpr int resettle_cycles = 120;
+// runs of resettle_cycles more where a run ends unsettled
+constexpr int settle_extensions = 3;
 constexpr int measured_cycles = 4;
 constexpr int pump_codes[] = {8, 16, 32, 64, 127};
 constexpr int check_code = 32;
@@ -208,14 +210,19 @@ FilterReading measure_filter(const Setting& setting, double& cpu, bool run)
 }
 
 // Source stepping reaches the chain's operating point several times faster than gmin stepping, but
-// with slow or typical devices at -40 C it finds none, and ngspice then falls to a transient that ran
-// for minutes. An op of the same circuit, with that transient cut to 10 ns, tells which to take.
-std::string stepping(const Setting& setting, const std::string& name, const std::string& circuit, double& cpu, bool run)
+// with slow or typical devices at -40 C it finds none at some bands and levels, and ngspice then falls
+// to a transient that ran for minutes. Ops of the same circuit at the points given, with that
+// transient cut to 10 ns, tell which to take.
+std::string stepping(const Setting& setting, const std::string& name, const std::string& circuit, const std::vector<std::string>& points,
+                     double& cpu, bool run)
 {
     const std::string source = ".options noopiter gminsteps=0\n";
     if (!run)
         return source;
-    write_text(setting.dir + "/" + name + ".sp", circuit + source + "\n.control\noptran 0 0 1 1n 10n 0\nop\necho probe_done\n.endc\n.end\n");
+    std::string control = ".control\noptran 0 0 1 1n 10n 0\n";
+    for (const std::string& point : points)
+        control += point + "op\n";
+    write_text(setting.dir + "/" + name + ".sp", circuit + source + "\n" + control + "echo probe_done\n.endc\n.end\n");
     cpu += run_ngspice(setting, name, false);
     if (!readings::source_stepping_failed(read_text(setting.dir + "/" + name + ".log"), name + ".log"))
         return source;
@@ -241,8 +248,17 @@ std::vector<readings::Band> measure_tuning(const Setting& setting, const std::ve
          << bench::chain_blocks(setting, true)
          << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
          << ".ic v(ring_out)=0\n";
+    // the slowest and fastest bands at every tuning point
+    std::vector<std::string> probe_points;
+    for (int band : {0, 7})
+        for (int point = 0; point < tune_points; ++point) {
+            std::string alter;
+            for (int bit = 0; bit < 3; ++bit)
+                alter += "alter vband" + std::to_string(bit) + " dc = " + ((band >> bit) & 1 ? fixed(setting.vdd, 4) : "0") + "\n";
+            probe_points.push_back(alter + "alter vvctrl dc = " + fixed(tune_vctrl(setting, point), 5) + "\n");
+        }
     std::ostringstream deck;
-    deck << circuit.str() << stepping(setting, "tune_probe", circuit.str(), cpu, run) << "\n"
+    deck << circuit.str() << stepping(setting, "tune_probe", circuit.str(), probe_points, cpu, run) << "\n"
          << ".control\nsave v(clk_out) v(vrail)\n"
          << "* Each run's step is a fortieth of the period of the run before it, the band's point below\n"
          << "* or, at the window bottom, the faster band's. Its own measures only set the step.\n"
@@ -310,7 +326,7 @@ double measure_feed(const Setting& setting, int band, double vctrl, double& cpu,
          << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
          << ".ic v(ring_out)=0\n";
     std::ostringstream deck;
-    deck << circuit.str() << stepping(setting, "feed_probe", circuit.str(), cpu, run) << "\n"
+    deck << circuit.str() << stepping(setting, "feed_probe", circuit.str(), {""}, cpu, run) << "\n"
          << ".control\nsave v(clk_out) v(vctrl)\n"
          << "tran " << feed_max_step << " " << feed_time << " 0 " << feed_max_step << "\n"
          << "wrdata feed.txt v(clk_out) v(vctrl)\n"
@@ -413,7 +429,7 @@ struct PumpReading {
 // capacitors' voltages and the bias's output nets, the rest of the circuit from its operating point.
 // A run given such a state starts from it and needs fewer cycles.
 BiasState measure_icpref(const Setting& setting, const std::string& name, double vctrl, double rail, int pump_code, const BiasState* start,
-                         double& cpu, bool run)
+                         double& cpu, bool run, int extensions)
 {
     int cycles = start ? resettle_cycles : settle_cycles;
     double period = 1 / fref, stop = clock_delay + cycles * period - period / 4;
@@ -440,16 +456,25 @@ BiasState measure_icpref(const Setting& setting, const std::string& name, double
         throw Error(setting.dir + "/" + name + ".txt: " + std::to_string(traces.size()) + " vectors, expected 1");
     double late = measure::mean(traces[0], stop - measured_cycles * period, stop);
     double early = measure::mean(traces[0], stop - 2 * measured_cycles * period, stop - measured_cycles * period);
-    if (!(late > 0) || std::fabs(early / late - 1) > icpref_settle_tolerance)
+    bool settled = late > 0 && std::fabs(early / late - 1) <= icpref_settle_tolerance;
+    if (!settled && (!(late > 0) || extensions == 0))
         throw Error("the bias output into the pump moved from " + fixed(early * 1e6, 4) + " to " + fixed(late * 1e6, 4) + " uA at the end of the settling run");
-    note("bias output into the pump " + fixed(late * 1e6, 4) + " uA after " + std::to_string(cycles) + " reference cycles");
 
     std::string raw = setting.dir + "/" + name + ".raw";
     std::vector<std::pair<std::string, double>> nodes = bench::final_nodes(raw, {"xbias.", "icpref", "ivtoi"});
     if (nodes.size() < 20)
         throw Error(raw + ": only " + std::to_string(nodes.size()) + " nodes of the bias");
     std::remove(raw.c_str());
-    return BiasState{late, "* the bias in its running state, from the end of the " + name + " run\n" + bench::initial_conditions(nodes)};
+    BiasState state{late, "* the bias in its running state, from the end of the " + name + " run\n" + bench::initial_conditions(nodes)};
+
+    // the bias starts more slowly with slow devices at -40 C, so the run goes on from its end state
+    if (!settled) {
+        note("bias output into the pump moved from " + fixed(early * 1e6, 4) + " to " + fixed(late * 1e6, 4) + " uA after " + std::to_string(cycles)
+             + " reference cycles, so the run goes on from its end state");
+        return measure_icpref(setting, name + "_on", vctrl, rail, pump_code, &state, cpu, run, extensions - 1);
+    }
+    note("bias output into the pump " + fixed(late * 1e6, 4) + " uA after " + std::to_string(cycles) + " reference cycles");
+    return state;
 }
 
 // the lock bench's bias start, as the pump's input current and the bias's initial conditions
@@ -463,7 +488,7 @@ BiasState read_bias_state(const std::string& path)
 PumpReading measure_pump(const Setting& setting, double vmid, double rail, int settle_code, const BiasState* given, double& cpu, bool run)
 {
     PumpReading result{};
-    result.bias = given ? *given : measure_icpref(setting, "icpref", vmid, rail, settle_code, nullptr, cpu, run);
+    result.bias = given ? *given : measure_icpref(setting, "icpref", vmid, rail, settle_code, nullptr, cpu, run, settle_extensions);
     if (!run)
         result.bias.icpref = 6e-6;
 
@@ -864,7 +889,7 @@ int main(int argc, char** argv)
         // the sweep starts from the bias settled at its own vctrl, rail and code
         double sweep_rail = readings::rail_at(blocks.tune, point.vctrl);
         BiasState sweep_bias = lock ? measured.bias
-                                    : measure_icpref(setting, "sweep_bias", point.vctrl, sweep_rail, point.pump_code, &measured.bias, cpu, true);
+                                    : measure_icpref(setting, "sweep_bias", point.vctrl, sweep_rail, point.pump_code, &measured.bias, cpu, true, settle_extensions);
         std::vector<readings::SweepPoint> sweep = measure_pump_sweep(setting, point, sweep_rail, sweep_bias, cpu, true);
         blocks.charge = readings::pump_charge(point.band, point.pump_code, point.vctrl, sweep);
         model::PumpCurrent dc = model::pump_current(before, point.pump_code);

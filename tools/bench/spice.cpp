@@ -81,9 +81,11 @@ void write_text(const std::string& path, const std::string& text)
         throw Error(path + ": cannot write");
 }
 
-double run_ngspice(const Setting& setting, const std::string& name, bool read_faults)
+namespace {
+
+// one ngspice -b run of NAME.sp in the run folder, its CPU seconds and whether it exited cleanly
+double run_once(const Setting& setting, const std::string& deck, const std::string& log, bool& clean)
 {
-    std::string deck = name + ".sp", log = setting.dir + "/" + name + ".log";
     pid_t child = fork();
     if (child < 0)
         throw Error("fork failed");
@@ -101,8 +103,43 @@ double run_ngspice(const Setting& setting, const std::string& name, bool read_fa
     rusage usage{};
     if (wait4(child, &status, 0, &usage) < 0)
         throw Error("wait for ngspice failed");
-    double cpu = double(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) + 1e-6 * double(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+    clean = WIFEXITED(status) && WEXITSTATUS(status) == 0;
+    return double(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) + 1e-6 * double(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+}
+
+bool operating_point_failed(const std::string& log)
+{
+    return log.find("operating point could not be simulated") != std::string::npos;
+}
+
+std::string with_options(const std::string& deck, const std::string& options)
+{
+    static const std::regex control(R"((^|\n)\.(control|end)\b)", std::regex::icase);
+    std::smatch match;
+    if (!std::regex_search(deck, match, control))
+        throw Error("the deck has neither .control nor .end, so no options line can be placed");
+    std::size_t at = std::size_t(match.position(0)) + match[1].length();
+    return deck.substr(0, at) + options + "\n" + deck.substr(at);
+}
+
+double run_ngspice(const Setting& setting, const std::string& name, bool read_faults)
+{
+    std::string deck = name + ".sp", log = setting.dir + "/" + name + ".log";
+    bool clean = false;
+    double cpu = run_once(setting, deck, log, clean);
+
+    // Some kit devices at -40 C turn a failed direct iteration into NaNs that defeat every later
+    // step, so a run with no operating point is repeated once with dynamic gmin stepping alone.
+    const std::string gmin = ".options noopiter gminsteps=1";
+    std::string text = read_text(setting.dir + "/" + deck);
+    if (read_faults && operating_point_failed(read_text(log)) && text.find(gmin) == std::string::npos) {
+        note("ngspice", deck + " found no operating point in " + fixed(cpu, 1) + " CPU seconds, so it runs again with dynamic gmin stepping");
+        write_text(setting.dir + "/" + deck, with_options(text, gmin));
+        cpu += run_once(setting, deck, log, clean);
+    }
+    if (!clean)
         throw Error("ngspice failed on " + deck + ", see " + log);
 
     // ngspice keeps going after many faults, so its log is read as well

@@ -34,8 +34,15 @@ bool whole_number(const std::string& text, double& number);
 void write_text(const std::string& path, const std::string& text);
 
 // runs ngspice -b NAME.sp in the run folder, fails on a bad exit or, where asked, a fault in its log,
-// and returns the CPU seconds it took
+// and returns the CPU seconds it took; where asked, a run whose log shows no operating point is
+// repeated once with dynamic gmin stepping
 double run_ngspice(const Setting& setting, const std::string& name, bool read_faults = true);
+
+// whether an ngspice log shows an analysis that found no operating point
+bool operating_point_failed(const std::string& log);
+
+// the deck with an options line placed before its .control section, or before .end where it has none
+std::string with_options(const std::string& deck, const std::string& options);
 
 // node voltages at the last point of an ascii raw file, for the nodes whose names begin with one of the
 // prefixes (or equal it); devices' internal nodes, named with #, are left out
