@@ -294,3 +294,8 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - Switches sized for the lock current would starve code 127 at the slow window top.
      - The switches keep their width and get a final inverter sized for their gates.
      - pump_mismatch at codes 10, 40 and 127 at both window ends with 30 samples (R49).
+   * - R59
+     - serious
+     - With fast devices at 125 C band 7 starts above 550 MHz, so 550 to 580 MHz lies in no stored reach.
+     - The vtoi's offset current is cut from 64 to 50 uA (doc/failures/ring-band-bottom-hot.md).
+     - make crossing-range, and temperature_hold at 550 MHz.

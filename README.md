@@ -1,6 +1,6 @@
 # poptile
 
-poptile is a fractional-N ring PLL clock IP for the per-tile DVFS clocks of a many-core accelerator on IHP SG13G2. It multiplies a 40 MHz reference to any frequency from 0.55 to 1.0 GHz, drives the tile's 100 fF clock load, and is retuned while the tile runs. Its feedback divider is a true single-phase clock (TSPC) pulse-swallow divider: a TSPC 3/4 prescaler with reset and NOR mode control ahead of TSPC program and swallow counters, dividing by every integer from 12 to 31. Logic at the reference rate starts the loop, searches the band, sets the pump current from a table, watches lock and carries out frequency hops, and a second-order MASH 1-1 moves the ratio every reference cycle.
+poptile is a fractional-N ring PLL clock IP for the per-tile DVFS clocks of a many-core accelerator on IHP SG13G2. It multiplies a 40 MHz reference to any frequency from 0.55 to 1.0 GHz at every crossing of its 1.14 to 1.26 V supply and -40 to 125 C with typical, slow and fast devices (schematic and model, doc/results/crossings.md), drives the tile's 100 fF clock load, and is retuned while the tile runs. Its feedback divider is a true single-phase clock (TSPC) pulse-swallow divider: a TSPC 3/4 prescaler with reset and NOR mode control ahead of TSPC program and swallow counters, dividing by every integer from 12 to 31. Logic at the reference rate starts the loop, searches the band, sets the pump current from a table, watches lock and carries out frequency hops, and a second-order MASH 1-1 moves the ratio every reference cycle.
 
 This version holds every analog block as a transistor subcircuit, the whole logic in SystemVerilog, the event-driven loop model around the Verilated logic with the bench that fits it at each corner, and lock shown at each corner by the two runs that the specification allows. The prescaler layout, the reference-spur bench, the OpenROAD flow and the deliverables for integration are not built yet and stand in signoff/pending.
 
@@ -119,7 +119,7 @@ The rows of the spur bench (ref_spur) and of the OpenROAD flow (route_violations
 
 The jitter at slow is 32.35 ps rms against 35 ps (model bench at slow in the CI run of commit ab7173b, estimated from simulated sensitivities and device noise). Its quantization part comes from the event-driven loop running the dithered modulator with no device noise, so it carries what is left of the pump's bend: 22.99 ps, where the linear loop at the same pump gain gives 22.22 ps (30.16 and 25.88 ps before the pump was made linear). The ring's current feed (bias and vtoi, referred to vctrl) adds 21.49 ps, the ring 6.87 ps, the filter resistor 2.47 ps and the pump 1.68 ps. The feed's term is now the largest after quantization, and its noise above 1 MHz is thermal in the devices that carry the feed current (doc/failures/feed-noise-bands.md); the 25 ps stretch is missed. The history of the row is in doc/failures/jitter-event-driven.md. The phase noise by source is in doc/plots/phase_noise.png, drawn from the model bench's table at slow in the same CI run.
 
-The rail current's supply rejection is now read where the review asked, on the ring's rail current with the ring loading the vtoi at the window top, and misses its 0.05% at every corner (0.453, 1.327 and 0.358%), while supply_jitter is met at every corner (4.88 ps at slow) and 3.36 ps at the fast, hot, low-supply crossing (doc/results/crossings.md). The remaining ripple is the master-to-rail ratio error (doc/failures/ring-supply-ripple.md, pending as bias_supply_rejection).
+The rail current's supply rejection is now read where the review asked, on the ring's rail current with the ring loading the vtoi at the window top, and misses its 0.05% at every corner (0.453, 1.327 and 0.358%), while supply_jitter is met at every corner (4.88 ps at slow) and 2.995 ps at the fast, hot, low-supply crossing (doc/results/crossings.md). The remaining ripple is the master-to-rail ratio error (doc/failures/ring-supply-ripple.md, pending as bias_supply_rejection).
 
 Two circuit faults are planted as patches that the sign-off applies to a copy (tests/faults/). The filter resistor drawn at half its length reads filter_zero 100.2, 62.2 and 149.1% at typ, slow and fast against 30%, and the UP switch's final inverter with a minimum pull-down reads jitter 35.31 ps at slow against 35 ps, both caught in the CI run of commit ab7173b. The second catch is thin: the slip raises the loop gain (loop_gain_product about 33% at slow), which lowers the feed's term while the folded quantization rises to 28.75 ps; the pump bench's zero-lag and slope rows move far more (-4.77 fC and 26% at slow in a scratch pump bench run of the patch on the pump before its mismatch repair).
 
@@ -175,6 +175,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make model-params` | the committed typical, slow and fast model parameter files, measured again |
 | `make pump-table` | rtl/pump_table.svh from the three parameter files |
 | `make crossing-supply` | the supply bench at the fast, hot, low-supply crossing (doc/results/crossings.md) |
+| `make crossing-range` | the ring, model and temperature benches at every crossing of the supply and temperature extremes that the three corners leave out, about 160 CPU minutes (doc/results/crossings.md) |
 | `make lock-tolerance CORNER=slow` | the lock bench's settling and ten-cycle runs again at a tenth of the default reltol |
 | `make logic-case CASE=reference_stopped` | one case of the logic bench as a test, failing when it misses (the logic fault's judge) |
 | `make model-eval` | the model's analyses on the committed parameter files, in seconds |
