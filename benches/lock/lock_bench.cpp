@@ -1246,9 +1246,16 @@ Agreement model_agreement(const Setting& setting, const Search& search, const Bi
         agreement.fit_failure = error.what();
     }
 
-    // the model's own small-signal loop after the step, at the run's band and code, without the feed's
-    // pole, which the event-driven loop does not hold
+    // The model's own small-signal loop after the step, at the run's band and code, without the feed's
+    // pole, which the event-driven loop does not hold. The model's tuning curve is linear between its
+    // measured points, so its slope jumps at each of them, and where the step's vctrl passes one the
+    // slope at the end is not the one the step ran over. The ring's gain is therefore the curve's
+    // secant from the lock point before the step to the one after it.
     model::OperatingPoint small_signal = model::operating_point(parameters, search.band, search.icp_code, nmean_after);
+    double vctrl_before = model::vctrl_for(parameters, search.band, nmean_before * fref);
+    if (!(small_signal.vctrl > vctrl_before))
+        throw Error("the model's lock point after the step lies at or below the one before it");
+    small_signal.kv = (nmean_after - nmean_before) * fref / (small_signal.vctrl - vctrl_before);
     small_signal.feed_tau = 0;
     agreement.small_signal_unity = model::margins(parameters, small_signal).unity;
 

@@ -248,9 +248,14 @@ std::vector<readings::Band> measure_tuning(const Setting& setting, const std::ve
          << bench::chain_blocks(setting, true)
          << "* a ring at its dc point may never start, so its tap is held low for the operating point\n"
          << ".ic v(ring_out)=0\n";
-    // the slowest and fastest bands at every tuning point
+    // the first and last bands measured at every tuning point
+    if (bands_measured.empty())
+        throw Error("tuning: no band to measure");
     std::vector<std::string> probe_points;
-    for (int band : {0, 7})
+    std::vector<int> probe_bands{bands_measured.front()};
+    if (bands_measured.back() != bands_measured.front())
+        probe_bands.push_back(bands_measured.back());
+    for (int band : probe_bands)
         for (int point = 0; point < tune_points; ++point) {
             std::string alter;
             for (int bit = 0; bit < 3; ++bit)
