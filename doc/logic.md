@@ -140,6 +140,6 @@ The logic bench (benches/logic) runs the reset test and then 28 cases around the
 | down_hop_25pct_slow | slow file, auto_relock on: a 25% downward hop taken in band and settled within the 12 us time-out |
 | search_from_c1_at_vdd, search_from_c1_at_0v | C1 and vctrl within 5 mV of vmid while counting, the band of the same search from vmid |
 
-Run on the committed parameter files, the bench misses 4 of 200 checks, all in down_hop_25pct_slow: no slow band spans the 1.333 that the hop needs (about 1.332 at most over the window, band 7 of the slow file), so the hop is searched again and misses its 12 us (doc/failures/logic-slow-band-span.md). The reset test finds no unknown output bit.
+Run on the committed parameter files in the CI run of commit 33adcec, the bench misses 6 of 200 checks in two cases. In down_hop_25pct_slow the slow file's band 1 holds the hop over the window, but its stored reach does not hold the hop's lower end, so the hop is searched again and misses its 12 us (doc/failures/logic-slow-band-span.md). hop_time_out_falls_back slows the ring 3% to put the widest band's top code out of reach, and with the wider bands of the 50 uA vtoi offset that code is still reached, so the hop locks and the fallback that the case checks does not start. The reset test finds no unknown output bit.
 
 With the pump table indexed by the INT and FRAC registers instead of the running target (tests/faults/pump_table_registers.patch, applied to a copy), the bench misses 7 checks: staged_write_keeps_pump (the pump code moves to 18 where the table gives 26) and boost_saturates, besides the four of the 25% case (doc/results/logic-faults.md).

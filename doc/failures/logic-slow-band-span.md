@@ -15,3 +15,7 @@ A wider in-band reach was tried on the typical parameter file. At 15.6% the typi
 | 3 | in-band reach 10.9% | cross-band | none, hops within 5.6 us |
 
 None of the three can pass the case at slow, because it needs a span the slow bands lack. A ring whose bands span more than about 1.36 at slow (a smaller offset current in the vtoi, so that the ring current moves further over the window) and a reach decided per direction would be the next design step. It changes the range, the overlap, the loop-gain product and the pump table at every corner, so it was not tried here, and the case stays in the logic bench as a miss.
+
+## With the 50 uA offset
+
+The vtoi's offset current is now 50 uA (doc/failures/ring-band-bottom-hot.md), and the slow bands span 1.43 to 1.45 over the window (model_slow.params). The case's band 1 spans 659.6 to 947.0 MHz and so holds the hop from 912.6 to 684.4 MHz over the window, but the logic takes a hop in band only where the band's stored reach, counted at the two calibration levels, holds both ends, and that reach runs from 693.75 to 918.75 MHz. The hop is therefore searched again, and busy lasts 13.53 us against 12 (logic bench in the CI run of commit 33adcec). The case stays in as a miss.
