@@ -209,10 +209,10 @@ FilterReading measure_filter(const Setting& setting, double& cpu, bool run)
     return FilterReading{filter, vmid, tau};
 }
 
-// Source stepping reaches the chain's operating point several times faster than gmin stepping, but
-// with slow or typical devices at -40 C it finds none at some bands and levels, and ngspice then falls
-// to a transient that ran for minutes. Ops of the same circuit at the points given, with that
-// transient cut to 10 ns, tell which to take.
+// With source stepping the typical tuning deck took 4.7 CPU minutes, with dynamic gmin stepping 6.0,
+// but with slow or typical devices at -40 C source stepping finds no point at some bands and levels,
+// and ngspice then falls to a transient that ran for minutes. Ops of the same circuit at the points
+// given, with that transient cut to 10 ns, tell which to take.
 std::string stepping(const Setting& setting, const std::string& name, const std::string& circuit, const std::vector<std::string>& points,
                      double& cpu, bool run)
 {
