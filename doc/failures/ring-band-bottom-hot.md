@@ -25,4 +25,4 @@ The vtoi's fixed offset current (xmoff) is cut from 24 to 10 uA, so the offset w
 | supply_jitter at slow | 4.879 ps | 4.909 ps |
 | jitter at slow, with the pump table before its redesign | 32.35 ps | 31.91 ps |
 
-Both columns come from the benches of commit 50c31a0 (the window at the taps), the before column on the circuits before the fix and the after column on those of commit d530bad, except the before column's supply_jitter and jitter, which are from the CI run of commit ab7173b. The jitter is the model bench's at slow, estimated from device noise. Every crossing's figures after the fix, with the pump table designed again, are in doc/results/crossings.md.
+Both columns come from the ring, model, supply and temperature benches with the window at the taps, the before column on the circuits of commit 50c31a0 and the after column on those of commit d530bad, except the before column's supply_jitter and jitter, which are from the CI run of commit ab7173b. The jitter is the model bench's at slow, estimated from device noise. Every crossing's figures after the fix, with the pump table designed again, are in doc/results/crossings.md.
