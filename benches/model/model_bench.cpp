@@ -434,7 +434,7 @@ struct PumpReading {
 // capacitors' voltages and the bias's output nets, the rest of the circuit from its operating point.
 // A run given such a state starts from it and needs fewer cycles.
 BiasState measure_icpref(const Setting& setting, const std::string& name, double vctrl, double rail, int pump_code, const BiasState* start,
-                         double& cpu, bool run, int extensions)
+                         double& cpu, bool run, int extensions = settle_extensions)
 {
     int cycles = start ? resettle_cycles : settle_cycles;
     double period = 1 / fref, stop = clock_delay + cycles * period - period / 4;
@@ -493,7 +493,7 @@ BiasState read_bias_state(const std::string& path)
 PumpReading measure_pump(const Setting& setting, double vmid, double rail, int settle_code, const BiasState* given, double& cpu, bool run)
 {
     PumpReading result{};
-    result.bias = given ? *given : measure_icpref(setting, "icpref", vmid, rail, settle_code, nullptr, cpu, run, settle_extensions);
+    result.bias = given ? *given : measure_icpref(setting, "icpref", vmid, rail, settle_code, nullptr, cpu, run);
     if (!run)
         result.bias.icpref = 6e-6;
 
@@ -894,7 +894,7 @@ int main(int argc, char** argv)
         // the sweep starts from the bias settled at its own vctrl, rail and code
         double sweep_rail = readings::rail_at(blocks.tune, point.vctrl);
         BiasState sweep_bias = lock ? measured.bias
-                                    : measure_icpref(setting, "sweep_bias", point.vctrl, sweep_rail, point.pump_code, &measured.bias, cpu, true, settle_extensions);
+                                    : measure_icpref(setting, "sweep_bias", point.vctrl, sweep_rail, point.pump_code, &measured.bias, cpu, true);
         std::vector<readings::SweepPoint> sweep = measure_pump_sweep(setting, point, sweep_rail, sweep_bias, cpu, true);
         blocks.charge = readings::pump_charge(point.band, point.pump_code, point.vctrl, sweep);
         model::PumpCurrent dc = model::pump_current(before, point.pump_code);

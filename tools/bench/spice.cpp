@@ -130,27 +130,34 @@ double run_ngspice(const Setting& setting, const std::string& name, bool read_fa
     bool clean = false;
     double cpu = run_once(setting, deck, log, clean);
 
+    if (!read_faults) {
+        if (!clean)
+            throw Error("ngspice failed on " + deck + ", see " + log);
+        note("ngspice", deck + " took " + fixed(cpu, 1) + " CPU seconds");
+        return cpu;
+    }
+
     // Some kit devices at -40 C turn a failed direct iteration into NaNs that defeat every later
     // step, so a run with no operating point is repeated once with dynamic gmin stepping alone.
     const std::string gmin = ".options noopiter gminsteps=1";
-    std::string text = read_text(setting.dir + "/" + deck);
-    if (read_faults && operating_point_failed(read_text(log)) && text.find(gmin) == std::string::npos) {
-        note("ngspice", deck + " found no operating point in " + fixed(cpu, 1) + " CPU seconds, so it runs again with dynamic gmin stepping");
-        write_text(setting.dir + "/" + deck, with_options(text, gmin));
-        cpu += run_once(setting, deck, log, clean);
+    std::string output = read_text(log);
+    if (operating_point_failed(output)) {
+        std::string text = read_text(setting.dir + "/" + deck);
+        if (text.find(gmin) == std::string::npos) {
+            note("ngspice", deck + " found no operating point in " + fixed(cpu, 1) + " CPU seconds, so it runs again with dynamic gmin stepping");
+            write_text(setting.dir + "/" + deck, with_options(text, gmin));
+            cpu += run_once(setting, deck, log, clean);
+            output = read_text(log);
+        }
     }
     if (!clean)
         throw Error("ngspice failed on " + deck + ", see " + log);
 
     // ngspice keeps going after many faults, so its log is read as well
-    if (!read_faults) {
-        note("ngspice", deck + " took " + fixed(cpu, 1) + " CPU seconds");
-        return cpu;
-    }
     static const std::regex fault(R"(^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|)"
                                   R"(Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|)"
                                   R"(Unable to open input file|^Too (few|many) parameters for subcircuit|mash_cosim: )");
-    std::istringstream lines(read_text(log));
+    std::istringstream lines(output);
     std::string line;
     while (std::getline(lines, line))
         if (std::regex_search(line, fault))
