@@ -133,7 +133,7 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - moderate
      - vctrl for a fixed frequency drifts with temperature, so a band searched hot can need a vctrl past the window when the die cools.
      - The band choice is held by the window with margin; the drift was measured before any trim and no trim was needed.
-     - Row temperature_hold on the temperature bench at slow and fast.
+     - Row temperature_hold on the temperature bench at slow and fast, now with 550 MHz searched at -40 C and run at 125 C: 90.3 and 91.8 mV in the CI run of commit 33adcec (schematic), and at the other supplies in doc/results/crossings.md.
    * - R25
      - serious
      - A legal downward in-band hop of 21 to 24% moves the count by two and would take the cross-band path.
@@ -233,7 +233,7 @@ A second reading of the plan added R14 to R17. Each of those was first run as th
      - serious
      - The agreement rows read the pump's large-signal slope, so a model with a DC pump passed them while its small-signal crossing lay 18% below.
      - The pump made linear (R48), and the model's FRAC-step fit held against its own sampled loop at the same band and code.
-     - Project row model_small_signal_agreement on the lock bench, 0.04, 2.13 and 3.6% at typ, slow and fast in the CI run of commit ab7173b (model, no transistor run).
+     - Project row model_small_signal_agreement on the lock bench, 1.11, 1.38 and 2.07% at typ, slow and fast in the CI run of commit 33adcec (model, no transistor run), the sampled loop's ring gain taken over the step (doc/failures/model-small-signal-kink.md).
    * - R47
      - moderate
      - The fitted figures moved with where the FRAC step fell in the modulator's pattern by more than the rows' limits.
